@@ -1,0 +1,266 @@
+lock-range bench: ilfd behind cml_rx at the centre code and the vtune preset
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/coil_pi.spice
+.include ../cells/cap_bank.spice
+.include ../cells/pierce_core.spice
+.include ../cells/inj_gm.spice
+.include ../cells/ilfd.spice
+.include ../cells/cml_rx.spice
+.param vdd=1.8
+.param vpre='vdd/2'
+.temp 27
+* forwarded clock as rx.sp drives it: open-circuit vppd from 50 ohm a side, 0.9 v common mode
+.param ain=0.2
+.param vcmin=0.9
+
+* one receiver and one ilfd, bank code 0111; the receiver sets the drive at every corner
+.subckt driven VDD VSS en vt da ga db gb params: fin=4e9
+vsp sp VSS dc {vcmin} sin({vcmin} {ain/4} {fin})
+vsn sn VSS dc {vcmin} sin({vcmin} {-ain/4} {fin})
+rsp sp ckp 50
+rsn sn ckn 50
+xrx ckp ckn VDD ibr rxp rxn ok VDD VSS cml_rx
+* spd replica stage and estimated wire load on rx
+cspdp rxp VSS 20f
+cspdn rxn VSS 20f
+cwp rxp VSS 20f
+cwn rxn VSS 20f
+vq vq VSS 'vdd/2'
+xilfd rxp rxn en vt vq vq VDD VDD VDD VSS ia ib da ga db gb VDD VSS ilfd
+xla da ga VSS coil_pi
+xlb db gb VSS coil_pi
+iir VDD ibr 50u
+iia VDD ia 50u
+iib VDD ib 50u
+ika da VSS pulse(0 2m 0 10p 10p 150p 1)
+ikb db VSS pulse(0 2m 60p 10p 10p 150p 1)
+.ends driven
+
+* core a alone, for the offsets that only find edges: b is a's mirror and locks alike
+.subckt drivena VDD VSS en vt da ga params: fin=4e9
+vsp sp VSS dc {vcmin} sin({vcmin} {ain/4} {fin})
+vsn sn VSS dc {vcmin} sin({vcmin} {-ain/4} {fin})
+rsp sp ckp 50
+rsn sn ckn 50
+xrx ckp ckn VDD ibr rxp rxn ok VDD VSS cml_rx
+cspdp rxp VSS 20f
+cspdn rxn VSS 20f
+cwp rxp VSS 20f
+cwn rxn VSS 20f
+vq vq VSS 'vdd/2'
+xcore da ga vt vq VDD VDD VDD VSS ia VDD VSS pierce_core
+xinj rxp da ga en VDD VSS inj_gm
+* core b's injection input as a load on rx, its switch held at a tank's dc
+xinjb rxn tb tb en VDD VSS inj_gm
+vtb tb VSS 0.65
+xla da ga VSS coil_pi
+iir VDD ibr 50u
+iia VDD ia 50u
+ika da VSS pulse(0 2m 0 10p 10p 150p 1)
+.ends drivena
+
+vdd VDD 0 {vdd}
+vss VSS 0 0
+ven en 0 {vdd}
+vt vt 0 {vpre}
+
+.param fin0=4e9
+.param fin1=4e9
+.param fin2=4e9
+.param fin3=4e9
+x0 VDD VSS en vt da0 ga0 db0 gb0 driven fin={fin0}
+x1 VDD VSS en vt da1 ga1 drivena fin={fin1}
+x2 VDD VSS en vt da2 ga2 drivena fin={fin2}
+x3 VDD VSS en vt da3 ga3 drivena fin={fin3}
+
+.options method=trap
+.control
+set num_threads=1
+
+* pass one at fixed output offsets from the injection-off frequency, pass two inside the
+* brackets it finds; results that must outlive a transient live in the const plot
+setplot const
+let ffree = 0
+let offset = vector(4)
+* instance 0 carries both cores and starts near the expected lock centre, for the quadrature
+let offset[0] = 10e6
+let offset[1] = -20e6
+let offset[2] = 30e6
+let offset[3] = 50e6
+let locked = vector(4)*0
+let lowin = 0
+let lowout = -45e6
+let highin = 0
+let highout = 75e6
+let anylocked = 0
+let quad = 0
+let quadoff = 1e9
+let quadpos = 0
+let quadat = vector(8)
+let quadfor = vector(8)
+let quadok = vector(8)*0
+let n = 0
+let rxpp = 0
+
+* injection-off frequency, from instance 0
+alter ven dc=0
+tran 5p 12n 0 5p
+let t1 = 0
+let t2 = 0
+meas tran t1 when v(da0)=v(ga0) rise=1 td=5n
+meas tran t2 when v(da0)=v(ga0) rise=11 td=5n
+if t2 <= t1
+  echo "error: core a does not oscillate"
+  quit 1
+end
+let const.ffree = 10/(t2-t1)
+let ffree_ghz = ffree/1e9
+echo "f_free_ghz = $&ffree_ghz"
+let supply = vecmax(v(vdd))
+alter ven dc=$&supply
+
+foreach pass 1 2
+  foreach k 0 1 2 3
+    let fin = 2*(ffree + offset[$k])
+    alterparam fin$k = $&fin
+  end
+  reset
+  tran 5p 38n 0 5p
+  let rxhi = 0
+  let rxlo = 0
+  let vrx = v(x0.rxp) - v(x0.rxn)
+  meas tran rxhi max vrx from=20n to=30n
+  meas tran rxlo min vrx from=20n to=30n
+  let const.rxpp = rxhi - rxlo
+  foreach k 0 1 2 3
+    let fhalf = ffree + offset[$k]
+    let ok = 1
+    let a1 = 0
+    let a2 = 0
+    let a3 = 0
+    meas tran a1 when v(da$k)=v(ga$k) rise=1 td=20n
+    meas tran a2 when v(da$k)=v(ga$k) rise=17 td=20n
+    meas tran a3 when v(da$k)=v(ga$k) rise=31 td=20n
+    let b1 = 0
+    let b2 = 0
+    let b3 = 0
+    if $k = 0
+      meas tran b1 when v(db0)=v(gb0) rise=1 td=20n
+      meas tran b2 when v(db0)=v(gb0) rise=17 td=20n
+      meas tran b3 when v(db0)=v(gb0) rise=31 td=20n
+    end
+    if a3 <= a2
+      let ok = 0
+    end
+    if $k = 0
+      if b3 <= b2
+        let ok = 0
+      end
+    end
+    if ok > 0
+      let worst = abs(16/(a2-a1) - fhalf)
+      if abs(14/(a3-a2) - fhalf) > worst
+        let worst = abs(14/(a3-a2) - fhalf)
+      end
+      if $k = 0
+        if abs(16/(b2-b1) - fhalf) > worst
+          let worst = abs(16/(b2-b1) - fhalf)
+        end
+        if abs(14/(b3-b2) - fhalf) > worst
+          let worst = abs(14/(b3-b2) - fhalf)
+        end
+      end
+      if worst > 0.3e6
+        let ok = 0
+      end
+    end
+    let const.locked[$k] = ok
+    if ok > 0
+      if $k = 0
+        * b's lag behind a in lock, from a's last counted crossing
+        let tb = 0
+        meas tran tb when v(db0)=v(gb0) rise=1 td=$&a3
+        let lag = 360*fhalf*(tb - a3)
+        if lag > 180
+          let lag = lag - 360
+        end
+        let const.quadat[$&n] = offset[$k]
+        let const.quadfor[$&n] = lag
+        let const.quadok[$&n] = 1
+      end
+      let const.anylocked = 1
+      if offset[$k] < lowin
+        let const.lowin = offset[$k]
+      end
+      if offset[$k] > highin
+        let const.highin = offset[$k]
+      end
+    end
+    if ok < 1
+      if offset[$k] < 0
+        if offset[$k] > lowout
+          let const.lowout = offset[$k]
+        end
+      else
+        if offset[$k] < highout
+          let const.highout = offset[$k]
+        end
+      end
+    end
+    let const.n = n + 1
+  end
+  print const.offset const.locked
+  let lowstep = (lowin - lowout)/3
+  let highstep = (highout - highin)/3
+  let const.offset[0] = lowout + lowstep
+  let const.offset[1] = lowout + 2*lowstep
+  let const.offset[2] = highin + highstep
+  let const.offset[3] = highin + 2*highstep
+end
+let rx_vppd = rxpp
+echo "rx_vppd = $&rx_vppd"
+
+* an edge lies between the outermost locked offset and the nearest unlocked one beyond it
+if anylocked < 1
+  echo "error: no lock between the first offsets"
+  quit 1
+end
+let low = (lowin + lowout)/2
+let high = (highin + highout)/2
+let lockrange_mhz = (high - low)/2e6
+let lock_low_mhz = low/1e6
+let lock_high_mhz = high/1e6
+let lock_centre_mhz = (high + low)/2e6
+let side = -low
+if high < side
+  let side = high
+end
+let lock_side_mhz = side/1e6
+let edge_step_mhz = (highout - highin)/1e6
+if (lowin - lowout)/1e6 > edge_step_mhz
+  let edge_step_mhz = (lowin - lowout)/1e6
+end
+echo "lockrange_mhz = $&lockrange_mhz"
+echo "lock_low_mhz = $&lock_low_mhz"
+echo "lock_high_mhz = $&lock_high_mhz"
+echo "lock_centre_mhz = $&lock_centre_mhz"
+echo "lock_side_mhz = $&lock_side_mhz"
+echo "edge_step_mhz = $&edge_step_mhz"
+
+* quadrature from the locked run nearest the lock centre
+let centre = (high + low)/2
+foreach j 0 1 2 3 4 5 6 7
+  if quadok[$j] > 0
+    if abs(quadat[$j] - centre) < quadoff
+      let const.quadoff = abs(quadat[$j] - centre)
+      let const.quad = quadfor[$j]
+      let const.quadpos = quadat[$j]
+    end
+  end
+end
+let quad_ab_deg = quad
+let quad_at_mhz = quadpos/1e6
+echo "quad_ab_deg = $&quad_ab_deg"
+echo "quad_at_mhz = $&quad_at_mhz"
+.endc
+.end

@@ -1,0 +1,71 @@
+order bench: i/q order and valid, core b lagging core a by 90, -90, 75 and 105 deg
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/order.spice
+
+.param vdd=1.8
+.param fo=2e9 lag=90
+* b lags a by lag degrees; each sine starts at its own zero crossing
+.param tdb='lag/360/fo+(lag<0)*1/fo'
+vdd VDD 0 {vdd}
+ibias VDD ib 50u
+ven en 0 {vdd}
+bda sda 0 v='0.7+0.4*sin(2*pi*fo*time)'
+bga sga 0 v='0.7-0.4*sin(2*pi*fo*time)'
+bdb sdb 0 v='0.7+0.4*sin(2*pi*fo*(time-tdb))*u(time-tdb)'
+bgb sgb 0 v='0.7-0.4*sin(2*pi*fo*(time-tdb))*u(time-tdb)'
+rda sda d_a 100
+rga sga g_a 100
+rdb sdb d_b 100
+rgb sgb g_b 100
+xdut d_a g_a d_b g_b en ib order valid VDD VSS order
+vss VSS 0 0
+
+.options method=trap
+.control
+set num_threads=1
+let fail = 0
+let k = 0
+foreach lg 90 -90 75 105
+  alterparam lag = $lg
+  reset
+  tran 2p 10n 0 2p
+  let vo = -1
+  let vv = -1
+  meas tran vo avg v(order) from=8n to=10n
+  meas tran vv avg v(valid) from=8n to=10n
+  meas tran vomin min v(order) from=8n to=10n
+  meas tran vomax max v(order) from=8n to=10n
+  if vo lt 0
+    let fail = fail + 1
+  end
+  meas tran vsup avg v(VDD) from=8n to=10n
+  let bo = vo gt vsup/2
+  let bv = vv gt vsup/2
+  let ripple = vomax - vomin
+  if k = 0
+    echo "order_lead = $&bo"
+    echo "valid_lead = $&bv"
+  end
+  if k = 1
+    echo "order_lag = $&bo"
+    echo "valid_lag = $&bv"
+  end
+  if k = 2
+    echo "order_lead75 = $&bo"
+    echo "valid_lead75 = $&bv"
+  end
+  if k = 3
+    echo "order_lead105 = $&bo"
+    echo "valid_lead105 = $&bv"
+  end
+  echo "order_ripple_v_case$&k = $&ripple"
+  let k = k + 1
+end
+op
+let idd = -i(vdd)*1e6
+let pw = idd*v(VDD)*1e-3
+echo "idd_ua = $&idd"
+echo "power_mw = $&pw"
+echo "fail = $&fail"
+.endc
+.end

@@ -1,0 +1,86 @@
+.subckt pierce_core d g vtune vq b0 b1 b2 b3 ib VDD VSS
+
+* bias, 50 ua in, 100 ua through the pmos diode
+xnd ib ib VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
+xnm pb ib VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
+xpd pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
+* 40x source, 4 ma into the drain, lvt for headroom at the swing top
+xps d pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 nf=40 ad=58 as=58 pd=423 ps=423
+* gate low-pass, keeps 2 ghz off the mirror
+xcpb pb VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* m1, 160 um for gm near 35 ms at 4 ma
+xm1 d g VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=80 ad=46.4 as=46.4 pd=366 ps=366
+
+* fixed pierce capacitors
+xcd d VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
+xcg g VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
+
+xbank d g b0 b1 b2 b3 VDD VSS cap_bank
+
+* bias ladder for the varactor wells, 15 ua
+xl0 VDD t11 VSS sky130_fd_pr__res_xhigh_po_0p35 l=1.7
+xl1 t11 t10 VSS sky130_fd_pr__res_xhigh_po_0p35 l=1.7
+xl2 t10 t9 VSS sky130_fd_pr__res_xhigh_po_0p35 l=1.7
+xl3 t9 t8 VSS sky130_fd_pr__res_xhigh_po_0p35 l=1.7
+xl4 t8 t7 VSS sky130_fd_pr__res_xhigh_po_0p35 l=1.7
+xl5 t7 t6 VSS sky130_fd_pr__res_xhigh_po_0p35 l=1.7
+xl6 t6 t5 VSS sky130_fd_pr__res_xhigh_po_0p35 l=1.7
+xl7 t5 t4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=1.7
+xl8 t4 t3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=1.7
+xl9 t3 t2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=1.7
+xl10 t2 t1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=1.7
+xl11 t1 VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=1.7
+* the wells are the slices' middle nodes, held at ac ground
+xct1 t1 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xct3 t3 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xct4 t4 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xct5 t5 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xct7 t7 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* vtune entry, 5 kohm and 2 pf stop 2 ghz passing between the cores
+xrt vtune vt VSS sky130_fd_pr__res_high_po_0p35 l=5.5
+xctv vt VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* tuning slices: gates ac-coupled and fed from vt, wells on taps 0.15 0.45 0.75 1.05 v
+* so the four c-v steps sit 0.3 v apart
+xcs1d d s1d sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcs1g g s1g sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xrs1d s1d vt VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5
+xrs1g s1g vt VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5
+* short fingers, q near 11 at worst
+xv1d s1d t1 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=30
+xv1g s1g t1 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=30
+
+xcs2d d s2d sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcs2g g s2g sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xrs2d s2d vt VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5
+xrs2g s2g vt VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5
+xv2d s2d t3 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=30
+xv2g s2g t3 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=30
+
+xcs3d d s3d sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcs3g g s3g sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xrs3d s3d vt VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5
+xrs3g s3g vt VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5
+xv3d s3d t5 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=30
+xv3g s3g t5 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=30
+
+xcs4d d s4d sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcs4g g s4g sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xrs4d s4d vt VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5
+xrs4g s4g vt VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5
+xv4d s4d t7 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=30
+xv4g s4g t7 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=30
+
+* quadrature trim, wells on 0.6 v so vq = 0.9 v sits mid-slope, about 17 mhz/v
+xrq vq vqf VSS sky130_fd_pr__res_high_po_0p35 l=5.5
+xcqv vqf VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcqd d qd sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcqg g qg sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xrqd qd vqf VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5
+xrqg qg vqf VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5
+xvqd qd t4 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=24
+xvqg qg t4 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=24
+
+.ends pierce_core

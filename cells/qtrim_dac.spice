@@ -1,0 +1,79 @@
+.subckt qtrim_dac t0 t1 t2 t3 t4 t5 vq_p vq_n VDD VSS
+
+* bit drivers, whose rails are the ladder's references
+xinv0n t0_b t0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; on-resistance about 1% of a 2R leg
+xinv0p t0_b t0 VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xbuf0n t0_d t0_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuf0p t0_d t0_b VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xinv1n t1_b t1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv1p t1_b t1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xbuf1n t1_d t1_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuf1p t1_d t1_b VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xinv2n t2_b t2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv2p t2_b t2 VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xbuf2n t2_d t2_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuf2p t2_d t2_b VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xinv3n t3_b t3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv3p t3_b t3 VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xbuf3n t3_d t3_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuf3p t3_d t3_b VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xinv4n t4_b t4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv4p t4_b t4 VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xbuf4n t4_d t4_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuf4p t4_d t4_b VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xinv5n t5_b t5 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv5p t5_b t5 VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xbuf5n t5_d t5_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuf5p t5_d t5_b VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+* r-2r ladder, code/64 of the supply
+* unit resistor about 100 kohm, and every 2R is two units in series for matching
+xtermpa p0 termp VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+xtermpb termp VSS VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+xlegp0a p0 legp0 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+xlegp0b legp0 t0_d VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+xseriesp0 p0 p1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+xlegp1a p1 legp1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+xlegp1b legp1 t1_d VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+xseriesp1 p1 p2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+xlegp2a p2 legp2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+xlegp2b legp2 t2_d VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+xseriesp2 p2 p3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+xlegp3a p3 legp3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+xlegp3b legp3 t3_d VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+xseriesp3 p3 p4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+xlegp4a p4 legp4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+xlegp4b legp4 t4_d VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+xseriesp4 p4 vq_p VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+xlegp5a vq_p legp5 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+xlegp5b legp5 t5_d VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+* pull toward mid-supply through R/5, so the output moves one sixth of the ladder
+xtopp vq_p VDD VSS sky130_fd_pr__res_xhigh_po w=1.41 l=28
+xbottomp vq_p VSS VSS sky130_fd_pr__res_xhigh_po w=1.41 l=28
+
+* r-2r ladder, (64 - code)/64 of the supply
+* inverted legs, and the termination to VDD adds one step
+* unit resistor about 100 kohm, and every 2R is two units in series for matching
+xtermna n0 termn VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+xtermnb termn VDD VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+xlegn0a n0 legn0 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+xlegn0b legn0 t0_b VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+xseriesn0 n0 n1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+xlegn1a n1 legn1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+xlegn1b legn1 t1_b VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+xseriesn1 n1 n2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+xlegn2a n2 legn2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+xlegn2b legn2 t2_b VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+xseriesn2 n2 n3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+xlegn3a n3 legn3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+xlegn3b legn3 t3_b VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+xseriesn3 n3 n4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+xlegn4a n4 legn4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+xlegn4b legn4 t4_b VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+xseriesn4 n4 vq_n VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+xlegn5a vq_n legn5 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+xlegn5b legn5 t5_b VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+* pull toward mid-supply through R/5, so the output moves one sixth of the ladder
+xtopn vq_n VDD VSS sky130_fd_pr__res_xhigh_po w=1.41 l=28
+xbottomn vq_n VSS VSS sky130_fd_pr__res_xhigh_po w=1.41 l=28
+.ends qtrim_dac

@@ -1,0 +1,263 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import loop  # noqa: E402
+
+
+def run_bench(args, env_extra, tmp_path):
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    env.update(env_extra)
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "loop.py"), *args], env=env,
+                          cwd=tmp_path, capture_output=True, text=True, timeout=60)
+
+
+# judging an ngspice log
+
+DONE = "No. of Data Rows : 100\nbinary raw file \"loop.raw\"\n"
+
+
+def test_log_clean():
+    assert loop.judge_log("Note: Starting dynamic gmin stepping\n" + DONE) == ([], [])
+
+
+def test_log_varactor_overflow_is_a_note():
+    bad, notes = loop.judge_log("Error: 1193.32 out of range for cosh\n" + DONE)
+    assert bad == [] and "cosh" in notes[0]
+
+
+def test_log_singular_matrix_then_stepping_completes():
+    log = ("Warning: True gmin stepping failed\nNote: Starting source stepping\n"
+           "Warning: singular matrix:  check node x.t5\nNote: Source stepping completed\n" + DONE)
+    bad, notes = loop.judge_log(log)
+    assert bad == [] and "singular" in notes[0]
+
+
+def test_log_singular_matrix_left_standing_fails():
+    log = "Note: Source stepping completed\nWarning: singular matrix:  check node x.t5\n" + DONE
+    assert loop.judge_log(log)[0]
+
+
+def test_log_failures():
+    assert loop.judge_log("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n" + DONE)[0]
+    assert loop.judge_log("Error: unknown subckt: xyz\n" + DONE)[0]
+    assert loop.judge_log("Error: 3.0 out of range for exp\n" + DONE)[0]
+    assert loop.judge_log("Note: Simulation executed from .control section\n")[0] == ["no data was written"]
+
+
+# picking the bank code
+
+def test_pick_code_nearest():
+    codes = {6: (1.96e9, 1.96e9), 7: (1.99e9, 1.99e9), 8: (2.02e9, 2.02e9)}
+    assert loop.pick_code(codes, 2.0e9) == 7
+    assert loop.pick_code(codes, 2.012e9) == 8
+
+
+def test_pick_code_either_order():
+    high_first = {9: (2.05e9, 0), 3: (1.90e9, 0), 5: (1.97e9, 0)}
+    low_first = {3: (1.90e9, 0), 5: (1.97e9, 0), 9: (2.05e9, 0)}
+    assert loop.pick_code(high_first, 1.96e9) == 5
+    assert loop.pick_code(low_first, 1.96e9) == 5
+
+
+def test_pick_code_empty_fails():
+    with pytest.raises(loop.BenchError):
+        loop.pick_code({}, 2e9)
+
+
+# transistor count
+
+NETLIST = """
+.subckt inv a y vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+.ends inv
+.subckt buf a y vdd vss
+x1 a m vdd vss inv
+x2 m y vdd vss inv
+xc m vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+.ends buf
+.subckt top a y vdd vss
+x1 a n vdd vss buf
+x2 n y vdd vss inv
+r1 n vss 1k
+.ends top
+"""
+
+
+def test_count_transistors_hierarchy():
+    assert loop.count_transistors(NETLIST, "top") == 6
+    assert loop.count_transistors(NETLIST, "buf") == 4
+
+
+def test_count_transistors_missing_top():
+    with pytest.raises(loop.BenchError):
+        loop.count_transistors(NETLIST, "malquad_top")
+
+
+# direction of the tracking loop from the preset detuning
+
+def ramp(slope):
+    t = np.linspace(0, loop.T_STOP, 2000)
+    return t, 0.9 + slope * t
+
+
+def test_tune_direction_sign():
+    # core 10 mhz fast with frequency falling as vtune rises: vtune must rise
+    t, v = ramp(2e6)
+    assert loop.tune_direction(t, v, -60e6, 10e6)[0] == 1
+    assert loop.tune_direction(t, v, 60e6, 10e6)[0] == -1
+    assert loop.tune_direction(t, v, -60e6, -10e6)[0] == -1
+    t, v = ramp(-2e6)
+    assert loop.tune_direction(t, v, -60e6, 10e6)[0] == -1
+    assert loop.tune_direction(t, v, 60e6, 10e6)[0] == 1
+
+
+def test_tune_direction_move_in_window():
+    t, v = ramp(2e6)
+    move = loop.tune_direction(t, v, -60e6, 10e6)[1]
+    assert move == pytest.approx(2e6 * (loop.TUNE_WINDOW[1] - loop.TUNE_WINDOW[0]), rel=0.01)
+
+
+def test_tune_direction_static_fails():
+    t, v = ramp(0.0)
+    with pytest.raises(loop.BenchError):
+        loop.tune_direction(t, v, -60e6, 10e6)
+
+
+def test_tune_direction_needs_a_detuning():
+    t, v = ramp(2e6)
+    with pytest.raises(loop.BenchError):
+        loop.tune_direction(t, v, -60e6, 0.5e6)
+
+
+# the order latch
+
+def latch(order, valid, t=None):
+    t = np.linspace(0, 20e-9, 401) if t is None else t
+    return {"time": t, "v(order)": np.asarray(order, float) * np.ones_like(t),
+            "v(valid)": np.asarray(valid, float) * np.ones_like(t)}
+
+
+def test_read_order_both_states():
+    assert loop.read_order(latch(1.8, 1.8), 1.8, 12e-9, 16e-9) is True
+    assert loop.read_order(latch(0.0, 1.8), 1.8, 12e-9, 16e-9) is False
+
+
+def test_read_order_not_valid_fails():
+    with pytest.raises(loop.BenchError):
+        loop.read_order(latch(1.8, 0.0), 1.8, 12e-9, 16e-9)
+
+
+def test_read_order_changing_fails():
+    t = np.linspace(0, 20e-9, 401)
+    data = latch(0.0, 1.8, t)
+    data["v(order)"] = np.where(t < 14e-9, 0.0, 1.8)
+    with pytest.raises(loop.BenchError):
+        loop.read_order(data, 1.8, 12e-9, 16e-9)
+    # the same flip before the window is no change inside it
+    assert loop.read_order(data, 1.8, 14.5e-9, 16e-9) is True
+
+
+def test_read_order_missing_vector_fails():
+    data = latch(1.8, 1.8)
+    del data["v(valid)"]
+    with pytest.raises(loop.waves.WaveError):
+        loop.read_order(data, 1.8, 12e-9, 16e-9)
+
+
+# the bank search
+
+def curve(code):
+    return 2.2e9 - 28e6 * code
+
+
+def test_bank_search_nearest():
+    assert loop.bank_search(curve, curve(6) - 5e6) == 6
+    assert loop.bank_search(curve, curve(6) - 23e6) == 7
+
+
+def test_bank_search_ends():
+    assert loop.bank_search(curve, curve(0)) == 0
+    assert loop.bank_search(curve, curve(15)) == 15
+
+
+def test_bank_search_counts_each_code_it_keeps():
+    seen = []
+
+    def measured(code):
+        seen.append(code)
+        return curve(code)
+    code = loop.bank_search(measured, curve(9) + 3e6)
+    assert code == 9
+    assert {8, 9} <= set(seen) and len(set(seen)) <= 6
+
+
+def test_bank_search_out_of_reach():
+    with pytest.raises(loop.BenchError):
+        loop.bank_search(curve, curve(0) + 1e6)
+    with pytest.raises(loop.BenchError):
+        loop.bank_search(curve, curve(15) - 1e6)
+
+
+def test_bank_search_rising_curve_fails():
+    with pytest.raises(loop.BenchError):
+        loop.bank_search(lambda c: 1.8e9 + 28e6 * c, 2.0e9)
+
+
+# wrong input stops the bench
+
+def test_missing_netlist(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice\n")
+    result = run_bench(["loop"], {"SIGNOFF_HEADER": str(header), "SIGNOFF_CORNER": "tt",
+                                  "SIGNOFF_NETLIST": str(tmp_path / "absent.spice"),
+                                  "SIGNOFF_DIR": str(tmp_path)}, tmp_path)
+    assert result.returncode != 0
+    assert "SIGNOFF_NETLIST" in result.stderr and "cannot be read" in result.stderr
+
+
+def test_empty_netlist(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt sky130\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    result = run_bench(["loop"], {"SIGNOFF_HEADER": str(header), "SIGNOFF_CORNER": "tt",
+                                  "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path)}, tmp_path)
+    assert result.returncode != 0
+    assert "empty" in result.stderr
+
+
+def test_netlist_without_a_cell(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt sky130\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bias a b\n.ends bias\n")
+    result = run_bench(["loop"], {"SIGNOFF_HEADER": str(header), "SIGNOFF_CORNER": "tt",
+                                  "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path)}, tmp_path)
+    assert result.returncode != 0
+    assert "no subcircuit cml_rx" in result.stderr
+
+
+def test_unknown_corner(tmp_path):
+    result = run_bench(["loop", "--corner", "sf_cold"], {}, tmp_path)
+    assert result.returncode != 0
+    assert "unknown corner 'sf_cold'" in result.stderr
+
+
+def test_wrong_kit(tmp_path):
+    result = run_bench(["loop", "--kit", "nokit"], {}, tmp_path)
+    assert result.returncode != 0
+    assert "kit 'nokit' is not supported" in result.stderr
+
+
+def test_wrong_kit_from_environment(tmp_path):
+    result = run_bench(["tuning"], {"SIGNOFF_KIT": "nokit"}, tmp_path)
+    assert result.returncode != 0
+    assert "nokit" in result.stderr

@@ -1,0 +1,66 @@
+# Malquad design description
+
+Malquad takes the link's forwarded clock (3.9 to 4.1 GHz) through a limiting CML receiver into two
+Pierce injection-locked cores. Each core divides by 2, and the two are injected in antiphase, so core B
+settles 90 degrees behind core A. The drain and gate of a core swing in antiphase, which gives the
+complementary pair: core A makes I and Ib, core B makes Q and Qb, each through a CML-to-CMOS buffer.
+
+A 4-bit MIM bank, chosen by a count of the prescaled output against the 100 MHz reference with injection
+off, puts both tanks near half the input frequency. A tracking loop then holds core A at zero detuning,
+the middle of its locking range. The averaged equations of the reference design (Oscillator Modeling
+and Phase Noise, section 2.3 and its appendix) give cos(2 theta0) proportional to the detuning in lock,
+so the locked phase itself reads the detuning. The sampling phase detector samples the input at core A's
+rising crossing and a transconductance pump integrates the sample onto the common varactors. Core B is
+not sensed; the quadrature trim detunes it.
+
+## Blocks
+
+| cell | file | function |
+|---|---|---|
+| bias | cells/bias.spice | constant-gm reference, one 50 uA current a consumer, vd_rep (a replica of the core's M1 that presets vtune) |
+| cml_rx | cells/cml_rx.spice | 100 ohm termination, four limiting CML stages with swing control, missing-edge ck_ok |
+| ilfd | cells/ilfd.spice | two pierce_core, two inj_gm; the block to be drawn |
+| pierce_core | cells/pierce_core.spice | M1, PMOS feed, fixed capacitors, bank, four varactor slices on a ladder, trim varactors |
+| cap_bank | cells/cap_bank.spice | 4-bit binary MIM bank, back-to-back pairs with a middle switch |
+| inj_gm | cells/inj_gm.spice | tail-fed NMOS pair into the core's drain, tail steered to an idle pair when disabled |
+| coil_pi | cells/coil_pi.spice | lumped pi model of the tank coil, Q 11 at 2 GHz, outside the drawn block |
+| spd | cells/spd.spice | replica CML stage on rx, CML slicer on core A (and a dummy on core B), CMOS track-and-hold |
+| cp | cells/cp.spice | transconductance pump, frozen when ck_ok is low |
+| lpf | cells/lpf.spice | C1 integrator, R2-C2 ripple pole, preset gates to vd_rep |
+| order | cells/order.spice | CML flip-flops on both crossings of core A, data from core B; order and valid |
+| qtrim_dac | cells/qtrim_dac.spice | 6-bit complementary trim DAC for the trim varactors |
+| qdet | cells/qdet.spice | XOR/XNOR and phase averages, mux, clocked comparator, chop |
+| cml2cmos | cells/cml2cmos.spice | PMOS-input CML stage, inverters, swap, 4-bit duty DAC |
+| tspc_div32 | cells/tspc_div32.spice | five TSPC toggle stages on Q |
+| malquad_top | cells/malquad_top.spice | every block with the two coils |
+
+## Start-up and calibration sequence
+
+The logic (SystemVerilog, not built yet) runs the following order at cold start.
+
+1. Bias and receiver settle; injection is off (inj_en low) and vtune is preset to vd_rep.
+2. The bank search counts div in its own domain against 512 reference cycles and steps the bank by
+   binary search, keeping the nearer of the last bracket's two codes.
+3. Injection is enabled and the tracking loop is released. The order latch is read after equal valid
+   samples, and swap_q is set if I lags Q.
+4. The duty trims of both buffers run with injection locked. Trimming free-running cores would leave the
+   injected 4 GHz component's duty shift (about 0.75%, 2.7 degrees on one spacing) in the final phases.
+5. The quadrature trim runs last.
+
+The duty and quadrature trims share one chopped comparator. Each trim completes one SAR search in each
+chop state and applies the mean of the two final codes. Two decisions per bit, one in each chop state,
+give no information where the error is smaller than the comparator's offset.
+
+After a relock that flipped a core, the trims run again in the background. They start from the retained
+codes and move one LSB at a time, never restarting a SAR, so the live phases stay within 3 degrees while
+the samplers receive data. The relock figure requires the phases to stay within 3 degrees for as long as
+these trims run.
+
+## Relock
+
+On sleep exit the cores restart from the retained codes. ck_ok freezes the detector and pump within
+2 ns of the clock stopping. A 2:1 divider locks in either of two states 180 degrees apart, and during a
+100 ns gap mismatch and trim detuning let the cores drift apart, so one core can return in the other
+state alone. The relock figure is therefore the worst over return phases of core A and core B taken
+independently, with the order latch, synchroniser and swap in the run, and the sweep must include cases
+where swap_q changes.

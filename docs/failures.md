@@ -1,0 +1,303 @@
+# Design failures
+
+Each failure met while designing, with its cause and fix, by block. An entry marked open is not
+fixed; its row or part stands in signoff/pending.
+
+## Cores, bank and injection
+
+### Varactor Q of 3 at 2 GHz (pierce_core)
+The first tuning slices used cap_var_lvt at w=10 l=0.5. The kit model gives a Q of 2.9 at 2 GHz
+at the middle of the C-V step, because its series resistance grows with the gate's width over its
+length. At 10% of the tank capacitance that alone would have pulled the tank Q from 11 to about 9.
+Fix: w=2 l=0.25 unit varactors repeated with the kit's vm parameter (Q 11 at the worst bias, 16 to
+160 elsewhere, capacitance ratio 2.9).
+
+### Floating fixed capacitors stopped the core (pierce_core)
+To raise the 4 GHz impedance at the gate, the fixed Pierce capacitors were moved into a floating
+pair across d and g, leaving only device and coil parasitics (about 0.4 pF a node) to ground. The
+core did not start. With little capacitance to ground, the current M1 drives into d raises a common
+mode that reaches g in quadrature, and the loop phase has no solution. A two-node linear model
+(L1, floating C, grounded C, tank loss) shows that oscillation needs at least about 0.8 pF a node to
+ground at 3 nH. Fix: the fixed capacitors go back to ground.
+
+### Injection into the drain barely locks (inj_gm, pierce_core)
+The tail-fed pair puts its 4 GHz current into d, where the tank capacitance makes about 10 ohm, and
+only about 1/7 of the drain's 4 GHz voltage reaches the gate, where M1's second-order term mixes it
+with the 2 GHz swing. For the one-sided lock range this gives roughly (f0/2Q) times a2 R Vg(4 GHz),
+a few MHz at 2.25 mA of tail, against 30 MHz wanted. benches/lockrange.sp (tt, 27 C, 0.7 Vppd on
+rx, code 0111) found no lock at 2.7 MHz of output detuning on either side. These scratch variants
+were run with the same bench and did no better: injection into g instead of d, a 6 nH coil with the
+tank scaled to keep 2 GHz, and a fixed capacitance split with only about 1 pF a node to ground.
+A variant outside the present architecture locked: an NMOS across d and g (60 um, gate AC-coupled
+from rx and biased at 1.3 V, no tail current) held lock from about 16 MHz below to more than
+40 MHz above its injection-off frequency, so its one-sided range is about 30 MHz or more (the
+upper edge was not reached). At 40 um and 1.2 V it was about 19 MHz. Open: the
+injection scheme needs a decision, since that device is not a transconductor into the drain and
+the model's injection term would change.
+
+### Core bench read garbage frequencies (benches/core.sp)
+Two slips in the control script: a meas counted rise=30 past the end of a 16 ns run, so it failed
+and kept a stale value, and `f$t[$c]` was read by ngspice as an index into the variable t, so every
+code wrote the same scalar. Fix: every meas starts from a zeroed value and a failure stops the run
+with exit code 1; vector names are built as `f{$t}[$c]`.
+
+### Tuning slices drift after start-up (pierce_core, benches/core.sp)
+The slice gates are AC-coupled, so when the tank mean falls from 0.81 V at rest to about 0.65 V
+while oscillating, the gates step down by about 0.14 V and recover through 20 kohm with an 18 ns
+time constant, which moved the frequency by several MHz during a short run. Fix in the bench: the
+tanks start at their oscillating mean through .ic, so the coupling caps hold the right charge from
+the start. In the product the error is gone long before the first count window.
+
+## Direct injection and the vtune preset
+
+### The vtune preset tracked the wrong thing (bias)
+vd_rep was a slice of M1 at the core's current density, so it followed M1's VGS. The tuning
+varactors are AC-coupled from the tank, their gates take vtune's DC through 40 kohm and their
+wells sit on the core's resistor ladder of VDD, so the middle of the common span is a fixed
+fraction of VDD (the C-V steps sit at 1/12, 3/12, 5/12 and 7/12 of VDD plus about 0.3 V) and
+has nothing to do with M1. Fix: vd_rep is a divider of the ladder's own xhigh resistor at half of
+VDD, switched at both ends so the halves stay equal and it draws nothing when disabled.
+
+### A bias divided from VDD lost lock at ss (inj_gm)
+The switch's gate bias was 13/18 of VDD (1.30 V at tt) from an xhigh divider, 60 um switch.
+benches/lockrange.sp gave 33 MHz one-sided at tt, 55 MHz at ff (-40 C, 1.89 V) and no lock at
+all at ss (125 C, 1.71 V, 0.62 Vppd from the receiver) at offsets from -10 to +25 MHz. The switch
+conducts only near the tank's swing peaks, so its injection goes steeply with the gate bias over
+the tank's mean and its own threshold; a divider of VDD gives 1.235 V at ss against 1.365 V at
+ff while the tank's mean barely moves between those corners. Fix taken: 14/18 of VDD (1.33 V at
+ss), which locked from -10 to +40 MHz at ss (25 MHz one-sided) and from -24 to +71 MHz at tt.
+Open: the spread over corners calls for a bias that tracks the switch's threshold and mobility
+(a diode replica of the tank and of the switch on a current that goes as the mobility), not a
+fixed fraction of VDD.
+
+### Lock-range bench read no receiver swing (benches/lockrange.sp)
+`meas ... v(x0.rxp,x0.rxn)` does not find nodes inside a subcircuit instance, so rx_vppd read 0.
+Fix: the difference is formed first with `let` and measured as a vector.
+
+## Receiver, bias and prescaler
+
+### Replica amplifier could not reach its input common mode (cml_rx)
+The first swing replica forced VDD minus the replica node to a share of VDD with an NMOS pair and a
+PMOS mirror load. With inputs at 1.4 to 1.8 V the pair sat in triode, because the kit's pfet_01v8
+needs about 1.0 to 1.2 V of VSG at these currents, and the loop settled with 5 uA in the tails.
+Fix: the replica is referenced to VSS. A PMOS source drives the eight-load resistor string, a
+low-Vt PMOS pair compares its top with a tap at 2/9 of VDD, and the current is mirrored into the
+NMOS diode that sets every tail.
+
+### Replica gate pulled high while enabled (cml_rx)
+The PMOS that parks the replica gate at VDD was driven from the inverted enable, so it conducted in
+normal operation and the tails carried no current. Fix: its gate is en.
+
+### Three stages did not limit at 4 GHz (cml_rx)
+Two gain stages and the output stage gave 0.41 Vppd at 200 mVppd source swing. The output stage's
+gain at 4 GHz is about 1 with 100 fF a side, so its input must already be fully switched, and at
+ss (125 C) each gain stage gives only about 1.8 to 2.1 at 4 GHz. Fix: three low-Vt gain stages at
+0.7 V swing ahead of the output stage (3.6 mA at tt, above the 3 mA plan).
+
+### Missing-edge detector stuck low at ss (cml_rx)
+The rectifier read the rx outputs in moderate inversion against twice its idle current. At ss the
+toggling current only matched the source and det sat at 1.0 V, so ck_ok never rose. Fix: taps moved
+to the stage 4 outputs (larger swing, no load on rx), rectifier devices biased in weak inversion
+(4 um at 12.5 uA), source at 1.5 times the idle current.
+
+### ck_ok fell 3.5 to 4 ns after the input stopped (cml_rx)
+A MIM on det, a 300 ps coupling time constant and a mid-rail first inverter made det slow to
+cross. Fix: no capacitor on det, a 150 ps coupling time constant and a first inverter that trips
+near 0.6 V. Latency 1.2 to 1.8 ns over the three corners.
+
+### Disabled receiver drew 120 uA (cml_rx)
+With en low the divider switch sat at the top, tap fell to VSS and the replica pair conducted from
+the parked gate through the mirror diode. Fix: the divider switch is at the bottom, so tap rises to
+VDD and turns the pair off. 1.6 nA with en low at tt.
+
+### Start-up device failed model checks at ss (bias)
+The start-up pull-up (pfet 0.42/20) falls in a model bin whose ss parameters give Pclm < 0, a fatal
+BSIM check at 125 C. Fix: 1/8.
+
+### A supply ramp did not exercise the start-up (bias bench)
+ngspice uses a source's dc value for the transient's operating point, so a ramped supply still
+started the reference from its biased state. Fix: the bench starts the transient with uic. With the
+start-up device removed the outputs stay at 0.1 nA, which confirms the bench sees the zero state.
+
+## Tracking path
+
+### Clock inverters too weak to square the slicer
+The first sampling clock (slicer, then self-biased inverters of the standard 1.8 V devices) reached its
+switches about 200 ps after core A's crossing: the slicer's 0.4 V swing left the inverters 0.2 V of
+overdrive (threshold about 0.7 V) and the first inverter also drove the second stage's gate.
+Fix: 2.4k slicer loads (0.6 V a side), low-threshold NMOS in the clock inverters, and the second
+stage's gate taken from ckb, not from the first inverter.
+
+### Replica and slicer tails in triode
+With standard-threshold pairs (0.72 V threshold at 0.15 um) the pair's source sat at 0.1 V and the
+tails ran at 135 uA instead of 250 uA. Fix: low-threshold pairs (W 6 um) and the input bias raised
+from half supply to 0.56 of supply.
+
+### Pump tails and output mirrors out of saturation
+First cut: standard PMOS mirrors at L 1 um needed 1.36 V of source-gate voltage, the pair's tails ran at
+0.14 V, and gm fell to 114 uS with 2 to 7 uA of offset at the vtune ends. Fix: wider bias diode and
+tails, low-threshold PMOS mirrors W 40 L 2, NMOS fold W 16 L 2. gm is 185 uS at tt. The offset is still
+-2.8 uA at out = 1.5 V (tt) and -7 uA at ss: see the open problem below.
+
+### Open: the SPD's phase offset moves 78 ps over corners (not fixed)
+benches/spd.sp gives psi = 114 ps at tt, 82 ps at ff -40 C, 160 ps at ss 125 C (input ps at 4 GHz).
+The null budget in the architecture is +-8 ps. Cause: the sampling edge comes through the slicer and then
+the CMOS clock converter (AC coupling, two inverters), about 170 ps at tt; the replica stage
+matches the slicer only, so the converter's delay, which scales with the corner, is not cancelled.
+The sample's amplitude also moves 0.10 to 0.27 V (ss to ff) because the 2.4k replica stage is
+bandwidth-limited at 4 GHz. Candidate fixes, not tried: take the sampling edge straight from the CML
+level (a current-steered sampler whose tail is switched by the slicer pair, so the clock path is one
+matched CML stage); or pass the replica's output through the same AC-coupled self-biased inverter,
+used as a linear stage, so both paths carry one converter stage.
+
+## SPD null
+
+### The sampling phase moves 94 ps over corners (spd, open)
+benches/spd.sp with tank-like cores (0.65 V dc, 0.45 V peak, b lagging a by 90 deg) and a 0.75 Vppd
+rx gives psi = -2.3 deg (-1.6 ps) at tt, +71.9 deg (+49.9 ps) at ss 1.71 V 125 C and -62.8 deg
+(-43.6 ps) at ff 1.89 V -40 C, against the specification's +-8 ps. The summing slicer set the
+nominal phase right; the spread is the clock path's delay that the data path does not carry.
+Measured at phase 0 (rising crossings, after core a's): the slicer sum crosses 155 to 159 ps after a
+at every corner, the replica delays rx by 64 to 70 ps, but the clock converter (spd_clock, ac
+coupling and two self-biased inverters) adds 177 ps at tt, 208 ps at ss and 141 ps at ff (+31/-36 ps).
+The rest of the spread is the track-and-hold: the held sample's amplitude is only 13 mV at tt,
+3.5 mV at ss and 28.7 mV at ff out of a replica swing of 106 to 130 mVppd, so the first stage acts
+as a low-pass well below 4 GHz whose lag changes with the corner.
+Fix (proposed, not made): take the sampling edge at the CML level so the clock path is the slicer
+alone, matched by the replica; and widen the first stage's tracking bandwidth (a larger switch or a
+replica output common mode the NMOS half can pass) so its lag is small and corner-independent.
+
+### String tests in the control language are always false (benches/spd_null.sp)
+`if "$which" = "centre"` never held in ngspice-45, so both phase look-ups would have read the null's
+frequency and printed a null offset of zero. Fix: loop over numbers (`foreach which 0 1`).
+
+### Core b locked ahead of a in part of the sweep (benches/spd_null.sp)
+Kicked a quarter period after core a, core b still locked 90 deg ahead of a at 2025 and 2065 MHz
+(it lagged at 1985 MHz): which of the divider's two states each core takes depends on the input's
+phase at the kick. With swap low the slicer then crosses half an rx period early and the sample's
+sign flips, so the first run's zero crossing was false. Fix: the bench reads b's lag at every point
+and negates the sample where b leads, as the logic's swap would. Not yet rerun after the fix.
+
+## Output buffers, trim DAC and detector
+
+### Standard PMOS could not carry current at the tank's common mode (cml2cmos)
+With the gates at 0.75 to 0.9 V and the tail near VDD, a pfet_01v8 of 8 um carried about 0.1 mA at
+VSG 0.9 V, so the pair would need tens of fF on each tank node. Fix: pfet_01v8_lvt pair (6 um,
+0.35 um, about 12 fF a tank node), bulk tied to the common source, and the tail allowed to go into
+triode at the crossings.
+
+### First cut held 35% duty on both outputs (cml2cmos)
+The CML stage gave 0.5 V of swing into AC-coupled slicers biased from a replica inverter. The
+slicers did not swing rail to rail and their output was not symmetric about the next trip point,
+so out and out_b were both high for only 35% of the period. Fix: 3 kohm loads (0.6 to 0.8 V
+swing), slicers self-biased through their own feedback resistor, a cross-coupled gain stage and
+PMOS/NMOS width ratio 2.5 throughout. With the final cell and the code at mid, duty is 48.5% (tt),
+49.6% (ss) and 48.4% (ff).
+
+### Multi-finger devices gave the wrong current (cml2cmos)
+The duty DAC's binary weights were drawn as one device with nf = 2, 4 and 8. In ngspice with the
+kit's models a 4 um NMOS with nf = 4 carried 14 uA where nf = 1 carried 55 uA, so the eight units
+of the top bit did not match the eight units on the other side, and at the mid code out and out_b
+differed by 0.9%. Fix: nf = 1 on every device, and each weight is built from repeated unit
+instances.
+
+### DAC switches on the slicer input split the outputs' duty (cml2cmos)
+With the DAC's steering switches on the AC-coupled slicer input, the switches and the sinks' drain
+capacitance were charged and discharged through a nonlinear switch every cycle. At the mid code
+out and out_b differed by 0.33% (0.41% with the DAC's currents set to zero), and the 0111 to 1000
+step moved duty by 0.61% where the next step moved it by 0.09%. Fix: the feedback
+resistor is split in two and its middle bypassed by 50 fF, and the DAC injects there. Mid code now
+gives equal duty on both outputs, and a step is 0.25% (tt) and 0.29% (ss) in the final cell.
+
+### Bias pin too high (cml2cmos)
+The 2 um / 1 um diode held ib at 1.05 V at 50 uA, above the 0.4 to 0.9 V the bias cell expects.
+Fix: 8 um / 1 um, pin at 0.80 V (tt).
+
+### Mismatch moved duty by 1% (sigma) at ss (cml2cmos)
+At ss (125 C, 1.71 V) the slicer, the stage after the swap and the driver each saw sine-like edges,
+so 10 mV of threshold mismatch in any of them moved duty by about 0.5%. Over eight mismatch
+samples the worst phase reached 47.8% and 52.4%. Fix: a gain stage between the slicers and the
+swap, larger slicer and gain devices (3 um / 7.5 um), 2.0 mA at tt. Over 16 samples at ss the four
+phases stayed between 48.3% and 50.9%.
+
+### XOR averages were 8 deg apart at zero error (qdet)
+The first detector used plain and-or-invert gates straight on the phases. They did not reach VDD
+at 4 GHz, and because I and Q sat at different places in the stacks the XOR and XNOR averages were
+0.82 V and 0.53 V at 95 deg instead of 0.95 V and 0.85 V. Fix: each stack split in two with its
+order swapped, so that exchanging I with Q leaves the gates unchanged, and an inverter after each
+gate. At 90 deg the two gate outputs now average within 0.6 mV of each other (tt and ss).
+
+### Detector drew 1.5 mW (qdet)
+Buffers on all four phases ahead of full-size gates switched about 1.5 mW at tt, three times the
+budget. Fix: the gates sit on the phases directly at half width, and the duty averages take the
+phases through their resistors. The cell draws 0.44 mW at tt with the comparator clocked at
+50 MHz, and each phase sees about 10 fF.
+
+### Detector bench took 4.7 minutes (qdet)
+Four runs of 345 ns at 5 ps steps. Fix: 50 ns averages (the short end of the allowed range), runs
+of 305 ns, and 10 ps steps, which the ideal pulse phases allow.
+
+## Measurements (benches/waves.py)
+
+### A dropped edge passed the spacing check
+Cause: rejecting any spacing over 1.5 periods misses a dropped edge when the true spacing is under
+180 deg (90 + 360 deg reaches only 1.25 periods). Fix: each phase's own edge intervals inside the
+window must lie between 0.5 and 1.5 periods of I, and edge counts must match I's within one.
+
+### Spacings near 0 deg read biased
+Cause: pairing each edge with the first edge of the next phase after it skips edges that arrive
+early; with Q alternately 1 deg early and 1 deg late it read 1 deg instead of 0. Fix: edges are
+paired by index from the first pair, and a gap that differs from the first by more than half a
+period fails.
+
+## Closed loop and its bench
+
+### Cores never started in the bring-up deck (benches/bringup)
+The behavioural cores sat at their operating point: ngspice's devices are silent, so nothing
+disturbed the balance. Fix: a current kick into each tank at the start of every tuning and loop
+deck. The same kick starts the transistor cores.
+
+### The behavioural loop stalled on ideal switches (benches/bringup)
+The stand-in bank, track-and-hold and varactor of benches/bringup/behavioural.spice made trap
+integration take time steps of 1e-23 s at each switching edge. Fix: the bring-up decks run with
+gear integration; the transistor decks keep trap. The bring-up's injection is a switched conductance
+with no fitted size, and the behavioural loop does not lock with it: the bring-up is kept as a
+structural check of the deck and no figure is taken from it.
+
+### Codes stepped in one transient read wrong frequencies (benches/loop.py)
+The first tuning run stepped the bank code every 3 ns within one transient. A bit that turns off
+leaves its middle nodes at ground until the 50 kohm pulls recharge them, tens of ns later, so the
+bank read codes with bits still partly in. Fix: one short run for each code that the search visits,
+each started with the tanks at their oscillating mean (.ic) so the tuning slices do not drift.
+
+### A harmless kit message failed the loop deck (benches/loop.py)
+ngspice printed 'Error: 1193.32 out of range for cosh' and went on: the first Newton attempt at the
+operating point overflows the kit varactor's log(cosh()) before gmin stepping takes over. The error
+scan treated the line as a failure. Fix: such lines are counted and reported on stderr, and every
+other error line still fails the run.
+
+### The held sample sat at its extreme with direct injection (spd)
+In the first closed loop with direct injection the sample stayed at -0.18 V, its most negative
+value, for the whole run while vtune ran toward a rail, and a frequency step barely moved it. With
+the injection device across the tank the lock range's middle lies 90 deg of input away from where
+the first SPD sampled (core A's crossing). Fix: the SPD's slicer adds core A and core B, which move
+its crossing 45 deg of output later.
+
+### Core B may lock ahead of core A (spd, benches/loop.py)
+Started the same way, core B locked 90 deg behind core A in one run and 90 deg ahead in another. The
+summing slicer then crosses on the wrong side of A and the loop's sign flips. Fix: the slicer takes
+-B through a crossbar when swap_q is set, and the loop bench reads the order latch in a 16 ns probe
+run and starts the loop deck with swap_q as the logic would leave it.
+
+### The null sat at the lock range's upper edge (spd, attempts 1 to 3, open)
+Attempt 1, equal weights of A and B: at tt the sample was +36 mV with the core 7.5 MHz fast and
+vtune moved toward zero detuning (benches/loop.py at tt), but the core-plus-SPD points of benches/spd_null.sp
+put the null near the upper edge of the lock range, about 40 ps of input from its middle. Attempt 2,
+the same slicer with swap_q set for a run where B led A (t7): the sample stayed positive and vtune
+moved away from zero detuning (benches/loop.py at tt). Attempt 3, 0.28 of A added to B (74 deg of output after A, benches/loop.py at tt): the
+sample sits within 3 mV of zero near the middle of the lock range, but its change with a 5 MHz
+frequency step is only 0.3 mV, about a tenth of the ideal-source bench's gain, and vtune's move from
+the preset reads away from zero detuning (tune_sign -1). The reference for zero detuning in that
+figure is the free-running frequency with injection running far from lock, which lies about 15 MHz
+above the lock-range middle that benches/lockrange.sp finds at tt, so the sign itself is uncertain.
+Open: the sample's gain in the loop and a zero-detuning reference that is the lock range's middle.

@@ -1,0 +1,29 @@
+# Design review: findings and their coverage
+
+Each finding of the plan's review (R1 to R13), the findings raised since (R14 and later), and the
+cases of the second review of the plan (S1 to S4) are listed with the test or run that covers them.
+"Not built yet" means the part that the finding concerns does not exist; such parts are listed in
+signoff/pending. A run named `benches/X.sp` is a plain deck; `loop.py` is `benches/loop.py loop`
+(run by `make run` at tt, and by `signoff run` at every corner).
+
+| finding | covered by | status |
+|---|---|---|
+| R1 band-search count aliases | logic bench with known counts at 1.95 and 2.05 GHz and both bank ends | not built yet (logic) |
+| R2 SPD null moves with buffer delay | `benches/spd.sp` (psi against phase, tt ss ff); core-plus-SPD null run | open: psi moves 82 to 160 ps over corners (ideal-source bench, before the summing slicer); the core-plus-SPD run is not built yet |
+| R3 search residual against span and lock range | `benches/core.sp` (each code's span above and below the preset); `benches/lockrange.sp` | spans printed at tt; lock range see the datasheet; one code's drift from -40 to 125 C not run; the model case is not built yet |
+| R4 tracking-loop gain spread | model bandwidth and peaking at both span ends and end bands | not built yet (model); varactor flatness missed (Kv within 15% only from 0.55 to 1.25 V); pump not biased from a gm x a2 replica |
+| R5 trim LSB and span | quad rows at 200 and 600 mVppd over mismatch | not built yet (quad bench, logic) |
+| R6 order at 2 GHz | `benches/order.sp`: I leading and lagging, 75 and 105 deg | reads right at tt, ss 125 C, ff -40 C at 2.0 GHz; 1.95 and 2.05 GHz and the other temperature ends not run |
+| R7 model core against built core | loop.py prints the transistor figures; model comparison | not built yet (model) |
+| R8 pump through a clock gap | `benches/ckok.sp` (latency); spd freeze | ck_ok falls within 1.8 ns at tt, ss, ff; direct injection carries no DC, so the core's bias is the same with injection on, off or a static input; model relock not built yet |
+| R9 four spacings see duty | loop.py prints all four spacings and each duty; `benches/buffer.sp` | measured at tt in the loop; duty trims not built yet (logic) |
+| R10 switches at rx's common mode, kickback, sampling edge | spd: CMOS track-and-hold behind the replica stage, rising crossing | built; kickback into the cores not measured apart |
+| R11 lock detector counts core B only | logic bench | not built yet (logic) |
+| R12 vtune couples the cores | series 5 kohm and 2 pF MIM on vtune in each core | built; coupling not measured apart |
+| R13 lock range centred on the measured free-running frequency | loop.py picks the code from measured frequencies with the measured pull of injection | built |
+| R14 injection into the drain does not lock (found in design) | `benches/lockrange.sp` | the tail-fed pair into the drain held no lock within 2.7 MHz at tt; replaced by direct injection, an NMOS across the tank driven from rx |
+| R15 the SPD's null sits at the edge of the lock range with direct injection (found in design) | loop.py (held sample against time); spd summing slicer | the slicer now adds cores A and B, moving the sampling instant by 90 deg of input |
+| S1 duty trimmed with injection off | loop.py prints the free-running duty at the chosen code beside the injected duty | rule in docs/design.md (duty trims after injection lock); logic not built yet |
+| S2 background SAR after a relock | model relock with trims running | rule in docs/design.md (one LSB at a time from retained codes); logic and model not built yet |
+| S3 relock sweep never flips one core | model relock over independent return phases of A and B | rule in docs/design.md; model not built yet |
+| S4 chopped decisions do not cancel offset | logic bench with the transistor comparator's offset | rule in docs/design.md (one SAR per chop state, mean of the codes); logic not built yet |
