@@ -53,6 +53,11 @@ TUNE_WINDOW = (10e-9, 40e-9)
 PROBE_WINDOW = (12e-9, 16e-9)
 MIN_DETUNING = 2e6
 PHASE_LOAD = "50f"
+# at ff and -40 C the whole deck's operating point can fail both gmin and source stepping; ngspice
+# then finds it by a transient from rest, 10 us long by default, which ran over 15 minutes with the
+# cores running before it was stopped. 100 ns in 0.5 ns steps settles the bias and the preset in
+# about a minute
+CONTROL_SETUP = "set num_threads=1\noptran 1 1 1 0.5n 100n 0"
 KICK = "10m"
 
 # the tuning trials: one bank code each, injection off
@@ -168,8 +173,9 @@ def judge_log(log):
     # run is judged by the rest
     overflow = [line for line in lines if re.match(r"^Error: \S+ out of range for cosh$", line.strip())]
     # a singular matrix met while gmin or source stepping searches the operating point is a dead end
-    # of that search; it counts as a failure only where no stepping completed after it
-    stepped = [index for index, line in enumerate(lines) if re.search(r"stepping completed", line)]
+    # of that search; it counts as a failure only where no later search completed
+    stepped = [index for index, line in enumerate(lines)
+               if re.search(r"stepping completed|Transient op finished successfully", line)]
     passed = [line for index, line in enumerate(lines) if "singular matrix" in line
               and any(done > index for done in stepped)]
     bad = [line for line in lines if line not in overflow and line not in passed and
@@ -216,10 +222,8 @@ def deck_head(setup, title):
         setup.top,
         f".param vdd={setup.spec['vdd']}",
         f".temp {setup.spec['temp']}",
-        # the behavioural stand-ins have ideal switches whose edges trap rings on. At ff and -40 C
-        # the operating point of the whole deck fails both gmin and source stepping at the default
-        # gmin; 1e-10 S (10 Gohm across each junction) lets source stepping finish
-        f".options method={'gear' if setup.bringup else 'trap'} gmin=1e-10",
+        # the behavioural stand-ins have ideal switches whose edges trap rings on
+        f".options method={'gear' if setup.bringup else 'trap'}",
         "",
     ])
 
@@ -268,7 +272,7 @@ def tuning_deck(setup, code, dv, far, t_stop, mean):
         lines.append(f".ic v(d_a)={mean:.4f} v(g_a)={mean:.4f} v(d_b)={mean:.4f} v(g_b)={mean:.4f}")
     lines.append(".save v(d_a) v(g_a) v(d_b) v(g_b) v(vd_rep) v(i) v(ib)")
     lines.append(f".tran {T_STEP} {t_stop:.4e} 0 {T_STEP}")
-    lines.append(".control\nset num_threads=1\nrun\nwrite tuning.raw\n.endc\n.end\n")
+    lines.append(f".control\n{CONTROL_SETUP}\nrun\nwrite tuning.raw\n.endc\n.end\n")
     return "\n".join(lines)
 
 
@@ -411,7 +415,7 @@ def loop_deck(setup, code, mean, swap, t_stop=T_STOP):
     lines.append(".save v(ckin_p) v(ckin_n) v(i) v(ib) v(q) v(qb) v(vtune) v(ck_ok) v(order) v(valid) v(xdut.vs_p) v(xdut.vs_n) "
                  "v(xdut.d_a) v(xdut.g_a) v(xdut.d_b) v(xdut.g_b) i(vdd)")
     lines.append(f".tran {T_STEP} {t_stop:.4e} 0 {T_STEP}")
-    lines.append(".control\nset num_threads=1\nrun\nwrite loop.raw\n.endc\n.end\n")
+    lines.append(f".control\n{CONTROL_SETUP}\nrun\nwrite loop.raw\n.endc\n.end\n")
     return "\n".join(lines)
 
 

@@ -39,6 +39,18 @@ def test_log_singular_matrix_then_stepping_completes():
     assert bad == [] and "singular" in notes[0]
 
 
+def test_log_singular_matrix_then_transient_op():
+    log = ("Warning: singular matrix:  check node x.t2\nWarning: source stepping failed\n"
+           "Note: Transient op started\nNote: Transient op finished successfully\n" + DONE)
+    assert loop.judge_log(log)[0] == []
+
+
+def test_log_transient_op_failing_fails():
+    log = ("Warning: singular matrix:  check node x.t2\nNote: Transient op started\n"
+           "Error: Transient op failed, timestep too small\n" + DONE)
+    assert loop.judge_log(log)[0]
+
+
 def test_log_singular_matrix_left_standing_fails():
     log = "Note: Source stepping completed\nWarning: singular matrix:  check node x.t5\n" + DONE
     assert loop.judge_log(log)[0]
@@ -213,34 +225,31 @@ def test_bank_search_rising_curve_fails():
 
 # wrong input stops the bench
 
-def test_missing_netlist(tmp_path):
+def run_under_signoff(tmp_path, netlist_text):
+    """the bench as signoff starts it, with a header and the given netlist (None: no file)"""
     header = tmp_path / "header.spice"
-    header.write_text("* tt\n.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice\n")
-    result = run_bench(["loop"], {"SIGNOFF_HEADER": str(header), "SIGNOFF_CORNER": "tt",
-                                  "SIGNOFF_NETLIST": str(tmp_path / "absent.spice"),
-                                  "SIGNOFF_DIR": str(tmp_path)}, tmp_path)
+    header.write_text("* tt sky130\n")
+    netlist = tmp_path / "cells.spice"
+    if netlist_text is not None:
+        netlist.write_text(netlist_text)
+    return run_bench(["loop"], {"SIGNOFF_HEADER": str(header), "SIGNOFF_CORNER": "tt",
+                                "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path)}, tmp_path)
+
+
+def test_missing_netlist(tmp_path):
+    result = run_under_signoff(tmp_path, None)
     assert result.returncode != 0
     assert "SIGNOFF_NETLIST" in result.stderr and "cannot be read" in result.stderr
 
 
 def test_empty_netlist(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* tt sky130\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("")
-    result = run_bench(["loop"], {"SIGNOFF_HEADER": str(header), "SIGNOFF_CORNER": "tt",
-                                  "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path)}, tmp_path)
+    result = run_under_signoff(tmp_path, "")
     assert result.returncode != 0
     assert "empty" in result.stderr
 
 
 def test_netlist_without_a_cell(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* tt sky130\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt bias a b\n.ends bias\n")
-    result = run_bench(["loop"], {"SIGNOFF_HEADER": str(header), "SIGNOFF_CORNER": "tt",
-                                  "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path)}, tmp_path)
+    result = run_under_signoff(tmp_path, ".subckt bias a b\n.ends bias\n")
     assert result.returncode != 0
     assert "no subcircuit cml_rx" in result.stderr
 

@@ -39,15 +39,60 @@ are listed as open.
 
 ## Performance
 
-DATASHEET_TABLE
+Figures from `signoff run signoff/malquad.toml` (benches core, buffer and loop, the latter being
+benches/loop.py) and from the block decks named, all on the schematic.
+
+| row | limit | tt | ss (1.71 V, 125 C) | ff (1.89 V, -40 C) | bench |
+|---|---|---|---|---|---|
+| lowest free-running frequency (-40 / 125 C) | at most 1.95 GHz | 1.746 / 1.754 GHz | 1.675 / 1.681 GHz | 1.829 / 1.832 GHz | core |
+| highest free-running frequency (-40 / 125 C) | at least 2.05 GHz | 2.254 / 2.249 GHz | 2.158 / 2.153 GHz | 2.354 / 2.351 GHz | core |
+| least band overlap (-40 / 125 C) | at least 20% | 133.5 / 134.3% | 81.5 / 82.5% | 189.9 / 191.5% | core |
+| duty, untrimmed, 8 mismatch samples | 47 to 53% | | 48.86 to 50.44% | | buffer |
+| lock wander, 30 to 40 ns | at most 3 deg | 1.90 deg | 0.02 deg | FF_LOCK | loop |
+| tune_sign | 1 | 1 | 1 | FF_SIGN | loop |
+| power | at most 50 mW | 32.6 mW | 29.1 mW | FF_POWER | loop |
+| quadrature error before trim | (2 deg after trim) | 3.6 deg | 5.5 deg | FF_QUAD | loop |
+| input frequency of the loop deck | | 4.0 GHz | 4.1 GHz | 3.9 GHz | loop |
+| bank code chosen with injection off | | 6 | 2 | FF_CODE | loop |
+
+The rows quadrature after trim, relock, cold lock, tracking bandwidth and peaking, jitter, model
+agreement and the logic's bench and flow are not built yet; signoff/pending lists them.
 
 ## Blocks
 
-BLOCK_TABLE
+| block | figure | value | run |
+|---|---|---|---|
+| cml_rx | output swing at 200 / 600 mVppd input | 0.75 / 0.76 Vppd tt, 0.62 / 0.66 ss, 0.82 / 0.83 ff | benches/rx.sp |
+| cml_rx | ck_ok low after the input stops high, low, idle | 1.45, 1.45, 1.53 ns tt; 1.31, 1.31, 1.24 ns ss; 1.79, 1.79, 1.59 ns ff | benches/ckok.sp, on the receiver before its last two fixes; 1.45 to 1.54 ns at tt with a 10 ns gap on the final one |
+| bias | vd_rep (the centre of the varactor span) | 0.901 V tt, 0.859 V ss, 0.945 V ff | benches/bias.sp |
+| ilfd | free-running frequency, code 0 / 7 / 15 at the preset | 2196.9 / 1963.4 / 1773.3 MHz | benches/core.sp, tt |
+| ilfd | one-sided lock range, code 0111, 200 mVppd at the receiver | 47.5 MHz tt, 25 MHz ss 125 C (the plan asks 30) | benches/lockrange.sp |
+| ilfd | core B against core A in lock | -90.04 deg tt, -90.05 deg ss | benches/lockrange.sp |
+| ilfd | Kv at the preset | -61 MHz/V tt, -60 MHz/V ss | loop.py |
+| spd | null of the sample against input phase, equal weights of A and B, ideal-source tanks | -1.6 ps tt, +49.9 ps ss, -43.6 ps ff (the plan asks +-8 ps) | benches/spd.sp, before the 0.28 weighting |
+| cp | transconductance | 185 uS tt, 165 uS ss, 201 uS ff | benches/cp.sp |
+| order | order and valid with I leading, lagging, at 75 and 105 deg | right in every case at tt, ss 125 C and ff -40 C, 2.0 GHz | benches/order.sp |
+| qtrim_dac | LSB, differential | 9.35 mV tt, 8.87 mV ss, 9.82 mV ff | benches/qtrim.sp |
+| qdet | decision for +-5 deg quadrature error, chop 0 and 1 | right at tt, ss, ff; 69.5 mV/deg at tt | benches/qdet.sp |
+| cml2cmos | duty at mid code, nominal models | 48.54% tt, 49.59% ss, 48.39% ff | benches/buffer.sp |
+| tspc_div32 | division ratio at 2.0 and 2.4 GHz | 32 at tt, ss, ff | benches/div.sp |
 
 ## Power at tt
 
-POWER_TABLE
+The total is the loop bench's (loop.py, tt, mean over 30 to 40 ns, inputs and loads excluded). The
+split is from the block decks named, each at tt, so it adds up only roughly.
+
+| block | power | run |
+|---|---|---|
+| whole of malquad_top | 32.6 mW | loop.py |
+| cml_rx | 6.5 mW | benches/rx.sp |
+| two cores (ilfd) | about 16 mW | benches/lockrange.sp |
+| two cml2cmos | 7.2 mW | benches/buffer.sp |
+| spd and order | about 2 mW | benches/spd.sp, benches/order.sp |
+| bias | 0.9 mW | benches/bias.sp |
+| tspc_div32 | 0.56 mW | benches/div.sp |
+| cp, qtrim_dac, qdet (clock stopped) | under 0.5 mW | benches/cp.sp, benches/qtrim.sp |
+| injection devices | 0.03 mW (their bias dividers) | benches/lockrange.sp |
 
 ## Open items
 

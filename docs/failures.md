@@ -276,6 +276,15 @@ operating point overflows the kit varactor's log(cosh()) before gmin stepping ta
 scan treated the line as a failure. Fix: such lines are counted and reported on stderr, and every
 other error line still fails the run.
 
+### The whole deck found no operating point at ff (benches/loop.py)
+At ff and -40 C, under the sign-off run's ngspice settings, the loop deck's operating point failed
+gmin stepping and source stepping (a singular matrix at a node inside the injection device's bias
+divider) and fell back to ngspice's transient from rest, 10 us long by default, which ran over 15
+minutes with the cores oscillating before it was stopped. A larger gmin (1e-10 S) let one ff deck
+converge but not the next. Fix: the decks shorten that fallback transient to 100 ns in 0.5 ns steps
+(optran), about a minute, long enough for the bias and the preset to settle; the log check accepts a
+singular matrix only where a later search completed.
+
 ### The held sample sat at its extreme with direct injection (spd)
 In the first closed loop with direct injection the sample stayed at -0.18 V, its most negative
 value, for the whole run while vtune ran toward a rail, and a frequency step barely moved it. With
