@@ -5,26 +5,37 @@ Pierce injection-locked cores. Each core divides by 2, and the two are injected 
 settles 90 degrees behind core A. The drain and gate of a core swing in antiphase, which gives the
 complementary pair: core A makes I and Ib, core B makes Q and Qb, each through a CML-to-CMOS buffer.
 
+The input reaches each core through an injection device across its tank: an NMOS between drain and
+gate whose gate is driven from the receiver at 4 GHz, so the tank is loaded twice a cycle of the
+output. A transconductor feeding the drain, as the reference design does, was tried first and locked
+over less than 2.7 MHz at tt (docs/failures.md): the drain is about 10 ohm at 4 GHz and the gate sees
+only a seventh of that voltage. The injection device carries no DC current, because drain and gate
+share their DC level through the coil, so the cores' bias is the same with injection on, off or with a
+static input.
+
 A 4-bit MIM bank, chosen by a count of the prescaled output against the 100 MHz reference with injection
 off, puts both tanks near half the input frequency. A tracking loop then holds core A at zero detuning,
 the middle of its locking range. The averaged equations of the reference design (Oscillator Modeling
 and Phase Noise, section 2.3 and its appendix) give cos(2 theta0) proportional to the detuning in lock,
-so the locked phase itself reads the detuning. The sampling phase detector samples the input at core A's
-rising crossing and a transconductance pump integrates the sample onto the common varactors. Core B is
-not sensed; the quadrature trim detunes it.
+so the locked phase itself reads the detuning. The sampling phase detector samples the input where a
+weighted sum of the two tanks crosses zero (0.28 of core A plus core B, 74 degrees of output after core
+A), which puts the sample's null near the middle of the lock range at tt, and a transconductance pump
+integrates the sample onto the common varactors. Core B locks 90 degrees behind or ahead of A, so
+swap_q, set from the order latch, also takes -B in that sum. Core B is not sensed otherwise; the
+quadrature trim detunes it.
 
 ## Blocks
 
 | cell | file | function |
 |---|---|---|
-| bias | cells/bias.spice | constant-gm reference, one 50 uA current a consumer, vd_rep (a replica of the core's M1 that presets vtune) |
+| bias | cells/bias.spice | constant-gm reference, one 50 uA current a consumer, vd_rep (half of VDD from the core ladder's resistor, the centre of the varactor span) |
 | cml_rx | cells/cml_rx.spice | 100 ohm termination, four limiting CML stages with swing control, missing-edge ck_ok |
 | ilfd | cells/ilfd.spice | two pierce_core, two inj_gm; the block to be drawn |
 | pierce_core | cells/pierce_core.spice | M1, PMOS feed, fixed capacitors, bank, four varactor slices on a ladder, trim varactors |
 | cap_bank | cells/cap_bank.spice | 4-bit binary MIM bank, back-to-back pairs with a middle switch |
-| inj_gm | cells/inj_gm.spice | tail-fed NMOS pair into the core's drain, tail steered to an idle pair when disabled |
+| inj_gm | cells/inj_gm.spice | injection device: an NMOS across the tank (drain on d, source on g), gate AC-coupled from rx and biased at 14/18 of VDD; off when disabled |
 | coil_pi | cells/coil_pi.spice | lumped pi model of the tank coil, Q 11 at 2 GHz, outside the drawn block |
-| spd | cells/spd.spice | replica CML stage on rx, CML slicer on core A (and a dummy on core B), CMOS track-and-hold |
+| spd | cells/spd.spice | replica CML stage on rx, a slicer adding 0.28 of core A to core B (or -B with swap_q), CMOS track-and-hold |
 | cp | cells/cp.spice | transconductance pump, frozen when ck_ok is low |
 | lpf | cells/lpf.spice | C1 integrator, R2-C2 ripple pole, preset gates to vd_rep |
 | order | cells/order.spice | CML flip-flops on both crossings of core A, data from core B; order and valid |
@@ -41,8 +52,8 @@ The logic (SystemVerilog, not built yet) runs the following order at cold start.
 1. Bias and receiver settle; injection is off (inj_en low) and vtune is preset to vd_rep.
 2. The bank search counts div in its own domain against 512 reference cycles and steps the bank by
    binary search, keeping the nearer of the last bracket's two codes.
-3. Injection is enabled and the tracking loop is released. The order latch is read after equal valid
-   samples, and swap_q is set if I lags Q.
+3. Injection is enabled. The order latch is read after equal valid samples and swap_q is set if I lags
+   Q; the tracking loop is released after that, because swap_q sets the sign of the phase detector.
 4. The duty trims of both buffers run with injection locked. Trimming free-running cores would leave the
    injected 4 GHz component's duty shift (about 0.75%, 2.7 degrees on one spacing) in the final phases.
 5. The quadrature trim runs last.
