@@ -24,7 +24,9 @@ operating conditions and every figure with its run.
 
 Every figure below comes from the schematic (transistors with junction areas and estimated wire
 loads); nothing is extracted yet and the model does not exist yet. The run that made each figure is
-named beside it. `make run` is `benches/loop.py loop` at tt under `signoff sim`.
+named beside it: loop.py is the loop bench (`benches/loop.py loop`) in `signoff run signoff/malquad.toml`,
+the same run that `make run` makes at tt under `signoff sim`; the decks named ran as plain ngspice
+(`make review`).
 
 | figure | limit | value | corner | run | source |
 |---|---|---|---|---|---|
