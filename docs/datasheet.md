@@ -48,15 +48,16 @@ benches/loop.py) and from the block decks named, all on the schematic.
 | highest free-running frequency (-40 / 125 C) | at least 2.05 GHz | 2.254 / 2.249 GHz | 2.158 / 2.153 GHz | 2.354 / 2.351 GHz | core |
 | least band overlap (-40 / 125 C) | at least 20% | 133.5 / 134.3% | 81.5 / 82.5% | 189.9 / 191.5% | core |
 | duty, untrimmed, 8 mismatch samples | 47 to 53% | | 48.86 to 50.44% | | buffer |
-| lock wander, 30 to 40 ns | at most 3 deg | 1.90 deg | 0.03 deg | bench stops (open) | loop |
-| tune_sign | 1 | 1 | 1 | bench stops (open) | loop |
-| power | at most 50 mW | 32.6 mW | 29.1 mW | not measured | loop |
-| quadrature error before trim | (2 deg after trim) | 3.6 deg | 5.5 deg | not measured | loop |
+| lock wander, 30 to 40 ns | at most 3 deg | 1.90 deg | 0.03 deg | 1.33 deg | loop |
+| tune_sign | 1 | 1 | 1 | -1 (open) | loop |
+| power | at most 50 mW | 32.6 mW | 29.1 mW | 37.0 mW | loop |
+| quadrature error before trim | (2 deg after trim) | 3.6 deg | 5.5 deg | 2.5 deg | loop |
 | input frequency of the loop deck | | 4.0 GHz | 4.1 GHz | 3.9 GHz | loop |
 | bank code chosen with injection off | | 6 | 2 | 15 | loop |
 
-At ff the loop bench picks code 15 and measures the injection's pull at 90 MHz, then stops: its probe
-run and its loop run lock in different states (docs/failures.md), so no loop figure is printed there.
+At ff the loop bench picks code 15 and measures the injection's pull at 90 MHz. The ff figures of the
+loop come from `signoff sim signoff/malquad.toml loop --corner ff`, run after the sign-off run with the
+last change to the bench (swap_q now rises after the operating point).
 The rows quadrature after trim, relock, cold lock, tracking bandwidth and peaking, jitter, model
 agreement and the logic's bench and flow are not built yet; signoff/pending lists them.
 

@@ -285,12 +285,13 @@ converge but not the next. Fix: the decks shorten that fallback transient to 100
 (optran), about a minute, long enough for the bias and the preset to settle; the log check accepts a
 singular matrix only where a later search completed.
 
-### At ff the probe and the loop run lock in different states (benches/loop.py, open)
+### At ff the probe and the loop run locked in different states (benches/loop.py)
 With the fallback above, the 16 ns probe run at ff found its operating point by source stepping and
-the 90 ns loop run by the transient fallback; the cores then locked with B behind A in one and ahead
-of A in the other, and the bench stopped rather than report spacings and a detector sign for the
-wrong swap_q. Open: start both runs from one operating point, or let the bench re-read the order in
-the loop run and repeat it with the other swap_q, as the logic would.
+the 90 ns loop run, whose swap_q was set from the start, needed the transient fallback; the cores then
+locked with B behind A in one and ahead of A in the other, and the bench stopped rather than report
+spacings and a detector sign for the wrong swap_q. Fix: swap_q rises at 1 ns, after the operating
+point, so both runs start from one operating point; at ff both then find it by source stepping and
+lock alike (lock wander 1.33 deg).
 
 ### The held sample sat at its extreme with direct injection (spd)
 In the first closed loop with direct injection the sample stayed at -0.18 V, its most negative
