@@ -30,7 +30,7 @@ the same run that `make run` makes at tt under `signoff sim`; the decks named ra
 
 | figure | limit | value | corner | run | source |
 |---|---|---|---|---|---|
-| lock: wander of I against the input, 30 to 40 ns | at most 3 deg | 1.90 deg; 0.03 deg; 1.33 deg | tt; ss; ff | loop.py | schematic |
+| lock: wander of I against the input, 30 to 40 ns | at most 3 deg | 1.90 deg; 0.02 deg; 1.33 deg | tt; ss; ff | loop.py | schematic |
 | tracking loop moves vtune toward zero detuning (tune_sign) | 1 | 1; 1; -1 (open) | tt; ss; ff | loop.py | schematic |
 | power | at most 50 mW | 32.6 mW | tt | loop.py | schematic |
 | lowest free-running frequency, both cores, worst corner | at most 1.95 GHz | 1.832 GHz | ff 125 C | benches/core.sp | schematic |

@@ -48,7 +48,7 @@ benches/loop.py) and from the block decks named, all on the schematic.
 | highest free-running frequency (-40 / 125 C) | at least 2.05 GHz | 2.254 / 2.249 GHz | 2.158 / 2.153 GHz | 2.354 / 2.351 GHz | core |
 | least band overlap (-40 / 125 C) | at least 20% | 133.5 / 134.3% | 81.5 / 82.5% | 189.9 / 191.5% | core |
 | duty, untrimmed, 8 mismatch samples | 47 to 53% | | 48.86 to 50.44% | | buffer |
-| lock wander, 30 to 40 ns | at most 3 deg | 1.90 deg | 0.03 deg | 1.33 deg | loop |
+| lock wander, 30 to 40 ns | at most 3 deg | 1.90 deg | 0.02 deg | 1.33 deg | loop |
 | tune_sign | 1 | 1 | 1 | -1 (open) | loop |
 | power | at most 50 mW | 32.6 mW | 29.1 mW | 37.0 mW | loop |
 | quadrature error before trim | (2 deg after trim) | 3.6 deg | 5.5 deg | 2.5 deg | loop |
