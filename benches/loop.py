@@ -396,10 +396,10 @@ def loop_deck(setup, code, mean, swap, t_stop=T_STOP):
         lines.append(f"vt{bit} t{bit} 0 {level * vdd}")
     for bit, level in enumerate(code_bits(8, 4)):
         lines.append(f"vdi{bit} di{bit} 0 {level * vdd}\nvdq{bit} dq{bit} 0 {level * vdd}")
-    # logic outputs that do not act during the run
     # swap_q rises after the operating point, so the probe and the loop run start from one operating
     # point whatever swap_q the loop run gets; the cores take several ns to pull in
     lines.append(f"vsw swap_q 0 pwl(0 0 1n 0 1.05n {swap * vdd})")
+    # logic outputs that do not act during the run
     lines.append("vch chop 0 0\nvs0 s0 0 0\nvs1 s1 0 0\nvs2 s2 0 0\nvck cmpclk 0 0")
     lines.append("xdut ckin_p ckin_n en inj_en preset b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 di0 di1 di2 di3 "
                  "dq0 dq1 dq2 dq3 swap_q chop s0 s1 s2 cmpclk i ib q qb div order valid ck_ok cmp vtune "
