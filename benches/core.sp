@@ -98,7 +98,12 @@ xhi15 dhi15 ghi15 thi hi hi hi hi VDD VSS free_core
 .options method=trap
 .control
 set num_threads=1
-tran 5p 9.5n 0 5p
+* with every tank held at its .ic, gmin stepping crawls at -40 C (over 12 minutes with no point
+* found); source stepping alone finds the operating point in seconds
+option noopiter gminsteps=0
+* 10 ps is 50 steps a cycle: at tt -40 C, code 8, a 10 ps run reads 0.11% below a 2.5 ps run
+* (5 ps: 0.02%), at half the cost of 5 ps
+tran 10p 9.5n 0 10p
 
 * frequency of each tank over 8 periods after 4 ns
 let fail = 0

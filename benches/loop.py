@@ -284,8 +284,12 @@ class Tuning:
         self.cpu_s = 0.0
         self.mean = None
         self.trials = {}
+        # what a short trial's window reads above the settled frequency, from code 8's long run
+        self.early = {"a": 0.0, "b": 0.0}
 
     def trial(self, code, dv=0.0, far=False, t_stop=TRIAL_NS * 1e-9):
+        """f_a, f_b: frequency in the run's last window; a short run's is moved by self.early. A long
+        run also gives the short run's window, as f_a_early and f_b_early"""
         key = (code, dv, far)
         if key in self.trials:
             return self.trials[key]
@@ -298,11 +302,16 @@ class Tuning:
         data = waves.read_raw(folder / "tuning.raw")
         t = waves.vector(data, "time")
         t0, t1 = t_stop - TRIAL_WINDOW, t_stop
+        short = t_stop <= TRIAL_NS * 1e-9 + 1e-15
         half = self.setup.spec["vdd"] / 2
         result = {}
         for core in ("a", "b"):
             diff = waves.vector(data, f"v(d_{core})") - waves.vector(data, f"v(g_{core})")
-            result[f"f_{core}"] = waves.frequency(t, diff, 0.0, t0, t1)
+            f = waves.frequency(t, diff, 0.0, t0, t1)
+            result[f"f_{core}"] = f - self.early[core] if short else f
+            if not short:
+                result[f"f_{core}_early"] = waves.frequency(t, diff, 0.0, TRIAL_NS * 1e-9 - TRIAL_WINDOW,
+                                                            TRIAL_NS * 1e-9)
         mask = t >= t0
         result["mean"] = float(np.mean(waves.vector(data, "v(d_a)")[mask]))
         result["duty_i"] = waves.duty(t, waves.vector(data, "v(i)"), half, t0, t1)
@@ -320,10 +329,15 @@ def tuning(setup):
     settle = tune.trial(8, t_stop=SETTLE_NS * 1e-9)
     tune.mean = settle["mean"]
     tune.trials.clear()
-    # injection running far from lock pulls the free-running frequency; the search aims that much lower
-    pull = tune.trial(8, far=True, t_stop=PULL_NS * 1e-9)["f_a"] - tune.trial(8)["f_a"]
+    # injection running far from lock pulls the free-running frequency; the search aims that much
+    # lower. Both runs are read in the same late window
+    far = tune.trial(8, far=True, t_stop=PULL_NS * 1e-9)
+    ref = tune.trial(8, t_stop=PULL_NS * 1e-9)
+    pull = far["f_a"] - ref["f_a"]
+    # the short trials end while the cores still settle: their window reads this much high
+    tune.early = {core: ref[f"f_{core}_early"] - ref[f"f_{core}"] for core in ("a", "b")}
     aim = f_target - pull
-    code = bank_search(lambda c: tune.trial(c)["f_a"], aim)
+    code = bank_search(lambda c: tune.trial(c)["f_a"], aim, first=8)
     kv = (tune.trial(code, dv=TUNE_DV)["f_a"] - tune.trial(code, dv=-TUNE_DV)["f_a"]) / (2 * TUNE_DV)
     chosen = tune.trial(code)
     return {
@@ -333,6 +347,7 @@ def tuning(setup):
         "detuning_hz": chosen["f_a"] + pull - f_target,
         "f_a": chosen["f_a"],
         "f_b": chosen["f_b"],
+        "early_hz": tune.early["a"],
         "duty_i_free": chosen["duty_i"],
         "duty_ib_free": chosen["duty_ib"],
         "vtune_preset": chosen["vd_rep"],
@@ -342,21 +357,24 @@ def tuning(setup):
     }
 
 
-def bank_search(frequency, aim, low=0, high=15):
-    """binary search of the bank, frequency falling with code, keeping the nearer of the last
-    bracket's two codes (both already measured)"""
-    if not frequency(low) > frequency(high):
-        raise BenchError(f"the bank's frequency does not fall from code {low} to code {high}")
-    if not frequency(high) <= aim <= frequency(low):
-        raise BenchError(f"{aim / 1e9:.4f} GHz lies outside the bank's reach "
-                         f"({frequency(high) / 1e9:.4f} to {frequency(low) / 1e9:.4f} GHz)")
+def bank_search(frequency, aim, low=0, high=15, first=None):
+    """binary search of the bank, frequency falling with code, measuring only the codes it visits
+    (the first is `first`, a code already measured, where given); keeps the nearer code of the last
+    bracket, which must fall and hold the aim"""
+    middle = first if first is not None and low < first < high else (low + high) // 2
     while high - low > 1:
-        middle = (low + high) // 2
         if frequency(middle) > aim:
             low = middle
         else:
             high = middle
-    return pick_code({c: (frequency(c),) for c in (low, high)}, aim)
+        middle = (low + high) // 2
+    f_low, f_high = frequency(low), frequency(high)
+    if not f_low > f_high:
+        raise BenchError(f"the bank's frequency does not fall from code {low} to code {high}")
+    if not f_high <= aim <= f_low:
+        raise BenchError(f"{aim / 1e9:.4f} GHz lies outside the bank's reach "
+                         f"({f_high / 1e9:.4f} GHz at code {high} to {f_low / 1e9:.4f} GHz at code {low})")
+    return pick_code({low: (f_low,), high: (f_high,)}, aim)
 
 
 def pick_code(codes, f_target):
@@ -538,6 +556,7 @@ def main(argv=None):
         print(f"tank_mean_v = {tune['mean']:.4f}")
         print(f"bank_code = {code}")
         print(f"detuning_mhz = {tune['detuning_hz'] / 1e6:.3f}")
+        print(f"trial_early_mhz = {tune['early_hz'] / 1e6:.3f}")
         print(f"duty_i_free_pct = {100 * tune['duty_i_free']:.3f}")
         print(f"duty_ib_free_pct = {100 * tune['duty_ib_free']:.3f}")
         print(f"tuning_cpu_min = {tune['cpu_s'] / 60:.2f}")

@@ -211,16 +211,42 @@ def test_bank_search_counts_each_code_it_keeps():
     assert {8, 9} <= set(seen) and len(set(seen)) <= 6
 
 
+def test_bank_search_starts_at_a_measured_code_and_skips_the_ends():
+    seen = []
+
+    def measured(code):
+        seen.append(code)
+        return curve(code)
+    assert loop.bank_search(measured, curve(6) - 5e6, first=8) == 6
+    assert seen[0] == 8
+    assert 0 not in seen and 15 not in seen
+    assert len(set(seen)) <= 5
+
+
+def test_bank_search_measures_an_end_only_when_it_bounds_the_bracket():
+    seen = []
+
+    def measured(code):
+        seen.append(code)
+        return curve(code)
+    assert loop.bank_search(measured, curve(15) + 2e6, first=8) == 15
+    assert 15 in seen and 0 not in seen
+
+
 def test_bank_search_out_of_reach():
     with pytest.raises(loop.BenchError):
         loop.bank_search(curve, curve(0) + 1e6)
     with pytest.raises(loop.BenchError):
         loop.bank_search(curve, curve(15) - 1e6)
+    with pytest.raises(loop.BenchError, match="outside the bank's reach"):
+        loop.bank_search(curve, curve(0) + 1e6, first=8)
 
 
 def test_bank_search_rising_curve_fails():
     with pytest.raises(loop.BenchError):
         loop.bank_search(lambda c: 1.8e9 + 28e6 * c, 2.0e9)
+    with pytest.raises(loop.BenchError, match="does not fall"):
+        loop.bank_search(lambda c: 1.8e9 + 28e6 * c, 2.0e9, first=8)
 
 
 # wrong input stops the bench

@@ -293,6 +293,26 @@ spacings and a detector sign for the wrong swap_q. Fix: swap_q rises at 1 ns, af
 point, so both runs start from one operating point; at ff both then find it by source stepping and
 lock alike (lock wander 1.33 deg).
 
+### The pull of injection was read from unlike windows (benches/loop.py)
+The pull was the frequency with injection running far from lock, read 9 to 12 ns into a 12 ns run,
+less the free-running frequency read 3 to 6 ns into a 6 ns run. A 12 ns run of code 8 at tt, started
+at the tanks' mean, reads 1.9304 GHz at 3 to 6 ns and 1.9280 GHz at 9 to 12 ns: the short window
+reads 2.4 MHz high while the core settles, so the pull, the aim of the search and the detuning were
+off by that much. Fix: code 8 runs free for 12 ns like the pulled run and the pull is taken between
+the two late windows; the 3 to 6 ns window of that run gives what every 6 ns trial reads high, and
+the trials are moved by it (printed as trial_early_mhz).
+
+### Sign-off ran over its time-outs on a slower machine (benches/core.sp, benches/loop.py)
+The sign-off run that had passed in 17 minutes took over 30 minutes on a machine about four times
+slower (the loop deck read 18.7 CPU minutes at tt against 3.6 to 3.9), and failed: at tt and ff
+-40 C the core bench spent its 15 minutes in gmin stepping, which crawls with 96 tank nodes held at
+their .ic, and found no operating point; the loop bench at tt and ss reached its 30 minutes in the
+loop deck. Fix: the core bench goes straight to source stepping (the operating point in seconds)
+and runs at 10 ps, 50 steps a cycle (0.11% below a 2.5 ps run at tt -40 C, code 8); the bank search
+starts from code 8, already measured, and measures the bank's ends only where they bound the last
+bracket; the time-outs in signoff/malquad.toml are set from this machine's times in the whole run,
+with room to spare.
+
 ### The held sample sat at its extreme with direct injection (spd)
 In the first closed loop with direct injection the sample stayed at -0.18 V, its most negative
 value, for the whole run while vtune ran toward a rail, and a frequency step barely moved it. With
