@@ -33,8 +33,8 @@ the same run that `make run` makes at tt under `signoff sim`; the decks named ra
 | lock: wander of I against the input, 30 to 40 ns | at most 3 deg | 1.90 deg; 0.02 deg; 1.33 deg | tt; ss; ff | loop.py | schematic |
 | tracking loop moves vtune toward zero detuning (tune_sign) | 1 | 1; 1; -1 (open) | tt; ss; ff | loop.py | schematic |
 | power | at most 50 mW | 32.6 mW | tt | loop.py | schematic |
-| lowest free-running frequency, both cores, worst corner | at most 1.95 GHz | 1.832 GHz | ff 125 C | benches/core.sp | schematic |
-| highest free-running frequency, worst corner | at least 2.05 GHz | 2.153 GHz | ss 125 C | benches/core.sp | schematic |
+| lowest free-running frequency, both cores, worst corner | at most 1.95 GHz | 1.830 GHz | ff 125 C | benches/core.sp | schematic |
+| highest free-running frequency, worst corner | at least 2.05 GHz | 2.151 GHz | ss 125 C | benches/core.sp | schematic |
 | least band overlap, share of the larger step | at least 20% | 81.5% | ss -40 C | benches/core.sp | schematic |
 | duty of each phase, untrimmed, 8 mismatch samples | 47 to 53% | 48.86 to 50.44% | ss | benches/buffer.sp | schematic |
 | four-spacing quadrature error before trim | (at most 2 deg after trim) | 3.6 deg; 5.5 deg | tt; ss | loop.py | schematic |
@@ -44,9 +44,12 @@ the same run that `make run` makes at tt under `signoff sim`; the decks named ra
 | added random jitter | at most 1 ps rms | not built yet | | jitter bench | |
 | quadrature error after trim | at most 2 deg | not built yet | | quad bench and logic | |
 
-The loop deck (a 16 ns probe and the 90 ns run) takes 3.6 to 3.9 CPU minutes at tt on one core run
-alone, after about 2.2 minutes of tuning trials (the bank search with injection off); inside the whole
-sign-off run, with eight simulations sharing the machine, the same deck read 8.3 CPU minutes.
+Run times depend much on the machine. In the last whole sign-off run, on an 8-core 2 GHz machine
+(AMD EPYC, eight simulations at once), the loop bench at tt spent 8.2 CPU minutes in tuning trials
+(the bank search with injection off) and 18.7 in the loop decks: 3.0 for the 16 ns probe and 15.7 for
+the 90 ns run, over its budget of 15 CPU minutes at a corner (listed in signoff/pending). At ss the decks took 17.6 CPU minutes and at ff 21.7,
+after 12.8 of trials. The whole of `make test` took 46 minutes there. On an earlier, faster machine
+the same decks took 3.6 to 3.9 CPU minutes at tt run alone, and the whole run 17 minutes.
 malquad_top holds 711 transistors. In that run the free-running duty of
 I at the chosen code is 49.94% and the injected duty 48.28%, so injection shortens I's high time by
 1.7 points after any trim done with injection off.

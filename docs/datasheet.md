@@ -44,9 +44,10 @@ benches/loop.py) and from the block decks named, all on the schematic.
 
 | row | limit | tt | ss (1.71 V, 125 C) | ff (1.89 V, -40 C) | bench |
 |---|---|---|---|---|---|
-| lowest free-running frequency (-40 / 125 C) | at most 1.95 GHz | 1.746 / 1.754 GHz | 1.675 / 1.681 GHz | 1.829 / 1.832 GHz | core |
-| highest free-running frequency (-40 / 125 C) | at least 2.05 GHz | 2.254 / 2.249 GHz | 2.158 / 2.153 GHz | 2.354 / 2.351 GHz | core |
-| least band overlap (-40 / 125 C) | at least 20% | 133.5 / 134.3% | 81.5 / 82.5% | 189.9 / 191.5% | core |
+| lowest free-running frequency (-40 / 125 C) | at most 1.95 GHz | 1.745 / 1.752 GHz | 1.673 / 1.680 GHz | 1.827 / 1.830 GHz | core |
+| highest free-running frequency (-40 / 125 C) | at least 2.05 GHz | 2.251 / 2.247 GHz | 2.156 / 2.151 GHz | 2.351 / 2.348 GHz | core |
+| least band overlap (-40 / 125 C) | at least 20% | 133.5 / 134.3% | 81.5 / 82.6% | 190.0 / 191.6% | core |
+| a code's drift at the preset, -40 to 125 C | (within the span) | -4.2 to +5.4 MHz | -4.4 to +6.4 MHz | -3.2 to +2.1 MHz | core |
 | duty, untrimmed, 8 mismatch samples | 47 to 53% | | 48.86 to 50.44% | | buffer |
 | lock wander, 30 to 40 ns | at most 3 deg | 1.90 deg | 0.02 deg | 1.33 deg | loop |
 | tune_sign | 1 | 1 | 1 | -1 (open) | loop |
@@ -55,9 +56,9 @@ benches/loop.py) and from the block decks named, all on the schematic.
 | input frequency of the loop deck | | 4.0 GHz | 4.1 GHz | 3.9 GHz | loop |
 | bank code chosen with injection off | | 6 | 2 | 15 | loop |
 
-At ff the loop bench picks code 15 and measures the injection's pull at 90 MHz. The ff figures of the
-loop come from `signoff sim signoff/malquad.toml loop --corner ff`, run after the sign-off run with the
-last change to the bench (swap_q now rises after the operating point).
+The loop bench measures the injection's pull on the free-running frequency, with the input running
+15% above its nominal frequency, at 31.2 MHz tt, 14.8 MHz ss and 91.6 MHz ff; at ff it picks code 15,
+the bank's end.
 The rows quadrature after trim, relock, cold lock, tracking bandwidth and peaking, jitter, model
 agreement and the logic's bench and flow are not built yet; signoff/pending lists them.
 
@@ -68,7 +69,7 @@ agreement and the logic's bench and flow are not built yet; signoff/pending list
 | cml_rx | output swing at 200 / 600 mVppd input | 0.75 / 0.76 Vppd tt, 0.62 / 0.66 ss, 0.82 / 0.83 ff | benches/rx.sp |
 | cml_rx | ck_ok low after the input stops high, low, idle | 1.45, 1.45, 1.53 ns tt; 1.31, 1.31, 1.24 ns ss; 1.79, 1.79, 1.59 ns ff | benches/ckok.sp, on the receiver before its last two fixes; 1.45 to 1.54 ns at tt with a 10 ns gap on the final one |
 | bias | vd_rep (the centre of the varactor span) | 0.901 V tt, 0.859 V ss, 0.945 V ff | benches/bias.sp |
-| ilfd | free-running frequency, code 0 / 7 / 15 at the preset | 2196.9 / 1963.4 / 1773.3 MHz | benches/core.sp, tt |
+| ilfd | free-running frequency, code 0 / 7 / 15 at the preset | 2200.1 / 1961.6 / 1769.2 MHz | benches/core.sp, tt 27 C |
 | ilfd | one-sided lock range, code 0111, 200 mVppd at the receiver | 47.5 MHz tt, 25 MHz ss 125 C (the plan asks 30) | benches/lockrange.sp |
 | ilfd | core B against core A in lock | -90.04 deg tt, -90.05 deg ss | benches/lockrange.sp |
 | ilfd | Kv at the preset | -61 MHz/V tt, -60 MHz/V ss | loop.py |

@@ -297,10 +297,13 @@ lock alike (lock wander 1.33 deg).
 The pull was the frequency with injection running far from lock, read 9 to 12 ns into a 12 ns run,
 less the free-running frequency read 3 to 6 ns into a 6 ns run. A 12 ns run of code 8 at tt, started
 at the tanks' mean, reads 1.9304 GHz at 3 to 6 ns and 1.9280 GHz at 9 to 12 ns: the short window
-reads 2.4 MHz high while the core settles, so the pull, the aim of the search and the detuning were
-off by that much. Fix: code 8 runs free for 12 ns like the pulled run and the pull is taken between
-the two late windows; the 3 to 6 ns window of that run gives what every 6 ns trial reads high, and
-the trials are moved by it (printed as trial_early_mhz).
+reads 2.4 MHz high while the core settles, so the printed pull and the printed frequency of each
+code were off by that much. The search and the detuning were not: they compare 6 ns trials with a
+pull taken against a 6 ns trial, and the two offsets cancel (the tt run chose the same code and read
+the same detuning, 13.65 MHz, before and after the fix). Fix: code 8 runs free for 12 ns like the
+pulled run and the pull is taken between the two late windows; the 3 to 6 ns window of that run
+gives what every 6 ns trial reads high, and the trials are moved by it (printed as trial_early_mhz:
+2.4 MHz at tt, 6.3 MHz at ss).
 
 ### Sign-off ran over its time-outs on a slower machine (benches/core.sp, benches/loop.py)
 The sign-off run that had passed in 17 minutes took over 30 minutes on a machine about four times

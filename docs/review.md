@@ -10,7 +10,7 @@ signoff/pending. A run named `benches/X.sp` is a plain deck; `loop.py` is `bench
 |---|---|---|
 | R1 band-search count aliases | logic bench with known counts at 1.95 and 2.05 GHz and both bank ends | not built yet (logic) |
 | R2 SPD null moves with buffer delay | `benches/spd.sp` (psi against phase, tt ss ff); `benches/spd_null.sp` (core plus SPD, f_in swept at fixed vtune; `make spd-null`) | open: psi moves 94 ps over corners (-1.6, +49.9, -43.6 ps at tt, ss, ff with equal weights), the clock converter's delay being unmatched; spd_null.sp has run one of its three passes, which put the null about 40 ps of input from the lock range's middle before the 0.28 weighting |
-| R3 search residual against span and lock range | `benches/core.sp` (each code's span above and below the preset); `benches/lockrange.sp` | spans printed at tt; lock range see the datasheet; one code's drift from -40 to 125 C not run; the model case is not built yet |
+| R3 search residual against span and lock range | `benches/core.sp` (each code's span above and below the preset); `benches/lockrange.sp` | spans printed for every code at each corner and temperature; a code's frequency at the preset moves -4.4 to +6.4 MHz from -40 to 125 C, against a least span of 17.4 MHz (ss) either side of the preset (core bench in the sign-off run); lock range see the datasheet; the model case is not built yet |
 | R4 tracking-loop gain spread | model bandwidth and peaking at both span ends and end bands | not built yet (model); varactor flatness missed (Kv within 15% only from 0.55 to 1.25 V); pump not biased from a gm x a2 replica |
 | R5 trim LSB and span | quad rows at 200 and 600 mVppd over mismatch | not built yet (quad bench, logic) |
 | R6 order at 2 GHz | `benches/order.sp`: I leading and lagging, 75 and 105 deg | reads right at tt, ss 125 C, ff -40 C at 2.0 GHz; 1.95 and 2.05 GHz and the other temperature ends not run |
