@@ -190,6 +190,16 @@ def curve(code):
     return 2.2e9 - 28e6 * code
 
 
+def recorded(frequency):
+    """the codes a search asks for, in order, and the frequency function that records them"""
+    seen = []
+
+    def measured(code):
+        seen.append(code)
+        return frequency(code)
+    return seen, measured
+
+
 def test_bank_search_nearest():
     assert loop.bank_search(curve, curve(6) - 5e6) == 6
     assert loop.bank_search(curve, curve(6) - 23e6) == 7
@@ -201,22 +211,14 @@ def test_bank_search_ends():
 
 
 def test_bank_search_counts_each_code_it_keeps():
-    seen = []
-
-    def measured(code):
-        seen.append(code)
-        return curve(code)
+    seen, measured = recorded(curve)
     code = loop.bank_search(measured, curve(9) + 3e6)
     assert code == 9
     assert {8, 9} <= set(seen) and len(set(seen)) <= 6
 
 
 def test_bank_search_starts_at_a_measured_code_and_skips_the_ends():
-    seen = []
-
-    def measured(code):
-        seen.append(code)
-        return curve(code)
+    seen, measured = recorded(curve)
     assert loop.bank_search(measured, curve(6) - 5e6, first=8) == 6
     assert seen[0] == 8
     assert 0 not in seen and 15 not in seen
@@ -224,11 +226,7 @@ def test_bank_search_starts_at_a_measured_code_and_skips_the_ends():
 
 
 def test_bank_search_measures_an_end_only_when_it_bounds_the_bracket():
-    seen = []
-
-    def measured(code):
-        seen.append(code)
-        return curve(code)
+    seen, measured = recorded(curve)
     assert loop.bank_search(measured, curve(15) + 2e6, first=8) == 15
     assert 15 in seen and 0 not in seen
 
