@@ -7,8 +7,8 @@ BEHAVIOURAL := bias,cml_rx,ilfd,spd,order,cp,lpf,qtrim_dac,qdet,cml2cmos,tspc_di
 
 # python packages the benches, tests and plots import
 setup:
-	@$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null || \
-		$(PYTHON) -m pip install --quiet numpy pytest matplotlib
+	@$(PYTHON) -c "import numpy, scipy, pytest, matplotlib, cocotb" 2>/dev/null || \
+		$(PYTHON) -m pip install --quiet --no-cache-dir numpy scipy pytest matplotlib "cocotb>=2.0"
 
 # the closed transistor loop at typical
 run: setup
@@ -43,7 +43,7 @@ build/review/%.log: benches/%.sp $(wildcard cells/*.spice)
 # the core-plus-SPD null run (R2), about 25 minutes on one core
 spd-null: build/review/spd_null.log
 
-# docs/img/lock_tt.png from the loop run that make run leaves
+# doc/img/lock_tt.png from the loop run that make run leaves
 plot: setup
 	$(PYTHON) scripts/plot_lock.py build/signoff/malquad.sim.loop/spec/loop/tt
 

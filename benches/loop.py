@@ -68,6 +68,12 @@ TRIAL_WINDOW = 3e-9
 TUNE_DV = 0.1
 PULL_FACTOR = 1.15
 
+# the logic's configured pull offset, its register default: the pull of injection measured at tt
+PULL_OFFSET_HZ = 31.2e6
+# qdet's ladder taps that bound vtune after tracking has settled, as shares of the supply
+TAP_LOW, TAP_HIGH = 1 / 6, 5 / 6
+MAX_WINDOW_STEPS = 2
+
 
 class BenchError(Exception):
     pass
@@ -322,29 +328,48 @@ class Tuning:
 
 
 def tuning(setup):
-    """the bank search as the logic runs it, with injection off, plus the pull of injection and kv"""
+    """the bank search as the logic runs it (injection off, aimed by the configured pull offset), then
+    the window step on the vtune that tracking would settle to; kv and the corner's pull are measured
+    to find that vtune"""
     tune = Tuning(setup)
     f_target = setup.spec["f_in"] / 2
+    vdd = setup.spec["vdd"]
     # settle at mid code from rest, which gives the tanks' oscillating mean for the trials
     settle = tune.trial(8, t_stop=SETTLE_NS * 1e-9)
     tune.mean = settle["mean"]
     tune.trials.clear()
-    # injection running far from lock pulls the free-running frequency; the search aims that much
-    # lower. Both runs are read in the same late window
+    # injection running far from lock pulls the free-running frequency; both runs are read in the
+    # same late window. The search does not use this figure: it aims by the configured offset
     far = tune.trial(8, far=True, t_stop=PULL_NS * 1e-9)
     ref = tune.trial(8, t_stop=PULL_NS * 1e-9)
     pull = far["f_a"] - ref["f_a"]
     # the short trials end while the cores still settle: their window reads this much high
     tune.early = {core: ref[f"f_{core}_early"] - ref[f"f_{core}"] for core in ("a", "b")}
-    aim = f_target - pull
-    code = bank_search(lambda c: tune.trial(c)["f_a"], aim, first=8)
+    searched = bank_search(lambda c: tune.trial(c)["f_a"], f_target - PULL_OFFSET_HZ, first=8)
+    code = searched
     kv = (tune.trial(code, dv=TUNE_DV)["f_a"] - tune.trial(code, dv=-TUNE_DV)["f_a"]) / (2 * TUNE_DV)
-    chosen = tune.trial(code)
+    if kv == 0:
+        raise BenchError("vtune does not move the core's frequency")
+    steps = 0
+    while True:
+        chosen = tune.trial(code)
+        settled = settled_vtune(chosen["vd_rep"], chosen["f_a"] + pull, f_target, kv)
+        step = window_step(code, settled, vdd, kv)
+        if step == 0:
+            break
+        if steps == MAX_WINDOW_STEPS:
+            raise BenchError(f"the window step ran {steps} times and vtune would still settle at "
+                             f"{settled:.3f} V, outside the taps (cal_fail)")
+        code += step
+        steps += 1
     return {
         "code": code,
+        "searched_code": searched,
+        "window_steps": steps,
         "pull_hz": pull,
         "kv_hz_per_v": kv,
         "detuning_hz": chosen["f_a"] + pull - f_target,
+        "vtune_settled": settled,
         "f_a": chosen["f_a"],
         "f_b": chosen["f_b"],
         "early_hz": tune.early["a"],
@@ -355,6 +380,31 @@ def tuning(setup):
         "searched": {c: r["f_a"] for (c, dv, far), r in tune.trials.items() if dv == 0.0 and not far},
         "cpu_s": tune.cpu_s,
     }
+
+
+def settled_vtune(preset, f_centre, f_target, kv):
+    """vtune where tracking holds the lock range's middle (f_centre at the preset) on f_target"""
+    return preset + (f_target - f_centre) / kv
+
+
+def window_step(code, vtune, vdd, kv, low=0, high=15):
+    """the logic's window step: 0 where vtune lies between the taps, else one code toward the side
+    that brings vtune back. Frequency falls as the code rises, so where vtune has gone the way that
+    lowers the frequency (kv times its move below zero) the code rises"""
+    if not vdd > 0:
+        raise BenchError(f"supply {vdd} V")
+    if kv == 0:
+        raise BenchError("kv is zero")
+    if vtune > TAP_HIGH * vdd:
+        move = 1.0
+    elif vtune < TAP_LOW * vdd:
+        move = -1.0
+    else:
+        return 0
+    step = 1 if kv * move < 0 else -1
+    if not low <= code + step <= high:
+        raise BenchError(f"the window step from code {code} leaves the bank (cal_fail)")
+    return step
 
 
 def bank_search(frequency, aim, low=0, high=15, first=None):
@@ -554,7 +604,10 @@ def main(argv=None):
         print(f"pull_mhz = {tune['pull_hz'] / 1e6:.2f}")
         print(f"vtune_preset_v = {tune['vtune_preset']:.4f}")
         print(f"tank_mean_v = {tune['mean']:.4f}")
+        print(f"searched_code = {tune['searched_code']}")
+        print(f"window_steps = {tune['window_steps']}")
         print(f"bank_code = {code}")
+        print(f"vtune_settled_v = {tune['vtune_settled']:.4f}")
         print(f"detuning_mhz = {tune['detuning_hz'] / 1e6:.3f}")
         print(f"trial_early_mhz = {tune['early_hz'] / 1e6:.3f}")
         print(f"duty_i_free_pct = {100 * tune['duty_i_free']:.3f}")
@@ -562,8 +615,6 @@ def main(argv=None):
         print(f"tuning_cpu_min = {tune['cpu_s'] / 60:.2f}")
         if args.bench == "tuning":
             return 0
-        if tune["kv_hz_per_v"] == 0:
-            raise BenchError("vtune does not move the core's frequency")
         # a 2:1 divider locks in either of two states; the logic reads the order latch once the
         # cores have pulled in and sets swap_q, so the probe run reads it and the loop deck starts
         # with swap_q as the logic leaves it

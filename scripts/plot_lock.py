@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Generates docs/img/lock_tt.png, the lock transient of the closed transistor loop.
+"""Generates doc/img/lock_tt.png, the lock transient of the closed transistor loop.
 
     python3 scripts/plot_lock.py RUN_DIR [OUT.png]
 
@@ -25,7 +25,7 @@ def main(argv):
         print(__doc__, file=sys.stderr)
         return 2
     run = Path(argv[1])
-    out = Path(argv[2]) if len(argv) == 3 else ROOT / "docs" / "img" / "lock_tt.png"
+    out = Path(argv[2]) if len(argv) == 3 else ROOT / "doc" / "img" / "lock_tt.png"
     try:
         data = waves.read_raw(run / "loop.raw")
         t = waves.vector(data, "time")

@@ -247,6 +247,43 @@ def test_bank_search_rising_curve_fails():
         loop.bank_search(lambda c: 1.8e9 + 28e6 * c, 2.0e9, first=8)
 
 
+
+# the window step and the vtune it acts on
+
+def test_settled_vtune_known_answer():
+    # 10 MHz fast at the preset on -50 MHz/V settles 0.2 V above it
+    assert loop.settled_vtune(0.9, 2.010e9, 2.000e9, -50e6) == pytest.approx(1.1)
+    assert loop.settled_vtune(0.9, 1.990e9, 2.000e9, -50e6) == pytest.approx(0.7)
+
+
+def test_window_step_inside_the_taps():
+    assert loop.window_step(7, 0.9, 1.8, -60e6) == 0
+    assert loop.window_step(7, 0.31, 1.8, -60e6) == 0
+    assert loop.window_step(7, 1.49, 1.8, -60e6) == 0
+
+
+def test_window_step_direction_follows_kv():
+    # high vtune on a falling kv means the tank is fast: more capacitance, a higher code
+    assert loop.window_step(7, 1.6, 1.8, -60e6) == 1
+    assert loop.window_step(7, 0.2, 1.8, -60e6) == -1
+    assert loop.window_step(7, 1.6, 1.8, 60e6) == -1
+    assert loop.window_step(7, 0.2, 1.8, 60e6) == 1
+
+
+def test_window_step_off_the_bank_fails():
+    with pytest.raises(loop.BenchError):
+        loop.window_step(15, 1.6, 1.8, -60e6)
+    with pytest.raises(loop.BenchError):
+        loop.window_step(0, 0.2, 1.8, -60e6)
+
+
+def test_window_step_bad_inputs_fail():
+    with pytest.raises(loop.BenchError):
+        loop.window_step(7, 0.9, 1.8, 0.0)
+    with pytest.raises(loop.BenchError):
+        loop.window_step(7, 0.9, 0.0, -60e6)
+
+
 # wrong input stops the bench
 
 def run_under_signoff(tmp_path, netlist_text):

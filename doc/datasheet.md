@@ -101,6 +101,6 @@ split is from the block decks named, each at tt, so it adds up only roughly.
 ## Open items
 
 Every row of the specification that is not met or not built, and every part not built, is in
-signoff/pending with its reason; docs/failures.md keeps each design failure and the attempts on the
+signoff/pending with its reason; doc/failures.md keeps each design failure and the attempts on the
 open ones. The lock-range sweep against input amplitude, whose misses this sheet will list, is not
 built yet.

@@ -8,7 +8,7 @@ complementary pair: core A makes I and Ib, core B makes Q and Qb, each through a
 The input reaches each core through an injection device across its tank: an NMOS between drain and
 gate whose gate is driven from the receiver at 4 GHz, so the tank is loaded twice a cycle of the
 output. A transconductor feeding the drain, as the reference design does, was tried first and locked
-over less than 2.7 MHz at tt (docs/failures.md): the drain is about 10 ohm at 4 GHz and the gate sees
+over less than 2.7 MHz at tt (doc/failures.md): the drain is about 10 ohm at 4 GHz and the gate sees
 only a seventh of that voltage. The injection device carries no DC current, because drain and gate
 share their DC level through the coil, so the cores' bias is the same with injection on, off or with a
 static input.
