@@ -1,5 +1,5 @@
 bias output currents, vd_rep and supply current
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/bias.spice
 
 .param vdd=1.8 vpin=0.7 ven=1

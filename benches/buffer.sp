@@ -1,5 +1,5 @@
 cml2cmos duty cycle and rising-edge spacing, I and Q copies
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/cml2cmos.spice
 
 .param vdd=1.8

@@ -1,5 +1,5 @@
 cml_rx ck_ok latency when the forwarded clock stops and returns
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/cml_rx.spice
 
 .param vdd=1.8 fin=4g vcm=0.9

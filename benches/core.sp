@@ -1,5 +1,5 @@
 core bench: free-running ilfd cores over bank codes and the vtune span
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/coil_pi.spice
 .include ../cells/cap_bank.spice
 .include ../cells/pierce_core.spice

@@ -1,5 +1,5 @@
 cp bench: pump current against the held differential sample, and frozen with en low
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/cp.spice
 
 .param vdd=1.8

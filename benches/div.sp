@@ -1,5 +1,5 @@
 tspc_div32 division ratio at 2.0 and 2.4 ghz
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/tspc_div32.spice
 
 .param vdd=1.8 fclk=2g

@@ -1,5 +1,5 @@
 lock-range bench: ilfd behind cml_rx at the centre code and the vtune preset
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/coil_pi.spice
 .include ../cells/cap_bank.spice
 .include ../cells/pierce_core.spice

@@ -135,7 +135,9 @@ class Setup:
         return text
 
     def _kit_header(self):
-        pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+        if not os.environ.get("PDK_ROOT"):
+            raise BenchError("PDK_ROOT is not set: the kit is taken from $PDK_ROOT")
+        pdk = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
         if not pdk.is_file():
             raise BenchError(f"the kit's model library {pdk} is missing")
         s = self.spec

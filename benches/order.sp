@@ -1,5 +1,5 @@
 order bench: i/q order and valid, core b lagging core a by 90, -90, 75 and 105 deg
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/order.spice
 
 .param vdd=1.8

@@ -1,5 +1,5 @@
 qdet xor detector sign and gain, quadrature error of +5 and -5 deg
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/qdet.spice
 
 .param vdd=1.8

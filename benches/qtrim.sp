@@ -1,5 +1,5 @@
 qtrim_dac transfer, all 64 codes
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/qtrim_dac.spice
 
 .param vdd=1.8

@@ -1,5 +1,5 @@
 cml_rx swing, common mode and supply current at 4 ghz
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/cml_rx.spice
 
 .param vdd=1.8 fin=4g vcm=0.9

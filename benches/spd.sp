@@ -1,5 +1,5 @@
 spd bench: held sample against the phase of rx to core a's rising crossing
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/spd.spice
 
 .param vdd=1.8

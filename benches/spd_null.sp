@@ -1,5 +1,5 @@
 spd null run: core a's locked phase and the held sample against f_in at fixed vtune, tt
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/bias.spice
 .include ../cells/cml_rx.spice
 .include ../cells/pierce_core.spice

@@ -1,83 +1,212 @@
 Design review
 =============
 
-The plan was reviewed before design work and again by a second reading of the plan; design work
-then changed the injection and the phase detector, which are entered here as later findings. The
-covering test or run and its present status are in docs/review.md.
+The plan was reviewed before design work (R1 to R13, with the second reading's cases S1 to S4);
+findings made while building the first cut are R14 to R20, and the review of that change gave C1
+to C8. Each row gives the failing case, its severity, the fix, the test or run that covers it and
+its status. A run named benches/X.sp is a plain deck (make review); the core, buffer, loop and
+model benches run in `signoff run signoff/malquad.toml`. Figures are from the schematic unless a
+row says model. Items not built or not met are also in signoff/pending.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 40 8 46
+   :widths: 5 27 7 22 20 19
 
    * - id
      - failing case
      - severity
      - fix
+     - covered by
+     - status
    * - R1
-     - div at 57 to 74 MHz sampled by the 100 MHz reference reads its alias; the search runs to a rail
+     - div at 57 to 74 MHz sampled by the 100 MHz reference reads its alias 100 - f_div, so the search runs to a rail at every corner
      - serious
-     - count div in its own domain inside a synchronised 512-cycle window
+     - count div in a counter clocked by div, inside a 512-cycle window crossing in through two flops, the count handed back by handshake
+     - logic bench: known-answer counts at 1.95 and 2.05 GHz and at both bank ends
+     - not built yet (logic); listed in signoff/pending
    * - R2
-     - the SPD clocked by I carries the buffer delay, 80 to 120 ps moving 25 to 50 ps over corners
+     - the SPD clocked by I carries cml2cmos's 80 to 120 ps, which moves 25 to 50 ps over corners against +-8 ps; core A parks at 60 to 95% of its lock range
      - serious
-     - clock from a CML slicer on the tanks, data through a matched replica stage
+     - clock the hold from a CML slicer on the tanks; rx through a matched replica stage
+     - benches/spd.sp (phase offset at tt, ss, ff); benches/spd_null.sp, make spd-null (closed through the pump)
+     - open: the phase offset moves 94 ps over corners with the first cut's CMOS clock converter (benches/spd.sp); spd_null.sp has not run to its end; listed as spd_null
    * - R3
-     - the search residual exceeds the varactor span and the lock range at ss
+     - a 4-trial search leaves a step plus a count on one side, more than the varactor span and the lock range at ss
      - serious
-     - keep the nearer code of the last bracket; bank +-10.5%; span of two steps; 30 MHz lock range
+     - keep the nearer code of the last bracket; bank +-10.5%; span of two largest steps plus the drift; lock range at least 30 MHz
+     - benches/core.sp (span above and below the preset, a code's drift); benches/lockrange.sp; model temperature ramp
+     - spans printed for every code; a code's frequency at the preset moves -4.4 to +6.4 MHz from -40 to 125 C against a least span of 17.4 MHz at ss (core bench, sign-off run); the span is short of a step plus the drift (C5, open); model ramp not built
    * - R4
-     - tracking gain spreads 4x over span and temperature
+     - Kv over the span times a2 over temperature spreads the tracking gain 4 to 4.5x; twice the gain peaks 1.3 dB
      - serious
-     - sliced varactors on a ladder; pump biased from a replica; ripple pole, no zero
+     - varactor in slices on a ladder; pump gain set from the measured Kv and lock range; C1 then an R2-C2 ripple pole, no zero
+     - model bench: bandwidth and peaking at both span ends and both end bands, every corner
+     - open: Kv within 15% only from 0.55 to 1.25 V (benches/core.sp, tt); model not built
    * - R5
-     - a 5-bit trim cannot hold both LSB and span over a 2:1 lock-range spread
+     - a 5-bit trim needs a lock-range spread under 1.29:1, and core B carries the whole trim
      - serious
-     - limiting receiver; 6-bit trim at most 21% of the least lock range
+     - limiting receiver; injection bias tracking the switch; 6-bit trim; spend counted on B
+     - quad rows at 200 and 600 mVppd over the mismatch run; benches/lockrange.sp (spread)
+     - not built yet (quad bench); lock-range spread not yet measured over corners and amplitude
    * - R6
-     - a kit flip-flop cannot read the order at 2 GHz at ss
+     - a kit flip-flop cannot read the I/Q order at 2 GHz at ss; the design locks with I lagging Q
      - serious
-     - CML latch on both crossings with a valid flag
+     - CML latch on core A's crossings with core B as data, both edges, valid flag
+     - benches/order.sp: I leading and lagging, 75 and 105 deg
+     - reads right at tt, ss 125 C and ff -40 C at 2.0 GHz (benches/order.sp); 1.95 and 2.05 GHz and the other temperature ends not run
    * - R7
-     - a cubic fitted at a quiescent bias is not the oscillating core
+     - a cubic fitted at a quiescent bias is another circuit; lock range and gains come out tens of percent off
      - serious
-     - fit at the operating point; measured injection; defined agreement windows
+     - fit at the oscillating operating point; the measured injected current; agreement windows defined
+     - model bench prints its lock range beside the transistor figure; loop bench agree_phase and agree_freq
+     - not built yet (model bench)
    * - R8
-     - the pump keeps pumping through a clock gap; a static input moves the core's bias
+     - the pump keeps pumping through a clock gap, and restart waits as long again: relock 85 to 150 ns
      - serious
-     - missing-edge ck_ok freezes the SPD and pump; injection that keeps the core's DC point
+     - missing-edge ck_ok within 2 ns freezes the SPD and pump in the analog domain; injection that keeps the core's DC point
+     - benches/ckok.sp (latency); model relock with the input stopped high, low and idle
+     - ck_ok falls within 1.8 ns at tt, ss, ff (benches/ckok.sp); model relock not built
    * - R9
-     - duty error enters the four spacings; the XOR detector cannot see it
+     - Q to Ib is 90 deg plus 360 deg times the duty error; the XOR detector cannot see a duty error common to I and Q
      - serious
-     - 4-bit duty DAC in each buffer, trimmed through the comparator
-   * - R10 to R13
-     - switches at rx's common mode; lock detector on core B only; vtune couples the cores; lock range centred on the measured free-running frequency
+     - 4-bit duty DAC in each cml2cmos, trimmed through the comparator before the quadrature trim
+     - quad bench (all four spacings); buffer bench (duty rows untrimmed)
+     - four spacings and each duty printed by the loop bench at every corner; duty trims not built (logic)
+   * - R10
+     - NMOS switches at rx's common mode do not conduct; kickback; tracking while I is high samples the falling edge
      - lesser
-     - CMOS track-and-hold behind the replica; lock on ck_ok, order and count; series R and MIM on vtune in each core; detuning from the measured frequency
+     - CMOS track-and-hold behind the replica stage, sampling on the rising crossing
+     - benches/spd.sp
+     - built; kickback into the cores not measured apart
+   * - R11
+     - the lock detector counted core B only
+     - lesser
+     - lock = ck_ok, order valid and stable, count within one
+     - logic bench
+     - not built yet (logic)
+   * - R12
+     - the back-to-back pairs' middle nodes carry about 9% of Vd, so a shared vtune couples the cores at 90 deg
+     - lesser
+     - series resistor and local MIM on vtune in each core
+     - built into pierce_core; coupling to be measured on the extracted block
+     - built; coupling not measured apart (needs the extracted block)
+   * - R13
+     - the lock range is centred on twice the measured free-running frequency, not the linear tank's
+     - lesser
+     - detuning taken from the measured frequency at the operating amplitude
+     - model tests (averaged half-range against direct integration); model bench
+     - the loop bench takes detuning from measured frequencies; model tests not built
    * - R14
-     - the tail-fed pair into the drain locks within less than 2.7 MHz at tt: the drain is about 10 ohm at 4 GHz and the gate sees a seventh of it
+     - the tail-fed pair into the drain locks over less than 2.7 MHz at tt: the drain is about 10 ohm at 4 GHz
      - serious
      - direct injection: an NMOS across each tank, gate AC-coupled from rx
+     - benches/lockrange.sp keeps the drain-injection case as a printed run
+     - met as a finding: the drain case is recorded in doc/failures.md; lockrange.sp does not yet print it as a separate run (listed as injection_sentence)
    * - R15
      - with direct injection the lock range's middle lies 90 deg of input from core A's crossing, so the SPD sat at its extreme
      - serious
-     - the slicer adds core A and core B, weighted to put the null at the middle at tt
+     - the slicer adds 0.28 of core A to core B
+     - loop bench (tune_sign); benches/spd_null.sp
+     - built; at tt the sample sits within 3 mV of zero in lock, but its in-loop gain is a tenth of the block bench's (tracking_gain, open)
    * - R16
-     - core B locks ahead of or behind A at random; the summing slicer's sign follows
+     - core B locks ahead of or behind A at random, and the summing slicer's sign must follow
      - serious
-     - swap_q also takes -B in the slicer; tracking is released after the order is read
+     - B's sign from the order latch; swap_q for the outputs
+     - loop bench (probe run reads the order latch); benches/order.sp
+     - built; both lock states met in loop runs at tt and ff
+   * - R17
+     - with the switch's gate at VSS when injection is off, the lock range's middle sat 15 to 92 MHz above what the search counts
+     - serious
+     - the gate keeps its DC bias with injection off; a configured pull offset aims the search; the window step catches the rest
+     - core bench and benches/lockrange.sp print the pull at each corner; the loop bench picks its codes by the product's rule
+     - open: the gate still goes to VSS with injection off; the loop bench now aims its search by a configured offset (31.2 MHz, the tt pull) and takes the window step on the settled vtune
+   * - R18
+     - a gate bias from a fraction of VDD does not track the switch: 25 MHz at ss 125 C against 30
+     - serious
+     - bias from a replica of the switch at the tank's mean
+     - benches/lockrange.sp at every corner, both temperature ends, 200 and 600 mVppd
+     - open: 25 MHz at ss 125 C against 30 (lockrange_ss)
+   * - R19
+     - the detector's clock went through a CMOS converter that the data path lacks; the null moved 94 ps over corners
+     - serious
+     - steer the hold at CML level
+     - benches/spd.sp; make spd-null at every corner
+     - open (spd_null)
+   * - R20
+     - the hold could not follow 4 GHz; the held sample was 3.5 to 29 mV of a 106 to 130 mVppd swing
+     - serious
+     - a hold whose bandwidth is well above 4 GHz
+     - benches/spd.sp prints the sample's slope against the ideal
+     - open (tracking_gain)
    * - S1
-     - duty trimmed on free-running cores leaves the injected 2f duty shift in the final phases
+     - duty trimmed on free-running cores leaves the injected 2f duty shift (1.7 points at tt) in the final phases
      - serious
-     - run the duty trims after injection has locked, before the quadrature trim
+     - duty trims after injection has locked, before the quadrature trim
+     - buffer bench driven from the injected cores; logic bench (order of the trims)
+     - the case holds: I's duty 49.94% free-running and 48.28% injected at tt (loop bench); the buffer bench still drives cml2cmos from sines; logic not built
    * - S2
      - a SAR restarted after a relock throws live phases out by several degrees
      - serious
      - SAR only at cold start; background trims step one LSB from the retained codes
+     - logic bench (relock case); model relock with the trims running
+     - rule in doc/design.md; logic and model not built
    * - S3
      - a relock sweep from one nominal core never flips one core alone
      - serious
-     - sweep A's and B's return phases independently, with order, synchroniser and swap in the run
+     - sweep A's and B's return phases independently, with order, synchroniser and swap
+     - model relock sweep, which counts the cases that flip one core
+     - rule in doc/design.md; model not built
    * - S4
-     - two chopped one-bit decisions leave an error up to the comparator offset
+     - two chopped one-bit decisions leave an error up to the comparator's offset
      - serious
      - one SAR in each chop state, the mean of the two codes applied
+     - logic bench; quad bench with the transistor comparator
+     - rule in doc/design.md; logic not built
+   * - C1
+     - the pump's offset (15 and 42 mV at its input) parks the cores at 23 to 80% of the lock range before any null error
+     - serious
+     - a gain of about 5 after the hold; the pump's offset chopped or auto-zeroed
+     - make spd-null closed through the pump at both vtune ends
+     - open: no gain after the hold, pump offset not chopped (spd_null, tracking_gain)
+   * - C2
+     - the tracking bandwidth is a tenth of the row: about 0.03 MHz in the loop
+     - serious
+     - C1 near 5 pF from the measured Kv and lock range; gm following 1/(lock range)
+     - model bench bandwidth and peaking at every corner, with gains from the detector and pump bench
+     - open (tracking_gain); model not built
+   * - C3
+     - a relock that flips one core runs the pump on a shifted null until swap_q follows, up to 45 ns
+     - serious
+     - B's sign from the order latch at CML level; the pump runs only on ck_ok and valid
+     - model relock sweep; a transistor run of the flipped case
+     - open: B's sign still follows swap_q
+   * - C4
+     - a bank step detunes both cores by 26 to 31 MHz at once; they slip and return in random states
+     - serious
+     - freeze the pump, preset vtune and C1, step the bank, run pull-in, order and swap again
+     - model window-step case at ss 125 C, 4.1 GHz; logic bench (order of the steps)
+     - the loop bench takes the window step by the product's rule; the step's preset and pull-in are not run on transistors; model case and logic not built
+   * - C5
+     - the window leaves no room for drift after calibration: 9 MHz uncorrected at the rail
+     - serious
+     - the common span covers a largest step plus the drift on each side
+     - core bench prints the span against that need; model temperature ramp after a calibration at a tap
+     - open: least span 17.4 MHz either side at ss against about 27 MHz
+   * - C6
+     - the slicer follows B at a weight of about 0.93, so the untrimmed error moves the null by 7 ps at ss
+     - lesser
+     - the null measured with the trim at mid and after it; both cores' spend counted
+     - make spd-null with the trim at mid and trimmed
+     - open (spd_null not run to its end)
+   * - C7
+     - the trim's span (+-3.1 deg at tt) is smaller than the error it trims (3.6 deg)
+     - serious
+     - span covering the worst untrimmed error with a third to spare; LSB at most 0.4 deg
+     - benches/qtrim.sp prints span and LSB in degrees at each corner; quad bench
+     - open: span +-3.1 deg at tt against 3.6 deg untrimmed
+   * - C8
+     - the search can end on a bank end it never counted
+     - lesser
+     - count the end code where the last bracket touches it
+     - logic bench known-answer counts at both bank ends
+     - not built yet (logic); the loop bench's search counts an end code where the last bracket touches it
