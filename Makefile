@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BEHAVIOURAL := bias,cml_rx,ilfd,spd,order,cp,lpf,qtrim_dac,qdet,cml2cmos,tspc_div32
 
-.PHONY: setup run test unit signoff pending bringup review spd-null plot clean
+.PHONY: setup run test unit signoff pending bringup review spd-null plot model-params clean
 
 # python packages the benches, tests and plots import
 setup:
@@ -42,6 +42,10 @@ build/review/%.log: benches/%.sp $(wildcard cells/*.spice)
 
 # the core-plus-SPD null run (R2), about 25 minutes on one core
 spd-null: build/review/spd_null.log
+
+# the model's parameter set at tt that the logic bench closes around (standalone run of the kit's tt)
+model-params: setup
+	$(PYTHON) benches/loop.py params --corner tt --rundir build/model_params --write-params tests/cases/model_tt.json
 
 # doc/img/lock_tt.png from the loop run that make run leaves
 plot: setup

@@ -1,7 +1,11 @@
 #!/usr/bin/env python3
 """Closed-loop command bench of Malquad.
 
-    python3 benches/loop.py loop     the corner's tuning run, then the whole transistor deck (90 ns)
+    python3 benches/loop.py loop     the corner's tuning run and model fit, then the whole transistor deck
+                                     (90 ns) and the model's agreement on its two steps
+    python3 benches/loop.py model    the tuning run, the block runs that fit the model, then the model's
+                                     rows (tracking response, and cold lock and relock through the logic)
+    python3 benches/loop.py params   the tuning and block runs alone, writing the model's parameter set
     python3 benches/loop.py tuning   the tuning run alone
 
 Under `signoff` the corner, models and cells come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
@@ -11,6 +15,7 @@ Figures are printed as 'name = number'; any failed simulation or measurement exi
 """
 
 import argparse
+import json
 import math
 import os
 import re
@@ -22,7 +27,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import numpy as np  # noqa: E402
+import fits  # noqa: E402
 import waves  # noqa: E402
+
+sys.path.insert(0, str(ROOT))
+from model import params as model_params_file  # noqa: E402
+from model import response as model_response  # noqa: E402
 
 KIT = "sky130"
 LEAF_CELLS = ["bias", "cml_rx", "ilfd", "spd", "order", "cp", "lpf", "qtrim_dac", "qdet",
@@ -284,6 +294,35 @@ def tuning_deck(setup, code, dv, far, t_stop, mean):
     return "\n".join(lines)
 
 
+def edge_delay(t, cause, cause_level, effect, effect_level, t0, t1):
+    """mean delay from each rising crossing of cause to the next rising crossing of effect, over the
+    cause's crossings in [t0, t1] that have one"""
+    causes = waves.crossings(t, cause, cause_level, "rise")
+    effects = waves.crossings(t, effect, effect_level, "rise")
+    causes = causes[(causes >= t0) & (causes <= t1)]
+    if causes.size < 2 or effects.size < 2:
+        raise BenchError(f"too few edges to read a delay in [{t0:.3g}, {t1:.3g}] s")
+    period = float(np.mean(np.diff(causes)))
+    index = np.searchsorted(effects, causes)
+    keep = index < effects.size
+    delays = effects[index[keep]] - causes[keep]
+    if delays.size < 2 or np.any(delays >= period):
+        raise BenchError("the effect's edges do not follow the cause's one for one")
+    return float(np.mean(delays))
+
+
+def rx_delay_from_input(t, rx, f_in, t0, t1):
+    """delay of the receiver's rising crossings after the input's, whose rising zero crossings fall at
+    whole periods of f_in (the source is sin(2 pi f_in t)); a circular mean, so a delay near a whole
+    period does not wrap"""
+    rise = waves.crossings(t, rx, 0.0, "rise")
+    rise = rise[(rise >= t0) & (rise <= t1)]
+    if rise.size < 2:
+        raise BenchError(f"too few receiver edges in [{t0:.3g}, {t1:.3g}] s")
+    angle = float(np.angle(np.mean(np.exp(2j * math.pi * f_in * rise))))
+    return (angle % (2 * math.pi)) / (2 * math.pi * f_in)
+
+
 class Tuning:
     """free-running trials of the cores, one ngspice run each"""
 
@@ -301,7 +340,7 @@ class Tuning:
         key = (code, dv, far)
         if key in self.trials:
             return self.trials[key]
-        name = f"tuning_c{code}_{'far' if far else 'off'}_{'p' if dv > 0 else 'm' if dv < 0 else '0'}"
+        name = f"tuning_c{code}_{'far' if far else 'off'}_{dv:+.2f}"
         folder = self.setup.rundir / name
         folder.mkdir(exist_ok=True)
         deck = folder / "tuning.sp"
@@ -322,14 +361,18 @@ class Tuning:
                                                             TRIAL_NS * 1e-9)
         mask = t >= t0
         result["mean"] = float(np.mean(waves.vector(data, "v(d_a)")[mask]))
+        diff_a = (waves.vector(data, "v(d_a)") - waves.vector(data, "v(g_a)"))[mask]
+        result["swing"] = float(0.5 * (diff_a.max() - diff_a.min()))
         result["duty_i"] = waves.duty(t, waves.vector(data, "v(i)"), half, t0, t1)
+        result["buffer_delay"] = edge_delay(t, waves.vector(data, "v(d_a)") - waves.vector(data, "v(g_a)"), 0.0,
+                                            waves.vector(data, "v(i)"), half, t0, t1)
         result["duty_ib"] = waves.duty(t, waves.vector(data, "v(ib)"), half, t0, t1)
         result["vd_rep"] = float(waves.vector(data, "v(vd_rep)")[-1])
         self.trials[key] = result
         return result
 
 
-def tuning(setup):
+def tuning(setup, kv_span=None):
     """the bank search as the logic runs it (injection off, aimed by the configured pull offset), then
     the window step on the vtune that tracking would settle to; kv and the corner's pull are measured
     to find that vtune"""
@@ -380,8 +423,19 @@ def tuning(setup):
         "vtune_preset": chosen["vd_rep"],
         "mean": tune.mean,
         "searched": {c: r["f_a"] for (c, dv, far), r in tune.trials.items() if dv == 0.0 and not far},
+        "kv_points": kv_points(tune, code, chosen["vd_rep"], kv_span),
+        "swing": chosen["swing"],
+        "buffer_delay": chosen["buffer_delay"],
+        "swing_injected": far["swing"],
+        "mean_injected": far["mean"],
         "cpu_s": tune.cpu_s,
     }
+
+
+def kv_points(tune, code, preset, span):
+    """(vtune, f_a) at the chosen code: the search's own points, and with span also at +-span"""
+    offsets = [-TUNE_DV, 0.0, TUNE_DV] + ([-span, span] if span else [])
+    return [(preset + dv, tune.trial(code, dv=dv)["f_a"]) for dv in sorted(offsets)]
 
 
 def settled_vtune(preset, f_centre, f_target, kv):
@@ -548,6 +602,343 @@ def tune_direction(t, vtune, kv, detuning):
 
 
 # ---------------------------------------------------------------------------------------------
+# the model's coefficients from block runs at the corner
+
+KV_SPAN = 0.5
+SPD_WEIGHT_A = 0.28
+# taken from the design, not measured by this bench; each is written into the parameter set's
+# 'assumed' list with its source
+ASSUMED = {
+    "spd_weight_a": (SPD_WEIGHT_A, "the slicer's sum as sized in cells/spd.spice"),
+    "ckok_latency_s": (1.5e-9, "benches/ckok.sp at tt"),
+    "order_latency_s": (2.0e-9, "the order latch's budget in the architecture"),
+    "valid_window_deg": (10.0, "the order latch's dead zone, budget"),
+    "cmp_offset_v": (2.0e-3, "qdet's comparator before chopping, budget"),
+    "cmp_noise_v": (0.3e-3, "qdet's comparator, budget"),
+    "trim_step_hz": (1.6e5, "qtrim_dac's 9.35 mV step on 17 MHz/V of trim varactor"),
+    "duty_step_pct": (0.3, "cml2cmos's duty code, budget"),
+    "quad_untrimmed_deg": (3.6, "the loop bench at tt"),
+    "duty_untrimmed_pct": ([-1.7, -1.5], "the loop bench at tt, injected"),
+    "drift_hz_per_c": (0.0, "not measured by this bench: temperature is held at the corner's"),
+}
+
+
+def run_block(setup, name, text):
+    folder = setup.rundir / name
+    folder.mkdir(exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    return folder, run_ngspice(deck, folder / f"{name}.log")
+
+
+def model_params(setup, tune):
+    """the model's parameter set at the corner: tuning from the trials, injection from the switch's
+    current across forced tanks, the detector and pump from their current against the tanks' phase,
+    the filter from its impedance, the core's cubic from M1's dc current"""
+    s = setup.spec
+    vdd, f_in = s["vdd"], s["f_in"]
+    f = f_in / 2
+    head = deck_head(setup, "malquad model fit")
+    # the tanks' level and swing with injection running, where the switch loads them as in lock
+    mean, swing = tune["mean_injected"], tune["swing_injected"]
+    cpu = 0.0
+    thetas = np.radians(fits.THETAS_DEG)
+    t0, t1 = fits.SETTLE_S, fits.SETTLE_S + fits.MEASURE_S
+
+    folder, used = run_block(setup, "inject", fits.injection_deck(head, vdd, f_in, AIN_VPPD, INPUT_CM, mean, swing))
+    cpu += used
+    data = waves.read_raw(folder / "inject.raw")
+    t = waves.vector(data, "time")
+    copies = fits.injection_copies()
+    current = [fits.quadrature_current(t, waves.vector(data, f"i(va{k}d)"), f, math.radians(theta), t0, t1)
+               for k, (theta, on, level) in enumerate(copies)]
+    rx_delay = rx_delay_from_input(t, waves.vector(data, "v(rx_p0)") - waves.vector(data, "v(rx_n0)"), f_in, t0, t1)
+    running = len(fits.THETAS_DEG)
+    s_on, inj_residual = fits.fit_second(thetas, current[:running])
+    s_off = current[running]
+    l1, rser = fits.coil_values(setup.netlist)
+    c_tank = 1.0 / (l1 * (2 * math.pi * tune["f_a"]) ** 2)
+    terms = fits.injection_terms(s_on, s_off, c_tank, swing)
+    scale = 2 * c_tank * swing * 2 * math.pi
+    pull_stop = {level: (current[running + 1 + k] - s_off) / scale for k, level in enumerate(fits.STOP_LEVELS)}
+
+    folder, used = run_block(setup, "sample", fits.sample_deck(head, vdd, f_in, AIN_VPPD, INPUT_CM, mean, swing))
+    cpu += used
+    data = waves.read_raw(folder / "sample.raw")
+    t = waves.vector(data, "time")
+    mask = t >= fits.SAMPLE_STOP_S - fits.SAMPLE_WINDOW_S
+    held_p = [float(np.mean(waves.vector(data, f"v(vs_p{k})")[mask])) for k in range(len(fits.THETAS_DEG))]
+    held_n = [float(np.mean(waves.vector(data, f"v(vs_n{k})")[mask])) for k in range(len(fits.THETAS_DEG))]
+    sample, sample_residual = fits.fit_second(thetas, np.subtract(held_p, held_n))
+    common = float(np.mean(held_p + held_n))
+
+    folder, used = run_block(setup, "pump_dc", fits.pump_dc_deck(head, vdd, common, tune["vtune_preset"]))
+    cpu += used
+    rows = np.loadtxt(folder / "pump_dc.txt", ndmin=2)
+    gm, offset, pump_error = fits.pump_line(rows[:, 0], rows[:, 1])
+    pump_a = [offset + gm * sample[0], gm * sample[1], gm * sample[2]]
+
+    folder, used = run_block(setup, "filter", fits.filter_deck(head, vdd))
+    cpu += used
+    lpf = fits.filter_fit(*fits.read_filter(folder / "filter.txt"))
+
+    folder, used = run_block(setup, "core_dc", fits.core_dc_deck(head, vdd, tune["code"], mean, swing))
+    cpu += used
+    rows = np.loadtxt(folder / "core_dc.txt", ndmin=2)
+    a1, a2, a3 = fits.cubic_fit(rows[:, 0] - mean, rows[:, 1])
+
+    bank, bank_error = fits.bank_fit(tune["searched"])
+    # the bank fit is moved to pass through the chosen code's own trial
+    shift = tune["f_a"] - bank[tune["code"]]
+    bank = [value + shift for value in bank]
+    at, kv = fits.kv_table(tune["kv_points"])
+    params = {
+        "generated_by": "benches/loop.py model (the model bench) at this corner",
+        "corner": setup.corner,
+        "temp_c": float(s["temp"]),
+        "vdd": float(vdd),
+        "f_in_hz": float(f_in),
+        "bank_code": int(tune["code"]),
+        "bank_hz": bank,
+        "vtune_preset_v": float(tune["vtune_preset"]),
+        "vtune_min_v": 0.0,
+        "vtune_max_v": float(vdd),
+        "kv_vtune_v": at,
+        "kv_hz_per_v": kv,
+        # the pull from the switch's quadrature current alone leaves out the in-phase current's move
+        # of the pierce core's phase balance, so the tuning run's measured pull is taken
+        "pull_hz": tune["pull_hz"],
+        "pull_stop_hz": pull_stop,
+        "lock_range_hz": terms["lock_range_hz"],
+        "theta_mid_deg": math.degrees(terms["theta_mid_rad"]),
+        "latency_s": rx_delay + tune["buffer_delay"],
+        "tank_c_f": c_tank,
+        "l1_h": l1,
+        "a1_s": a1,
+        "a2_s_per_v": a2,
+        "a3_s_per_v2": a3,
+        "amp_v": swing,
+        "loss_s": fits.tank_loss(l1, rser, tune["f_a"]),
+        "spd_sign_from": "swap",
+        "pump_a": pump_a,
+        "count_per_ghz": 160.0,
+        "window_cycles": 512.0,
+    }
+    params.update(lpf)
+    params.update({key: value for key, (value, _) in ASSUMED.items()})
+    params["assumed"] = {key: why for key, (_, why) in ASSUMED.items()}
+    model_params_file.check(params)
+    figures = {
+        "model_lock_range_mhz": terms["lock_range_hz"] / 1e6,
+        "model_theta_mid_deg": params["theta_mid_deg"],
+        "rx_delay_ps": rx_delay * 1e12,
+        "buffer_delay_ps": tune["buffer_delay"] * 1e12,
+        "fit_pull_mhz": terms["pull_hz"] / 1e6,
+        "injection_fit_residual_ua": inj_residual * 1e6,
+        "sample_fit_residual_mv": sample_residual * 1e3,
+        "sample_peak_mv": math.hypot(sample[1], sample[2]) * 1e3,
+        "sample_constant_mv": sample[0] * 1e3,
+        "pump_gm_us": gm * 1e6,
+        "pump_offset_ua": offset * 1e6,
+        "pump_line_error_ua": pump_error * 1e6,
+        "pump_peak_ua": math.hypot(pump_a[1], pump_a[2]) * 1e6,
+        "pump_constant_ua": pump_a[0] * 1e6,
+        "bank_fit_error_mhz": bank_error / 1e6,
+        "c1_pf": lpf["c1_f"] * 1e12,
+        "c2_pf": lpf["c2_f"] * 1e12,
+        "r2_kohm": lpf["r2_ohm"] / 1e3,
+        "tank_c_pf": c_tank * 1e12,
+        "m1_gm_ms": a1 * 1e3,
+        "fit_cpu_min": cpu / 60,
+    }
+    return params, figures
+
+
+def tracking_cases(params):
+    """bandwidth and peaking at both span ends (the taps) and both end bands; an end band's Kv and lock
+    range follow its frequency (C of the tank goes as 1/f^2, Kv as f^3 for the same varactor). A case
+    with no stable lock point gives its reason in place of figures"""
+    vdd = params["vdd"]
+    f_code = params["bank_hz"][params["bank_code"]]
+    results = []
+    for code in (0, params["bank_code"], 15):
+        ratio = params["bank_hz"][code] / f_code
+        case = dict(params)
+        case["bank_code"] = code
+        case["kv_hz_per_v"] = [k * ratio ** 3 for k in params["kv_hz_per_v"]]
+        case["lock_range_hz"] = params["lock_range_hz"] * ratio ** 2
+        for tap in (TAP_LOW, TAP_HIGH):
+            vtune = tap * vdd
+            try:
+                results.append((code, vtune, model_response.response(case, vtune), None))
+            except model_response.ResponseError as error:
+                results.append((code, vtune, None, str(error)))
+    return results
+
+
+def print_model_rows(setup, params):
+    """the model rows; where a case finds no answer, its reason is printed and its row's figure is
+    left out, so that row reads unmet"""
+    cases = tracking_cases(params)
+    for code, vtune, found, why in cases:
+        if found is None:
+            print(f"tracking case: code {code}, vtune {vtune:.2f} V: {why}")
+        else:
+            print(f"tracking case: code {code}, vtune {vtune:.2f} V: bandwidth {found['bw_hz'] / 1e6:.4g} MHz, "
+                  f"peaking {found['peak_db']:.3g} dB, lock phase {found['theta_deg']:.1f} deg")
+    if all(found is not None for _, _, found, _ in cases):
+        for _, _, found, _ in cases:
+            print(f"track_bw_mhz = {found['bw_hz'] / 1e6:.4g}")
+            print(f"track_peak_db = {found['peak_db']:.4g}")
+    else:
+        print("tracking: figures left out, since a case has no stable lock point")
+    lock = logic_lock(setup, params)
+    if lock["cold_lock_us"] is None:
+        print(f"cold lock: not reached ({lock['cold_note'] or 'no reason given'})")
+    else:
+        print(f"cold_lock_us = {lock['cold_lock_us']:.4g}")
+    relock = lock["relock_ns"]
+    missing = [k for k, v in enumerate(relock) if v is None]
+    print(f"relock: {len(relock)} cases, {len(missing)} without relock")
+    if not relock:
+        print("relock: not run, since the cold lock did not lock")
+    elif missing:
+        print("relock: figure left out, since a case did not relock")
+    else:
+        print(f"relock_ns = {max(relock):.4g}")
+
+
+LOGIC_BENCH = ROOT / "benches" / "logic.py"
+MIN_RELOCK_CASES = 36 * 3
+
+
+def logic_lock(setup, params):
+    """cold lock and relock of the logic closed around the model at this corner's fits (cocotb)"""
+    if not LOGIC_BENCH.is_file():
+        raise BenchError(f"the logic bench {LOGIC_BENCH} is missing, so cold lock and relock cannot run")
+    path = setup.rundir / "model_params.json"
+    path.write_text(json.dumps(params, indent=1) + "\n")
+    out = setup.rundir / "logic_lock.json"
+    out.unlink(missing_ok=True)
+    log = setup.rundir / "logic_lock.log"
+    with open(log, "w") as handle:
+        result = subprocess.run([sys.executable, str(LOGIC_BENCH), "lock", "--params", str(path),
+                                 "--f-in", repr(setup.spec["f_in"]), "--json", str(out)],
+                                cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
+    if result.returncode != 0 or not out.is_file():
+        raise BenchError(f"the logic's lock run failed (exit {result.returncode}); see {log}")
+    try:
+        found = json.loads(out.read_text())
+        cold = found["cold_lock_us"]
+        cold = None if cold is None else float(cold)
+        relock = [None if v is None else float(v) for v in found["relock_ns"]]
+    except (ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"{out} is garbled: {error}") from None
+    if cold is None:
+        relock = []
+    elif len(relock) < MIN_RELOCK_CASES:
+        raise BenchError(f"the logic's lock run gave {len(relock)} relock cases, fewer than "
+                         f"{MIN_RELOCK_CASES} (36 return phases at three stop levels)")
+    if (cold is not None and not math.isfinite(cold)) or any(v is not None and not math.isfinite(v)
+                                                            for v in relock):
+        raise BenchError(f"{out} holds a time that is not finite")
+    return {"cold_lock_us": cold, "relock_ns": relock, "cold_note": str(found.get("cold_note", ""))}
+
+
+# ---------------------------------------------------------------------------------------------
+# the model against the transistors on the loop deck's two steps
+
+AGREE_WINDOW = 25e-9
+AGREE_BEFORE = 5e-9
+MODEL_STEP = 0.1e-9
+
+
+def model_track(params, code, swap, vtune, f_in, change, duration):
+    """core A's phase in output degrees against half the input, from its lock point at vtune, after
+    change(plant) at time 0; sampled every MODEL_STEP"""
+    from model.plant import Plant
+
+    plant = Plant(params, f_in_hz=f_in)
+    plant.en = plant.inj_en = 1
+    plant.preset = 0
+    plant.bank = code
+    plant.swap_q = swap
+    plant.t_edge = -1.0
+    plant.amplitude = np.full(2, params["amp_v"])
+    plant.v1 = plant.vtune = vtune
+    w = plant.half_range()
+    for core_index, dw in enumerate(plant.detuning()):
+        theta = None if w == 0 else (0.5 * math.asin(dw / w) if abs(dw) < w else None)
+        if theta is None:
+            raise BenchError(f"the model finds core {'ab'[core_index]} out of lock before the step "
+                             f"({dw / (2 * math.pi) / 1e6:.1f} MHz detuned, lock range "
+                             f"{params['lock_range_hz'] / 1e6:.1f} MHz)")
+        plant.theta[core_index] = theta
+    start = float(plant.theta[0])
+    change(plant)
+    times, phases = [0.0], [math.degrees(plant.theta[0] - start)]
+    while times[-1] < duration - 1e-15:
+        plant.step(MODEL_STEP)
+        times.append(times[-1] + MODEL_STEP)
+        phases.append(math.degrees(plant.theta[0] - start))
+    return np.array(times), np.array(phases)
+
+
+def step_gap(t_edges, phase_tr, ref, t_step, times, model_phase, latency):
+    """largest gap between the transistors' change of phase (output degrees, edges later read
+    larger) and the model's (its phase leads, so it enters negated), over AGREE_WINDOW after the step.
+    The model's tank sees the step latency later (receiver, then tank to I's buffer); I's edges inside
+    the reference cycle that holds the step are left out, since that cycle is cut short"""
+    after_ref = ref[ref > t_step + 1e-15]
+    if after_ref.size == 0:
+        raise BenchError(f"no reference edge after the step at {t_step * 1e9:.0f} ns")
+    before = (t_edges >= t_step - AGREE_BEFORE) & (t_edges < t_step)
+    after = (t_edges >= after_ref[0]) & (t_edges <= t_step + AGREE_WINDOW)
+    if before.sum() < 3 or after.sum() < 10:
+        raise BenchError(f"too few edges of I around the step at {t_step * 1e9:.0f} ns")
+    change_tr = phase_tr[after] - float(np.mean(phase_tr[before]))
+    change_model = -np.interp(np.maximum(t_edges[after] - t_step - latency, 0.0), times, model_phase)
+    return float(np.max(np.abs(change_tr - change_model))), change_tr, change_model
+
+
+def agreement(params, code, swap, data, f_in):
+    t = waves.vector(data, "time")
+    ref = waves.crossings(t, waves.vector(data, "v(ckin_p)") - waves.vector(data, "v(ckin_n)"), 0.0, "rise")
+    edges = waves.crossings(t, waves.vector(data, "v(i)"), params["vdd"] / 2, "rise")
+    edges = edges[(edges >= ref[0]) & (edges <= ref[-1])]
+    phase = waves.phase_against(edges, ref, 2)
+    vtune = waves.vector(data, "v(vtune)")
+    figures = {}
+    step_out = PHASE_STEP_DEG / 2
+
+    def phase_change(plant):
+        plant.theta = plant.theta - math.radians(step_out)
+
+    v_at = float(np.interp(T_PHASE, t, vtune))
+    times, model = model_track(params, code, swap, v_at, f_in, phase_change, AGREE_WINDOW)
+    gap, _, _ = step_gap(edges, phase, ref, T_PHASE, times, model, params["latency_s"])
+    figures["phase_step_gap_deg"] = gap
+    figures["phase_step_err_pct"] = 100 * gap / step_out
+
+    def freq_change(plant):
+        plant.set_f_in(f_in + FREQ_STEP_HZ)
+
+    v_at = float(np.interp(T_FREQ, t, vtune))
+    f_before = f_in
+    times, model = model_track(params, code, swap, v_at, f_before, freq_change, AGREE_WINDOW)
+    gap, change_tr, change_model = step_gap(edges, phase, ref, T_FREQ, times, model, params["latency_s"])
+    settled = float(np.mean(change_tr[-5:]))
+    if abs(settled) < 0.2:
+        raise BenchError(f"the transistors' phase moved {settled:.3f} deg after the frequency step, too "
+                         f"little to compare against")
+    figures["freq_step_settled_deg"] = settled
+    figures["freq_step_model_deg"] = float(np.mean(change_model[-5:]))
+    figures["freq_step_gap_deg"] = gap
+    figures["freq_step_err_pct"] = 100 * gap / abs(settled)
+    return figures
+
+
+# ---------------------------------------------------------------------------------------------
 # transistor count of the top level
 
 def count_transistors(netlist, top):
@@ -588,16 +979,17 @@ def count_transistors(netlist, top):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="closed-loop command bench of malquad")
-    parser.add_argument("bench", choices=["loop", "tuning"])
+    parser.add_argument("bench", choices=["loop", "model", "params", "tuning"])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--kit", default=None)
     parser.add_argument("--bringup", type=lambda s: [c for c in s.split(",") if c], default=None)
     parser.add_argument("--rundir", default=None)
+    parser.add_argument("--write-params", default=None, help="write the model's parameter set here (JSON)")
     args = parser.parse_args(argv)
     try:
         setup = Setup(args)
         s = setup.spec
-        tune = tuning(setup)
+        tune = tuning(setup, kv_span=None if args.bench == "tuning" else KV_SPAN)
         code = tune["code"]
         for c, f in sorted(tune["searched"].items()):
             print(f"f_code{c}_ghz = {f / 1e9:.5f}")
@@ -616,6 +1008,25 @@ def main(argv=None):
         print(f"duty_ib_free_pct = {100 * tune['duty_ib_free']:.3f}")
         print(f"tuning_cpu_min = {tune['cpu_s'] / 60:.2f}")
         if args.bench == "tuning":
+            return 0
+        try:
+            params, fitted = model_params(setup, tune)
+        except (BenchError, waves.WaveError, fits.FitError, model_params_file.ParamError) as error:
+            if args.bench != "loop":
+                raise
+            # the loop bench's transistor figures stand without the model
+            print(f"model: not fitted: {error}")
+            params, fitted = None, {}
+        for name, value in fitted.items():
+            print(f"{name} = {value:.6g}")
+        if args.write_params:
+            Path(args.write_params).write_text(json.dumps(params, indent=1) + "\n")
+        if args.bench == "params":
+            if not args.write_params:
+                raise BenchError("params needs --write-params PATH")
+            return 0
+        if args.bench == "model":
+            print_model_rows(setup, params)
             return 0
         # a 2:1 divider locks in either of two states; the logic reads the order latch once the
         # cores have pulled in and sets swap_q, so the probe run reads it and the loop deck starts
@@ -638,13 +1049,21 @@ def main(argv=None):
         sign, move = tune_direction(waves.vector(data, "time"), waves.vector(data, "v(vtune)"),
                                     tune["kv_hz_per_v"], tune["detuning_hz"])
         figures["tune_sign"] = sign
+        # the comparison with the model must not void the transistor figures: where it cannot be made,
+        # its reason is printed and its two figures are left out, so those rows read unmet
+        try:
+            if params is None:
+                raise BenchError("the model was not fitted")
+            figures.update(agreement(params, code, swap, data, s["f_in"]))
+        except (BenchError, waves.WaveError) as error:
+            print(f"agreement: not compared: {error}")
         figures["vtune_move_mv"] = move * 1e3
         figures["loop_cpu_min"] = cpu / 60
         figures["transistors"] = count_transistors(setup.netlist + "\n" + setup.top, "malquad_top")
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
         return 0
-    except (BenchError, waves.WaveError) as error:
+    except (BenchError, waves.WaveError, fits.FitError, model_params_file.ParamError) as error:
         fail(str(error))
 
 

@@ -331,3 +331,47 @@ def test_wrong_kit_from_environment(tmp_path):
     result = run_bench(["tuning"], {"SIGNOFF_KIT": "nokit"}, tmp_path)
     assert result.returncode != 0
     assert "nokit" in result.stderr
+
+
+def test_edge_delay_known_and_one_for_one():
+    t = np.linspace(0, 5e-9, 50001)
+    cause = np.sin(2 * np.pi * 2e9 * t)
+    effect = np.sin(2 * np.pi * 2e9 * (t - 60e-12))
+    assert loop.edge_delay(t, cause, 0.0, effect, 0.0, 1e-9, 4e-9) == pytest.approx(60e-12, abs=0.2e-12)
+    # swapped, the effect leads by 60 ps, so the next edge comes a period less 60 ps later
+    assert loop.edge_delay(t, effect, 0.0, cause, 0.0, 1e-9, 4e-9) == pytest.approx(440e-12, abs=0.2e-12)
+    with pytest.raises(loop.BenchError):
+        loop.edge_delay(t, cause, 0.0, np.zeros_like(t), 0.0, 1e-9, 4e-9)
+
+
+def test_rx_delay_from_input_circular():
+    f = 4e9
+    t = np.linspace(0, 3e-9, 60001)
+    for delay in (30e-12, 240e-12):
+        rx = np.sin(2 * np.pi * f * (t - delay))
+        assert loop.rx_delay_from_input(t, rx, f, 1e-9, 3e-9) == pytest.approx(delay, abs=0.2e-12)
+    with pytest.raises(loop.BenchError):
+        loop.rx_delay_from_input(t, np.ones_like(t), f, 1e-9, 3e-9)
+
+
+def test_step_gap_reads_the_largest_gap_and_latency():
+    ref = np.arange(0, 40e-9, 0.25e-9)
+    edges = np.arange(0.1e-9, 40e-9, 0.5e-9)
+    t_step = 10e-9
+    times = np.linspace(0, 30e-9, 301)
+    model = -15 * np.exp(-times / 1.5e-9)
+    # the transistors follow the model 0.3 ns late, plus a bump of 2 deg at one edge
+    phase = np.where(edges < t_step, 5.0, 5.0 + 15 * np.exp(-np.maximum(edges - t_step - 0.3e-9, 0) / 1.5e-9))
+    bump = np.argmin(np.abs(edges - 14.1e-9))
+    phase[bump] += 2.0
+    gap, tr, md = loop.step_gap(edges, phase, ref, t_step, times, model, 0.3e-9)
+    assert gap == pytest.approx(2.0, abs=0.05)
+    phase[bump] -= 4.0
+    gap, _, _ = loop.step_gap(edges, phase, ref, t_step, times, model, 0.3e-9)
+    assert gap == pytest.approx(2.0, abs=0.05)
+    # without the latency the early edges differ by much more
+    phase[bump] += 2.0
+    gap, _, _ = loop.step_gap(edges, phase, ref, t_step, times, model, 0.0)
+    assert gap > 2.0
+    with pytest.raises(loop.BenchError):
+        loop.step_gap(edges[:3], phase[:3], ref, t_step, times, model, 0.3e-9)

@@ -1,0 +1,171 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import fits  # noqa: E402
+
+
+def test_harmonic_reads_amplitude_and_phase():
+    f = 2e9
+    t = np.linspace(0, 3e-9, 30001)
+    y = 0.3 * np.cos(2 * math.pi * f * t + 0.7) + 0.1 * np.cos(4 * math.pi * f * t) + 0.05
+    c = fits.harmonic(t, y, f, 0.2e-9, 2.9e-9)
+    assert abs(c) == pytest.approx(0.3, rel=1e-3)
+    assert np.angle(c) == pytest.approx(0.7, abs=1e-3)
+
+
+def test_harmonic_needs_a_whole_cycle_inside_the_data():
+    t = np.linspace(0, 1e-9, 101)
+    with pytest.raises(fits.FitError):
+        fits.harmonic(t, np.zeros_like(t), 2e9, 0.0, 0.3e-9)
+    with pytest.raises(fits.FitError):
+        fits.harmonic(t, np.zeros_like(t), 2e9, 0.5e-9, 2e-9)
+
+
+def test_quadrature_current_sign():
+    # a capacitor across the tank draws i = C dv/dt = -C a w sin(phi): the source that feeds it
+    # delivers that current, so ngspice's i(v) reads its negative
+    f, c, a, theta = 2e9, 50e-15, 0.8, 0.4
+    t = np.linspace(0, 2e-9, 20001)
+    w = 2 * math.pi * f
+    drawn = -c * a * w * np.sin(w * t + theta)
+    s = fits.quadrature_current(t, -drawn, f, theta, 0.0, 2e-9)
+    assert s == pytest.approx(-c * a * w, rel=1e-3)
+
+
+def test_fit_second_recovers_terms_and_needs_angles():
+    th = np.radians(fits.THETAS_DEG)
+    values = 1.0 + 2.0 * np.sin(2 * th) - 0.5 * np.cos(2 * th)
+    coeffs, residual = fits.fit_second(th, values)
+    assert coeffs == pytest.approx([1.0, 2.0, -0.5], abs=1e-9)
+    assert residual < 1e-9
+    with pytest.raises(fits.FitError):
+        fits.fit_second([0.0, math.pi, 2 * math.pi], [1.0, 1.0, 1.0])
+    with pytest.raises(fits.FitError):
+        fits.fit_second(th[:2], values[:2])
+    with pytest.raises(fits.FitError):
+        fits.fit_second(th, np.where(th > 1, np.nan, values))
+
+
+def test_injection_terms_match_the_switch_conductance():
+    # G1 = 2.4 mS on 2 pF gives G1 / 4C = 3e8 rad/s, 47.7 MHz one-sided
+    g1, c, a = 2.4e-3, 2e-12, 0.8
+    s = g1 * a / 2
+    terms = fits.injection_terms([0.0, s, 0.0], 0.0, c, a)
+    assert terms["lock_range_hz"] == pytest.approx(g1 / (4 * c) / (2 * math.pi), rel=1e-9)
+    assert terms["lock_range_hz"] == pytest.approx(47.75e6, rel=1e-3)
+    # the middle sits where the phase term is zero on its stable side
+    assert terms["theta_mid_rad"] == pytest.approx(math.pi / 2)
+    shifted = fits.injection_terms([0.0, 0.0, s], 0.0, c, a)
+    assert shifted["theta_mid_rad"] == pytest.approx(math.pi / 4)
+
+
+def test_injection_middle_is_a_stable_lock_of_the_averaged_equation():
+    c, a = 2e-12, 0.8
+    s_on = [0.0, 3e-4, -5e-4]
+    terms = fits.injection_terms(s_on, 0.0, c, a)
+    theta = 0.3
+    for _ in range(80000):
+        i_s = s_on[0] + s_on[1] * math.sin(2 * theta) + s_on[2] * math.cos(2 * theta)
+        theta += 1e-12 * i_s / (2 * c * a)
+    assert math.cos(2 * (theta - terms["theta_mid_rad"])) == pytest.approx(1.0, abs=1e-6)
+
+
+def test_injection_pull_sign():
+    # a capacitor across the tank draws a negative quadrature current and lowers the frequency
+    c, a = 2e-12, 0.8
+    terms = fits.injection_terms([-1e-4, 1e-3, 0.0], 0.0, c, a)
+    assert terms["pull_hz"] == pytest.approx(-1e-4 / (2 * c * a) / (2 * math.pi))
+    terms = fits.injection_terms([1e-4, 1e-3, 0.0], 3e-4, c, a)
+    assert terms["pull_hz"] < 0
+    with pytest.raises(fits.FitError):
+        fits.injection_terms([0.0, 1e-3, 0.0], 0.0, 0.0, a)
+
+
+def test_bank_fit_follows_one_over_root():
+    c0, cu, l = 1.6e-12, 0.04e-12, 3e-9
+    f = {code: 1 / (2 * math.pi * math.sqrt(l * (c0 + code * cu))) for code in (4, 8, 12, 15)}
+    bank, error = fits.bank_fit(f)
+    assert error < 1.0
+    assert bank[0] == pytest.approx(1 / (2 * math.pi * math.sqrt(l * c0)), rel=1e-9)
+    assert all(bank[k] > bank[k + 1] for k in range(15))
+    with pytest.raises(fits.FitError):
+        fits.bank_fit({4: 2e9, 8: 1.9e9})
+    with pytest.raises(fits.FitError):
+        fits.bank_fit({4: 1.8e9, 8: 1.9e9, 12: 2.0e9})
+
+
+def test_kv_table_in_either_order_and_sign_checked():
+    points = [(0.4, 2.03e9), (0.8, 2.01e9), (1.4, 1.99e9)]
+    at, kv = fits.kv_table(points)
+    assert at == pytest.approx([0.6, 1.1])
+    assert kv[0] == pytest.approx(-50e6)
+    assert fits.kv_table(points[::-1]) == (at, kv)
+    with pytest.raises(fits.FitError):
+        fits.kv_table([(0.4, 2.0e9), (0.8, 2.01e9), (1.4, 1.99e9)])
+    with pytest.raises(fits.FitError):
+        fits.kv_table([(0.4, 2.0e9)])
+
+
+def test_filter_fit_recovers_its_parts():
+    c1, r2, c2 = 5e-12, 2e3, 0.8e-12
+    f = np.logspace(4, math.log10(2e8), 50)
+    s = 2j * math.pi * f
+    z = 1 / (s * c1 + 1 / (r2 + 1 / (s * c2)))
+    found = fits.filter_fit(f, z)
+    assert found["c1_f"] == pytest.approx(c1, rel=1e-3)
+    assert found["r2_ohm"] == pytest.approx(r2, rel=1e-3)
+    assert found["c2_f"] == pytest.approx(c2, rel=1e-3)
+    with pytest.raises(fits.FitError):
+        fits.filter_fit(f, z * (1 + 0.5 * (f > 1e6)))
+
+
+def test_read_filter_rejects_a_garbled_file(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("\n".join(f"{f:g} {1/f:g} {f:g} {-2/f:g}" for f in (1e4, 1e5, 1e6, 1e7, 1e8, 1e9)))
+    f, z = fits.read_filter(good)
+    assert z[0] == pytest.approx(1e-4 - 2e-4j)
+    bad = tmp_path / "bad.txt"
+    bad.write_text("1 2 3\n")
+    with pytest.raises(fits.FitError):
+        fits.read_filter(bad)
+    with pytest.raises(fits.FitError):
+        fits.read_filter(tmp_path / "missing.txt")
+
+
+def test_cubic_fit_and_its_sign():
+    v = np.linspace(-0.3, 0.3, 21)
+    current = 0.03 * v + 0.01 * v ** 2 - 0.04 * v ** 3
+    a1, a2, a3 = fits.cubic_fit(v, -current)
+    assert (a1, a2, a3) == pytest.approx((0.03, 0.01, -0.04), rel=1e-6)
+    with pytest.raises(fits.FitError):
+        fits.cubic_fit(v, current)
+
+
+def test_coil_inductance_from_the_netlist():
+    text = ".subckt coil_pi a b VSS\n.param lval=3n rser=3.4\nl1 a n1 {lval}\n.ends coil_pi\n"
+    assert fits.coil_inductance(text) == pytest.approx(3e-9)
+    with pytest.raises(fits.FitError):
+        fits.coil_inductance(".subckt other a b\n.ends\n")
+    with pytest.raises(fits.FitError):
+        fits.coil_inductance(".subckt coil_pi a b VSS\n.param lval=3 rser=3.4\n.ends\n")
+    assert fits.coil_values(text) == pytest.approx((3e-9, 3.4))
+    # q of 11 at 2 ghz: 3.4 ohm in series with 3 nh is 2.4 ms across the tank
+    assert fits.tank_loss(3e-9, 3.4, 2e9) == pytest.approx(2.39e-3, rel=1e-2)
+
+
+def test_pump_line_reads_gm_offset_and_sign():
+    v = np.linspace(-0.05, 0.05, 11)
+    gm, offset, error = fits.pump_line(v, 185e-6 * v - 2.8e-6)
+    assert gm == pytest.approx(185e-6)
+    assert offset == pytest.approx(-2.8e-6)
+    assert error < 1e-12
+    gm, _, _ = fits.pump_line(v[::-1], (185e-6 * v - 2.8e-6)[::-1])
+    assert gm == pytest.approx(185e-6)
+    with pytest.raises(fits.FitError):
+        fits.pump_line(v[:3], v[:3])

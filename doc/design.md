@@ -75,3 +75,46 @@ On sleep exit the cores restart from the retained codes. ck_ok freezes the detec
 state alone. The relock figure is therefore the worst over return phases of core A and core B taken
 independently, with the order latch, synchroniser and swap in the run, and the sweep must include cases
 where swap_q changes.
+
+## Model
+
+The model (model/) advances each core's phase once an output cycle by the averaged equation of the
+reference design (Oscillator Modeling and Phase Noise, section 2.3 and its appendix). For direct
+injection the switch's current across the tank, averaged over a cycle, gives
+
+    theta' = dw - W sin(2 theta)
+
+with theta the core's phase from the middle of its lock range, dw its detuning and W its one-sided lock
+range. Each core has its own phase, so the two can return from a clock gap in different divider states.
+The detector and pump give the current into C1 as a function of the slicer's crossing, which follows
+the weighted sum of the two tanks, and the filter integrates it onto vtune. The logic sees the model
+through div (the prescaled frequency of core B), order, valid, ck_ok and the comparator, and drives the
+bank, trims, injection, preset, swap_q and chop.
+
+Every coefficient comes from block runs at the corner, made by the model bench
+(`benches/loop.py model`) through the same netlist that sign-off simulates:
+
+| coefficient | run | fit |
+|---|---|---|
+| bank frequencies | tuning trials, injection off, at the codes the search visits | 1/f^2 linear in code, moved through the chosen code's own trial |
+| Kv against vtune | tuning trials at the chosen code, vtune preset -0.5, -0.1, 0, +0.1, +0.5 V | differences between neighbouring points |
+| pull | tuning trials with injection running far from lock against injection off | measured difference |
+| lock range W and the middle's phase | injection deck: receiver and switch with the tank forced at its injected swing and mean, six phases | second harmonic of the switch's quadrature current in the tank's phase: W = S / (2 C a) |
+| pull with the input stopped high, low and idle | injection deck, static input | quadrature current against injection off |
+| detector and pump | sample deck (receiver, detector, pump input; tanks forced in lock's quadrature at six phases) and a dc sweep of the pump | held sample's second harmonic, times the pump's gm, plus its offset |
+| C1, R2, C2 | ac impedance at the pump node with both cores' vtune inputs | three-element fit |
+| M1's cubic | dc sweep of M1's gate about the tank's mean | cubic fit |
+| latency | receiver delay (injection deck) and tank-to-I delay (tuning trial) | measured |
+
+The tank capacitance is taken as 1/(L1 w^2) from coil_pi's inductance and the chosen code's frequency.
+Figures that this bench does not measure (the slicer's weight, the order latch's latency and dead zone,
+the comparator's offset and noise, the trim and duty steps and the untrimmed errors) are listed under
+'assumed' in each parameter set with their source. tests/cases/model_tt.json is the parameter set at tt
+written by `make model-params`, and the logic bench closes around it.
+
+The model's rows are printed by the model bench at each corner: the tracking loop's closed-loop
+bandwidth and peaking (linearised about the lock point at both span ends and both end bands), the cold
+lock from enable and the worst relock after a 100 ns gap, both through the logic in cocotb. Where a case
+has no stable lock point, or the logic does not lock, the bench prints the reason and leaves that row's
+figure out, so the row reads unmet. The loop bench runs the same fits and compares the model with the
+transistor deck on its phase step and frequency step (agree_phase and agree_freq).

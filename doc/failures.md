@@ -341,3 +341,40 @@ the preset reads away from zero detuning (tune_sign -1). The reference for zero 
 figure is the free-running frequency with injection running far from lock, which lies about 15 MHz
 above the lock-range middle that benches/lockrange.sp finds at tt, so the sign itself is uncertain.
 Open: the sample's gain in the loop and a zero-detuning reference that is the lock range's middle.
+
+## Model and its fits (model/, benches/fits.py)
+
+### The switch's quadrature current gave a tenth of the pull (benches/fits.py)
+The pull taken from the injection device's quadrature current across forced tanks read 3.7 MHz at tt,
+where the tuning run measures 40.7 MHz and the closed loop settles as that figure predicts. The
+device's in-phase current, about 10 mA at the tank's swing, moves the Pierce core's phase balance and
+so its frequency, which a parallel-tank reading of the quadrature current leaves out. Fix: the model
+takes the pull from the tuning run (injection running far from lock against injection off) and prints
+the fit's figure beside it.
+
+### The pump's current had not settled in a 4 ns run (benches/fits.py)
+The first detector-and-pump deck read the pump's output current after 2 ns: 0.15 uA peak with a common
+drift that reached 18 uA by 12 ns, set by the 2 um mirrors' slow nodes, not by the phase. Fix: the
+held sample is read from a 10 ns run with the pump's input loading it, and the pump's current comes from
+a dc sweep of the pump alone at the sample's common mode, where its mirrors are settled.
+
+### The lock range read twice the transistor figure (benches/fits.py)
+Forced at the injection-off swing (1.03 V differential at tt), the switch's 2f term gave a 106 MHz
+one-sided range against 47.5 MHz in benches/lockrange.sp. With injection on, the switch loads the tank
+and its swing falls. Fix: the tanks are forced at the swing and mean of the tuning run with injection
+running; the range then reads 55 MHz.
+
+### The first phase-step comparison read 86% (benches/loop.py)
+The model's core answered the input's phase step at once, while the transistors' I edges show it only
+after the receiver and the buffer (about 0.3 ns), and the reference cycle that holds the step is cut
+short, so I's first edge after it reads a fraction of the step. Fix: the model's answer is delayed by
+the receiver's delay (injection deck) plus the buffer's (tuning run), and I's edges in the cut cycle are
+left out.
+
+### The loop's sign differed between a standalone run and sign-off (benches/loop.py)
+Run standalone on the kit's plain sections, the loop bench read tune_sign -1 at tt and ss and 1 at ff,
+where `signoff run` read 1 at all three. The first-cut detector's null sits near the lock range's edge
+and its pump current is a few uA, so a small change in the models moves the sign. The model fitted at
+tt agrees with the standalone run: it finds no stable lock point, the loop driving vtune away. Both
+the null's place and the pump's gain are the tracking path's repair; figures for the datasheet are taken
+from `signoff sim` and `signoff run`, whose models the corners name.
