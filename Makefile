@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BEHAVIOURAL := bias,cml_rx,ilfd,spd,order,cp,lpf,qtrim_dac,qdet,cml2cmos,tspc_div32
 
-.PHONY: setup run test unit signoff pending bringup review spd-null plot clean
+.PHONY: setup run test unit signoff pending bringup review spd-null lockrange plot clean
 
 # python packages the benches, tests and plots import
 setup:
@@ -42,6 +42,11 @@ build/review/%.log: benches/%.sp $(wildcard cells/*.spice)
 
 # the core-plus-SPD null run (R2), about 25 minutes on one core
 spd-null: build/review/spd_null.log
+
+# lock range and pull at every corner, both temperature ends, 200 and 600 mVppd, with the
+# drain-injection case at typical; about 90 CPU minutes, JOBS decks at a time
+lockrange:
+	$(PYTHON) benches/lockrange.py --drain --jobs $(or $(JOBS),2) --rundir build/lockrange
 
 # doc/img/lock_tt.png from the loop run that make run leaves
 plot: setup

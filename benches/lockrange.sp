@@ -12,6 +12,12 @@ lock-range bench: ilfd behind cml_rx at the centre code and the vtune preset
 * forwarded clock as rx.sp drives it: open-circuit vppd from 50 ohm a side, 0.9 v common mode
 .param ain=0.2
 .param vcmin=0.9
+* first probes at lrcentre -+ 0.5 and 1.5 lrspan from the injection-off frequency
+.param lrcentre=-20e6
+.param lrspan=40e6
+.csparam lrcentre={lrcentre}
+.csparam lrspan={lrspan}
+.csparam supply={vdd}
 
 * one receiver and one ilfd, bank code 0111; the receiver sets the drive at every corner
 .subckt driven VDD VSS en vt da ga db gb params: fin=4e9
@@ -73,53 +79,51 @@ x1 VDD VSS en vt da1 ga1 drivena fin={fin1}
 x2 VDD VSS en vt da2 ga2 drivena fin={fin2}
 x3 VDD VSS en vt da3 ga3 drivena fin={fin3}
 
+.save v(da0) v(ga0) v(db0) v(gb0) v(da1) v(ga1) v(da2) v(ga2) v(da3) v(ga3) v(x0.rxp) v(x0.rxn)
+
 .options method=trap
 .control
 set num_threads=1
 
-* pass one at fixed output offsets from the injection-off frequency, pass two inside the
-* brackets it finds; results that must outlive a transient live in the const plot
+* every probe and its result live in the const plot, so they outlive each transient
 setplot const
-let ffree = 0
-let offset = vector(4)
-* instance 0 carries both cores and starts near the expected lock centre, for the quadrature
-let offset[0] = 10e6
-let offset[1] = -20e6
-let offset[2] = 30e6
-let offset[3] = 50e6
-let locked = vector(4)*0
-let lowin = 0
-let lowout = -45e6
-let highin = 0
-let highout = 75e6
-let anylocked = 0
-let quad = 0
-let quadoff = 1e9
-let quadpos = 0
-let quadat = vector(8)
-let quadfor = vector(8)
-let quadok = vector(8)*0
+let tried = vector(12)*0
+let held = vector(12)*0
+let quadfor = vector(12)*0
 let n = 0
+let offset = vector(4)
+let offset[0] = lrcentre + 0.5*lrspan
+let offset[1] = lrcentre - 0.5*lrspan
+let offset[2] = lrcentre - 1.5*lrspan
+let offset[3] = lrcentre + 1.5*lrspan
+let ffree = 0
 let rxpp = 0
+let lowin = 0
+let lowout = 0
+let lowbound = 0
+let highin = 0
+let highout = 0
+let highbound = 0
+let anylocked = 0
 
-* injection-off frequency, from instance 0
+* injection-off frequency, read in the same window as the lock probes, since the tuning
+* slices' coupling settles over the first tens of ns
 alter ven dc=0
-tran 5p 12n 0 5p
+tran 5p 30n 0 5p
 let t1 = 0
 let t2 = 0
-meas tran t1 when v(da0)=v(ga0) rise=1 td=5n
-meas tran t2 when v(da0)=v(ga0) rise=11 td=5n
+meas tran t1 when v(da1)=v(ga1) rise=1 td=20n
+meas tran t2 when v(da1)=v(ga1) rise=17 td=20n
 if t2 <= t1
   echo "error: core a does not oscillate"
   quit 1
 end
-let const.ffree = 10/(t2-t1)
-let ffree_ghz = ffree/1e9
-echo "f_free_ghz = $&ffree_ghz"
-let supply = vecmax(v(vdd))
+let const.ffree = 16/(t2-t1)
+let f_free_ghz = ffree/1e9
+echo "f_free_ghz = $&f_free_ghz"
 alter ven dc=$&supply
 
-foreach pass 1 2
+foreach pass 1 2 3
   foreach k 0 1 2 3
     let fin = 2*(ffree + offset[$k])
     alterparam fin$k = $&fin
@@ -132,6 +136,8 @@ foreach pass 1 2
   meas tran rxhi max vrx from=20n to=30n
   meas tran rxlo min vrx from=20n to=30n
   let const.rxpp = rxhi - rxlo
+
+  * locked: every core's frequency within 0.3 mhz of fin/2 in two windows
   foreach k 0 1 2 3
     let fhalf = ffree + offset[$k]
     let ok = 1
@@ -174,7 +180,8 @@ foreach pass 1 2
         let ok = 0
       end
     end
-    let const.locked[$k] = ok
+    let const.tried[$&n] = offset[$k]
+    let const.held[$&n] = ok
     if ok > 0
       if $k = 0
         * b's lag behind a in lock, from a's last counted crossing
@@ -184,45 +191,98 @@ foreach pass 1 2
         if lag > 180
           let lag = lag - 360
         end
-        let const.quadat[$&n] = offset[$k]
         let const.quadfor[$&n] = lag
-        let const.quadok[$&n] = 1
-      end
-      let const.anylocked = 1
-      if offset[$k] < lowin
-        let const.lowin = offset[$k]
-      end
-      if offset[$k] > highin
-        let const.highin = offset[$k]
-      end
-    end
-    if ok < 1
-      if offset[$k] < 0
-        if offset[$k] > lowout
-          let const.lowout = offset[$k]
-        end
-      else
-        if offset[$k] < highout
-          let const.highout = offset[$k]
-        end
       end
     end
     let const.n = n + 1
   end
-  print const.offset const.locked
-  let lowstep = (lowin - lowout)/3
-  let highstep = (highout - highin)/3
-  let const.offset[0] = lowout + lowstep
-  let const.offset[1] = lowout + 2*lowstep
-  let const.offset[2] = highin + highstep
-  let const.offset[3] = highin + 2*highstep
+  print const.offset
+
+  * brackets from every probe so far: the outermost locked offset on each side and the nearest
+  * unlocked one beyond it
+  let const.anylocked = 0
+  foreach j 0 1 2 3 4 5 6 7 8 9 10 11
+    if $j < n
+      if held[$j] > 0
+        if anylocked < 1
+          let const.lowin = tried[$j]
+          let const.highin = tried[$j]
+          let const.anylocked = 1
+        end
+        if tried[$j] < lowin
+          let const.lowin = tried[$j]
+        end
+        if tried[$j] > highin
+          let const.highin = tried[$j]
+        end
+      end
+    end
+  end
+  if anylocked < 1
+    if $pass > 2
+      echo "error: no probe locked"
+      quit 1
+    end
+    * nothing held: probe closer to the guessed middle
+    let const.offset[0] = lrcentre + 0.1*lrspan
+    let const.offset[1] = lrcentre - 0.1*lrspan
+    let const.offset[2] = lrcentre - 0.3*lrspan
+    let const.offset[3] = lrcentre + 0.3*lrspan
+  else
+    let const.lowbound = 0
+    let const.highbound = 0
+    foreach j 0 1 2 3 4 5 6 7 8 9 10 11
+      if $j < n
+        if held[$j] < 1
+          if tried[$j] < lowin
+            if lowbound < 1
+              let const.lowout = tried[$j]
+              let const.lowbound = 1
+            end
+            if tried[$j] > lowout
+              let const.lowout = tried[$j]
+            end
+          end
+          if tried[$j] > highin
+            if highbound < 1
+              let const.highout = tried[$j]
+              let const.highbound = 1
+            end
+            if tried[$j] < highout
+              let const.highout = tried[$j]
+            end
+          end
+        end
+      end
+    end
+
+    * next probes: thirds of a bracket, or outward steps of lrspan from an unbounded side
+    if lowbound > 0
+      let const.offset[1] = lowout + (lowin - lowout)/3
+      let const.offset[2] = lowout + 2*(lowin - lowout)/3
+    else
+      let const.offset[1] = lowin - lrspan
+      let const.offset[2] = lowin - 2*lrspan
+    end
+    if highbound > 0
+      let const.offset[0] = highin + (highout - highin)/3
+      let const.offset[3] = highin + 2*(highout - highin)/3
+    else
+      let const.offset[0] = highin + lrspan
+      let const.offset[3] = highin + 2*lrspan
+    end
+  end
 end
 let rx_vppd = rxpp
 echo "rx_vppd = $&rx_vppd"
 
-* an edge lies between the outermost locked offset and the nearest unlocked one beyond it
-if anylocked < 1
-  echo "error: no lock between the first offsets"
+* an edge lies midway between the outermost locked probe and the nearest unlocked one beyond it
+if lowbound < 1
+  echo "error: the lower edge lies beyond every probe"
+  quit 1
+end
+if highbound < 1
+  echo "error: the upper edge lies beyond every probe"
   quit 1
 end
 let low = (lowin + lowout)/2
@@ -230,12 +290,7 @@ let high = (highin + highout)/2
 let lockrange_mhz = (high - low)/2e6
 let lock_low_mhz = low/1e6
 let lock_high_mhz = high/1e6
-let lock_centre_mhz = (high + low)/2e6
-let side = -low
-if high < side
-  let side = high
-end
-let lock_side_mhz = side/1e6
+let pull_mhz = (high + low)/2e6
 let edge_step_mhz = (highout - highin)/1e6
 if (lowin - lowout)/1e6 > edge_step_mhz
   let edge_step_mhz = (lowin - lowout)/1e6
@@ -243,20 +298,26 @@ end
 echo "lockrange_mhz = $&lockrange_mhz"
 echo "lock_low_mhz = $&lock_low_mhz"
 echo "lock_high_mhz = $&lock_high_mhz"
-echo "lock_centre_mhz = $&lock_centre_mhz"
-echo "lock_side_mhz = $&lock_side_mhz"
+echo "pull_mhz = $&pull_mhz"
 echo "edge_step_mhz = $&edge_step_mhz"
 
-* quadrature from the locked run nearest the lock centre
+* quadrature from the locked probe of the two-core instance nearest the middle
 let centre = (high + low)/2
-foreach j 0 1 2 3 4 5 6 7
-  if quadok[$j] > 0
-    if abs(quadat[$j] - centre) < quadoff
-      let const.quadoff = abs(quadat[$j] - centre)
-      let const.quad = quadfor[$j]
-      let const.quadpos = quadat[$j]
+let quad = 0
+let quadpos = 0
+let quadoff = 1e12
+foreach j 0 4 8
+  if held[$j] > 0
+    if abs(tried[$j] - centre) < quadoff
+      let quadoff = abs(tried[$j] - centre)
+      let quad = quadfor[$j]
+      let quadpos = tried[$j]
     end
   end
+end
+if quadoff > 1e11
+  echo "error: the two-core instance never locked"
+  quit 1
 end
 let quad_ab_deg = quad
 let quad_at_mhz = quadpos/1e6
