@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BEHAVIOURAL := bias,cml_rx,ilfd,spd,order,cp,lpf,qtrim_dac,qdet,cml2cmos,tspc_div32
 
-.PHONY: setup run test unit signoff pending bringup review spd-null plot model-params clean
+.PHONY: setup run test unit signoff pending bringup review spd-null lockrange plot model-params clean
 
 # python packages the benches, tests and plots import
 setup:
@@ -46,6 +46,11 @@ spd-null: build/review/spd_null.log
 # the model's parameter set at tt that the logic bench closes around (standalone run of the kit's tt)
 model-params: setup
 	$(PYTHON) benches/loop.py params --corner tt --rundir build/model_params --write-params tests/cases/model_tt.json
+
+# lock range and pull at every corner, both temperature ends, 200 and 600 mVppd, with the
+# drain-injection case at typical; about 90 CPU minutes, JOBS decks at a time
+lockrange:
+	$(PYTHON) benches/lockrange.py --drain --jobs $(or $(JOBS),2) --rundir build/lockrange
 
 # doc/img/lock_tt.png from the loop run that make run leaves
 plot: setup
