@@ -40,8 +40,49 @@ build/review/%.log: benches/%.sp $(wildcard cells/*.spice)
 	cd build/review/$* && ngspice -b ../../../benches/$*.sp > ../$*.log 2>&1 || { tail -5 ../$*.log; exit 1; }
 	@grep -E "^[a-z_0-9]+ = " $@ | sed "s/^/$*: /"
 
-# the core-plus-SPD null run (R2), about 25 minutes on one core
-spd-null: build/review/spd_null.log
+# a block deck at another corner of the locked limits (build/review/spd.ss.log); CORNER_ARGS_deck_corner
+# holds the deck's own values at that corner, as sed expressions
+CORNER_ARGS_spd_ss := -e 's/rxcm=1.61/rxcm=1.53/' -e 's/ain=0.75/ain=0.62/'
+CORNER_ARGS_spd_ff := -e 's/rxcm=1.61/rxcm=1.68/' -e 's/ain=0.75/ain=0.82/'
+CORNER_ARGS_cp_ss := -e 's/vcm=1.0 /vcm=0.88 /'
+CORNER_ARGS_cp_ff := -e 's/vcm=1.0 /vcm=1.1 /'
+
+define corner_rule
+build/review/%.$(1).log: benches/%.sp benches/corner.sh $$(wildcard cells/*.spice)
+	@mkdir -p build/review/$$*.$(1)
+	sh benches/corner.sh $(1) $$< -e 's#\.\./cells/#../../../cells/#' $$(CORNER_ARGS_$$*_$(1)) > build/review/$$*.$(1)/deck.sp
+	cd build/review/$$*.$(1) && ngspice -b deck.sp > ../$$*.$(1).log 2>&1 || { tail -5 ../$$*.$(1).log; exit 1; }
+	@grep -E "^[a-z_0-9]+ = " $$@ | sed "s/^/$$*.$(1): /"
+endef
+$(foreach corner,ss ff,$(eval $(call corner_rule,$(corner))))
+
+# the core-plus-SPD null run closed through the pump (R2, C1) at both ends of vtune, a quarter and
+# three quarters of the supply; each end is about 25 minutes on one core. NULL_CORNER=ss or ff for
+# the others, with the bank code the loop bench picks there and the centre expected at each end
+NULL_CORNER ?= tt
+NULL_ARGS_tt := -e 's/k0=0 k1=1 k2=1 k3=0/k0=0 k1=1 k2=1 k3=0/'
+NULL_ARGS_ss := -e 's/k0=0 k1=1 k2=1 k3=0/k0=0 k1=1 k2=0 k3=0/'
+NULL_ARGS_ff := -e 's/k0=0 k1=1 k2=1 k3=0/k0=1 k1=1 k2=1 k3=1/'
+NULL_FC_tt_lo := 2.031e9
+NULL_FC_tt_hi := 1.979e9
+NULL_FC_ss_lo := 2.075e9
+NULL_FC_ss_hi := 2.025e9
+NULL_FC_ff_lo := 1.975e9
+NULL_FC_ff_hi := 1.925e9
+NULL_VTF_lo := 0.25
+NULL_VTF_hi := 0.75
+spd-null: build/review/spd_null.$(NULL_CORNER).lo.log build/review/spd_null.$(NULL_CORNER).hi.log
+
+define null_rule
+build/review/spd_null.$(1).$(2).log: benches/spd_null.sp benches/corner.sh $$(wildcard cells/*.spice)
+	@mkdir -p build/review/spd_null.$(1).$(2)
+	sh benches/corner.sh $(1) $$< -e 's#\.\./cells/#../../../cells/#' $$(NULL_ARGS_$(1)) \
+		-e 's/vtf=0.5 /vtf=$$(NULL_VTF_$(2)) /' -e 's/^let fcen = .*/let fcen = $$(NULL_FC_$(1)_$(2))/' \
+		> build/review/spd_null.$(1).$(2)/deck.sp
+	cd build/review/spd_null.$(1).$(2) && ngspice -b deck.sp > ../spd_null.$(1).$(2).log 2>&1 || { tail -5 ../spd_null.$(1).$(2).log; exit 1; }
+	@grep -E "^[a-z_0-9]+ = " $$@ | sed "s/^/spd_null $(1) $(2): /"
+endef
+$(foreach corner,tt ss ff,$(foreach end,lo hi,$(eval $(call null_rule,$(corner),$(end)))))
 
 # doc/img/lock_tt.png from the loop run that make run leaves
 plot: setup

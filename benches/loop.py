@@ -267,8 +267,8 @@ def tuning_deck(setup, code, dv, far, t_stop, mean):
     lines.append("xilfd rx_p rx_n inj_en vtune vq vq b0 b1 b2 b3 ib_cora ib_corb d_a g_a d_b g_b vdd 0 ilfd")
     lines.append("xla d_a g_a 0 coil_pi\nxlb d_b g_b 0 coil_pi")
     # the tanks carry their real loads
-    lines.append("xspd rx_p rx_n d_a g_a d_b g_b 0 ck_ok ib_spd vs_p vs_n vdd 0 spd")
-    lines.append("xord d_a g_a d_b g_b en ib_ord order valid vdd 0 order")
+    lines.append("xspd rx_p rx_n d_a g_a d_b g_b ord_p ord_n ck_ok ib_spd vs_p vs_n vdd 0 spd")
+    lines.append("xord d_a g_a d_b g_b en ib_ord order valid ord_p ord_n vdd 0 order")
     lines.append("xbi d_a g_a 0 0 0 0 vdd ib_c2ci i ib vdd 0 cml2cmos")
     lines.append("xbq d_b g_b 0 0 0 0 vdd ib_c2cq q qb vdd 0 cml2cmos")
     for node in ("i", "ib", "q", "qb"):

@@ -1,9 +1,9 @@
-order bench: i/q order and valid, core b lagging core a by 90, -90, 75 and 105 deg
+order bench: i/q order and valid, core b lagging core a by 90, -90, 75 and 105 deg; latency of the cml pair after a flip of b
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/order.spice
 
 .param vdd=1.8
-.param fo=2e9 lag=90
+.param fo=2e9 lag=90 tflip=1
 * b lags a by lag degrees; each sine starts at its own zero crossing
 .param tdb='lag/360/fo+(lag<0)*1/fo'
 vdd VDD 0 {vdd}
@@ -11,13 +11,17 @@ ibias VDD ib 50u
 ven en 0 {vdd}
 bda sda 0 v='0.7+0.4*sin(2*pi*fo*time)'
 bga sga 0 v='0.7-0.4*sin(2*pi*fo*time)'
-bdb sdb 0 v='0.7+0.4*sin(2*pi*fo*(time-tdb))*u(time-tdb)'
-bgb sgb 0 v='0.7-0.4*sin(2*pi*fo*(time-tdb))*u(time-tdb)'
+* b changes sign at tflip, as a relock that flips one core leaves it
+bdb sdb 0 v='0.7+0.4*sin(2*pi*fo*(time-tdb))*u(time-tdb)*(1-2*u(time-tflip))'
+bgb sgb 0 v='0.7-0.4*sin(2*pi*fo*(time-tdb))*u(time-tdb)*(1-2*u(time-tflip))'
 rda sda d_a 100
 rga sga g_a 100
 rdb sdb d_b 100
 rgb sgb g_b 100
-xdut d_a g_a d_b g_b en ib order valid VDD VSS order
+xdut d_a g_a d_b g_b en ib order valid ord_p ord_n VDD VSS order
+* the spd slicer's steering gates on the cml pair
+xlp ord_p VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xln ord_n VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 vss VSS 0 0
 
 .options method=trap
@@ -61,6 +65,23 @@ foreach lg 90 -90 75 105
   echo "order_ripple_v_case$&k = $&ripple"
   let k = k + 1
 end
+* latency: b flips at 6 ns with b lagging, the cml pair must follow
+alterparam lag = 90
+alterparam tflip = 6e-9
+reset
+tran 2p 12n 0 2p
+let vd = v(ord_p) - v(ord_n)
+let tl = -1
+meas tran vd0 avg vd from=5n to=6n
+meas tran vd1 avg vd from=11n to=12n
+meas tran tl when vd=0 cross=1 td=6n
+if tl < 0 | vd0 < 0.2 | vd1 > -0.2
+  let fail = fail + 1
+end
+let lat_ns = (tl - 6e-9)*1e9
+echo "cml_pair_lead_v = $&vd0"
+echo "cml_pair_lag_v = $&vd1"
+echo "order_latency_ns = $&lat_ns"
 op
 let idd = -i(vdd)*1e6
 let pw = idd*v(VDD)*1e-3

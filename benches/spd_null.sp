@@ -1,4 +1,4 @@
-spd null run: core a's locked phase and the held sample against f_in at fixed vtune, tt
+spd null run: core a's locked phase at the pump's null against the lock range's centre, one vtune level
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/bias.spice
 .include ../cells/cml_rx.spice
@@ -9,30 +9,40 @@ spd null run: core a's locked phase and the held sample against f_in at fixed vt
 .include ../cells/coil_pi.spice
 .include ../cells/spd.spice
 .include ../cells/order.spice
+.include ../cells/cp.spice
 .include ../cells/cml2cmos.spice
 
 .param vdd=1.8
 .temp 27
 * forwarded clock: 200 mVppd open circuit, 50 ohm a side, 0.9 V common mode
 .param ain=0.2 vcmin=0.9
+* vtune as a share of the supply, the bank code k3..k0; the first pass is centred on fcen below
+.param vtf=0.5 k0=0 k1=1 k2=1 k3=0 tmean=0.661
 
-* one core pair with its real tank loads, bank code 6 (b1 b2 high), vtune held at the bias
-* cell's preset, injection on, no pump or filter
-.subckt unit VDD VSS da ga db gb vsp vsn params: fin=4e9
+* one core pair with its real tank loads, vtune held, injection on; the pump's current into the held
+* vtune is the null detector, so the gain stage and the pump's offset are in it
+.subckt unit VDD VSS da ga db gb vsp vsn ipmp params: fin=4e9
 vsp sp VSS sin({vcmin} {ain/4} {fin})
 vsn sn VSS sin({vcmin} {-ain/4} {fin})
 rsp sp ckp 50
 rsn sn ckn 50
 xbias VDD ib_rx ib_cora ib_corb ib_spd ib_ord ib_cp ib_c2ci ib_c2cq vd_rep VDD VSS bias
-bvt vt VSS v = v(vd_rep)
+vvt vt VSS {vtf*vdd}
 vq vq VSS {vdd/2}
+vb0 b0 VSS {k0*vdd}
+vb1 b1 VSS {k1*vdd}
+vb2 b2 VSS {k2*vdd}
+vb3 b3 VSS {k3*vdd}
 xrx ckp ckn VDD ib_rx rxp rxn ckok VDD VSS cml_rx
-xilfd rxp rxn VDD vt vq vq VSS VDD VDD VSS ib_cora ib_corb da ga db gb VDD VSS ilfd
+xilfd rxp rxn VDD vt vq vq b0 b1 b2 b3 ib_cora ib_corb da ga db gb VDD VSS ilfd
 xla da ga VSS coil_pi
 xlb db gb VSS coil_pi
-* swap low: b is kicked a quarter period after a and locks behind it
-xspd rxp rxn da ga db gb VSS ckok ib_spd vsp vsn VDD VSS spd
-xord da ga db gb VDD ib_ord order valid VDD VSS order
+xspd rxp rxn da ga db gb ordp ordn ckok ib_spd vsp vsn VDD VSS spd
+xord da ga db gb VDD ib_ord order valid ordp ordn VDD VSS order
+xcp vsp vsn ckok valid VSS ib_cp cpo VDD VSS cp
+* 1k sense resistor: a microamp reads as a millivolt
+rsense cpo vt 1k
+bip ipmp VSS v = (v(cpo) - v(vt))*1e3
 xbi da ga VSS VSS VSS VSS VDD ib_c2ci i ibar VDD VSS cml2cmos
 xbq db gb VSS VSS VSS VSS VDD ib_c2cq q qb VDD VSS cml2cmos
 * sampler and wire load on each phase
@@ -52,19 +62,19 @@ vss VSS 0 0
 .param fin1=4e9
 .param fin2=4e9
 .param fin3=4e9
-x0 VDD VSS da0 ga0 db0 gb0 vsp0 vsn0 unit fin={fin0}
-x1 VDD VSS da1 ga1 db1 gb1 vsp1 vsn1 unit fin={fin1}
-x2 VDD VSS da2 ga2 db2 gb2 vsp2 vsn2 unit fin={fin2}
-x3 VDD VSS da3 ga3 db3 gb3 vsp3 vsn3 unit fin={fin3}
-* the tanks start at their oscillating mean at tt (loop.py's tuning run)
-.ic v(da0)=0.661 v(ga0)=0.661 v(db0)=0.661 v(gb0)=0.661
-.ic v(da1)=0.661 v(ga1)=0.661 v(db1)=0.661 v(gb1)=0.661
-.ic v(da2)=0.661 v(ga2)=0.661 v(db2)=0.661 v(gb2)=0.661
-.ic v(da3)=0.661 v(ga3)=0.661 v(db3)=0.661 v(gb3)=0.661
+x0 VDD VSS da0 ga0 db0 gb0 vsp0 vsn0 ip0 unit fin={fin0}
+x1 VDD VSS da1 ga1 db1 gb1 vsp1 vsn1 ip1 unit fin={fin1}
+x2 VDD VSS da2 ga2 db2 gb2 vsp2 vsn2 ip2 unit fin={fin2}
+x3 VDD VSS da3 ga3 db3 gb3 vsp3 vsn3 ip3 unit fin={fin3}
+* the tanks start at their oscillating mean (loop.py's tuning run)
+.ic v(da0)={tmean} v(ga0)={tmean} v(db0)={tmean} v(gb0)={tmean}
+.ic v(da1)={tmean} v(ga1)={tmean} v(db1)={tmean} v(gb1)={tmean}
+.ic v(da2)={tmean} v(ga2)={tmean} v(db2)={tmean} v(gb2)={tmean}
+.ic v(da3)={tmean} v(ga3)={tmean} v(db3)={tmean} v(gb3)={tmean}
 
-.save v(da0) v(ga0) v(db0) v(gb0) v(vsp0) v(vsn0) v(da1) v(ga1) v(db1) v(gb1) v(vsp1) v(vsn1)
-.save v(da2) v(ga2) v(db2) v(gb2) v(vsp2) v(vsn2) v(da3) v(ga3) v(db3) v(gb3) v(vsp3) v(vsn3)
-.save v(x0.vd_rep)
+.save v(da0) v(ga0) v(db0) v(gb0) v(vsp0) v(vsn0) v(ip0) v(da1) v(ga1) v(db1) v(gb1) v(vsp1) v(vsn1) v(ip1)
+.save v(da2) v(ga2) v(db2) v(gb2) v(vsp2) v(vsn2) v(ip2) v(da3) v(ga3) v(db3) v(gb3) v(vsp3) v(vsn3) v(ip3)
+.save v(x0.vt)
 
 .options method=trap
 .control
@@ -73,7 +83,7 @@ define wrap(x) x - 360*floor((x+180)/360)
 define frac(x) x - floor(x)
 
 * three passes of four output frequencies: the first spans the expected lock range, the next two
-* close on its edges; the last also puts two points about the sample's zero crossing.
+* close on its edges; the last also puts two points about the pump's null.
 * Results that outlive a transient live in the const plot
 setplot const
 let fo = vector(12)*0
@@ -82,11 +92,14 @@ let smp = vector(12)*0
 let phs = vector(12)*0
 let lag = vector(12)*0
 let np = 0
+* first pass about the expected centre at this vtune and corner
+let fcen = 2.005e9
 let offs = vector(4)
-let offs[0] = 1.945e9
-let offs[1] = 1.985e9
-let offs[2] = 2.025e9
-let offs[3] = 2.065e9
+let offs[0] = fcen - 60e6
+let offs[1] = fcen - 20e6
+let offs[2] = fcen + 20e6
+let offs[3] = fcen + 60e6
+let sam = vector(12)*0
 let lowin = 0
 let lowout = 0
 let highin = 0
@@ -101,7 +114,7 @@ foreach pass 1 2 3
   end
   reset
   tran 5p 30n 0 5p
-  let const.vrep = v(x0.vd_rep)[length(v(x0.vd_rep))-1]
+  let const.vrep = v(x0.vt)[length(v(x0.vt))-1]
   foreach k 0 1 2 3
     let fk = 2*offs[$k]
     * core a's rising crossings 8 ns apart at the end of the run, and b's after the last
@@ -110,13 +123,15 @@ foreach pass 1 2 3
     let t3 = -1
     let tb = -1
     let sk = -1e3
+    let ik = -1e3
     meas tran t1 when v(da$k)=v(ga$k) rise=1 td=21n
     meas tran t2 when v(da$k)=v(ga$k) rise=1 td=25n
     meas tran t3 when v(da$k)=v(ga$k) rise=1 td=29n
     meas tran tb when v(db$k)=v(gb$k) rise=1 td=$&t3
     let vs = v(vsp$k) - v(vsn$k)
     meas tran sk avg vs from=28n to=30n
-    if t1 < 0 | t2 < 0 | t3 < 0 | tb < 0 | sk = -1e3
+    meas tran ik avg v(ip$k) from=28n to=30n
+    if t1 < 0 | t2 < 0 | t3 < 0 | tb < 0 | sk = -1e3 | ik = -1e3
       echo "error: a measure failed at f_in = $&fk"
       quit 1
     end
@@ -128,21 +143,17 @@ foreach pass 1 2 3
     if abs(wrap(p2 - p1)) > 2 | abs(wrap(p3 - p2)) > 2
       let ok = 0
     end
-    * where b locked ahead of a the logic sets swap, which negates the slicer's sum: the sample
-    * then changes sign (half an rx period), so the bench negates it rather than rerun the point
+    * b may lock on either side of a; the order latch then sets b's sign in the slicer itself
     let lagk = wrap(180*fk*(tb - t3))
-    let sraw = sk
-    if lagk < 0
-      let sk = -sk
-    end
     let const.fo[$&np] = offs[$k]
     let const.lk[$&np] = ok
-    let const.smp[$&np] = sk
+    let const.smp[$&np] = ik
+    let const.sam[$&np] = sk
     let const.phs[$&np] = p3
     let const.lag[$&np] = lagk
     let fmhz = offs[$k]/1e6
     let drift = wrap(p3 - p1)
-    echo "point f_out_mhz $&fmhz locked $&ok drift_deg $&drift phase_deg $&p3 sample_v $&sk raw_v $&sraw b_lag_deg $&lagk"
+    echo "point f_out_mhz $&fmhz locked $&ok drift_deg $&drift phase_deg $&p3 pump_ua $&ik sample_v $&sk b_lag_deg $&lagk"
     let const.np = np + 1
   end
   * brackets of the lock range from every point so far
@@ -178,7 +189,7 @@ foreach pass 1 2 3
     end
     let j = j + 1
   end
-  * the sample's zero crossing between neighbouring locked points
+  * the pump's null: its current's zero crossing between neighbouring locked points
   let const.fnul = 0
   let i = 0
   while i < np
@@ -236,7 +247,7 @@ if lowout = 0 | highout = 1e12
   quit 1
 end
 if fnul = 0
-  echo "error: the sample does not cross zero inside the lock range"
+  echo "error: the pump's current does not cross zero inside the lock range"
   quit 1
 end
 let low = (lowin + lowout)/2
@@ -289,7 +300,7 @@ foreach which 0 1
   end
 end
 
-* slope of the sample against f_in at the null, from its two neighbouring locked points
+* slope of the pump's current against f_in at the null, from its two neighbouring locked points
 let slope = 0
 let i = 0
 while i < np
@@ -346,6 +357,8 @@ echo "phase_centre_deg = $&phase_centre_deg"
 echo "phase_null_deg = $&phase_null_deg"
 echo "null_offset_deg = $&null_offset_deg"
 echo "null_offset_ps = $&null_offset_ps"
-echo "sample_slope_sign = $&sign"
+echo "pump_slope_sign = $&sign"
+let null_share = (fnul - centre)/((high - low)/2)
+echo "null_share_of_lockrange = $&null_share"
 .endc
 .end

@@ -1,31 +1,56 @@
-.subckt cp vs_p vs_n en ib out VDD VSS
-* out = +gm (vs_p - vs_n) into the filter; swap vs_p and vs_n at the top to flip the loop's sign
+.subckt cp vs_p vs_n en valid chop ib out VDD VSS
+* out = +gm (vs_p - vs_n) into the filter in either chop state; swap vs_p and vs_n at the top to flip the loop's sign
 xmb ib ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.18 pd=10.58 ps=16.87
-* followers move the sample's 1.4-1.6 V common mode down to the pair
-xfp VDD vs_p fp VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfn VDD vs_n fn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xifp fp ib VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xifn fn ib VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* degenerated pair: 2 x 30 uA tails, gm about 200 uS, linear over +-0.2 V of sample
-xm1 dp fp sp VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=1.74 pd=8.58 ps=12.87
-xm2 dn fn sn VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=1.74 pd=8.58 ps=12.87
-xrd sp sn VSS sky130_fd_pr__res_high_po_0p35 l=3
+
+* pumps only while the clock is there and the order latch is valid
+xna en valid onb VDD VSS cp_nand
+xion onb on VDD VSS cp_inv
+xich chop chopb VDD VSS cp_inv
+
+* chop: input pair and its drains exchanged together, so the pair's offset changes sign and the gain does not
+xc1 vs_p chopb chop ip VDD VSS cp_gate
+xc2 vs_n chopb chop in VDD VSS cp_gate
+xc3 vs_p chop chopb in VDD VSS cp_gate
+xc4 vs_n chop chopb ip VDD VSS cp_gate
+
+* degenerated pair at the gain stage's 0.9-1.0 V common mode: 2 x 30 uA, linear over +-0.25 V
+xm1 x1 ip sp VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=1.74 pd=8.58 ps=12.87
+xm2 x2 in sn VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=1.74 pd=8.58 ps=12.87
+xrd sp sn VSS sky130_fd_pr__res_high_po_0p35 l=4
 xtp sp ib VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xtn sn ib VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* 2 um mirrors at low overdrive: output resistance and 0.3 V of headroom at both vtune ends
-* pump-up path: m1's current mirrored straight to out
-xpp dp dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=6.5 pd=41.5 ps=46.4
-xpo up dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=6.5 pd=41.5 ps=46.4
-* pump-down path: m2's current folded through an nmos mirror
-xpn dn dn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=6.5 pd=41.5 ps=46.4
-xpf fo dn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=6.5 pd=41.5 ps=46.4
-xnf fo fo VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=2.9 pd=17.2 ps=21.5
-xno dw fo VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=2.9 pd=17.2 ps=21.5
-* en low opens both output switches: no current, out frozen on the filter
-xie en enb VDD VSS cp_inv
-xsu up enb out VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsd dw en out VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xc5 x1 chopb chop dp VDD VSS cp_gate
+xc6 x2 chopb chop dn VDD VSS cp_gate
+xc7 x1 chop chopb dn VDD VSS cp_gate
+xc8 x2 chop chopb dp VDD VSS cp_gate
+
+* 4 um mirrors at low overdrive: output resistance, so the offset moves little across vtune
+* pump-up path: dp's current mirrored straight to out
+xpp dp dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=8 ad=11.6 as=13 pd=83 ps=93
+xpo up dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=8 ad=11.6 as=13 pd=83 ps=93
+* pump-down path: dn's current folded through an nmos mirror
+xpn dn dn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=8 ad=11.6 as=13 pd=83 ps=93
+xpf fo dn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=8 ad=11.6 as=13 pd=83 ps=93
+xnf fo fo VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=4.64 as=5.8 pd=34.4 ps=43
+xno dw fo VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=4.64 as=5.8 pd=34.4 ps=43
+
+* disabled, both output switches open: no current, out frozen on the filter
+xsu up onb out VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsd dw on out VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends cp
+
+.subckt cp_gate a on onb b VDD VSS
+xmn a on b VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp a onb b VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends cp_gate
+
+.subckt cp_nand a b y VDD VSS
+xna y a m VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnb m b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpa y a VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpb y b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends cp_nand
 
 .subckt cp_inv a y VDD VSS
 xmn y a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

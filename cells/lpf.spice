@@ -1,6 +1,6 @@
 .subckt lpf in preset vpre vtune VDD VSS
-* the integrator, 10 pF: 1.7 MHz at kv 100 MHz/V, gm 185 uS and 0.19 V of sample over 30 MHz
-xc1 in VSS sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
+* the integrator, 5 pF: with c2, 2 MHz at kv 58 MHz/V, gm 165 uS and 0.37 V of sample over 47.5 MHz
+xc1 in VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * ripple pole at 20 MHz, ten times crossover; the cores' vtune load adds to c2
 xr2 in vtune VSS sky130_fd_pr__res_high_po_0p35 l=7
 xc2 vtune VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
@@ -11,7 +11,7 @@ xgv vpre preset presetb vtune VDD VSS lpf_gate
 .ends lpf
 
 .subckt lpf_gate a on onb b VDD VSS
-* about 1.4k at mid-rail: c1 settles to vpre in 70 ns
+* about 1.4k at mid-rail: c1 settles to vpre in 35 ns
 xmn a on b VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp a onb b VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends lpf_gate

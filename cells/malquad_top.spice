@@ -14,13 +14,13 @@ xilfd rx_p rx_n inj_en vtune vq_p vq_n b0 b1 b2 b3 ib_cora ib_corb d_a g_a d_b g
 xla d_a g_a VSS coil_pi
 xlb d_b g_b VSS coil_pi
 
-* tracking loop, frozen by ck_ok
-xspd rx_p rx_n d_a g_a d_b g_b swap_q ck_ok ib_spd vs_p vs_n VDD VSS spd
-xcp vs_p vs_n ck_ok ib_cp pump VDD VSS cp
+* tracking loop: b's sign from the order latch, the pump frozen unless ck_ok and valid
+xspd rx_p rx_n d_a g_a d_b g_b ord_p ord_n ck_ok ib_spd vs_p vs_n VDD VSS spd
+xcp vs_p vs_n ck_ok valid chop ib_cp pump VDD VSS cp
 xlpf pump preset vd_rep vtune VDD VSS lpf
 
 * order of the cores
-xord d_a g_a d_b g_b en ib_ord order valid VDD VSS order
+xord d_a g_a d_b g_b en ib_ord order valid ord_p ord_n VDD VSS order
 
 * quadrature trim
 xdac t0 t1 t2 t3 t4 t5 vq_p vq_n VDD VSS qtrim_dac

@@ -1,4 +1,4 @@
-.subckt order d_a g_a d_b g_b en ib order valid VDD VSS
+.subckt order d_a g_a d_b g_b en ib order valid ord_p ord_n VDD VSS
 xmb ib ib VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrb1 VDD vb VSS sky130_fd_pr__res_xhigh_po_0p35 l=53
 xrb2 vb VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=67
@@ -14,12 +14,13 @@ xifan ca_n ib VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 nf=1 ad=0.46 as=0.46 p
 * rise: core b sampled at core a's rising crossing (master open while a is low)
 xmr b_p b_n ca_n ca_p mr_p mr_n ib VDD VSS order_latch
 xsr mr_p mr_n ca_p ca_n r_p r_n ib VDD VSS order_latch
-* fall: core b sampled at core a's falling crossing
+* fall: core b sampled at core a's falling crossing; its cml pair (ord_p high: i leads q) also sets
+* the sign of b in the spd's slicer, so a relock that flips one core is followed within a few cycles
 xmf b_p b_n ca_p ca_n mf_p mf_n ib VDD VSS order_latch
-xsf mf_p mf_n ca_n ca_p f_p f_n ib VDD VSS order_latch
+xsf mf_p mf_n ca_n ca_p ord_p ord_n ib VDD VSS order_latch
 * static cmos levels
 xor r_p r_n ib r rb VDD VSS order_tocmos
-xof f_p f_n ib f fb VDD VSS order_tocmos
+xof ord_p ord_n ib f fb VDD VSS order_tocmos
 * i leading q: b low at a's rise, high at a's fall
 xbo fb order VDD VSS order_inv
 * valid: the two edges disagree about b, and the clock is there

@@ -1,99 +1,114 @@
-.subckt spd rx_p rx_n d_a g_a d_b g_b swap en ib vs_p vs_n VDD VSS
-* one bias for the three cml stages, so the slicer and the replica delays match
+.subckt spd rx_p rx_n d_a g_a d_b g_b ord_p ord_n en ib vs_p vs_n VDD VSS
+* one bias for every cml stage, so the slicer and replica delays match
 xmb ib ib VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* input bias of the ac-coupled stages, 0.56 of supply: vgs plus 0.25 V for the tail
+* input bias of the ac-coupled pairs, 0.56 of supply
 xrb1 VDD vb VSS sky130_fd_pr__res_xhigh_po_0p35 l=53
 xrb2 vb VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=67
 xcb vb VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* replica stage on rx and the slicer on both cores: one cell. The slicer adds 0.28 of core a to core
-* b, which lags a by 90 deg, so it crosses 74 deg of output (148 deg of input) after a: there the
-* sample crosses zero at the middle of the lock range of the direct-injection core at tt. The
-* replica's second input is idle but loads it alike
-xrep rx_p rx_n VSS VSS rep_p rep_n vb ib VSS VDD VDD VSS spd_cml
-xsl d_a g_a d_b g_b sa_p sa_n vb ib swap swapb VDD VSS spd_cml wc1=1.63 ws1=5.18
-* core a's nodes see 9 fF less through the smaller coupling cap; made up here
-xda d_a VSS sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-xga g_a VSS sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-* core b may lock 90 deg ahead of a; swap (the logic's swap_q) then takes -b, so the slicer
-* always crosses between a and the core that lags it
-xisw swap swapb VDD VSS spd_inv wn=0.42 wp=0.84
-* slicer outputs carry about the replica's track-and-hold load
-xcla sa_p VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xclb sa_n VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+* slicer: 0.28 of core a plus core b, b's sign from the order latch's cml pair
+xsl d_a g_a d_b g_b sa_p sa_n vb ib ord_p ord_n VDD VSS spd_cml wc1=2.78 ws1=5.18 ws2=0.5
+* core b's nodes see 6 fF less through the unloaded divider
+xdb d_b VSS sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xgb g_b VSS sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+* replica: rx through the slicer's b path, sign fixed, the other input idle
+xrep VSS VSS rx_p rx_n rep_p rep_n vb ib VDD vb VDD VSS spd_cml ws2=0.5
 
-* sampling clock: ck high while the sum of the cores is positive
-xck sa_p sa_n ck ckb VDD VSS spd_clock
-* second stage tracks while ck is high and en is high
+* clock: the slicer's pair through the same gate resistor and follower as the data
+xfcp sa_p ckd_p ib VDD VSS spd_follower
+xfcn sa_n ckd_n ib VDD VSS spd_follower
+* the follower's hold load on the data side is two clock-pair gates here
+xtrp rep_p ckd_p ckd_n h_p ib VDD VSS spd_hold
+xtrn rep_n ckd_p ckd_n h_n ib VDD VSS spd_hold
+
+* average over the 2 GHz cycle: the track half spans one rx period and adds nothing at the null.
+* 150k on 25 fF lets the held value droop 7% toward the mean, in proportion to the sample
+xrap h_p ap VSS sky130_fd_pr__res_xhigh_po_0p35 l=26
+xran h_n an VSS sky130_fd_pr__res_xhigh_po_0p35 l=26
+* en low opens the path, so the mean holds through a clock gap
 xien en enb VDD VSS spd_inv wn=0.42 wp=0.84
-xnor2 ckb enb n2 VDD VSS spd_nor
-xinv2 n2 p2 VDD VSS spd_inv wn=0.84 wp=1.68
+xgap ap enb en mp VDD VSS spd_switch wn=0.42 wp=0.84
+xgan an enb en mn VDD VSS spd_switch wn=0.42 wp=0.84
+* 20 MHz pole, ten times the loop's crossover
+xcmp mp VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcmn mn VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* first stage: tracks while ck is low, holds from the sum's rising crossing
-xs1p rep_p ck ckb h_p VDD VSS spd_switch wn=1 wp=2
-xs1n rep_n ck ckb h_n VDD VSS spd_switch wn=1 wp=2
-* 9 fF hold: kT/C 0.7 mV, small load on the replica
-xch1p h_p VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xch1n h_n VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-* second stage: a steady sample for the pump, frozen while en is low
-* its window overlaps the first stage's next track by a gate delay: harmless, rx is then a full cycle on
-xs2p h_p p2 n2 vs_p VDD VSS spd_switch wn=0.5 wp=1
-xs2n h_n p2 n2 vs_n VDD VSS spd_switch wn=0.5 wp=1
-xch2p vs_p VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xch2n vs_n VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* gain of about 5 ahead of the pump, set by a resistor ratio
+xgain mp mn vs_p vs_n ib VDD VSS spd_gain
 .ends spd
 
-.subckt spd_cml in_p in_n in2_p in2_n out_p out_n vb ib swap swapb VDD VSS wc1=3.1 ws1=4.5
-* 19 fF coupling onto 40 fF and the gate: a third of the tank's swing, so the pairs limit softly and
-* the sum keeps a clean crossing; about 14 fF on a tank node. The first input's pair of caps
-* (wc1, ws1) sets its weight in the sum
+.subckt spd_cml in_p in_n in2_p in2_n out_p out_n vb ib sel_p sel_n VDD VSS wc1=3.1 ws1=4.5 ws2=4.5
+* the second input's divider is left nearly unloaded (ws2), so the tank drives its pair through the
+* whole swing and the crossing is sharp; the first input's caps (wc1, ws1) set its weight in the sum
 xcp in_p gp sky130_fd_pr__cap_mim_m3_1 w={wc1} l={wc1}
 xcn in_n gn sky130_fd_pr__cap_mim_m3_1 w={wc1} l={wc1}
 xcp2 in2_p gp2 sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 xcn2 in2_n gn2 sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 xap gp VSS sky130_fd_pr__cap_mim_m3_1 w={ws1} l={ws1}
 xan gn VSS sky130_fd_pr__cap_mim_m3_1 w={ws1} l={ws1}
-xap2 gp2 VSS sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xan2 gn2 VSS sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xap2 gp2 VSS sky130_fd_pr__cap_mim_m3_1 w={ws2} l={ws2}
+xan2 gn2 VSS sky130_fd_pr__cap_mim_m3_1 w={ws2} l={ws2}
 * 300k bias: high-pass near 5 MHz
 xrp gp vb VSS sky130_fd_pr__res_xhigh_po_0p35 l=40
 xrn gn vb VSS sky130_fd_pr__res_xhigh_po_0p35 l=40
 xrp2 gp2 vb VSS sky130_fd_pr__res_xhigh_po_0p35 l=40
 xrn2 gn2 vb VSS sky130_fd_pr__res_xhigh_po_0p35 l=40
-* second input through a crossbar, first through a matching pair of gates held on
-xt1p gp VSS VDD hp VDD VSS spd_switch wn=1 wp=2
-xt1n gn VSS VDD hn VDD VSS spd_switch wn=1 wp=2
-xt2a gp2 swap swapb hp2 VDD VSS spd_switch wn=1 wp=2
-xt2b gn2 swap swapb hn2 VDD VSS spd_switch wn=1 wp=2
-xt2c gp2 swapb swap hn2 VDD VSS spd_switch wn=1 wp=2
-xt2d gn2 swapb swap hp2 VDD VSS spd_switch wn=1 wp=2
-* two low-threshold pairs into one load, 125 uA each
-xm1 out_n hp tail VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.31 pd=6.58 ps=9.87
-xm2 out_p hn tail VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.31 pd=6.58 ps=9.87
-xm3 out_n hp2 tail2 VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.31 pd=6.58 ps=9.87
-xm4 out_p hn2 tail2 VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.31 pd=6.58 ps=9.87
-* tails 125 uA each, two and a half times the bias diode
+
+* first pair under a cascode held on, so both inputs see the same stack
+xm1 c1n gp tail VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.31 pd=6.58 ps=9.87
+xm2 c1p gn tail VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.31 pd=6.58 ps=9.87
+xk1 out_n VDD c1n VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xk2 out_p VDD c1p VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* second pair: sel_p high passes it straight, sel_n high crossed; 0.4 V of sel steers it whole
+xm3 c2n gp2 tail2 VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.31 pd=6.58 ps=9.87
+xm4 c2p gn2 tail2 VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.31 pd=6.58 ps=9.87
+xs1 out_n sel_p c2n VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs2 out_p sel_p c2p VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs3 out_p sel_n c2n VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs4 out_n sel_n c2p VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* first tail 125 uA, second 200 uA: the second pair carries the crossing and switches the whole swing
 xmt tail ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=1.8 pd=10.6 ps=13.2
-xmt2 tail2 ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=1.8 pd=10.6 ps=13.2
-* 2.4k loads: 0.6 V swing a side with both pairs steered, enough to drive the clock inverters
-xr1 VDD out_n VSS sky130_fd_pr__res_high_po_0p69 l=4.2
-xr2 VDD out_p VSS sky130_fd_pr__res_high_po_0p69 l=4.2
+xmt2 tail2 ib VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=2.9 pd=16.6 ps=20.6
+* 2.2k loads: 0.45 V a side from the second pair, so the hold's clock pairs switch whole
+xr1 VDD out_n VSS sky130_fd_pr__res_high_po_0p69 l=3.3
+xr2 VDD out_p VSS sky130_fd_pr__res_high_po_0p69 l=3.3
 .ends spd_cml
 
-.subckt spd_clock in_p in_n ck ckb VDD VSS
-* ac coupled into self-biased inverters, so each side slices at its own trip point
-xcp in_p xp sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcn in_n xn sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xrp xp yp VSS sky130_fd_pr__res_xhigh_po_0p35 l=60
-xrn xn yn VSS sky130_fd_pr__res_xhigh_po_0p35 l=60
-xi1p xp yp VDD VSS spd_ninv wn=0.6 wp=1.2
-xi1n xn yn VDD VSS spd_ninv wn=0.6 wp=1.2
-xi2p yp ck VDD VSS spd_ninv wn=1 wp=2
-xi2n yn ckb VDD VSS spd_ninv wn=1 wp=2
-* weak cross-coupled pair pulls the two edges together
-xx1 ck ckb VDD VSS spd_inv wn=0.42 wp=0.42
-xx2 ckb ck VDD VSS spd_inv wn=0.42 wp=0.42
-.ends spd_clock
+.subckt spd_follower in out ib VDD VSS
+* 1.5k and the gate: the same pole as the data side's hold pull-down resistor
+xrs in g VSS sky130_fd_pr__res_high_po_0p35 l=1.5
+* body on the source (isolated p-well in deep n-well): no body effect, so ckd stays above the pair's tail
+xmf VDD g out out sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* 200 uA, the data follower's track current
+xmi out ib VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=2.9 pd=16.6 ps=20.6
+.ends spd_follower
+
+.subckt spd_hold in ck_p ck_n h ib VDD VSS
+* switched follower: ck_n high, its 200 uA biases the follower and h tracks; ck_p high, the same
+* current pulls the gate 0.75 V down through the resistor and the cml load, and the follower cuts off
+xrs in g VSS sky130_fd_pr__res_high_po_0p35 l=1.5
+* body on the source, as the clock's follower; its well cap adds to the hold cap
+xmf VDD g h h sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmtr h ck_n t VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmho g ck_p t VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmi t ib VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=2.9 pd=16.6 ps=20.6
+* 25 fF against the follower's 3 fF off-state gate cap; pole near 14 GHz
+xch h VSS sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+.ends spd_hold
+
+.subckt spd_gain in_p in_n out_p out_n ib VDD VSS
+* 40 uA a side; 20k loads drop 0.8 V, so the degeneration can dominate 1/gm and the gain is a ratio
+xm1 out_n in_p s1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=1.74 pd=8.58 ps=12.87
+xm2 out_p in_n s2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=1.74 pd=8.58 ps=12.87
+xrd s1 s2 VSS sky130_fd_pr__res_high_po_0p35 l=5.3
+xt1 s1 ib VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.5 nf=1 ad=0.93 as=0.93 pd=7.18 ps=7.18
+xt2 s2 ib VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.5 nf=1 ad=0.93 as=0.93 pd=7.18 ps=7.18
+xr1 VDD out_n VSS sky130_fd_pr__res_high_po_0p35 l=21.8
+xr2 VDD out_p VSS sky130_fd_pr__res_high_po_0p35 l=21.8
+* 0.2 pF: a second ripple pole near 40 MHz
+xc1 out_p VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2 out_n VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+.ends spd_gain
 
 .subckt spd_switch a pg ng b VDD VSS wn=1 wp=2
 xmn a ng b VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
@@ -104,15 +119,3 @@ xmp a pg b VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={wp*0.29} as={wp*0.
 xmn y a VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xmp y a VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends spd_inv
-
-.subckt spd_nor a b y VDD VSS
-xmna y a VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmnb y b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmpa m a VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=1 ad=0.97 as=0.97 pd=7.3 ps=7.3
-xmpb y b m VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=1 ad=0.97 as=0.97 pd=7.3 ps=7.3
-.ends spd_nor
-.subckt spd_ninv a y VDD VSS wn=0.6 wp=1.2
-* low-threshold nmos: the trip point sits lower and the stage is faster
-xmn y a VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xmp y a VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-.ends spd_ninv

@@ -72,7 +72,7 @@ rcb ib_corb VSS 10k
 .ends ilfd
 
 * track while core a's drain is below its gate, hold at the rising crossing
-.subckt spd rx_p rx_n d_a g_a d_b g_b en ib vs_p vs_n VDD VSS
+.subckt spd rx_p rx_n d_a g_a d_b g_b ord_p ord_n en ib vs_p vs_n VDD VSS
 bctl ctl VSS v = v(en,VSS) > 0.9 ? v(g_a,d_a) : -1
 s1 rx_p vs_p ctl VSS sth
 s2 rx_n vs_n ctl VSS sth
@@ -82,8 +82,8 @@ ch2 vs_n VSS 50f
 rib ib VSS 10k
 .ends spd
 
-.subckt cp vs_p vs_n en ib out VDD VSS
-gcp VSS out cur = v(en,VSS) > 0.9 ? 250u*v(vs_p,vs_n) : 0
+.subckt cp vs_p vs_n en valid chop ib out VDD VSS
+gcp VSS out cur = (v(en,VSS) > 0.9) && (v(valid,VSS) > 0.9) ? 250u*v(vs_p,vs_n) : 0
 rib ib VSS 10k
 .ends cp
 
@@ -96,9 +96,11 @@ s2 vpre vtune preset VSS spre
 .model spre sw vt=0.9 vh=0.05 ron=100 roff=1e12
 .ends lpf
 
-.subckt order d_a g_a d_b g_b en ib order valid VDD VSS
+.subckt order d_a g_a d_b g_b en ib order valid ord_p ord_n VDD VSS
 bo order VSS v = v(VDD,VSS)
 bv valid VSS v = v(VDD,VSS)
+bop ord_p VSS v = v(VDD,VSS)
+bon ord_n VSS v = v(VDD,VSS) - 0.4
 rib ib VSS 10k
 .ends order
 
