@@ -44,8 +44,8 @@ build/review/%.log: benches/%.sp $(wildcard cells/*.spice)
 # holds the deck's own values at that corner, as sed expressions
 CORNER_ARGS_spd_ss := -e 's/rxcm=1.61/rxcm=1.53/' -e 's/ain=0.75/ain=0.62/'
 CORNER_ARGS_spd_ff := -e 's/rxcm=1.61/rxcm=1.68/' -e 's/ain=0.75/ain=0.82/'
-CORNER_ARGS_cp_ss := -e 's/vcm=1.0 /vcm=0.88 /'
-CORNER_ARGS_cp_ff := -e 's/vcm=1.0 /vcm=1.1 /'
+CORNER_ARGS_cp_ss := -e 's/vcm=1.0 /vcm=0.88 /' -e 's/^let vsupply = 1.8$$/let vsupply = 1.71/'
+CORNER_ARGS_cp_ff := -e 's/vcm=1.0 /vcm=1.1 /' -e 's/^let vsupply = 1.8$$/let vsupply = 1.89/'
 
 define corner_rule
 build/review/%.$(1).log: benches/%.sp benches/corner.sh $$(wildcard cells/*.spice)
@@ -61,7 +61,7 @@ $(foreach corner,ss ff,$(eval $(call corner_rule,$(corner))))
 # the others, with the bank code the loop bench picks there and the centre expected at each end
 NULL_CORNER ?= tt
 NULL_ARGS_tt := -e 's/k0=0 k1=1 k2=1 k3=0/k0=0 k1=1 k2=1 k3=0/'
-NULL_ARGS_ss := -e 's/k0=0 k1=1 k2=1 k3=0/k0=0 k1=1 k2=0 k3=0/'
+NULL_ARGS_ss := -e 's/k0=0 k1=1 k2=1 k3=0/k0=0 k1=1 k2=0 k3=0/' -e 's/^let fstep = .*/let fstep = 24e6/'
 NULL_ARGS_ff := -e 's/k0=0 k1=1 k2=1 k3=0/k0=1 k1=1 k2=1 k3=1/'
 NULL_FC_tt_lo := 2.031e9
 NULL_FC_tt_hi := 1.979e9

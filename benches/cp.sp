@@ -22,115 +22,182 @@ vss VSS 0 0
 
 .control
 set num_threads=1
-let fail = 0
-let gms = vector(2)
-let offs = vector(6)
+* results live in the const plot, so they outlive each analysis
+setplot const
 
-* gain, offset and linear range in each chop state at mid vtune
-let c = 0
-while c < 2
-  alter vch dc = c*1.8
-  alter vout dc=0.9
-  dc vdiff -0.4 0.4 0.005
-  let iout = i(vout)
-  let gm = deriv(iout)
-  let gmz = -1
-  let i0 = -1
-  meas dc gmz find gm at=0
-  meas dc i0 find iout at=0
-  meas dc imax max iout
-  meas dc imin min iout
-  let lin = gm - gmz/2
-  let lo = 0
-  let hi = 0
-  meas dc lo when lin=0 cross=1
-  meas dc hi when lin=0 cross=last
-  if gmz <= 0
-    let fail = fail + 1
-  end
-  let gms[c] = gmz
-  let offs[c] = i0
-  let gm_us = gmz*1e6
-  let off_ua = i0*1e6
-  let imax_ua = imax*1e6
-  let imin_ua = imin*1e6
-  echo "gm_us_chop$&c = $&gm_us"
-  echo "offset_ua_chop$&c = $&off_ua"
-  echo "i_max_ua_chop$&c = $&imax_ua"
-  echo "i_min_ua_chop$&c = $&imin_ua"
-  echo "linear_lo_v_chop$&c = $&lo"
-  echo "linear_hi_v_chop$&c = $&hi"
-  * offset at both ends of vtune
-  alter vout dc=0.3
-  dc vdiff -0.02 0.02 0.005
-  let iout = i(vout)
-  let offs[2+c] = iout[4]
-  alter vout dc=1.5
-  dc vdiff -0.02 0.02 0.005
-  let iout = i(vout)
-  let offs[4+c] = iout[4]
-  let c = c + 1
-end
+* vtune's window: qdet's ladder taps at a sixth and five sixths of the supply
+let vsupply = 1.8
+let vmid = vsupply/2
+let vlow = vsupply/6
+let vhigh = 5*vsupply/6
+let gm0 = -1
+let gm1 = -1
+let omid0 = 1
+let omid1 = 1
+let olow0 = 1
+let olow1 = 1
+let ohigh0 = 1
+let ohigh1 = 1
 
-let cp_gm_s = (gms[0] + gms[1])/2
+* chop 0: gain, offset and linear range at mid vtune, then the offset at both ends
+alter vch dc = 0
+alter vout dc = $&vmid
+dc vdiff -0.4 0.4 0.005
+let iout = i(vout)
+let gm = deriv(iout)
+let gmz = -1
+let i0 = -1
+meas dc gmz find gm at=0
+meas dc i0 find iout at=0
+meas dc imax max iout
+meas dc imin min iout
+let lin = gm - gmz/2
+meas dc lo when lin=0 cross=1
+meas dc hi when lin=0 cross=last
+let const.gm0 = gmz
+let const.omid0 = i0
+let gm_us = gmz*1e6
+let off_ua = i0*1e6
+let imax_ua = imax*1e6
+let imin_ua = imin*1e6
+echo "gm_us_chop0 = $&gm_us"
+echo "offset_ua_chop0 = $&off_ua"
+echo "i_max_ua_chop0 = $&imax_ua"
+echo "i_min_ua_chop0 = $&imin_ua"
+echo "linear_lo_v_chop0 = $&lo"
+echo "linear_hi_v_chop0 = $&hi"
+alter vout dc = $&vlow
+dc vdiff -0.02 0.02 0.005
+let iout = i(vout)
+let const.olow0 = iout[4]
+alter vout dc = $&vhigh
+dc vdiff -0.02 0.02 0.005
+let iout = i(vout)
+let const.ohigh0 = iout[4]
+
+* chop 1: gain, offset and linear range at mid vtune, then the offset at both ends
+alter vch dc = $&vsupply
+alter vout dc = $&vmid
+dc vdiff -0.4 0.4 0.005
+let iout = i(vout)
+let gm = deriv(iout)
+let gmz = -1
+let i0 = -1
+meas dc gmz find gm at=0
+meas dc i0 find iout at=0
+meas dc imax max iout
+meas dc imin min iout
+let lin = gm - gmz/2
+meas dc lo when lin=0 cross=1
+meas dc hi when lin=0 cross=last
+let const.gm1 = gmz
+let const.omid1 = i0
+let gm_us = gmz*1e6
+let off_ua = i0*1e6
+let imax_ua = imax*1e6
+let imin_ua = imin*1e6
+echo "gm_us_chop1 = $&gm_us"
+echo "offset_ua_chop1 = $&off_ua"
+echo "i_max_ua_chop1 = $&imax_ua"
+echo "i_min_ua_chop1 = $&imin_ua"
+echo "linear_lo_v_chop1 = $&lo"
+echo "linear_hi_v_chop1 = $&hi"
+alter vout dc = $&vlow
+dc vdiff -0.02 0.02 0.005
+let iout = i(vout)
+let const.olow1 = iout[4]
+alter vout dc = $&vhigh
+dc vdiff -0.02 0.02 0.005
+let iout = i(vout)
+let const.ohigh1 = iout[4]
+
+let cp_gm_s = (gm0 + gm1)/2
 let gm_us = cp_gm_s*1e6
-let gm_split = abs(gms[0] - gms[1])/cp_gm_s
+let gm_split = abs(gm0 - gm1)/cp_gm_s
 echo "gm_us = $&gm_us"
 echo "gm_chop_split = $&gm_split"
 * what chopping leaves: the mean of the two states; referred to the sample through gm
-let k = 0
-foreach vt 0.9 0.3 1.5
-  let a = offs[2*k]*1e6
-  let b = offs[2*k+1]*1e6
-  let r = (offs[2*k] + offs[2*k+1])/2*1e6
-  let rv = r/gm_us*1e3
-  echo "offset_ua_chop0_out$vt = $&a"
-  echo "offset_ua_chop1_out$vt = $&b"
-  echo "offset_ua_chopped_out$vt = $&r"
-  echo "offset_mv_chopped_out$vt = $&rv"
-  let k = k + 1
-end
-let cp_offset_a = (offs[0] + offs[1])/2
+let a = omid0*1e6
+let b = omid1*1e6
+let r = (omid0 + omid1)/2*1e6
+let rv = r/gm_us*1e3
+echo "offset_ua_chop0_mid = $&a"
+echo "offset_ua_chop1_mid = $&b"
+echo "offset_ua_chopped_mid = $&r"
+echo "offset_mv_chopped_mid = $&rv"
+let a = olow0*1e6
+let b = olow1*1e6
+let r = (olow0 + olow1)/2*1e6
+let rv = r/gm_us*1e3
+echo "offset_ua_chop0_low = $&a"
+echo "offset_ua_chop1_low = $&b"
+echo "offset_ua_chopped_low = $&r"
+echo "offset_mv_chopped_low = $&rv"
+let a = ohigh0*1e6
+let b = ohigh1*1e6
+let r = (ohigh0 + ohigh1)/2*1e6
+let rv = r/gm_us*1e3
+echo "offset_ua_chop0_high = $&a"
+echo "offset_ua_chop1_high = $&b"
+echo "offset_ua_chopped_high = $&r"
+echo "offset_mv_chopped_high = $&rv"
+let cp_offset_a = (omid0 + omid1)/2
 echo "cp_gm_s = $&cp_gm_s"
 echo "cp_offset_a = $&cp_offset_a"
 
 * gain at both ends of vtune, chop low
 alter vch dc=0
-foreach vt 0.3 1.5
-  alter vout dc=$vt
-  dc vdiff -0.02 0.02 0.005
-  let iout = i(vout)
-  let gmv = (iout[8]-iout[0])/0.04*1e6
-  echo "gm_us_out$vt = $&gmv"
-end
+alter vout dc = $&vlow
+dc vdiff -0.02 0.02 0.005
+let iout = i(vout)
+let gmv = (iout[8]-iout[0])/0.04*1e6
+echo "gm_us_low = $&gmv"
+alter vout dc = $&vhigh
+dc vdiff -0.02 0.02 0.005
+let iout = i(vout)
+let gmv = (iout[8]-iout[0])/0.04*1e6
+echo "gm_us_high = $&gmv"
 
-* frozen: en low, then valid low; full-scale sample either way, out at both ends
-let ifrmax = 0
+* frozen by en low, then by valid low: full-scale sample either way, out at both ends
 alter ven dc=0
-foreach vt 0.3 1.5
-  alter vout dc=$vt
-  dc vdiff -0.4 0.4 0.4
-  let ia = abs(i(vout))*1e9
-  let ifr = maximum(ia)
-  echo "frozen_en_na_out$vt = $&ifr"
-end
-alter ven dc=1.8
+alter vout dc = $&vlow
+dc vdiff -0.4 0.4 0.4
+let ia = abs(i(vout))*1e9
+let ifr = maximum(ia)
+echo "frozen_en_na_low = $&ifr"
+alter vout dc = $&vhigh
+dc vdiff -0.4 0.4 0.4
+let ia = abs(i(vout))*1e9
+let ifr = maximum(ia)
+echo "frozen_en_na_high = $&ifr"
+alter ven dc = $&vsupply
 alter vva dc=0
-foreach vt 0.3 1.5
-  alter vout dc=$vt
-  dc vdiff -0.4 0.4 0.4
-  let ia = abs(i(vout))*1e9
-  let ifr = maximum(ia)
-  echo "frozen_valid_na_out$vt = $&ifr"
-end
-alter vva dc=1.8
-alter vout dc=0.9
+alter vout dc = $&vlow
+dc vdiff -0.4 0.4 0.4
+let ia = abs(i(vout))*1e9
+let ifr = maximum(ia)
+echo "frozen_valid_na_low = $&ifr"
+alter vout dc = $&vhigh
+dc vdiff -0.4 0.4 0.4
+let ia = abs(i(vout))*1e9
+let ifr = maximum(ia)
+echo "frozen_valid_na_high = $&ifr"
+alter vva dc = $&vsupply
+alter vout dc = $&vmid
 op
 let idd = -i(vdd)*1e6
 let pw = idd*v(VDD)*1e-3
 echo "idd_ua = $&idd"
 echo "power_mw = $&pw"
-print v(xdut.sp) v(xdut.x1) v(xdut.dp) v(xdut.fo) v(ib)
+* a gain or offset that is missing, a gain not positive or apart between the chop states fails the bench
+let fail = 0
+if gm0 <= 0 | gm1 <= 0 | omid0 = 1 | omid1 = 1 | olow0 = 1 | olow1 = 1 | ohigh0 = 1 | ohigh1 = 1
+  let fail = 1
+else
+  if gm_split > 0.1
+    let fail = 1
+  end
+end
 echo "fail = $&fail"
 if fail > 0
   quit 1

@@ -92,13 +92,14 @@ let smp = vector(12)*0
 let phs = vector(12)*0
 let lag = vector(12)*0
 let np = 0
-* first pass about the expected centre at this vtune and corner
+* first pass about the expected centre at this vtune and corner, fstep apart
 let fcen = 2.005e9
+let fstep = 40e6
 let offs = vector(4)
-let offs[0] = fcen - 60e6
-let offs[1] = fcen - 20e6
-let offs[2] = fcen + 20e6
-let offs[3] = fcen + 60e6
+let offs[0] = fcen - 1.5*fstep
+let offs[1] = fcen - 0.5*fstep
+let offs[2] = fcen + 0.5*fstep
+let offs[3] = fcen + 1.5*fstep
 let sam = vector(12)*0
 let lowin = 0
 let lowout = 0
@@ -113,7 +114,7 @@ foreach pass 1 2 3
     alterparam fin$k = $&fin
   end
   reset
-  tran 5p 30n 0 5p
+  tran 5p 40n 0 5p
   let const.vrep = v(x0.vt)[length(v(x0.vt))-1]
   foreach k 0 1 2 3
     let fk = 2*offs[$k]
@@ -124,13 +125,13 @@ foreach pass 1 2 3
     let tb = -1
     let sk = -1e3
     let ik = -1e3
-    meas tran t1 when v(da$k)=v(ga$k) rise=1 td=21n
-    meas tran t2 when v(da$k)=v(ga$k) rise=1 td=25n
-    meas tran t3 when v(da$k)=v(ga$k) rise=1 td=29n
+    meas tran t1 when v(da$k)=v(ga$k) rise=1 td=31n
+    meas tran t2 when v(da$k)=v(ga$k) rise=1 td=35n
+    meas tran t3 when v(da$k)=v(ga$k) rise=1 td=39n
     meas tran tb when v(db$k)=v(gb$k) rise=1 td=$&t3
     let vs = v(vsp$k) - v(vsn$k)
-    meas tran sk avg vs from=28n to=30n
-    meas tran ik avg v(ip$k) from=28n to=30n
+    meas tran sk avg vs from=38n to=40n
+    meas tran ik avg v(ip$k) from=38n to=40n
     if t1 < 0 | t2 < 0 | t3 < 0 | tb < 0 | sk = -1e3 | ik = -1e3
       echo "error: a measure failed at f_in = $&fk"
       quit 1

@@ -25,15 +25,16 @@ xc6 x2 chopb chop dn VDD VSS cp_gate
 xc7 x1 chop chopb dn VDD VSS cp_gate
 xc8 x2 chop chopb dp VDD VSS cp_gate
 
-* 4 um mirrors at low overdrive: output resistance, so the offset moves little across vtune
+* 2 um mirrors at low overdrive: output resistance and 0.3 V of headroom at both ends of the window;
+* longer ones put a pole near the loop (5 pF of gate at 4 um)
 * pump-up path: dp's current mirrored straight to out
-xpp dp dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=8 ad=11.6 as=13 pd=83 ps=93
-xpo up dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=8 ad=11.6 as=13 pd=83 ps=93
+xpp dp dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=6.5 pd=41.5 ps=46.4
+xpo up dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=6.5 pd=41.5 ps=46.4
 * pump-down path: dn's current folded through an nmos mirror
-xpn dn dn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=8 ad=11.6 as=13 pd=83 ps=93
-xpf fo dn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=8 ad=11.6 as=13 pd=83 ps=93
-xnf fo fo VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=4.64 as=5.8 pd=34.4 ps=43
-xno dw fo VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=4.64 as=5.8 pd=34.4 ps=43
+xpn dn dn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=6.5 pd=41.5 ps=46.4
+xpf fo dn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=6.5 pd=41.5 ps=46.4
+xnf fo fo VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=2.9 pd=17.2 ps=21.5
+xno dw fo VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=2.9 pd=17.2 ps=21.5
 
 * disabled, both output switches open: no current, out frozen on the filter
 xsu up onb out VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -29,9 +29,9 @@ xran h_n an VSS sky130_fd_pr__res_xhigh_po_0p35 l=26
 xien en enb VDD VSS spd_inv wn=0.42 wp=0.84
 xgap ap enb en mp VDD VSS spd_switch wn=0.42 wp=0.84
 xgan an enb en mn VDD VSS spd_switch wn=0.42 wp=0.84
-* 20 MHz pole, ten times the loop's crossover
-xcmp mp VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcmn mn VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* 40 MHz pole, twenty times the loop's crossover
+xcmp mp VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xcmn mn VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 
 * gain of about 5 ahead of the pump, set by a resistor ratio
 xgain mp mn vs_p vs_n ib VDD VSS spd_gain
@@ -97,14 +97,19 @@ xch h VSS sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 .ends spd_hold
 
 .subckt spd_gain in_p in_n out_p out_n ib VDD VSS
-* 40 uA a side; 20k loads drop 0.8 V, so the degeneration can dominate 1/gm and the gain is a ratio
-xm1 out_n in_p s1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=1.74 pd=8.58 ps=12.87
-xm2 out_p in_n s2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=1.74 pd=8.58 ps=12.87
-xrd s1 s2 VSS sky130_fd_pr__res_high_po_0p35 l=5.3
-xt1 s1 ib VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.5 nf=1 ad=0.93 as=0.93 pd=7.18 ps=7.18
-xt2 s2 ib VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.5 nf=1 ad=0.93 as=0.93 pd=7.18 ps=7.18
-xr1 VDD out_n VSS sky130_fd_pr__res_high_po_0p35 l=21.8
-xr2 VDD out_p VSS sky130_fd_pr__res_high_po_0p35 l=21.8
+* pmos pair: the averaged hold sits at 0.5 to 0.9 V once clocked, too low for an nmos pair's tails
+xbn pb ib VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.5 nf=1 ad=0.93 as=0.93 pd=7.18 ps=7.18
+xbp pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 40 uA a side; 22k loads to ground set the output near 0.88 V, the pump's input range
+xt1 s1 pb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xt2 s2 pb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm1 out_n in_p s1 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=3.48 pd=17.2 ps=25.7
+xm2 out_p in_n s2 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=3.48 pd=17.2 ps=25.7
+* 1.5k of degeneration: a gain of about 5. The pair's gm carries most of it and falls when hot,
+* as the lock range does, which holds the tracking gain together over corners
+xrd s1 s2 VSS sky130_fd_pr__res_high_po_0p35 l=1.5
+xr1 out_n VSS VSS sky130_fd_pr__res_high_po_0p35 l=24
+xr2 out_p VSS VSS sky130_fd_pr__res_high_po_0p35 l=24
 * 0.2 pF: a second ripple pole near 40 MHz
 xc1 out_p VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc2 out_n VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
