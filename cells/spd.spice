@@ -6,7 +6,7 @@ xrb1 VDD vb VSS sky130_fd_pr__res_xhigh_po_0p35 l=53
 xrb2 vb VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=67
 xcb vb VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* slicer: 0.28 of core a plus core b, b's sign from the order latch's cml pair
+* slicer: core b plus a share of core a set by its divider, b's sign from the order latch's cml pair
 xsl d_a g_a d_b g_b sa_p sa_n vb ib ord_p ord_n VDD VSS spd_cml wc1=2.78 ws1=5.18 ws2=0.5
 * core b's nodes see 6 fF less through the unloaded divider
 xdb d_b VSS sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
@@ -17,7 +17,7 @@ xrep VSS VSS rx_p rx_n rep_p rep_n vb ib VDD vb VDD VSS spd_cml ws2=0.5
 * clock: the slicer's pair through the same gate resistor and follower as the data
 xfcp sa_p ckd_p ib VDD VSS spd_follower
 xfcn sa_n ckd_n ib VDD VSS spd_follower
-* the follower's hold load on the data side is two clock-pair gates here
+* each clock follower drives two clock-pair gates, about the data follower's hold load
 xtrp rep_p ckd_p ckd_n h_p ib VDD VSS spd_hold
 xtrn rep_n ckd_p ckd_n h_n ib VDD VSS spd_hold
 
@@ -33,7 +33,7 @@ xgan an enb en mn VDD VSS spd_switch wn=0.42 wp=0.84
 xcmp mp VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcmn mn VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 
-* gain of about 5 ahead of the pump, set by a resistor ratio
+* gain of about 5 ahead of the pump
 xgain mp mn vs_p vs_n ib VDD VSS spd_gain
 .ends spd
 
@@ -48,7 +48,7 @@ xap gp VSS sky130_fd_pr__cap_mim_m3_1 w={ws1} l={ws1}
 xan gn VSS sky130_fd_pr__cap_mim_m3_1 w={ws1} l={ws1}
 xap2 gp2 VSS sky130_fd_pr__cap_mim_m3_1 w={ws2} l={ws2}
 xan2 gn2 VSS sky130_fd_pr__cap_mim_m3_1 w={ws2} l={ws2}
-* 300k bias: high-pass near 5 MHz
+* 300k bias: high-pass under 20 MHz
 xrp gp vb VSS sky130_fd_pr__res_xhigh_po_0p35 l=40
 xrn gn vb VSS sky130_fd_pr__res_xhigh_po_0p35 l=40
 xrp2 gp2 vb VSS sky130_fd_pr__res_xhigh_po_0p35 l=40
@@ -92,7 +92,7 @@ xmf VDD g h h sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.
 xmtr h ck_n t VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xmho g ck_p t VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xmi t ib VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=2.9 pd=16.6 ps=20.6
-* 25 fF against the follower's 3 fF off-state gate cap; pole near 14 GHz
+* 25 fF against the follower's off-state gate cap of about 3 fF
 xch h VSS sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 .ends spd_hold
 
