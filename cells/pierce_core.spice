@@ -12,9 +12,9 @@ xcpb pb VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * m1, 160 um for gm near 35 ms at 4 ma
 xm1 d g VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=80 ad=46.4 as=46.4 pd=366 ps=366
 
-* fixed pierce capacitors
-xcd d VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-xcg g VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
+* fixed pierce capacitors, trimmed for the varactors' mean so code 8 sits at 1.94 ghz at tt
+xcd d VSS sky130_fd_pr__cap_mim_m3_1 w=33.6 l=33.6
+xcg g VSS sky130_fd_pr__cap_mim_m3_1 w=33.6 l=33.6
 
 xbank d g b0 b1 b2 b3 VDD VSS cap_bank
 
@@ -32,46 +32,53 @@ xl9 t3 t2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=1.7
 xl10 t2 t1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=1.7
 xl11 t1 VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=1.7
 * the wells are the slices' middle nodes, held at ac ground
-xct1 t1 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xct3 t3 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xct2 t2 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xct4 t4 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xct5 t5 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xct7 t7 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xct6 t6 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xct8 t8 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * vtune entry, 5 kohm and 2 pf stop 2 ghz passing between the cores
 xrt vtune vt VSS sky130_fd_pr__res_high_po_0p35 l=5.5
 xctv vt VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
-* tuning slices: gates ac-coupled and fed from vt, wells on taps 0.15 0.45 0.75 1.05 v
-* so the four c-v steps sit 0.3 v apart
+* tuning slices: gates ac-coupled and fed from vt, wells on vss and the taps at 0.3 0.6 0.9 1.2 v,
+* so the five c-v steps sit vdd/6 apart and centred on the preset
 xcs1d d s1d sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcs1g g s1g sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xrs1d s1d vt VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5
 xrs1g s1g vt VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5
-* short fingers, q near 11 at worst
-xv1d s1d t1 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=30
-xv1g s1g t1 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=30
+* short fingers, q near 11 at worst; the end slices are larger since each has
+* a neighbour on one side only, which holds kv at the span's ends
+xv1d s1d VSS VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=50
+xv1g s1g VSS VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=50
 
 xcs2d d s2d sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcs2g g s2g sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xrs2d s2d vt VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5
 xrs2g s2g vt VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5
-xv2d s2d t3 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=30
-xv2g s2g t3 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=30
+xv2d s2d t2 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=35
+xv2g s2g t2 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=35
 
 xcs3d d s3d sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcs3g g s3g sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xrs3d s3d vt VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5
 xrs3g s3g vt VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5
-xv3d s3d t5 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=30
-xv3g s3g t5 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=30
+xv3d s3d t4 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=35
+xv3g s3g t4 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=35
 
 xcs4d d s4d sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcs4g g s4g sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xrs4d s4d vt VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5
 xrs4g s4g vt VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5
-xv4d s4d t7 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=30
-xv4g s4g t7 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=30
+xv4d s4d t6 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=35
+xv4g s4g t6 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=35
+
+xcs5d d s5d sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcs5g g s5g sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xrs5d s5d vt VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5
+xrs5g s5g vt VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5
+xv5d s5d t8 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=56
+xv5g s5g t8 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=56
 
 * quadrature trim, wells on 0.6 v so vq = 0.9 v sits mid-slope, about 17 mhz/v
 xrq vq vqf VSS sky130_fd_pr__res_high_po_0p35 l=5.5
