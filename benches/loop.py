@@ -462,7 +462,7 @@ def loop_deck(setup, code, mean, swap, t_stop=T_STOP):
     lines.append(f"vpre preset 0 pwl(0 {vdd} {T_PRESET:.3e} {vdd} {T_PRESET + 50e-12:.3e} 0)")
     for bit, level in enumerate(code_bits(code, 4)):
         lines.append(f"vb{bit} b{bit} 0 {level * vdd}")
-    for bit, level in enumerate(code_bits(32, 6)):
+    for bit, level in enumerate(code_bits(64, 7)):
         lines.append(f"vt{bit} t{bit} 0 {level * vdd}")
     for bit, level in enumerate(code_bits(8, 4)):
         lines.append(f"vdi{bit} di{bit} 0 {level * vdd}\nvdq{bit} dq{bit} 0 {level * vdd}")
@@ -471,7 +471,7 @@ def loop_deck(setup, code, mean, swap, t_stop=T_STOP):
     lines.append(f"vsw swap_q 0 pwl(0 0 1n 0 1.05n {swap * vdd})")
     # logic outputs that do not act during the run
     lines.append("vch chop 0 0\nvs0 s0 0 0\nvs1 s1 0 0\nvs2 s2 0 0\nvck cmpclk 0 0")
-    lines.append("xdut ckin_p ckin_n en inj_en preset b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 di0 di1 di2 di3 "
+    lines.append("xdut ckin_p ckin_n en inj_en preset b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 t6 di0 di1 di2 di3 "
                  "dq0 dq1 dq2 dq3 swap_q chop s0 s1 s2 cmpclk i ib q qb div order valid ck_ok cmp vtune "
                  "vdd 0 malquad_top")
     # sampler and wire load on each phase

@@ -1,9 +1,14 @@
-qtrim_dac transfer, all 64 codes
+qtrim_dac transfer over all codes, and its span and LSB in output degrees on the cores
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/qtrim_dac.spice
+.include ../cells/coil_pi.spice
+.include ../cells/cap_bank.spice
+.include ../cells/pierce_core.spice
+.include ../cells/inj_gm.spice
 
 .param vdd=1.8
 vsupply VDD 0 {vdd}
+vdac vdd_dac 0 {vdd}
 
 * code as a swept voltage, bits at cmos levels
 vcode code 0 0
@@ -13,34 +18,193 @@ bbit2 t2 0 v = {vdd}*(floor((v(code)+0.5)/4) - 2*floor((v(code)+0.5)/8))
 bbit3 t3 0 v = {vdd}*(floor((v(code)+0.5)/8) - 2*floor((v(code)+0.5)/16))
 bbit4 t4 0 v = {vdd}*(floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))
 bbit5 t5 0 v = {vdd}*(floor((v(code)+0.5)/32) - 2*floor((v(code)+0.5)/64))
+bbit6 t6 0 v = {vdd}*(floor((v(code)+0.5)/64) - 2*floor((v(code)+0.5)/128))
 
-xdac t0 t1 t2 t3 t4 t5 vq_p vq_n VDD 0 qtrim_dac
+xdac t0 t1 t2 t3 t4 t5 t6 vq_p vq_n vdd_dac 0 qtrim_dac
 
+* one dac at a fixed code driving two free-running cores, a on vq_p and b on vq_n, wired as in
+* the ilfd with injection disabled, vtune at the preset and the bench's own core bias
+.subckt trim_pair da ga db gb VDD VSS params: code=64 bank=7
+vt0 c0 VSS {vdd*(floor(code) - 2*floor(code/2))}
+vt1 c1 VSS {vdd*(floor(code/2) - 2*floor(code/4))}
+vt2 c2 VSS {vdd*(floor(code/4) - 2*floor(code/8))}
+vt3 c3 VSS {vdd*(floor(code/8) - 2*floor(code/16))}
+vt4 c4 VSS {vdd*(floor(code/16) - 2*floor(code/32))}
+vt5 c5 VSS {vdd*(floor(code/32) - 2*floor(code/64))}
+vt6 c6 VSS {vdd*(floor(code/64) - 2*floor(code/128))}
+vb0 k0 VSS {vdd*(floor(bank) - 2*floor(bank/2))}
+vb1 k1 VSS {vdd*(floor(bank/2) - 2*floor(bank/4))}
+vb2 k2 VSS {vdd*(floor(bank/4) - 2*floor(bank/8))}
+vb3 k3 VSS {vdd*(floor(bank/8) - 2*floor(bank/16))}
+xdac c0 c1 c2 c3 c4 c5 c6 vq_p vq_n VDD VSS qtrim_dac
+vtune vt VSS {vdd/2}
+vrx rx VSS {vdd-0.19}
+icorea VDD iba 50u
+icoreb VDD ibb 50u
+xcorea da ga vt vq_p k0 k1 k2 k3 iba VDD VSS pierce_core
+xinja rx da ga VSS VDD VSS inj_gm
+xcoila da ga VSS coil_pi
+xcoreb db gb vt vq_n k0 k1 k2 k3 ibb VDD VSS pierce_core
+xinjb rx db gb VSS VDD VSS inj_gm
+xcoilb db gb VSS coil_pi
+ikicka da VSS pulse(0 2m 0 10p 10p 150p 1)
+ikickb db VSS pulse(0 2m 0 10p 10p 150p 1)
+.ends trim_pair
+
+* both ends, mid-scale and its neighbours, at the bank codes that put the tanks nearest the top
+* and the bottom of the 1.95 to 2.05 GHz band; the corner is read from its supply (ss 1.71 V,
+* tt 1.8 V, ff 1.89 V)
+.param bank_top = {vdd < 1.75 ? 2 : (vdd < 1.85 ? 4 : 7)}
+.param bank_bottom = {vdd < 1.75 ? 5 : (vdd < 1.85 ? 7 : 11)}
+xh0 dah0 gah0 dbh0 gbh0 VDD 0 trim_pair code=0 bank={bank_top}
+xh1 dah1 gah1 dbh1 gbh1 VDD 0 trim_pair code=1 bank={bank_top}
+xh2 dah2 gah2 dbh2 gbh2 VDD 0 trim_pair code=63 bank={bank_top}
+xh3 dah3 gah3 dbh3 gbh3 VDD 0 trim_pair code=64 bank={bank_top}
+xh4 dah4 gah4 dbh4 gbh4 VDD 0 trim_pair code=65 bank={bank_top}
+xh5 dah5 gah5 dbh5 gbh5 VDD 0 trim_pair code=126 bank={bank_top}
+xh6 dah6 gah6 dbh6 gbh6 VDD 0 trim_pair code=127 bank={bank_top}
+xl0 dal0 gal0 dbl0 gbl0 VDD 0 trim_pair code=0 bank={bank_bottom}
+xl1 dal1 gal1 dbl1 gbl1 VDD 0 trim_pair code=1 bank={bank_bottom}
+xl2 dal2 gal2 dbl2 gbl2 VDD 0 trim_pair code=63 bank={bank_bottom}
+xl3 dal3 gal3 dbl3 gbl3 VDD 0 trim_pair code=64 bank={bank_bottom}
+xl4 dal4 gal4 dbl4 gbl4 VDD 0 trim_pair code=65 bank={bank_bottom}
+xl5 dal5 gal5 dbl5 gbl5 VDD 0 trim_pair code=126 bank={bank_bottom}
+xl6 dal6 gal6 dbl6 gbl6 VDD 0 trim_pair code=127 bank={bank_bottom}
+
+* every tank at its oscillating mean, as in the core bench
+.ic v(dah0)=0.65 v(gah0)=0.65 v(dbh0)=0.65 v(gbh0)=0.65 v(dal0)=0.65 v(gal0)=0.65 v(dbl0)=0.65 v(gbl0)=0.65
+.ic v(dah1)=0.65 v(gah1)=0.65 v(dbh1)=0.65 v(gbh1)=0.65 v(dal1)=0.65 v(gal1)=0.65 v(dbl1)=0.65 v(gbl1)=0.65
+.ic v(dah2)=0.65 v(gah2)=0.65 v(dbh2)=0.65 v(gbh2)=0.65 v(dal2)=0.65 v(gal2)=0.65 v(dbl2)=0.65 v(gbl2)=0.65
+.ic v(dah3)=0.65 v(gah3)=0.65 v(dbh3)=0.65 v(gbh3)=0.65 v(dal3)=0.65 v(gal3)=0.65 v(dbl3)=0.65 v(gbl3)=0.65
+.ic v(dah4)=0.65 v(gah4)=0.65 v(dbh4)=0.65 v(gbh4)=0.65 v(dal4)=0.65 v(gal4)=0.65 v(dbl4)=0.65 v(gbl4)=0.65
+.ic v(dah5)=0.65 v(gah5)=0.65 v(dbh5)=0.65 v(gbh5)=0.65 v(dal5)=0.65 v(gal5)=0.65 v(dbl5)=0.65 v(gbl5)=0.65
+.ic v(dah6)=0.65 v(gah6)=0.65 v(dbh6)=0.65 v(gbh6)=0.65 v(dal6)=0.65 v(gal6)=0.65 v(dbl6)=0.65 v(gbl6)=0.65
+
+.options method=trap
 .control
 set num_threads=1
-dc vcode 0 63 1
+option noopiter gminsteps=0
+
+* dac alone
+dc vcode 0 127 1
 let difference = v(vq_p) - v(vq_n)
 let p = v(vq_p)
 let n = v(vq_n)
-let supply = i(vsupply)
-foreach code 0 31 32 33 63
+let supply = i(vdac)
+foreach code 0 63 64 65 127
   let value_p = p[$code]
   let value_n = n[$code]
   echo "vq_p_$code = $&value_p"
   echo "vq_n_$code = $&value_n"
 end
-
-* steps of the differential output over all codes
-let step = difference[1,63] - difference[0,62]
-let lsb_mv = 1000*(difference[63] - difference[0])/63
+let step = difference[1,127] - difference[0,126]
+let lsb_mv = 1000*(difference[127] - difference[0])/127
 let step_min_mv = 1000*vecmin(step)
 let step_max_mv = 1000*vecmax(step)
-let mid_offset_mv = 1000*difference[32]
-let power_uw = -1e6*v(VDD)[0]*mean(supply)
-echo "power_uw = $&power_uw"
+let mid_offset_mv = 1000*difference[64]
 echo "lsb_mv = $&lsb_mv"
 echo "step_min_mv = $&step_min_mv"
 echo "step_max_mv = $&step_max_mv"
+let power_uw = -1e6*v(vdd_dac)[0]*mean(supply)
 echo "mid_offset_mv = $&mid_offset_mv"
+echo "power_uw = $&power_uw"
+
+* cores, 50 steps a cycle
+tran 5p 9.5n 0 5p
+
+* frequency of each tank over 8 periods after 4 ns; detuning of a against b, from mid-scale
+let failed = 0
+let codes = vector(7)
+let codes[0] = 0
+let codes[1] = 1
+let codes[2] = 63
+let codes[3] = 64
+let codes[4] = 65
+let codes[5] = 126
+let codes[6] = 127
+let span_deg = 90
+let lsb_deg = 0
+* h: the band's top, l: its bottom
+foreach bank h l
+  let fa = vector(7)
+  let fb = vector(7)
+  foreach k 0 1 2 3 4 5 6
+    let t1 = 0
+    let t2 = 0
+    let t3 = 0
+    let t4 = 0
+    meas tran t1 when v(da$bank$k)=v(ga$bank$k) rise=1 td=4n
+    meas tran t2 when v(da$bank$k)=v(ga$bank$k) rise=9 td=4n
+    meas tran t3 when v(db$bank$k)=v(gb$bank$k) rise=1 td=4n
+    meas tran t4 when v(db$bank$k)=v(gb$bank$k) rise=9 td=4n
+    if (t2 <= t1) | (t4 <= t3)
+      echo "error: no frequency at bank $bank, pair $k"
+      let failed = 1
+    else
+      let fa[$k] = 8/(t2 - t1)
+      let fb[$k] = 8/(t4 - t3)
+    end
+  end
+  let detuning = (fa - fb) - (fa[3] - fb[3])
+  foreach k 0 1 2 3 4 5 6
+    let fa_mhz = fa[$k]/1e6
+    let fb_mhz = fb[$k]/1e6
+    let code = codes[$k]
+    echo "fa_{$bank}_code{$&code}_mhz = $&fa_mhz"
+    echo "fb_{$bank}_code{$&code}_mhz = $&fb_mhz"
+  end
+  let f_mid_ghz = fa[3]/1e9
+  echo "f_mid_{$bank}_ghz = $&f_mid_ghz"
+
+  * trim gain of one core about mid-scale, against the dac's own outputs in the same run
+  let gain = (fa[4] - fa[2])/(v(x{$bank}4.vq_p)[0] - v(x{$bank}2.vq_p)[0])
+  let gain_mhz_v = gain/1e6
+  echo "trim_gain_{$bank}_mhz_per_v = $&gain_mhz_v"
+  let span_mhz = abs(detuning[0])
+  if abs(detuning[6]) < span_mhz
+    let span_mhz = abs(detuning[6])
+  end
+  let span_mhz = span_mhz/1e6
+  echo "span_{$bank}_mhz = $&span_mhz"
+
+  * one core's phase moves by 0.5 asin(d/W) for a detuning d against its one-sided lock range W;
+  * span at both ends, one code at each end and on both sides of mid-scale
+  foreach range 30 60
+    let x = detuning/($range*1e6)
+    if vecmax(abs(x)) >= 1
+      echo "error: the trim detunes a core past a $range MHz lock range at bank $bank"
+      let failed = 1
+    else
+      let phase = 0.5*180/pi*atan(x/sqrt(1 - x*x))
+      let span_here = abs(phase[0])
+      if abs(phase[6]) < span_here
+        let span_here = abs(phase[6])
+      end
+      let lsb_here = abs(phase[1] - phase[0])
+      foreach k 2 3 5
+        let one = abs(phase[$k+1] - phase[$k])
+        if one > lsb_here
+          let lsb_here = one
+        end
+      end
+      echo "span_{$bank}_{$range}mhz_deg = $&span_here"
+      echo "lsb_{$bank}_{$range}mhz_deg = $&lsb_here"
+      if span_here < span_deg
+        let span_deg = span_here
+      end
+      if lsb_here > lsb_deg
+        let lsb_deg = lsb_here
+      end
+    end
+  end
+end
+
+* the least span and the largest step, over both bank codes and both lock ranges
+if (failed > 0) | (lsb_deg <= 0)
+  echo "error: span and lsb not measured"
+else
+  echo "span_deg = $&span_deg"
+  echo "lsb_deg = $&lsb_deg"
+end
 .endc
 .end

@@ -1,5 +1,5 @@
 * malquad_top: every block of malquad with the two tank coils; included by the decks, not listed in sign-off
-.subckt malquad_top ckin_p ckin_n en inj_en preset b0 b1 b2 b3 t0 t1 t2 t3 t4 t5
+.subckt malquad_top ckin_p ckin_n en inj_en preset b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 t6
 + di0 di1 di2 di3 dq0 dq1 dq2 dq3 swap_q chop s0 s1 s2 cmpclk
 + i ib q qb div order valid ck_ok cmp vtune VDD VSS
 
@@ -23,7 +23,7 @@ xlpf pump preset vd_rep vtune VDD VSS lpf
 xord d_a g_a d_b g_b en ib_ord order valid VDD VSS order
 
 * quadrature trim
-xdac t0 t1 t2 t3 t4 t5 vq_p vq_n VDD VSS qtrim_dac
+xdac t0 t1 t2 t3 t4 t5 t6 vq_p vq_n VDD VSS qtrim_dac
 
 * phases; the I copy has swap tied low so both paths match
 xbi d_a g_a VSS di0 di1 di2 di3 ib_c2ci i ib VDD VSS cml2cmos

@@ -1,4 +1,4 @@
-.subckt qtrim_dac t0 t1 t2 t3 t4 t5 vq_p vq_n VDD VSS
+.subckt qtrim_dac t0 t1 t2 t3 t4 t5 t6 vq_p vq_n VDD VSS
 
 * bit drivers, whose rails are the ladder's references
 xinv0n t0_b t0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; on-resistance about 1% of a 2R leg
@@ -25,8 +25,12 @@ xinv5n t5_b t5 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xinv5p t5_b t5 VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xbuf5n t5_d t5_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbuf5p t5_d t5_b VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xinv6n t6_b t6 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv6p t6_b t6 VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xbuf6n t6_d t6_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuf6p t6_d t6_b VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
-* r-2r ladder, code/64 of the supply
+* r-2r ladder, code/128 of the supply
 * unit resistor about 100 kohm, and every 2R is two units in series for matching
 xtermpa p0 termp VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
 xtermpb termp VSS VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
@@ -44,14 +48,19 @@ xlegp3b legp3 t3_d VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
 xseriesp3 p3 p4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
 xlegp4a p4 legp4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
 xlegp4b legp4 t4_d VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
-xseriesp4 p4 vq_p VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
-xlegp5a vq_p legp5 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+xseriesp4 p4 p5 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+xlegp5a p5 legp5 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
 xlegp5b legp5 t5_d VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
-* pull toward mid-supply through R/5, so the output moves one sixth of the ladder
-xtopp vq_p VDD VSS sky130_fd_pr__res_xhigh_po w=1.41 l=28
-xbottomp vq_p VSS VSS sky130_fd_pr__res_xhigh_po w=1.41 l=28
+xseriesp5 p5 vq_p VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+xlegp6a vq_p legp6 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+xlegp6b legp6 t6_d VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+* 2R to each rail halves the ladder's swing about mid-supply, 7 bits over +-0.45 V
+xtoppa vq_p topp VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+xtoppb topp VDD VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+xbottompa vq_p bottomp VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+xbottompb bottomp VSS VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
 
-* r-2r ladder, (64 - code)/64 of the supply
+* r-2r ladder, (128 - code)/128 of the supply
 * inverted legs, and the termination to VDD adds one step
 * unit resistor about 100 kohm, and every 2R is two units in series for matching
 xtermna n0 termn VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
@@ -70,10 +79,15 @@ xlegn3b legn3 t3_b VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
 xseriesn3 n3 n4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
 xlegn4a n4 legn4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
 xlegn4b legn4 t4_b VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
-xseriesn4 n4 vq_n VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
-xlegn5a vq_n legn5 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+xseriesn4 n4 n5 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+xlegn5a n5 legn5 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
 xlegn5b legn5 t5_b VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
-* pull toward mid-supply through R/5, so the output moves one sixth of the ladder
-xtopn vq_n VDD VSS sky130_fd_pr__res_xhigh_po w=1.41 l=28
-xbottomn vq_n VSS VSS sky130_fd_pr__res_xhigh_po w=1.41 l=28
+xseriesn5 n5 vq_n VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+xlegn6a vq_n legn6 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+xlegn6b legn6 t6_b VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+* 2R to each rail halves the ladder's swing about mid-supply, 7 bits over +-0.45 V
+xtopna vq_n topn VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+xtopnb topn VDD VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+xbottomna vq_n bottomn VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
+xbottomnb bottomn VSS VSS sky130_fd_pr__res_xhigh_po w=1.41 l=70
 .ends qtrim_dac

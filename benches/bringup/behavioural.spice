@@ -102,7 +102,7 @@ bv valid VSS v = v(VDD,VSS)
 rib ib VSS 10k
 .ends order
 
-.subckt qtrim_dac t0 t1 t2 t3 t4 t5 vq_p vq_n VDD VSS
+.subckt qtrim_dac t0 t1 t2 t3 t4 t5 t6 vq_p vq_n VDD VSS
 bp vq_p VSS v = 0.5*v(VDD,VSS)
 bn vq_n VSS v = 0.5*v(VDD,VSS)
 .ends qtrim_dac

@@ -17,7 +17,7 @@ operating conditions and every figure with its run.
         d_a/g_a (clock), d_b/g_b (data) -> order latch -> order, valid ----------------------------> logic
         Q -> tspc_div32 -> div ----------------------------------------------------------------------> logic
         I, Ib, Q, Qb, vtune -> qdet (XOR/XNOR, averages, mux, chopped comparator) -> cmp -----------> logic
-        logic (not built yet) -> bank[3:0], trim[5:0], duty_i[3:0], duty_q[3:0], inj_en, swap_q, chop, sel
+        logic (not built yet) -> bank[3:0], trim[6:0], duty_i[3:0], duty_q[3:0], inj_en, swap_q, chop, sel
 ```
 
 ## Results

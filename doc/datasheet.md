@@ -25,7 +25,7 @@ are listed as open.
 | inj_en | in | injection on; low turns both injection devices off |
 | preset | in | high ties vtune to vd_rep (the centre of the common varactors' span) |
 | b0 to b3 | in | bank code; frequency falls as the code rises |
-| t0 to t5 | in | quadrature trim code, 32 at mid |
+| t0 to t6 | in | quadrature trim code, 64 at mid |
 | di0 to di3, dq0 to dq3 | in | duty codes of the I and Q buffers, 8 at mid |
 | swap_q | in | exchanges Q and Qb and takes -B in the phase detector's slicer |
 | chop, s0 to s2, cmpclk | in | detector chop, mux select and comparator clock |

@@ -39,7 +39,7 @@ quadrature trim detunes it.
 | cp | cells/cp.spice | transconductance pump, frozen when ck_ok is low |
 | lpf | cells/lpf.spice | C1 integrator, R2-C2 ripple pole, preset gates to vd_rep |
 | order | cells/order.spice | CML flip-flops on both crossings of core A, data from core B; order and valid |
-| qtrim_dac | cells/qtrim_dac.spice | 6-bit complementary trim DAC for the trim varactors |
+| qtrim_dac | cells/qtrim_dac.spice | 7-bit complementary trim DAC for the trim varactors |
 | qdet | cells/qdet.spice | XOR/XNOR and phase averages, mux, clocked comparator, chop |
 | cml2cmos | cells/cml2cmos.spice | PMOS-input CML stage, inverters, swap, 4-bit duty DAC |
 | tspc_div32 | cells/tspc_div32.spice | five TSPC toggle stages on Q |
