@@ -213,7 +213,7 @@ def quadrature_current(t, i_source, f, theta, t0, t1):
 def sample_deck(head, vdd, f_in, vppd, cm, mean, swing, thetas=THETAS_DEG):
     """receiver and detector a copy, both tanks forced in lock's quadrature at theta; the detector's
     held sample settles in several ns through its ac coupling and second stage"""
-    lines = [head, f"vdd vdd 0 {vdd}", f"ven en 0 {vdd}", "vsw swap 0 0"]
+    lines = [head, f"vdd vdd 0 {vdd}", f"ven en 0 {vdd}", "vchop chop 0 0"]
     f = f_in / 2
     for k, theta in enumerate(thetas):
         th = math.radians(theta)
@@ -223,10 +223,12 @@ def sample_deck(head, vdd, f_in, vppd, cm, mean, swing, thetas=THETAS_DEG):
         lines.append(f"xrx{k} ckin_p{k} ckin_n{k} en ib_rx{k} rx_p{k} rx_n{k} ck_ok{k} vdd 0 cml_rx")
         lines.append(_tank(f"a{k}", f"da{k}", f"ga{k}", mean, swing, f, th))
         lines.append(_tank(f"b{k}", f"db{k}", f"gb{k}", mean, swing, f, th - math.pi / 2))
-        lines.append(f"xspd{k} rx_p{k} rx_n{k} da{k} ga{k} db{k} gb{k} swap ck_ok{k} ib_s{k} vs_p{k} vs_n{k} "
-                     f"vdd 0 spd")
+        # the order latch on the forced tanks gives B's sign at CML level, as in the product
+        lines.append(f"xord{k} da{k} ga{k} db{k} gb{k} en ib_o{k} order{k} valid{k} ord_p{k} ord_n{k} vdd 0 order")
+        lines.append(f"xspd{k} rx_p{k} rx_n{k} da{k} ga{k} db{k} gb{k} ord_p{k} ord_n{k} ck_ok{k} ib_s{k} "
+                     f"vs_p{k} vs_n{k} vdd 0 spd")
         # the pump's input loads the sample
-        lines.append(f"xcp{k} vs_p{k} vs_n{k} ck_ok{k} ib_c{k} out{k} vdd 0 cp")
+        lines.append(f"xcp{k} vs_p{k} vs_n{k} ck_ok{k} valid{k} chop ib_c{k} out{k} vdd 0 cp")
         lines.append(f"vo{k} out{k} 0 {vdd / 2}")
     saves = " ".join(f"v(vs_p{k}) v(vs_n{k})" for k in range(len(thetas)))
     lines.append(f".save {saves}")
@@ -235,16 +237,16 @@ def sample_deck(head, vdd, f_in, vppd, cm, mean, swing, thetas=THETAS_DEG):
     return "\n".join(lines)
 
 
-def pump_dc_deck(head, vdd, common, vhold, span=PUMP_SPAN_V, points=21):
+def pump_dc_deck(head, vdd, common, vhold, chop, span=PUMP_SPAN_V, points=21):
     """the pump's output current against its differential input at the sample's common mode, output
-    held at the vtune preset; its slow mirrors settle only in a dc solution"""
+    held at the vtune preset, in one chop state; its slow mirrors settle only in a dc solution"""
     return "\n".join([
-        head, f"vdd vdd 0 {vdd}", f"ven en 0 {vdd}",
+        head, f"vdd vdd 0 {vdd}", f"ven en 0 {vdd}", f"vchop chop 0 {vdd if chop else 0}",
         "xbias en ib_rx ib_a ib_b ib_s ib_o ib_c ib_i ib_q vd_rep vdd 0 bias",
         "vdiff dp 0 0",
         f"bp vs_p 0 v = {common:.4f} + v(dp) / 2",
         f"bn vs_n 0 v = {common:.4f} - v(dp) / 2",
-        "xcp vs_p vs_n en ib_c out vdd 0 cp",
+        "xcp vs_p vs_n en en chop ib_c out vdd 0 cp",
         f"vo out 0 {vhold:.4f}",
         f".dc vdiff {-span:.4f} {span:.4f} {2 * span / (points - 1):.5f}",
         ".control\nset num_threads=1\nrun\nwrdata pump_dc.txt i(vo)\n.endc\n.end\n",

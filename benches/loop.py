@@ -615,12 +615,23 @@ ASSUMED = {
     "valid_window_deg": (10.0, "the order latch's dead zone, budget"),
     "cmp_offset_v": (2.0e-3, "qdet's comparator before chopping, budget"),
     "cmp_noise_v": (0.3e-3, "qdet's comparator, budget"),
-    "trim_step_hz": (1.6e5, "qtrim_dac's 9.35 mV step on 17 MHz/V of trim varactor"),
+    "trim_step_hz": (1.0e5, "benches/qtrim.sp at tt: 10 to 14 MHz of span over 128 codes"),
     "duty_step_pct": (0.3, "cml2cmos's duty code, budget"),
     "quad_untrimmed_deg": (3.6, "the loop bench at tt"),
     "duty_untrimmed_pct": ([-1.7, -1.5], "the loop bench at tt, injected"),
     "drift_hz_per_c": (0.0, "not measured by this bench: temperature is held at the corner's"),
 }
+
+
+def trim_bits(netlist):
+    """the quadrature trim DAC's width: its t ports in the netlist"""
+    match = re.search(r"^\s*\.subckt\s+qtrim_dac\s+(.*)$", netlist, re.M | re.I)
+    if not match:
+        raise BenchError("the netlist has no subcircuit qtrim_dac")
+    bits = [port for port in match.group(1).split() if re.fullmatch(r"t\d+", port, re.I)]
+    if not bits:
+        raise BenchError("qtrim_dac has no trim ports t0, t1, ...")
+    return len(bits)
 
 
 def run_block(setup, name, text):
@@ -672,10 +683,16 @@ def model_params(setup, tune):
     sample, sample_residual = fits.fit_second(thetas, np.subtract(held_p, held_n))
     common = float(np.mean(held_p + held_n))
 
-    folder, used = run_block(setup, "pump_dc", fits.pump_dc_deck(head, vdd, common, tune["vtune_preset"]))
-    cpu += used
-    rows = np.loadtxt(folder / "pump_dc.txt", ndmin=2)
-    gm, offset, pump_error = fits.pump_line(rows[:, 0], rows[:, 1])
+    lines = []
+    for chop in (0, 1):
+        folder, used = run_block(setup, f"pump_dc{chop}",
+                                 fits.pump_dc_deck(head, vdd, common, tune["vtune_preset"], chop))
+        cpu += used
+        rows = np.loadtxt(folder / "pump_dc.txt", ndmin=2)
+        lines.append(fits.pump_line(rows[:, 0], rows[:, 1]))
+    # the logic leaves chop at its last trim's state while tracking, so the pump runs in one state
+    # (chop low); the other state's offset is printed beside it
+    gm, offset, pump_error = lines[0]
     pump_a = [offset + gm * sample[0], gm * sample[1], gm * sample[2]]
 
     folder, used = run_block(setup, "filter", fits.filter_deck(head, vdd))
@@ -719,8 +736,9 @@ def model_params(setup, tune):
         "a3_s_per_v2": a3,
         "amp_v": swing,
         "loss_s": fits.tank_loss(l1, rser, tune["f_a"]),
-        "spd_sign_from": "swap",
+        "spd_sign_from": "order",
         "pump_a": pump_a,
+        "trim_bits": trim_bits(setup.netlist),
         "count_per_ghz": 160.0,
         "window_cycles": 512.0,
     }
@@ -740,6 +758,7 @@ def model_params(setup, tune):
         "sample_constant_mv": sample[0] * 1e3,
         "pump_gm_us": gm * 1e6,
         "pump_offset_ua": offset * 1e6,
+        "pump_offset_chopped_ua": lines[1][1] * 1e6,
         "pump_line_error_ua": pump_error * 1e6,
         "pump_peak_ua": math.hypot(pump_a[1], pump_a[2]) * 1e6,
         "pump_constant_ua": pump_a[0] * 1e6,

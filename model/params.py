@@ -36,6 +36,7 @@ REQUIRED = {
     "cmp_offset_v": float,
     "cmp_noise_v": float,
     "trim_step_hz": float,
+    "trim_bits": int,
     "duty_step_pct": float,
     "quad_untrimmed_deg": float,
     "duty_untrimmed_pct": list,
@@ -59,7 +60,10 @@ def check(params):
         if key not in params:
             raise ParamError(f"parameter '{key}' is missing")
         value = params[key]
-        if kind is str:
+        if kind is int:
+            if isinstance(value, bool) or not isinstance(value, int):
+                raise ParamError(f"parameter '{key}' is not an integer: {value!r}")
+        elif kind is str:
             if not isinstance(value, str):
                 raise ParamError(f"parameter '{key}' is not a string: {value!r}")
         elif kind is float:
@@ -70,6 +74,8 @@ def check(params):
     for key in POSITIVE:
         if not params[key] > 0:
             raise ParamError(f"parameter '{key}' must be positive, not {params[key]}")
+    if not 4 <= params["trim_bits"] <= 10:
+        raise ParamError(f"trim_bits {params['trim_bits']} is not a trim DAC's width")
     if len(params["bank_hz"]) != 16:
         raise ParamError(f"bank_hz holds {len(params['bank_hz'])} codes, not 16")
     bank = params["bank_hz"]

@@ -25,7 +25,7 @@ class Plant:
         self.temp = float(self.p["temp_c"])
         self.en = self.inj_en = self.preset = 0
         self.bank = 8
-        self.trim = 32
+        self.trim = 1 << (self.p["trim_bits"] - 1)
         self.duty_i = self.duty_q = 8
         self.swap_q = self.chop = self.sel = 0
         self.t = 0.0
@@ -73,7 +73,7 @@ class Plant:
             pull = (p["pull_stop_hz"][self.level], p["pull_stop_hz"][mirror[self.level]])
         else:
             pull = (0.0, 0.0)
-        trim = (int(self.trim) - 32) * p["trim_step_hz"]
+        trim = (int(self.trim) - (1 << (p["trim_bits"] - 1))) * p["trim_step_hz"]
         return np.array([base + pull[0], base + pull[1] + trim])
 
     def half_range(self):

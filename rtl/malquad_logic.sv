@@ -21,7 +21,7 @@ module malquad_logic (
     output logic        inj_en,
     output logic        preset,
     output logic [3:0]  bank,
-    output logic [5:0]  trim,
+    output logic [6:0]  trim,
     output logic [3:0]  duty_i,
     output logic [3:0]  duty_q,
     output logic        swap_q,
@@ -125,11 +125,12 @@ module malquad_logic (
     logic       trim_rose, trim_no_up, trim_no_down;
     logic [1:0] trim_op;
     logic [2:0] trim_which;
-    logic [5:0] trim_code, trim_settle, trim_code_now;
+    logic [5:0] trim_settle;
+    logic [6:0] trim_code, trim_code_now;
 
     assign trim_settle   = trim_which == SEL_QUAD ? quad_settle : duty_settle;
     assign trim_code_now = trim_which == SEL_QUAD ? trim
-                         : trim_which == SEL_DUTY_I ? {2'b00, duty_i} : {2'b00, duty_q};
+                         : trim_which == SEL_DUTY_I ? {3'b000, duty_i} : {3'b000, duty_q};
 
     // a trim that has moved one way in the background never turns back, so it cannot dither about its null
     assign trim_no_up   = trim_op == OP_STEP && went_down[trim_which[1:0]];
@@ -194,7 +195,7 @@ module malquad_logic (
             inj_en           <= 1'b0;
             preset           <= 1'b1;
             bank             <= 4'd8;
-            trim             <= 6'd32;
+            trim             <= 7'd64;
             duty_i           <= 4'd8;
             duty_q           <= 4'd8;
             swap_q           <= 1'b0;

@@ -38,7 +38,7 @@ module malquad_regs (
     input  logic        background,
     input  logic        calibrated,
     input  logic [3:0]  bank,
-    input  logic [5:0]  trim,
+    input  logic [6:0]  trim,
     input  logic [3:0]  duty_i,
     input  logic [3:0]  duty_q,
     input  logic        swap_q,
@@ -159,7 +159,7 @@ module malquad_regs (
                 ADDR_CONFIG: prdata = {18'd0, input_timeout, 1'b0, kv_positive, step_limit};
                 ADDR_STATUS: prdata = {15'd0, background, calibrated, flipped, steps_used, cause, cal_fail, lock,
                                        state};
-                ADDR_CODES:  prdata = {13'd0, swap_q, duty_q, duty_i, trim, bank};
+                ADDR_CODES:  prdata = {12'd0, swap_q, duty_q, duty_i, trim, bank};
                 ADDR_COUNT:  prdata = {22'd0, last_count};
                 ADDR_TIME:   prdata = {16'd0, lock_cycles};
                 default:     prdata = '0;

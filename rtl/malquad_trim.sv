@@ -7,7 +7,7 @@ module malquad_trim (
     input  logic       abort,
     input  logic [5:0] settle,
     input  logic [3:0] votes,
-    input  logic [5:0] code_now,
+    input  logic [6:0] code_now,
     input  logic       no_up,
     input  logic       no_down,
     input  logic       cmp,
@@ -15,7 +15,7 @@ module malquad_trim (
     output logic       done,
     output logic       result,
     output logic       apply,
-    output logic [5:0] code,
+    output logic [6:0] code,
     output logic       at_end,
     output logic       moved,
     output logic       rose,
@@ -36,17 +36,17 @@ module malquad_trim (
     logic [1:0] op_now;
     logic [5:0] count;
     logic [2:0] bit_index;
-    logic [5:0] first;
+    logic [6:0] first;
     logic       vote;
     logic       cmp_now;
     logic [3:0] highs, taken;
     logic [4:0] highs_now;
     logic       last_vote, decision;
     logic       up;
-    logic [5:0] top_code;
+    logic [6:0] top_code;
     logic [2:0] msb;
-    logic [5:0] kept;
-    logic [6:0] both;
+    logic [6:0] kept;
+    logic [7:0] both;
 
     sync2 cmp_sync (.clk(refclk), .rst_n(rst_n), .d(cmp), .q(cmp_now));
 
@@ -57,10 +57,10 @@ module malquad_trim (
 
     // a high comparator means a positive error: the quadrature trim rises to null it, a duty trim falls
     assign up       = sel == SEL_QUAD ? decision : !decision;
-    assign top_code = sel == SEL_QUAD ? 6'd63 : 6'd15;
-    assign msb      = sel == SEL_QUAD ? 3'd5 : 3'd3;
-    assign kept     = up ? code : code & ~(6'd1 << bit_index);
-    assign both     = ({1'b0, first} + {1'b0, kept} + 7'd1) >> 1;
+    assign top_code = sel == SEL_QUAD ? 7'd127 : 7'd15;
+    assign msb      = sel == SEL_QUAD ? 3'd6 : 3'd3;
+    assign kept     = up ? code : code & ~(7'd1 << bit_index);
+    assign both     = ({1'b0, first} + {1'b0, kept} + 8'd1) >> 1;
     assign busy     = phase != IDLE;
 
     always_ff @(posedge refclk or negedge rst_n)
@@ -105,8 +105,8 @@ module malquad_trim (
                             at_end <= 1'b0;
                             phase  <= SETTLE;
                             if (op == OP_SAR) begin
-                                bit_index <= which == SEL_QUAD ? 3'd5 : 3'd3;
-                                code      <= which == SEL_QUAD ? 6'd32 : 6'd8;
+                                bit_index <= which == SEL_QUAD ? 3'd6 : 3'd3;
+                                code      <= which == SEL_QUAD ? 7'd64 : 7'd8;
                                 apply     <= 1'b1;
                             end else
                                 code <= code_now;
@@ -161,11 +161,11 @@ module malquad_trim (
                                         phase <= IDLE;
                                         rose  <= vote && up;
                                         if (vote && up && code != top_code && !no_up) begin
-                                            code  <= code + 6'd1;
+                                            code  <= code + 7'd1;
                                             apply <= 1'b1;
                                             moved <= 1'b1;
-                                        end else if (!vote && !up && code != 6'd0 && !no_down) begin
-                                            code  <= code - 6'd1;
+                                        end else if (!vote && !up && code != 7'd0 && !no_down) begin
+                                            code  <= code - 7'd1;
                                             apply <= 1'b1;
                                             moved <= 1'b1;
                                         end
@@ -174,18 +174,18 @@ module malquad_trim (
                                 default: begin
                                     apply <= 1'b1;
                                     if (bit_index != 3'd0) begin
-                                        code      <= kept | (6'd1 << (bit_index - 3'd1));
+                                        code      <= kept | (7'd1 << (bit_index - 3'd1));
                                         bit_index <= bit_index - 3'd1;
                                     end else if (!chop) begin
                                         // second search in the other chop state
                                         first     <= kept;
                                         chop      <= 1'b1;
-                                        code      <= 6'd1 << msb;
+                                        code      <= 7'd1 << msb;
                                         bit_index <= msb;
                                     end else begin
                                         // mean of the two searches, rounded up
-                                        code   <= both[5:0];
-                                        at_end <= both[5:0] == 6'd0 || both[5:0] == top_code;
+                                        code   <= both[6:0];
+                                        at_end <= both[6:0] == 7'd0 || both[6:0] == top_code;
                                         chop   <= 1'b0;
                                         done   <= 1'b1;
                                         phase  <= IDLE;

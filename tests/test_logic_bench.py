@@ -122,7 +122,8 @@ def test_lock_reads_figures(monkeypatch, capsys, tmp_path):
     out = tmp_path / "lock.json"
 
     def fake(build, toplevel, module, extra_env, **kwargs):
-        figures = {"cold_lock_us": 29.75, "relock_ns": [1.0, 67.0], "relock_cases": ["high 0 deg", "idle 0 deg"]}
+        figures = {"cold_lock_us": 29.75, "relock_ns": [1.0, 67.0], "relock_cases": ["high 0 deg", "idle 0 deg"],
+                   "complete": True}
         Path(extra_env["MALQUAD_LOCK_JSON"]).write_text(json.dumps(figures))
         return "results"
 
@@ -130,6 +131,20 @@ def test_lock_reads_figures(monkeypatch, capsys, tmp_path):
     monkeypatch.setattr(run, "read_results", lambda path: [("lock_figures", True)])
     logic.lock(tmp_path, CASES / "model_tt.json", 4e9, out)
     assert json.loads(out.read_text())["relock_ns"] == [1.0, 67.0]
+
+
+def test_lock_miss_is_a_figure(monkeypatch, tmp_path):
+    out = tmp_path / "lock.json"
+
+    def fake(build, toplevel, module, extra_env, **kwargs):
+        figures = {"cold_lock_us": 29.75, "relock_ns": [1.0, None], "complete": True}
+        Path(extra_env["MALQUAD_LOCK_JSON"]).write_text(json.dumps(figures))
+        return "results"
+
+    monkeypatch.setattr(run, "run_cocotb", fake)
+    monkeypatch.setattr(run, "read_results", lambda path: [("lock_figures", False)])
+    logic.lock(tmp_path, CASES / "model_tt.json", 4e9, out)
+    assert json.loads(out.read_text())["relock_ns"] == [1.0, None]
 
 
 def test_lock_failure_exits(monkeypatch, tmp_path):

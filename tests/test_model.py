@@ -30,7 +30,7 @@ def base(pump=4.2e-5):
         "amp_v": 0.8, "loss_s": 2.4e-3, "spd_weight_a": 0.28, "spd_sign_from": "swap", "pump_a": [0.0, pump, 0.0],
         "c1_f": C1, "c2_f": 1e-16, "r2_ohm": 1.0,
         "ckok_latency_s": 1.5e-9, "order_latency_s": 2e-9, "valid_window_deg": 10.0,
-        "cmp_offset_v": 0.0, "cmp_noise_v": 0.0, "trim_step_hz": 1.6e5, "duty_step_pct": 0.3,
+        "cmp_offset_v": 0.0, "cmp_noise_v": 0.0, "trim_step_hz": 1.6e5, "trim_bits": 7, "duty_step_pct": 0.3,
         "quad_untrimmed_deg": 0.0, "duty_untrimmed_pct": [0.0, 0.0],
         "count_per_ghz": 160.0, "window_cycles": 512.0,
     }

@@ -98,6 +98,48 @@ split is from the block decks named, each at tt, so it adds up only roughly.
 | cp, qtrim_dac, qdet (clock stopped) | under 0.5 mW | benches/cp.sp, benches/qtrim.sp |
 | injection devices | 0.03 mW (their bias dividers) | benches/lockrange.sp |
 
+## Logic
+
+The logic (rtl/malquad_logic.sv) runs from the 100 MHz REFCLK and is programmed over APB (32-bit, no
+wait states). pslverr answers an unmapped address, a write to a read-only register or an illegal
+value; an illegal write changes nothing and sets STATUS bit 11.
+
+| address | register | field (reset) | meaning |
+|---|---|---|---|
+| 0x00 | CTRL | 0 enable (0) | starts the calibration; low turns Malquad off and keeps the codes |
+| | | 1 recal (0) | write 1 to calibrate again from the start; reads 0 |
+| 0x04 | TARGET | 9:0 (320) | div counts in 512 REFCLK cycles, 160 a GHz of output; legal 280 to 352 |
+| 0x08 | PULL | 7:0 signed (PULL_RESET) | counts that the search aims below the target, the injection's pull at tt; legal -32 to 31 |
+| 0x0C | WAIT | 9:0 (100) | REFCLK cycles before the search; 0 reserved |
+| | | 19:10 (60) | cycles of tracking before the window check; 0 reserved |
+| | | 27:20 (20) | cycles after injection on or a window step before the order is read |
+| 0x10 | DECIDE | 5:0 (11) | cycles from a duty code change to cmpclk |
+| | | 11:6 (26) | the same for the quadrature trim |
+| | | 15:12 (3) | equal valid order samples needed; 0 reserved |
+| | | 19:16 (0) | cycles after ck_ok returns before order samples count |
+| | | 23:20 (1) | comparator decisions per trim decision, by majority; 0 reserved |
+| 0x14 | CONFIG | 1:0 (2) | window steps allowed; 3 reserved |
+| | | 2 (0) | Kv positive; 0 means vtune above the high tap steps the bank code up |
+| | | 13:4 (200) | cycles of ck_ok low during calibration before cal_fail (no input); 0 reserved |
+| 0x18 | STATUS | 4:0 | state (0 idle, 1 start, 2 count, 3 search, 4 inject, 5 order, 6 track, 7 low tap, 8 high tap, 9 step, 10 duty I, 11 duty Q, 12 quadrature, 13 locked, 14 lost, 15 relock, 16 fail) |
+| | | 5, 6 | lock, cal_fail |
+| | | 7 to 10 | cal_fail causes: target out of the bank's reach, no input, a trim at its end, window steps used up |
+| | | 11 | illegal write (write 1 to clear) |
+| | | 13:12, 14, 15, 16 | window steps used, a relock flipped a core, calibrated, background trims running |
+| 0x1C | CODES | 3:0, 10:4, 14:11, 18:15, 19 | bank, quadrature trim (64 at mid), duty I, duty Q (8 at mid), swap_q |
+| 0x20 | COUNT | 9:0 | last count |
+| 0x24 | TIME | 15:0 | REFCLK cycles from enable to the end of calibration, saturating |
+
+The cold-lock sequence, with the reset timing: 1 us of start with vtune preset and injection off; the
+bank search, four 5.12 us count windows and a fifth where the last bracket touches a bank end; injection
+on and 200 ns of pull-in; the order read from three equal valid samples and swap_q; 600 ns of tracking
+before vtune is compared with the two ladder taps; a window step (preset, bank one code toward the
+middle, pull-in, order and swap again) where vtune lies outside them, at most twice; the duty trims of
+I and Q (a 4-bit search in each chop state, the mean applied); the quadrature trim (a 7-bit search in
+each chop state); lock. After a clock gap the logic relocks from the retained codes: it reads the order
+again, sets swap_q, and, if a core came back in its other state, steps the trims one LSB at a time from
+their retained codes.
+
 ## Open items
 
 Every row of the specification that is not met or not built, and every part not built, is in
