@@ -77,6 +77,7 @@ let f_free_ghz = ffree/1e9
 echo "f_free_ghz = $&f_free_ghz"
 
 * probes below, at and above the free-running frequency
+setplot const
 let step = vector(3)
 let step[0] = -offset
 let step[1] = 0
