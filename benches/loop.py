@@ -68,8 +68,9 @@ TRIAL_WINDOW = 3e-9
 TUNE_DV = 0.1
 PULL_FACTOR = 1.15
 
-# the logic's configured pull offset, its register default: the pull of injection measured at tt
-PULL_OFFSET_HZ = 31.2e6
+# the logic's configured pull offset, its register default: the lock range's middle less the
+# injection-off frequency at tt, 27 C, 200 mVppd (benches/lockrange.py)
+PULL_OFFSET_HZ = -11.1e6
 # qdet's ladder taps that bound vtune after tracking has settled, as shares of the supply
 TAP_LOW, TAP_HIGH = 1 / 6, 5 / 6
 MAX_WINDOW_STEPS = 2
