@@ -43,6 +43,7 @@ let phs = vector(nph)*30
 let fail = 0
 let k = 0
 let vrep = 0
+let vscm = 0
 foreach p 0 30 60 90 120 150 180 210 240 270 300 330
   alterparam ph = $p
   reset
@@ -66,6 +67,9 @@ foreach p 0 30 60 90 120 150 180 210 240 270 300 330
     meas tran rmax max vr from=39n to=40n
     meas tran rmin min vr from=39n to=40n
     let vrep = (rmax - rmin)/2
+    let vsc = (v(vs_p) + v(vs_n))/2
+    meas tran cmk avg vsc from=38n to=40n
+    let vscm = cmk
   end
   let vsv[k] = vsk
   let vhv[k] = vhk
@@ -109,6 +113,7 @@ let kmdeg = kdeg*1e3
 let nul_ps = nul/360/4e9*1e12
 let offset_v = (vmax+vmin)/2
 echo "replica_amp_v = $&vrep"
+echo "vs_cm_v = $&vscm"
 echo "held_amp_v = $&held_amp_v"
 echo "slope_vs_ideal = $&slope_vs_ideal"
 echo "spd_slope_v = $&spd_slope_v"
