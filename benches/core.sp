@@ -118,11 +118,11 @@ while run < 15
       alter vb2s$s dc = 0
       alter vb3s$s dc = $&supply
     end
-    tran 5p 6.5n 0 5p
+    tran 5p 5.5n 0 5p
     let t1 = 0
     let t2 = 0
     meas tran t1 when v(d0)=v(g0) rise=1 td=3n
-    meas tran t2 when v(d0)=v(g0) rise=5 td=3n
+    meas tran t2 when v(d0)=v(g0) rise=4 td=3n
     if t2 <= t1
       echo "error: no oscillation in the calibration run before run $&run"
       quit 1
@@ -217,19 +217,19 @@ while run < 15
     end
   end
 
-  tran 5p 9.5n 0 5p
+  tran 5p 8.4n 0 5p
 
-  * frequency of each tank over 8 periods after 4 ns
+  * frequency of each tank over 6 periods after 4 ns
   foreach s 0 1 2 3
     let t1 = 0
     let t2 = 0
     meas tran t1 when v(d$s)=v(g$s) rise=1 td=4n
-    meas tran t2 when v(d$s)=v(g$s) rise=9 td=4n
+    meas tran t2 when v(d$s)=v(g$s) rise=7 td=4n
     if t2 <= t1
       echo "error: no frequency in slot $s of run $&run"
       let runfail = 1
     else
-      let fslot[$s] = 8/(t2-t1)
+      let fslot[$s] = 6/(t2-t1)
     end
   end
   destroy
