@@ -31,8 +31,9 @@ signoff:
 bringup: setup
 	$(PYTHON) benches/loop.py loop --bringup $(or $(BLOCKS),$(BEHAVIOURAL)) --rundir build/bringup
 
-# block and design-review benches at typical, each a plain deck; figures land in build/review/NAME.log
-REVIEW := order ckok spd cp rx bias div qtrim qdet buffer lockrange core
+# block and design-review benches at typical, each a plain deck; figures land in build/review/NAME.log.
+# The buffer bench takes its supply from the corner, so it runs through signoff sim only
+REVIEW := order ckok spd cp rx bias div qtrim qdet lockrange core
 review: $(REVIEW:%=build/review/%.log)
 
 build/review/%.log: benches/%.sp $(wildcard cells/*.spice)
