@@ -78,9 +78,11 @@ TRIAL_WINDOW = 3e-9
 TUNE_DV = 0.1
 PULL_FACTOR = 1.15
 
-# the logic's configured pull offset, its register default: the lock range's middle less the
-# injection-off frequency at tt, 27 C, 200 mVppd (benches/lockrange.py)
-PULL_OFFSET_HZ = -11.1e6
+# the logic's configured pull offset, its register default in counts of 1/160 GHz: the lock range's
+# middle less the injection-off frequency at tt, 27 C, 200 mVppd, -11.1 MHz (benches/lockrange.py),
+# rounded to -2 counts
+PULL_COUNTS = -2
+PULL_OFFSET_HZ = PULL_COUNTS * 1e9 / 160
 # qdet's ladder taps that bound vtune after tracking has settled, as shares of the supply
 TAP_LOW, TAP_HIGH = 1 / 6, 5 / 6
 MAX_WINDOW_STEPS = 2
