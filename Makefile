@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BEHAVIOURAL := bias,cml_rx,ilfd,spd,order,cp,lpf,qtrim_dac,qdet,cml2cmos,tspc_div32
 
-.PHONY: setup run test unit signoff pending bringup review spd-null plot clean
+.PHONY: setup run test unit signoff pending bringup review spd-null plot plot-tuning clean
 
 # python packages the benches, tests and plots import
 setup:
@@ -46,6 +46,10 @@ spd-null: build/review/spd_null.log
 # doc/img/lock_tt.png from the loop run that make run leaves
 plot: setup
 	$(PYTHON) scripts/plot_lock.py build/signoff/malquad.sim.loop/spec/loop/tt
+
+# doc/img/tuning_tt.png from a run of benches/tuning.sp at typical, about 13 CPU minutes
+plot-tuning: setup
+	$(PYTHON) scripts/plot_tuning.py
 
 clean:
 	rm -rf build
