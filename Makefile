@@ -47,7 +47,7 @@ spd-null: build/review/spd_null.log
 plot: setup
 	$(PYTHON) scripts/plot_lock.py build/signoff/malquad.sim.loop/spec/loop/tt
 
-# doc/img/tuning_tt.png from a run of benches/tuning.sp at typical, about 13 CPU minutes
+# doc/img/tuning_tt.png from a run of benches/tuning.sp at typical, about 25 CPU minutes
 plot-tuning: setup
 	$(PYTHON) scripts/plot_tuning.py
 

@@ -75,7 +75,7 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let volts = bit*supply
     alter vb$b dc = $&volts
   end
-  tran 5p 7.5n 0 5p
+  tran 5p 8.2n 0 5p
   let t1 = 0
   let t2 = 0
   meas tran t1 when v(d0)=v(g0) rise=1 td=4n
