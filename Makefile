@@ -44,7 +44,7 @@ build/review/%.log: benches/%.sp $(wildcard cells/*.spice)
 spd-null: build/review/spd_null.log
 
 # lock range and pull at every corner, both temperature ends, 200 and 600 mVppd, with the
-# drain-injection case at typical; about 90 CPU minutes, JOBS decks at a time
+# drain-injection case at typical; about 140 CPU minutes, JOBS decks at a time
 lockrange:
 	$(PYTHON) benches/lockrange.py --drain --jobs $(or $(JOBS),2) --rundir build/lockrange
 

@@ -1,9 +1,6 @@
 #!/usr/bin/env python3
 """Lock range and pull of the direct-injection cores at each corner, temperature end and input
-amplitude: runs benches/lockrange.sp at every point and prints one table.
-
-    python3 benches/lockrange.py [--points tt:27:0.2,ss:125:0.2] [--jobs 2] [--rundir build/lockrange]
-"""
+amplitude, from benches/lockrange.sp"""
 
 import argparse
 import os
@@ -193,16 +190,18 @@ def main():
               f"{row['pull_mhz']:6.1f}  {row['edge_step_mhz']:5.1f}  {row['quad_ab_deg']:6.2f}  "
               f"{row['minutes']:5.1f}")
     if args.drain and drain_figures:
-        print(f"drain injection, tt 27 C, {drain_figures['drain_ain']:.1f} Vppd: locked at "
-              f"-{drain_figures['drain_offset_mhz']:.1f} MHz {int(drain_figures['drain_lock_low'])}, "
-              f"+{drain_figures['drain_offset_mhz']:.1f} MHz {int(drain_figures['drain_lock_high'])} "
-              f"({drain_figures['minutes']:.1f} minutes)")
+        offset = drain_figures["drain_offset_mhz"]
+        held = " / ".join(str(int(drain_figures[f"drain_lock_{side}"])) for side in ("low", "mid", "high"))
+        print(f"drain injection, tt 27 C, {drain_figures['drain_ain']:.1f} Vppd: locked at -{offset:.1f} / 0 / "
+              f"+{offset:.1f} MHz: {held} ({drain_figures['minutes']:.1f} minutes)")
     for message in failures:
         print(f"failed: {message}")
     if rows:
         least, ratio = least_and_spread(rows)
-        print(f"least one-sided range {rows[least]['lockrange_mhz']:.1f} MHz at {least[0]} {least[1]} C "
-              f"{least[2]} Vppd (at least {ONE_SIDED_MIN_MHZ}); spread {ratio:.2f}:1 (at most {SPREAD_MAX:g}:1)")
+        smallest = rows[least]["lockrange_mhz"]
+        print(f"least one-sided range {smallest:.1f} MHz at {least[0]} {least[1]} C {least[2]} Vppd, at least "
+              f"{ONE_SIDED_MIN_MHZ}: {'met' if smallest >= ONE_SIDED_MIN_MHZ else 'missed'}")
+        print(f"spread {ratio:.2f}:1, at most {SPREAD_MAX:g}:1: {'met' if ratio <= SPREAD_MAX else 'missed'}")
         nominal = rows.get(("tt", 27, 0.2))
         if nominal:
             print(f"configured pull offset (tt, 27 C, 0.2 Vppd): {nominal['pull_mhz']:.1f} MHz")
@@ -214,7 +213,7 @@ def run_drain(rundir):
     text = DRAIN_DECK.read_text()
     text = text.replace(".include ../cells/", f".include {os.path.relpath(ROOT / 'cells', rundir)}/")
     figures, minutes = run_deck(text, rundir)
-    names = ("drain_ain", "drain_offset_mhz", "drain_lock_low", "drain_lock_high")
+    names = ("drain_ain", "drain_offset_mhz", "drain_lock_low", "drain_lock_mid", "drain_lock_high")
     missing = [name for name in names if name not in figures]
     if missing:
         raise BenchError(f"drain case: the deck printed no {', '.join(missing)}")
