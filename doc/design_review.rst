@@ -101,7 +101,7 @@ row says model. Items not built or not met are also in signoff/pending.
      - serious
      - direct injection: an NMOS across each tank, gate AC-coupled from rx
      - benches/lockrange.sp keeps the drain-injection case as a printed run
-     - met as a finding: the drain case is recorded in doc/failures.md; lockrange.sp does not yet print it as a separate run (listed as injection_sentence)
+     - met as a finding: benches/lockrange_drain.sp (make lockrange) prints the drain case, no lock at -2.7, 0 or +2.7 MHz at tt (injection_sentence)
    * - R15
      - with direct injection the lock range's middle lies 90 deg of input from core A's crossing, so the SPD sat at its extreme
      - serious
@@ -119,13 +119,13 @@ row says model. Items not built or not met are also in signoff/pending.
      - serious
      - the gate keeps its DC bias with injection off; a configured pull offset aims the search; the window step catches the rest
      - core bench and benches/lockrange.sp print the pull at each corner; the loop bench picks its codes by the product's rule
-     - open: the gate still goes to VSS with injection off; the loop bench now aims its search by a configured offset (31.2 MHz, the tt pull) and takes the window step on the settled vtune
+     - built: with injection off a series switch opens the drive path (0.2% of the drive gets through) and the gate keeps its bias; make lockrange prints the pull at every corner, temperature end and amplitude end, -50.0 to +8.9 MHz (doc/datasheet.md); the loop bench's configured offset is the tt value, -11.1 MHz; the loop bench has not been rerun with the new cell and offset
    * - R18
      - a gate bias from a fraction of VDD does not track the switch: 25 MHz at ss 125 C against 30
      - serious
      - bias from a replica of the switch at the tank's mean
      - benches/lockrange.sp at every corner, both temperature ends, 200 and 600 mVppd
-     - open: 25 MHz at ss 125 C against 30 (lockrange_ss)
+     - open: the least one-sided range is 36.7 MHz (ss 125 C, 600 mVppd) against 30, spread 2.27:1 against 2:1 (make lockrange, doc/datasheet.md); the replica's resistor-fed current and the receiver's swing are both largest at ff (lockrange_spread)
    * - R19
      - the detector's clock went through a CMOS converter that the data path lacks; the null moved 94 ps over corners
      - serious

@@ -38,7 +38,7 @@ the same run that `make run` makes at tt under `signoff sim`; the decks named ra
 | least band overlap, share of the larger step | at least 20% | 81.5% | ss -40 C | benches/core.sp | schematic |
 | duty of each phase, untrimmed, 8 mismatch samples | 47 to 53% | 48.86 to 50.44% | ss | benches/buffer.sp | schematic |
 | four-spacing quadrature error before trim | (at most 2 deg after trim) | 3.6 deg; 5.5 deg | tt; ss | loop.py | schematic |
-| one-sided lock range, 200 mVppd input, code 0111 | at least 30 MHz (plan) | 47.5 MHz; 25 MHz | tt; ss 125 C | benches/lockrange.sp | schematic |
+| one-sided lock range, code 0111, 200 and 600 mVppd, every corner and temperature end | at least 30 MHz, spread at most 2:1 (plan) | 36.7 MHz; spread 2.27:1 | ss 125 C | make lockrange | schematic |
 | ck_ok low after the input stops | at most 2 ns (plan) | 1.5 ns; 1.3 ns; 1.8 ns | tt; ss; ff | benches/ckok.sp | schematic |
 | relock, cold lock, tracking bandwidth and peaking, model agreement | see the specification | not built yet | | model | |
 | added random jitter | at most 1 ps rms | not built yet | | jitter bench | |

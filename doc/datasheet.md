@@ -70,8 +70,8 @@ agreement and the logic's bench and flow are not built yet; signoff/pending list
 | cml_rx | ck_ok low after the input stops high, low, idle | 1.45, 1.45, 1.53 ns tt; 1.31, 1.31, 1.24 ns ss; 1.79, 1.79, 1.59 ns ff | benches/ckok.sp, on the receiver before its last two fixes; 1.45 to 1.54 ns at tt with a 10 ns gap on the final one |
 | bias | vd_rep (the centre of the varactor span) | 0.901 V tt, 0.859 V ss, 0.945 V ff | benches/bias.sp |
 | ilfd | free-running frequency, code 0 / 7 / 15 at the preset | 2200.1 / 1961.6 / 1769.2 MHz | benches/core.sp, tt 27 C |
-| ilfd | one-sided lock range, code 0111, 200 mVppd at the receiver | 47.5 MHz tt, 25 MHz ss 125 C (the plan asks 30) | benches/lockrange.sp |
-| ilfd | core B against core A in lock | -90.04 deg tt, -90.05 deg ss | benches/lockrange.sp |
+| ilfd | one-sided lock range, code 0111, least over corners, temperature ends and 200 / 600 mVppd | 36.7 MHz at ss 125 C 0.6 Vppd (the plan asks 30); spread 2.27:1 | make lockrange |
+| ilfd | core B against core A in lock | 90 deg within 0.15 deg, either sign with the lock state, every point of the lock-range table | make lockrange |
 | ilfd | Kv at the preset | -61 MHz/V tt, -60 MHz/V ss | loop.py |
 | spd | null of the sample against input phase, equal weights of A and B, ideal-source tanks | -1.6 ps tt, +49.9 ps ss, -43.6 ps ff (the plan asks +-8 ps) | benches/spd.sp, before the 0.28 weighting |
 | cp | transconductance | 185 uS tt, 165 uS ss, 201 uS ff | benches/cp.sp |
@@ -80,6 +80,36 @@ agreement and the logic's bench and flow are not built yet; signoff/pending list
 | qdet | decision for +-5 deg quadrature error, chop 0 and 1 | right at tt, ss, ff; 69.5 mV/deg at tt | benches/qdet.sp |
 | cml2cmos | duty at mid code, nominal models | 48.54% tt, 49.59% ss, 48.39% ff | benches/buffer.sp |
 | tspc_div32 | division ratio at 2.0 and 2.4 GHz | 32 at tt, ss, ff | benches/div.sp |
+
+## Lock range and pull
+
+The lock range is measured on core A behind the receiver, at bank code 0111 and the vtune preset,
+by benches/lockrange.sp through `make lockrange`, at each corner of the locked limits (with its
+resistor and capacitor corner), both temperature ends and both input amplitude ends, on the schematic. Edges are output-referred and
+counted from the injection-off frequency, each midway between the outermost probe that held lock and
+the nearest one beyond it that did not (the bracket column gives that spacing). The pull is the lock
+range's middle less the injection-off frequency. The tt row at 27 C sets the logic's configured pull
+offset, -11.1 MHz.
+
+| corner | temperature | input | injection-off frequency | rx swing | lower edge | upper edge | one-sided range | pull | edge bracket |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 27 C | 0.2 Vppd | 2026.7 MHz | 0.65 Vppd | -68.9 MHz | +46.7 MHz | 57.8 MHz | -11.1 MHz | 13.3 MHz |
+| ss | -40 C | 0.2 Vppd | 1925.9 MHz | 0.62 Vppd | -47.8 MHz | +45.6 MHz | 46.7 MHz | -1.1 MHz | 4.4 MHz |
+| ss | -40 C | 0.6 Vppd | 1925.9 MHz | 0.62 Vppd | -50.0 MHz | +43.3 MHz | 46.7 MHz | -3.3 MHz | 6.7 MHz |
+| ss | 125 C | 0.2 Vppd | 1921.8 MHz | 0.49 Vppd | -28.9 MHz | +46.7 MHz | 37.8 MHz | +8.9 MHz | 13.3 MHz |
+| ss | 125 C | 0.6 Vppd | 1921.8 MHz | 0.54 Vppd | -30.0 MHz | +43.3 MHz | 36.7 MHz | +6.7 MHz | 6.7 MHz |
+| ff | -40 C | 0.2 Vppd | 2166.0 MHz | 0.76 Vppd | -116.7 MHz | +16.7 MHz | 66.7 MHz | -50.0 MHz | 13.3 MHz |
+| ff | -40 C | 0.6 Vppd | 2166.0 MHz | 0.77 Vppd | -120.0 MHz | +26.7 MHz | 73.3 MHz | -46.7 MHz | 20.0 MHz |
+| ff | 125 C | 0.2 Vppd | 2110.9 MHz | 0.70 Vppd | -72.2 MHz | +83.3 MHz | 77.8 MHz | +5.6 MHz | 13.3 MHz |
+| ff | 125 C | 0.6 Vppd | 2110.9 MHz | 0.75 Vppd | -76.7 MHz | +90.0 MHz | 83.3 MHz | +6.7 MHz | 20.0 MHz |
+
+The least one-sided range is 36.7 MHz (ss, 125 C, 0.6 Vppd), which meets the 30 MHz. The
+spread is 2.27:1 (83.3 MHz at ff 125 C, 0.6 Vppd), which misses the 2:1.
+The replica follows the switch's threshold, but its resistor-fed current is about 45 uA at ff 125 C
+against 27 uA at ss 125 C, and the receiver's swing is 0.70 to 0.75 against 0.49 to 0.54 Vppd, so the
+conduction, and the range, still follow the process. The pull runs from -50.0 to +8.9 MHz.
+The drain-injection case (a tail-fed pair of 2.25 mA into the drain, benches/lockrange_drain.sp, tt,
+27 C, 200 mVppd) held no lock at -2.7, 0 or +2.7 MHz from its free-running frequency.
 
 ## Power at tt
 
@@ -96,7 +126,7 @@ split is from the block decks named, each at tt, so it adds up only roughly.
 | bias | 0.9 mW | benches/bias.sp |
 | tspc_div32 | 0.56 mW | benches/div.sp |
 | cp, qtrim_dac, qdet (clock stopped) | under 0.5 mW | benches/cp.sp, benches/qtrim.sp |
-| injection devices | 0.03 mW (their bias dividers) | benches/lockrange.sp |
+| injection devices | 0.31 mW (two replica biases, 87 uA each) | inj_gm operating point, tt |
 
 ## Open items
 

@@ -13,6 +13,17 @@ only a seventh of that voltage. The injection device carries no DC current, beca
 share their DC level through the coil, so the cores' bias is the same with injection on, off or with a
 static input.
 
+The switch conducts near the peaks of the tank's swing, so its share of the drive, and the lock range,
+go steeply with its gate bias over the tank's mean and its own threshold. The gate is therefore biased
+from a diode-connected replica of the switch (one of its ten fingers, same length) whose source sits on
+the tank's mean, taken through 12.5 kohm from each side of the tank. A kit-resistor reference feeds the
+replica about 29 uA at tt, and an NMOS mirror draws the same current back out of the mean node, so the
+sense resistors carry only the mismatch. The gate then sits at the switch's threshold, body effect
+included, plus a fixed overdrive at every corner. With injection off (inj_en low) a series PMOS in the
+coupling path opens and both of its sides stay at the bias, so only the 4 GHz drive is removed (0.2% of
+it gets through) and the tank sees the same biased switch in the bank search as in lock. What is left
+of the pull is the drive's own (see the datasheet).
+
 A 4-bit MIM bank, chosen by a count of the prescaled output against the 100 MHz reference with injection
 off, puts both tanks near half the input frequency. A tracking loop then holds core A at zero detuning,
 the middle of its locking range. The averaged equations of the reference design (Oscillator Modeling
@@ -33,7 +44,7 @@ quadrature trim detunes it.
 | ilfd | cells/ilfd.spice | two pierce_core, two inj_gm; the block to be drawn |
 | pierce_core | cells/pierce_core.spice | M1, PMOS feed, fixed capacitors, bank, four varactor slices on a ladder, trim varactors |
 | cap_bank | cells/cap_bank.spice | 4-bit binary MIM bank, back-to-back pairs with a middle switch |
-| inj_gm | cells/inj_gm.spice | injection device: an NMOS across the tank (drain on d, source on g), gate AC-coupled from rx and biased at 14/18 of VDD; off when disabled |
+| inj_gm | cells/inj_gm.spice | injection device: an NMOS across the tank (drain on d, source on g), gate AC-coupled from rx through a series switch and biased from a replica of the switch on the tank's mean; disabled, only the drive is removed |
 | coil_pi | cells/coil_pi.spice | lumped pi model of the tank coil, Q 11 at 2 GHz, outside the drawn block |
 | spd | cells/spd.spice | replica CML stage on rx, a slicer adding 0.28 of core A to core B (or -B with swap_q), CMOS track-and-hold |
 | cp | cells/cp.spice | transconductance pump, frozen when ck_ok is low |
