@@ -93,13 +93,17 @@ offset, -11.1 MHz.
 
 | corner | temperature | input | injection-off frequency | rx swing | lower edge | upper edge | one-sided range | pull | edge bracket |
 |---|---|---|---|---|---|---|---|---|---|
+| tt | -40 C | 0.2 Vppd | 2041.5 MHz | 0.69 Vppd | -86.7 MHz | +37.8 MHz | 62.2 MHz | -24.4 MHz | 13.3 MHz |
+| tt | -40 C | 0.6 Vppd | 2041.5 MHz | 0.70 Vppd | -86.7 MHz | +26.7 MHz | 56.7 MHz | -30.0 MHz | 6.7 MHz |
 | tt | 27 C | 0.2 Vppd | 2026.7 MHz | 0.65 Vppd | -68.9 MHz | +46.7 MHz | 57.8 MHz | -11.1 MHz | 13.3 MHz |
+| tt | 125 C | 0.2 Vppd | 2017.3 MHz | 0.59 Vppd | -60.0 MHz | +60.0 MHz | 60.0 MHz | +0.0 MHz | 13.3 MHz |
+| tt | 125 C | 0.6 Vppd | 2017.3 MHz | 0.62 Vppd | -60.0 MHz | +66.7 MHz | 63.3 MHz | +3.3 MHz | 6.7 MHz |
 | ss | -40 C | 0.2 Vppd | 1925.9 MHz | 0.62 Vppd | -47.8 MHz | +45.6 MHz | 46.7 MHz | -1.1 MHz | 4.4 MHz |
 | ss | -40 C | 0.6 Vppd | 1925.9 MHz | 0.62 Vppd | -50.0 MHz | +43.3 MHz | 46.7 MHz | -3.3 MHz | 6.7 MHz |
 | ss | 125 C | 0.2 Vppd | 1921.8 MHz | 0.49 Vppd | -28.9 MHz | +46.7 MHz | 37.8 MHz | +8.9 MHz | 13.3 MHz |
 | ss | 125 C | 0.6 Vppd | 1921.8 MHz | 0.54 Vppd | -30.0 MHz | +43.3 MHz | 36.7 MHz | +6.7 MHz | 6.7 MHz |
 | ff | -40 C | 0.2 Vppd | 2166.0 MHz | 0.76 Vppd | -116.7 MHz | +16.7 MHz | 66.7 MHz | -50.0 MHz | 13.3 MHz |
-| ff | -40 C | 0.6 Vppd | 2166.0 MHz | 0.77 Vppd | -120.0 MHz | +26.7 MHz | 73.3 MHz | -46.7 MHz | 20.0 MHz |
+| ff | -40 C | 0.6 Vppd | 2166.0 MHz | 0.77 Vppd | -116.7 MHz | +23.3 MHz | 70.0 MHz | -46.7 MHz | 6.7 MHz |
 | ff | 125 C | 0.2 Vppd | 2110.9 MHz | 0.70 Vppd | -72.2 MHz | +83.3 MHz | 77.8 MHz | +5.6 MHz | 13.3 MHz |
 | ff | 125 C | 0.6 Vppd | 2110.9 MHz | 0.75 Vppd | -76.7 MHz | +90.0 MHz | 83.3 MHz | +6.7 MHz | 20.0 MHz |
 
