@@ -90,7 +90,7 @@ model-params: setup
 	$(PYTHON) benches/loop.py params --corner tt --rundir build/model_params --write-params tests/cases/model_tt.json
 
 # lock range and pull at every corner, both temperature ends, 200 and 600 mVppd, with the
-# drain-injection case at typical; about 90 CPU minutes, JOBS decks at a time
+# drain-injection case at typical; about 140 CPU minutes, JOBS decks at a time
 lockrange:
 	$(PYTHON) benches/lockrange.py --drain --jobs $(or $(JOBS),2) --rundir build/lockrange
 
