@@ -4,8 +4,8 @@ cp bench: pump current against the held differential sample in both chop states,
 
 .param vdd=1.8
 .temp 27
-* vcm is the spd gain stage's output common mode at tt
-.param vcm=1.0 vtn=0.9
+* vcm is the spd gain stage's output common mode at tt (0.90 V at ss, 0.86 V at ff)
+.param vcm=0.85 vtn=0.9
 vdd VDD 0 {vdd}
 ibias VDD ib 50u
 ven en 0 {vdd}
