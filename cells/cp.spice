@@ -13,7 +13,7 @@ xc2 vs_n chopb chop in VDD VSS cp_gate
 xc3 vs_p chop chopb in VDD VSS cp_gate
 xc4 vs_n chop chopb ip VDD VSS cp_gate
 
-* degenerated pair at the gain stage's 0.9-1.0 V common mode: 2 x 30 uA, linear over +-0.25 V
+* degenerated pair at the gain stage's 0.85-0.9 V common mode: 2 x 30 uA, linear over +-0.35 V
 xm1 x1 ip sp VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=1.74 pd=8.58 ps=12.87
 xm2 x2 in sn VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=1.74 pd=8.58 ps=12.87
 xrd sp sn VSS sky130_fd_pr__res_high_po_0p35 l=4
