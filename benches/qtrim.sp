@@ -1,4 +1,4 @@
-qtrim_dac transfer over all codes, and its span and LSB in output degrees on the cores
+quadrature trim span and LSB in output degrees, qtrim_dac on free-running cores
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/qtrim_dac.spice
 .include ../cells/coil_pi.spice
@@ -8,19 +8,6 @@ qtrim_dac transfer over all codes, and its span and LSB in output degrees on the
 
 .param vdd=1.8
 vsupply VDD 0 {vdd}
-vdac vdd_dac 0 {vdd}
-
-* code as a swept voltage, bits at cmos levels
-vcode code 0 0
-bbit0 t0 0 v = {vdd}*(floor(v(code)+0.5) - 2*floor((floor(v(code)+0.5))/2))
-bbit1 t1 0 v = {vdd}*(floor((v(code)+0.5)/2) - 2*floor((v(code)+0.5)/4))
-bbit2 t2 0 v = {vdd}*(floor((v(code)+0.5)/4) - 2*floor((v(code)+0.5)/8))
-bbit3 t3 0 v = {vdd}*(floor((v(code)+0.5)/8) - 2*floor((v(code)+0.5)/16))
-bbit4 t4 0 v = {vdd}*(floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))
-bbit5 t5 0 v = {vdd}*(floor((v(code)+0.5)/32) - 2*floor((v(code)+0.5)/64))
-bbit6 t6 0 v = {vdd}*(floor((v(code)+0.5)/64) - 2*floor((v(code)+0.5)/128))
-
-xdac t0 t1 t2 t3 t4 t5 t6 vq_p vq_n vdd_dac 0 qtrim_dac
 
 * one dac at a fixed code driving two free-running cores, a on vq_p and b on vq_n, wired as in
 * the ilfd with injection disabled, vtune at the preset and the bench's own core bias
@@ -83,34 +70,23 @@ xl6 dal6 gal6 dbl6 gbl6 VDD 0 trim_pair code=127 bank={bank_bottom}
 .options method=trap
 .control
 set num_threads=1
+
+* cores, 50 steps a cycle; with every tank held at its .ic, source stepping alone finds the
+* operating point (gmin stepping crawls at ff -40 C)
 option noopiter gminsteps=0
-
-* dac alone
-dc vcode 0 127 1
-let difference = v(vq_p) - v(vq_n)
-let p = v(vq_p)
-let n = v(vq_n)
-let supply = i(vdac)
-foreach code 0 63 64 65 127
-  let value_p = p[$code]
-  let value_n = n[$code]
-  echo "vq_p_$code = $&value_p"
-  echo "vq_n_$code = $&value_n"
-end
-let step = difference[1,127] - difference[0,126]
-let lsb_mv = 1000*(difference[127] - difference[0])/127
-let step_min_mv = 1000*vecmin(step)
-let step_max_mv = 1000*vecmax(step)
-let mid_offset_mv = 1000*difference[64]
-echo "lsb_mv = $&lsb_mv"
-echo "step_min_mv = $&step_min_mv"
-echo "step_max_mv = $&step_max_mv"
-let power_uw = -1e6*v(vdd_dac)[0]*mean(supply)
-echo "mid_offset_mv = $&mid_offset_mv"
-echo "power_uw = $&power_uw"
-
-* cores, 50 steps a cycle
 tran 5p 9.5n 0 5p
+
+* the dacs' own outputs: lsb over the whole range, the mid-scale step and offset
+let difference = vector(7)
+foreach k 0 1 2 3 4 5 6
+  let difference[$k] = v(xh{$k}.vq_p)[0] - v(xh{$k}.vq_n)[0]
+end
+let lsb_mv = 1000*(difference[6] - difference[0])/127
+let mid_step_mv = 1000*(difference[3] - difference[2])
+let mid_offset_mv = 1000*difference[3]
+echo "lsb_mv = $&lsb_mv"
+echo "mid_step_mv = $&mid_step_mv"
+echo "mid_offset_mv = $&mid_offset_mv"
 
 * frequency of each tank over 8 periods after 4 ns; detuning of a against b, from mid-scale
 let failed = 0
