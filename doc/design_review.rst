@@ -143,7 +143,7 @@ row says model. Items not built or not met are also in signoff/pending.
      - serious
      - duty trims after injection has locked, before the quadrature trim
      - buffer bench driven from the injected cores; logic bench (order of the trims)
-     - the case holds: I's duty 49.94% free-running and 48.28% injected at tt (loop bench); the buffer bench still drives cml2cmos from sines; logic not built
+     - the case holds: I's duty 49.94% free-running and 48.28% injected at tt (loop bench); the buffer bench drives cml2cmos from cml_rx and the injected cores, and at ss over 8 mismatch samples duty stays within 48.44 to 50.40% untrimmed; logic not built
    * - S2
      - a SAR restarted after a relock throws live phases out by several degrees
      - serious
@@ -203,7 +203,7 @@ row says model. Items not built or not met are also in signoff/pending.
      - serious
      - span covering the worst untrimmed error with a third to spare; LSB at most 0.4 deg
      - benches/qtrim.sp prints span and LSB in degrees at each corner; quad bench
-     - open: span +-3.1 deg at tt against 3.6 deg untrimmed
+     - 7-bit DAC over +-0.45 V a side: at a 30 MHz lock range the span is at least 9.5 deg and a step at most 0.29 deg at every corner; at 60 MHz the span is 4.7 to 5.6 deg, short of 7.3 deg, because the trim varactors saturate (open); quad bench not built
    * - C8
      - the search can end on a bank end it never counted
      - lesser

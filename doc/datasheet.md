@@ -48,7 +48,7 @@ benches/loop.py) and from the block decks named, all on the schematic.
 | highest free-running frequency (-40 / 125 C) | at least 2.05 GHz | 2.251 / 2.247 GHz | 2.156 / 2.151 GHz | 2.351 / 2.348 GHz | core |
 | least band overlap (-40 / 125 C) | at least 20% | 133.5 / 134.3% | 81.5 / 82.6% | 190.0 / 191.6% | core |
 | a code's drift at the preset, -40 to 125 C | (within the span) | -4.2 to +5.4 MHz | -4.4 to +6.4 MHz | -3.2 to +2.1 MHz | core |
-| duty, untrimmed, 8 mismatch samples | 47 to 53% | | 48.86 to 50.44% | | buffer |
+| duty, untrimmed, 8 mismatch samples, injected cores at 200 and 600 mVppd | 47 to 53% | | 48.44 to 50.40% | | buffer |
 | lock wander, 30 to 40 ns | at most 3 deg | 1.90 deg | 0.02 deg | 1.33 deg | loop |
 | tune_sign | 1 | 1 | 1 | -1 (open) | loop |
 | power | at most 50 mW | 32.6 mW | 29.1 mW | 37.0 mW | loop |
@@ -76,9 +76,12 @@ agreement and the logic's bench and flow are not built yet; signoff/pending list
 | spd | null of the sample against input phase, equal weights of A and B, ideal-source tanks | -1.6 ps tt, +49.9 ps ss, -43.6 ps ff (the plan asks +-8 ps) | benches/spd.sp, before the 0.28 weighting |
 | cp | transconductance | 185 uS tt, 165 uS ss, 201 uS ff | benches/cp.sp |
 | order | order and valid with I leading, lagging, at 75 and 105 deg | right in every case at tt, ss 125 C and ff -40 C, 2.0 GHz | benches/order.sp |
-| qtrim_dac | LSB, differential | 9.35 mV tt, 8.87 mV ss, 9.82 mV ff | benches/qtrim.sp |
+| qtrim_dac | LSB, differential (7 bits) | 14.04 mV tt, 13.33 mV ss, 14.74 mV ff; steps 11.06 to 14.15 mV at tt | benches/qtrim_dac.sp |
+| qtrim_dac | trim gain of one core about mid-scale, top / bottom of the band | 19.3 / 18.1 MHz/V tt, 15.5 / 14.7 MHz/V ss, 20.5 / 18.5 MHz/V ff | benches/qtrim.sp |
+| qtrim_dac | least span / largest step, 30 MHz lock range | 11.3 / 0.26 deg tt, 9.5 / 0.20 deg ss, 11.3 / 0.29 deg ff | benches/qtrim.sp |
+| qtrim_dac | least span / largest step, 60 MHz lock range | 5.6 / 0.13 deg tt, 4.7 / 0.10 deg ss, 5.5 / 0.15 deg ff | benches/qtrim.sp |
 | qdet | decision for +-5 deg quadrature error, chop 0 and 1 | right at tt, ss, ff; 69.5 mV/deg at tt | benches/qdet.sp |
-| cml2cmos | duty at mid code, nominal models | 48.54% tt, 49.59% ss, 48.39% ff | benches/buffer.sp |
+| cml2cmos | duty at mid code on the injected cores, nominal models, 200 and 600 mVppd | 48.47 to 48.53% tt (4.05 GHz, code 6), 49.25 to 49.86% ss (4.1 GHz, code 2) | benches/buffer.sp |
 | tspc_div32 | division ratio at 2.0 and 2.4 GHz | 32 at tt, ss, ff | benches/div.sp |
 
 ## Power at tt
@@ -91,7 +94,7 @@ split is from the block decks named, each at tt, so it adds up only roughly.
 | whole of malquad_top | 32.6 mW | loop.py |
 | cml_rx | 6.5 mW | benches/rx.sp |
 | two cores (ilfd) | about 16 mW | benches/lockrange.sp |
-| two cml2cmos | 7.2 mW | benches/buffer.sp |
+| two cml2cmos | 7.2 mW | the first cut's buffer deck, driven from sines |
 | spd and order | about 2 mW | benches/spd.sp, benches/order.sp |
 | bias | 0.9 mW | benches/bias.sp |
 | tspc_div32 | 0.56 mW | benches/div.sp |
