@@ -4,7 +4,7 @@ core bench: free-running ilfd cores over bank codes, the common varactor span an
 .include ../cells/cap_bank.spice
 .include ../cells/pierce_core.spice
 .include ../cells/inj_gm.spice
-.param vdd=1.8
+* the supply comes from the corner (signoff sim and signoff run); a .param vdd here would override it
 .param tankmean=0.66
 
 * one core wired as in the ilfd, injection disabled and its input static at the
