@@ -30,10 +30,13 @@ the middle of its locking range. The averaged equations of the reference design 
 and Phase Noise, section 2.3 and its appendix) give cos(2 theta0) proportional to the detuning in lock,
 so the locked phase itself reads the detuning. The sampling phase detector samples the input where a
 weighted sum of the two tanks crosses zero (0.28 of core A plus core B, 74 degrees of output after core
-A), which puts the sample's null near the middle of the lock range at tt, and a transconductance pump
-integrates the sample onto the common varactors. Core B locks 90 degrees behind or ahead of A, so
-swap_q, set from the order latch, also takes -B in that sum. Core B is not sensed otherwise; the
-quadrature trim detunes it.
+A), which puts the sample's null near the middle of the lock range, and a transconductance pump
+integrates the sample onto the common varactors. The slicer steers the track-and-hold at CML level, and
+the input reaches the hold through a replica of the slicer's stage, so the sampling instant's delay is a
+difference of like delays. A gain stage of about 5 follows the hold. Core B locks 90 degrees behind or
+ahead of A; the order latch's CML pair sets B's sign in the sum within 0.42 ns of a flip, and the pump
+runs only while ck_ok and the latch's valid are high. swap_q serves the outputs alone. Core B is not
+sensed otherwise; the quadrature trim detunes it.
 
 ## Blocks
 
@@ -42,14 +45,14 @@ quadrature trim detunes it.
 | bias | cells/bias.spice | constant-gm reference, one 50 uA current a consumer, vd_rep (half of VDD from the core ladder's resistor, the centre of the varactor span) |
 | cml_rx | cells/cml_rx.spice | 100 ohm termination, four limiting CML stages with swing control, missing-edge ck_ok |
 | ilfd | cells/ilfd.spice | two pierce_core, two inj_gm; the block to be drawn |
-| pierce_core | cells/pierce_core.spice | M1, PMOS feed, fixed capacitors, bank, four varactor slices on a ladder, trim varactors |
+| pierce_core | cells/pierce_core.spice | M1, PMOS feed, fixed capacitors, bank, five varactor slices on a ladder (wells VDD/6 apart, centred on the preset), trim varactors |
 | cap_bank | cells/cap_bank.spice | 4-bit binary MIM bank, back-to-back pairs with a middle switch |
 | inj_gm | cells/inj_gm.spice | injection device: an NMOS across the tank (drain on d, source on g), gate AC-coupled from rx through a series switch and biased from a replica of the switch on the tank's mean; disabled, only the drive is removed |
 | coil_pi | cells/coil_pi.spice | lumped pi model of the tank coil, Q 11 at 2 GHz, outside the drawn block |
-| spd | cells/spd.spice | replica CML stage on rx, a slicer adding 0.28 of core A to core B (or -B with swap_q), CMOS track-and-hold |
-| cp | cells/cp.spice | transconductance pump, frozen when ck_ok is low |
-| lpf | cells/lpf.spice | C1 integrator, R2-C2 ripple pole, preset gates to vd_rep |
-| order | cells/order.spice | CML flip-flops on both crossings of core A, data from core B; order and valid |
+| spd | cells/spd.spice | replica of the slicer stage on rx, a CML slicer adding 0.28 of core A to core B (B's sign from the order latch), switched source-follower hold steered at CML level, gain stage of about 5 |
+| cp | cells/cp.spice | degenerated transconductance pump, chopped (input pair and drains exchanged), running only while ck_ok and valid are high |
+| lpf | cells/lpf.spice | C1 integrator (5 pF), R2-C2 ripple pole, preset gates to vd_rep |
+| order | cells/order.spice | CML flip-flops on both crossings of core A, data from core B; order and valid, and a CML pair for the slicer |
 | qtrim_dac | cells/qtrim_dac.spice | 7-bit complementary trim DAC for the trim varactors |
 | qdet | cells/qdet.spice | XOR/XNOR and phase averages, mux, clocked comparator, chop |
 | cml2cmos | cells/cml2cmos.spice | PMOS-input CML stage, inverters, swap, 4-bit duty DAC |
@@ -58,13 +61,15 @@ quadrature trim detunes it.
 
 ## Start-up and calibration sequence
 
-The logic (SystemVerilog, not built yet) runs the following order at cold start.
+The logic (rtl/malquad_logic.sv) runs the following order at cold start; the datasheet gives its registers and timing.
 
 1. Bias and receiver settle; injection is off (inj_en low) and vtune is preset to vd_rep.
 2. The bank search counts div in its own domain against 512 reference cycles and steps the bank by
    binary search, keeping the nearer of the last bracket's two codes.
 3. Injection is enabled. The order latch is read after equal valid samples and swap_q is set if I lags
-   Q; the tracking loop is released after that, because swap_q sets the sign of the phase detector.
+   Q; the tracking loop is then released. After it has settled, vtune is compared with two ladder taps;
+   outside them the pump is frozen, vtune and C1 are preset, the bank steps one code toward the middle,
+   and pull-in, order and swap run again, at most twice.
 4. The duty trims of both buffers run with injection locked. Trimming free-running cores would leave the
    injected 4 GHz component's duty shift (about 0.75%, 2.7 degrees on one spacing) in the final phases.
 5. The quadrature trim runs last.

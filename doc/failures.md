@@ -378,3 +378,119 @@ and its pump current is a few uA, so a small change in the models moves the sign
 tt agrees with the standalone run: it finds no stable lock point, the loop driving vtune away. Both
 the null's place and the pump's gain are the tracking path's repair; figures for the datasheet are taken
 from `signoff sim` and `signoff run`, whose models the corners name.
+
+## Injection bias and lock range (inj_gm, benches/lockrange.sp)
+
+### The lock-range deck printed edges it never probed (benches/lockrange.sp)
+Its starting values (-45, +75 and 0 MHz) were used as results where no probe bracketed an edge, which
+gave a false 11.7 MHz one-sided range at ss 125 C. Fix: edges come from brackets of the probes, a side
+with no failed probe is stepped outward, and the deck stops with an error where an edge is never
+bracketed.
+
+### The lock passes ran with injection off (benches/lockrange.py)
+A .save list dropped v(vdd), so the supply read for re-enabling injection failed and ngspice went on.
+Fix: the supply comes from .csparam, and the driver fails a point on any error line in its log.
+
+### The first replica current left 31 MHz at ss 125 C (inj_gm)
+About 6 uA through the switch's replica gave 31.1 MHz one-sided at ss 125 C, too close to 30. Fix:
+about 29 uA, with an NMOS sink that draws it back out of the tank-mean node. A beta-multiplier current
+for the replica moved the bias by only 17 mV toward the slow corner and was dropped.
+
+### The lock range spreads 2.27:1 (inj_gm, open)
+The replica's resistor-fed current is about 45 uA at ff 125 C against 27 uA at ss 125 C, and the
+receiver's swing is larger at ff, so the range runs from 36.7 to 83.3 MHz over corners, temperature
+ends and amplitudes against 2:1. Proposed, not built: a replica current that does not grow at ff,
+for example an NMOS gate-source voltage across a kit resistor.
+
+## Common varactor span (pierce_core, benches/core.sp)
+
+### The span was short at ss on the low-vtune side (pierce_core)
+Four slices' C-V steps sat from 0.44 to 1.34 V, off the preset, so Kv fell to 58% of its peak at the
+span's ends. Fix: five slices whose wells sit VDD/6 apart and centre on the preset, the end slices
+larger since each has one neighbour; fixed capacitors 33.6 um to keep the band in place.
+
+### Frequencies were read before the swing had settled (benches/core.sp)
+A 2 mA kick and a 4 to 8 ns window read tt code 8 at 1947 MHz against 1937 MHz settled, and inflated
+the -40 to 125 C drift to 11.5 MHz against 3.2 MHz. Fix: a 12 mA kick, the swing within 1% by 4 ns.
+
+### The tanks started at the tt mean at every corner (benches/core.sp)
+At ss 125 C the oscillating mean is 0.74 V, not 0.65 V, and the AC-coupled slice gates sat off for the
+whole window, so the span read short on one side. Fix: a short run at each temperature measures the
+mean and sets .ic through alterparam and reset.
+
+### The core bench ran every corner at 1.8 V (benches/core.sp, benches/buffer.sp)
+A .param vdd=1.8 in the deck came after the corner's own supply and overrode it, so the range and duty
+rows at ss and ff ran at 1.8 V. Fix: neither deck sets the supply; both run through signoff only.
+
+## Tracking path repair (spd, cp, order, lpf)
+
+### The hold's clock pair was starved (spd)
+Body effect on the clock followers dropped the clock by about 0.8 V and left its pair's tail near
+0.04 V. Fix: bodies tied to sources on both followers (an isolated p-well in layout), lvt clock pair.
+
+### The held sample was half the replica's (spd)
+One CML stage on attenuated tank signals switched over about 150 ps, and the track device leaked in
+hold. Fix: B's input divider left unloaded, a 200 uA tail and 2.2 kohm loads; a slope of 0.56 of the
+ideal remains (0.49 at ss).
+
+### The gain stage after the hold was starved once clocked (spd)
+With an NMOS input pair the output's common mode drifted from 1.02 to 1.17 V over 20 ns and the pump
+read 4 uA of offset. Fix: a PMOS input pair, output near 0.85 V.
+
+### The pump's current had not settled in the null run (cp)
+4 um mirrors put 5 pF of gate and a pole near 18 MHz on the pump. Fix: 2 um mirrors and null points
+read at 38 to 40 ns.
+
+### The order latch's CML pair swings 0.22 V at ss (order, open)
+The steering pair in the slicer was sized for 0.4 V; with 0.22 V the sampling lag moves from 64.0 to
+54.4 ps at ss, more than the +-8 ps null budget. To try: more load or tail in the latch's output stage.
+
+### The pump's offset at the upper tap is 10.9% of the lock range at ss (cp, open)
+The up mirror has 0.28 V of headroom there. Chopping cannot remove it, since it comes from the mirrors'
+output resistance after the chop switches. To try: cascoded or regulated mirror outputs.
+
+### The tracking bandwidth reads 0.3 to 0.4 MHz in the model (lpf, cp, open)
+The pump's gm and the sample's slope were sized against C1 and the filter's own C2 (5 and 1 pF), which
+gives 2.2 MHz by hand. The model's fit of the impedance at the pump node finds about 20 pF more: each
+core's ten tuning slices couple 0.8 pF each to the tank, which is ground at these frequencies, through
+their 7 kohm feed resistors. The loop's integrating capacitance is therefore about five times C1.
+To try: a pump gm of about 0.8 mS, or a larger gain after the hold, sized with that capacitance.
+
+## Quadrature trim and buffer bench (qtrim_dac, benches/qtrim.sp, benches/buffer.sp)
+
+### Six bits could not hold the span and the step at once (qtrim_dac)
+The trim's Hz per code spreads about 1.4:1 over corners and the varactor's compression makes the
+mid-scale step 1.3 times the mean, so a 6-bit DAC gave either the span at ss or the step at ff. Fix: a
+7-bit complementary R-2R DAC of +-0.45 V a side, and a 7-bit search in the logic.
+
+### The trim varactors saturate at a 60 MHz lock range (pierce_core, open)
+A core moves only 11 to 15 MHz from one end of the trim to the other, so at a 60 MHz lock range the span
+is 4.7 to 5.6 degrees against 7.3. About 1.6 times the trim varactor and an eighth bit would be needed
+(estimate, not simulated).
+
+### The control language has no asin (benches/qtrim.sp)
+The degree figures came out empty while the summary still printed a span of 90 degrees and a step of 0.
+Fix: asin through atan, and the summary prints only after a step was measured.
+
+### The buffer bench printed 100% and 0% duty from failed measurements (benches/buffer.sp)
+The input frequency was not visible to the control code, every measurement failed, and the worst-case
+lines still printed. Fix: .csparam, and the summary lines only after every check passes.
+
+## Logic (rtl/, tests/logic/)
+
+### The background trims visited selects 3 to 7 (malquad_logic)
+The next trim after duty Q was found by incrementing past the quadrature trim's select, 0. Fix: duty I,
+duty Q and quadrature stepped in a fixed order.
+
+### The background trims dithered one LSB for ever (malquad_trim)
+Where the error sits within half an LSB, both chop decisions flip at each step. Fix: in a background run
+a trim that has moved one way never turns back.
+
+### Relock took 77 ns where a core flipped (malquad_order)
+The order filter restarted one cycle after ck_ok returned. Fix: the filter is held in restart while
+ck_ok is low, which gives 62 to 67 ns.
+
+### The model's cores never started on a fitted set (model/core.py)
+The amplitude equation took its limiting from M1's fitted cubic, whose a3 came out positive on the
+current-fed core, so the amplitude decayed and div never toggled. Fix: the amplitude grows at M1's
+small-signal rate against the coil's loss and settles at the swing measured on the transistors.
