@@ -377,8 +377,8 @@ class Tuning:
 
 def tuning(setup, kv_span=None):
     """the bank search as the logic runs it (injection off, aimed by the configured pull offset), then
-    the window step on the vtune that tracking would settle to; kv and the corner's pull are measured
-    to find that vtune"""
+    the window step on the vtune that tracking would settle to, predicted from kv and the same offset;
+    the pull with the input 15% off nominal is measured and printed, not used"""
     tune = Tuning(setup)
     f_target = setup.spec["f_in"] / 2
     vdd = setup.spec["vdd"]
@@ -401,7 +401,9 @@ def tuning(setup, kv_span=None):
     steps = 0
     while True:
         chosen = tune.trial(code)
-        settled = settled_vtune(chosen["vd_rep"], chosen["f_a"] + pull, f_target, kv)
+        # the product knows the pull only as its configured offset, so the bench predicts the settled
+        # vtune with that offset too
+        settled = settled_vtune(chosen["vd_rep"], chosen["f_a"] + PULL_OFFSET_HZ, f_target, kv)
         step = window_step(code, settled, vdd, kv)
         if step == 0:
             break
@@ -416,7 +418,7 @@ def tuning(setup, kv_span=None):
         "window_steps": steps,
         "pull_hz": pull,
         "kv_hz_per_v": kv,
-        "detuning_hz": chosen["f_a"] + pull - f_target,
+        "detuning_hz": chosen["f_a"] + PULL_OFFSET_HZ - f_target,
         "vtune_settled": settled,
         "f_a": chosen["f_a"],
         "f_b": chosen["f_b"],
@@ -725,9 +727,10 @@ def model_params(setup, tune):
         "vtune_max_v": float(vdd),
         "kv_vtune_v": at,
         "kv_hz_per_v": kv,
-        # the pull from the switch's quadrature current alone leaves out the in-phase current's move
-        # of the pierce core's phase balance, so the tuning run's measured pull is taken
-        "pull_hz": tune["pull_hz"],
+        # the pull from the switch's quadrature current; the tuning run's figure, read with the input
+        # 15% off nominal, is printed beside it but reads 132 MHz at ff where the lock range's middle
+        # lies 50 MHz below the injection-off frequency (benches/lockrange.py)
+        "pull_hz": terms["pull_hz"],
         "pull_stop_hz": pull_stop,
         "lock_range_hz": terms["lock_range_hz"],
         "theta_mid_deg": math.degrees(terms["theta_mid_rad"]),
@@ -1068,9 +1071,19 @@ def main(argv=None):
         if read_order(data, s["vdd"], *LOCK_WINDOW) != leads:
             raise BenchError("the cores' lock state changed after the probe run")
         figures = measure_loop(data, s["vdd"], s["f_in"])
-        sign, move = tune_direction(waves.vector(data, "time"), waves.vector(data, "v(vtune)"),
-                                    tune["kv_hz_per_v"], tune["detuning_hz"])
-        figures["tune_sign"] = sign
+        # zero detuning is the lock range's middle, which the model's fit places; where the model is
+        # missing or the preset lies too near the middle to show a direction, tune_sign is left out
+        try:
+            if params is None:
+                raise BenchError("the model was not fitted, so the lock range's middle is not known")
+            detuning = tune["f_a"] + params["pull_hz"] - s["f_in"] / 2
+            print(f"detuning_model_mhz = {detuning / 1e6:.3f}")
+            sign, move = tune_direction(waves.vector(data, "time"), waves.vector(data, "v(vtune)"),
+                                        tune["kv_hz_per_v"], detuning)
+            figures["tune_sign"] = sign
+            figures["vtune_move_mv"] = move * 1e3
+        except BenchError as error:
+            print(f"tune_sign: not read: {error}")
         # the comparison with the model must not void the transistor figures: where it cannot be made,
         # its reason is printed and its two figures are left out, so those rows read unmet
         try:
@@ -1079,7 +1092,6 @@ def main(argv=None):
             figures.update(agreement(params, code, swap, data, s["f_in"]))
         except (BenchError, waves.WaveError) as error:
             print(f"agreement: not compared: {error}")
-        figures["vtune_move_mv"] = move * 1e3
         figures["loop_cpu_min"] = cpu / 60
         figures["transistors"] = count_transistors(setup.netlist + "\n" + setup.top, "malquad_top")
         for name, value in figures.items():

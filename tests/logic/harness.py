@@ -24,6 +24,9 @@ REFCLK_NS = 10
 STEP_NS = 2
 CMP_DELAY_NS = 2
 
+# the PULL register's reset value, the configured pull offset in counts
+PULL_RESET = -2
+
 # registers
 CTRL, TARGET, PULL, WAIT, DECIDE, CONFIG, STATUS, CODES, COUNT, TIME = range(0, 0x28, 4)
 

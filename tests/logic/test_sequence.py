@@ -3,7 +3,7 @@ import copy
 import cocotb
 from cocotb.triggers import RisingEdge, Timer
 
-from harness import (CAUSE_BAD_WRITE, CAUSE_NO_INPUT, CAUSE_RANGE, CAUSE_TRIM_END, CAUSE_WINDOW, CODES,
+from harness import (PULL_RESET, CAUSE_BAD_WRITE, CAUSE_NO_INPUT, CAUSE_RANGE, CAUSE_TRIM_END, CAUSE_WINDOW, CODES,
                      CONFIG, DECIDE, FLIPPED_BIT, LOCK_BIT, PULL, S_COUNT, S_DUTY_I, S_FAIL, S_INJECT,
                      S_LOCKED, S_ORDER, S_STEP, S_TAP_HIGH, STATUS, TARGET, Bench, DeadDivider, Plant,
                      bank_shifted, counts, get_ns, i_leads_q, load_params, target_counts)
@@ -229,7 +229,7 @@ async def fail_window(dut):
 
 def aimed(params, code, offset_counts):
     """params with the bank moved so that code counts offset_counts away from the aim"""
-    aim = target_counts(params, 4e9) - 5
+    aim = target_counts(params, 4e9) - PULL_RESET
     shift = (aim + offset_counts) / counts(params, 1.0) - params["bank_hz"][code]
     return bank_shifted(params, shift)
 
