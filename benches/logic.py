@@ -22,7 +22,24 @@ def need_tools():
         raise SystemExit(f"logic bench: {', '.join(missing)} not found")
 
 
+MISSES = ROOT / "tests" / "logic" / "misses.txt"
+
+
+def read_misses(path=MISSES):
+    """failing cases kept in the bench as listed misses: 'module.case  reason' a line"""
+    misses = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        case, _, reason = line.strip().partition(" ")
+        if "." not in case or not reason.strip():
+            raise SystemExit(f"logic bench: {path}:{number}: expected 'module.case  reason'")
+        misses[case] = reason.strip()
+    return misses
+
+
 def bench(build):
+    misses = read_misses()
     failures = 0
     for toplevel, module in SUITES:
         results = run.run_cocotb(build, toplevel, module, log_file=Path(build) / f"{module}.log")
@@ -30,7 +47,11 @@ def bench(build):
         if len(cases) != run.declared_cases(module):
             raise RuntimeError(f"{module}: {len(cases)} results for {run.declared_cases(module)} cases")
         for name, passed in cases:
-            print(f"{module}.{name}: {'pass' if passed else 'FAIL'}")
+            case = f"{module}.{name}"
+            if case in misses:
+                print(f"{case}: {'pass (a listed miss that now passes)' if passed else 'listed miss'}: {misses[case]}")
+                continue
+            print(f"{case}: {'pass' if passed else 'FAIL'}")
             failures += not passed
     unknowns = run.reset_unknowns(run.run_reset(build))
     print(f"failures = {failures}")

@@ -178,3 +178,13 @@ def test_lock_missing_parameter_file(tmp_path):
     with pytest.raises(SystemExit) as stop:
         logic.lock(tmp_path, tmp_path / "absent.json", 4e9, tmp_path / "lock.json")
     assert stop.value.code not in (0, None)
+
+
+def test_misses_are_read_and_garbled_lines_fail(tmp_path):
+    good = tmp_path / "m.txt"
+    good.write_text("# note\ntest_sequence.fail_window  no step on the fit\n")
+    assert logic.read_misses(good) == {"test_sequence.fail_window": "no step on the fit"}
+    bad = tmp_path / "b.txt"
+    bad.write_text("fail_window\n")
+    with pytest.raises(SystemExit):
+        logic.read_misses(bad)

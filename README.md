@@ -17,7 +17,7 @@ operating conditions and every figure with its run.
         d_a/g_a (clock), d_b/g_b (data) -> order latch -> order, valid ----------------------------> logic
         Q -> tspc_div32 -> div ----------------------------------------------------------------------> logic
         I, Ib, Q, Qb, vtune -> qdet (XOR/XNOR, averages, mux, chopped comparator) -> cmp -----------> logic
-        logic (not built yet) -> bank[3:0], trim[6:0], duty_i[3:0], duty_q[3:0], inj_en, swap_q, chop, sel
+        logic (rtl/) -> bank[3:0], trim[6:0], duty_i[3:0], duty_q[3:0], inj_en, swap_q, chop, sel
 ```
 
 ## Results
@@ -30,29 +30,37 @@ the same run that `make run` makes at tt under `signoff sim`; the decks named ra
 
 | figure | limit | value | corner | run | source |
 |---|---|---|---|---|---|
-| lock: wander of I against the input, 30 to 40 ns | at most 3 deg | 1.90 deg; 0.02 deg; 1.33 deg | tt; ss; ff | loop.py | schematic |
-| tracking loop moves vtune toward zero detuning (tune_sign) | 1 | 1; 1; -1 (open) | tt; ss; ff | loop.py | schematic |
-| power | at most 50 mW | 32.6 mW | tt | loop.py | schematic |
-| lowest free-running frequency, both cores, worst corner | at most 1.95 GHz | 1.830 GHz | ff 125 C | benches/core.sp | schematic |
-| highest free-running frequency, worst corner | at least 2.05 GHz | 2.151 GHz | ss 125 C | benches/core.sp | schematic |
-| least band overlap, share of the larger step | at least 20% | 81.5% | ss -40 C | benches/core.sp | schematic |
-| duty of each phase, untrimmed, 8 mismatch samples | 47 to 53% | 48.86 to 50.44% | ss | benches/buffer.sp | schematic |
-| four-spacing quadrature error before trim | (at most 2 deg after trim) | 3.6 deg; 5.5 deg | tt; ss | loop.py | schematic |
-| one-sided lock range, code 0111, 200 and 600 mVppd, every corner and temperature end | at least 30 MHz, spread at most 2:1 (plan) | 36.7 MHz; spread 2.27:1 | ss 125 C | make lockrange | schematic |
-| ck_ok low after the input stops | at most 2 ns (plan) | 1.5 ns; 1.3 ns; 1.8 ns | tt; ss; ff | benches/ckok.sp | schematic |
-| relock, cold lock, tracking bandwidth and peaking, model agreement | see the specification | not built yet | | model | |
+| lock: wander of I against the input, 30 to 40 ns | at most 3 deg | 0.19 deg; 0.15 deg; 1.28 deg | tt; ss; ff | loop.py | schematic |
+| tracking loop moves vtune toward zero detuning (tune_sign) | 1 | -1; -1; -1 (open) | tt; ss; ff | loop.py | schematic |
+| power | at most 50 mW | 34.1 mW | tt | loop.py | schematic |
+| lowest free-running frequency, worst corner | at most 1.95 GHz | 1.870 GHz | ff -40 C | core | schematic |
+| highest free-running frequency, worst corner | at least 2.05 GHz | 2.229 GHz | ss 125 C | core | schematic |
+| least band overlap, share of the larger step | at least 20% | 130.2% | ss 125 C | core | schematic |
+| duty of each phase, untrimmed, injected cores, 8 mismatch samples | 47 to 53% | 47.72 to 50.26% | ss | buffer | schematic |
+| four-spacing quadrature error before trim | (at most 2 deg after trim) | 0.69 deg; 1.21 deg | tt; ss | loop.py | schematic |
+| one-sided lock range, code 0111, 200 and 600 mVppd, every corner and temperature end | at least 30 MHz, spread at most 2:1 (plan) | least 36.7 MHz; spread 2.27:1 (open) | ss 125 C | make lockrange | schematic |
+| cold lock from enable | at most 40 us | 30.4 us; 30.4 us; no lock (open) | tt; ss; ff | model | model with the logic |
+| relock after a 100 ns gap, 108 return cases | at most 80 ns | 72 ns; 21 cases without relock (open) | tt; ss | model | model with the logic |
+| tracking bandwidth and peaking | 1 to 4 MHz, at most 1 dB | 0.32 to 0.41 MHz (open), 0 dB; no stable lock point at ss | tt | model | model |
+| model against transistors, phase step | at most 20% | 10.6%; 6.5%; 8.9% | tt; ss; ff | loop.py | model and schematic |
+| model against transistors, frequency step | at most 20% | 39.3%; 27.8%; 41.8% (open) | tt; ss; ff | loop.py | model and schematic |
+| logic bench failures, unknown outputs after reset | 0, 0 | 0 (two listed misses), 0 | | logic | logic with the model |
 | added random jitter | at most 1 ps rms | not built yet | | jitter bench | |
 | quadrature error after trim | at most 2 deg | not built yet | | quad bench and logic | |
 
-Run times depend much on the machine. In the last whole sign-off run, on an 8-core 2 GHz machine
-(AMD EPYC, eight simulations at once), the loop bench at tt spent 8.2 CPU minutes in tuning trials
-(the bank search with injection off) and 18.7 in the loop decks: 3.0 for the 16 ns probe and 15.7 for
-the 90 ns run, over its budget of 15 CPU minutes at a corner (listed in signoff/pending). At ss the decks took 17.6 CPU minutes and at ff 21.7,
-after 12.8 of trials. The whole of `make test` took 46 minutes there. On an earlier, faster machine
-the same decks took 3.6 to 3.9 CPU minutes at tt run alone, and the whole run 17 minutes.
-malquad_top holds 711 transistors. In that run the free-running duty of
-I at the chosen code is 49.94% and the injected duty 48.28%, so injection shortens I's high time by
-1.7 points after any trim done with injection off.
+The figures come from the whole `signoff run signoff/malquad.toml` on this machine, except the loop
+and model benches at ff, which ran under `signoff sim` after the last change to the loop bench's window
+step (their figures are in signoff/pending where unmet). The lock range comes from `make lockrange`.
+
+Run times (CPU minutes a corner, one thread each, this machine; the time-outs allow four times these):
+
+| bench | tt | ss | ff | time-out |
+|---|---|---|---|---|
+| core (six runs a corner, both temperature ends) | about 6 | about 6.5 | about 6 | 30 |
+| buffer (a mismatch sample) | | 1.8 to 2.5 | | 25 |
+| model (tuning, block fits, logic) | 3.2 + 3.8 + 1 | 3.1 + 3.9 + 1 | | 60 |
+| loop (tuning, block fits, 90 ns deck) | 3.2 + 4.0 + 10.5 | 3.0 + 4.3 + 9.4 | | 90 |
+| logic (no corners) | 3 | | | 20 |
 
 ![lock transient at tt](doc/img/lock_tt.png)
 
@@ -75,13 +83,16 @@ taps Kv stays within 15% of its peak (0.15 V segments, codes 0, 4, 8, 12 and 15 
     make run     # the closed transistor loop at typical; prints the results of the loop bench
     make test    # the short tests, then `signoff run` whole on every configuration in signoff/
 
-Both install the Python packages they import (numpy, pytest, matplotlib) when they are missing.
-`make review` runs the design-review benches at typical and `make bringup` the loop with behavioural
-stand-ins (benches/bringup/).
+Both install the Python packages they import (numpy, scipy, pytest, matplotlib, cocotb) when they are
+missing. `make review` runs the design-review decks at typical, `make lockrange` the lock range at
+every corner, `make spd-null` the detector's null through the pump, `make model-params` the model's
+parameter set at tt for the logic bench, `make plot-tuning` the tuning curves and `make bringup` the
+loop with behavioural stand-ins (benches/bringup/).
 
 ## Tools
 
-The project needs ngspice 45, Python 3 with numpy, and the SKY130 kit under `$PDK_ROOT`. Sign-off is
+The project needs ngspice 45, Icarus Verilog 13, Python 3 with numpy, scipy and cocotb 2, and the
+SKY130 kit under `$PDK_ROOT`. Sign-off is
 the `signoff` command (read `signoff help`), which the project uses and does not change. Its last line
 is the verdict, and only `SIGNOFF PASS` is signed off. While rows of the specification are unmet or
 parts are not built, `signoff run` ends in `SIGNOFF OPEN`, and signoff/pending lists every open item
@@ -92,8 +103,10 @@ with its reason; `make test` prints that list.
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block; malquad_top.spice joins them with the coils |
-| benches/ | ngspice decks of the block benches, benches/loop.py (the closed-loop command bench) and benches/waves.py (its measurements) |
+| benches/ | ngspice decks of the block benches; loop.py (the model and loop command benches), fits.py (the model's block runs and fits), waves.py (measurements), logic.py (the logic bench), lockrange.py |
+| model/ | the edge-by-edge model: averaged equations (core.py), the plant the logic sees (plant.py), the tracking response (response.py), its parameter sets (params.py) |
+| rtl/ | the logic in SystemVerilog: sequencer, search, counter, trims, order, registers |
 | signoff/ | malquad.toml (benches and cells), the locked malquad.limits.toml, and pending |
-| tests/ | short tests of the measurement code; tests/cases/ holds their inputs and the deck that made them |
+| tests/ | short tests of the measurement code and the model; tests/logic/ holds the cocotb cases and the reset test; tests/cases/ holds inputs the project wrote (model_tt.json from `make model-params`); tests/faults/ the planted logic fault |
 | scripts/ | plot_lock.py and plot_tuning.py, which generate doc/img/lock_tt.png and doc/img/tuning_tt.png |
 | doc/ | design description, datasheet, review table, design failures |

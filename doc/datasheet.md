@@ -1,10 +1,10 @@
 # Malquad datasheet
 
 Malquad divides a forwarded 3.9 to 4.1 GHz clock by 2 in two injection-locked Pierce cores and delivers
-four rail-to-rail phases I, Q, Ib and Qb at 1.95 to 2.05 GHz. This sheet covers the first cut: every
-block is transistors on SKY130 and simulated as a schematic with junction areas and estimated wire
-loads. Nothing is extracted yet, the logic and the model are not built, and figures that need them
-are listed as open.
+four rail-to-rail phases I, Q, Ib and Qb at 1.95 to 2.05 GHz. Every block is transistors on SKY130,
+simulated as a schematic with junction areas and estimated wire loads; nothing is extracted yet. The
+logic is SystemVerilog, closed in its bench around the edge-by-edge model, whose coefficients are fitted
+to block runs at each corner. Figures not met are listed in signoff/pending.
 
 ## Operating conditions
 
@@ -14,7 +14,7 @@ are listed as open.
 | temperature | -40 to 125 C |
 | input | 3.9 to 4.1 GHz sine, 200 to 600 mVppd from a 100 ohm differential source, 0.9 V common mode; on-chip 100 ohm termination |
 | outputs | I, Ib, Q, Qb, CMOS, each into 50 fF |
-| reference | 100 MHz REFCLK for the logic (not built yet) |
+| reference | 100 MHz REFCLK for the logic |
 
 ## Ports of malquad_top
 
@@ -39,28 +39,36 @@ are listed as open.
 
 ## Performance
 
-Figures from `signoff run signoff/malquad.toml` (benches core, buffer and loop, the latter being
-benches/loop.py) and from the block decks named, all on the schematic.
+Figures from the whole `signoff run signoff/malquad.toml` on this machine (benches core, buffer, model,
+loop and logic), all on the schematic unless marked model; the ff loop and model runs ran under
+`signoff sim` after the loop bench's last change.
 
 | row | limit | tt | ss (1.71 V, 125 C) | ff (1.89 V, -40 C) | bench |
 |---|---|---|---|---|---|
-| lowest free-running frequency (-40 / 125 C) | at most 1.95 GHz | 1.745 / 1.752 GHz | 1.673 / 1.680 GHz | 1.827 / 1.830 GHz | core |
-| highest free-running frequency (-40 / 125 C) | at least 2.05 GHz | 2.251 / 2.247 GHz | 2.156 / 2.151 GHz | 2.351 / 2.348 GHz | core |
-| least band overlap (-40 / 125 C) | at least 20% | 133.5 / 134.3% | 81.5 / 82.6% | 190.0 / 191.6% | core |
-| a code's drift at the preset, -40 to 125 C | (within the span) | -4.2 to +5.4 MHz | -4.4 to +6.4 MHz | -3.2 to +2.1 MHz | core |
-| duty, untrimmed, 8 mismatch samples, injected cores at 200 and 600 mVppd | 47 to 53% | | 48.44 to 50.40% | | buffer |
-| lock wander, 30 to 40 ns | at most 3 deg | 1.90 deg | 0.02 deg | 1.33 deg | loop |
-| tune_sign | 1 | 1 | 1 | -1 (open) | loop |
-| power | at most 50 mW | 32.6 mW | 29.1 mW | 37.0 mW | loop |
-| quadrature error before trim | (2 deg after trim) | 3.6 deg | 5.5 deg | 2.5 deg | loop |
-| input frequency of the loop deck | | 4.0 GHz | 4.1 GHz | 3.9 GHz | loop |
-| bank code chosen with injection off | | 6 | 2 | 15 | loop |
+| lowest free-running frequency, both temperature ends | at most 1.95 GHz | | | 1.870 GHz (worst, -40 C) | core |
+| highest free-running frequency, both temperature ends | at least 2.05 GHz | | 2.229 GHz (worst, 125 C) | | core |
+| least band overlap | at least 20% | | 130.2% (worst, 125 C) | | core |
+| duty, untrimmed, injected cores, 8 mismatch samples | 47 to 53% | | 47.72 to 50.26% | | buffer |
+| lock wander, 30 to 40 ns | at most 3 deg | 0.19 deg | 0.15 deg | 1.28 deg | loop |
+| tune_sign | 1 | -1 (open) | -1 (open) | -1 (open) | loop |
+| power | at most 50 mW | 34.1 mW | 30.2 mW | 38.8 mW | loop |
+| quadrature error before trim | (2 deg after trim) | 0.69 deg | 1.21 deg | | loop |
+| bank code the product's search keeps | | 7 | 3 | 13 | loop |
+| model against transistors, phase step | at most 20% | 10.6% | 6.5% | 8.9% | loop |
+| model against transistors, frequency step | at most 20% | 39.3% (open) | 27.8% (open) | 41.8% (open) | loop |
+| cold lock (model with the logic) | at most 40 us | 30.4 us | 30.4 us | no lock (open) | model |
+| relock, 108 return cases (model with the logic) | at most 80 ns | 72 ns | 21 cases without relock (open) | not run | model |
+| tracking bandwidth (model) | 1 to 4 MHz | 0.32 to 0.41 MHz (open) | no stable lock point | no stable lock point | model |
+| tracking peaking (model) | at most 1 dB | 0 dB | | | model |
+| logic bench failures, reset unknowns | 0, 0 | 0 (two listed misses), 0 | | | logic |
 
-The loop bench measures the injection's pull on the free-running frequency, with the input running
-15% above its nominal frequency, at 31.2 MHz tt, 14.8 MHz ss and 91.6 MHz ff; at ff it picks code 15,
-the bank's end.
-The rows quadrature after trim, relock, cold lock, tracking bandwidth and peaking, jitter, model
-agreement and the logic's bench and flow are not built yet; signoff/pending lists them.
+The common varactor span against its need (half the largest step beside a chosen code plus one code's
+drift from -40 to 125 C), from the core bench: tt 41.1 / 41.0 MHz up / down against 19.7, ss 33.8 / 37.3
+against 22.0, ff 44.7 / 42.1 against 17.7 (125 C; the -40 C figures are alike). Kv at the preset is -72,
+-68 and -76 MHz/V. The core-plus-detector null closed through the pump is -3.1 ps and -4.2 ps at tt at
+vtune 0.45 and 1.35 V (make spd-null); ss and ff did not run to their end. The configured pull offset is
+-2 counts (-12.5 MHz), from the lock range's middle less the injection-off frequency at tt, -11.1 MHz
+(make lockrange).
 
 ## Blocks
 
