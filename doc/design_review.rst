@@ -23,13 +23,13 @@ row says model. Items not built or not met are also in signoff/pending.
      - serious
      - count div in a counter clocked by div, inside a 512-cycle window crossing in through two flops, the count handed back by handshake
      - logic bench: known-answer counts at 1.95 and 2.05 GHz and at both bank ends
-     - not built yet (logic); listed in signoff/pending
+     - met: known_answer_counts passes at 1.95 and 2.05 GHz and both bank ends (logic bench, cocotb on Icarus)
    * - R2
      - the SPD clocked by I carries cml2cmos's 80 to 120 ps, which moves 25 to 50 ps over corners against +-8 ps; core A parks at 60 to 95% of its lock range
      - serious
      - clock the hold from a CML slicer on the tanks; rx through a matched replica stage
      - benches/spd.sp (phase offset at tt, ss, ff); benches/spd_null.sp, make spd-null (closed through the pump)
-     - open: the phase offset moves 94 ps over corners with the first cut's CMOS clock converter (benches/spd.sp); spd_null.sp has not run to its end; listed as spd_null
+     - the hold is steered at CML level (R19): the sampling lag spreads 6.5 ps over tt, ss, ff (benches/spd.sp, ideal-source tanks); closed through the pump the null is -3.1 and -4.2 ps at tt at both vtune ends (make spd-null); ss and ff not run to their end (spd_null, open)
    * - R3
      - a 4-trial search leaves a step plus a count on one side, more than the varactor span and the lock range at ss
      - serious
@@ -41,7 +41,7 @@ row says model. Items not built or not met are also in signoff/pending.
      - serious
      - varactor in slices on a ladder; pump gain set from the measured Kv and lock range; C1 then an R2-C2 ripple pole, no zero
      - model bench: bandwidth and peaking at both span ends and both end bands, every corner
-     - open: Kv within 15% only from 0.55 to 1.25 V (benches/core.sp, tt); model not built
+     - Kv within 15% of its peak from 0.30 to 1.50 V (benches/tuning.sp, tt); the model prints bandwidth 0.32 to 0.41 MHz and 0 dB at tt and finds no stable lock point at ss and ff (tracking_gain, open)
    * - R5
      - a 5-bit trim needs a lock-range spread under 1.29:1, and core B carries the whole trim
      - serious
@@ -59,13 +59,13 @@ row says model. Items not built or not met are also in signoff/pending.
      - serious
      - fit at the oscillating operating point; the measured injected current; agreement windows defined
      - model bench prints its lock range beside the transistor figure; loop bench agree_phase and agree_freq
-     - not built yet (model bench)
+     - built: the model bench prints its lock range (89.3 MHz tt, 50.0 ss) beside the transistor figures of make lockrange (57.8, 37.8); agree_phase met at tt, ss, ff (10.6, 6.5, 8.9%), agree_freq missed (39.3, 27.8, 41.8%) (model_lock_range, open)
    * - R8
      - the pump keeps pumping through a clock gap, and restart waits as long again: relock 85 to 150 ns
      - serious
      - missing-edge ck_ok within 2 ns freezes the SPD and pump in the analog domain; injection that keeps the core's DC point
      - benches/ckok.sp (latency); model relock with the input stopped high, low and idle
-     - ck_ok falls within 1.8 ns at tt, ss, ff (benches/ckok.sp); model relock not built
+     - ck_ok falls within 1.8 ns at tt, ss, ff (benches/ckok.sp); model relock with the input stopped high, low and idle: 72 ns at tt over 108 cases, 21 cases without relock at ss (relock, open)
    * - R9
      - Q to Ib is 90 deg plus 360 deg times the duty error; the XOR detector cannot see a duty error common to I and Q
      - serious
@@ -83,7 +83,7 @@ row says model. Items not built or not met are also in signoff/pending.
      - lesser
      - lock = ck_ok, order valid and stable, count within one
      - logic bench
-     - not built yet (logic)
+     - met: the lock detector needs ck_ok, a valid and stable order and the count within one (logic bench)
    * - R12
      - the back-to-back pairs' middle nodes carry about 9% of Vd, so a shared vtune couples the cores at 90 deg
      - lesser
@@ -149,49 +149,49 @@ row says model. Items not built or not met are also in signoff/pending.
      - serious
      - SAR only at cold start; background trims step one LSB from the retained codes
      - logic bench (relock case); model relock with the trims running
-     - rule in doc/design.md; logic and model not built
+     - built: background trims step one LSB from the retained codes (relock_flips_one_core, logic bench)
    * - S3
      - a relock sweep from one nominal core never flips one core alone
      - serious
      - sweep A's and B's return phases independently, with order, synchroniser and swap
      - model relock sweep, which counts the cases that flip one core
-     - rule in doc/design.md; model not built
+     - built: the model's relock sweep takes A's and B's return phases independently (36 pairs at three stop levels); flip cases relock in 62 to 72 ns at tt
    * - S4
      - two chopped one-bit decisions leave an error up to the comparator's offset
      - serious
      - one SAR in each chop state, the mean of the two codes applied
      - logic bench; quad bench with the transistor comparator
-     - rule in doc/design.md; logic not built
+     - built: one SAR in each chop state, the mean applied (logic bench); the quad bench on the transistor comparator not built
    * - C1
      - the pump's offset (15 and 42 mV at its input) parks the cores at 23 to 80% of the lock range before any null error
      - serious
      - a gain of about 5 after the hold; the pump's offset chopped or auto-zeroed
      - make spd-null closed through the pump at both vtune ends
-     - open: no gain after the hold, pump offset not chopped (spd_null, tracking_gain)
+     - built: a gain stage of about 5 after the hold and a chopped pump; the residual offset is 0.67 uA at tt mid-range and 10.9% of the lock range at ss upper tap (pump_offset_ss, open)
    * - C2
      - the tracking bandwidth is a tenth of the row: about 0.03 MHz in the loop
      - serious
      - C1 near 5 pF from the measured Kv and lock range; gm following 1/(lock range)
      - model bench bandwidth and peaking at every corner, with gains from the detector and pump bench
-     - open (tracking_gain); model not built
+     - open: the cores' tuning slices add about 20 pF to C1, so the model reads 0.32 to 0.41 MHz at tt (tracking_gain)
    * - C3
      - a relock that flips one core runs the pump on a shifted null until swap_q follows, up to 45 ns
      - serious
      - B's sign from the order latch at CML level; the pump runs only on ck_ok and valid
      - model relock sweep; a transistor run of the flipped case
-     - open: B's sign still follows swap_q
+     - built: B's sign from the order latch's CML pair, 0.42 ns after a flip (benches/order.sp); the pump runs on ck_ok and valid; the swing at ss is short (order_swing_ss, open)
    * - C4
      - a bank step detunes both cores by 26 to 31 MHz at once; they slip and return in random states
      - serious
      - freeze the pump, preset vtune and C1, step the bank, run pull-in, order and swap again
      - model window-step case at ss 125 C, 4.1 GHz; logic bench (order of the steps)
-     - the loop bench takes the window step by the product's rule; the step's preset and pull-in are not run on transistors; model case and logic not built
+     - the logic takes the step with preset, pull-in and order again; its two cases are listed misses on the tt fit, where tracking does not carry vtune past a tap (logic_misses, open)
    * - C5
      - the window leaves no room for drift after calibration: 9 MHz uncorrected at the rail
      - serious
      - the common span covers a largest step plus the drift on each side
      - core bench prints the span against that need; model temperature ramp after a calibration at a tap
-     - open: least span 17.4 MHz either side at ss against about 27 MHz
+     - met: the span exceeds its need by 11.7 MHz or more at every corner (core bench); model temperature ramp not built
    * - C6
      - the slicer follows B at a weight of about 0.93, so the untrimmed error moves the null by 7 ps at ss
      - lesser
@@ -209,4 +209,4 @@ row says model. Items not built or not met are also in signoff/pending.
      - lesser
      - count the end code where the last bracket touches it
      - logic bench known-answer counts at both bank ends
-     - not built yet (logic); the loop bench's search counts an end code where the last bracket touches it
+     - met: search_counts_bank_end and search_keeps_nearer_code pass (logic bench); the planted farther-code fault makes them fail

@@ -344,13 +344,16 @@ Open: the sample's gain in the loop and a zero-detuning reference that is the lo
 
 ## Model and its fits (model/, benches/fits.py)
 
-### The switch's quadrature current gave a tenth of the pull (benches/fits.py)
-The pull taken from the injection device's quadrature current across forced tanks read 3.7 MHz at tt,
-where the tuning run measures 40.7 MHz and the closed loop settles as that figure predicts. The
-device's in-phase current, about 10 mA at the tank's swing, moves the Pierce core's phase balance and
-so its frequency, which a parallel-tank reading of the quadrature current leaves out. Fix: the model
-takes the pull from the tuning run (injection running far from lock against injection off) and prints
-the fit's figure beside it.
+### No measured pull matched the lock range's middle (benches/fits.py, benches/loop.py)
+On the first cut the pull from the switch's quadrature current read 3.7 MHz at tt, the tuning run's
+(injection running 15% off nominal) 40.7 MHz, and the lock range's middle 23.3 MHz. With the
+replica-biased switch they read 4.2, 26.1 and -11.1 MHz at tt, and at ff the tuning run read 132 MHz
+where the middle lies 50 MHz below the injection-off frequency; the loop bench then predicted a window
+step off the bank's end and stopped. The switch's in-phase current moves the Pierce core's phase
+balance, which neither reading captures. Fix: the loop bench predicts its window step from the
+configured offset, as the product knows the pull only that way; the model takes the switch fit's pull,
+nearest the middle at tt, and tune_sign reads against it. Open: a pull the model can take from one
+short run (model_lock_range in signoff/pending).
 
 ### The pump's current had not settled in a 4 ns run (benches/fits.py)
 The first detector-and-pump deck read the pump's output current after 2 ns: 0.15 uA peak with a common
