@@ -1,8 +1,10 @@
 order bench: i/q order and valid, core b lagging core a by 90, -90, 75 and 105 deg; latency of the cml pair after a flip of b
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/order.spice
+.include ../cells/spd.spice
 
 .param vdd=1.8
+.temp 27
 .param fo=2e9 lag=90 tflip=1
 * b lags a by lag degrees; each sine starts at its own zero crossing
 .param tdb='lag/360/fo+(lag<0)*1/fo'
@@ -19,9 +21,16 @@ rga sga g_a 100
 rdb sdb d_b 100
 rgb sgb g_b 100
 xdut d_a g_a d_b g_b en ib order valid ord_p ord_n VDD VSS order
-* the spd slicer's steering gates on the cml pair
-xlp ord_p VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
-xln ord_n VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+* load: the spd, whose slicer steers b's sign with the cml pair, on the same cores and a cml-like rx
+.param rxcm='vdd-0.19'
+brp rsp 0 v='rxcm+0.19*sin(4*pi*fo*time)'
+brn rsn 0 v='rxcm-0.19*sin(4*pi*fo*time)'
+rrp rsp rx_p 100
+rrn rsn rx_n 100
+* on a supply of its own, so idd is the latch's
+vdds VDDS 0 {vdd}
+ibspd VDDS ibs 50u
+xspd rx_p rx_n d_a g_a d_b g_b ord_p ord_n en ibs vs_p vs_n VDDS VSS spd
 vss VSS 0 0
 
 .options method=trap
@@ -46,6 +55,14 @@ foreach lg 90 -90 75 105
   let bo = vo gt vsup/2
   let bv = vv gt vsup/2
   let ripple = vomax - vomin
+  * order high unless b leads a; valid in every case
+  let bexp = 1
+  if k = 1
+    let bexp = 0
+  end
+  if bo ne bexp | bv ne 1
+    let fail = fail + 1
+  end
   if k = 0
     echo "order_lead = $&bo"
     echo "valid_lead = $&bv"
@@ -75,7 +92,8 @@ let tl = -1
 meas tran vd0 avg vd from=5n to=6n
 meas tran vd1 avg vd from=11n to=12n
 meas tran tl when vd=0 cross=1 td=6n
-if tl < 0 | vd0 < 0.2 | vd1 > -0.2
+* the spd's sign pair needs 0.4 V to steer whole
+if tl < 0 | vd0 < 0.4 | vd1 > -0.4
   let fail = fail + 1
 end
 let lat_ns = (tl - 6e-9)*1e9
@@ -88,5 +106,8 @@ let pw = idd*v(VDD)*1e-3
 echo "idd_ua = $&idd"
 echo "power_mw = $&pw"
 echo "fail = $&fail"
+if fail > 0
+  quit 1
+end
 .endc
 .end
