@@ -80,14 +80,43 @@ xrs5g s5g vt VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5
 xv5d s5d t8 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=56
 xv5g s5g t8 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=56
 
-* quadrature trim, wells on 0.6 v so vq = 0.9 v sits mid-slope, about 17 mhz/v
+* quadrature trim: four slices whose c-v steps sit at vq near 0.35, 0.65, 1.25 and 1.55 v, either
+* side of the dac's 0.45 to 1.35 v, so the step is finest about mid-scale, where a trim lands at the
+* least lock range, and coarser toward the ends, which only the larger lock ranges need
+* 5 kohm and 0.8 pf keep 2 ghz off the dac
 xrq vq vqf VSS sky130_fd_pr__res_high_po_0p35 l=5.5
 xcqv vqf VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xcqd d qd sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcqg g qg sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xrqd qd vqf VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5
-xrqg qg vqf VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5
-xvqd qd t4 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=24
-xvqg qg t4 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=24
+* 0.4 pf couplings, three to five times a slice's cmax, so the varactor sees most of the swing
+xcq0d d q0d sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcq0g g q0g sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcq1d d q1d sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcq1g g q1g sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcq2d d q2d sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcq2g g q2g sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcq3d d q3d sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcq3g g q3g sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* 20 kohm feeds, far above a slice's reactance at 2 ghz
+xrq0d q0d vqf VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5
+xrq0g q0g vqf VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5
+xrq1d q1d vqf VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5
+xrq1g q1g vqf VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5
+xrq2d q2d vqf VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5
+xrq2g q2g vqf VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5
+xrq3d q3d vqf VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5
+xrq3g q3g vqf VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5
+* half-micron fingers: cmax/cmin 4.4 against 3.1 at 0.25, so less fixed capacitance for the span,
+* at a q that still costs the tank under 2% of its swing
+* well on vss, step 0.55 v below mid; the largest, since the ss shift carries it to the span's end
+xvq0d q0d VSS VSS sky130_fd_pr__cap_var_lvt w=2 l=0.5 vm=14
+xvq0g q0g VSS VSS sky130_fd_pr__cap_var_lvt w=2 l=0.5 vm=14
+* well on 0.3 v, step 0.25 v below mid
+xvq1d q1d t2 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.5 vm=11
+xvq1g q1g t2 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.5 vm=11
+* well on 0.9 v, step 0.35 v above mid; smaller, since the ff shift brings it toward mid
+xvq2d q2d t6 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.5 vm=9
+xvq2g q2g t6 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.5 vm=9
+* well on 1.2 v, step 0.65 v above mid
+xvq3d q3d t8 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.5 vm=11
+xvq3g q3g t8 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.5 vm=11
 
 .ends pierce_core
