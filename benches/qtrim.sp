@@ -7,6 +7,7 @@ quadrature trim span and LSB in output degrees, qtrim_dac on free-running cores
 .include ../cells/inj_gm.spice
 
 .param vdd=1.8
+.temp 27
 vsupply VDD 0 {vdd}
 
 * one dac at a fixed code driving two free-running cores, a on vq_p and b on vq_n, wired as in
@@ -38,25 +39,43 @@ ikicka da VSS pulse(0 2m 0 10p 10p 150p 1)
 ikickb db VSS pulse(0 2m 0 10p 10p 150p 1)
 .ends trim_pair
 
-* both ends, mid-scale and its neighbours, at the bank codes that put the tanks nearest the top
-* and the bottom of the 1.95 to 2.05 GHz band; the corner is read from its supply (ss 1.71 V,
-* tt 1.8 V, ff 1.89 V)
-.param bank_top = {vdd < 1.75 ? 2 : (vdd < 1.85 ? 4 : 7)}
-.param bank_bottom = {vdd < 1.75 ? 5 : (vdd < 1.85 ? 7 : 11)}
+* both ends, mid-scale and its neighbours, and two pairs 19 to 26 codes each side of mid, where a
+* 7.3 degree error puts the trim at the least lock range; at the bank codes that put the tanks
+* nearest the top and the bottom of the 1.95 to 2.05 GHz band at mid-scale trim (ss 2040 and 1941,
+* tt 2050 and 1958, ff 2046 and 1945 MHz, with the kit's res/cap corner); the corner is read from
+* its supply (ss 1.71 V, tt 1.8 V, ff 1.89 V)
+.param bank_top = {vdd < 1.75 ? 2 : (vdd < 1.85 ? 4 : 8)}
+.param bank_bottom = {vdd < 1.75 ? 5 : (vdd < 1.85 ? 7 : 12)}
 xh0 dah0 gah0 dbh0 gbh0 VDD 0 trim_pair code=0 bank={bank_top}
 xh1 dah1 gah1 dbh1 gbh1 VDD 0 trim_pair code=1 bank={bank_top}
-xh2 dah2 gah2 dbh2 gbh2 VDD 0 trim_pair code=63 bank={bank_top}
-xh3 dah3 gah3 dbh3 gbh3 VDD 0 trim_pair code=64 bank={bank_top}
-xh4 dah4 gah4 dbh4 gbh4 VDD 0 trim_pair code=65 bank={bank_top}
-xh5 dah5 gah5 dbh5 gbh5 VDD 0 trim_pair code=126 bank={bank_top}
-xh6 dah6 gah6 dbh6 gbh6 VDD 0 trim_pair code=127 bank={bank_top}
+xh2 dah2 gah2 dbh2 gbh2 VDD 0 trim_pair code=38 bank={bank_top}
+xh3 dah3 gah3 dbh3 gbh3 VDD 0 trim_pair code=39 bank={bank_top}
+xh4 dah4 gah4 dbh4 gbh4 VDD 0 trim_pair code=44 bank={bank_top}
+xh5 dah5 gah5 dbh5 gbh5 VDD 0 trim_pair code=45 bank={bank_top}
+xh6 dah6 gah6 dbh6 gbh6 VDD 0 trim_pair code=63 bank={bank_top}
+xh7 dah7 gah7 dbh7 gbh7 VDD 0 trim_pair code=64 bank={bank_top}
+xh8 dah8 gah8 dbh8 gbh8 VDD 0 trim_pair code=65 bank={bank_top}
+xh9 dah9 gah9 dbh9 gbh9 VDD 0 trim_pair code=83 bank={bank_top}
+xh10 dah10 gah10 dbh10 gbh10 VDD 0 trim_pair code=84 bank={bank_top}
+xh11 dah11 gah11 dbh11 gbh11 VDD 0 trim_pair code=89 bank={bank_top}
+xh12 dah12 gah12 dbh12 gbh12 VDD 0 trim_pair code=90 bank={bank_top}
+xh13 dah13 gah13 dbh13 gbh13 VDD 0 trim_pair code=126 bank={bank_top}
+xh14 dah14 gah14 dbh14 gbh14 VDD 0 trim_pair code=127 bank={bank_top}
 xl0 dal0 gal0 dbl0 gbl0 VDD 0 trim_pair code=0 bank={bank_bottom}
 xl1 dal1 gal1 dbl1 gbl1 VDD 0 trim_pair code=1 bank={bank_bottom}
-xl2 dal2 gal2 dbl2 gbl2 VDD 0 trim_pair code=63 bank={bank_bottom}
-xl3 dal3 gal3 dbl3 gbl3 VDD 0 trim_pair code=64 bank={bank_bottom}
-xl4 dal4 gal4 dbl4 gbl4 VDD 0 trim_pair code=65 bank={bank_bottom}
-xl5 dal5 gal5 dbl5 gbl5 VDD 0 trim_pair code=126 bank={bank_bottom}
-xl6 dal6 gal6 dbl6 gbl6 VDD 0 trim_pair code=127 bank={bank_bottom}
+xl2 dal2 gal2 dbl2 gbl2 VDD 0 trim_pair code=38 bank={bank_bottom}
+xl3 dal3 gal3 dbl3 gbl3 VDD 0 trim_pair code=39 bank={bank_bottom}
+xl4 dal4 gal4 dbl4 gbl4 VDD 0 trim_pair code=44 bank={bank_bottom}
+xl5 dal5 gal5 dbl5 gbl5 VDD 0 trim_pair code=45 bank={bank_bottom}
+xl6 dal6 gal6 dbl6 gbl6 VDD 0 trim_pair code=63 bank={bank_bottom}
+xl7 dal7 gal7 dbl7 gbl7 VDD 0 trim_pair code=64 bank={bank_bottom}
+xl8 dal8 gal8 dbl8 gbl8 VDD 0 trim_pair code=65 bank={bank_bottom}
+xl9 dal9 gal9 dbl9 gbl9 VDD 0 trim_pair code=83 bank={bank_bottom}
+xl10 dal10 gal10 dbl10 gbl10 VDD 0 trim_pair code=84 bank={bank_bottom}
+xl11 dal11 gal11 dbl11 gbl11 VDD 0 trim_pair code=89 bank={bank_bottom}
+xl12 dal12 gal12 dbl12 gbl12 VDD 0 trim_pair code=90 bank={bank_bottom}
+xl13 dal13 gal13 dbl13 gbl13 VDD 0 trim_pair code=126 bank={bank_bottom}
+xl14 dal14 gal14 dbl14 gbl14 VDD 0 trim_pair code=127 bank={bank_bottom}
 
 * every tank at its oscillating mean, as in the core bench
 .ic v(dah0)=0.65 v(gah0)=0.65 v(dbh0)=0.65 v(gbh0)=0.65 v(dal0)=0.65 v(gal0)=0.65 v(dbl0)=0.65 v(gbl0)=0.65
@@ -66,6 +85,14 @@ xl6 dal6 gal6 dbl6 gbl6 VDD 0 trim_pair code=127 bank={bank_bottom}
 .ic v(dah4)=0.65 v(gah4)=0.65 v(dbh4)=0.65 v(gbh4)=0.65 v(dal4)=0.65 v(gal4)=0.65 v(dbl4)=0.65 v(gbl4)=0.65
 .ic v(dah5)=0.65 v(gah5)=0.65 v(dbh5)=0.65 v(gbh5)=0.65 v(dal5)=0.65 v(gal5)=0.65 v(dbl5)=0.65 v(gbl5)=0.65
 .ic v(dah6)=0.65 v(gah6)=0.65 v(dbh6)=0.65 v(gbh6)=0.65 v(dal6)=0.65 v(gal6)=0.65 v(dbl6)=0.65 v(gbl6)=0.65
+.ic v(dah7)=0.65 v(gah7)=0.65 v(dbh7)=0.65 v(gbh7)=0.65 v(dal7)=0.65 v(gal7)=0.65 v(dbl7)=0.65 v(gbl7)=0.65
+.ic v(dah8)=0.65 v(gah8)=0.65 v(dbh8)=0.65 v(gbh8)=0.65 v(dal8)=0.65 v(gal8)=0.65 v(dbl8)=0.65 v(gbl8)=0.65
+.ic v(dah9)=0.65 v(gah9)=0.65 v(dbh9)=0.65 v(gbh9)=0.65 v(dal9)=0.65 v(gal9)=0.65 v(dbl9)=0.65 v(gbl9)=0.65
+.ic v(dah10)=0.65 v(gah10)=0.65 v(dbh10)=0.65 v(gbh10)=0.65 v(dal10)=0.65 v(gal10)=0.65 v(dbl10)=0.65 v(gbl10)=0.65
+.ic v(dah11)=0.65 v(gah11)=0.65 v(dbh11)=0.65 v(gbh11)=0.65 v(dal11)=0.65 v(gal11)=0.65 v(dbl11)=0.65 v(gbl11)=0.65
+.ic v(dah12)=0.65 v(gah12)=0.65 v(dbh12)=0.65 v(gbh12)=0.65 v(dal12)=0.65 v(gal12)=0.65 v(dbl12)=0.65 v(gbl12)=0.65
+.ic v(dah13)=0.65 v(gah13)=0.65 v(dbh13)=0.65 v(gbh13)=0.65 v(dal13)=0.65 v(gal13)=0.65 v(dbl13)=0.65 v(gbl13)=0.65
+.ic v(dah14)=0.65 v(gah14)=0.65 v(dbh14)=0.65 v(gbh14)=0.65 v(dal14)=0.65 v(gal14)=0.65 v(dbl14)=0.65 v(gbl14)=0.65
 
 .options method=trap
 .control
@@ -77,34 +104,45 @@ option noopiter gminsteps=0
 tran 5p 9.5n 0 5p
 
 * the dacs' own outputs: lsb over the whole range, the mid-scale step and offset
-let difference = vector(7)
-foreach k 0 1 2 3 4 5 6
+let difference = vector(15)
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   let difference[$k] = v(xh{$k}.vq_p)[0] - v(xh{$k}.vq_n)[0]
 end
-let lsb_mv = 1000*(difference[6] - difference[0])/127
-let mid_step_mv = 1000*(difference[3] - difference[2])
-let mid_offset_mv = 1000*difference[3]
+let lsb_mv = 1000*(difference[14] - difference[0])/127
+let mid_step_mv = 1000*(difference[7] - difference[6])
+let mid_offset_mv = 1000*difference[7]
 echo "lsb_mv = $&lsb_mv"
 echo "mid_step_mv = $&mid_step_mv"
 echo "mid_offset_mv = $&mid_offset_mv"
 
 * frequency of each tank over 8 periods after 4 ns; detuning of a against b, from mid-scale
 let failed = 0
-let codes = vector(7)
+let codes = vector(15)
 let codes[0] = 0
 let codes[1] = 1
-let codes[2] = 63
-let codes[3] = 64
-let codes[4] = 65
-let codes[5] = 126
-let codes[6] = 127
+let codes[2] = 38
+let codes[3] = 39
+let codes[4] = 44
+let codes[5] = 45
+let codes[6] = 63
+let codes[7] = 64
+let codes[8] = 65
+let codes[9] = 83
+let codes[10] = 84
+let codes[11] = 89
+let codes[12] = 90
+let codes[13] = 126
+let codes[14] = 127
+* the worst untrimmed error with a third to spare, which the span must cover
+let span_target_deg = 7.3
 let span_deg = 90
 let lsb_deg = 0
+let lsb_in_span_deg = 0
 * h: the band's top, l: its bottom
 foreach bank h l
-  let fa = vector(7)
-  let fb = vector(7)
-  foreach k 0 1 2 3 4 5 6
+  let fa = vector(15)
+  let fb = vector(15)
+  foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
     let t1 = 0
     let t2 = 0
     let t3 = 0
@@ -121,31 +159,34 @@ foreach bank h l
       let fb[$k] = 8/(t4 - t3)
     end
   end
-  let detuning = (fa - fb) - (fa[3] - fb[3])
-  foreach k 0 1 2 3 4 5 6
+  let detuning = (fa - fb) - (fa[7] - fb[7])
+  foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
     let fa_mhz = fa[$k]/1e6
     let fb_mhz = fb[$k]/1e6
     let code = codes[$k]
     echo "fa_{$bank}_code{$&code}_mhz = $&fa_mhz"
     echo "fb_{$bank}_code{$&code}_mhz = $&fb_mhz"
   end
-  let f_mid_ghz = fa[3]/1e9
+  let f_mid_ghz = fa[7]/1e9
   echo "f_mid_{$bank}_ghz = $&f_mid_ghz"
 
   * trim gain of one core about mid-scale, against the dac's own outputs in the same run
-  let gain = (fa[4] - fa[2])/(v(x{$bank}4.vq_p)[0] - v(x{$bank}2.vq_p)[0])
+  let gain = (fa[8] - fa[6])/(v(x{$bank}8.vq_p)[0] - v(x{$bank}6.vq_p)[0])
   let gain_mhz_v = gain/1e6
   echo "trim_gain_{$bank}_mhz_per_v = $&gain_mhz_v"
+  let mid_step_khz = abs(detuning[8] - detuning[6])/2e3
+  echo "mid_step_{$bank}_khz = $&mid_step_khz"
   let span_mhz = abs(detuning[0])
-  if abs(detuning[6]) < span_mhz
-    let span_mhz = abs(detuning[6])
+  if abs(detuning[14]) < span_mhz
+    let span_mhz = abs(detuning[14])
   end
   let span_mhz = span_mhz/1e6
   echo "span_{$bank}_mhz = $&span_mhz"
 
   * one core's phase moves by 0.5 asin(d/W) for a detuning d against its one-sided lock range W;
-  * span at both ends, one code at each end and on both sides of mid-scale
-  foreach range 30 60
+  * span at both ends; steps at each measured pair, and among them those whose phases lie within
+  * the target span, where the trim lands for an error it must cover
+  foreach range 30 85
     let x = detuning/($range*1e6)
     if vecmax(abs(x)) >= 1
       echo "error: the trim detunes a core past a $range MHz lock range at bank $bank"
@@ -153,34 +194,43 @@ foreach bank h l
     else
       let phase = 0.5*180/pi*atan(x/sqrt(1 - x*x))
       let span_here = abs(phase[0])
-      if abs(phase[6]) < span_here
-        let span_here = abs(phase[6])
+      if abs(phase[14]) < span_here
+        let span_here = abs(phase[14])
       end
-      let lsb_here = abs(phase[1] - phase[0])
-      foreach k 2 3 5
+      let lsb_here = 0
+      let lsb_in_span_here = 0
+      foreach k 0 2 4 6 7 9 11 13
         let one = abs(phase[$k+1] - phase[$k])
         if one > lsb_here
           let lsb_here = one
         end
+        if (abs(phase[$k]) <= span_target_deg) & (abs(phase[$k+1]) <= span_target_deg) & (one > lsb_in_span_here)
+          let lsb_in_span_here = one
+        end
       end
       echo "span_{$bank}_{$range}mhz_deg = $&span_here"
       echo "lsb_{$bank}_{$range}mhz_deg = $&lsb_here"
+      echo "lsb_in_span_{$bank}_{$range}mhz_deg = $&lsb_in_span_here"
       if span_here < span_deg
         let span_deg = span_here
       end
       if lsb_here > lsb_deg
         let lsb_deg = lsb_here
       end
+      if lsb_in_span_here > lsb_in_span_deg
+        let lsb_in_span_deg = lsb_in_span_here
+      end
     end
   end
 end
 
-* the least span and the largest step, over both bank codes and both lock ranges
-if (failed > 0) | (lsb_deg <= 0)
+* the least span and the largest steps, over both bank codes and both lock ranges
+if (failed > 0) | (lsb_deg <= 0) | (lsb_in_span_deg <= 0)
   echo "error: span and lsb not measured"
 else
   echo "span_deg = $&span_deg"
   echo "lsb_deg = $&lsb_deg"
+  echo "lsb_in_span_deg = $&lsb_in_span_deg"
 end
 .endc
 .end
