@@ -14,8 +14,11 @@ SETTLE_S = 2.0e-9
 MEASURE_S = 2.0e-9
 STEP_S = 2.0e-12
 FILTER_BAND = (1e4, 2e8)
-SAMPLE_STOP_S = 10e-9
-SAMPLE_WINDOW_S = 2e-9
+# the detector's averaging and gain stage settle over about 30 ns after the clock starts; the held
+# sample is a mean over the window, so a 5 ps step serves
+SAMPLE_STOP_S = 40e-9
+SAMPLE_WINDOW_S = 4e-9
+SAMPLE_STEP_S = 5.0e-12
 PUMP_SPAN_V = 0.05
 STOP_LEVELS = ("high", "low", "idle")
 
@@ -159,8 +162,16 @@ def _input(f_in, vppd, cm, tag):
     ])
 
 
-def _tank(name, d, g, mean, swing, f, theta):
-    """drain and gate in antiphase about their mean, drain minus gate = swing cos(w t + theta)"""
+def _tank(name, d, g, mean, swing, f, theta, from_mean=False):
+    """drain and gate in antiphase about their mean, drain minus gate = swing cos(w t + theta).
+    from_mean: the swing grows in 0.1 ns from the mean, so the operating point and every ac coupling
+    behind the tank start at the mean, as from a core that starts up"""
+    if from_mean:
+        wave = f"sin(2*pi*{f:.6e}*time + {theta + math.pi / 2:.6f})*(1 - exp(-time/100p))"
+        return "\n".join([
+            f"b{name}d {d} 0 v = {mean:.4f} + {swing / 2:.5e}*{wave}",
+            f"b{name}g {g} 0 v = {mean:.4f} - {swing / 2:.5e}*{wave}",
+        ])
     phase = math.degrees(theta) + 90.0
     return "\n".join([
         f"v{name}d {d} 0 sin({mean:.4f} {swing / 2:.5e} {f:.6e} 0 0 {phase:.4f})",
@@ -221,8 +232,8 @@ def sample_deck(head, vdd, f_in, vppd, cm, mean, swing, thetas=THETAS_DEG):
         lines.append(f"xbias{k} en ib_rx{k} ib_a{k} ib_b{k} ib_s{k} ib_o{k} ib_c{k} ib_i{k} ib_q{k} vd_rep{k} "
                      f"vdd 0 bias")
         lines.append(f"xrx{k} ckin_p{k} ckin_n{k} en ib_rx{k} rx_p{k} rx_n{k} ck_ok{k} vdd 0 cml_rx")
-        lines.append(_tank(f"a{k}", f"da{k}", f"ga{k}", mean, swing, f, th))
-        lines.append(_tank(f"b{k}", f"db{k}", f"gb{k}", mean, swing, f, th - math.pi / 2))
+        lines.append(_tank(f"a{k}", f"da{k}", f"ga{k}", mean, swing, f, th, from_mean=True))
+        lines.append(_tank(f"b{k}", f"db{k}", f"gb{k}", mean, swing, f, th - math.pi / 2, from_mean=True))
         # the order latch on the forced tanks gives B's sign at CML level, as in the product
         lines.append(f"xord{k} da{k} ga{k} db{k} gb{k} en ib_o{k} order{k} valid{k} ord_p{k} ord_n{k} vdd 0 order")
         lines.append(f"xspd{k} rx_p{k} rx_n{k} da{k} ga{k} db{k} gb{k} ord_p{k} ord_n{k} ck_ok{k} ib_s{k} "
@@ -232,7 +243,7 @@ def sample_deck(head, vdd, f_in, vppd, cm, mean, swing, thetas=THETAS_DEG):
         lines.append(f"vo{k} out{k} 0 {vdd / 2}")
     saves = " ".join(f"v(vs_p{k}) v(vs_n{k})" for k in range(len(thetas)))
     lines.append(f".save {saves}")
-    lines.append(f".tran {STEP_S} {SAMPLE_STOP_S:.4e} 0 {STEP_S}")
+    lines.append(f".tran {SAMPLE_STEP_S} {SAMPLE_STOP_S:.4e} 0 {SAMPLE_STEP_S}")
     lines.append(".control\nset num_threads=1\nrun\nwrite sample.raw\n.endc\n.end\n")
     return "\n".join(lines)
 

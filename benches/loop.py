@@ -53,13 +53,16 @@ AIN_VPPD = 0.2
 INPUT_CM = 0.9
 PHASE_STEP_DEG = 30.0        # of the input
 FREQ_STEP_HZ = 10e6          # of the input
-T_PRESET = 2e-9
+# the logic holds the preset while the cores pull in and the order latch is read, so the detector has
+# settled before the pump reaches vtune; its averaging and gain stage take about 15 ns after the clock
+# starts
+T_PRESET = 15e-9
 T_PHASE = 40e-9
 T_FREQ = 65e-9
 T_STOP = 90e-9
 T_STEP = 5e-12
 LOCK_WINDOW = (30e-9, 40e-9)
-TUNE_WINDOW = (10e-9, 40e-9)
+TUNE_WINDOW = (16e-9, 40e-9)
 PROBE_WINDOW = (12e-9, 16e-9)
 MIN_DETUNING = 2e6
 PHASE_LOAD = "50f"
@@ -620,7 +623,7 @@ ASSUMED = {
     "valid_window_deg": (10.0, "the order latch's dead zone, budget"),
     "cmp_offset_v": (2.0e-3, "qdet's comparator before chopping, budget"),
     "cmp_noise_v": (0.3e-3, "qdet's comparator, budget"),
-    "trim_step_hz": (1.0e5, "benches/qtrim.sp at tt: 10 to 14 MHz of span over 128 codes"),
+    "trim_step_hz": (1.4e5, "benches/qtrim.sp at tt: 0.11 to 0.17 MHz a code about mid-scale, coarser toward the ends"),
     "duty_step_pct": (0.3, "cml2cmos's duty code, budget"),
     "quad_untrimmed_deg": (3.6, "the loop bench at tt"),
     "duty_untrimmed_pct": ([-1.7, -1.5], "the loop bench at tt, injected"),
@@ -837,12 +840,16 @@ LOGIC_BENCH = ROOT / "benches" / "logic.py"
 MIN_RELOCK_CASES = 36 * 3
 
 
+def write_params(path, params):
+    Path(path).write_text(json.dumps(params, indent=1) + "\n")
+
+
 def logic_lock(setup, params):
     """cold lock and relock of the logic closed around the model at this corner's fits (cocotb)"""
     if not LOGIC_BENCH.is_file():
         raise BenchError(f"the logic bench {LOGIC_BENCH} is missing, so cold lock and relock cannot run")
     path = setup.rundir / "model_params.json"
-    path.write_text(json.dumps(params, indent=1) + "\n")
+    write_params(path, params)
     out = setup.rundir / "logic_lock.json"
     out.unlink(missing_ok=True)
     log = setup.rundir / "logic_lock.log"
@@ -1044,8 +1051,8 @@ def main(argv=None):
             params, fitted = None, {}
         for name, value in fitted.items():
             print(f"{name} = {value:.6g}")
-        if args.write_params:
-            Path(args.write_params).write_text(json.dumps(params, indent=1) + "\n")
+        if args.write_params and params is not None:
+            write_params(args.write_params, params)
         if args.bench == "params":
             if not args.write_params:
                 raise BenchError("params needs --write-params PATH")

@@ -1,8 +1,9 @@
 .subckt lpf in preset vpre vtune VDD VSS
-* the integrator, 5 pF: with c2, 2 MHz at kv 58 MHz/V, gm 165 uS and 0.37 V of sample over 47.5 MHz
+* the integrator, 5 pF. The cores' tuning slices add about 24 pF on vtune, so the loop integrates on
+* about 29 pF; the pump's gm is set for 2 MHz on that
 xc1 in VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-* ripple pole at 20 MHz, ten times crossover; the cores' vtune load adds to c2
-xr2 in vtune VSS sky130_fd_pr__res_high_po_0p35 l=7
+* 3k: with c1 in series with the cores' load, a ripple pole near 12 MHz, six times crossover
+xr2 in vtune VSS sky130_fd_pr__res_high_po_0p35 l=1.8
 xc2 vtune VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * preset: transmission gates from vpre onto both capacitors
 xip preset presetb VDD VSS lpf_inv

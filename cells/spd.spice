@@ -22,14 +22,16 @@ xtrp rep_p ckd_p ckd_n h_p ib VDD VSS spd_hold
 xtrn rep_n ckd_p ckd_n h_n ib VDD VSS spd_hold
 
 * average over the 2 GHz cycle: the track half spans one rx period and adds nothing at the null.
-* 150k on 25 fF lets the held value droop 7% toward the mean, in proportion to the sample
-xrap h_p ap VSS sky130_fd_pr__res_xhigh_po_0p35 l=26
-xran h_n an VSS sky130_fd_pr__res_xhigh_po_0p35 l=26
+* 40k on 25 fF lets the held value droop 11% toward the mean, in proportion to the sample. The gain
+* stage's 65 fF of gate sits on mp and mn as well, so 150k here made a 12 MHz pole that took 40 ns to
+* settle after the clock started
+xrap h_p ap VSS sky130_fd_pr__res_xhigh_po_0p35 l=7
+xran h_n an VSS sky130_fd_pr__res_xhigh_po_0p35 l=7
 * en low opens the path, so the mean holds through a clock gap
 xien en enb VDD VSS spd_inv wn=0.42 wp=0.84
 xgap ap enb en mp VDD VSS spd_switch wn=0.42 wp=0.84
 xgan an enb en mn VDD VSS spd_switch wn=0.42 wp=0.84
-* 40 MHz pole, twenty times the loop's crossover
+* with the gain stage's gates, a 44 MHz pole, twenty times the loop's crossover
 xcmp mp VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcmn mn VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 
@@ -110,9 +112,9 @@ xm2 out_p in_n s2 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=3.4
 xrd s1 s2 VSS sky130_fd_pr__res_high_po_0p35 l=1.5
 xr1 out_n VSS VSS sky130_fd_pr__res_high_po_0p35 l=24
 xr2 out_p VSS VSS sky130_fd_pr__res_high_po_0p35 l=24
-* 0.2 pF: a second ripple pole near 40 MHz
-xc1 out_p VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2 out_n VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* 0.1 pF and the pump's gates: a second ripple pole near 35 MHz
+xc1 out_p VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc2 out_n VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 .ends spd_gain
 
 .subckt spd_switch a pg ng b VDD VSS wn=1 wp=2

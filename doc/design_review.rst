@@ -179,7 +179,7 @@ row says model. Items not built or not met are also in signoff/pending.
      - serious
      - B's sign from the order latch at CML level; the pump runs only on ck_ok and valid
      - model relock sweep; a transistor run of the flipped case
-     - built: B's sign from the order latch's CML pair, 0.42 ns after a flip (benches/order.sp); the pump runs on ck_ok and valid; the swing at ss is short (order_swing_ss, open)
+     - met in part: B's sign from the order latch's CML pair, under 0.5 ns after a flip with 0.51 V of swing at ss 125 C (benches/order.sp at tt, ss, ff); the pump runs on ck_ok and valid; the model's relock sweep counts the flipped cases; the transistor run of a flipped case is not built
    * - C4
      - a bank step detunes both cores by 26 to 31 MHz at once; they slip and return in random states
      - serious
@@ -203,7 +203,7 @@ row says model. Items not built or not met are also in signoff/pending.
      - serious
      - span covering the worst untrimmed error with a third to spare; LSB at most 0.4 deg
      - benches/qtrim.sp prints span and LSB in degrees at each corner; quad bench
-     - 7-bit DAC over +-0.45 V a side: at a 30 MHz lock range the span is at least 9.5 deg and a step at most 0.29 deg at every corner; at 60 MHz the span is 4.7 to 5.6 deg, short of 7.3 deg, because the trim varactors saturate (open); quad bench not built
+     - met in part: a 7-bit DAC over +-0.45 V a side on four trim slices; at an 85 MHz lock range the span is at least 7.41 deg and within +-7.3 deg the step at a 30 MHz lock range is at most 0.38 deg at every corner (benches/qtrim.sp at tt, ss, ff); the end codes step 0.96 to 1.23 deg there (trim_step_ends, open); quad bench not built
    * - C8
      - the search can end on a bank end it never counted
      - lesser

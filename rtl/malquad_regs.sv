@@ -97,7 +97,7 @@ module malquad_regs (
             target          <= 10'd320;
             pull            <= -8'sd2;
             start_wait      <= 10'd100;
-            track_wait      <= 10'd300;
+            track_wait      <= 10'd150;
             pullin_wait     <= 8'd20;
             duty_settle     <= 6'd11;
             quad_settle     <= 6'd26;

@@ -16,12 +16,16 @@ def lines(text):
     return [line.strip() for line in text.splitlines()]
 
 
-@pytest.mark.parametrize("name, vdd, temp", [("ss", "1.71", "125"), ("ff", "1.89", "-40")])
-def test_corner_sets_models_supply_and_temperature(name, vdd, temp):
+@pytest.mark.parametrize("name, rescap, vdd, temp", [("ss", "high", "1.71", "125"), ("ff", "low", "1.89", "-40")])
+def test_corner_sets_models_supply_and_temperature(name, rescap, vdd, temp):
     result = corner(name, str(CASE))
     assert result.returncode == 0
     deck = lines(result.stdout)
-    assert f".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice {name}" in deck
+    kit = "$PDK_ROOT/sky130A/libs.tech/combined"
+    assert f".include {kit}/continuous/parameters_fet_{name}.spice" in deck
+    assert f".include {kit}/continuous/parameters_res_{rescap}.spice" in deck
+    assert f".include {kit}/rescap/res_{rescap}__cap_{rescap}.spice" in deck
+    assert not any(line.startswith(".lib") for line in deck)
     assert f".param vdd={vdd}" in deck
     assert f".temp {temp}" in deck
     assert ".param vdd=1.8" not in deck
@@ -50,5 +54,13 @@ def test_unknown_corner_fails():
 
 def test_missing_deck_fails():
     result = corner("ss", str(ROOT / "tests" / "cases" / "no_such_deck.sp"))
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_deck_without_the_kit_line_fails(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("no kit\n.temp 27\n.end\n")
+    result = corner("ss", str(deck))
     assert result.returncode != 0
     assert result.stdout == ""

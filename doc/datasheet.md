@@ -85,9 +85,9 @@ vtune 0.45 and 1.35 V (make spd-null); ss and ff did not run to their end. The c
 | cp | transconductance | 185 uS tt, 165 uS ss, 201 uS ff | benches/cp.sp |
 | order | order and valid with I leading, lagging, at 75 and 105 deg | right in every case at tt, ss 125 C and ff -40 C, 2.0 GHz | benches/order.sp |
 | qtrim_dac | LSB, differential (7 bits) | 14.04 mV tt, 13.33 mV ss, 14.74 mV ff; steps 11.06 to 14.15 mV at tt | benches/qtrim_dac.sp |
-| qtrim_dac | trim gain of one core about mid-scale, top / bottom of the band | 19.3 / 18.1 MHz/V tt, 15.5 / 14.7 MHz/V ss, 20.5 / 18.5 MHz/V ff | benches/qtrim.sp |
-| qtrim_dac | least span / largest step, 30 MHz lock range | 11.3 / 0.26 deg tt, 9.5 / 0.20 deg ss, 11.3 / 0.29 deg ff | benches/qtrim.sp |
-| qtrim_dac | least span / largest step, 60 MHz lock range | 5.6 / 0.13 deg tt, 4.7 / 0.10 deg ss, 5.5 / 0.15 deg ff | benches/qtrim.sp |
+| qtrim_dac | trim step of one core about mid-scale | 0.11 to 0.17 MHz a code, coarser toward the ends (four trim slices whose C-V steps sit 0.25 to 0.65 V either side of mid-scale) | benches/qtrim.sp |
+| qtrim_dac | least span, 85 MHz lock range | 7.93 deg tt, 7.41 deg ss, 7.85 deg ff | benches/qtrim.sp |
+| qtrim_dac | largest step within +-7.3 deg, 30 MHz lock range | 0.33 deg tt, 0.34 deg ss, 0.38 deg ff; the end codes step 0.96 to 1.23 deg | benches/qtrim.sp |
 | qdet | decision for +-5 deg quadrature error, chop 0 and 1 | right at tt, ss, ff; 69.5 mV/deg at tt | benches/qdet.sp |
 | cml2cmos | duty at mid code on the injected cores, nominal models, 200 and 600 mVppd | 48.47 to 48.53% tt (4.05 GHz, code 6), 49.25 to 49.86% ss (4.1 GHz, code 2) | benches/buffer.sp |
 | tspc_div32 | division ratio at 2.0 and 2.4 GHz | 32 at tt, ss, ff | benches/div.sp |
@@ -156,7 +156,7 @@ value; an illegal write changes nothing and sets STATUS bit 11.
 | 0x04 | TARGET | 9:0 (320) | div counts in 512 REFCLK cycles, 160 a GHz of output; legal 280 to 352 |
 | 0x08 | PULL | 7:0 signed (-2) | counts that the search aims below the target, the injection's pull at tt; legal -32 to 31 |
 | 0x0C | WAIT | 9:0 (100) | REFCLK cycles before the search; 0 reserved |
-| | | 19:10 (60) | cycles of tracking before the window check; 0 reserved |
+| | | 19:10 (150) | cycles of tracking before the window check; 0 reserved |
 | | | 27:20 (20) | cycles after injection on or a window step before the order is read |
 | 0x10 | DECIDE | 5:0 (11) | cycles from a duty code change to cmpclk |
 | | | 11:6 (26) | the same for the quadrature trim |
@@ -177,7 +177,7 @@ value; an illegal write changes nothing and sets STATUS bit 11.
 
 The cold-lock sequence, with the reset timing: 1 us of start with vtune preset and injection off; the
 bank search, four 5.12 us count windows and a fifth where the last bracket touches a bank end; injection
-on and 200 ns of pull-in; the order read from three equal valid samples and swap_q; 600 ns of tracking
+on and 200 ns of pull-in; the order read from three equal valid samples and swap_q; 1.5 us of tracking
 before vtune is compared with the two ladder taps; a window step (preset, bank one code toward the
 middle, pull-in, order and swap again) where vtune lies outside them, at most twice; the duty trims of
 I and Q (a 4-bit search in each chop state, the mean applied); the quadrature trim (a 7-bit search in

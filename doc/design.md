@@ -33,8 +33,10 @@ weighted sum of the two tanks crosses zero (0.28 of core A plus core B, 74 degre
 A), which puts the sample's null near the middle of the lock range, and a transconductance pump
 integrates the sample onto the common varactors. The slicer steers the track-and-hold at CML level, and
 the input reaches the hold through a replica of the slicer's stage, so the sampling instant's delay is a
-difference of like delays. A gain stage of about 5 follows the hold. Core B locks 90 degrees behind or
-ahead of A; the order latch's CML pair sets B's sign in the sum within 0.42 ns of a flip, and the pump
+difference of like delays. A gain stage of about 5 follows the hold. The loop integrates on C1 and on
+the cores' tuning slices, which add about 24 pF at vtune, so the pump's gm (330 uS at tt) is set for a
+crossover near 2 MHz on about 29 pF. Core B locks 90 degrees behind or
+ahead of A; the order latch's CML pair sets B's sign in the sum within 0.5 ns of a flip, and the pump
 runs only while ck_ok and the latch's valid are high. swap_q serves the outputs alone. Core B is not
 sensed otherwise; the quadrature trim detunes it.
 
@@ -50,8 +52,8 @@ sensed otherwise; the quadrature trim detunes it.
 | inj_gm | cells/inj_gm.spice | injection device: an NMOS across the tank (drain on d, source on g), gate AC-coupled from rx through a series switch and biased from a replica of the switch on the tank's mean; disabled, only the drive is removed |
 | coil_pi | cells/coil_pi.spice | lumped pi model of the tank coil, Q 11 at 2 GHz, outside the drawn block |
 | spd | cells/spd.spice | replica of the slicer stage on rx, a CML slicer adding 0.28 of core A to core B (B's sign from the order latch), switched source-follower hold steered at CML level, gain stage of about 5 |
-| cp | cells/cp.spice | degenerated transconductance pump, chopped (input pair and drains exchanged), running only while ck_ok and valid are high |
-| lpf | cells/lpf.spice | C1 integrator (5 pF), R2-C2 ripple pole, preset gates to vd_rep |
+| cp | cells/cp.spice | degenerated transconductance pump with 1:2 output mirrors, chopped (input pair and drains exchanged), running only while ck_ok and valid are high |
+| lpf | cells/lpf.spice | C1 integrator (5 pF), R2 (3 kohm) to vtune, whose ripple pole with the cores' load sits near 12 MHz, preset gates to vd_rep |
 | order | cells/order.spice | CML flip-flops on both crossings of core A, data from core B; order and valid, and a CML pair for the slicer |
 | qtrim_dac | cells/qtrim_dac.spice | 7-bit complementary trim DAC for the trim varactors |
 | qdet | cells/qdet.spice | XOR/XNOR and phase averages, mux, clocked comparator, chop |

@@ -444,20 +444,44 @@ read 4 uA of offset. Fix: a PMOS input pair, output near 0.85 V.
 4 um mirrors put 5 pF of gate and a pole near 18 MHz on the pump. Fix: 2 um mirrors and null points
 read at 38 to 40 ns.
 
-### The order latch's CML pair swings 0.22 V at ss (order, open)
-The steering pair in the slicer was sized for 0.4 V; with 0.22 V the sampling lag moves from 64.0 to
-54.4 ps at ss, more than the +-8 ps null budget. To try: more load or tail in the latch's output stage.
+### The order latch's CML pair swung 0.22 V at ss (order)
+The steering pair in the slicer was sized for 0.4 V; with 0.25 V at ss 125 C the sampling lag moved
+3.4 ps with the latch driving the detector, 9.6 ps with an ideal 0.22 V pair (benches/spd.sp). The
+latch's tails sat at 0.07 to 0.19 V against a saturation voltage of 0.17 V, and ib from the bias cell
+moves 40 to 62 uA over corners against loads that move 14%. Attempt 1, the tails from a local reference
+across a resistor of the loads' kind: 0.34 V at ss. Attempt 2, wider tails, followers and clock pair:
+0.46 V. Fix (attempt 4): attempt 2 with the followers' body on their source and 11k loads, 0.51 V at
+ss 125 C, 0.56 V tt, 0.60 V ff -40 C, latency under 0.5 ns (benches/order.sp with the detector as its
+load); the lag moves 1.2 ps at ss. The followers need an isolated p-well in layout.
+
+### An lvt nfet of two 2 um fingers stopped ngspice at ff -40 C (order, cp)
+"Pclm is not positive" (and "u0 not positive" for a 3 um two-finger nfet in the pump's output switch):
+the kit's bins at short length fail their own parameter check at that corner. Fix: single fingers of
+another width.
+
+### The order bench never ran at the corner temperatures (benches/order.sp)
+The deck had no .temp line, so the corner rule ran "ss" and "ff" at 27 C. Fix: .temp 27, which the
+corner rule replaces.
 
 ### The pump's offset at the upper tap is 10.9% of the lock range at ss (cp, open)
 The up mirror has 0.28 V of headroom there. Chopping cannot remove it, since it comes from the mirrors'
 output resistance after the chop switches. To try: cascoded or regulated mirror outputs.
 
-### The tracking bandwidth reads 0.3 to 0.4 MHz in the model (lpf, cp, open)
-The pump's gm and the sample's slope were sized against C1 and the filter's own C2 (5 and 1 pF), which
-gives 2.2 MHz by hand. The model's fit of the impedance at the pump node finds about 20 pF more: each
-core's ten tuning slices couple 0.8 pF each to the tank, which is ground at these frequencies, through
-their 7 kohm feed resistors. The loop's integrating capacitance is therefore about five times C1.
-To try: a pump gm of about 0.8 mS, or a larger gain after the hold, sized with that capacitance.
+### The model's detector fit read the held sample before it settled (spd, fits)
+The model's sample deck read the held sample at 8 to 10 ns. The averaging resistors (150k) saw the gain
+stage's 65 fF of gate beside their own 25 fF, so the pole sat at 12 MHz rather than 40 MHz, and the
+forced tanks started at their peak, which charged the slicer's ac coupling wrong (21 ns). At tt the
+fit read 110 mV of sample against 465 mV settled, so the tracking bandwidth read 0.3 to 0.4 MHz; at ss
+it read the gain stage's output at 0.33 V, where the pump is off (7.7 uS), and the fitted loop had no
+stable lock point. Fix: 40k averaging resistors (44 MHz), tanks that grow from their mean, and the
+sample read over 36 to 40 ns.
+
+### The pump's gm was sized against C1 alone (cp, lpf)
+Each core's ten tuning slices couple 0.8 pF each to the tank through their feed resistors, so the
+loop integrates on about 29 pF (C1 and 24 pF on vtune). With the settled sample and the old 165 uS the
+bandwidth read 1.0 MHz at tt; a first try at 0.86 mS read 4.4 to 5.3 MHz, and its larger input pair
+slowed the gain stage's output to a 10 ns pole. Fix: the first pair kept, its outputs mirrored 1:2
+(330 uS at tt), R2 cut to 3k, which puts the ripple pole near 12 MHz with the cores' load.
 
 ## Quadrature trim and buffer bench (qtrim_dac, benches/qtrim.sp, benches/buffer.sp)
 
@@ -466,10 +490,22 @@ The trim's Hz per code spreads about 1.4:1 over corners and the varactor's compr
 mid-scale step 1.3 times the mean, so a 6-bit DAC gave either the span at ss or the step at ff. Fix: a
 7-bit complementary R-2R DAC of +-0.45 V a side, and a 7-bit search in the logic.
 
-### The trim varactors saturate at a 60 MHz lock range (pierce_core, open)
-A core moves only 11 to 15 MHz from one end of the trim to the other, so at a 60 MHz lock range the span
-is 4.7 to 5.6 degrees against 7.3. About 1.6 times the trim varactor and an eighth bit would be needed
-(estimate, not simulated).
+### The trim varactors saturated (pierce_core)
+One trim slice has a C-V step about 0.45 V wide, and the +-0.45 V DAC drove it end to end: the mid-scale
+steps were 0.43 MHz a code, the end steps 0.02 MHz, and the span 12.5 MHz, 4.2 deg at tt at an 85 MHz
+lock range. A linear 7-bit trim cannot hold the span and the step at once, because the trim's gain
+goes as f^3 and spreads over corners. Attempts (single-core decks, ideal DAC): three slices in a row
+and two spread apart held a span-to-step ratio of 38 to 50 against the 53.5 needed; four slices with
+short fingers moved the band 57 MHz. Fix: four slices with wells at VSS, 0.3, 0.9 and 1.2 V and
+half-micron fingers, weighted toward the VSS slice. The span at 85 MHz reads 7.41 deg or more and the
+step within +-7.3 deg 0.38 deg or less at every corner (benches/qtrim.sp); the end codes step about 1 deg
+at a 30 MHz lock range (open). The trim adds 148 fF on each of d and g and moves the band 1.7% down.
+
+### The corner decks ran with typical resistors and capacitors (benches/corner.sh, qtrim.sp)
+corner.sh swapped the kit's process section, which carries typical resistors and capacitors, and
+qtrim.sp had no .temp line, so its ss and ff runs were at 27 C. Fix: corner.sh replaces the .lib line
+with the corner's process, resistor and capacitor files, as the lock-range bench does, and qtrim.sp
+takes .temp 27.
 
 ### The control language has no asin (benches/qtrim.sp)
 The degree figures came out empty while the summary still printed a span of 90 degrees and a step of 0.
