@@ -168,6 +168,14 @@ def _tank(name, d, g, mean, swing, f, theta):
     ])
 
 
+def _copy_front(k):
+    """a copy's own bias cell and receiver, from ckin_p/n{k} to rx_p/n{k}"""
+    return "\n".join([
+        f"xbias{k} en ib_rx{k} ib_a{k} ib_b{k} ib_s{k} ib_o{k} ib_c{k} ib_i{k} ib_q{k} vd_rep{k} vdd 0 bias",
+        f"xrx{k} ckin_p{k} ckin_n{k} en ib_rx{k} rx_p{k} rx_n{k} ck_ok{k} vdd 0 cml_rx",
+    ])
+
+
 def injection_copies(thetas=THETAS_DEG):
     """(theta in degrees, injection on, input level or None for the running input) of each copy"""
     return ([(theta, True, None) for theta in thetas] + [(0.0, False, None)]
@@ -188,9 +196,7 @@ def injection_deck(head, vdd, f_in, vppd, cm, mean, swing, thetas=THETAS_DEG):
             lines.append(f"vsp{k} sp{k} 0 {cm + half:.5f}\nvsn{k} sn{k} 0 {cm - half:.5f}")
             lines.append(f"rsp{k} sp{k} ckin_p{k} 50\nrsn{k} sn{k} ckin_n{k} 50")
         lines.append(f"vinj{k} inj{k} 0 {vdd if on else 0}")
-        lines.append(f"xbias{k} en ib_rx{k} ib_a{k} ib_b{k} ib_s{k} ib_o{k} ib_c{k} ib_i{k} ib_q{k} vd_rep{k} "
-                     f"vdd 0 bias")
-        lines.append(f"xrx{k} ckin_p{k} ckin_n{k} en ib_rx{k} rx_p{k} rx_n{k} ck_ok{k} vdd 0 cml_rx")
+        lines.append(_copy_front(k))
         lines.append(f"xsa{k} rx_p{k} da{k} ga{k} inj{k} vdd 0 inj_gm")
         lines.append(f"xsb{k} rx_n{k} db{k} gb{k} inj{k} vdd 0 inj_gm")
         lines.append(_tank(f"a{k}", f"da{k}", f"ga{k}", mean, swing, f, math.radians(theta)))
@@ -218,9 +224,7 @@ def sample_deck(head, vdd, f_in, vppd, cm, mean, swing, thetas=THETAS_DEG):
     for k, theta in enumerate(thetas):
         th = math.radians(theta)
         lines.append(_input(f_in, vppd, cm, k))
-        lines.append(f"xbias{k} en ib_rx{k} ib_a{k} ib_b{k} ib_s{k} ib_o{k} ib_c{k} ib_i{k} ib_q{k} vd_rep{k} "
-                     f"vdd 0 bias")
-        lines.append(f"xrx{k} ckin_p{k} ckin_n{k} en ib_rx{k} rx_p{k} rx_n{k} ck_ok{k} vdd 0 cml_rx")
+        lines.append(_copy_front(k))
         lines.append(_tank(f"a{k}", f"da{k}", f"ga{k}", mean, swing, f, th))
         lines.append(_tank(f"b{k}", f"db{k}", f"gb{k}", mean, swing, f, th - math.pi / 2))
         # the order latch on the forced tanks gives B's sign at CML level, as in the product
@@ -304,10 +308,6 @@ def coil_values(netlist):
             raise FitError(f"coil_pi's {name} {value:g} lies outside {low:g} to {high:g}")
         found[name] = value
     return found["lval"], found["rser"]
-
-
-def coil_inductance(netlist):
-    return coil_values(netlist)[0]
 
 
 def tank_loss(l1, rser, f):

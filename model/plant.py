@@ -14,6 +14,8 @@ from .params import check
 START_AMPLITUDE = 1e-3
 RUNNING_SHARE = 0.3
 LEVELS = ("high", "low", "idle")
+# core B's receiver output is inverted, so it sees the opposite stop level
+MIRROR = {"high": "low", "low": "high", "idle": "idle"}
 
 
 class Plant:
@@ -69,8 +71,7 @@ class Plant:
         if self.en and self.inj_en and self.running:
             pull = (p["pull_hz"], p["pull_hz"])
         elif self.en and self.inj_en:
-            mirror = {"high": "low", "low": "high", "idle": "idle"}
-            pull = (p["pull_stop_hz"][self.level], p["pull_stop_hz"][mirror[self.level]])
+            pull = (p["pull_stop_hz"][self.level], p["pull_stop_hz"][MIRROR[self.level]])
         else:
             pull = (0.0, 0.0)
         trim = (int(self.trim) - (1 << (p["trim_bits"] - 1))) * p["trim_step_hz"]

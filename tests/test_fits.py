@@ -147,14 +147,16 @@ def test_cubic_fit_and_its_sign():
         fits.cubic_fit(v, current)
 
 
-def test_coil_inductance_from_the_netlist():
+def test_coil_values_from_the_netlist():
     text = ".subckt coil_pi a b VSS\n.param lval=3n rser=3.4\nl1 a n1 {lval}\n.ends coil_pi\n"
-    assert fits.coil_inductance(text) == pytest.approx(3e-9)
-    with pytest.raises(fits.FitError):
-        fits.coil_inductance(".subckt other a b\n.ends\n")
-    with pytest.raises(fits.FitError):
-        fits.coil_inductance(".subckt coil_pi a b VSS\n.param lval=3 rser=3.4\n.ends\n")
     assert fits.coil_values(text) == pytest.approx((3e-9, 3.4))
+    with pytest.raises(fits.FitError):
+        fits.coil_values(".subckt other a b\n.ends\n")
+    # a bare 3 is 3 h, outside any coil's range
+    with pytest.raises(fits.FitError):
+        fits.coil_values(".subckt coil_pi a b VSS\n.param lval=3 rser=3.4\n.ends\n")
+    with pytest.raises(fits.FitError):
+        fits.coil_values(".subckt coil_pi a b VSS\n.param lval=3n\n.ends\n")
     # q of 11 at 2 ghz: 3.4 ohm in series with 3 nh is 2.4 ms across the tank
     assert fits.tank_loss(3e-9, 3.4, 2e9) == pytest.approx(2.39e-3, rel=1e-2)
 
