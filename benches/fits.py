@@ -10,14 +10,20 @@ import math
 import numpy as np
 
 THETAS_DEG = (0.0, 30.0, 60.0, 90.0, 120.0, 150.0)
-SETTLE_S = 2.0e-9
-MEASURE_S = 2.0e-9
+# the switch's gate coupling and tank-mean sense settle with time constants near 11 ns, and the
+# switch's 2f current read at 2 to 4 ns was 11% above its settled value
+SETTLE_S = 36.0e-9
+MEASURE_S = 4.0e-9
+INJECT_STEP_S = 5.0e-12
 STEP_S = 2.0e-12
 FILTER_BAND = (1e4, 2e8)
 SAMPLE_STOP_S = 10e-9
 SAMPLE_WINDOW_S = 2e-9
 PUMP_SPAN_V = 0.05
 STOP_LEVELS = ("high", "low", "idle")
+# side of the kit capacitor put across the tank to read its capacitance: about 50 fF, 2.5% of the
+# tank, which moves it about 20 MHz, well above a trial's reading error
+PROBE_UM = 5
 
 
 class FitError(Exception):
@@ -82,6 +88,18 @@ def injection_terms(s_on, s_off, c_tank, amplitude):
         "theta_mid_rad": 0.5 * (math.pi - beta),
         "beta_rad": beta,
     }
+
+
+def tank_capacitance(f_plain, f_probed, c_probe):
+    """the capacitance the averaged equation needs: a probe capacitor across the tank lowers the
+    free-running frequency as (f_plain / f_probed)^2 = (C + c_probe) / C"""
+    if not (c_probe > 0 and f_plain > 0 and f_probed > 0):
+        raise FitError(f"probe {c_probe} F, frequencies {f_plain} and {f_probed} Hz must be positive")
+    ratio = (f_plain / f_probed) ** 2 - 1.0
+    if not ratio > 0:
+        raise FitError(f"the probe capacitor did not lower the tank's frequency ({f_plain / 1e6:.2f} to "
+                       f"{f_probed / 1e6:.2f} MHz)")
+    return c_probe / ratio
 
 
 def bank_fit(codes):
@@ -168,6 +186,49 @@ def _tank(name, d, g, mean, swing, f, theta):
     ])
 
 
+def tank_phasors(t, v_d, v_g, f, t0, t1):
+    """the tank as the core swings it: each side's mean and fundamental phasor in the frame where
+    drain minus gate is a cos(w t) with a real; the two sides of a Pierce tank differ in amplitude
+    and are not in antiphase"""
+    t = np.asarray(t, dtype=float)
+    v_d = np.asarray(v_d, dtype=float)
+    v_g = np.asarray(v_g, dtype=float)
+    if not t.shape == v_d.shape == v_g.shape:
+        raise FitError("tank_phasors: time, drain and gate differ in shape")
+    across = harmonic(t, v_d - v_g, f, t0, t1)
+    if not abs(across) > 0:
+        raise FitError("the tank does not swing at the trial's frequency")
+    turn = abs(across) / across
+    cycles = math.floor((t1 - t0) * f + 1e-9)
+    grid = np.linspace(t0, t0 + cycles / f, 64 * cycles + 1)
+    span = cycles / f
+    return {
+        "mean_d": float(np.trapezoid(np.interp(grid, t, v_d), grid) / span),
+        "mean_g": float(np.trapezoid(np.interp(grid, t, v_g), grid) / span),
+        "d": harmonic(t, v_d, f, t0, t1) * turn,
+        "g": harmonic(t, v_g, f, t0, t1) * turn,
+        "amplitude": abs(across),
+    }
+
+
+def symmetric_tank(mean, swing):
+    """drain and gate in antiphase about one mean"""
+    return {"mean_d": mean, "mean_g": mean, "d": complex(swing / 2), "g": complex(-swing / 2),
+            "amplitude": swing}
+
+
+def _forced_tank(name, d, g, tank, f, theta):
+    """drain and gate as the tank phasors give them, turned to theta: drain minus gate is
+    amplitude cos(w t + theta)"""
+    lines = []
+    for node, side in ((d, "d"), (g, "g")):
+        phasor = tank[side]
+        phase = math.degrees(theta + math.atan2(phasor.imag, phasor.real)) + 90.0
+        lines.append(f"v{name}{side} {node} 0 sin({tank['mean_' + side]:.4f} {abs(phasor):.5e} {f:.6e} 0 0 "
+                     f"{phase:.4f})")
+    return "\n".join(lines)
+
+
 def _copy_front(k):
     """a copy's own bias cell and receiver, from ckin_p/n{k} to rx_p/n{k}"""
     return "\n".join([
@@ -182,12 +243,13 @@ def injection_copies(thetas=THETAS_DEG):
             + [(0.0, True, level) for level in STOP_LEVELS])
 
 
-def injection_deck(head, vdd, f_in, vppd, cm, mean, swing, thetas=THETAS_DEG):
+def injection_deck(head, vdd, f_in, vppd, cm, tank, thetas=THETAS_DEG):
     """one receiver and switch pair a copy: the switch of core A across a tank forced to theta, core
     B's switch on the other receiver output at rest. Further copies: injection off, and the input
-    stopped high, low and at idle"""
+    stopped high, low and at idle. tank: tank_phasors or symmetric_tank"""
     lines = [head, f"vdd vdd 0 {vdd}", f"ven en 0 {vdd}"]
     f = f_in / 2
+    mean = 0.5 * (tank["mean_d"] + tank["mean_g"])
     for k, (theta, on, level) in enumerate(injection_copies(thetas)):
         if level is None:
             lines.append(_input(f_in, vppd, cm, k))
@@ -199,12 +261,12 @@ def injection_deck(head, vdd, f_in, vppd, cm, mean, swing, thetas=THETAS_DEG):
         lines.append(_copy_front(k))
         lines.append(f"xsa{k} rx_p{k} da{k} ga{k} inj{k} vdd 0 inj_gm")
         lines.append(f"xsb{k} rx_n{k} db{k} gb{k} inj{k} vdd 0 inj_gm")
-        lines.append(_tank(f"a{k}", f"da{k}", f"ga{k}", mean, swing, f, math.radians(theta)))
+        lines.append(_forced_tank(f"a{k}", f"da{k}", f"ga{k}", tank, f, math.radians(theta)))
         lines.append(f"vb{k}d db{k} 0 {mean:.4f}\nvb{k}g gb{k} 0 {mean:.4f}")
     saves = " ".join(f"i(va{k}d)" for k in range(len(injection_copies(thetas)))) + " v(rx_p0) v(rx_n0)"
     stop = SETTLE_S + MEASURE_S
     lines.append(f".save {saves}")
-    lines.append(f".tran {STEP_S} {stop:.4e} 0 {STEP_S}")
+    lines.append(f".tran {INJECT_STEP_S} {stop:.4e} 0 {INJECT_STEP_S}")
     lines.append(".control\nset num_threads=1\nrun\nwrite inject.raw\n.endc\n.end\n")
     return "\n".join(lines)
 

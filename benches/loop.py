@@ -661,7 +661,15 @@ def model_params(setup, tune):
     thetas = np.radians(fits.THETAS_DEG)
     t0, t1 = fits.SETTLE_S, fits.SETTLE_S + fits.MEASURE_S
 
-    folder, used = run_block(setup, "inject", fits.injection_deck(head, vdd, f_in, AIN_VPPD, INPUT_CM, mean, swing))
+    # the switch sees the tank as the core swings it at the chosen code with injection off: the
+    # trial's own drain and gate, unequal and not in antiphase, at their fundamental's amplitude
+    trial = waves.read_raw(setup.rundir / f"tuning_c{tune['code']}_off_{0.0:+.2f}" / "tuning.raw")
+    t_trial = waves.vector(trial, "time")
+    d_a, g_a = waves.vector(trial, "v(d_a)"), waves.vector(trial, "v(g_a)")
+    window = (t_trial[-1] - TRIAL_WINDOW, t_trial[-1])
+    f_trial = waves.frequency(t_trial, d_a - g_a, 0.0, *window)
+    tank = fits.tank_phasors(t_trial, d_a, g_a, f_trial, *window)
+    folder, used = run_block(setup, "inject", fits.injection_deck(head, vdd, f_in, AIN_VPPD, INPUT_CM, tank))
     cpu += used
     data = waves.read_raw(folder / "inject.raw")
     t = waves.vector(data, "time")
@@ -673,9 +681,24 @@ def model_params(setup, tune):
     s_on, inj_residual = fits.fit_second(thetas, current[:running])
     s_off = current[running]
     l1, rser = fits.coil_values(setup.netlist)
-    c_tank = 1.0 / (l1 * (2 * math.pi * tune["f_a"]) ** 2)
-    terms = fits.injection_terms(s_on, s_off, c_tank, swing)
-    scale = 2 * c_tank * swing * 2 * math.pi
+    # the core answers a current across its tank as a capacitance about 10% above 1/(L1 w^2) at tt,
+    # since M1 and the switch load the Pierce tank heavily; a kit capacitor across d and g on the
+    # chosen code's trial measures it
+    probed = tuning_deck(setup, tune["code"], 0.0, False, t_trial[-1], tune["mean"])
+    probed = probed.replace(".save ", f"xprobe d_a g_a sky130_fd_pr__cap_mim_m3_1 w={fits.PROBE_UM} l={fits.PROBE_UM}\n.save ", 1)
+    probed = probed.replace("\nrun\nwrite tuning.raw", "\nrun\nlet cprobe = @c.xprobe.c1[capacitance]\n"
+                            "echo \"cprobe = $&cprobe\"\nwrite tuning.raw", 1)
+    folder, used = run_block(setup, "tank_probe", probed)
+    cpu += used
+    echoed = parse_echoes(folder / "tank_probe.log")
+    if "cprobe" not in echoed:
+        raise BenchError("the tank probe's run printed no capacitance")
+    probe = waves.read_raw(folder / "tuning.raw")
+    t_probe = waves.vector(probe, "time")
+    f_probed = waves.frequency(t_probe, waves.vector(probe, "v(d_a)") - waves.vector(probe, "v(g_a)"), 0.0, *window)
+    c_tank = fits.tank_capacitance(f_trial, f_probed, echoed["cprobe"])
+    terms = fits.injection_terms(s_on, s_off, c_tank, tank["amplitude"])
+    scale = 2 * c_tank * tank["amplitude"] * 2 * math.pi
     pull_stop = {level: (current[running + 1 + k] - s_off) / scale for k, level in enumerate(fits.STOP_LEVELS)}
 
     folder, used = run_block(setup, "sample", fits.sample_deck(head, vdd, f_in, AIN_VPPD, INPUT_CM, mean, swing))

@@ -7,7 +7,9 @@ i = a1 v + a2 v^2 + a3 v^3 about its oscillating operating point, gives for v = 
     a'     = a (sigma - W cos(2 theta) - sigma a^2 / amp^2),  sigma = (a1 - g_loss) / 2C
 
 (Oscillator Modeling and Phase Noise, section 2.3 and appendix A2.2 to A2.4, method of averaging).
-G0 moves the tank's frequency, which is the pull. The current-fed core limits its swing by its feed,
+G0 moves the tank's frequency, which is the pull. C is the capacitance that the core's frequency answers
+with, measured with a probe capacitor across the tank; on the heavily loaded Pierce tank it lies about
+a tenth above 1/(L1 w^2). The current-fed core limits its swing by its feed,
 not by M1's curvature, so the amplitude grows at M1's small-signal rate against the coil's loss and
 settles at the swing measured on the transistors (amp).
 """

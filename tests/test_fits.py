@@ -38,6 +38,54 @@ def test_quadrature_current_sign():
     assert s == pytest.approx(-c * a * w, rel=1e-3)
 
 
+def test_tank_phasors_turn_to_the_tank_frame():
+    f, w = 2e9, 2 * math.pi * 2e9
+    t = np.linspace(0, 4e-9, 40001)
+    d = 0.80 + 0.19 * np.cos(w * t + 1.0)
+    g = 0.81 + 0.15 * np.cos(w * t + 1.0 + math.pi - 0.55)
+    tank = fits.tank_phasors(t, d, g, f, 0.5e-9, 3.5e-9)
+    across = 0.19 - 0.15 * np.exp(1j * (math.pi - 0.55))
+    assert tank["amplitude"] == pytest.approx(abs(across), rel=1e-4)
+    assert tank["d"] - tank["g"] == pytest.approx(abs(across), abs=1e-5)
+    assert abs(tank["d"]) == pytest.approx(0.19, rel=1e-4)
+    assert abs(tank["g"]) == pytest.approx(0.15, rel=1e-4)
+    # the gate leads the drain's opposite by 0.55 rad
+    assert np.angle(-tank["g"] / tank["d"]) == pytest.approx(-0.55, abs=1e-4)
+    assert (tank["mean_d"], tank["mean_g"]) == pytest.approx((0.80, 0.81), abs=1e-5)
+    with pytest.raises(fits.FitError):
+        fits.tank_phasors(t, np.full_like(t, 0.8), np.full_like(t, 0.8), f, 0.5e-9, 3.5e-9)
+    with pytest.raises(fits.FitError):
+        fits.tank_phasors(t, d[:-1], g, f, 0.5e-9, 3.5e-9)
+
+
+def _sources(deck):
+    """value against time of each sin() voltage source in a deck"""
+    found = {}
+    for line in deck.splitlines():
+        parts = line.replace("(", " ").replace(")", " ").split()
+        if len(parts) == 10 and parts[0].startswith("v") and parts[3] == "sin":
+            mean, peak, freq, _, _, phase = (float(x) for x in parts[4:])
+            found[parts[1]] = lambda t, m=mean, p=peak, f=freq, ph=phase: m + p * np.sin(
+                2 * math.pi * f * t + math.radians(ph))
+    return found
+
+
+def test_injection_deck_forces_the_tank_at_each_phase():
+    f, w = 2e9, 2 * math.pi * 2e9
+    t = np.linspace(0, 2e-9, 2001)
+    tank = {"mean_d": 0.80, "mean_g": 0.81, "d": 0.20 * np.exp(0.3j), "g": 0.20 * np.exp(0.3j) - 0.35,
+            "amplitude": 0.35}
+    sources = _sources(fits.injection_deck("* head", 1.8, 2 * f, 0.2, 0.9, tank, thetas=(0.0, 30.0, 60.0)))
+    for k, theta in enumerate((0.0, 30.0, 60.0)):
+        across = sources[f"da{k}"](t) - sources[f"ga{k}"](t)
+        assert across == pytest.approx(-0.01 + 0.35 * np.cos(w * t + math.radians(theta)), abs=1e-4)
+        assert np.mean(sources[f"ga{k}"](t)) == pytest.approx(0.81, abs=1e-4)
+    symmetric = _sources(fits.injection_deck("* head", 1.8, 2 * f, 0.2, 0.9, fits.symmetric_tank(0.8, 0.3),
+                                             thetas=(90.0, 120.0, 150.0)))
+    assert symmetric["da0"](t) == pytest.approx(0.8 + 0.15 * np.cos(w * t + math.pi / 2), abs=1e-4)
+    assert symmetric["ga0"](t) == pytest.approx(0.8 - 0.15 * np.cos(w * t + math.pi / 2), abs=1e-4)
+
+
 def test_fit_second_recovers_terms_and_needs_angles():
     th = np.radians(fits.THETAS_DEG)
     values = 1.0 + 2.0 * np.sin(2 * th) - 0.5 * np.cos(2 * th)
@@ -85,6 +133,18 @@ def test_injection_pull_sign():
     assert terms["pull_hz"] < 0
     with pytest.raises(fits.FitError):
         fits.injection_terms([0.0, 1e-3, 0.0], 0.0, 0.0, a)
+
+
+def test_tank_capacitance_from_a_probe():
+    l, c, probe = 3e-9, 2.3e-12, 53e-15
+    plain = 1 / (2 * math.pi * math.sqrt(l * c))
+    probed = 1 / (2 * math.pi * math.sqrt(l * (c + probe)))
+    assert fits.tank_capacitance(plain, probed, probe) == pytest.approx(c, rel=1e-9)
+    assert fits.tank_capacitance(plain, probed, 2 * probe) == pytest.approx(2 * c, rel=1e-9)
+    with pytest.raises(fits.FitError):
+        fits.tank_capacitance(probed, plain, probe)
+    with pytest.raises(fits.FitError):
+        fits.tank_capacitance(plain, probed, 0.0)
 
 
 def test_bank_fit_follows_one_over_root():
