@@ -685,7 +685,8 @@ def model_params(setup, tune):
     # since M1 and the switch load the Pierce tank heavily; a kit capacitor across d and g on the
     # chosen code's trial measures it
     probed = tuning_deck(setup, tune["code"], 0.0, False, t_trial[-1], tune["mean"])
-    probed = probed.replace(".save ", f"xprobe d_a g_a sky130_fd_pr__cap_mim_m3_1 w={fits.PROBE_UM} l={fits.PROBE_UM}\n.save ", 1)
+    probe_line = f"xprobe d_a g_a sky130_fd_pr__cap_mim_m3_1 w={fits.PROBE_UM} l={fits.PROBE_UM}"
+    probed = probed.replace(".save ", f"{probe_line}\n.save ", 1)
     probed = probed.replace("\nrun\nwrite tuning.raw", "\nrun\nlet cprobe = @c.xprobe.c1[capacitance]\n"
                             "echo \"cprobe = $&cprobe\"\nwrite tuning.raw", 1)
     folder, used = run_block(setup, "tank_probe", probed)
@@ -695,7 +696,8 @@ def model_params(setup, tune):
         raise BenchError("the tank probe's run printed no capacitance")
     probe = waves.read_raw(folder / "tuning.raw")
     t_probe = waves.vector(probe, "time")
-    f_probed = waves.frequency(t_probe, waves.vector(probe, "v(d_a)") - waves.vector(probe, "v(g_a)"), 0.0, *window)
+    across = waves.vector(probe, "v(d_a)") - waves.vector(probe, "v(g_a)")
+    f_probed = waves.frequency(t_probe, across, 0.0, *window)
     c_tank = fits.tank_capacitance(f_trial, f_probed, echoed["cprobe"])
     terms = fits.injection_terms(s_on, s_off, c_tank, tank["amplitude"])
     scale = 2 * c_tank * tank["amplitude"] * 2 * math.pi
