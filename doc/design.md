@@ -117,14 +117,16 @@ Every coefficient comes from block runs at the corner, made by the model bench
 | bank frequencies | tuning trials, injection off, at the codes the search visits | 1/f^2 linear in code, moved through the chosen code's own trial |
 | Kv against vtune | tuning trials at the chosen code, vtune preset -0.5, -0.1, 0, +0.1, +0.5 V | differences between neighbouring points |
 | pull | tuning trials with injection running far from lock against injection off | measured difference |
-| lock range W and the middle's phase | injection deck: receiver and switch with the tank forced at its injected swing and mean, six phases | second harmonic of the switch's quadrature current in the tank's phase: W = S / (2 C a) |
+| lock range W and the middle's phase | injection deck: receiver and switch with the tank forced with the chosen code's own drain and gate fundamentals at six phases, read at 36 to 40 ns once the switch's bias has settled | second harmonic of the switch's quadrature current in the tank's phase: W = S / (2 C a) |
 | pull with the input stopped high, low and idle | injection deck, static input | quadrature current against injection off |
-| detector and pump | sample deck (receiver, detector, pump input; tanks forced in lock's quadrature at six phases) and a dc sweep of the pump | held sample's second harmonic, times the pump's gm, plus its offset |
+| detector and pump | sample deck (receiver, detector, pump input; tanks forced in lock's quadrature at six phases, growing from their mean, read at 36 to 40 ns) and a dc sweep of the pump | held sample's second harmonic, times the pump's gm, plus its offset |
 | C1, R2, C2 | ac impedance at the pump node with both cores' vtune inputs | three-element fit |
 | M1's cubic | dc sweep of M1's gate about the tank's mean | cubic fit |
 | latency | receiver delay (injection deck) and tank-to-I delay (tuning trial) | measured |
 
-The tank capacitance is taken as 1/(L1 w^2) from coil_pi's inductance and the chosen code's frequency.
+The tank capacitance is measured: a kit capacitor of about 50 fF across d and g of the chosen code's
+free-running core moves its frequency, and the shift gives C (2.29 pF at tt, about 10% above 1/(L1 w^2),
+since M1 and the switch load the Pierce tank).
 Figures that this bench does not measure (the slicer's weight, the order latch's latency and dead zone,
 the comparator's offset and noise, the trim and duty steps and the untrimmed errors) are listed under
 'assumed' in each parameter set with their source. tests/cases/model_tt.json is the parameter set at tt

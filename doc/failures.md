@@ -382,6 +382,21 @@ tt agrees with the standalone run: it finds no stable lock point, the loop drivi
 the null's place and the pump's gain are the tracking path's repair; figures for the datasheet are taken
 from `signoff sim` and `signoff run`, whose models the corners name.
 
+### The model's lock range came from an unsettled, mis-forced switch (benches/fits.py, benches/loop.py)
+The injection deck read the switch at 2 to 4 ns, while the switch's tank-mean node settles with a time
+constant near 11 ns, so its 2f current read 11 to 13% high; it forced two equal sines at half the
+peak-to-peak of a beating trial, where the core's drain and gate swing 0.20 and 0.16 V about 147 deg
+apart; and it took the tank as 1/(L1 w^2), where a probe capacitor finds 10% more. At tt these errors
+largely cancelled, at ss they did not. Fix: the read at 36 to 40 ns, the core's own fundamentals, and
+the tank capacitance from a 53 fF probe. The model then reads 89.8 MHz at tt and 55.6 MHz at ss against
+about 85 and 51 MHz on the product's transistors held 60 ns a point (scratch runs, not a committed bench).
+
+### The lock-range bench's test rejects points that hold lock (benches/lockrange.sp, open)
+Its test (frequency within 0.3 MHz in both windows after 20 ns) fails points whose phase still creeps
+while the switch's bias settles. At tt every point from +44 to +80 MHz held lock over 60 ns, so the
+edges lie near -69 and +85 MHz (about 77 MHz one-sided) where the bench prints 57.8 MHz. To do: a
+longer run or a test on the drift's rate.
+
 ## Injection bias and lock range (inj_gm, benches/lockrange.sp)
 
 ### The lock-range deck printed edges it never probed (benches/lockrange.sp)
