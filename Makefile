@@ -92,7 +92,8 @@ model-params: setup
 	$(PYTHON) benches/loop.py params --corner tt --rundir build/model_params --write-params tests/cases/model_tt.json
 
 # lock range and pull at every corner, both temperature ends, 200 and 600 mVppd, with the
-# drain-injection case at typical; about 140 CPU minutes, JOBS decks at a time
+# drain-injection case at typical; each edge to 2 MHz, 12 to 16 CPU minutes a point, about 200 in
+# all, JOBS decks at a time
 lockrange:
 	$(PYTHON) benches/lockrange.py --drain --jobs $(or $(JOBS),2) --rundir build/lockrange
 

@@ -26,11 +26,13 @@ POINTS = ([("tt", 27, ain) for ain in AMPLITUDES]
           + [(corner, temp, ain) for corner in CORNERS for temp in (-40, 125) for ain in AMPLITUDES])
 
 # first probes at -+0.5 and 1.5 spans about a guessed middle (the pull of the first runs); the guess
-# only places the probes, and the third pass leaves a ninth of a span where both edges were bracketed
-SPAN_HZ = {0.2: 40e6, 0.6: 60e6}
+# only places the probes. Later passes cut each edge's bracket to thirds (fifths once one edge is
+# done) until both are within EDGE_STEP_MHZ, so a span of 40 or 52 MHz needs three more passes
+SPAN_HZ = {0.2: 40e6, 0.6: 52e6}
 GUESS_HZ = {"tt": -20e6, "ss": 10e6, "ff": -50e6}
 FIGURES = ("f_free_ghz", "rx_vppd", "lock_low_mhz", "lock_high_mhz", "lockrange_mhz", "pull_mhz",
-           "edge_step_mhz", "quad_ab_deg")
+           "edge_step_mhz", "quad_ab_deg", "probe_passes")
+EDGE_STEP_MHZ = 2.0
 ONE_SIDED_MIN_MHZ = 30
 SPREAD_MAX = 2.0
 
@@ -73,6 +75,7 @@ def point_deck(text, corner, temp, ain, rundir):
         (r"^\.param ain=0\.2\n", f".param ain={ain}\n"),
         (r"^\.param lrspan=\S+\n", f".param lrspan={SPAN_HZ[ain]:g}\n"),
         (r"^\.param lrcentre=\S+\n", f".param lrcentre={GUESS_HZ[corner]:g}\n"),
+        (r"^\.param lrstep=\S+\n", f".param lrstep={EDGE_STEP_MHZ * 1e6:g}\n"),
     ]
     for pattern, value in rules:
         replaced, count = re.subn(pattern, lambda _: value, replaced, flags=re.M)
@@ -128,6 +131,14 @@ def run_point(point, rundir):
     return figures
 
 
+def check_edges(name, figures):
+    """an edge read from a bracket wider than EDGE_STEP_MHZ is too coarse to judge the spread"""
+    step = figures["edge_step_mhz"]
+    if not 0 < step <= EDGE_STEP_MHZ + 1e-6:
+        raise BenchError(f"{name}: an edge's bracket is {step:.2f} MHz after {figures['probe_passes']:.0f} "
+                         f"passes, not within {EDGE_STEP_MHZ:g} MHz")
+
+
 def parse_points(text):
     points = []
     for item in text.split(","):
@@ -170,6 +181,7 @@ def main():
             for point, future in futures.items():
                 try:
                     rows[point] = future.result()
+                    check_edges("_".join(map(str, point)), rows[point])
                 except BenchError as error:
                     failures.append(str(error))
             if args.drain:
@@ -182,13 +194,13 @@ def main():
         print(f"lockrange.py: error: {error}", file=sys.stderr)
         return 2
 
-    print("corner  temp  ain   f_free    rx    low     high    one-sided  pull    step   B-A     minutes")
+    print("corner  temp  ain   f_free    rx    low     high    one-sided  pull    step   B-A     passes  minutes")
     print("        C     Vppd  GHz       Vppd  MHz     MHz     MHz        MHz     MHz    deg")
     for (corner, temp, ain), row in rows.items():
         print(f"{corner:6}  {temp:4}  {ain:.1f}   {row['f_free_ghz']:.4f}  {row['rx_vppd']:.2f}  "
               f"{row['lock_low_mhz']:6.1f}  {row['lock_high_mhz']:6.1f}  {row['lockrange_mhz']:9.1f}  "
               f"{row['pull_mhz']:6.1f}  {row['edge_step_mhz']:5.1f}  {row['quad_ab_deg']:6.2f}  "
-              f"{row['minutes']:5.1f}")
+              f"{row['probe_passes']:6.0f}  {row['minutes']:7.1f}")
     if args.drain and drain_figures:
         offset = drain_figures["drain_offset_mhz"]
         held = " / ".join(str(int(drain_figures[f"drain_lock_{side}"])) for side in ("low", "mid", "high"))

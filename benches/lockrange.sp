@@ -12,11 +12,14 @@ lock-range bench: ilfd behind cml_rx at the centre code and the vtune preset
 * forwarded clock as rx.sp drives it: open-circuit vppd from 50 ohm a side, 0.9 v common mode
 .param ain=0.2
 .param vcmin=0.9
-* first probes at lrcentre -+ 0.5 and 1.5 lrspan from the injection-off frequency
+* first probes at lrcentre -+ 0.5 and 1.5 lrspan from the injection-off frequency; each edge is
+* then bracketed to lrstep or less
 .param lrcentre=-20e6
 .param lrspan=40e6
+.param lrstep=2e6
 .csparam lrcentre={lrcentre}
 .csparam lrspan={lrspan}
+.csparam lrstep={lrstep}
 .csparam supply={vdd}
 
 * one receiver and one ilfd, bank code 0111; the receiver sets the drive at every corner
@@ -87,9 +90,9 @@ set num_threads=1
 
 * every probe and its result live in the const plot, so they outlive each transient
 setplot const
-let tried = vector(12)*0
-let held = vector(12)*0
-let quadfor = vector(12)*0
+let tried = vector(28)*0
+let held = vector(28)*0
+let quadfor = vector(28)*0
 let n = 0
 let offset = vector(4)
 let offset[0] = lrcentre + 0.5*lrspan
@@ -105,6 +108,8 @@ let highin = 0
 let highout = 0
 let highbound = 0
 let anylocked = 0
+let finished = 0
+let passes = 0
 
 * injection-off frequency, read in the same window as the lock probes, since the tuning
 * slices' coupling settles over the first tens of ns
@@ -123,156 +128,200 @@ let f_free_ghz = ffree/1e9
 echo "f_free_ghz = $&f_free_ghz"
 alter ven dc=$&supply
 
-foreach pass 1 2 3
-  foreach k 0 1 2 3
-    let fin = 2*(ffree + offset[$k])
-    alterparam fin$k = $&fin
-  end
-  reset
-  tran 5p 38n 0 5p
-  let rxhi = 0
-  let rxlo = 0
-  let vrx = v(x0.rxp) - v(x0.rxn)
-  meas tran rxhi max vrx from=20n to=30n
-  meas tran rxlo min vrx from=20n to=30n
-  let const.rxpp = rxhi - rxlo
+* four probes a pass until both edges are bracketed to lrstep, at most seven passes
+foreach pass 1 2 3 4 5 6 7
+  if finished < 1
+    foreach k 0 1 2 3
+      let fin = 2*(ffree + offset[$k])
+      alterparam fin$k = $&fin
+    end
+    reset
+    tran 5p 38n 0 5p
+    let const.passes = passes + 1
+    let rxhi = 0
+    let rxlo = 0
+    let vrx = v(x0.rxp) - v(x0.rxn)
+    meas tran rxhi max vrx from=20n to=30n
+    meas tran rxlo min vrx from=20n to=30n
+    let const.rxpp = rxhi - rxlo
 
-  * locked: every core's frequency within 0.3 mhz of fin/2 in two windows
-  foreach k 0 1 2 3
-    let fhalf = ffree + offset[$k]
-    let ok = 1
-    let a1 = 0
-    let a2 = 0
-    let a3 = 0
-    meas tran a1 when v(da$k)=v(ga$k) rise=1 td=20n
-    meas tran a2 when v(da$k)=v(ga$k) rise=17 td=20n
-    meas tran a3 when v(da$k)=v(ga$k) rise=31 td=20n
-    let b1 = 0
-    let b2 = 0
-    let b3 = 0
-    if $k = 0
-      meas tran b1 when v(db0)=v(gb0) rise=1 td=20n
-      meas tran b2 when v(db0)=v(gb0) rise=17 td=20n
-      meas tran b3 when v(db0)=v(gb0) rise=31 td=20n
-    end
-    if a3 <= a2
-      let ok = 0
-    end
-    if $k = 0
-      if b3 <= b2
+    * locked: every core's frequency within 0.3 mhz of fin/2 in two windows
+    foreach k 0 1 2 3
+      let fhalf = ffree + offset[$k]
+      let ok = 1
+      let a1 = 0
+      let a2 = 0
+      let a3 = 0
+      meas tran a1 when v(da$k)=v(ga$k) rise=1 td=20n
+      meas tran a2 when v(da$k)=v(ga$k) rise=17 td=20n
+      meas tran a3 when v(da$k)=v(ga$k) rise=31 td=20n
+      let b1 = 0
+      let b2 = 0
+      let b3 = 0
+      if $k = 0
+        meas tran b1 when v(db0)=v(gb0) rise=1 td=20n
+        meas tran b2 when v(db0)=v(gb0) rise=17 td=20n
+        meas tran b3 when v(db0)=v(gb0) rise=31 td=20n
+      end
+      if a3 <= a2
         let ok = 0
       end
-    end
-    if ok > 0
-      let worst = abs(16/(a2-a1) - fhalf)
-      if abs(14/(a3-a2) - fhalf) > worst
-        let worst = abs(14/(a3-a2) - fhalf)
-      end
       if $k = 0
-        if abs(16/(b2-b1) - fhalf) > worst
-          let worst = abs(16/(b2-b1) - fhalf)
-        end
-        if abs(14/(b3-b2) - fhalf) > worst
-          let worst = abs(14/(b3-b2) - fhalf)
+        if b3 <= b2
+          let ok = 0
         end
       end
-      if worst > 0.3e6
-        let ok = 0
+      if ok > 0
+        let worst = abs(16/(a2-a1) - fhalf)
+        if abs(14/(a3-a2) - fhalf) > worst
+          let worst = abs(14/(a3-a2) - fhalf)
+        end
+        if $k = 0
+          if abs(16/(b2-b1) - fhalf) > worst
+            let worst = abs(16/(b2-b1) - fhalf)
+          end
+          if abs(14/(b3-b2) - fhalf) > worst
+            let worst = abs(14/(b3-b2) - fhalf)
+          end
+        end
+        if worst > 0.3e6
+          let ok = 0
+        end
       end
+      let const.tried[$&n] = offset[$k]
+      let const.held[$&n] = ok
+      if ok > 0
+        if $k = 0
+          * b's lag behind a in lock, from a's last counted crossing
+          let tb = 0
+          meas tran tb when v(db0)=v(gb0) rise=1 td=$&a3
+          let lag = 360*fhalf*(tb - a3)
+          if lag > 180
+            let lag = lag - 360
+          end
+          let const.quadfor[$&n] = lag
+        end
+      end
+      let const.n = n + 1
     end
-    let const.tried[$&n] = offset[$k]
-    let const.held[$&n] = ok
-    if ok > 0
-      if $k = 0
-        * b's lag behind a in lock, from a's last counted crossing
-        let tb = 0
-        meas tran tb when v(db0)=v(gb0) rise=1 td=$&a3
-        let lag = 360*fhalf*(tb - a3)
-        if lag > 180
-          let lag = lag - 360
-        end
-        let const.quadfor[$&n] = lag
-      end
-    end
-    let const.n = n + 1
-  end
-  print const.offset
+    print const.offset
 
-  * brackets from every probe so far: the outermost locked offset on each side and the nearest
-  * unlocked one beyond it
-  let const.anylocked = 0
-  foreach j 0 1 2 3 4 5 6 7 8 9 10 11
-    if $j < n
-      if held[$j] > 0
-        if anylocked < 1
-          let const.lowin = tried[$j]
-          let const.highin = tried[$j]
-          let const.anylocked = 1
-        end
-        if tried[$j] < lowin
-          let const.lowin = tried[$j]
-        end
-        if tried[$j] > highin
-          let const.highin = tried[$j]
-        end
-      end
-    end
-  end
-  if anylocked < 1
-    if $pass > 2
-      echo "error: no probe locked"
-      quit 1
-    end
-    * nothing held: probe closer to the guessed middle
-    let const.offset[0] = lrcentre + 0.1*lrspan
-    let const.offset[1] = lrcentre - 0.1*lrspan
-    let const.offset[2] = lrcentre - 0.3*lrspan
-    let const.offset[3] = lrcentre + 0.3*lrspan
-  else
-    let const.lowbound = 0
-    let const.highbound = 0
-    foreach j 0 1 2 3 4 5 6 7 8 9 10 11
+    * brackets from every probe so far: the outermost locked offset on each side and the nearest
+    * unlocked one beyond it
+    let const.anylocked = 0
+    foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27
       if $j < n
-        if held[$j] < 1
+        if held[$j] > 0
+          if anylocked < 1
+            let const.lowin = tried[$j]
+            let const.highin = tried[$j]
+            let const.anylocked = 1
+          end
           if tried[$j] < lowin
-            if lowbound < 1
-              let const.lowout = tried[$j]
-              let const.lowbound = 1
-            end
-            if tried[$j] > lowout
-              let const.lowout = tried[$j]
-            end
+            let const.lowin = tried[$j]
           end
           if tried[$j] > highin
-            if highbound < 1
-              let const.highout = tried[$j]
-              let const.highbound = 1
-            end
-            if tried[$j] < highout
-              let const.highout = tried[$j]
-            end
+            let const.highin = tried[$j]
           end
         end
       end
     end
+    if anylocked < 1
+      if $pass > 2
+        echo "error: no probe locked"
+        quit 1
+      end
+      * nothing held: probe closer to the guessed middle
+      let const.offset[0] = lrcentre + 0.1*lrspan
+      let const.offset[1] = lrcentre - 0.1*lrspan
+      let const.offset[2] = lrcentre - 0.3*lrspan
+      let const.offset[3] = lrcentre + 0.3*lrspan
+    else
+      let const.lowbound = 0
+      let const.highbound = 0
+      foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27
+        if $j < n
+          if held[$j] < 1
+            if tried[$j] < lowin
+              if lowbound < 1
+                let const.lowout = tried[$j]
+                let const.lowbound = 1
+              end
+              if tried[$j] > lowout
+                let const.lowout = tried[$j]
+              end
+            end
+            if tried[$j] > highin
+              if highbound < 1
+                let const.highout = tried[$j]
+                let const.highbound = 1
+              end
+              if tried[$j] < highout
+                let const.highout = tried[$j]
+              end
+            end
+          end
+        end
+      end
 
-    * next probes: thirds of a bracket, or outward steps of lrspan from an unbounded side
-    if lowbound > 0
-      let const.offset[1] = lowout + (lowin - lowout)/3
-      let const.offset[2] = lowout + 2*(lowin - lowout)/3
-    else
-      let const.offset[1] = lowin - lrspan
-      let const.offset[2] = lowin - 2*lrspan
-    end
-    if highbound > 0
-      let const.offset[0] = highin + (highout - highin)/3
-      let const.offset[3] = highin + 2*(highout - highin)/3
-    else
-      let const.offset[0] = highin + lrspan
-      let const.offset[3] = highin + 2*lrspan
+      * an edge is open until a bracket no wider than lrstep holds it
+      let lowopen = 1
+      if lowbound > 0
+        if lowin - lowout <= lrstep
+          let lowopen = 0
+        end
+      end
+      let highopen = 1
+      if highbound > 0
+        if highout - highin <= lrstep
+          let highopen = 0
+        end
+      end
+      if lowopen + highopen < 1
+        let const.finished = 1
+      end
+
+      * next probes: two an open edge, or all four on the one edge left; thirds or fifths of a
+      * bracket, or outward steps of lrspan from an unbounded side
+      if lowopen + highopen > 1
+        if lowbound > 0
+          let const.offset[1] = lowout + (lowin - lowout)/3
+          let const.offset[2] = lowout + 2*(lowin - lowout)/3
+        else
+          let const.offset[1] = lowin - lrspan
+          let const.offset[2] = lowin - 2*lrspan
+        end
+        if highbound > 0
+          let const.offset[0] = highin + (highout - highin)/3
+          let const.offset[3] = highin + 2*(highout - highin)/3
+        else
+          let const.offset[0] = highin + lrspan
+          let const.offset[3] = highin + 2*lrspan
+        end
+      end
+      if lowopen > highopen
+        foreach k 0 1 2 3
+          if lowbound > 0
+            let const.offset[$k] = lowout + ($k + 1)*(lowin - lowout)/5
+          else
+            let const.offset[$k] = lowin - ($k + 1)*lrspan/2
+          end
+        end
+      end
+      if highopen > lowopen
+        foreach k 0 1 2 3
+          if highbound > 0
+            let const.offset[$k] = highin + ($k + 1)*(highout - highin)/5
+          else
+            let const.offset[$k] = highin + ($k + 1)*lrspan/2
+          end
+        end
+      end
     end
   end
 end
+let probe_passes = passes
+echo "probe_passes = $&probe_passes"
 let rx_vppd = rxpp
 echo "rx_vppd = $&rx_vppd"
 
@@ -306,7 +355,7 @@ let centre = (high + low)/2
 let quad = 0
 let quadpos = 0
 let quadoff = 1e12
-foreach j 0 4 8
+foreach j 0 4 8 12 16 20 24
   if held[$j] > 0
     if abs(tried[$j] - centre) < quadoff
       let quadoff = abs(tried[$j] - centre)

@@ -59,8 +59,8 @@ def test_point_deck_takes_the_corner(tmp_path, monkeypatch):
     assert "parameters_res_high.spice" in deck and "sky130.lib.spice" not in deck
     assert deck.count(".temp ") == 1 and ".temp 125\n" in deck
     assert deck.count(".param vdd=") == 1 and ".param vdd=1.71\n" in deck
-    assert ".param ain=0.6\n" in deck and ".param lrspan=6e+07\n" in deck
-    assert ".param lrcentre=1e+07\n" in deck
+    assert ".param ain=0.6\n" in deck and ".param lrspan=5.2e+07\n" in deck
+    assert ".param lrcentre=1e+07\n" in deck and ".param lrstep=2e+06\n" in deck
 
 
 def test_point_deck_missing_line_fails(tmp_path, monkeypatch):
@@ -82,3 +82,23 @@ def test_points_parsed_and_checked():
     for bad in ("tt:27", "sf:27:0.2", "tt:27:0.4", "tt:warm:0.2"):
         with pytest.raises(lockrange.BenchError):
             lockrange.parse_points(bad)
+
+
+# edge brackets
+
+@pytest.mark.parametrize("step", [0.5, 1.98, 2.0])
+def test_fine_edges_pass(step):
+    lockrange.check_edges("ss_125_0.2", {"edge_step_mhz": step, "probe_passes": 4})
+
+
+@pytest.mark.parametrize("step", [2.2, 4.4, 13.3, 0.0, -1.5])
+def test_coarse_or_empty_edges_fail(step):
+    with pytest.raises(lockrange.BenchError):
+        lockrange.check_edges("ss_125_0.2", {"edge_step_mhz": step, "probe_passes": 7})
+
+
+def test_deck_bracket_loop_is_bounded_by_count():
+    text = lockrange.DECK.read_text()
+    assert "foreach pass 1 2 3 4 5 6 7\n" in text
+    assert "let tried = vector(28)*0" in text
+    assert "foreach j 0 4 8 12 16 20 24\n" in text
