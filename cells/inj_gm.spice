@@ -9,9 +9,11 @@ xrmd d tm VSS sky130_fd_pr__res_xhigh_po_0p35 l=1.75
 xrmg g tm VSS sky130_fd_pr__res_xhigh_po_0p35 l=1.75
 xctm tm VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* replica current, about 29 ua at tt from a kit resistor
+* replica current, about 15 ua at tt from a kit resistor. the range follows this current as about
+* i^0.65 at ff 125 c but only i^0.2 at ss 125 c, and the resistor's current is 1.7x larger at ff,
+* so a low current takes more off ff than off ss
 xpr pr pr VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xrr pr VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=3
+xrr pr VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=6
 * wide so the copy stays saturated with vb 0.3 v below vdd at ss
 xpm vb pr VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * the same current is drawn back out of tm, so the sense resistors carry only the mismatch and tm
@@ -33,7 +35,8 @@ xr1 x1 vb VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5
 xser x1 enb x VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=51.48 ps=51.48
 xr2 x vb VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5
 
-* switch across the tank, carries no dc since d and g share dc through the coil
-xsw d x g VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=10 ad=17.4 as=17.4 pd=125.8 ps=125.8
+* switch across the tank, carries no dc since d and g share dc through the coil; twelve fingers
+* give back at ss what the lower replica current takes
+xsw d x g VSS sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=12 ad=20.88 as=20.88 pd=150.96 ps=150.96
 
 .ends inj_gm

@@ -17,9 +17,13 @@ The switch conducts near the peaks of the tank's swing, so its share of the driv
 go steeply with its gate bias over the tank's mean and its own threshold. The gate is therefore biased
 from a diode-connected replica of the switch (one of its ten fingers, same length) whose source sits on
 the tank's mean, taken through 12.5 kohm from each side of the tank. A kit-resistor reference feeds the
-replica about 29 uA at tt, and an NMOS mirror draws the same current back out of the mean node, so the
+replica about 15 uA at tt, and an NMOS mirror draws the same current back out of the mean node, so the
 sense resistors carry only the mismatch. The gate then sits at the switch's threshold, body effect
-included, plus a fixed overdrive at every corner. With injection off (inj_en low) a series PMOS in the
+included, plus a small overdrive. That current is 1.7 times larger at ff than at ss, as every
+kit-resistor reference here is, because the resistor's corner goes with the process corner. The lock
+range follows it steeply at ff (about as the current to the power 0.65 at 125 C) and hardly at ss
+(0.2), so the replica runs at half the first cut's current and the switch is 20% wider (12 fingers):
+the range at ss is kept and the range at ff falls, which holds the spread over corners within 2:1. With injection off (inj_en low) a series PMOS in the
 coupling path opens and both of its sides stay at the bias, so only the 4 GHz drive is removed (0.2% of
 it gets through) and the tank sees the same biased switch in the bank search as in lock. What is left
 of the pull is the drive's own (see the datasheet).
