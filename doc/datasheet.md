@@ -67,7 +67,7 @@ drift from -40 to 125 C), from the core bench: tt 41.1 / 41.0 MHz up / down agai
 against 22.0, ff 44.7 / 42.1 against 17.7 (125 C; the -40 C figures are alike). Kv at the preset is -72,
 -68 and -76 MHz/V. The core-plus-detector null closed through the pump is -3.1 ps and -4.2 ps at tt at
 vtune 0.45 and 1.35 V (make spd-null); ss and ff did not run to their end. The configured pull offset is
--2 counts (-12.5 MHz), from the lock range's middle less the injection-off frequency at tt, -11.1 MHz
+-2 counts (-12.5 MHz), from the lock range's middle less the injection-off frequency at tt, -14.1 MHz
 (make lockrange).
 
 ## Blocks
@@ -78,8 +78,8 @@ vtune 0.45 and 1.35 V (make spd-null); ss and ff did not run to their end. The c
 | cml_rx | ck_ok low after the input stops high, low, idle | 1.45, 1.45, 1.53 ns tt; 1.31, 1.31, 1.24 ns ss; 1.79, 1.79, 1.59 ns ff | benches/ckok.sp, on the receiver before its last two fixes; 1.45 to 1.54 ns at tt with a 10 ns gap on the final one |
 | bias | vd_rep (the centre of the varactor span) | 0.901 V tt, 0.859 V ss, 0.945 V ff | benches/bias.sp |
 | ilfd | free-running frequency, code 0 / 7 / 15 at the preset | 2200.1 / 1961.6 / 1769.2 MHz | benches/core.sp, tt 27 C |
-| ilfd | one-sided lock range, code 0111, least over corners, temperature ends and 200 / 600 mVppd | 36.7 MHz at ss 125 C 0.6 Vppd (the plan asks 30); spread 2.27:1 | make lockrange |
-| ilfd | core B against core A in lock | 90 deg within 0.15 deg, either sign with the lock state, every point of the lock-range table | make lockrange |
+| ilfd | one-sided lock range, code 0111, least over corners, temperature ends and 200 / 600 mVppd | 34.8 MHz at ss 125 C 0.2 Vppd (the plan asks 30); spread 1.82:1 | make lockrange |
+| ilfd | core B against core A in lock | 90 deg within 0.26 deg, either sign with the lock state, every point of the lock-range table | make lockrange |
 | ilfd | Kv at the preset | -61 MHz/V tt, -60 MHz/V ss | loop.py |
 | spd | null of the sample against input phase, equal weights of A and B, ideal-source tanks | -1.6 ps tt, +49.9 ps ss, -43.6 ps ff (the plan asks +-8 ps) | benches/spd.sp, before the 0.28 weighting |
 | cp | transconductance | 185 uS tt, 165 uS ss, 201 uS ff | benches/cp.sp |
@@ -95,36 +95,51 @@ vtune 0.45 and 1.35 V (make spd-null); ss and ff did not run to their end. The c
 ## Lock range and pull
 
 The lock range is measured on core A behind the receiver, at bank code 0111 and the vtune preset,
-by benches/lockrange.sp through `make lockrange`, at each corner of the locked limits (with its
-resistor and capacitor corner), both temperature ends and both input amplitude ends, on the schematic. Edges are output-referred and
-counted from the injection-off frequency, each midway between the outermost probe that held lock and
-the nearest one beyond it that did not (the bracket column gives that spacing). The pull is the lock
-range's middle less the injection-off frequency. The tt row at 27 C sets the logic's configured pull
-offset, -11.1 MHz.
+by benches/lockrange.sp through benches/lockrange.py (the script of `make lockrange`), at each corner
+of the locked limits (with its resistor and capacitor corner), both temperature ends and both input
+amplitude ends, on the schematic. Edges are output-referred and counted from the injection-off
+frequency. Each edge lies midway between the outermost probe that held lock and the nearest one
+beyond it that did not, and the bench narrows that bracket to 2 MHz or less (the bracket column),
+failing a row where it cannot. A probe holds lock when every core it drives is within 0.3 MHz of
+half the input frequency in two windows from 20 to 35 ns, so a probe just inside an edge that has not
+settled by 20 ns reads unlocked, and an edge can read up to about a bracket inside its true place.
+The pull is the lock range's middle less the injection-off frequency. The tt row at 27 C sets the
+logic's configured pull offset.
+
+The rows are from the inj_gm with its replica at about 15 uA at tt and a 72 um switch. The points
+ran in six batches of the same script, deck and cells, at most two decks at a time, 10 to 18 CPU
+minutes each.
 
 | corner | temperature | input | injection-off frequency | rx swing | lower edge | upper edge | one-sided range | pull | edge bracket |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | -40 C | 0.2 Vppd | 2041.5 MHz | 0.69 Vppd | -86.7 MHz | +37.8 MHz | 62.2 MHz | -24.4 MHz | 13.3 MHz |
-| tt | -40 C | 0.6 Vppd | 2041.5 MHz | 0.70 Vppd | -86.7 MHz | +26.7 MHz | 56.7 MHz | -30.0 MHz | 6.7 MHz |
-| tt | 27 C | 0.2 Vppd | 2026.7 MHz | 0.65 Vppd | -68.9 MHz | +46.7 MHz | 57.8 MHz | -11.1 MHz | 13.3 MHz |
-| tt | 125 C | 0.2 Vppd | 2017.3 MHz | 0.59 Vppd | -60.0 MHz | +60.0 MHz | 60.0 MHz | +0.0 MHz | 13.3 MHz |
-| tt | 125 C | 0.6 Vppd | 2017.3 MHz | 0.62 Vppd | -60.0 MHz | +66.7 MHz | 63.3 MHz | +3.3 MHz | 6.7 MHz |
-| ss | -40 C | 0.2 Vppd | 1925.9 MHz | 0.62 Vppd | -47.8 MHz | +45.6 MHz | 46.7 MHz | -1.1 MHz | 4.4 MHz |
-| ss | -40 C | 0.6 Vppd | 1925.9 MHz | 0.62 Vppd | -50.0 MHz | +43.3 MHz | 46.7 MHz | -3.3 MHz | 6.7 MHz |
-| ss | 125 C | 0.2 Vppd | 1921.8 MHz | 0.49 Vppd | -28.9 MHz | +46.7 MHz | 37.8 MHz | +8.9 MHz | 13.3 MHz |
-| ss | 125 C | 0.6 Vppd | 1921.8 MHz | 0.54 Vppd | -30.0 MHz | +43.3 MHz | 36.7 MHz | +6.7 MHz | 6.7 MHz |
-| ff | -40 C | 0.2 Vppd | 2166.0 MHz | 0.76 Vppd | -116.7 MHz | +16.7 MHz | 66.7 MHz | -50.0 MHz | 13.3 MHz |
-| ff | -40 C | 0.6 Vppd | 2166.0 MHz | 0.77 Vppd | -116.7 MHz | +23.3 MHz | 70.0 MHz | -46.7 MHz | 6.7 MHz |
-| ff | 125 C | 0.2 Vppd | 2110.9 MHz | 0.70 Vppd | -72.2 MHz | +83.3 MHz | 77.8 MHz | +5.6 MHz | 13.3 MHz |
-| ff | 125 C | 0.6 Vppd | 2110.9 MHz | 0.75 Vppd | -76.7 MHz | +90.0 MHz | 83.3 MHz | +6.7 MHz | 20.0 MHz |
+| tt | -40 C | 0.2 Vppd | 2036.1 MHz | 0.68 Vppd | -80.4 MHz | +25.9 MHz | 53.2 MHz | -27.3 MHz | 1.5 MHz |
+| tt | 27 C | 0.2 Vppd | 2020.3 MHz | 0.65 Vppd | -64.4 MHz | +36.3 MHz | 50.4 MHz | -14.1 MHz | 1.5 MHz |
+| tt | 125 C | 0.2 Vppd | 2009.5 MHz | 0.58 Vppd | -51.1 MHz | +49.3 MHz | 50.2 MHz | -0.9 MHz | 1.5 MHz |
+| tt | 125 C | 0.6 Vppd | 2009.5 MHz | 0.62 Vppd | -52.7 MHz | +51.3 MHz | 52.0 MHz | -0.7 MHz | 1.9 MHz |
+| ss | -40 C | 0.2 Vppd | 1937.3 MHz | 0.59 Vppd | -51.3 MHz | +47.0 MHz | 49.2 MHz | -2.1 MHz | 1.5 MHz |
+| ss | -40 C | 0.6 Vppd | 1937.3 MHz | 0.60 Vppd | -51.6 MHz | +48.5 MHz | 50.1 MHz | -1.6 MHz | 1.9 MHz |
+| ss | 125 C | 0.2 Vppd | 1929.8 MHz | 0.50 Vppd | -31.5 MHz | +38.1 MHz | 34.8 MHz | +3.3 MHz | 1.5 MHz |
+| ss | 125 C | 0.6 Vppd | 1929.8 MHz | 0.53 Vppd | -42.0 MHz | +40.8 MHz | 41.4 MHz | -0.6 MHz | 1.9 MHz |
+| ff | -40 C | 0.2 Vppd | 2143.4 MHz | 0.76 Vppd | -104.8 MHz | +9.3 MHz | 57.0 MHz | -47.8 MHz | 1.5 MHz |
+| ff | -40 C | 0.6 Vppd | 2143.4 MHz | 0.76 Vppd | -103.9 MHz | +11.6 MHz | 57.8 MHz | -46.1 MHz | 1.9 MHz |
+| ff | 125 C | 0.2 Vppd | 2091.4 MHz | 0.69 Vppd | -61.9 MHz | +61.1 MHz | 61.5 MHz | -0.4 MHz | 1.5 MHz |
+| ff | 125 C | 0.6 Vppd | 2091.4 MHz | 0.73 Vppd | -63.5 MHz | +63.2 MHz | 63.4 MHz | -0.1 MHz | 1.9 MHz |
 
-The least one-sided range is 36.7 MHz (ss, 125 C, 0.6 Vppd), which meets the 30 MHz. The
-spread is 2.27:1 (83.3 MHz at ff 125 C, 0.6 Vppd), which misses the 2:1.
-The replica follows the switch's threshold, but its resistor-fed current is about 45 uA at ff 125 C
-against 27 uA at ss 125 C, and the receiver's swing is 0.70 to 0.75 against 0.49 to 0.54 Vppd, so the
-conduction, and the range, still follow the process. The pull runs from -50.0 to +8.9 MHz.
+The least one-sided range is 34.8 MHz (ss, 125 C, 0.2 Vppd), which meets the 30 MHz. The greatest
+is 63.4 MHz (ff, 125 C, 0.6 Vppd), so the spread is 1.82:1, which meets the 2:1 on the points run.
+Two points were not run: tt -40 C and tt 27 C at 0.6 Vppd.
+
+The pull runs from -47.8 to +3.3 MHz. At tt 27 C and 0.2 Vppd it is -14.1 MHz, or -2.25
+counts of 6.25 MHz, so the configured offset of -2 counts (-12.5 MHz) stays the nearest whole count
+and leaves 1.6 MHz, inside half a count.
+
+The first cut (replica at 29 uA, 60 um switch), rerun with the same bench at the two points that
+set its spread, read 34.8 MHz at ss 125 C 0.2 Vppd (-30.0 / +39.6 MHz) and 79.0 MHz at ff 125 C
+0.6 Vppd (-75.0 / +82.9 MHz), 2.27:1.
+
 The drain-injection case (a tail-fed pair of 2.25 mA into the drain, benches/lockrange_drain.sp, tt,
-27 C, 200 mVppd) held no lock at -2.7, 0 or +2.7 MHz from its free-running frequency.
+27 C, 200 mVppd) held no lock at -2.7, 0 or +2.7 MHz from its free-running frequency. It was not
+rerun with this table.
 
 ## Power at tt
 
@@ -141,7 +156,7 @@ split is from the block decks named, each at tt, so it adds up only roughly.
 | bias | 0.9 mW | benches/bias.sp |
 | tspc_div32 | 0.56 mW | benches/div.sp |
 | cp, qtrim_dac, qdet (clock stopped) | under 0.5 mW | benches/cp.sp, benches/qtrim.sp |
-| injection devices | 0.31 mW (two replica biases, 87 uA each) | inj_gm operating point, tt |
+| injection devices | 0.17 mW (two replica biases, 47 uA each) | inj_gm operating point, tt |
 
 ## Logic
 
