@@ -76,12 +76,12 @@ xhigh ih ibh qh qbh VDD 0 chain ain=0.6
 .control
 set num_threads=1
 optran 1 1 1 0.5n 100n 0
-* the cores pull in and the buffers' coupling settles by about 15 ns from the kicks
-tran 5p 20n 0 5p
+* the cores pull in, the switch's bias and the buffers' coupling settle over about 40 ns from the kicks
+tran 5p 50n 0 5p
 
 * ten output periods at the end of the run, edges at half the supply
 let period = 2/frequency
-let stop = 20n - 0.1n
+let stop = 50n - 0.1n
 let start = stop - 10*period
 let threshold = v(VDD)[0]/2
 let before = length(time) - 2

@@ -613,11 +613,11 @@ def tune_direction(t, vtune, kv, detuning):
 # the model's coefficients from block runs at the corner
 
 KV_SPAN = 0.5
-SPD_WEIGHT_A = 0.28
+SPD_WEIGHT_A = 0.48
 # taken from the design, not measured by this bench; each is written into the parameter set's
 # 'assumed' list with its source
 ASSUMED = {
-    "spd_weight_a": (SPD_WEIGHT_A, "the slicer's sum as sized in cells/spd.spice"),
+    "spd_weight_a": (SPD_WEIGHT_A, "the slicer's sum from the divider sizes in cells/spd.spice"),
     "ckok_latency_s": (1.5e-9, "benches/ckok.sp at tt"),
     "order_latency_s": (2.0e-9, "the order latch's budget in the architecture"),
     "valid_window_deg": (10.0, "the order latch's dead zone, budget"),

@@ -6,8 +6,9 @@ xrb1 VDD vb VSS sky130_fd_pr__res_xhigh_po_0p35 l=53
 xrb2 vb VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=67
 xcb vb VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* slicer: core b plus a share of core a set by its divider, b's sign from the order latch's cml pair
-xsl d_a g_a d_b g_b sa_p sa_n vb ib ord_p ord_n VDD VSS spd_cml wc1=2.78 ws1=5.18 ws2=0.5
+* slicer: core b plus about half of core a, b's sign from the order latch's cml pair. a's divider shunt
+* (ws1) places the null: 5.18 left it 28 MHz below the lock range's middle at tt, 3.3 within 2 MHz
+xsl d_a g_a d_b g_b sa_p sa_n vb ib ord_p ord_n VDD VSS spd_cml wc1=2.78 ws1=3.3 ws2=0.5
 * core b's nodes see 6 fF less through the unloaded divider
 xdb d_b VSS sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xgb g_b VSS sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6

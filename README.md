@@ -23,7 +23,7 @@ operating conditions and every figure with its run.
 ## Results
 
 Every figure below comes from the schematic (transistors with junction areas and estimated wire
-loads); nothing is extracted yet and the model does not exist yet. The run that made each figure is
+loads) or from the model; nothing is extracted yet. The run that made each figure is
 named beside it: loop.py is the loop bench (`benches/loop.py loop`) in `signoff run signoff/malquad.toml`,
 the same run that `make run` makes at tt under `signoff sim`; the decks named ran as plain ngspice
 (`make review`).

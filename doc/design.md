@@ -33,8 +33,8 @@ off, puts both tanks near half the input frequency. A tracking loop then holds c
 the middle of its locking range. The averaged equations of the reference design (Oscillator Modeling
 and Phase Noise, section 2.3 and its appendix) give cos(2 theta0) proportional to the detuning in lock,
 so the locked phase itself reads the detuning. The sampling phase detector samples the input where a
-weighted sum of the two tanks crosses zero (0.28 of core A plus core B, 74 degrees of output after core
-A), which puts the sample's null near the middle of the lock range, and a transconductance pump
+weighted sum of the two tanks crosses zero (about half of core A plus core B), which puts the
+sample's null near the middle of the lock range, and a transconductance pump
 integrates the sample onto the common varactors. The slicer steers the track-and-hold at CML level, and
 the input reaches the hold through a replica of the slicer's stage, so the sampling instant's delay is a
 difference of like delays. A gain stage of about 5 follows the hold. The loop integrates on C1 and on

@@ -341,6 +341,14 @@ the preset reads away from zero detuning (tune_sign -1). The reference for zero 
 figure is the free-running frequency with injection running far from lock, which lies about 15 MHz
 above the lock-range middle that benches/lockrange.sp finds at tt, so the sign itself is uncertain.
 Open: the sample's gain in the loop and a zero-detuning reference that is the lock range's middle.
+After the tracking repair (settled detector fit, 1:2 pump mirrors) the loop bench read tune_sign -1 at
+tt and ff with vtune moving 108 and 157 mV away from the preset's side, and the model put its lock
+point 30 deg (tt) and 37 deg (ss) of output from the lock range's middle. The core-plus-detector null
+run (benches/spd_null.sp, tt, vtune 0.45 V, scratch runs on the cores before the trim slices were
+added) read the null 28.5 MHz below the middle (-15.8 ps) with A's divider shunt at 5.18 um; with the
+averaging resistor back at 150k it read the same, so the resistor was not the cause. Attempt 4, a
+smaller share of A (shunt 8.0 um): -43.8 MHz (-27.6 ps). Attempt 5, a larger share (shunt 3.3 um):
++1.6 MHz (+0.8 ps). Fix: the 3.3 um shunt, about half of A in the sum.
 
 ## Model and its fits (model/, benches/fits.py)
 
@@ -525,6 +533,12 @@ takes .temp 27.
 ### The control language has no asin (benches/qtrim.sp)
 The degree figures came out empty while the summary still printed a span of 90 degrees and a step of 0.
 Fix: asin through atan, and the summary prints only after a step was measured.
+
+### The buffer bench judged lock before the switch's bias settled (benches/buffer.sp)
+With the narrower injection bias and the trim slices, 6 of 8 mismatch samples at ss still drifted 4 to
+54 deg over eight periods at 20 ns, and 3 of 8 by 4 to 7 deg at 35 ns, so the duty rows went
+unmeasured. The switch's bias settles with a time constant near 11 ns. Fix: the run is 50 ns long and
+reads its last ten periods, where every sample drifts under 1 deg.
 
 ### The buffer bench printed 100% and 0% duty from failed measurements (benches/buffer.sp)
 The input frequency was not visible to the control code, every measurement failed, and the worst-case
