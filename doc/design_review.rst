@@ -29,7 +29,7 @@ row says model. Items not built or not met are also in signoff/pending.
      - serious
      - clock the hold from a CML slicer on the tanks; rx through a matched replica stage
      - benches/spd.sp (phase offset at tt, ss, ff); benches/spd_null.sp, make spd-null (closed through the pump)
-     - the hold is steered at CML level (R19): the sampling lag spreads 6.5 ps over tt, ss, ff (benches/spd.sp, ideal-source tanks); closed through the pump the null is -3.1 and -4.2 ps at tt at both vtune ends (make spd-null); ss and ff not run to their end (spd_null, open)
+     - the hold is steered at CML level (R19); closed through the pump the null reads +0.8 ps (+1.6 MHz from the lock range's middle) at tt, vtune 0.45 V, with A's divider shunt at 3.3 um (benches/spd_null.sp, cores before the trim slices); the 1.35 V end, ss and ff are not run on the final cells, and the model puts its lock point 21.5 deg (tt) and 28.3 deg (ss) from the middle (spd_null, open)
    * - R3
      - a 4-trial search leaves a step plus a count on one side, more than the varactor span and the lock range at ss
      - serious
@@ -41,7 +41,7 @@ row says model. Items not built or not met are also in signoff/pending.
      - serious
      - varactor in slices on a ladder; pump gain set from the measured Kv and lock range; C1 then an R2-C2 ripple pole, no zero
      - model bench: bandwidth and peaking at both span ends and both end bands, every corner
-     - Kv within 15% of its peak from 0.30 to 1.50 V (benches/tuning.sp, tt); the model prints bandwidth 0.32 to 0.41 MHz and 0 dB at tt and finds no stable lock point at ss and ff (tracking_gain, open)
+     - Kv within 15% of its peak from 0.30 to 1.50 V (benches/tuning.sp, tt); the model prints 1.16 to 1.51 MHz at tt, 0.63 to 0.88 MHz at ss and 1.23 to 1.66 MHz at ff over both span ends and both end bands, 0 dB of peaking at every corner (signoff sim); ss is short of 1 MHz (track_bw, open)
    * - R5
      - a 5-bit trim needs a lock-range spread under 1.29:1, and core B carries the whole trim
      - serious
@@ -119,31 +119,31 @@ row says model. Items not built or not met are also in signoff/pending.
      - serious
      - the gate keeps its DC bias with injection off; a configured pull offset aims the search; the window step catches the rest
      - core bench and benches/lockrange.sp print the pull at each corner; the loop bench picks its codes by the product's rule
-     - built: with injection off a series switch opens the drive path (0.2% of the drive gets through) and the gate keeps its bias; make lockrange prints the pull at every corner, temperature end and amplitude end, -50.0 to +8.9 MHz (doc/datasheet.md); the loop bench's configured offset is the tt value, -11.1 MHz; the loop bench has not been rerun with the new cell and offset
+     - built: with injection off a series switch opens the drive path (0.2% of the drive gets through) and the gate keeps its bias; make lockrange prints the pull at every corner, temperature end and amplitude end, -47.8 to +3.3 MHz over the points run (doc/datasheet.md); the logic's configured offset is -2 counts (-12.5 MHz) against the tt value of -14.1 MHz, and the loop bench picks its codes by the logic's rule with it
    * - R18
      - a gate bias from a fraction of VDD does not track the switch: 25 MHz at ss 125 C against 30
      - serious
      - bias from a replica of the switch at the tank's mean
      - benches/lockrange.sp at every corner, both temperature ends, 200 and 600 mVppd
-     - open: the least one-sided range is 36.7 MHz (ss 125 C, 600 mVppd) against 30, spread 2.27:1 against 2:1 (make lockrange, doc/datasheet.md); the replica's resistor-fed current and the receiver's swing are both largest at ff (lockrange_spread)
+     - open: the least one-sided range is 34.8 MHz (ss 125 C, 200 mVppd) against 30 and the spread 1.82:1 over the 12 of 14 points run (make lockrange, edges to 2 MHz); the bench's lock test reads edges low where the switch's bias still settles (lockrange_spread)
    * - R19
      - the detector's clock went through a CMOS converter that the data path lacks; the null moved 94 ps over corners
      - serious
      - steer the hold at CML level
      - benches/spd.sp; make spd-null at every corner
-     - open (spd_null)
+     - built: the hold is steered at CML level; the null run at tt is in R2 (spd_null, open at the other ends)
    * - R20
      - the hold could not follow 4 GHz; the held sample was 3.5 to 29 mV of a 106 to 130 mVppd swing
      - serious
      - a hold whose bandwidth is well above 4 GHz
      - benches/spd.sp prints the sample's slope against the ideal
-     - open (tracking_gain)
+     - built: the model's sample deck reads a settled held sample of 0.49 V (tt) and 0.19 V (ss) peak after the gain stage over the lock range; benches/spd.sp was not rerun on the final cells
    * - S1
      - duty trimmed on free-running cores leaves the injected 2f duty shift (1.7 points at tt) in the final phases
      - serious
      - duty trims after injection has locked, before the quadrature trim
      - buffer bench driven from the injected cores; logic bench (order of the trims)
-     - the case holds: I's duty 49.94% free-running and 48.28% injected at tt (loop bench); the buffer bench drives cml2cmos from cml_rx and the injected cores, and at ss over 8 mismatch samples duty stays within 48.44 to 50.40% untrimmed; logic not built
+     - the case holds: I's duty 49.94% free-running and 48.28% injected at tt (loop bench); the buffer bench drives cml2cmos from cml_rx and the injected cores, and at ss over 8 mismatch samples duty stays within 47.04 to 50.52% untrimmed (0.04 points inside the row's 47%); the logic runs the duty trims with injection locked
    * - S2
      - a SAR restarted after a relock throws live phases out by several degrees
      - serious
@@ -167,13 +167,13 @@ row says model. Items not built or not met are also in signoff/pending.
      - serious
      - a gain of about 5 after the hold; the pump's offset chopped or auto-zeroed
      - make spd-null closed through the pump at both vtune ends
-     - built: a gain stage of about 5 after the hold and a chopped pump; the residual offset is 0.67 uA at tt mid-range and 10.9% of the lock range at ss upper tap (pump_offset_ss, open)
+     - built: a gain stage of about 5 after the hold and a chopped pump; the residual at the pump's input is -4.4 mV at tt mid-range and -44 mV at the ss upper tap, about 23% of the lock range (benches/cp.sp; pump_offset_ss, open)
    * - C2
      - the tracking bandwidth is a tenth of the row: about 0.03 MHz in the loop
      - serious
      - C1 near 5 pF from the measured Kv and lock range; gm following 1/(lock range)
      - model bench bandwidth and peaking at every corner, with gains from the detector and pump bench
-     - open: the cores' tuning slices add about 20 pF to C1, so the model reads 0.32 to 0.41 MHz at tt (tracking_gain)
+     - open at ss: C1 5 pF, the cores' slices add about 24 pF, the pump's gm is 326 uS (tt) with 1:2 mirrors; the model reads 1.16 to 1.51 / 0.63 to 0.88 / 1.23 to 1.66 MHz at tt / ss / ff, a 2.6:1 spread against 1.6 (track_bw)
    * - C3
      - a relock that flips one core runs the pump on a shifted null until swap_q follows, up to 45 ns
      - serious
@@ -185,7 +185,7 @@ row says model. Items not built or not met are also in signoff/pending.
      - serious
      - freeze the pump, preset vtune and C1, step the bank, run pull-in, order and swap again
      - model window-step case at ss 125 C, 4.1 GHz; logic bench (order of the steps)
-     - the logic takes the step with preset, pull-in and order again; its two cases are listed misses on the tt fit, where tracking does not carry vtune past a tap (logic_misses, open)
+     - the logic takes the step with preset, pull-in and order again; its two cases are listed misses on the tt fit, where the model's lock point sits 21.5 deg from the middle and vtune never reaches a tap (logic_misses, open)
    * - C5
      - the window leaves no room for drift after calibration: 9 MHz uncorrected at the rail
      - serious
@@ -197,7 +197,7 @@ row says model. Items not built or not met are also in signoff/pending.
      - lesser
      - the null measured with the trim at mid and after it; both cores' spend counted
      - make spd-null with the trim at mid and trimmed
-     - open (spd_null not run to its end)
+     - open: the trimmed-code null is not run (spd_null)
    * - C7
      - the trim's span (+-3.1 deg at tt) is smaller than the error it trims (3.6 deg)
      - serious

@@ -30,37 +30,38 @@ the same run that `make run` makes at tt under `signoff sim`; the decks named ra
 
 | figure | limit | value | corner | run | source |
 |---|---|---|---|---|---|
-| lock: wander of I against the input, 30 to 40 ns | at most 3 deg | 0.19 deg; 0.15 deg; 1.28 deg | tt; ss; ff | loop.py | schematic |
-| tracking loop moves vtune toward zero detuning (tune_sign) | 1 | -1; -1; -1 (open) | tt; ss; ff | loop.py | schematic |
-| power | at most 50 mW | 34.1 mW | tt | loop.py | schematic |
-| lowest free-running frequency, worst corner | at most 1.95 GHz | 1.870 GHz | ff -40 C | core | schematic |
-| highest free-running frequency, worst corner | at least 2.05 GHz | 2.229 GHz | ss 125 C | core | schematic |
+| lock: wander of I against the input, 30 to 40 ns | at most 3 deg | 0.29 deg; 0.25 deg | tt; ss | loop.py | schematic |
+| tracking loop moves vtune toward zero detuning (tune_sign) | 1 | -1; not read (preset detuning 1.35 MHz) (open) | tt; ss | loop.py | schematic |
+| power | at most 50 mW | 34.2 mW | tt | loop.py | schematic |
+| lowest free-running frequency, worst corner | at most 1.95 GHz | 1.834 GHz | ff -40 C | core | schematic |
+| highest free-running frequency, worst corner | at least 2.05 GHz | 2.181 GHz | ss 125 C | core | schematic |
 | least band overlap, share of the larger step | at least 20% | 130.2% | ss 125 C | core | schematic |
-| duty of each phase, untrimmed, injected cores, 8 mismatch samples | 47 to 53% | 47.72 to 50.26% | ss | buffer | schematic |
-| four-spacing quadrature error before trim | (at most 2 deg after trim) | 0.69 deg; 1.21 deg | tt; ss | loop.py | schematic |
-| one-sided lock range, code 0111, 200 and 600 mVppd, every corner and temperature end | at least 30 MHz, spread at most 2:1 (plan) | least 36.7 MHz; spread 2.27:1 (open) | ss 125 C | make lockrange | schematic |
-| cold lock from enable | at most 40 us | 30.4 us; 30.4 us; no lock (open) | tt; ss; ff | model | model with the logic |
-| relock after a 100 ns gap, 108 return cases | at most 80 ns | 72 ns; 21 cases without relock (open) | tt; ss | model | model with the logic |
-| tracking bandwidth and peaking | 1 to 4 MHz, at most 1 dB | 0.32 to 0.41 MHz (open), 0 dB; no stable lock point at ss | tt | model | model |
-| model against transistors, phase step | at most 20% | 10.6%; 6.5%; 8.9% | tt; ss; ff | loop.py | model and schematic |
-| model against transistors, frequency step | at most 20% | 39.3%; 27.8%; 41.8% (open) | tt; ss; ff | loop.py | model and schematic |
-| logic bench failures, unknown outputs after reset | 0, 0 | 0 (two listed misses), 0 | | logic | logic with the model |
+| duty of each phase, untrimmed, injected cores, 8 mismatch samples | 47 to 53% | 47.04 to 50.52% | ss | buffer | schematic |
+| four-spacing quadrature error before trim | (at most 2 deg after trim) | 0.79 deg; 1.64 deg | tt; ss | loop.py | schematic |
+| one-sided lock range, code 0111, 200 and 600 mVppd, corners and temperature ends | at least 30 MHz, spread at most 2:1 (plan) | least 34.8 MHz; spread 1.82:1 over 12 of 14 points (open) | ss 125 C | make lockrange | schematic |
+| cold lock from enable | at most 40 us | 33.45 us; 31.3 us; 33.45 us | tt; ss; ff | model | model with the logic |
+| relock after a 100 ns gap, 108 return cases | at most 80 ns | 62 ns; 62 ns; 62 ns | tt; ss; ff | model | model with the logic |
+| tracking bandwidth | 1 to 4 MHz | 1.16 to 1.51 MHz; 0.63 to 0.88 MHz (open); 1.23 to 1.66 MHz | tt; ss; ff | model | model |
+| tracking peaking | at most 1 dB | 0 dB at every corner | tt; ss; ff | model | model |
+| model against transistors, phase step | at most 20% | 9.4%; 7.4% | tt; ss | loop.py | model and schematic |
+| model against transistors, frequency step | at most 20% | 41.3%; 30.7% (open) | tt; ss | loop.py | model and schematic |
+| logic bench failures, unknown outputs after reset | 0, 0 | 0 (three listed misses), 0 | | logic | logic with the model |
 | added random jitter | at most 1 ps rms | not built yet | | jitter bench | |
 | quadrature error after trim | at most 2 deg | not built yet | | quad bench and logic | |
 
-The figures come from the whole `signoff run signoff/malquad.toml` on this machine, except the loop
-and model benches at ff, which ran under `signoff sim` after the last change to the loop bench's window
-step (their figures are in signoff/pending where unmet). The lock range comes from `make lockrange`.
+The figures come from the whole `signoff run signoff/malquad.toml` on this machine (the run that
+.ci/run makes); the loop bench at ff had not finished when this table was written, so its figures are
+left out here and stand in that run's report. The lock range comes from `make lockrange`.
 
 Run times (CPU minutes a corner, one thread each, this machine; the time-outs allow four times these):
 
 | bench | tt | ss | ff | time-out |
 |---|---|---|---|---|
 | core (six runs a corner, both temperature ends) | about 6 | about 6.5 | about 6 | 30 |
-| buffer (a mismatch sample) | | 1.8 to 2.5 | | 25 |
-| model (tuning, block fits, logic) | 3.2 + 3.8 + 1 | 3.1 + 3.9 + 1 | | 60 |
-| loop (tuning, block fits, 90 ns deck) | 3.2 + 4.0 + 10.5 | 3.0 + 4.3 + 9.4 | | 90 |
-| logic (no corners) | 3 | | | 20 |
+| buffer (a mismatch sample, 50 ns) | | about 5 | | 30 |
+| model (tuning, block fits, logic) | 5.7 + 11.0 + 2 | 5.2 + 11.4 + 2 | 11.2 + 12.9 + 2 | 120 |
+| loop (tuning, block fits, 90 ns deck) | 5.5 + 11.3 + 13.5 (signoff sim) | 5.0 + 11.4 + 11.2 | 11.2 + 12.9 + not recorded | 180 |
+| logic (no corners) | 2.5 | | | 20 |
 
 ![lock transient at tt](doc/img/lock_tt.png)
 

@@ -40,35 +40,38 @@ to block runs at each corner. Figures not met are listed in signoff/pending.
 ## Performance
 
 Figures from the whole `signoff run signoff/malquad.toml` on this machine (benches core, buffer, model,
-loop and logic), all on the schematic unless marked model; the ff loop and model runs ran under
-`signoff sim` after the loop bench's last change.
+loop and logic), all on the schematic unless marked model. The loop bench at ff had not finished when
+this table was written; its figures are marked not recorded.
 
 | row | limit | tt | ss (1.71 V, 125 C) | ff (1.89 V, -40 C) | bench |
 |---|---|---|---|---|---|
-| lowest free-running frequency, both temperature ends | at most 1.95 GHz | | | 1.870 GHz (worst, -40 C) | core |
-| highest free-running frequency, both temperature ends | at least 2.05 GHz | | 2.229 GHz (worst, 125 C) | | core |
+| lowest free-running frequency, both temperature ends | at most 1.95 GHz | | | 1.834 GHz (worst, -40 C) | core |
+| highest free-running frequency, both temperature ends | at least 2.05 GHz | | 2.181 GHz (worst, 125 C) | | core |
 | least band overlap | at least 20% | | 130.2% (worst, 125 C) | | core |
-| duty, untrimmed, injected cores, 8 mismatch samples | 47 to 53% | | 47.72 to 50.26% | | buffer |
-| lock wander, 30 to 40 ns | at most 3 deg | 0.19 deg | 0.15 deg | 1.28 deg | loop |
-| tune_sign | 1 | -1 (open) | -1 (open) | -1 (open) | loop |
-| power | at most 50 mW | 34.1 mW | 30.2 mW | 38.8 mW | loop |
-| quadrature error before trim | (2 deg after trim) | 0.69 deg | 1.21 deg | | loop |
-| bank code the product's search keeps | | 7 | 3 | 13 | loop |
-| model against transistors, phase step | at most 20% | 10.6% | 6.5% | 8.9% | loop |
-| model against transistors, frequency step | at most 20% | 39.3% (open) | 27.8% (open) | 41.8% (open) | loop |
-| cold lock (model with the logic) | at most 40 us | 30.4 us | 30.4 us | no lock (open) | model |
-| relock, 108 return cases (model with the logic) | at most 80 ns | 72 ns | 21 cases without relock (open) | not run | model |
-| tracking bandwidth (model) | 1 to 4 MHz | 0.32 to 0.41 MHz (open) | no stable lock point | no stable lock point | model |
-| tracking peaking (model) | at most 1 dB | 0 dB | | | model |
-| logic bench failures, reset unknowns | 0, 0 | 0 (two listed misses), 0 | | | logic |
+| duty, untrimmed, injected cores, 8 mismatch samples | 47 to 53% | | 47.04 to 50.52% | | buffer |
+| lock wander, 30 to 40 ns | at most 3 deg | 0.29 deg | 0.25 deg | not recorded | loop |
+| tune_sign | 1 | -1 (open) | not read, preset detuning 1.35 MHz (open) | not recorded | loop |
+| power | at most 50 mW | 34.2 mW | 30.4 mW | not recorded | loop |
+| quadrature error before trim | (2 deg after trim) | 0.79 deg | 1.64 deg | not recorded | loop |
+| bank code the product's search keeps | | 6 | 2 | 11 | loop |
+| model against transistors, phase step | at most 20% | 9.4% | 7.4% | not recorded | loop |
+| model against transistors, frequency step | at most 20% | 41.3% (open) | 30.7% (open) | not recorded | loop |
+| cold lock (model with the logic) | at most 40 us | 33.45 us | 31.3 us | 33.45 us | model |
+| relock, 108 return cases (model with the logic) | at most 80 ns | 62 ns | 62 ns | 62 ns | model |
+| tracking bandwidth (model) | 1 to 4 MHz | 1.16 to 1.51 MHz | 0.63 to 0.88 MHz (open) | 1.23 to 1.66 MHz | model |
+| tracking peaking (model) | at most 1 dB | 0 dB | 0 dB | 0 dB | model |
+| model's lock range (one-sided, settled switch fit) | | 82.3 MHz | 54.0 MHz | 113.9 MHz | model |
+| logic bench failures, reset unknowns | 0, 0 | 0 (three listed misses), 0 | | | logic |
 
-The common varactor span against its need (half the largest step beside a chosen code plus one code's
-drift from -40 to 125 C), from the core bench: tt 41.1 / 41.0 MHz up / down against 19.7, ss 33.8 / 37.3
-against 22.0, ff 44.7 / 42.1 against 17.7 (125 C; the -40 C figures are alike). Kv at the preset is -72,
--68 and -76 MHz/V. The core-plus-detector null closed through the pump is -3.1 ps and -4.2 ps at tt at
-vtune 0.45 and 1.35 V (make spd-null); ss and ff did not run to their end. The configured pull offset is
--2 counts (-12.5 MHz), from the lock range's middle less the injection-off frequency at tt, -14.1 MHz
-(make lockrange).
+In the loop run at tt, vtune moves from the preset at about 2 mV/ns through the 90 ns deck while I's
+phase against the input holds within 1 deg, so the transistor loop does not settle at a null in the
+deck's length (tune_sign, doc/img/lock_tt.png). The model fitted at each corner puts its lock point
+21.5 deg (tt) and 28.3 deg (ss) of output from the lock range's middle, while the core-plus-detector
+null run at tt reads the null +0.8 ps (+1.6 MHz) from it at vtune 0.45 V (benches/spd_null.sp, a run on
+the cores before the trim slices were added); the vtune 1.35 V end, ss and ff are not run on the final
+cells. The common varactor span against its need is printed by the core bench. The configured pull
+offset is -2 counts (-12.5 MHz), from the lock range's middle less the injection-off frequency at tt,
+-14.1 MHz (make lockrange).
 
 ## Blocks
 
@@ -80,10 +83,12 @@ vtune 0.45 and 1.35 V (make spd-null); ss and ff did not run to their end. The c
 | ilfd | free-running frequency, code 0 / 7 / 15 at the preset | 2200.1 / 1961.6 / 1769.2 MHz | benches/core.sp, tt 27 C |
 | ilfd | one-sided lock range, code 0111, least over corners, temperature ends and 200 / 600 mVppd | 34.8 MHz at ss 125 C 0.2 Vppd (the plan asks 30); spread 1.82:1 | make lockrange |
 | ilfd | core B against core A in lock | 90 deg within 0.26 deg, either sign with the lock state, every point of the lock-range table | make lockrange |
-| ilfd | Kv at the preset | -61 MHz/V tt, -60 MHz/V ss | loop.py |
-| spd | null of the sample against input phase, equal weights of A and B, ideal-source tanks | -1.6 ps tt, +49.9 ps ss, -43.6 ps ff (the plan asks +-8 ps) | benches/spd.sp, before the 0.28 weighting |
-| cp | transconductance | 185 uS tt, 165 uS ss, 201 uS ff | benches/cp.sp |
+| ilfd | Kv at the preset | -72 MHz/V tt, -74 MHz/V ss | loop.py |
+| spd | null closed through the pump, tt, vtune 0.45 V | +0.8 ps (+1.6 MHz from the lock range's middle) with A's divider shunt at 3.3 um; -15.8 ps at 5.18 um (the plan asks +-8 ps) | benches/spd_null.sp, cores before the trim slices |
+| cp | transconductance (1:2 output mirrors) | 326 uS tt, 272 uS ss, 384 uS ff | benches/cp.sp (ss and ff through the corner rule) |
+| cp | offset at the input, mid-range / upper tap | -4.4 / -24 mV tt, -3.5 / -44 mV ss, -5.2 / -17 mV ff | benches/cp.sp |
 | order | order and valid with I leading, lagging, at 75 and 105 deg | right in every case at tt, ss 125 C and ff -40 C, 2.0 GHz | benches/order.sp |
+| order | CML pair swing with the detector as its load, latency | 0.56 V, 0.44 ns tt; 0.51 V, 0.46 ns ss 125 C; 0.60 V, 0.43 ns ff -40 C | benches/order.sp |
 | qtrim_dac | LSB, differential (7 bits) | 14.04 mV tt, 13.33 mV ss, 14.74 mV ff; steps 11.06 to 14.15 mV at tt | benches/qtrim_dac.sp |
 | qtrim_dac | trim step of one core about mid-scale | 0.11 to 0.17 MHz a code, coarser toward the ends (four trim slices whose C-V steps sit 0.25 to 0.65 V either side of mid-scale) | benches/qtrim.sp |
 | qtrim_dac | least span, 85 MHz lock range | 7.93 deg tt, 7.41 deg ss, 7.85 deg ff | benches/qtrim.sp |
