@@ -50,8 +50,8 @@ the same run that `make run` makes at tt under `signoff sim`; the decks named ra
 | quadrature error after trim | at most 2 deg | not built yet | | quad bench and logic | |
 
 The figures come from the whole `signoff run signoff/malquad.toml` on this machine (the run that
-.ci/run makes); the loop bench at ff had not finished when this table was written, so its figures are
-left out here and stand in that run's report. The lock range comes from `make lockrange`.
+.ci/run makes); at ff the loop bench read lock 1.25 deg, tune_sign -1, power 39.0 mW, phase step 9.3%
+and frequency step 41.8%. The lock range comes from `make lockrange`.
 
 Run times (CPU minutes a corner, one thread each, this machine; the time-outs allow four times these):
 
@@ -60,7 +60,7 @@ Run times (CPU minutes a corner, one thread each, this machine; the time-outs al
 | core (six runs a corner, both temperature ends) | about 6 | about 6.5 | about 6 | 30 |
 | buffer (a mismatch sample, 50 ns) | | about 5 | | 30 |
 | model (tuning, block fits, logic) | 5.7 + 11.0 + 2 | 5.2 + 11.4 + 2 | 11.2 + 12.9 + 2 | 120 |
-| loop (tuning, block fits, 90 ns deck) | 5.5 + 11.3 + 13.5 (signoff sim) | 5.0 + 11.4 + 11.2 | 11.2 + 12.9 + not recorded | 180 |
+| loop (tuning, block fits, 90 ns deck) | 5.5 + 11.3 + 13.5 (signoff sim) | 5.0 + 11.4 + 11.2 | 10.6 + 13.9 + 23.6 | 180 |
 | logic (no corners) | 2.5 | | | 20 |
 
 ![lock transient at tt](doc/img/lock_tt.png)

@@ -40,8 +40,7 @@ to block runs at each corner. Figures not met are listed in signoff/pending.
 ## Performance
 
 Figures from the whole `signoff run signoff/malquad.toml` on this machine (benches core, buffer, model,
-loop and logic), all on the schematic unless marked model. The loop bench at ff had not finished when
-this table was written; its figures are marked not recorded.
+loop and logic), all on the schematic unless marked model.
 
 | row | limit | tt | ss (1.71 V, 125 C) | ff (1.89 V, -40 C) | bench |
 |---|---|---|---|---|---|
@@ -49,13 +48,13 @@ this table was written; its figures are marked not recorded.
 | highest free-running frequency, both temperature ends | at least 2.05 GHz | | 2.181 GHz (worst, 125 C) | | core |
 | least band overlap | at least 20% | | 130.2% (worst, 125 C) | | core |
 | duty, untrimmed, injected cores, 8 mismatch samples | 47 to 53% | | 47.04 to 50.52% | | buffer |
-| lock wander, 30 to 40 ns | at most 3 deg | 0.29 deg | 0.25 deg | not recorded | loop |
-| tune_sign | 1 | -1 (open) | not read, preset detuning 1.35 MHz (open) | not recorded | loop |
-| power | at most 50 mW | 34.2 mW | 30.4 mW | not recorded | loop |
-| quadrature error before trim | (2 deg after trim) | 0.79 deg | 1.64 deg | not recorded | loop |
+| lock wander, 30 to 40 ns | at most 3 deg | 0.29 deg | 0.25 deg | 1.25 deg | loop |
+| tune_sign | 1 | -1 (open) | not read, preset detuning 1.35 MHz (open) | -1 (open) | loop |
+| power | at most 50 mW | 34.2 mW | 30.4 mW | 39.0 mW | loop |
+| quadrature error before trim | (2 deg after trim) | 0.79 deg | 1.64 deg | 1.22 deg | loop |
 | bank code the product's search keeps | | 6 | 2 | 11 | loop |
-| model against transistors, phase step | at most 20% | 9.4% | 7.4% | not recorded | loop |
-| model against transistors, frequency step | at most 20% | 41.3% (open) | 30.7% (open) | not recorded | loop |
+| model against transistors, phase step | at most 20% | 9.4% | 7.4% | 9.3% | loop |
+| model against transistors, frequency step | at most 20% | 41.3% (open) | 30.7% (open) | 41.8% (open) | loop |
 | cold lock (model with the logic) | at most 40 us | 33.45 us | 31.3 us | 33.45 us | model |
 | relock, 108 return cases (model with the logic) | at most 80 ns | 62 ns | 62 ns | 62 ns | model |
 | tracking bandwidth (model) | 1 to 4 MHz | 1.16 to 1.51 MHz | 0.63 to 0.88 MHz (open) | 1.23 to 1.66 MHz | model |
