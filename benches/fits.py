@@ -180,20 +180,14 @@ def _input(f_in, vppd, cm, tag):
     ])
 
 
-def _tank(name, d, g, mean, swing, f, theta, from_mean=False):
-    """drain and gate in antiphase about their mean, drain minus gate = swing cos(w t + theta).
-    from_mean: the swing grows in 0.1 ns from the mean, so the operating point and every ac coupling
-    behind the tank start at the mean, as from a core that starts up"""
-    if from_mean:
-        wave = f"sin(2*pi*{f:.6e}*time + {theta + math.pi / 2:.6f})*(1 - exp(-time/100p))"
-        return "\n".join([
-            f"b{name}d {d} 0 v = {mean:.4f} + {swing / 2:.5e}*{wave}",
-            f"b{name}g {g} 0 v = {mean:.4f} - {swing / 2:.5e}*{wave}",
-        ])
-    phase = math.degrees(theta) + 90.0
+def _tank(name, d, g, mean, swing, f, theta):
+    """drain and gate in antiphase about their mean, drain minus gate = swing cos(w t + theta). The
+    swing grows in 0.1 ns from the mean, so the operating point and every ac coupling behind the tank
+    start at the mean, as from a core that starts up"""
+    wave = f"sin(2*pi*{f:.6e}*time + {theta + math.pi / 2:.6f})*(1 - exp(-time/100p))"
     return "\n".join([
-        f"v{name}d {d} 0 sin({mean:.4f} {swing / 2:.5e} {f:.6e} 0 0 {phase:.4f})",
-        f"v{name}g {g} 0 sin({mean:.4f} {-swing / 2:.5e} {f:.6e} 0 0 {phase:.4f})",
+        f"b{name}d {d} 0 v = {mean:.4f} + {swing / 2:.5e}*{wave}",
+        f"b{name}g {g} 0 v = {mean:.4f} - {swing / 2:.5e}*{wave}",
     ])
 
 
@@ -298,8 +292,8 @@ def sample_deck(head, vdd, f_in, vppd, cm, mean, swing, thetas=THETAS_DEG):
         th = math.radians(theta)
         lines.append(_input(f_in, vppd, cm, k))
         lines.append(_copy_front(k))
-        lines.append(_tank(f"a{k}", f"da{k}", f"ga{k}", mean, swing, f, th, from_mean=True))
-        lines.append(_tank(f"b{k}", f"db{k}", f"gb{k}", mean, swing, f, th - math.pi / 2, from_mean=True))
+        lines.append(_tank(f"a{k}", f"da{k}", f"ga{k}", mean, swing, f, th))
+        lines.append(_tank(f"b{k}", f"db{k}", f"gb{k}", mean, swing, f, th - math.pi / 2))
         # the order latch on the forced tanks gives B's sign at CML level, as in the product
         lines.append(f"xord{k} da{k} ga{k} db{k} gb{k} en ib_o{k} order{k} valid{k} ord_p{k} ord_n{k} vdd 0 order")
         lines.append(f"xspd{k} rx_p{k} rx_n{k} da{k} ga{k} db{k} gb{k} ord_p{k} ord_n{k} ck_ok{k} ib_s{k} "
