@@ -27,7 +27,7 @@ xc8 x2 chop chopb dp VDD VSS cp_gate
 
 * 2 um mirrors at low overdrive: output resistance and 0.3 V of headroom at both ends of the window.
 * The outputs are 1:2 for a gm near 330 us: the loop integrates on c1 and about 24 pF of the cores'
-* tuning slices, and crosses near 2 MHz with the settled sample
+* tuning slices; the model reads 1.2 to 1.5 MHz of tracking bandwidth with it at tt
 * pump-up path: dp's current mirrored straight to out
 xpp dp dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=6.5 pd=41.5 ps=46.4
 xpo up dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=16 ad=11.6 as=12.3 pd=83 ps=88

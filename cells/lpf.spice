@@ -1,8 +1,9 @@
 .subckt lpf in preset vpre vtune VDD VSS
 * the integrator, 5 pF. The cores' tuning slices add about 24 pF on vtune, so the loop integrates on
-* about 29 pF; the pump's gm is set for 2 MHz on that
+* about 29 pF, and the pump's gm is set on that
 xc1 in VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-* 3k: with c1 in series with the cores' load, a ripple pole near 12 MHz, six times crossover
+* about 3k by hand (the filter fit reads 6.6k effective at tt): with c1 in series with the cores' load,
+* a ripple pole several times above crossover
 xr2 in vtune VSS sky130_fd_pr__res_high_po_0p35 l=1.8
 xc2 vtune VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * preset: transmission gates from vpre onto both capacitors
