@@ -16,8 +16,11 @@ spd null run: core a's locked phase at the pump's null against the lock range's 
 .temp 27
 * forwarded clock: 200 mVppd open circuit, 50 ohm a side, 0.9 V common mode
 .param ain=0.2 vcmin=0.9
-* vtune as a share of the supply, the bank code k3..k0; the first pass is centred on fcen below
-.param vtf=0.5 k0=0 k1=1 k2=1 k3=0 tmean=0.661
+* vtune as a share of the supply, the bank code k3..k0; the first pass is centred on fcen below.
+* tmean is the tanks' oscillating mean, 0.81 to 0.83 V at every corner in loop.py's tuning runs; a
+* start at 0.66 V left the tuning slices' coupling caps charging through the run, and the phase's
+* creep then read the upper edge 60 MHz low at tt
+.param vtf=0.5 k0=0 k1=1 k2=1 k3=0 tmean=0.82
 
 * one core pair with its real tank loads, vtune held, injection on; the pump's current into the held
 * vtune is the null detector, so the gain stage and the pump's offset are in it
@@ -66,7 +69,7 @@ x0 VDD VSS da0 ga0 db0 gb0 vsp0 vsn0 ip0 unit fin={fin0}
 x1 VDD VSS da1 ga1 db1 gb1 vsp1 vsn1 ip1 unit fin={fin1}
 x2 VDD VSS da2 ga2 db2 gb2 vsp2 vsn2 ip2 unit fin={fin2}
 x3 VDD VSS da3 ga3 db3 gb3 vsp3 vsn3 ip3 unit fin={fin3}
-* the tanks start at their oscillating mean (loop.py's tuning run)
+* the tanks start at their oscillating mean
 .ic v(da0)={tmean} v(ga0)={tmean} v(db0)={tmean} v(gb0)={tmean}
 .ic v(da1)={tmean} v(ga1)={tmean} v(db1)={tmean} v(gb1)={tmean}
 .ic v(da2)={tmean} v(ga2)={tmean} v(db2)={tmean} v(gb2)={tmean}

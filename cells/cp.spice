@@ -13,10 +13,12 @@ xc2 vs_n chopb chop in VDD VSS cp_gate
 xc3 vs_p chop chopb in VDD VSS cp_gate
 xc4 vs_n chop chopb ip VDD VSS cp_gate
 
-* degenerated pair at the gain stage's 0.85-1.0 V common mode: 2 x 30 uA, linear over +-0.35 V
-xm1 x1 ip sp VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=1.74 pd=8.58 ps=12.87
-xm2 x2 in sn VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=1.74 pd=8.58 ps=12.87
-xrd sp sn VSS sky130_fd_pr__res_high_po_0p35 l=4
+* pair at the gain stage's 0.85-1.0 V common mode: 2 x 30 uA with light degeneration, linear over
+* +-0.18 V about the null. 16 um of gate keeps the gain stage's output pole near 30 MHz; 32 um gave
+* 6% more gm and put it at 18 MHz
+xm1 x1 ip sp VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=2.9 pd=17.2 ps=21.5
+xm2 x2 in sn VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=2.9 pd=17.2 ps=21.5
+xrd sp sn VSS sky130_fd_pr__res_high_po_0p35 l=0.35
 xtp sp ib VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xtn sn ib VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
@@ -26,19 +28,20 @@ xc7 x1 chop chopb dn VDD VSS cp_gate
 xc8 x2 chop chopb dp VDD VSS cp_gate
 
 * 2 um mirrors at low overdrive: output resistance and 0.3 V of headroom at both ends of the window.
-* The outputs are 1:2 for a gm near 330 us: the loop integrates on c1 and about 24 pF of the cores'
-* tuning slices; the model reads 1.2 to 1.5 MHz of tracking bandwidth with it at tt
+* The outputs are 1:2.5: the loop integrates on c1 and about 24 pF of the cores' tuning slices, and
+* the detector's sample at ss is about half of tt's, so this gm puts ss near 1.2 MHz of tracking
+* bandwidth and ff near 3 MHz
 * pump-up path: dp's current mirrored straight to out
 xpp dp dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=6.5 pd=41.5 ps=46.4
-xpo up dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=16 ad=11.6 as=12.3 pd=83 ps=88
+xpo up dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=2 nf=20 ad=14.5 as=15.2 pd=104 ps=109
 * pump-down path: dn's current folded through an nmos mirror
 xpn dn dn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=6.5 pd=41.5 ps=46.4
-xpf fo dn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=16 ad=11.6 as=12.3 pd=83 ps=88
+xpf fo dn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=2 nf=20 ad=14.5 as=15.2 pd=104 ps=109
 xnf fo fo VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.22 pd=34.3 ps=38.6
 xno dw fo VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.22 pd=34.3 ps=38.6
 
 * disabled, both output switches open: no current, out frozen on the filter
-* 60 ua through each drops about 70 mV on the pmos and 30 mV on the nmos; wider switches moved the whole
+* 60 ua through each dropped about 70 mV on the pmos and 30 mV on the nmos at 1:2; wider switches moved the whole
 * loop deck's operating point onto a false root of the xhigh resistor model (vd_rep at -1.2 V)
 xsu up onb out VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsd dw on out VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -7,8 +7,9 @@ xrb2 vb VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=67
 xcb vb VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * slicer: core b plus about half of core a, b's sign from the order latch's cml pair. a's divider shunt
-* (ws1) places the null: 5.18 left it 28 MHz below the lock range's middle at tt, 3.3 within 2 MHz
-xsl d_a g_a d_b g_b sa_p sa_n vb ib ord_p ord_n VDD VSS spd_cml wc1=2.78 ws1=3.3 ws2=0.5
+* (ws1) places the null: in the model's fit at tt, 3.3 put the lock point 9.2 deg of output from the
+* lock range's middle, 2.0 put it 1.3 deg and 1.4 put it -1.8 deg
+xsl d_a g_a d_b g_b sa_p sa_n vb ib ord_p ord_n VDD VSS spd_cml wc1=2.78 ws1=1.8 ws2=0.5
 * core b's nodes see 6 fF less through the unloaded divider
 xdb d_b VSS sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xgb g_b VSS sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
@@ -32,9 +33,9 @@ xran h_n an VSS sky130_fd_pr__res_xhigh_po_0p35 l=7
 xien en enb VDD VSS spd_inv wn=0.42 wp=0.84
 xgap ap enb en mp VDD VSS spd_switch wn=0.42 wp=0.84
 xgan an enb en mn VDD VSS spd_switch wn=0.42 wp=0.84
-* with the gain stage's gates, a 44 MHz pole, twenty times the loop's crossover
-xcmp mp VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xcmn mn VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+* with the gain stage's gates, a 45 MHz pole, twenty times the loop's crossover
+xcmp mp VSS sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
+xcmn mn VSS sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
 
 * gain of about 5 ahead of the pump
 xgain mp mn vs_p vs_n ib VDD VSS spd_gain
@@ -100,17 +101,24 @@ xch h VSS sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 .ends spd_hold
 
 .subckt spd_gain in_p in_n out_p out_n ib VDD VSS
-* pmos pair: the averaged hold sits at 0.5 to 0.9 V once clocked, too low for an nmos pair's tails
-xbn pb ib VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.5 nf=1 ad=0.93 as=0.93 pd=7.18 ps=7.18
+* pmos pair: the averaged hold sits at 0.65 to 0.8 V once clocked, too low for an nmos pair's tails
+* tail reference from a resistor of the loads' own kind: pb sits at 0.59 to 0.63 V over corners, so the
+* outputs stay at 0.78 to 0.87 V. Mirrored from ib they rose to 1.02 V at ss, 0.28 V under the pair's
+* sources, where the pair's output resistance cut the gain to 2.9 against 4.3 at tt
 xbp pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 40 uA a side; 22k loads to ground set the output near 0.88 V, the pump's input range
+* 14.5k: 40 uA a side
+xrb pb pr VSS sky130_fd_pr__res_high_po_0p35 l=15.8
+* ib turns the reference off with the bias cell
+xsw pr ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xt1 s1 pb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xt2 s2 pb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm1 out_n in_p s1 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=3.48 pd=17.2 ps=25.7
-xm2 out_p in_n s2 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=3.48 pd=17.2 ps=25.7
-* 1.5k of degeneration: a gain of about 5. The pair's gm carries most of it and falls when hot,
-* as the lock range does, which holds the tracking gain together over corners
-xrd s1 s2 VSS sky130_fd_pr__res_high_po_0p35 l=1.5
+* 20 um, so the gain reaches 5 with little degeneration; its gate is counted in the averaging pole
+xm1 out_n in_p s1 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xm2 out_p in_n s2 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* 0.46k of degeneration: a gain of 4.9 at tt, 4.4 at ss and 5.3 at ff. The pair's gm still carries
+* most of it and falls when hot, so the stage cannot make up what the sample loses ahead of it
+xrd s1 s2 VSS sky130_fd_pr__res_high_po_0p35 l=0.5
+* 22k loads to ground: the pump's input range
 xr1 out_n VSS VSS sky130_fd_pr__res_high_po_0p35 l=24
 xr2 out_p VSS VSS sky130_fd_pr__res_high_po_0p35 l=24
 * 0.1 pF and the pump's gates: a second ripple pole near 35 MHz
