@@ -11,17 +11,13 @@ import numpy as np
 
 THETAS_DEG = (0.0, 30.0, 60.0, 90.0, 120.0, 150.0)
 # the switch's gate coupling and tank-mean sense settle with time constants near 11 ns, and the
-# switch's 2f current read at 2 to 4 ns was 11% above its settled value
+# switch's 2f current read at 2 to 4 ns was 11% above its settled value; the detector's averaging
+# and gain stage settle over about 30 ns after the clock starts. The held sample is a mean over the
+# window, so a 5 ps step serves
 SETTLE_S = 36.0e-9
 MEASURE_S = 4.0e-9
-INJECT_STEP_S = 5.0e-12
-STEP_S = 2.0e-12
+FORCED_STEP_S = 5.0e-12
 FILTER_BAND = (1e4, 2e8)
-# the detector's averaging and gain stage settle over about 30 ns after the clock starts; the held
-# sample is a mean over the window, so a 5 ps step serves
-SAMPLE_STOP_S = 40e-9
-SAMPLE_WINDOW_S = 4e-9
-SAMPLE_STEP_S = 5.0e-12
 PUMP_SPAN_V = 0.05
 STOP_LEVELS = ("high", "low", "idle")
 # side of the kit capacitor put across the tank to read its capacitance: about 50 fF, 2.5% of the
@@ -180,17 +176,6 @@ def _input(f_in, vppd, cm, tag):
     ])
 
 
-def _tank(name, d, g, mean, swing, f, theta):
-    """drain and gate in antiphase about their mean, drain minus gate = swing cos(w t + theta). The
-    swing grows in 0.1 ns from the mean, so the operating point and every ac coupling behind the tank
-    start at the mean, as from a core that starts up"""
-    wave = f"sin(2*pi*{f:.6e}*time + {theta + math.pi / 2:.6f})*(1 - exp(-time/100p))"
-    return "\n".join([
-        f"b{name}d {d} 0 v = {mean:.4f} + {swing / 2:.5e}*{wave}",
-        f"b{name}g {g} 0 v = {mean:.4f} - {swing / 2:.5e}*{wave}",
-    ])
-
-
 def tank_phasors(t, v_d, v_g, f, t0, t1):
     """the tank as the core swings it: each side's mean and fundamental phasor in the frame where
     drain minus gate is a cos(w t) with a real; the two sides of a Pierce tank differ in amplitude
@@ -224,13 +209,14 @@ def symmetric_tank(mean, swing):
 
 def _forced_tank(name, d, g, tank, f, theta):
     """drain and gate as the tank phasors give them, turned to theta: drain minus gate is
-    amplitude cos(w t + theta)"""
+    amplitude cos(w t + theta). The swing grows in 0.1 ns from each side's mean, so the operating
+    point and every ac coupling behind the tank start at the mean, as behind a core that starts up"""
     lines = []
     for node, side in ((d, "d"), (g, "g")):
         phasor = tank[side]
-        phase = math.degrees(theta + math.atan2(phasor.imag, phasor.real)) + 90.0
-        lines.append(f"v{name}{side} {node} 0 sin({tank['mean_' + side]:.4f} {abs(phasor):.5e} {f:.6e} 0 0 "
-                     f"{phase:.4f})")
+        phase = theta + math.atan2(phasor.imag, phasor.real) + math.pi / 2
+        lines.append(f"b{name}{side} {node} 0 v = {tank['mean_' + side]:.4f} + {abs(phasor):.5e}"
+                     f"*sin(2*pi*{f:.6e}*time + {phase:.6f})*(1 - exp(-time/100p))")
     return "\n".join(lines)
 
 
@@ -248,14 +234,24 @@ def injection_copies(thetas=THETAS_DEG):
             + [(0.0, True, level) for level in STOP_LEVELS])
 
 
-def injection_deck(head, vdd, f_in, vppd, cm, tank, thetas=THETAS_DEG):
-    """one receiver and switch pair a copy: the switch of core A across a tank forced to theta, core
-    B's switch on the other receiver output at rest. Further copies: injection off, and the input
-    stopped high, low and at idle. tank: tank_phasors or symmetric_tank"""
-    lines = [head, f"vdd vdd 0 {vdd}", f"ven en 0 {vdd}"]
+def forced_deck(head, vdd, f_in, vppd, cm, tank, thetas=THETAS_DEG, copies=None):
+    """the cores' front end a copy, with both tanks forced in lock's quadrature: core A's tank at
+    theta, B's a quarter cycle behind, both as the tank phasors give them. Each receiver drives both
+    switches and the detector, which feeds the pump, so its outputs carry the product's load and
+    the switch's current and the detector's sample are read in one frame. A zero-volt source in
+    series with A's switch reads its current alone. Further copies, for the switch alone and so
+    without the detector: injection off, and the input stopped high, low and at idle. tank:
+    tank_phasors or symmetric_tank; copies: the indices of injection_copies that this deck holds, so
+    the copies can run as several decks side by side (default all)"""
+    every = injection_copies(thetas)
+    held = list(range(len(every))) if copies is None else sorted(copies)
+    if not held or held[0] < 0 or held[-1] >= len(every):
+        raise FitError(f"copies {copies} are not among the {len(every)} of the forced deck")
+    lines = [head, f"vdd vdd 0 {vdd}", f"ven en 0 {vdd}", "vchop chop 0 0"]
     f = f_in / 2
-    mean = 0.5 * (tank["mean_d"] + tank["mean_g"])
-    for k, (theta, on, level) in enumerate(injection_copies(thetas)):
+    for k in held:
+        theta, on, level = every[k]
+        th = math.radians(theta)
         if level is None:
             lines.append(_input(f_in, vppd, cm, k))
         else:
@@ -264,48 +260,33 @@ def injection_deck(head, vdd, f_in, vppd, cm, tank, thetas=THETAS_DEG):
             lines.append(f"rsp{k} sp{k} ckin_p{k} 50\nrsn{k} sn{k} ckin_n{k} 50")
         lines.append(f"vinj{k} inj{k} 0 {vdd if on else 0}")
         lines.append(_copy_front(k))
-        lines.append(f"xsa{k} rx_p{k} da{k} ga{k} inj{k} vdd 0 inj_gm")
+        lines.append(_forced_tank(f"a{k}", f"da{k}", f"ga{k}", tank, f, th))
+        lines.append(_forced_tank(f"b{k}", f"db{k}", f"gb{k}", tank, f, th - math.pi / 2))
+        lines.append(f"vm{k} da{k} sa{k} 0")
+        lines.append(f"xsa{k} rx_p{k} sa{k} ga{k} inj{k} vdd 0 inj_gm")
         lines.append(f"xsb{k} rx_n{k} db{k} gb{k} inj{k} vdd 0 inj_gm")
-        lines.append(_forced_tank(f"a{k}", f"da{k}", f"ga{k}", tank, f, math.radians(theta)))
-        lines.append(f"vb{k}d db{k} 0 {mean:.4f}\nvb{k}g gb{k} 0 {mean:.4f}")
-    saves = " ".join(f"i(va{k}d)" for k in range(len(injection_copies(thetas)))) + " v(rx_p0) v(rx_n0)"
-    stop = SETTLE_S + MEASURE_S
-    lines.append(f".save {saves}")
-    lines.append(f".tran {INJECT_STEP_S} {stop:.4e} 0 {INJECT_STEP_S}")
-    lines.append(".control\nset num_threads=1\nrun\nwrite inject.raw\n.endc\n.end\n")
-    return "\n".join(lines)
-
-
-def quadrature_current(t, i_source, f, theta, t0, t1):
-    """I_s of the current that flows out of the drain's source into the switch, in the tank's frame"""
-    c = harmonic(t, -np.asarray(i_source), f, t0, t1) * complex(math.cos(-theta), math.sin(-theta))
-    # i = Re(c e^{j(wt + theta)}) = Re(c) cos(phi) - Im(c) sin(phi)
-    return -c.imag
-
-
-def sample_deck(head, vdd, f_in, vppd, cm, mean, swing, thetas=THETAS_DEG):
-    """receiver and detector a copy, both tanks forced in lock's quadrature at theta; the detector's
-    held sample settles in several ns through its ac coupling and second stage"""
-    lines = [head, f"vdd vdd 0 {vdd}", f"ven en 0 {vdd}", "vchop chop 0 0"]
-    f = f_in / 2
-    for k, theta in enumerate(thetas):
-        th = math.radians(theta)
-        lines.append(_input(f_in, vppd, cm, k))
-        lines.append(_copy_front(k))
-        lines.append(_tank(f"a{k}", f"da{k}", f"ga{k}", mean, swing, f, th))
-        lines.append(_tank(f"b{k}", f"db{k}", f"gb{k}", mean, swing, f, th - math.pi / 2))
+        if not (on and level is None):
+            continue
         # the order latch on the forced tanks gives B's sign at CML level, as in the product
         lines.append(f"xord{k} da{k} ga{k} db{k} gb{k} en ib_o{k} order{k} valid{k} ord_p{k} ord_n{k} vdd 0 order")
         lines.append(f"xspd{k} rx_p{k} rx_n{k} da{k} ga{k} db{k} gb{k} ord_p{k} ord_n{k} ck_ok{k} ib_s{k} "
                      f"vs_p{k} vs_n{k} vdd 0 spd")
-        # the pump's input loads the sample
         lines.append(f"xcp{k} vs_p{k} vs_n{k} ck_ok{k} valid{k} chop ib_c{k} out{k} vdd 0 cp")
         lines.append(f"vo{k} out{k} 0 {vdd / 2}")
-    saves = " ".join(f"v(vs_p{k}) v(vs_n{k})" for k in range(len(thetas)))
-    lines.append(f".save {saves}")
-    lines.append(f".tran {SAMPLE_STEP_S} {SAMPLE_STOP_S:.4e} 0 {SAMPLE_STEP_S}")
-    lines.append(".control\nset num_threads=1\nrun\nwrite sample.raw\n.endc\n.end\n")
+    saves = [f"i(vm{k})" for k in held]
+    saves += [f"v(vs_p{k}) v(vs_n{k})" for k in held if k < len(thetas)]
+    saves += [f"v(rx_p{k}) v(rx_n{k})" for k in held[:1]]
+    lines.append(f".save {' '.join(saves)}")
+    lines.append(f".tran {FORCED_STEP_S} {SETTLE_S + MEASURE_S:.4e} 0 {FORCED_STEP_S}")
+    lines.append(".control\nset num_threads=1\nrun\nwrite forced.raw\n.endc\n.end\n")
     return "\n".join(lines)
+
+
+def switch_current(t, i_series, f, theta, t0, t1):
+    """I_s of the switch's current, read by the source in series with it (ngspice's i(v) is the
+    current into the switch), in the tank's frame: i = Re(c e^{j(wt + theta)})"""
+    c = harmonic(t, np.asarray(i_series), f, t0, t1) * complex(math.cos(-theta), math.sin(-theta))
+    return -c.imag
 
 
 def pump_dc_deck(head, vdd, common, vhold, chop, span=PUMP_SPAN_V, points=21):

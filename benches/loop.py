@@ -19,9 +19,9 @@ import json
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -89,6 +89,25 @@ PULL_OFFSET_HZ = PULL_COUNTS * 1e9 / 160
 # qdet's ladder taps that bound vtune after tracking has settled, as shares of the supply
 TAP_LOW, TAP_HIGH = 1 / 6, 5 / 6
 MAX_WINDOW_STEPS = 2
+
+
+# the transistor lock range at the chosen code and preset: trials 40 ns long, since the switch's bias
+# settles with a time constant near 11 ns; a trial holds lock where core A's phase against the
+# input moves less than LOCK_DRIFT_DEG between each of three 2 ns windows ending 4 ns apart. The
+# first pass puts three trials a bracket apart across each edge the model's fit predicts, since the
+# fit's edges have landed up to 7 MHz off, or without the model four trials LOCK_STEP apart about the
+# middle the configured offset predicts;
+# later passes look further out for an edge not yet found and split each bracket in thirds
+LOCK_STOP = 40e-9
+LOCK_READS = (32e-9, 36e-9, 40e-9)
+LOCK_SPAN = 2e-9
+LOCK_DRIFT_DEG = 1.0
+LOCK_STEP = 40e6
+LOCK_BRACKET = 8e6
+LOCK_FINE = 3e6
+LOCK_PASSES = 5
+# ngspice runs that a batch keeps going at once; each is one thread
+BATCH_JOBS = int(os.environ.get("MALQUAD_JOBS", "4"))
 
 
 class BenchError(Exception):
@@ -214,18 +233,53 @@ def judge_log(log):
     return bad, notes
 
 
-def run_ngspice(deck_path, log_path):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
-                            stdout=open(log_path, "w"), stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+def _start(deck_path, log_path):
+    with open(log_path, "w") as log:
+        return subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
+                                stdout=log, stderr=subprocess.STDOUT)
+
+
+def _finish(process, deck_path, log_path):
+    """waits for one run and returns its CPU seconds and its failure, or None; each child's own
+    usage is read, so runs on other threads of the bench are not counted in"""
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
     bad, notes = judge_log(log_path.read_text(errors="replace"))
     for note in notes:
         print(f"loop.py: note: {deck_path.name}: {note}", file=sys.stderr)
-    if result.returncode != 0 or bad:
-        detail = bad[0] if bad else f"exit code {result.returncode}"
-        raise BenchError(f"ngspice failed on {deck_path.name}: {detail} (log {log_path})")
+    failure = None
+    if process.returncode != 0 or bad:
+        detail = bad[0] if bad else f"exit code {process.returncode}"
+        failure = f"ngspice failed on {deck_path.name}: {detail} (log {log_path})"
+    return usage.ru_utime + usage.ru_stime, failure
+
+
+def run_ngspice(deck_path, log_path):
+    cpu, failure = _finish(_start(deck_path, log_path), deck_path, log_path)
+    if failure:
+        raise BenchError(failure)
+    return cpu
+
+
+def run_batch(decks, jobs=None):
+    """runs the decks at most jobs ngspice processes together, each logging beside its deck, and
+    returns the CPU seconds of the whole batch; any failed run fails the batch"""
+    jobs = jobs or BATCH_JOBS
+    waiting = list(decks)
+    running = []
+    cpu = 0.0
+    failures = []
+    while waiting or running:
+        while waiting and len(running) < jobs:
+            deck = waiting.pop(0)
+            log = deck.with_suffix(".log")
+            running.append((_start(deck, log), deck, log))
+        used, failure = _finish(*running.pop(0))
+        cpu += used
+        if failure:
+            failures.append(failure)
+    if failures:
+        raise BenchError(failures[0])
     return cpu
 
 
@@ -259,19 +313,21 @@ def code_bits(code, width):
 # ---------------------------------------------------------------------------------------------
 # tuning run: frequency of both cores against bank code at the vtune preset, injection off
 
-def tuning_deck(setup, code, dv, far, t_stop, mean):
-    """the cores with their real tank loads, free-running at one bank code and vtune offset; far: input
-    running far from lock with injection on; mean: the tanks' oscillating mean for .ic, or None"""
+def tuning_deck(setup, code, dv, far, t_stop, mean, f_input=None):
+    """the cores with their real tank loads at one bank code and vtune offset, free-running; far: input
+    running far from lock with injection on; f_input: injection on with the input at that frequency;
+    mean: the tanks' oscillating mean for .ic, or None"""
     s = setup.spec
     vdd = s["vdd"]
+    injected = far or f_input is not None
     lines = [deck_head(setup, "malquad tuning run")]
     lines.append("vdd vdd 0 {vdd}")
     lines.append("ven en 0 {vdd}")
-    lines.append(f"vinj inj_en 0 {vdd if far else 0}")
-    half = AIN_VPPD / 4 if far else 0.0
-    f_far = s["f_in"] * PULL_FACTOR
-    lines.append(f"vsp sp 0 sin({INPUT_CM} {half:.5e} {f_far:.6e})")
-    lines.append(f"vsn sn 0 sin({INPUT_CM} {-half:.5e} {f_far:.6e})")
+    lines.append(f"vinj inj_en 0 {vdd if injected else 0}")
+    half = AIN_VPPD / 4 if injected else 0.0
+    f_source = f_input if f_input is not None else s["f_in"] * PULL_FACTOR
+    lines.append(f"vsp sp 0 sin({INPUT_CM} {half:.5e} {f_source:.6e})")
+    lines.append(f"vsn sn 0 sin({INPUT_CM} {-half:.5e} {f_source:.6e})")
     lines.append("rsp sp ckin_p 50\nrsn sn ckin_n 50")
     for bit, level in enumerate(code_bits(code, 4)):
         lines.append(f"vb{bit} b{bit} 0 {level * vdd}")
@@ -343,16 +399,27 @@ class Tuning:
     def trial(self, code, dv=0.0, far=False, t_stop=TRIAL_NS * 1e-9):
         """f_a, f_b: frequency in the run's last window; a short run's is moved by self.early. A long
         run also gives the short run's window, as f_a_early and f_b_early"""
-        key = (code, dv, far)
-        if key in self.trials:
-            return self.trials[key]
-        name = f"tuning_c{code}_{'far' if far else 'off'}_{dv:+.2f}"
-        folder = self.setup.rundir / name
-        folder.mkdir(exist_ok=True)
-        deck = folder / "tuning.sp"
-        deck.write_text(tuning_deck(self.setup, code, dv, far, t_stop, self.mean))
-        self.cpu_s += run_ngspice(deck, folder / "tuning.log")
-        data = waves.read_raw(folder / "tuning.raw")
+        return self.batch([(code, dv, far, t_stop)])[0]
+
+    def batch(self, trials):
+        """several trials (code, dv, far, t_stop) run side by side; each is run once"""
+        wanted = []
+        for code, dv, far, t_stop in trials:
+            key = (code, dv, far)
+            if key not in self.trials and key not in [k for k, _, _ in wanted]:
+                folder = self.setup.rundir / f"tuning_c{code}_{'far' if far else 'off'}_{dv:+.2f}"
+                folder.mkdir(exist_ok=True)
+                deck = folder / "tuning.sp"
+                deck.write_text(tuning_deck(self.setup, code, dv, far, t_stop, self.mean))
+                wanted.append((key, deck, t_stop))
+        if wanted:
+            self.cpu_s += run_batch([deck for _, deck, _ in wanted])
+        for key, deck, t_stop in wanted:
+            self.trials[key] = self._read(deck.parent / "tuning.raw", t_stop)
+        return [self.trials[(code, dv, far)] for code, dv, far, _ in trials]
+
+    def _read(self, raw, t_stop):
+        data = waves.read_raw(raw)
         t = waves.vector(data, "time")
         t0, t1 = t_stop - TRIAL_WINDOW, t_stop
         short = t_stop <= TRIAL_NS * 1e-9 + 1e-15
@@ -374,7 +441,6 @@ class Tuning:
                                             waves.vector(data, "v(i)"), half, t0, t1)
         result["duty_ib"] = waves.duty(t, waves.vector(data, "v(ib)"), half, t0, t1)
         result["vd_rep"] = float(waves.vector(data, "v(vd_rep)")[-1])
-        self.trials[key] = result
         return result
 
 
@@ -391,14 +457,17 @@ def tuning(setup, kv_span=None):
     tune.trials.clear()
     # injection running far from lock pulls the free-running frequency; both runs are read in the
     # same late window. The search does not use this figure: it aims by the configured offset
-    far = tune.trial(8, far=True, t_stop=PULL_NS * 1e-9)
-    ref = tune.trial(8, t_stop=PULL_NS * 1e-9)
+    far, ref = tune.batch([(8, 0.0, True, PULL_NS * 1e-9), (8, 0.0, False, PULL_NS * 1e-9)])
     pull = far["f_a"] - ref["f_a"]
     # the short trials end while the cores still settle: their window reads this much high
     tune.early = {core: ref[f"f_{core}_early"] - ref[f"f_{core}"] for core in ("a", "b")}
     searched = bank_search(lambda c: tune.trial(c)["f_a"], f_target - PULL_OFFSET_HZ, first=8)
     code = searched
-    kv = (tune.trial(code, dv=TUNE_DV)["f_a"] - tune.trial(code, dv=-TUNE_DV)["f_a"]) / (2 * TUNE_DV)
+    # the span trials for the model's kv table run beside the search's own kv pair
+    spans = [(code, dv, False, TRIAL_NS * 1e-9) for dv in ([-kv_span, kv_span] if kv_span else [])]
+    up, down = tune.batch([(code, TUNE_DV, False, TRIAL_NS * 1e-9), (code, -TUNE_DV, False, TRIAL_NS * 1e-9)]
+                          + spans)[:2]
+    kv = (up["f_a"] - down["f_a"]) / (2 * TUNE_DV)
     if kv == 0:
         raise BenchError("vtune does not move the core's frequency")
     steps = 0
@@ -440,10 +509,130 @@ def tuning(setup, kv_span=None):
     }
 
 
+def lock_phases(t, across, f, ends, span=LOCK_SPAN):
+    """the tank's phase in output degrees against half the input, sin(2 pi 2f t), over a window of
+    span ending at each of ends: across ~ cos(2 pi f t + phase)"""
+    return [math.degrees(np.angle(fits.harmonic(t, across, f, end - span, end))) for end in ends]
+
+
+def holds_lock(phases, drift=LOCK_DRIFT_DEG):
+    steps = (np.diff(phases) + 180.0) % 360.0 - 180.0
+    return bool(np.all(np.abs(steps) < drift))
+
+
+def lock_edges(points):
+    """the outermost trials that held lock and the nearest beyond each that did not (None where none
+    was run); points maps output frequency to (held lock, phase)"""
+    held = sorted(f for f, (ok, _) in points.items() if ok)
+    if not held:
+        raise BenchError("no lock trial held lock: " + ", ".join(f"{f / 1e6:.1f}" for f in sorted(points))
+                         + " MHz")
+    low_in, high_in = held[0], held[-1]
+    lost = [f for f, (ok, _) in points.items() if not ok]
+    between = [f for f in lost if low_in < f < high_in]
+    if between:
+        raise BenchError(f"the trial at {between[0] / 1e6:.1f} MHz lost lock between trials that held it")
+    below = [f for f in lost if f < low_in]
+    above = [f for f in lost if f > high_in]
+    return {"low_in": low_in, "low_out": max(below) if below else None,
+            "high_in": high_in, "high_out": min(above) if above else None}
+
+
+def lock_middle(edges):
+    """the lock range's middle and the largest uncertainty of it, half the wider bracket"""
+    low = 0.5 * (edges["low_in"] + edges["low_out"])
+    high = 0.5 * (edges["high_in"] + edges["high_out"])
+    error = 0.5 * max(edges["low_in"] - edges["low_out"], edges["high_out"] - edges["high_in"])
+    return 0.5 * (low + high), error
+
+
+def next_lock_trials(edges, step=LOCK_STEP, bracket=LOCK_BRACKET):
+    """trials for the next pass: two further out for an edge not yet found, two splitting a bracket
+    wider than bracket in thirds"""
+    trials = []
+    for inside, outside, sign in (("low_in", "low_out", -1), ("high_in", "high_out", 1)):
+        f_in, f_out = edges[inside], edges[outside]
+        if f_out is None:
+            trials += [f_in + sign * step, f_in + 2 * sign * step]
+        elif abs(f_out - f_in) > bracket:
+            trials += [f_in + (f_out - f_in) / 3, f_in + 2 * (f_out - f_in) / 3]
+    return trials
+
+
+def first_lock_trials(f_free, predicted=None):
+    """output frequencies of the first pass; predicted is the model's (pull, one-sided range) in Hz"""
+    if predicted is None:
+        return [f_free + PULL_OFFSET_HZ + k * LOCK_STEP for k in (-1.5, -0.5, 0.5, 1.5)]
+    pull, half = predicted
+    if not half > 2 * LOCK_BRACKET:
+        raise BenchError(f"the predicted lock range ({half / 1e6:.2f} MHz) is narrower than two brackets")
+    middle = f_free + pull
+    return [middle + side * half + k * LOCK_BRACKET for side in (-1, 1) for k in (-1, 0, 1)]
+
+
+def lock_range(setup, tune, predicted=None):
+    """core A's lock range on transistors at the chosen code and the vtune preset, both cores with
+    their real loads and the input at 200 mVppd. Its middle is zero detuning. Where the input's half
+    lies within the middle's reading error, the brackets are split further, down to LOCK_FINE, so the
+    preset's detuning can be told from zero"""
+    points = {}
+    aim = setup.spec["f_in"] / 2
+    trials = first_lock_trials(tune["f_a"], predicted)
+    cpu = 0.0
+    edges = None
+    for _ in range(LOCK_PASSES):
+        decks = []
+        for f_out in trials:
+            folder = setup.rundir / f"lock_{f_out / 1e6:.3f}"
+            folder.mkdir(exist_ok=True)
+            deck = folder / "tuning.sp"
+            deck.write_text(tuning_deck(setup, tune["code"], 0.0, False, LOCK_STOP, tune["mean"],
+                                        f_input=2 * f_out))
+            decks.append((f_out, deck))
+        cpu += run_batch([deck for _, deck in decks])
+        for f_out, deck in decks:
+            data = waves.read_raw(deck.parent / "tuning.raw")
+            t = waves.vector(data, "time")
+            across = waves.vector(data, "v(d_a)") - waves.vector(data, "v(g_a)")
+            phases = lock_phases(t, across, f_out, LOCK_READS)
+            points[f_out] = (holds_lock(phases), phases[-1])
+        if not any(ok for ok, _ in points.values()):
+            # every trial fell outside lock: the range is narrower than predicted on both sides,
+            # so the middle is tried before the edges are looked for again
+            centre = tune["f_a"] + (PULL_OFFSET_HZ if predicted is None else predicted[0])
+            if centre in points:
+                lock_edges(points)
+            trials = [centre]
+            continue
+        edges = lock_edges(points)
+        trials = next_lock_trials(edges)
+        if not trials:
+            middle, error = lock_middle(edges)
+            if abs(middle - aim) > error or 2 * error <= LOCK_FINE:
+                break
+            trials = next_lock_trials(edges, bracket=LOCK_FINE)
+    if edges is None or next_lock_trials(edges):
+        raise BenchError(f"the lock range's edges were not bracketed to {LOCK_BRACKET / 1e6:.0f} MHz in "
+                         f"{LOCK_PASSES} passes: {edges}")
+    low = 0.5 * (edges["low_in"] + edges["low_out"])
+    high = 0.5 * (edges["high_in"] + edges["high_out"])
+    middle, error = lock_middle(edges)
+    return {
+        "low_hz": low,
+        "high_hz": high,
+        "middle_hz": middle,
+        "half_range_hz": 0.5 * (high - low),
+        "bracket_hz": 2 * error,
+        "points": points,
+        "cpu_s": cpu,
+    }
+
+
 def kv_points(tune, code, preset, span):
     """(vtune, f_a) at the chosen code: the search's own points, and with span also at +-span"""
-    offsets = [-TUNE_DV, 0.0, TUNE_DV] + ([-span, span] if span else [])
-    return [(preset + dv, tune.trial(code, dv=dv)["f_a"]) for dv in sorted(offsets)]
+    offsets = sorted([-TUNE_DV, 0.0, TUNE_DV] + ([-span, span] if span else []))
+    results = tune.batch([(code, dv, False, TRIAL_NS * 1e-9) for dv in offsets])
+    return [(preset + dv, result["f_a"]) for dv, result in zip(offsets, results)]
 
 
 def settled_vtune(preset, f_centre, f_target, kv):
@@ -514,7 +703,7 @@ def input_source(f_in, vppd):
     ])
 
 
-def loop_deck(setup, code, mean, swap, t_stop=T_STOP):
+def loop_deck(setup, code, mean, swap, preset_v, t_stop=T_STOP):
     s = setup.spec
     vdd = s["vdd"]
     lines = [deck_head(setup, "malquad closed loop")]
@@ -543,6 +732,11 @@ def loop_deck(setup, code, mean, swap, t_stop=T_STOP):
     # their phase against the input is left to the injection to pull in
     quarter = 0.25 / (s["f_in"] / 2)
     lines.append(f".ic v(xdut.d_a)={mean:.4f} v(xdut.g_a)={mean:.4f} v(xdut.d_b)={mean:.4f} v(xdut.g_b)={mean:.4f}")
+    # the whole deck's operating point has a false root of the xhigh resistor model with vd_rep near
+    # -1.4 V (the bias cell and every block it feeds off); gmin stepping reached it at tt with the
+    # 1:2.5 pump, and a .nodeset did not move it. Held at the bias cell's own preset, which the tuning
+    # trials read, the operating point is the working one (vd_rep 0.900 V 2 ns later at tt)
+    lines.append(f".ic v(xdut.vd_rep)={preset_v:.4f} v(vtune)={preset_v:.4f}")
     lines.append(f"ika xdut.d_a 0 pwl(0 0 100p {KICK} 200p 0)")
     lines.append(f"ikb xdut.d_b 0 pwl(0 0 {100e-12 + quarter:.4e} 0 {200e-12 + quarter:.4e} {KICK} "
                  f"{300e-12 + quarter:.4e} 0)")
@@ -642,18 +836,19 @@ def trim_bits(netlist):
     return len(bits)
 
 
-def run_block(setup, name, text):
+def write_block(setup, name, text):
     folder = setup.rundir / name
     folder.mkdir(exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    return folder, run_ngspice(deck, folder / f"{name}.log")
+    return deck
 
 
-def model_params(setup, tune):
+def model_params(setup, tune, jobs=BATCH_JOBS):
     """the model's parameter set at the corner: tuning from the trials, injection from the switch's
     current across forced tanks, the detector and pump from their current against the tanks' phase,
-    the filter from its impedance, the core's cubic from M1's dc current"""
+    the filter from its impedance, the core's cubic from M1's dc current. The block runs go jobs at
+    a time"""
     s = setup.spec
     vdd, f_in = s["vdd"], s["f_in"]
     f = f_in / 2
@@ -664,26 +859,14 @@ def model_params(setup, tune):
     thetas = np.radians(fits.THETAS_DEG)
     t0, t1 = fits.SETTLE_S, fits.SETTLE_S + fits.MEASURE_S
 
-    # the switch sees the tank as the core swings it at the chosen code with injection off: the
-    # trial's own drain and gate, unequal and not in antiphase, at their fundamental's amplitude
+    # the switch and the detector see the tanks as the core swings them at the chosen code with
+    # injection off: the trial's own drain and gate, unequal and not in antiphase
     trial = waves.read_raw(setup.rundir / f"tuning_c{tune['code']}_off_{0.0:+.2f}" / "tuning.raw")
     t_trial = waves.vector(trial, "time")
     d_a, g_a = waves.vector(trial, "v(d_a)"), waves.vector(trial, "v(g_a)")
     window = (t_trial[-1] - TRIAL_WINDOW, t_trial[-1])
     f_trial = waves.frequency(t_trial, d_a - g_a, 0.0, *window)
     tank = fits.tank_phasors(t_trial, d_a, g_a, f_trial, *window)
-    folder, used = run_block(setup, "inject", fits.injection_deck(head, vdd, f_in, AIN_VPPD, INPUT_CM, tank))
-    cpu += used
-    data = waves.read_raw(folder / "inject.raw")
-    t = waves.vector(data, "time")
-    copies = fits.injection_copies()
-    current = [fits.quadrature_current(t, waves.vector(data, f"i(va{k}d)"), f, math.radians(theta), t0, t1)
-               for k, (theta, on, level) in enumerate(copies)]
-    rx_delay = rx_delay_from_input(t, waves.vector(data, "v(rx_p0)") - waves.vector(data, "v(rx_n0)"), f_in, t0, t1)
-    running = len(fits.THETAS_DEG)
-    s_on, inj_residual = fits.fit_second(thetas, current[:running])
-    s_off = current[running]
-    l1, rser = fits.coil_values(setup.netlist)
     # the core answers a current across its tank as a capacitance about 10% above 1/(L1 w^2) at tt,
     # since M1 and the switch load the Pierce tank heavily; a kit capacitor across d and g on the
     # chosen code's trial measures it
@@ -692,8 +875,40 @@ def model_params(setup, tune):
     probed = probed.replace(".save ", f"{probe_line}\n.save ", 1)
     probed = probed.replace("\nrun\nwrite tuning.raw", "\nrun\nlet cprobe = @c.xprobe.c1[capacitance]\n"
                             "echo \"cprobe = $&cprobe\"\nwrite tuning.raw", 1)
-    folder, used = run_block(setup, "tank_probe", probed)
-    cpu += used
+    # the forced copies run as three decks side by side, the receiver's delay read on the first
+    parts = [(0, 1, 2), (3, 4, 5), (6, 7, 8, 9)]
+    forced = [write_block(setup, f"forced{n}", fits.forced_deck(head, vdd, f_in, AIN_VPPD, INPUT_CM, tank,
+                                                                 copies=part))
+              for n, part in enumerate(parts)]
+    decks = {
+        "tank_probe": write_block(setup, "tank_probe", probed),
+        "filter": write_block(setup, "filter", fits.filter_deck(head, vdd)),
+        "core_dc": write_block(setup, "core_dc", fits.core_dc_deck(head, vdd, tune["code"], mean, swing)),
+    }
+    cpu += run_batch(forced + list(decks.values()), jobs)
+    copies = fits.injection_copies()
+    running = len(fits.THETAS_DEG)
+    current = [None] * len(copies)
+    held_p, held_n = [None] * running, [None] * running
+    for deck, part in zip(forced, parts):
+        data = waves.read_raw(deck.parent / "forced.raw")
+        t = waves.vector(data, "time")
+        mask = t >= t0
+        for k in part:
+            current[k] = fits.switch_current(t, waves.vector(data, f"i(vm{k})"), f, math.radians(copies[k][0]), t0, t1)
+            if k < running:
+                held_p[k] = float(np.mean(waves.vector(data, f"v(vs_p{k})")[mask]))
+                held_n[k] = float(np.mean(waves.vector(data, f"v(vs_n{k})")[mask]))
+        if part[0] == 0:
+            rx_delay = rx_delay_from_input(t, waves.vector(data, "v(rx_p0)") - waves.vector(data, "v(rx_n0)"),
+                                           f_in, t0, t1)
+    s_on, inj_residual = fits.fit_second(thetas, current[:running])
+    s_off = current[running]
+    sample, sample_residual = fits.fit_second(thetas, np.subtract(held_p, held_n))
+    common = float(np.mean(held_p + held_n))
+
+    l1, rser = fits.coil_values(setup.netlist)
+    folder = decks["tank_probe"].parent
     echoed = parse_echoes(folder / "tank_probe.log")
     if "cprobe" not in echoed:
         raise BenchError("the tank probe's run printed no capacitance")
@@ -706,35 +921,22 @@ def model_params(setup, tune):
     scale = 2 * c_tank * tank["amplitude"] * 2 * math.pi
     pull_stop = {level: (current[running + 1 + k] - s_off) / scale for k, level in enumerate(fits.STOP_LEVELS)}
 
-    folder, used = run_block(setup, "sample", fits.sample_deck(head, vdd, f_in, AIN_VPPD, INPUT_CM, mean, swing))
-    cpu += used
-    data = waves.read_raw(folder / "sample.raw")
-    t = waves.vector(data, "time")
-    mask = t >= fits.SAMPLE_STOP_S - fits.SAMPLE_WINDOW_S
-    held_p = [float(np.mean(waves.vector(data, f"v(vs_p{k})")[mask])) for k in range(len(fits.THETAS_DEG))]
-    held_n = [float(np.mean(waves.vector(data, f"v(vs_n{k})")[mask])) for k in range(len(fits.THETAS_DEG))]
-    sample, sample_residual = fits.fit_second(thetas, np.subtract(held_p, held_n))
-    common = float(np.mean(held_p + held_n))
-
+    # the pump's input sits at the sample's common level
+    pumps = [write_block(setup, f"pump_dc{chop}", fits.pump_dc_deck(head, vdd, common, tune["vtune_preset"], chop))
+             for chop in (0, 1)]
+    cpu += run_batch(pumps, jobs)
     lines = []
-    for chop in (0, 1):
-        folder, used = run_block(setup, f"pump_dc{chop}",
-                                 fits.pump_dc_deck(head, vdd, common, tune["vtune_preset"], chop))
-        cpu += used
-        rows = np.loadtxt(folder / "pump_dc.txt", ndmin=2)
+    for deck in pumps:
+        rows = np.loadtxt(deck.parent / "pump_dc.txt", ndmin=2)
         lines.append(fits.pump_line(rows[:, 0], rows[:, 1]))
     # the logic leaves chop at its last trim's state while tracking, so the pump runs in one state
     # (chop low); the other state's offset is printed beside it
     gm, offset, pump_error = lines[0]
     pump_a = [offset + gm * sample[0], gm * sample[1], gm * sample[2]]
 
-    folder, used = run_block(setup, "filter", fits.filter_deck(head, vdd))
-    cpu += used
-    lpf = fits.filter_fit(*fits.read_filter(folder / "filter.txt"))
+    lpf = fits.filter_fit(*fits.read_filter(decks["filter"].parent / "filter.txt"))
 
-    folder, used = run_block(setup, "core_dc", fits.core_dc_deck(head, vdd, tune["code"], mean, swing))
-    cpu += used
-    rows = np.loadtxt(folder / "core_dc.txt", ndmin=2)
+    rows = np.loadtxt(decks["core_dc"].parent / "core_dc.txt", ndmin=2)
     a1, a2, a3 = fits.cubic_fit(rows[:, 0] - mean, rows[:, 1])
 
     bank, bank_error = fits.bank_fit(tune["searched"])
@@ -780,6 +982,7 @@ def model_params(setup, tune):
     params.update({key: value for key, (value, _) in ASSUMED.items()})
     params["assumed"] = {key: why for key, (_, why) in ASSUMED.items()}
     model_params_file.check(params)
+    write_params(setup.rundir / "params.json", params)
     figures = {
         "model_lock_range_mhz": terms["lock_range_hz"] / 1e6,
         "model_theta_mid_deg": params["theta_mid_deg"],
@@ -1034,6 +1237,39 @@ def count_transistors(netlist, top):
 
 # ---------------------------------------------------------------------------------------------
 
+def print_lock_range(lock, tune, params):
+    """the transistor lock range beside the model's, before any step (R7)"""
+    print(f"lock_low_ghz = {lock['low_hz'] / 1e9:.5f}")
+    print(f"lock_high_ghz = {lock['high_hz'] / 1e9:.5f}")
+    print(f"lock_range_mhz = {lock['half_range_hz'] / 1e6:.2f}")
+    print(f"lock_bracket_mhz = {lock['bracket_hz'] / 1e6:.2f}")
+    print(f"pull_measured_mhz = {(lock['middle_hz'] - tune['f_a']) / 1e6:.2f}")
+    print(f"lock_trials = {len(lock['points'])}")
+    print(f"lock_cpu_min = {lock['cpu_s'] / 60:.2f}")
+    if params is not None:
+        print(f"model_over_transistor_lock_range = {params['lock_range_hz'] / lock['half_range_hz']:.4f}")
+
+
+def run_loop_decks(setup, tune):
+    """the probe run reads which state the 2:1 divider locked in, as the logic reads the order latch
+    once the cores have pulled in; the loop deck then starts with swap_q as the logic leaves it"""
+    s = setup.spec
+    code = tune["code"]
+    probe = setup.rundir / "probe"
+    probe.mkdir(exist_ok=True)
+    (probe / "loop.sp").write_text(loop_deck(setup, code, tune["mean"], 0, tune["vtune_preset"], PROBE_WINDOW[1]))
+    cpu = run_ngspice(probe / "loop.sp", probe / "loop.log")
+    leads = read_order(waves.read_raw(probe / "loop.raw"), s["vdd"], *PROBE_WINDOW)
+    swap = 0 if leads else 1
+    path = setup.rundir / "loop.sp"
+    path.write_text(loop_deck(setup, code, tune["mean"], swap, tune["vtune_preset"]))
+    cpu += run_ngspice(path, setup.rundir / "loop.log")
+    data = waves.read_raw(setup.rundir / "loop.raw")
+    if read_order(data, s["vdd"], *LOCK_WINDOW) != leads:
+        raise BenchError("the cores' lock state changed after the probe run")
+    return leads, swap, data, cpu
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="closed-loop command bench of malquad")
     parser.add_argument("bench", choices=["loop", "model", "params", "tuning"])
@@ -1044,6 +1280,8 @@ def main(argv=None):
     parser.add_argument("--write-params", default=None, help="write the model's parameter set here (JSON)")
     args = parser.parse_args(argv)
     try:
+        if args.bench == "params" and not args.write_params:
+            raise BenchError("params needs --write-params PATH")
         setup = Setup(args)
         s = setup.spec
         tune = tuning(setup, kv_span=None if args.bench == "tuning" else KV_SPAN)
@@ -1066,50 +1304,47 @@ def main(argv=None):
         print(f"tuning_cpu_min = {tune['cpu_s'] / 60:.2f}")
         if args.bench == "tuning":
             return 0
-        try:
+        if args.bench != "loop":
             params, fitted = model_params(setup, tune)
-        except (BenchError, waves.WaveError, fits.FitError, model_params_file.ParamError) as error:
-            if args.bench != "loop":
-                raise
-            # the loop bench's transistor figures stand without the model
-            print(f"model: not fitted: {error}")
-            params, fitted = None, {}
-        for name, value in fitted.items():
-            print(f"{name} = {value:.6g}")
-        if args.write_params and params is not None:
-            write_params(args.write_params, params)
-        if args.bench == "params":
-            if not args.write_params:
-                raise BenchError("params needs --write-params PATH")
-            return 0
-        if args.bench == "model":
+            for name, value in fitted.items():
+                print(f"{name} = {value:.6g}")
+            if args.write_params:
+                write_params(args.write_params, params)
+            if args.bench == "params":
+                return 0
+            print_lock_range(lock_range(setup, tune, (params["pull_hz"], params["lock_range_hz"])), tune, params)
             print_model_rows(setup, params)
             return 0
-        # a 2:1 divider locks in either of two states; the logic reads the order latch once the
-        # cores have pulled in and sets swap_q, so the probe run reads it and the loop deck starts
-        # with swap_q as the logic leaves it
-        probe = setup.rundir / "probe"
-        probe.mkdir(exist_ok=True)
-        (probe / "loop.sp").write_text(loop_deck(setup, code, tune["mean"], 0, PROBE_WINDOW[1]))
-        cpu = run_ngspice(probe / "loop.sp", probe / "loop.log")
-        leads = read_order(waves.read_raw(probe / "loop.raw"), s["vdd"], *PROBE_WINDOW)
-        swap = 0 if leads else 1
+
+        # the transistor deck needs only the tuning run, so it runs beside the model's fits and the
+        # transistor lock range that the fit predicts
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            deck_run = pool.submit(run_loop_decks, setup, tune)
+            try:
+                params, fitted = model_params(setup, tune, BATCH_JOBS - 1)
+            except (BenchError, waves.WaveError, fits.FitError, model_params_file.ParamError) as error:
+                # the loop bench's transistor figures stand without the model
+                print(f"model: not fitted: {error}")
+                params, fitted = None, {}
+            predicted = None if params is None else (params["pull_hz"], params["lock_range_hz"])
+            lock = lock_range(setup, tune, predicted)
+            leads, swap, data, cpu = deck_run.result()
+        for name, value in fitted.items():
+            print(f"{name} = {value:.6g}")
+        print_lock_range(lock, tune, params)
         print(f"order_probe = {int(leads)}")
         print(f"swap_q = {swap}")
-        path = setup.rundir / "loop.sp"
-        path.write_text(loop_deck(setup, code, tune["mean"], swap))
-        cpu += run_ngspice(path, setup.rundir / "loop.log")
-        data = waves.read_raw(setup.rundir / "loop.raw")
-        if read_order(data, s["vdd"], *LOCK_WINDOW) != leads:
-            raise BenchError("the cores' lock state changed after the probe run")
         figures = measure_loop(data, s["vdd"], s["f_in"])
-        # zero detuning is the lock range's middle, which the model's fit places; where the model is
-        # missing or the preset lies too near the middle to show a direction, tune_sign is left out
+        # zero detuning is the middle of the lock range measured on the transistors at the preset;
+        # where the preset lies too near it to show a direction, tune_sign is left out
         try:
-            if params is None:
-                raise BenchError("the model was not fitted, so the lock range's middle is not known")
-            detuning = tune["f_a"] + params["pull_hz"] - s["f_in"] / 2
-            print(f"detuning_model_mhz = {detuning / 1e6:.3f}")
+            detuning = lock["middle_hz"] - s["f_in"] / 2
+            print(f"detuning_measured_mhz = {detuning / 1e6:.3f}")
+            if params is not None:
+                print(f"detuning_model_mhz = {(tune['f_a'] + params['pull_hz'] - s['f_in'] / 2) / 1e6:.3f}")
+            if abs(detuning) < lock["bracket_hz"] / 2:
+                raise BenchError(f"the preset detuning ({detuning / 1e6:.2f} MHz) lies inside the lock "
+                                 f"range's reading error ({lock['bracket_hz'] / 2e6:.2f} MHz)")
             sign, move = tune_direction(waves.vector(data, "time"), waves.vector(data, "v(vtune)"),
                                         tune["kv_hz_per_v"], detuning)
             figures["tune_sign"] = sign

@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -27,17 +28,6 @@ def test_harmonic_needs_a_whole_cycle_inside_the_data():
         fits.harmonic(t, np.zeros_like(t), 2e9, 0.5e-9, 2e-9)
 
 
-def test_quadrature_current_sign():
-    # a capacitor across the tank draws i = C dv/dt = -C a w sin(phi): the source that feeds it
-    # delivers that current, so ngspice's i(v) reads its negative
-    f, c, a, theta = 2e9, 50e-15, 0.8, 0.4
-    t = np.linspace(0, 2e-9, 20001)
-    w = 2 * math.pi * f
-    drawn = -c * a * w * np.sin(w * t + theta)
-    s = fits.quadrature_current(t, -drawn, f, theta, 0.0, 2e-9)
-    assert s == pytest.approx(-c * a * w, rel=1e-3)
-
-
 def test_tank_phasors_turn_to_the_tank_frame():
     f, w = 2e9, 2 * math.pi * 2e9
     t = np.linspace(0, 4e-9, 40001)
@@ -59,31 +49,76 @@ def test_tank_phasors_turn_to_the_tank_frame():
 
 
 def _sources(deck):
-    """value against time of each sin() voltage source in a deck"""
+    """value against time of each forced tank source in a deck, its growth left out"""
     found = {}
+    pattern = re.compile(r"^b\S+ (\S+) 0 v = (\S+) \+ (\S+)\*sin\(2\*pi\*(\S+)\*time \+ (\S+)\)"
+                         r"\*\(1 - exp\(-time/100p\)\)$")
     for line in deck.splitlines():
-        parts = line.replace("(", " ").replace(")", " ").split()
-        if len(parts) == 10 and parts[0].startswith("v") and parts[3] == "sin":
-            mean, peak, freq, _, _, phase = (float(x) for x in parts[4:])
-            found[parts[1]] = lambda t, m=mean, p=peak, f=freq, ph=phase: m + p * np.sin(
-                2 * math.pi * f * t + math.radians(ph))
+        match = pattern.match(line)
+        if match:
+            node = match.group(1)
+            mean, peak, freq, phase = (float(x) for x in match.groups()[1:])
+            found[node] = lambda t, m=mean, p=peak, f=freq, ph=phase: m + p * np.sin(2 * math.pi * f * t + ph)
     return found
 
 
-def test_injection_deck_forces_the_tank_at_each_phase():
+def test_forced_deck_forces_both_tanks_at_each_phase():
     f, w = 2e9, 2 * math.pi * 2e9
     t = np.linspace(0, 2e-9, 2001)
     tank = {"mean_d": 0.80, "mean_g": 0.81, "d": 0.20 * np.exp(0.3j), "g": 0.20 * np.exp(0.3j) - 0.35,
             "amplitude": 0.35}
-    sources = _sources(fits.injection_deck("* head", 1.8, 2 * f, 0.2, 0.9, tank, thetas=(0.0, 30.0, 60.0)))
+    deck = fits.forced_deck("* head", 1.8, 2 * f, 0.2, 0.9, tank, thetas=(0.0, 30.0, 60.0))
+    sources = _sources(deck)
     for k, theta in enumerate((0.0, 30.0, 60.0)):
         across = sources[f"da{k}"](t) - sources[f"ga{k}"](t)
         assert across == pytest.approx(-0.01 + 0.35 * np.cos(w * t + math.radians(theta)), abs=1e-4)
+        # core B a quarter cycle behind
+        across_b = sources[f"db{k}"](t) - sources[f"gb{k}"](t)
+        assert across_b == pytest.approx(-0.01 + 0.35 * np.sin(w * t + math.radians(theta)), abs=1e-4)
         assert np.mean(sources[f"ga{k}"](t)) == pytest.approx(0.81, abs=1e-4)
-    symmetric = _sources(fits.injection_deck("* head", 1.8, 2 * f, 0.2, 0.9, fits.symmetric_tank(0.8, 0.3),
-                                             thetas=(90.0, 120.0, 150.0)))
+    # three running copies, injection off and three stop levels; A's switch behind its series source
+    assert len(sources) == 4 * (3 + 1 + 3)
+    assert re.search(r"^vm6 da6 sa6 0$", deck, re.M)
+    assert re.search(r"^xsa6 rx_p6 sa6 ga6 inj6 vdd 0 inj_gm$", deck, re.M)
+    assert re.search(r"^vinj3 inj3 0 0$", deck, re.M)
+    assert re.search(r"^vsp4 sp4 0 0\.95000$", deck, re.M)
+    # each receiver drives both switches and the detector
+    assert re.search(r"^xsb0 rx_n0 db0 gb0 inj0 vdd 0 inj_gm$", deck, re.M)
+    assert re.search(r"^xspd0 rx_p0 rx_n0 da0 ga0 db0 gb0 ", deck, re.M)
+    # the copies read for the switch alone carry no detector
+    assert not re.search(r"^xspd3 ", deck, re.M)
+    assert "v(vs_p2)" in deck and "v(vs_p3)" not in deck
+    symmetric = _sources(fits.forced_deck("* head", 1.8, 2 * f, 0.2, 0.9, fits.symmetric_tank(0.8, 0.3),
+                                          thetas=(90.0, 120.0, 150.0)))
     assert symmetric["da0"](t) == pytest.approx(0.8 + 0.15 * np.cos(w * t + math.pi / 2), abs=1e-4)
     assert symmetric["ga0"](t) == pytest.approx(0.8 - 0.15 * np.cos(w * t + math.pi / 2), abs=1e-4)
+
+
+def test_forced_deck_in_parts():
+    tank = fits.symmetric_tank(0.8, 0.3)
+    part = fits.forced_deck("* head", 1.8, 4e9, 0.2, 0.9, tank, copies=(6, 7, 8, 9))
+    assert not re.search(r"^xsa[0-5] ", part, re.M)
+    assert re.search(r"^xsa9 ", part, re.M)
+    # the receiver is saved on the part's first copy, no detector among the switch-only copies
+    assert re.search(r"^\.save i\(vm6\) i\(vm7\) i\(vm8\) i\(vm9\) v\(rx_p6\) v\(rx_n6\)$", part, re.M)
+    first = fits.forced_deck("* head", 1.8, 4e9, 0.2, 0.9, tank, copies=(0, 1, 2))
+    assert "v(vs_p2)" in first and "v(rx_p0)" in first and "xsa3 " not in first
+    with pytest.raises(fits.FitError):
+        fits.forced_deck("* head", 1.8, 4e9, 0.2, 0.9, tank, copies=(9, 10))
+    with pytest.raises(fits.FitError):
+        fits.forced_deck("* head", 1.8, 4e9, 0.2, 0.9, tank, copies=())
+
+
+def test_switch_current_sign():
+    # a capacitor across the tank draws i = C dv/dt = -C a w sin(phi); the series source reads the
+    # current into the switch as it is
+    f, c, a, theta = 2e9, 50e-15, 0.8, 0.4
+    t = np.linspace(0, 2e-9, 20001)
+    w = 2 * math.pi * f
+    drawn = -c * a * w * np.sin(w * t + theta)
+    assert fits.switch_current(t, drawn, f, theta, 0.0, 2e-9) == pytest.approx(-c * a * w, rel=1e-3)
+    # a current in phase with the tank has no quadrature part
+    assert fits.switch_current(t, 1e-3 * np.cos(w * t + theta), f, theta, 0.0, 2e-9) == pytest.approx(0.0, abs=1e-8)
 
 
 def test_fit_second_recovers_terms_and_needs_angles():

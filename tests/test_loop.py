@@ -375,3 +375,65 @@ def test_step_gap_reads_the_largest_gap_and_latency():
     assert gap > 2.0
     with pytest.raises(loop.BenchError):
         loop.step_gap(edges[:3], phase[:3], ref, t_step, times, model, 0.3e-9)
+
+
+# the transistor lock range
+
+def test_lock_phases_read_the_tank_against_the_input():
+    f = 2e9
+    t = np.linspace(0, 40e-9, 400001)
+    locked = 0.3 * np.cos(2 * np.pi * f * t + np.radians(40.0))
+    phases = loop.lock_phases(t, locked, f, loop.LOCK_READS)
+    assert phases == pytest.approx([40.0, 40.0, 40.0], abs=0.05)
+    assert loop.holds_lock(phases)
+    # 1 MHz off: the phase turns 1.44 deg in 4 ns, and the sign follows the offset
+    beating = 0.3 * np.cos(2 * np.pi * (f + 1e6) * t)
+    phases = loop.lock_phases(t, beating, f, loop.LOCK_READS)
+    assert np.diff(phases) == pytest.approx([1.44, 1.44], abs=0.05)
+    assert not loop.holds_lock(phases)
+    assert not loop.holds_lock([10.0, 10.2, 9.0])
+    # a wrap through 180 deg is a small step
+    assert loop.holds_lock([179.8, -179.9, 179.9])
+
+
+def test_lock_edges_and_next_trials():
+    points = {1.95e9: (False, 0.0), 1.97e9: (True, 0.0), 2.01e9: (True, 0.0), 2.05e9: (True, 0.0)}
+    edges = loop.lock_edges(points)
+    assert edges == {"low_in": 1.97e9, "low_out": 1.95e9, "high_in": 2.05e9, "high_out": None}
+    trials = loop.next_lock_trials(edges, step=40e6, bracket=14e6)
+    # the low bracket split in thirds, the high edge looked for further out
+    assert trials == pytest.approx([1.97e9 - 20e6 / 3, 1.97e9 - 40e6 / 3, 2.09e9, 2.13e9])
+    # the same points given in the other order
+    assert loop.lock_edges(dict(reversed(list(points.items())))) == edges
+    narrow = {1.96e9: (False, 0.0), 1.97e9: (True, 0.0), 2.01e9: (True, 0.0), 2.02e9: (False, 0.0)}
+    assert loop.next_lock_trials(loop.lock_edges(narrow), step=40e6, bracket=14e6) == []
+
+
+def test_lock_edges_fail_without_lock_or_with_a_gap():
+    with pytest.raises(loop.BenchError):
+        loop.lock_edges({1.95e9: (False, 0.0), 2.0e9: (False, 0.0)})
+    with pytest.raises(loop.BenchError):
+        loop.lock_edges({1.95e9: (True, 0.0), 1.98e9: (False, 0.0), 2.0e9: (True, 0.0)})
+
+
+def test_first_lock_trials_straddle_the_predicted_edges():
+    trials = loop.first_lock_trials(2.0e9, (5e6, 40e6))
+    step = loop.LOCK_BRACKET
+    assert trials == pytest.approx([1.965e9 - step, 1.965e9, 1.965e9 + step,
+                                    2.045e9 - step, 2.045e9, 2.045e9 + step])
+    # without the model, about the configured offset's middle
+    plain = loop.first_lock_trials(2.0e9)
+    assert np.mean(plain) == pytest.approx(2.0e9 + loop.PULL_OFFSET_HZ)
+    assert np.diff(plain) == pytest.approx([loop.LOCK_STEP] * 3)
+    with pytest.raises(loop.BenchError):
+        loop.first_lock_trials(2.0e9, (0.0, 1.5 * loop.LOCK_BRACKET))
+
+
+def test_lock_middle_and_its_error():
+    edges = {"low_in": 1.97e9, "low_out": 1.96e9, "high_in": 2.05e9, "high_out": 2.054e9}
+    middle, error = loop.lock_middle(edges)
+    assert middle == pytest.approx(0.5 * (1.965e9 + 2.052e9))
+    assert error == pytest.approx(5e6)
+    # the wider bracket sets the error whichever edge it is
+    swapped = {"low_in": 1.97e9, "low_out": 1.966e9, "high_in": 2.05e9, "high_out": 2.06e9}
+    assert loop.lock_middle(swapped)[1] == pytest.approx(5e6)
