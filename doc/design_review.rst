@@ -29,7 +29,7 @@ row says model. Items not built or not met are also in signoff/pending.
      - serious
      - clock the hold from a CML slicer on the tanks; rx through a matched replica stage
      - benches/spd.sp (phase offset at tt, ss, ff); benches/spd_null.sp, make spd-null (closed through the pump)
-     - the hold is steered at CML level (R19); closed through the pump the null reads +0.8 ps (+1.6 MHz from the lock range's middle) at tt, vtune 0.45 V, with A's divider shunt at 3.3 um (benches/spd_null.sp, cores before the trim slices); the 1.35 V end, ss and ff are not run on the final cells, and the model puts its lock point 21.5 deg (tt) and 28.3 deg (ss) from the middle (spd_null, open)
+     - met at tt, open at ss: the hold is steered at CML level (R19); with A's divider shunt at 1.8 um the null closed through the pump reads -0.37 ps at vtune 0.45 V and -0.31 ps at 1.35 V at tt (make spd-null, tanks started at their mean, edges to 25 and 12.5 MHz); the model's fit puts the lock point 3.1 ps from the middle at tt, 7.1 ps at ff and 11.5 ps at ss; make spd-null at ss and ff was not run to the end (spd_null, open)
    * - R3
      - a 4-trial search leaves a step plus a count on one side, more than the varactor span and the lock range at ss
      - serious
@@ -41,7 +41,7 @@ row says model. Items not built or not met are also in signoff/pending.
      - serious
      - varactor in slices on a ladder; pump gain set from the measured Kv and lock range; C1 then an R2-C2 ripple pole, no zero
      - model bench: bandwidth and peaking at both span ends and both end bands, every corner
-     - Kv within 15% of its peak from 0.30 to 1.50 V (benches/tuning.sp, tt); the model prints 1.16 to 1.51 MHz at tt, 0.63 to 0.88 MHz at ss and 1.23 to 1.66 MHz at ff over both span ends and both end bands, 0 dB of peaking at every corner (signoff sim); ss is short of 1 MHz (track_bw, open)
+     - Kv within 15% of its peak from 0.30 to 1.50 V (benches/tuning.sp, tt); the model prints 2.29 to 2.96 MHz at tt and 1.30 to 1.84 MHz at ss over both span ends and both end bands, 0 dB of peaking (model bench, signoff sim); ff not read on the final cells
    * - R5
      - a 5-bit trim needs a lock-range spread under 1.29:1, and core B carries the whole trim
      - serious
@@ -59,13 +59,13 @@ row says model. Items not built or not met are also in signoff/pending.
      - serious
      - fit at the oscillating operating point; the measured injected current; agreement windows defined
      - model bench prints its lock range beside the transistor figure; loop bench agree_phase and agree_freq
-     - built: the model bench prints its lock range (89.3 MHz tt, 50.0 ss) beside the transistor figures of make lockrange (57.8, 37.8); agree_phase met at tt, ss, ff (10.6, 6.5, 8.9%), agree_freq missed (39.3, 27.8, 41.8%) (model_lock_range, open)
+     - built: the model bench and the loop bench measure the lock range on the loaded cores at the preset (lock trials, brackets of 8 MHz or less) and print it beside the model's before any step: 74.4 against 77.8 MHz at tt and 49.5 against 50.9 MHz at ss (model bench, signoff sim); agree_phase met (9.8% tt, 8.1% ss, loop bench, signoff sim), agree_freq missed (32.3%, 30.7%) (agree_freq, open)
    * - R8
      - the pump keeps pumping through a clock gap, and restart waits as long again: relock 85 to 150 ns
      - serious
      - missing-edge ck_ok within 2 ns freezes the SPD and pump in the analog domain; injection that keeps the core's DC point
      - benches/ckok.sp (latency); model relock with the input stopped high, low and idle
-     - ck_ok falls within 1.8 ns at tt, ss, ff (benches/ckok.sp); model relock with the input stopped high, low and idle: 72 ns at tt over 108 cases, 21 cases without relock at ss (relock, open)
+     - met: ck_ok falls within 1.8 ns at tt, ss, ff (benches/ckok.sp); model relock with the input stopped high, low and idle: 62 ns at tt and ss over 108 cases each (model bench, signoff sim)
    * - R9
      - Q to Ib is 90 deg plus 360 deg times the duty error; the XOR detector cannot see a duty error common to I and Q
      - serious
@@ -107,7 +107,7 @@ row says model. Items not built or not met are also in signoff/pending.
      - serious
      - the slicer adds 0.28 of core A to core B
      - loop bench (tune_sign); benches/spd_null.sp
-     - built; at tt the sample sits within 3 mV of zero in lock, but its in-loop gain is a tenth of the block bench's (tracking_gain, open)
+     - built: with A's divider shunt at 1.8 um the model's fit puts the lock point 2.2 deg of output from the middle at tt, 5.0 at ff and 8.5 at ss; tune_sign reads 1 at tt and -1 at ss, where the preset sits 3.1 MHz from the middle (tune_sign, open)
    * - R16
      - core B locks ahead of or behind A at random, and the summing slicer's sign must follow
      - serious
@@ -119,7 +119,7 @@ row says model. Items not built or not met are also in signoff/pending.
      - serious
      - the gate keeps its DC bias with injection off; a configured pull offset aims the search; the window step catches the rest
      - core bench and benches/lockrange.sp print the pull at each corner; the loop bench picks its codes by the product's rule
-     - built: with injection off a series switch opens the drive path (0.2% of the drive gets through) and the gate keeps its bias; make lockrange prints the pull at every corner, temperature end and amplitude end, -47.8 to +3.3 MHz over the points run (doc/datasheet.md); the logic's configured offset is -2 counts (-12.5 MHz) against the tt value of -14.1 MHz, and the loop bench picks its codes by the logic's rule with it
+     - built: with injection off a series switch opens the drive path (0.2% of the drive gets through) and the gate keeps its bias; make lockrange prints the pull at every corner, temperature end and amplitude end, -47.8 to +3.3 MHz over the points run (doc/datasheet.md); the logic's configured offset is -2 counts (-12.5 MHz) against the tt value of -14.1 MHz, and the loop bench picks its codes by the logic's rule with it. The lock trials on the loaded cores read the pull +6.0 MHz at tt (pull_offset, open)
    * - R18
      - a gate bias from a fraction of VDD does not track the switch: 25 MHz at ss 125 C against 30
      - serious
@@ -131,13 +131,13 @@ row says model. Items not built or not met are also in signoff/pending.
      - serious
      - steer the hold at CML level
      - benches/spd.sp; make spd-null at every corner
-     - built: the hold is steered at CML level; the null run at tt is in R2 (spd_null, open at the other ends)
+     - built: the hold is steered at CML level; make spd-null at tt reads -0.37 ps at vtune 0.45 V and -0.31 ps at 1.35 V; ss and ff not run to the end (spd_null, open)
    * - R20
      - the hold could not follow 4 GHz; the held sample was 3.5 to 29 mV of a 106 to 130 mVppd swing
      - serious
      - a hold whose bandwidth is well above 4 GHz
      - benches/spd.sp prints the sample's slope against the ideal
-     - built: the model's sample deck reads a settled held sample of 0.49 V (tt) and 0.19 V (ss) peak after the gain stage over the lock range; benches/spd.sp was not rerun on the final cells
+     - built: the model's forced deck reads a settled held sample of 503 mV (tt) and 265 mV (ss) peak after the gain stage (model bench, signoff sim); benches/spd.sp was not rerun on the final cells
    * - S1
      - duty trimmed on free-running cores leaves the injected 2f duty shift (1.7 points at tt) in the final phases
      - serious
@@ -149,13 +149,13 @@ row says model. Items not built or not met are also in signoff/pending.
      - serious
      - SAR only at cold start; background trims step one LSB from the retained codes
      - logic bench (relock case); model relock with the trims running
-     - built: background trims step one LSB from the retained codes (relock_flips_one_core, logic bench)
+     - met: background trims step one LSB from the retained codes; relock_flips_one_core passes on the tt parameter set with the null centred (logic bench)
    * - S3
      - a relock sweep from one nominal core never flips one core alone
      - serious
      - sweep A's and B's return phases independently, with order, synchroniser and swap
      - model relock sweep, which counts the cases that flip one core
-     - built: the model's relock sweep takes A's and B's return phases independently (36 pairs at three stop levels); flip cases relock in 62 to 72 ns at tt
+     - built: the model's relock sweep takes A's and B's return phases independently (36 pairs at three stop levels); the worst relock is 62 ns at tt and ss
    * - S4
      - two chopped one-bit decisions leave an error up to the comparator's offset
      - serious
@@ -167,13 +167,13 @@ row says model. Items not built or not met are also in signoff/pending.
      - serious
      - a gain of about 5 after the hold; the pump's offset chopped or auto-zeroed
      - make spd-null closed through the pump at both vtune ends
-     - built: a gain stage of about 5 after the hold and a chopped pump; the residual at the pump's input is -4.4 mV at tt mid-range and -44 mV at the ss upper tap, about 23% of the lock range (benches/cp.sp; pump_offset_ss, open)
+     - built: a gain stage of about 5 after the hold (4.9 / 4.4 / 5.3 at tt / ss / ff) and a chopped pump; the residual at the pump's input is -2.3 mV at tt mid-range and -30.9 mV at the ss upper tap, about 12% of the lock range (benches/cp.sp; pump_offset_ss, open)
    * - C2
      - the tracking bandwidth is a tenth of the row: about 0.03 MHz in the loop
      - serious
      - C1 near 5 pF from the measured Kv and lock range; gm following 1/(lock range)
      - model bench bandwidth and peaking at every corner, with gains from the detector and pump bench
-     - open at ss: C1 5 pF, the cores' slices add about 24 pF, the pump's gm is 326 uS (tt) with 1:2 mirrors; the model reads 1.16 to 1.51 / 0.63 to 0.88 / 1.23 to 1.66 MHz at tt / ss / ff, a 2.6:1 spread against 1.6 (track_bw)
+     - met at tt and ss, ff not read on the final cells (the whole run's model bench stopped at ff in its lock trials): C1 5 pF, the cores' slices add about 24 pF, the pump's gm is 739 / 615 / 872 uS (tt / ss / ff) with 1:2.5 mirrors; the model reads 2.29 to 2.96 MHz at tt and 1.30 to 1.84 MHz at ss (model bench, signoff sim), a 2.3:1 spread against the 1.6 planned; the planted half-width mirror reads 0.59 to 0.83 MHz at ss
    * - C3
      - a relock that flips one core runs the pump on a shifted null until swap_q follows, up to 45 ns
      - serious
@@ -185,7 +185,7 @@ row says model. Items not built or not met are also in signoff/pending.
      - serious
      - freeze the pump, preset vtune and C1, step the bank, run pull-in, order and swap again
      - model window-step case at ss 125 C, 4.1 GHz; logic bench (order of the steps)
-     - the logic takes the step with preset, pull-in and order again; its two cases are listed misses on the tt fit, where the model's lock point sits 21.5 deg from the middle and vtune never reaches a tap (logic_misses, open)
+     - met: the logic takes the step with preset, pull-in and order again; fail_window and window_step_order pass on the tt parameter set (logic bench)
    * - C5
      - the window leaves no room for drift after calibration: 9 MHz uncorrected at the rail
      - serious

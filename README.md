@@ -24,43 +24,49 @@ operating conditions and every figure with its run.
 
 Every figure below comes from the schematic (transistors with junction areas and estimated wire
 loads) or from the model; nothing is extracted yet. The run that made each figure is
-named beside it: loop.py is the loop bench (`benches/loop.py loop`) in `signoff run signoff/malquad.toml`,
-the same run that `make run` makes at tt under `signoff sim`; the decks named ran as plain ngspice
-(`make review`).
+named beside it: loop.py is the loop bench (`benches/loop.py loop`), model the model bench, each
+under `signoff sim` (`make run` makes the loop run at tt) or in `signoff run signoff/malquad.toml`; the
+decks named ran as plain ngspice (`make review`).
 
 | figure | limit | value | corner | run | source |
 |---|---|---|---|---|---|
-| lock: wander of I against the input, 30 to 40 ns | at most 3 deg | 0.29 deg; 0.25 deg | tt; ss | loop.py | schematic |
-| tracking loop moves vtune toward zero detuning (tune_sign) | 1 | -1; not read (preset detuning 1.35 MHz) (open) | tt; ss | loop.py | schematic |
-| power | at most 50 mW | 34.2 mW | tt | loop.py | schematic |
+| lock: wander of I against the input, 30 to 40 ns | at most 3 deg | 0.24 deg; 0.24 deg | tt; ss | loop.py | schematic |
+| tracking loop moves vtune toward zero detuning (tune_sign) | 1 | 1; -1 (open) | tt; ss | loop.py | schematic |
+| power | at most 50 mW | 34.3 mW | tt | loop.py | schematic |
 | lowest free-running frequency, worst corner | at most 1.95 GHz | 1.834 GHz | ff -40 C | core | schematic |
 | highest free-running frequency, worst corner | at least 2.05 GHz | 2.181 GHz | ss 125 C | core | schematic |
 | least band overlap, share of the larger step | at least 20% | 130.2% | ss 125 C | core | schematic |
 | duty of each phase, untrimmed, injected cores, 8 mismatch samples | 47 to 53% | 47.04 to 50.52% | ss | buffer | schematic |
-| four-spacing quadrature error before trim | (at most 2 deg after trim) | 0.79 deg; 1.64 deg | tt; ss | loop.py | schematic |
-| one-sided lock range, code 0111, 200 and 600 mVppd, corners and temperature ends | at least 30 MHz, spread at most 2:1 (plan) | least 34.8 MHz; spread 1.82:1 over 12 of 14 points (open) | ss 125 C | make lockrange | schematic |
-| cold lock from enable | at most 40 us | 33.45 us; 31.3 us; 33.45 us | tt; ss; ff | model | model with the logic |
-| relock after a 100 ns gap, 108 return cases | at most 80 ns | 62 ns; 62 ns; 62 ns | tt; ss; ff | model | model with the logic |
-| tracking bandwidth | 1 to 4 MHz | 1.16 to 1.51 MHz; 0.63 to 0.88 MHz (open); 1.23 to 1.66 MHz | tt; ss; ff | model | model |
-| tracking peaking | at most 1 dB | 0 dB at every corner | tt; ss; ff | model | model |
-| model against transistors, phase step | at most 20% | 9.4%; 7.4% | tt; ss | loop.py | model and schematic |
-| model against transistors, frequency step | at most 20% | 41.3%; 30.7% (open) | tt; ss | loop.py | model and schematic |
-| logic bench failures, unknown outputs after reset | 0, 0 | 0 (three listed misses), 0 | | logic | logic with the model |
+| four-spacing quadrature error before trim | (at most 2 deg after trim) | 0.73 deg; 1.61 deg | tt; ss | loop.py (signoff sim) | schematic |
+| one-sided lock range on the loaded cores at the preset (lock trials) | | 74.4 MHz; 49.5 MHz | tt; ss | model (signoff sim) | schematic |
+| cold lock from enable | at most 40 us | 31.3 us; 31.29 us | tt; ss | model (signoff sim) | model with the logic |
+| relock after a 100 ns gap, 108 return cases | at most 80 ns | 62 ns; 62 ns | tt; ss | model (signoff sim) | model with the logic |
+| tracking bandwidth | 1 to 4 MHz | 2.29 to 2.96 MHz; 1.30 to 1.84 MHz | tt; ss | model (signoff sim) | model |
+| tracking peaking | at most 1 dB | 0 dB | tt; ss | model (signoff sim) | model |
+| model against transistors, phase step | at most 20% | 9.8%; 8.1% | tt; ss | loop.py | model and schematic |
+| model against transistors, frequency step | at most 20% | 31.9%; 33.7% (open) | tt; ss | loop.py | model and schematic |
+| logic bench failures, unknown outputs after reset | 0, 0 | 0 (no listed misses), 0 | | logic (signoff sim) | logic with the model |
 | added random jitter | at most 1 ps rms | not built yet | | jitter bench | |
 | quadrature error after trim | at most 2 deg | not built yet | | quad bench and logic | |
 
-The figures come from the whole `signoff run signoff/malquad.toml` on this machine (the run that
-.ci/run makes); at ff the loop bench read lock 1.25 deg, tune_sign -1, power 39.0 mW, phase step 9.3%
-and frequency step 41.8%. The lock range comes from `make lockrange`.
+The model rows at tt and ss come from `signoff sim signoff/malquad.toml model` on the final cells, and the
+whole `signoff run` repeated them; at ff that run's model and loop benches stopped in their lock trials,
+so ff has no figure on the final cells. The loop rows at ss come from that whole run. Its tt deck had
+settled on a false root of the resistor model (vd_rep at -1.39 V, 7.2 mW), so the loop rows at tt come
+from `signoff sim ... loop --corner tt` after the loop deck was made to hold vd_rep and vtune at the
+preset for its operating point (doc/failures.md). The core and buffer rows are from the last whole
+`signoff run`, and neither block has changed since.
 
-Run times (CPU minutes a corner, one thread each, this machine; the time-outs allow four times these):
+Run times (CPU minutes a corner, one thread each, this machine under `signoff sim` with other runs
+beside them; the time-outs allow four times the wall time). The model and loop benches run their fit
+decks and lock trials in batches of up to four, and the loop bench runs its transistor deck beside them:
 
 | bench | tt | ss | ff | time-out |
 |---|---|---|---|---|
 | core (six runs a corner, both temperature ends) | about 6 | about 6.5 | about 6 | 30 |
 | buffer (a mismatch sample, 50 ns) | | about 5 | | 30 |
-| model (tuning, block fits, logic) | 5.7 + 11.0 + 2 | 5.2 + 11.4 + 2 | 11.2 + 12.9 + 2 | 120 |
-| loop (tuning, block fits, 90 ns deck) | 5.5 + 11.3 + 13.5 (signoff sim) | 5.0 + 11.4 + 11.2 | 10.6 + 13.9 + 23.6 | 180 |
+| model (tuning, block fits, lock trials, logic) | 6.5 + 8.6 + 29.6 + 2 | 6.6 + 9.0 + 21.9 + 2 | about 10 + 12 + 30 + 2 | 120 |
+| loop (tuning, block fits, lock trials, 90 ns deck) | 4.3 + 6.6 + 7.9 + 10.4 | about 5 + 9 + 20 + 11 | about 10 + 12 + 30 + 24 | 180 |
 | logic (no corners) | 2.5 | | | 20 |
 
 ![lock transient at tt](doc/img/lock_tt.png)
@@ -108,6 +114,6 @@ with its reason; `make test` prints that list.
 | model/ | the edge-by-edge model: averaged equations (core.py), the plant the logic sees (plant.py), the tracking response (response.py), its parameter sets (params.py) |
 | rtl/ | the logic in SystemVerilog: sequencer, search, counter, trims, order, registers |
 | signoff/ | malquad.toml (benches and cells), the locked malquad.limits.toml, and pending |
-| tests/ | short tests of the measurement code and the model; tests/logic/ holds the cocotb cases and the reset test; tests/cases/ holds inputs the project wrote (model_tt.json from `make model-params`); tests/faults/ the planted logic fault |
+| tests/ | short tests of the measurement code and the model; tests/logic/ holds the cocotb cases and the reset test; tests/cases/ holds inputs the project wrote (model_tt.json from `make model-params`); tests/faults/ the planted logic fault and the planted pump fault |
 | scripts/ | plot_lock.py and plot_tuning.py, which generate doc/img/lock_tt.png and doc/img/tuning_tt.png |
 | doc/ | design description, datasheet, review table, design failures |

@@ -38,8 +38,9 @@ sample's null near the middle of the lock range, and a transconductance pump
 integrates the sample onto the common varactors. The slicer steers the track-and-hold at CML level, and
 the input reaches the hold through a replica of the slicer's stage, so the sampling instant's delay is a
 difference of like delays. A gain stage of about 5 follows the hold. The loop integrates on C1 and on
-the cores' tuning slices, which add about 24 pF at vtune, so the pump's gm (330 uS at tt) is set for a
-crossover near 2 MHz on about 29 pF. Core B locks 90 degrees behind or
+the cores' tuning slices, which add about 24 pF at vtune, so the pump's gm (740 uS at tt) is set for a
+crossover near 2.5 MHz at tt on about 29 pF. The detector's sample at ss is about half of tt's, since the
+receiver's swing falls there, so ss sits near 1.5 MHz. Core B locks 90 degrees behind or
 ahead of A; the order latch's CML pair sets B's sign in the sum within 0.5 ns of a flip, and the pump
 runs only while ck_ok and the latch's valid are high. swap_q serves the outputs alone. Core B is not
 sensed otherwise; the quadrature trim detunes it.
@@ -55,8 +56,8 @@ sensed otherwise; the quadrature trim detunes it.
 | cap_bank | cells/cap_bank.spice | 4-bit binary MIM bank, back-to-back pairs with a middle switch |
 | inj_gm | cells/inj_gm.spice | injection device: an NMOS across the tank (drain on d, source on g), gate AC-coupled from rx through a series switch and biased from a replica of the switch on the tank's mean; disabled, only the drive is removed |
 | coil_pi | cells/coil_pi.spice | lumped pi model of the tank coil, Q 11 at 2 GHz, outside the drawn block |
-| spd | cells/spd.spice | replica of the slicer stage on rx, a CML slicer adding 0.28 of core A to core B (B's sign from the order latch), switched source-follower hold steered at CML level, gain stage of about 5 |
-| cp | cells/cp.spice | degenerated transconductance pump with 1:2 output mirrors, chopped (input pair and drains exchanged), running only while ck_ok and valid are high |
+| spd | cells/spd.spice | replica of the slicer stage on rx, a CML slicer adding about half of core A to core B (B's sign from the order latch), switched source-follower hold steered at CML level, gain stage of about 5 |
+| cp | cells/cp.spice | lightly degenerated transconductance pump with 1:2.5 output mirrors, chopped (input pair and drains exchanged), running only while ck_ok and valid are high |
 | lpf | cells/lpf.spice | C1 integrator (5 pF), R2 (3 kohm) to vtune, whose ripple pole with the cores' load sits near 12 MHz, preset gates to vd_rep |
 | order | cells/order.spice | CML flip-flops on both crossings of core A, data from core B; order and valid, and a CML pair for the slicer |
 | qtrim_dac | cells/qtrim_dac.spice | 7-bit complementary trim DAC for the trim varactors |
@@ -113,6 +114,11 @@ the weighted sum of the two tanks, and the filter integrates it onto vtune. The 
 through div (the prescaled frequency of core B), order, valid, ck_ok and the comparator, and drives the
 bank, trims, injection, preset, swap_q and chop.
 
+The switch and the detector are read in one deck because their phases must share a frame. Fitted on
+separate receivers with different loads, they put the lock point 20.5 deg of output from the lock
+range's middle at tt, where the cores' own runs placed the detector's null about 11 deg from it and the
+one-deck fit 9.2 deg (doc/failures.md).
+
 Every coefficient comes from block runs at the corner, made by the model bench
 (`benches/loop.py model`) through the same netlist that sign-off simulates:
 
@@ -121,12 +127,12 @@ Every coefficient comes from block runs at the corner, made by the model bench
 | bank frequencies | tuning trials, injection off, at the codes the search visits | 1/f^2 linear in code, moved through the chosen code's own trial |
 | Kv against vtune | tuning trials at the chosen code, vtune preset -0.5, -0.1, 0, +0.1, +0.5 V | differences between neighbouring points |
 | pull | tuning trials with injection running far from lock against injection off | measured difference |
-| lock range W and the middle's phase | injection deck: receiver and switch with the tank forced with the chosen code's own drain and gate fundamentals at six phases, read at 36 to 40 ns once the switch's bias has settled | second harmonic of the switch's quadrature current in the tank's phase: W = S / (2 C a) |
-| pull with the input stopped high, low and idle | injection deck, static input | quadrature current against injection off |
-| detector and pump | sample deck (receiver, detector, pump input; tanks forced in lock's quadrature at six phases, growing from their mean, read at 36 to 40 ns) and a dc sweep of the pump | held sample's second harmonic, times the pump's gm, plus its offset |
+| lock range W and the middle's phase | forced deck: at each of six phases, a receiver driving both switches and the detector, both tanks forced in lock's quadrature with the chosen code's own drain and gate fundamentals, growing from their mean, read at 36 to 40 ns once the switch's bias has settled; A's switch current through a source in series with it | second harmonic of the switch's quadrature current in the tank's phase: W = S / (2 C a) |
+| pull with the input stopped high, low and idle | forced deck, static input | quadrature current against injection off |
+| detector and pump | the forced deck's held sample at the same six phases, and a dc sweep of the pump | held sample's second harmonic, times the pump's gm, plus its offset |
 | C1, R2, C2 | ac impedance at the pump node with both cores' vtune inputs | three-element fit |
 | M1's cubic | dc sweep of M1's gate about the tank's mean | cubic fit |
-| latency | receiver delay (injection deck) and tank-to-I delay (tuning trial) | measured |
+| latency | receiver delay (forced deck) and tank-to-I delay (tuning trial) | measured |
 
 The tank capacitance is measured: a kit capacitor of about 50 fF across d and g of the chosen code's
 free-running core moves its frequency, and the shift gives C (2.29 pF at tt, about 10% above 1/(L1 w^2),
@@ -135,6 +141,12 @@ Figures that this bench does not measure (the slicer's weight, the order latch's
 the comparator's offset and noise, the trim and duty steps and the untrimmed errors) are listed under
 'assumed' in each parameter set with their source. tests/cases/model_tt.json is the parameter set at tt
 written by `make model-params`, and the logic bench closes around it.
+
+Before any step, the model bench and the loop bench print the lock range measured on the transistors
+beside the model's. The lock trials run both cores with every load at the chosen code and the vtune
+preset, injection on, for 40 ns, with three inputs 8 MHz apart across each edge the model predicts. A trial holds lock where core A's phase moves less than 1 deg between three windows 4 ns
+apart, and each edge lies midway between the trials that bracket it (8 MHz or less). The middle of that
+range is zero detuning for tune_sign.
 
 The model's rows are printed by the model bench at each corner: the tracking loop's closed-loop
 bandwidth and peaking (linearised about the lock point at both span ends and both end bands), the cold

@@ -506,6 +506,54 @@ bandwidth read 1.0 MHz at tt; a first try at 0.86 mS read 4.4 to 5.3 MHz, and it
 slowed the gain stage's output to a 10 ns pole. Fix: the first pair kept, its outputs mirrored 1:2
 (330 uS at tt), R2 cut to 3k, which puts the ripple pole near 12 MHz with the cores' load.
 
+### The null run started the tanks 0.16 V below their mean (benches/spd_null.sp)
+The null run's .ic put the tanks at 0.661 V where they oscillate about 0.81 to 0.83 V, so the tuning
+slices' coupling caps charged through the whole 40 ns and the cores' phase crept. Its lock test then read
+the range at tt, vtune 0.9 V, as 1938.8 to 2021.7 MHz (41.5 MHz one-sided), where trials of the same
+cores started at their mean (the loop bench's lock trials) held lock from 1932.3 to 2092.3 MHz (80.0 MHz).
+The slicer share was set from that run (5.18 to 3.3 um), against a middle read 30 MHz low. Fix: tmean
+0.82 V.
+
+### The switch and the detector were fitted on different front ends (fits)
+The injection fit forced core A's tank alone, with no detector on the receiver, and the sample fit
+forced symmetric tanks with no switches on the receiver. The two phases came from receivers with
+different loads, and the detector saw tanks of another shape than the core's. The model put its lock
+point 20.5 deg of output from the lock range's middle at tt. Fix: one forced deck in which every
+receiver drives both switches and the detector and both tanks take the core's own drain and gate
+phasors. The switch's current is read by a source in series with it. The fit then put the lock point
+9.2 deg from the middle, and the sample crossed zero there within 2 deg of where the null run's points
+place it.
+
+### tune_sign read -1: the detector's null sat 9 deg of output from the middle (spd)
+With the lock range measured on the loaded cores at the preset (loop bench, tt: 1932.3 to 2092.3 MHz,
+the model's fit within 0.7%), the preset sat 12.3 MHz above zero detuning and vtune moved 48.5 mV down,
+away from it, toward the detector's null 9 deg of output beyond the middle. Fix: A's divider shunt from
+3.3 to 1.8 um. In the fit at tt, 2.0 um put the lock point 1.3 deg from the middle and 1.4 um -1.8 deg.
+
+### Centring the null halved the tracking bandwidth (cp)
+The bandwidth follows the sample's slope at the lock point over the lock range's slope there. With the
+forced deck's fit, 330 uS of pump gm gave 0.81 MHz at tt with the lock point 9.2 deg off and 0.76 MHz
+centred. Fix: the pump's pair 16 um wide with 0.35 um of degeneration, 595 / 498 / 701 uS at tt / ss /
+ff (benches/cp.sp); 32 um gave 629 uS with twice the gate on the gain stage's output.
+
+### The detector's gain stage lost a third of its gain at ss (spd)
+Its tail was mirrored from the bias cell's current, so the output level (tail current times the load
+resistors) rose to 1.02 V at ss, 0.28 V under the pmos pair's sources, and the pair's output
+resistance fell to that of its loads (gds 40 uS against 17 uS at tt). Gain 4.30 at tt, 2.85 at ss. A
+wider pair on the same tail made it worse (1.2 at ss), since it runs with a smaller source-gate drop.
+Fix: the tail reference is a resistor of the loads' own kind across the pmos diode's drop, so the
+outputs stay at 0.78 to 0.87 V at every corner; the pair is wider with less degeneration (gain 4.9 /
+4.4 / 5.3 at tt / ss / ff). The sample at ss rose from 0.39 to 0.53 of tt's in the model's fit. A
+larger coupling cap into the replica scaled tt and ss alike and was not taken. The rest of the loss
+at ss is ahead of the cell: the receiver's 4 GHz swing at ss is 0.745 of tt's.
+
+### The loop deck's operating point fell on the resistor model's false root at tt (benches/loop.py)
+With the 1:2.5 pump outputs and the detector's new gain stage, gmin stepping put the whole loop deck
+at tt on a root with vd_rep at -1.39 V and vtune at -1.0 V; the deck drew 7.2 mW, the cores still
+locked, and the agreement figures read 53% and 233%. A .nodeset on vd_rep did not move it. Fix: .ic
+on vd_rep and vtune at the bias cell's preset (0.90 V at tt); in the tt probe deck vd_rep read 0.900 V
+2 ns after release.
+
 ## Quadrature trim and buffer bench (qtrim_dac, benches/qtrim.sp, benches/buffer.sp)
 
 ### Six bits could not hold the span and the step at once (qtrim_dac)
