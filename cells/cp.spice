@@ -28,15 +28,16 @@ xc7 x1 chop chopb dn VDD VSS cp_gate
 xc8 x2 chop chopb dp VDD VSS cp_gate
 
 * 2 um mirrors at low overdrive: output resistance and 0.3 V of headroom at both ends of the window.
-* The outputs are 1:2.5: the loop integrates on c1 and about 24 pF of the cores' tuning slices, and
-* the detector's sample at ss is about half of tt's, so this gm puts ss near 1.2 MHz of tracking
-* bandwidth and ff near 3 MHz
+* The outputs are 1:3.5: the loop integrates on c1 and about 24 pF of the cores' tuning slices, the
+* detector's sample at ss is about half of tt's, and the replica's added load (spd) costs a fifth of
+* it, so this gm keeps ss's lowest case (the far end band at the upper tap) above 1 MHz of tracking
+* bandwidth in the model's fit
 * pump-up path: dp's current mirrored straight to out
 xpp dp dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=6.5 pd=41.5 ps=46.4
-xpo up dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=2 nf=20 ad=14.5 as=15.2 pd=104 ps=109
+xpo up dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=140 l=2 nf=28 ad=20.3 as=21.0 pd=145.6 ps=150.6
 * pump-down path: dn's current folded through an nmos mirror
 xpn dn dn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=6.5 pd=41.5 ps=46.4
-xpf fo dn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=2 nf=20 ad=14.5 as=15.2 pd=104 ps=109
+xpf fo dn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=140 l=2 nf=28 ad=20.3 as=21.0 pd=145.6 ps=150.6
 xnf fo fo VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.22 pd=34.3 ps=38.6
 xno dw fo VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.22 pd=34.3 ps=38.6
 

@@ -15,6 +15,13 @@ xdb d_b VSS sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xgb g_b VSS sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 * replica: rx through the slicer's b path, sign fixed, the other input idle
 xrep VSS VSS rx_p rx_n rep_p rep_n vb ib VDD vb VDD VSS spd_cml ws2=0.5
+* 10 fF more on the replica's outputs than on the slicer's: the data lags the clock by more at ss, where
+* the injection's phase moves the lock range's middle 26 deg of output and the detector's clock only 20.
+* In the model's fit the lock point moved from 0.0 / +7.5 / +0.2 deg of output off the middle (tt / ss /
+* ff) to -5.5 / +0.6 / about -4.3, for a fifth of the sample; on the clock side 8 fF moved it the wrong
+* way (+12.9 at tt, +15.5 at ss), and a pass gate in the replica's input moved tt and ss alike
+xdr1 rep_p VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xdr2 rep_n VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 
 * clock: the slicer's pair through the same gate resistor and follower as the data
 xfcp sa_p ckd_p ib VDD VSS spd_follower
