@@ -570,11 +570,12 @@ def first_lock_trials(f_free, predicted=None):
     return [middle + side * half + k * LOCK_BRACKET for side in (-1, 1) for k in (-1, 0, 1)]
 
 
-def lock_range(setup, tune, predicted=None):
+def lock_range(setup, tune, predicted=None, fine=True):
     """core A's lock range on transistors at the chosen code and the vtune preset, both cores with
-    their real loads and the input at 200 mVppd. Its middle is zero detuning. Where the input's half
-    lies within the middle's reading error, the brackets are split further, down to LOCK_FINE, so the
-    preset's detuning can be told from zero"""
+    their real loads and the input at 200 mVppd. Its middle is zero detuning. With fine, where the
+    input's half lies within the middle's reading error, the brackets are split further, down to
+    LOCK_FINE, so the preset's detuning can be told from zero; without it (the model bench, which
+    prints the range beside its own and reads no detuning from it) the edges stop at LOCK_BRACKET"""
     points = {}
     aim = setup.spec["f_in"] / 2
     trials = first_lock_trials(tune["f_a"], predicted)
@@ -608,7 +609,7 @@ def lock_range(setup, tune, predicted=None):
         trials = next_lock_trials(edges)
         if not trials:
             middle, error = lock_middle(edges)
-            if abs(middle - aim) > error or 2 * error <= LOCK_FINE:
+            if not fine or abs(middle - aim) > error or 2 * error <= LOCK_FINE:
                 break
             trials = next_lock_trials(edges, bracket=LOCK_FINE)
     if edges is None or next_lock_trials(edges):
@@ -1312,7 +1313,8 @@ def main(argv=None):
                 write_params(args.write_params, params)
             if args.bench == "params":
                 return 0
-            print_lock_range(lock_range(setup, tune, (params["pull_hz"], params["lock_range_hz"])), tune, params)
+            print_lock_range(lock_range(setup, tune, (params["pull_hz"], params["lock_range_hz"]), fine=False),
+                             tune, params)
             print_model_rows(setup, params)
             return 0
 
