@@ -41,11 +41,13 @@ xpf fo dn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=140 l=2 nf=28 ad=20.3 as=21.0 pd
 xnf fo fo VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.22 pd=34.3 ps=38.6
 xno dw fo VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.22 pd=34.3 ps=38.6
 
-* disabled, both output switches open: no current, out frozen on the filter
-* 60 ua through each dropped about 70 mV on the pmos and 30 mV on the nmos at 1:2; wider switches moved the whole
-* loop deck's operating point onto a false root of the xhigh resistor model (vd_rep at -1.2 V)
-xsu up onb out VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsd dw on out VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* disabled, both output switches open: no current, out frozen on the filter. At 1:3.5 about 105 uA runs
+* through each; at 2 and 1 um the drop took the mirrors' headroom at the taps, and ss read 548 uS and a
+* -41.7 mV offset at the upper tap (benches/cp.sp), against 674 uS and -22.9 mV at these widths. Wider
+* switches once moved the loop deck onto a false root of the xhigh resistor model, before its .ic on
+* vd_rep and vtune
+xsu up onb out VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xsd dw on out VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 .ends cp
 
 .subckt cp_gate a on onb b VDD VSS
