@@ -1112,11 +1112,14 @@ def logic_lock(setup, params):
 AGREE_WINDOW = 25e-9
 AGREE_BEFORE = 5e-9
 MODEL_STEP = 0.1e-9
+AGREE_RATE_SPAN = 2e-9
 
 
-def model_track(params, code, swap, vtune, f_in, change, duration):
+def model_track(params, code, swap, vtune, f_in, change, duration, rate=0.0):
     """core A's phase in output degrees against half the input, from its lock point at vtune, after
-    change(plant) at time 0; sampled every MODEL_STEP"""
+    change(plant) at time 0; sampled every MODEL_STEP. rate is vtune's slope at time 0 (V/s): the
+    filter starts with the current through R2 that gives it, as the transistors' filter does while
+    the loop still pulls in"""
     from model.plant import Plant
 
     plant = Plant(params, f_in_hz=f_in)
@@ -1126,7 +1129,8 @@ def model_track(params, code, swap, vtune, f_in, change, duration):
     plant.swap_q = swap
     plant.t_edge = -1.0
     plant.amplitude = np.full(2, params["amp_v"])
-    plant.v1 = plant.vtune = vtune
+    plant.vtune = vtune
+    plant.v1 = vtune + params["r2_ohm"] * params["c2_f"] * rate
     w = plant.half_range()
     for core_index, dw in enumerate(plant.detuning()):
         theta = None if w == 0 else (0.5 * math.asin(dw / w) if abs(dw) < w else None)
@@ -1143,6 +1147,14 @@ def model_track(params, code, swap, vtune, f_in, change, duration):
         times.append(times[-1] + MODEL_STEP)
         phases.append(math.degrees(plant.theta[0] - start))
     return np.array(times), np.array(phases)
+
+
+def vtune_rate(t, vtune, t_step, span=AGREE_RATE_SPAN):
+    """vtune's slope (V/s) over span before t_step, by a straight-line fit"""
+    mask = (t >= t_step - span) & (t < t_step)
+    if mask.sum() < 5:
+        raise BenchError(f"too few vtune samples before the step at {t_step * 1e9:.0f} ns to read its slope")
+    return float(np.polyfit(t[mask], vtune[mask], 1)[0])
 
 
 def step_gap(t_edges, phase_tr, ref, t_step, times, model_phase, latency):
@@ -1176,7 +1188,9 @@ def agreement(params, code, swap, data, f_in):
         plant.theta = plant.theta - math.radians(step_out)
 
     v_at = float(np.interp(T_PHASE, t, vtune))
-    times, model = model_track(params, code, swap, v_at, f_in, phase_change, AGREE_WINDOW)
+    rate = vtune_rate(t, vtune, T_PHASE)
+    figures["phase_step_vtune_rate_mv_per_ns"] = rate * 1e-6
+    times, model = model_track(params, code, swap, v_at, f_in, phase_change, AGREE_WINDOW, rate)
     gap, _, _ = step_gap(edges, phase, ref, T_PHASE, times, model, params["latency_s"])
     figures["phase_step_gap_deg"] = gap
     figures["phase_step_err_pct"] = 100 * gap / step_out
@@ -1185,8 +1199,10 @@ def agreement(params, code, swap, data, f_in):
         plant.set_f_in(f_in + FREQ_STEP_HZ)
 
     v_at = float(np.interp(T_FREQ, t, vtune))
+    rate = vtune_rate(t, vtune, T_FREQ)
+    figures["freq_step_vtune_rate_mv_per_ns"] = rate * 1e-6
     f_before = f_in
-    times, model = model_track(params, code, swap, v_at, f_before, freq_change, AGREE_WINDOW)
+    times, model = model_track(params, code, swap, v_at, f_before, freq_change, AGREE_WINDOW, rate)
     gap, change_tr, change_model = step_gap(edges, phase, ref, T_FREQ, times, model, params["latency_s"])
     settled = float(np.mean(change_tr[-5:]))
     if abs(settled) < 0.2:

@@ -1,3 +1,4 @@
+import json
 import os
 import subprocess
 import sys
@@ -437,3 +438,28 @@ def test_lock_middle_and_its_error():
     # the wider bracket sets the error whichever edge it is
     swapped = {"low_in": 1.97e9, "low_out": 1.966e9, "high_in": 2.05e9, "high_out": 2.06e9}
     assert loop.lock_middle(swapped)[1] == pytest.approx(5e6)
+
+
+def test_vtune_rate_reads_the_slope_before_the_step():
+    t = np.linspace(0.0, 70e-9, 7001)
+    # 4 mV/ns rising up to the step at 65 ns, then falling twice as fast: only the part before counts
+    vtune = np.where(t < 65e-9, 0.9 + 4e6 * t, 0.9 + 4e6 * 65e-9 - 8e6 * (t - 65e-9))
+    assert loop.vtune_rate(t, vtune, 65e-9) == pytest.approx(4e6, rel=1e-3)
+    assert loop.vtune_rate(t, 2.0 - vtune, 65e-9) == pytest.approx(-4e6, rel=1e-3)
+
+
+def test_vtune_rate_fails_without_samples_before_the_step():
+    t = np.linspace(66e-9, 70e-9, 50)
+    with pytest.raises(loop.BenchError):
+        loop.vtune_rate(t, np.full_like(t, 0.9), 65e-9)
+
+
+def test_model_track_starts_the_filter_with_the_given_slope():
+    params = json.loads((ROOT / "tests" / "cases" / "model_tt.json").read_text())
+    still = loop.model_track(params, params["bank_code"], 0, params["vtune_preset_v"], params["f_in_hz"],
+                             lambda plant: None, 5e-9)
+    moving = loop.model_track(params, params["bank_code"], 0, params["vtune_preset_v"], params["f_in_hz"],
+                              lambda plant: None, 5e-9, rate=4e6)
+    # a filter that starts with current through R2 keeps vtune moving, so core A's phase moves
+    # with no step at all; at rest only the pump's own current at the lock point moves it
+    assert abs(moving[1][-1]) > 5 * abs(still[1][-1])
