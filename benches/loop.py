@@ -104,6 +104,7 @@ LOCK_SPAN = 2e-9
 LOCK_DRIFT_DEG = 1.0
 LOCK_STEP = 40e6
 LOCK_BRACKET = 8e6
+LOCK_INNER = 0.8
 LOCK_FINE = 3e6
 LOCK_PASSES = 5
 # ngspice runs that a batch keeps going at once; each is one thread
@@ -567,7 +568,11 @@ def first_lock_trials(f_free, predicted=None):
     if not half > 2 * LOCK_BRACKET:
         raise BenchError(f"the predicted lock range ({half / 1e6:.2f} MHz) is narrower than two brackets")
     middle = f_free + pull
-    return [middle + side * half + k * LOCK_BRACKET for side in (-1, 1) for k in (-1, 0, 1)]
+    # the fit has read the range 5 to 12% wide of the trials, so one trial more on each side sits
+    # LOCK_INNER of the way out: where the three at the edge all lose lock, it brackets the edge in
+    # the same pass
+    return [middle + side * half * scale for side in (-1, 1) for scale in (LOCK_INNER,)] + \
+        [middle + side * half + k * LOCK_BRACKET for side in (-1, 1) for k in (-1, 0, 1)]
 
 
 def lock_range(setup, tune, predicted=None, fine=True):

@@ -28,20 +28,21 @@ xc7 x1 chop chopb dn VDD VSS cp_gate
 xc8 x2 chop chopb dp VDD VSS cp_gate
 
 * 2 um mirrors at low overdrive: output resistance and 0.3 V of headroom at both ends of the window.
-* The outputs are 1:3.5: the loop integrates on c1 and about 24 pF of the cores' tuning slices, the
+* The outputs are 1:3.25: the loop integrates on c1 and about 24 pF of the cores' tuning slices, the
 * detector's sample at ss is about half of tt's, and the replica's added load (spd) costs a fifth of
-* it, so this gm keeps ss's lowest case (the far end band at the upper tap) above 1 MHz of tracking
-* bandwidth in the model's fit
+* it. At 1:3.5 the model's fit read 1.28 MHz of tracking bandwidth at ss (the far end band at the
+* upper tap) and 4.006 MHz at ff (the near end band, upper tap), over the 4 allowed; this ratio scales
+* both by 0.93
 * pump-up path: dp's current mirrored straight to out
 xpp dp dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=6.5 pd=41.5 ps=46.4
-xpo up dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=140 l=2 nf=28 ad=20.3 as=21.0 pd=145.6 ps=150.6
+xpo up dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=130 l=2 nf=26 ad=18.85 as=19.55 pd=135.2 ps=140.2
 * pump-down path: dn's current folded through an nmos mirror
 xpn dn dn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=6.5 pd=41.5 ps=46.4
-xpf fo dn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=140 l=2 nf=28 ad=20.3 as=21.0 pd=145.6 ps=150.6
+xpf fo dn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=130 l=2 nf=26 ad=18.85 as=19.55 pd=135.2 ps=140.2
 xnf fo fo VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.22 pd=34.3 ps=38.6
 xno dw fo VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.22 pd=34.3 ps=38.6
 
-* disabled, both output switches open: no current, out frozen on the filter. At 1:3.5 about 105 uA runs
+* disabled, both output switches open: no current, out frozen on the filter. At 1:3.5 about 105 uA ran
 * through each; at 2 and 1 um the drop took the mirrors' headroom at the taps, and ss read 548 uS and a
 * -41.7 mV offset at the upper tap (benches/cp.sp), against 674 uS and -22.9 mV at these widths. Wider
 * switches once moved the loop deck onto a false root of the xhigh resistor model, before its .ic on

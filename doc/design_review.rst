@@ -29,7 +29,7 @@ row says model. Items not built or not met are also in signoff/pending.
      - serious
      - clock the hold from a CML slicer on the tanks; rx through a matched replica stage
      - benches/spd.sp (phase offset at tt, ss, ff); benches/spd_null.sp, make spd-null (closed through the pump)
-     - met at tt, open at ss: the hold is steered at CML level (R19); with A's divider shunt at 1.8 um the null closed through the pump reads -0.37 ps at vtune 0.45 V and -0.31 ps at 1.35 V at tt (make spd-null, tanks started at their mean, edges to 25 and 12.5 MHz); the model's fit puts the lock point 3.1 ps from the middle at tt, 7.1 ps at ff and 11.5 ps at ss; make spd-null at ss and ff was not run to the end (spd_null, open)
+     - open: the hold is steered at CML level (R19); with 10 fF more on the replica's outputs than the slicer's the model's fit puts the lock point -3.4 deg of output (-4.7 ps of input) from the middle at tt, +1.2 at ss and +0.3 at ff (model bench, signoff sim); make spd-null, closed through the pump, read -0.37 / -0.31 ps at tt and -12.0 / -13.5 ps at ss on the cells before that load and has not been run since (spd_null, open)
    * - R3
      - a 4-trial search leaves a step plus a count on one side, more than the varactor span and the lock range at ss
      - serious
@@ -59,7 +59,7 @@ row says model. Items not built or not met are also in signoff/pending.
      - serious
      - fit at the oscillating operating point; the measured injected current; agreement windows defined
      - model bench prints its lock range beside the transistor figure; loop bench agree_phase and agree_freq
-     - built: the model bench and the loop bench measure the lock range on the loaded cores at the preset (lock trials, brackets of 8 MHz or less) and print it beside the model's before any step: 74.4 against 77.8 MHz at tt and 49.5 against 50.9 MHz at ss (model bench, signoff sim); agree_phase met (9.8% tt, 8.1% ss, loop bench, signoff sim), agree_freq missed (32.3%, 30.7%) (agree_freq, open)
+     - built: the model bench and the loop bench measure the lock range on the loaded cores at the preset (lock trials) and print it beside the model's before any step: 73.8 / 46.9 / 97.9 MHz against 77.8 / 50.9 / 109.5 MHz at tt / ss / ff (model bench, signoff sim); agree_phase met (12.8%, 8.1%, 9.1%), agree_freq missed (25.2%, 30.9%, 23.5%), both recomputed on the loop runs' waveforms with the model's filter started at vtune's slope (agree_freq, open)
    * - R8
      - the pump keeps pumping through a clock gap, and restart waits as long again: relock 85 to 150 ns
      - serious
@@ -107,7 +107,7 @@ row says model. Items not built or not met are also in signoff/pending.
      - serious
      - the slicer adds 0.28 of core A to core B
      - loop bench (tune_sign); benches/spd_null.sp
-     - built: with A's divider shunt at 1.8 um the model's fit puts the lock point 2.2 deg of output from the middle at tt, 5.0 at ff and 8.5 at ss; tune_sign reads 1 at tt and -1 at ss, where the preset sits 3.1 MHz from the middle (tune_sign, open)
+     - met in the signoff sim runs: tune_sign reads 1 at tt, ss and ff (vtune moved 116, 12.6 and 204 mV toward zero detuning from +9.3, +3.1 and +35.2 MHz) with the replica's added load and the 1:3.5 pump; the pump is now 1:3.25 and no whole run has been made on it
    * - R16
      - core B locks ahead of or behind A at random, and the summing slicer's sign must follow
      - serious
@@ -131,13 +131,13 @@ row says model. Items not built or not met are also in signoff/pending.
      - serious
      - steer the hold at CML level
      - benches/spd.sp; make spd-null at every corner
-     - built: the hold is steered at CML level; make spd-null at tt reads -0.37 ps at vtune 0.45 V and -0.31 ps at 1.35 V; ss and ff not run to the end (spd_null, open)
+     - built: the hold is steered at CML level; make spd-null at tt read -0.37 ps at vtune 0.45 V and -0.31 ps at 1.35 V on the cells before the replica's added load; not run since, nor at ff (spd_null, open)
    * - R20
      - the hold could not follow 4 GHz; the held sample was 3.5 to 29 mV of a 106 to 130 mVppd swing
      - serious
      - a hold whose bandwidth is well above 4 GHz
      - benches/spd.sp prints the sample's slope against the ideal
-     - built: the model's forced deck reads a settled held sample of 503 mV (tt) and 265 mV (ss) peak after the gain stage (model bench, signoff sim); benches/spd.sp was not rerun on the final cells
+     - built: the model's forced deck reads a settled held sample of 395 mV (tt), 192 mV (ss) and 492 mV (ff) peak after the gain stage with the replica's added load (model bench, signoff sim); benches/spd.sp was not rerun on these cells
    * - S1
      - duty trimmed on free-running cores leaves the injected 2f duty shift (1.7 points at tt) in the final phases
      - serious
@@ -167,13 +167,13 @@ row says model. Items not built or not met are also in signoff/pending.
      - serious
      - a gain of about 5 after the hold; the pump's offset chopped or auto-zeroed
      - make spd-null closed through the pump at both vtune ends
-     - built: a gain stage of about 5 after the hold (4.9 / 4.4 / 5.3 at tt / ss / ff) and a chopped pump; the residual at the pump's input is -2.3 mV at tt mid-range and -30.9 mV at the ss upper tap, about 12% of the lock range (benches/cp.sp; pump_offset_ss, open)
+     - built: a gain stage of about 5 after the hold (4.9 / 4.4 / 5.3 at tt / ss / ff) and a chopped pump; the residual at the pump's input is -2.0 mV at tt mid-range and -21.7 mV at the ss upper tap, about 11% of the lock range (benches/cp.sp, 1:3.25; pump_offset_ss, open)
    * - C2
      - the tracking bandwidth is a tenth of the row: about 0.03 MHz in the loop
      - serious
      - C1 near 5 pF from the measured Kv and lock range; gm following 1/(lock range)
      - model bench bandwidth and peaking at every corner, with gains from the detector and pump bench
-     - met at tt and ss, ff not read on the final cells (the whole run's model bench stopped at ff in its lock trials): C1 5 pF, the cores' slices add about 24 pF, the pump's gm is 739 / 615 / 872 uS (tt / ss / ff) with 1:2.5 mirrors; the model reads 2.29 to 2.96 MHz at tt and 1.30 to 1.84 MHz at ss (model bench, signoff sim), a 2.3:1 spread against the 1.6 planned; the planted half-width mirror reads 0.59 to 0.83 MHz at ss
+     - met in the signoff sim runs at tt and ss, missed at ff by 0.006 MHz with 1:3.5 mirrors (2.60 to 3.33, 1.28 to 1.81, 3.00 to 4.006 MHz; model bench); the mirrors are now 1:3.25, whose gm benches/cp.sp reads 0.93 times at every corner (967 / 812 / 1138 uS), about 2.42 to 3.73 MHz over corners by scaling; no whole run on them yet. C1 5 pF, the cores' slices add about 24 pF. The planted half-width mirror read 0.59 to 0.83 MHz at ss on the 1:2.5 cells
    * - C3
      - a relock that flips one core runs the pump on a shifted null until swap_q follows, up to 45 ns
      - serious

@@ -420,7 +420,9 @@ def test_lock_edges_fail_without_lock_or_with_a_gap():
 def test_first_lock_trials_straddle_the_predicted_edges():
     trials = loop.first_lock_trials(2.0e9, (5e6, 40e6))
     step = loop.LOCK_BRACKET
-    assert trials == pytest.approx([1.965e9 - step, 1.965e9, 1.965e9 + step,
+    inner = loop.LOCK_INNER * 40e6
+    assert trials == pytest.approx([2.005e9 - inner, 2.005e9 + inner,
+                                    1.965e9 - step, 1.965e9, 1.965e9 + step,
                                     2.045e9 - step, 2.045e9, 2.045e9 + step])
     # without the model, about the configured offset's middle
     plain = loop.first_lock_trials(2.0e9)

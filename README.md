@@ -30,32 +30,36 @@ decks named ran as plain ngspice (`make review`).
 
 | figure | limit | value | corner | run | source |
 |---|---|---|---|---|---|
-| lock: wander of I against the input, 30 to 40 ns | at most 3 deg | 0.24 deg; 0.24 deg | tt; ss | loop.py | schematic |
-| tracking loop moves vtune toward zero detuning (tune_sign) | 1 | 1; -1 (open) | tt; ss | loop.py | schematic |
-| power | at most 50 mW | 34.3 mW | tt | loop.py | schematic |
+| lock: wander of I against the input, 30 to 40 ns | at most 3 deg | 0.14 deg; 0.25 deg; 1.34 deg | tt; ss; ff | loop.py | schematic |
+| tracking loop moves vtune toward zero detuning (tune_sign) | 1 | 1; 1; 1 (vtune moved 116, 12.6 and 204 mV toward it from +9.3, +3.1 and +35.2 MHz) | tt; ss; ff | loop.py | schematic |
+| power | at most 50 mW | 34.4 mW (30.4 ss, 39.2 ff) | tt | loop.py | schematic |
 | lowest free-running frequency, worst corner | at most 1.95 GHz | 1.834 GHz | ff -40 C | core | schematic |
 | highest free-running frequency, worst corner | at least 2.05 GHz | 2.181 GHz | ss 125 C | core | schematic |
 | least band overlap, share of the larger step | at least 20% | 130.2% | ss 125 C | core | schematic |
 | duty of each phase, untrimmed, injected cores, 8 mismatch samples | 47 to 53% | 47.04 to 50.52% | ss | buffer | schematic |
-| four-spacing quadrature error before trim | (at most 2 deg after trim) | 0.73 deg; 1.61 deg | tt; ss | loop.py (signoff sim) | schematic |
-| one-sided lock range on the loaded cores at the preset (lock trials) | | 74.4 MHz; 49.5 MHz | tt; ss | model (signoff sim) | schematic |
-| cold lock from enable | at most 40 us | 31.3 us; 31.29 us | tt; ss | model (signoff sim) | model with the logic |
-| relock after a 100 ns gap, 108 return cases | at most 80 ns | 62 ns; 62 ns | tt; ss | model (signoff sim) | model with the logic |
-| tracking bandwidth | 1 to 4 MHz | 2.29 to 2.96 MHz; 1.30 to 1.84 MHz | tt; ss | model (signoff sim) | model |
-| tracking peaking | at most 1 dB | 0 dB | tt; ss | model (signoff sim) | model |
-| model against transistors, phase step | at most 20% | 9.8%; 8.1% | tt; ss | loop.py | model and schematic |
-| model against transistors, frequency step | at most 20% | 31.9%; 33.7% (open) | tt; ss | loop.py | model and schematic |
-| logic bench failures, unknown outputs after reset | 0, 0 | 0 (no listed misses), 0 | | logic (signoff sim) | logic with the model |
+| four-spacing quadrature error before trim | (at most 2 deg after trim) | 0.74 deg; 1.60 deg; 1.28 deg | tt; ss; ff | loop.py | schematic |
+| one-sided lock range on the loaded cores at the preset (lock trials) | | 73.8 MHz; 46.9 MHz; 97.9 MHz | tt; ss; ff | model | schematic |
+| model's lock range over the lock trials' | | 1.054; 1.085; 1.119 | tt; ss; ff | model | model and schematic |
+| cold lock from enable | at most 40 us | 31.3 us; 31.29 us; 31.29 us | tt; ss; ff | model | model with the logic |
+| relock after a 100 ns gap, 108 return cases | at most 80 ns | 62 ns at each corner | tt; ss; ff | model | model with the logic |
+| tracking bandwidth (1:3.5 pump, see below) | 1 to 4 MHz | 2.60 to 3.33 MHz; 1.28 to 1.81 MHz; 3.00 to 4.006 MHz | tt; ss; ff | model | model |
+| tracking peaking | at most 1 dB | 0 dB | tt; ss; ff | model | model |
+| model against transistors, phase step | at most 20% | 12.8%; 8.1%; 9.1% | tt; ss; ff | loop.py (recomputed) | model and schematic |
+| model against transistors, frequency step | at most 20% | 25.2%; 30.9%; 23.5% (open) | tt; ss; ff | loop.py (recomputed) | model and schematic |
+| logic bench failures, unknown outputs after reset | 0, 0 | 0 (one listed miss, window_step_order), 0 | | logic (signoff sim) | logic with the model |
 | added random jitter | at most 1 ps rms | not built yet | | jitter bench | |
 | quadrature error after trim | at most 2 deg | not built yet | | quad bench and logic | |
 
-The model rows at tt and ss come from `signoff sim signoff/malquad.toml model` on the final cells, and the
-whole `signoff run` repeated them; at ff that run's model and loop benches stopped in their lock trials,
-so ff has no figure on the final cells. The loop rows at ss come from that whole run. Its tt deck had
-settled on a false root of the resistor model (vd_rep at -1.39 V, 7.2 mW), so the loop rows at tt come
-from `signoff sim ... loop --corner tt` after the loop deck was made to hold vd_rep and vtune at the
-preset for its operating point (doc/failures.md). The core and buffer rows are from the last whole
-`signoff run`, and neither block has changed since.
+The loop and model rows come from `signoff sim signoff/malquad.toml loop` and `... model` at each corner
+on the cells with the replica's added load and the pump's outputs at 1:3.5. At ff the model read 4.006
+MHz at its fastest case (the near end band at the upper tap), over the 4 allowed, so the pump's outputs
+went to 1:3.25: benches/cp.sp reads its gm 0.93 times the 1:3.5 figure at every corner, which puts the
+model's range at about 2.42 to 3.10, 1.19 to 1.68 and 2.79 to 3.73 MHz; the whole `signoff run` is the
+run on the 1:3.25 cells. "recomputed" marks the two agreement figures, which come from the same runs'
+waveforms and parameter sets with the model's filter started at vtune's slope on the transistors
+(doc/failures.md); the runs themselves printed 9.5 / 8.1 / 9.1% and 50.8 / 28.0 / 63.9% with the filter
+at rest. The core and buffer rows are from the last whole `signoff run`; neither bench holds the
+detector or the pump.
 
 Run times (CPU minutes a corner, one thread each, this machine under `signoff sim` with other runs
 beside them; the time-outs allow four times the wall time). The model and loop benches run their fit
@@ -65,9 +69,14 @@ decks and lock trials in batches of up to four, and the loop bench runs its tran
 |---|---|---|---|---|
 | core (six runs a corner, both temperature ends) | about 6 | about 6.5 | about 6 | 30 |
 | buffer (a mismatch sample, 50 ns) | | about 5 | | 30 |
-| model (tuning, block fits, lock trials, logic) | 6.5 + 8.6 + 29.6 + 2 | 6.6 + 9.0 + 21.9 + 2 | about 10 + 12 + 30 + 2 | 120 |
-| loop (tuning, block fits, lock trials, 90 ns deck) | 4.3 + 6.6 + 7.9 + 10.4 | about 5 + 9 + 20 + 11 | about 10 + 12 + 30 + 24 | 180 |
+| model (tuning, block fits, lock trials, logic) | 5.2 + 8.7 + 17.7 + 2 | 5.3 + 8.4 + 17.4 + 2 | 11.8 + 11.3 + 62.2 + 2 | 120 |
+| loop (tuning, block fits, lock trials, 90 ns deck) | 5.4 + 8.7 + 18.0 + 14.6 | 5.0 + 8.4 + 29.6 + 13.2 | 11.6 + 11.4 + 62.2 + 29.1 | 180 |
 | logic (no corners) | 2.5 | | | 20 |
+
+At ff the model's lock range stood 12% wide of the trials, and the lock trials took 12 runs in 5
+passes in each bench; the first pass now adds a trial at 0.8 of the predicted half-range on each
+side, which on those runs' outcomes would have bracketed ff's lower edge in the first pass. The whole
+`signoff run` on an 8-core machine is not yet inside the 60 minutes asked (loop_runtime, open).
 
 ![lock transient at tt](doc/img/lock_tt.png)
 

@@ -40,11 +40,9 @@ to block runs at each corner. Figures not met are listed in signoff/pending.
 ## Performance
 
 All on the schematic unless marked model. The core and buffer rows are from the last whole `signoff
-run signoff/malquad.toml`. The model rows are from `signoff sim ... model` on the final cells. The
-loop rows at ss are from the whole run on the final cells, whose tt deck had settled on the resistor
-model's false root. The loop rows at tt are from `signoff sim ... loop` with the deck's operating point
-held at the preset. At ff that run's model and loop benches stopped in their lock trials, so ff has no
-figure on the final cells.
+run signoff/malquad.toml` (neither bench holds the detector or the pump). The loop and model rows are
+from `signoff sim ... loop` and `... model` at each corner on the cells with the replica's added load
+and the pump's outputs at 1:3.5; the pump is now 1:3.25 (below), and no whole run has been made on it.
 
 | row | limit | tt | ss (1.71 V, 125 C) | ff (1.89 V, -40 C) | bench |
 |---|---|---|---|---|---|
@@ -52,31 +50,33 @@ figure on the final cells.
 | highest free-running frequency, both temperature ends | at least 2.05 GHz | | 2.181 GHz (worst, 125 C) | | core |
 | least band overlap | at least 20% | | 130.2% (worst, 125 C) | | core |
 | duty, untrimmed, injected cores, 8 mismatch samples | 47 to 53% | | 47.04 to 50.52% | | buffer |
-| lock wander, 30 to 40 ns | at most 3 deg | 0.24 deg | 0.24 deg | | loop |
-| tune_sign | 1 | 1 | -1 (open) | | loop |
-| power | at most 50 mW | 34.3 mW | 30.4 mW | | loop |
-| quadrature error before trim | (2 deg after trim) | 0.73 deg | 1.61 deg | | loop |
+| lock wander, 30 to 40 ns | at most 3 deg | 0.14 deg | 0.25 deg | 1.34 deg | loop |
+| tune_sign (vtune's move toward zero detuning) | 1 | 1 (116 mV from +9.3 MHz) | 1 (12.6 mV from +3.1 MHz) | 1 (204 mV from +35.2 MHz) | loop |
+| power | at most 50 mW (tt) | 34.4 mW | 30.4 mW | 39.2 mW | loop |
+| quadrature error before trim | (2 deg after trim) | 0.74 deg | 1.60 deg | 1.28 deg | loop |
 | bank code the product's search keeps | | 6 | 2 | 11 | loop |
-| preset's detuning from the measured middle | | +12.7 MHz | +3.1 MHz | | loop |
-| model against transistors, phase step | at most 20% | 9.8% | 8.1% | | loop |
-| model against transistors, frequency step | at most 20% | 31.9% (open) | 33.7% (open) | | loop |
-| cold lock (model with the logic) | at most 40 us | 31.3 us | 31.29 us | | model |
-| relock, 108 return cases (model with the logic) | at most 80 ns | 62 ns | 62 ns | | model |
-| tracking bandwidth (model) | 1 to 4 MHz | 2.29 to 2.96 MHz | 1.30 to 1.84 MHz | | model |
-| tracking peaking (model) | at most 1 dB | 0 dB | 0 dB | | model |
-| lock range on the loaded cores at the preset (lock trials, one-sided) | | 74.4 MHz (bracket 8) | 49.5 MHz (bracket 2.7) | | model |
-| model's lock range (forced-tank switch fit) | | 77.8 MHz | 50.9 MHz | | model |
-| pull on the loaded cores (middle less injection-off frequency) | | +9.4 MHz | +5.8 MHz | | model |
-| logic bench failures, reset unknowns | 0, 0 | 0 (no listed misses), 0 | | | logic |
+| model against transistors, phase step (recomputed) | at most 20% | 12.8% | 8.1% | 9.1% | loop |
+| model against transistors, frequency step (recomputed) | at most 20% | 25.2% (open) | 30.9% (open) | 23.5% (open) | loop |
+| cold lock (model with the logic) | at most 40 us | 31.3 us | 31.29 us | 31.29 us | model |
+| relock, 108 return cases (model with the logic) | at most 80 ns | 62 ns | 62 ns | 62 ns | model |
+| tracking bandwidth (model, 1:3.5 pump) | 1 to 4 MHz | 2.60 to 3.33 MHz | 1.28 to 1.81 MHz | 3.00 to 4.006 MHz | model |
+| tracking bandwidth scaled to the 1:3.25 pump (gm 0.93 times, benches/cp.sp) | 1 to 4 MHz | about 2.42 to 3.10 MHz | about 1.19 to 1.68 MHz | about 2.79 to 3.73 MHz | model, scaled by hand |
+| tracking peaking (model) | at most 1 dB | 0 dB | 0 dB | 0 dB | model |
+| lock point from the lock range's middle (model's fit) | (+-5.8 deg, 8 ps of input) | -3.4 deg | +1.2 deg | +0.3 deg | model |
+| lock range on the loaded cores at the preset (lock trials, one-sided) | | 73.8 MHz (bracket 8) | 48.2 MHz (bracket 2.7) | 97.9 MHz (bracket 8) | loop |
+| model's lock range (forced-tank switch fit) | | 77.8 MHz | 50.9 MHz | 109.5 MHz | model |
+| pull on the loaded cores (middle less injection-off frequency) | | +6.0 MHz | +5.8 MHz | +15.7 MHz | loop |
+| logic bench failures, reset unknowns | 0, 0 | 0 (one listed miss), 0 | | | logic |
 
-The lock trials run both cores with every load at the chosen code and the vtune preset with
-injection on, for 40 ns at each input frequency, across each edge the model predicts; the middle of the
-range they find is zero detuning for tune_sign. At ss the preset lies 3.1 MHz above that middle and
-the detector's null, 8.5 deg of output from the middle in the model's fit, holds the core near +15 MHz,
-so vtune moves away from zero detuning. The make spd-null runs read the null -0.37 and -0.31 ps from the
-middle at tt and -12.0 and -13.5 ps at ss, at a quarter and three quarters of the supply. The
-configured pull offset is -2 counts (-12.5 MHz), from make lockrange's core without the detector, order
-latch and buffer loads (-14.1 MHz at tt); on the loaded cores the pull is positive (pull_offset, open).
+"recomputed": the agreement figures come from the loop runs' own waveforms and parameter sets with the
+model's filter started at vtune's slope on the transistors at each step, the bench's present code; the
+runs printed 9.5 / 8.1 / 9.1% and 50.8 / 28.0 / 63.9% with the filter at rest (doc/failures.md). The
+lock trials run both cores with every load at the chosen code and the vtune preset with injection on,
+for 40 ns at each input frequency, across each edge the model predicts; the middle of the range they
+find is zero detuning for tune_sign. The configured pull offset is -2 counts (-12.5 MHz), from make
+lockrange's core without the detector, order latch and buffer loads (-14.1 MHz at tt); on the loaded
+cores the pull is positive (pull_offset, open). The logic bench's listed miss is window_step_order, on
+the plain-tt parameter set whose lock point sits -5.5 deg from the middle (spd_null, open).
 
 ## Blocks
 
@@ -89,11 +89,11 @@ latch and buffer loads (-14.1 MHz at tt); on the loaded cores the pull is positi
 | ilfd | one-sided lock range, code 0111, least over corners, temperature ends and 200 / 600 mVppd | 34.8 MHz at ss 125 C 0.2 Vppd (the plan asks 30); spread 1.82:1 | make lockrange |
 | ilfd | core B against core A in lock | 90 deg within 0.26 deg, either sign with the lock state, every point of the lock-range table | make lockrange |
 | ilfd | Kv at the preset | -72 MHz/V tt, -74 MHz/V ss | loop.py |
-| spd | null closed through the pump against the lock range's middle, vtune at a quarter / three quarters of the supply, trim at mid | -0.37 / -0.31 ps tt (edges to 25 and 12.5 MHz), -12.0 / -13.5 ps ss (edges to 12.5 MHz); ff not run to the end (the plan asks +-8 ps) | make spd-null, before the gain stage change, which leaves the null in place |
-| spd | held sample's peak after the gain stage (forced tanks) | 503 mV tt, 265 mV ss | model bench, signoff sim |
+| spd | null closed through the pump against the lock range's middle, vtune at a quarter / three quarters of the supply, trim at mid | -0.37 / -0.31 ps tt (edges to 25 and 12.5 MHz), -12.0 / -13.5 ps ss (edges to 12.5 MHz); ff not run to the end (the plan asks +-8 ps) | make spd-null, on the cells before the replica's added load (not run since) |
+| spd | held sample's peak after the gain stage (forced tanks) | 395 mV tt, 192 mV ss, 492 mV ff | model bench, signoff sim |
 | spd | gain stage | 4.9 tt, 4.4 ss, 5.3 ff | the stage alone, dc sweep at each corner's hold level |
-| cp | transconductance (1:2.5 output mirrors) | 739 uS tt, 615 uS ss, 872 uS ff | benches/cp.sp (ss and ff through the corner rule) |
-| cp | offset at the input, mid-range / lower tap / upper tap | -2.3 / +2.9 / -17.1 mV tt, -1.9 / +13.4 / -30.9 mV ss, -2.8 / +1.5 / -10.7 mV ff | benches/cp.sp |
+| cp | transconductance (1:3.25 output mirrors) | 967 uS tt, 812 uS ss, 1138 uS ff | benches/cp.sp (ss and ff through the corner rule) |
+| cp | offset at the input, mid-range / lower tap / upper tap | -2.0 / +3.2 / -11.9 mV tt, -1.3 / +11.3 / -21.7 mV ss, -2.5 / +1.7 / -8.3 mV ff (1:3.25) | benches/cp.sp |
 | order | order and valid with I leading, lagging, at 75 and 105 deg | right in every case at tt, ss 125 C and ff -40 C, 2.0 GHz | benches/order.sp |
 | order | CML pair swing with the detector as its load, latency | 0.56 V, 0.44 ns tt; 0.51 V, 0.46 ns ss 125 C; 0.60 V, 0.43 ns ff -40 C | benches/order.sp |
 | qtrim_dac | LSB, differential (7 bits) | 14.04 mV tt, 13.33 mV ss, 14.74 mV ff; steps 11.06 to 14.15 mV at tt | benches/qtrim_dac.sp |

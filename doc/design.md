@@ -36,11 +36,15 @@ so the locked phase itself reads the detuning. The sampling phase detector sampl
 weighted sum of the two tanks crosses zero (about half of core A plus core B), which puts the
 sample's null near the middle of the lock range, and a transconductance pump
 integrates the sample onto the common varactors. The slicer steers the track-and-hold at CML level, and
-the input reaches the hold through a replica of the slicer's stage, so the sampling instant's delay is a
-difference of like delays. A gain stage of about 5 follows the hold. The loop integrates on C1 and on
-the cores' tuning slices, which add about 24 pF at vtune, so the pump's gm (740 uS at tt) is set for a
-crossover near 2.5 MHz at tt on about 29 pF. The detector's sample at ss is about half of tt's, since the
-receiver's swing falls there, so ss sits near 1.5 MHz. Core B locks 90 degrees behind or
+the input reaches the hold through a replica of the slicer's stage, so the sampling instant's delay is
+mostly a difference of like delays. The injection's own phase is not: from tt to ss it moves the lock
+range's middle 26 degrees of output, the detector's sampling phase 20 (the model's fit), so the
+replica's outputs carry 10 fF more than the slicer's, a data lag that grows at ss. That holds the lock
+point within -3.4 (tt) and +1.2 (ss) degrees of output of the middle in the model's fit, for a fifth of the
+sample. A gain stage of about 5 follows the hold. The loop integrates on C1 and on the cores' tuning
+slices, which add about 24 pF at vtune, so the pump's gm (0.97 mS at tt, 1:3.25 output mirrors) is set
+for a tracking bandwidth of about 2.4 to 3.1 MHz at tt on about 29 pF. The detector's sample at ss is about
+half of tt's, since the receiver's swing falls there, so ss sits near 1.2 to 1.7 MHz and ff at 2.8 to 3.7 (the model at 1:3.5, scaled by the pump's gm). Core B locks 90 degrees behind or
 ahead of A; the order latch's CML pair sets B's sign in the sum within 0.5 ns of a flip, and the pump
 runs only while ck_ok and the latch's valid are high. swap_q serves the outputs alone. Core B is not
 sensed otherwise; the quadrature trim detunes it.
@@ -56,8 +60,8 @@ sensed otherwise; the quadrature trim detunes it.
 | cap_bank | cells/cap_bank.spice | 4-bit binary MIM bank, back-to-back pairs with a middle switch |
 | inj_gm | cells/inj_gm.spice | injection device: an NMOS across the tank (drain on d, source on g), gate AC-coupled from rx through a series switch and biased from a replica of the switch on the tank's mean; disabled, only the drive is removed |
 | coil_pi | cells/coil_pi.spice | lumped pi model of the tank coil, Q 11 at 2 GHz, outside the drawn block |
-| spd | cells/spd.spice | replica of the slicer stage on rx, a CML slicer adding about half of core A to core B (B's sign from the order latch), switched source-follower hold steered at CML level, gain stage of about 5 |
-| cp | cells/cp.spice | lightly degenerated transconductance pump with 1:2.5 output mirrors, chopped (input pair and drains exchanged), running only while ck_ok and valid are high |
+| spd | cells/spd.spice | replica of the slicer stage on rx, a CML slicer adding about half of core A to core B (B's sign from the order latch), switched source-follower hold steered at CML level, 10 fF more on the replica's outputs than the slicer's, gain stage of about 5 |
+| cp | cells/cp.spice | lightly degenerated transconductance pump with 1:3.25 output mirrors, chopped (input pair and drains exchanged), running only while ck_ok and valid are high |
 | lpf | cells/lpf.spice | C1 integrator (5 pF), R2 (3 kohm) to vtune, whose ripple pole with the cores' load sits near 12 MHz, preset gates to vd_rep |
 | order | cells/order.spice | CML flip-flops on both crossings of core A, data from core B; order and valid, and a CML pair for the slicer |
 | qtrim_dac | cells/qtrim_dac.spice | 7-bit complementary trim DAC for the trim varactors |

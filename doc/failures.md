@@ -530,6 +530,32 @@ the model's fit within 0.7%), the preset sat 12.3 MHz above zero detuning and vt
 away from it, toward the detector's null 9 deg of output beyond the middle. Fix: A's divider shunt from
 3.3 to 1.8 um. In the fit at tt, 2.0 um put the lock point 1.3 deg from the middle and 1.4 um -1.8 deg.
 
+### tune_sign read -1 at ss: the null moved 7.5 deg of output from tt's (spd, attempts 1 to 4)
+With A's divider shunt at 1.8 um, the model's fit (benches/loop.py's block decks with the corner's
+header, scratch runs) put the lock point 0.0 deg of output from the lock range's middle at tt, +7.5 at
+ss and +0.2 at ff. At ss the search left the preset 3.1 MHz above the middle, and the null, about
+15 MHz above it, drew vtune away from zero detuning. In the same fits the middle's phase moved 26 deg
+of output from tt to ss and the detector's sampling phase 20: the detector follows most of the
+injection's move, not all of it. Attempt 1, more of A (shunt 1.2 and 0.8 um): tt -2.9 and -4.3, ss
++5.3 and +4.3; the spread grew. Attempt 2, 8 fF on the slicer's outputs (the clock): +12.9 at tt,
++15.5 at ss. Attempt 3, a CMOS pass gate (wp 1 um) ahead of the replica: -21.1 at tt, -16.8 at ss,
+-17.9 at ff, for a quarter of the sample. Attempt 4, 8 fF on the replica's outputs (the data): -4.7 at
+tt, +1.4 at ss, -3.7 at ff, for a fifth of the sample. Fix: 10 fF on the replica's outputs (MIM 2.2 um),
+which read -5.5 / +0.6 / -4.4 deg in the fit, inside the +-5.8 deg (8 ps of input) the null may take,
+and the pump's outputs 1:3.5 for the sample it costs (then 1:3.25, below). The data path's extra lag is a difference of
+unlike delays: it holds the spread to 6 deg of output, not to zero.
+
+### The pump's mirrors ran out of headroom at the upper tap (cp)
+At 1:3.5 each output switch carries about 105 uA. With the switches at 2 and 1 um, benches/cp.sp at ss
+read 548 uS at the upper tap against 823 uS at mid, and an offset of -41.7 mV at the input there. Fix:
+switches 4 and 2 um: 674 uS and -22.9 mV at ss, -12.6 mV at tt and -8.6 mV at ff.
+
+### The tracking bandwidth reached 4.006 MHz at ff (cp)
+With the pump's outputs at 1:3.5 the model bench at ff (signoff sim) read 3.00 to 4.006 MHz, its fastest
+case the near end band at the upper tap, over the 4 allowed, while ss's slowest case read 1.28. Fix:
+outputs 1:3.25, whose gm benches/cp.sp reads 0.93 times at every corner (967 / 812 / 1138 uS), about
+3.73 MHz at ff and 1.19 at ss by scaling; not yet run through the model bench.
+
 ### Centring the null halved the tracking bandwidth (cp)
 The bandwidth follows the sample's slope at the lock point over the lock range's slope there. With the
 forced deck's fit, 330 uS of pump gm gave 0.81 MHz at tt with the lock point 9.2 deg off and 0.76 MHz
@@ -546,6 +572,20 @@ outputs stay at 0.78 to 0.87 V at every corner; the pair is wider with less dege
 4.4 / 5.3 at tt / ss / ff). The sample at ss rose from 0.39 to 0.53 of tt's in the model's fit. A
 larger coupling cap into the replica scaled tt and ss alike and was not taken. The rest of the loss
 at ss is ahead of the cell: the receiver's 4 GHz swing at ss is 0.745 of tt's.
+
+### The model's frequency step settled short of the transistors' (benches/loop.py, attempts 1 to 3, open)
+agree_freq compares core A's phase after the 10 MHz input step at 65 ns. Attempt 1, the switch and the
+detector fitted on separate front ends: 39 to 42%. Attempt 2, one forced deck for both (below): 31.9% at
+tt and 33.7% at ss. With the detector's data lag and the 1:3.5 pump the preset at tt lies 9.3 MHz from
+the middle and the null -3.4 deg of output beyond it, so at the step the transistors' loop is still
+pulling in: vtune climbs 3.9 mV/ns, which needs about 0.6 V across R2 in the model's filter, and the
+phase keeps moving after the step. The model started with its filter at rest and read 50.8% at tt
+(signoff sim loop tt; 28.0% at ss). Attempt 3, the model's filter started with the slope vtune has on
+the transistors over the 2 ns before each step: 25.2% at tt (the model settles at 3.35 deg against
+3.45) and 30.9% at ss, recomputed on the same runs' waveforms; the phase step reads 12.8% and 8.1%.
+What is left is the first nanoseconds: the transistors' phase jumps about 30% further than the
+model's, whose stiffness near the middle comes from the lock range's edges, which it matches to 5 to 9%.
+The switch current's 4th harmonic in the forced deck (a scratch run at tt) is 3% of its 2nd, too small to explain it.
 
 ### The loop deck's operating point fell on the resistor model's false root at tt (benches/loop.py)
 With the 1:2.5 pump outputs and the detector's new gain stage, gmin stepping put the whole loop deck
