@@ -54,7 +54,7 @@ The loop and model rows come from `signoff sim signoff/malquad.toml loop` and `.
 on the cells with the replica's added load and the pump's outputs at 1:3.5. At ff the model read 4.006
 MHz at its fastest case (the near end band at the upper tap), over the 4 allowed, so the pump's outputs
 went to 1:3.25: benches/cp.sp reads its gm 0.93 times the 1:3.5 figure at every corner, which puts the
-model's range at about 2.42 to 3.10, 1.19 to 1.68 and 2.79 to 3.73 MHz; the whole `signoff run` is the
+model's range at about 2.42 to 3.10, 1.19 to 1.68 and 2.79 to 3.73 MHz; at ff the model bench's fits on the 1:3.25 cells (signoff sim, its parameter set read by tracking_cases before its lock trials ended) give 2.75 to 3.69 MHz; the whole `signoff run` is the
 run on the 1:3.25 cells. "recomputed" marks the two agreement figures, which come from the same runs'
 waveforms and parameter sets with the model's filter started at vtune's slope on the transistors
 (doc/failures.md); the runs themselves printed 9.5 / 8.1 / 9.1% and 50.8 / 28.0 / 63.9% with the filter

@@ -60,7 +60,7 @@ and the pump's outputs at 1:3.5; the pump is now 1:3.25 (below), and no whole ru
 | cold lock (model with the logic) | at most 40 us | 31.3 us | 31.29 us | 31.29 us | model |
 | relock, 108 return cases (model with the logic) | at most 80 ns | 62 ns | 62 ns | 62 ns | model |
 | tracking bandwidth (model, 1:3.5 pump) | 1 to 4 MHz | 2.60 to 3.33 MHz | 1.28 to 1.81 MHz | 3.00 to 4.006 MHz | model |
-| tracking bandwidth scaled to the 1:3.25 pump (gm 0.93 times, benches/cp.sp) | 1 to 4 MHz | about 2.42 to 3.10 MHz | about 1.19 to 1.68 MHz | about 2.79 to 3.73 MHz | model, scaled by hand |
+| tracking bandwidth scaled to the 1:3.25 pump (gm 0.93 times, benches/cp.sp) | 1 to 4 MHz | about 2.42 to 3.10 MHz | about 1.19 to 1.68 MHz | 2.75 to 3.69 MHz (the model bench's fit on 1:3.25, signoff sim, read before its lock trials ended) | model, scaled by hand at tt and ss |
 | tracking peaking (model) | at most 1 dB | 0 dB | 0 dB | 0 dB | model |
 | lock point from the lock range's middle (model's fit) | (+-5.8 deg, 8 ps of input) | -3.4 deg | +1.2 deg | +0.3 deg | model |
 | lock range on the loaded cores at the preset (lock trials, one-sided) | | 73.8 MHz (bracket 8) | 48.2 MHz (bracket 2.7) | 97.9 MHz (bracket 8) | loop |
