@@ -571,7 +571,7 @@ def first_lock_trials(f_free, predicted=None):
     # the fit has read the range 5 to 12% wide of the trials, so one trial more on each side sits
     # LOCK_INNER of the way out: where the three at the edge all lose lock, it brackets the edge in
     # the same pass
-    return [middle + side * half * scale for side in (-1, 1) for scale in (LOCK_INNER,)] + \
+    return [middle - LOCK_INNER * half, middle + LOCK_INNER * half] + \
         [middle + side * half + k * LOCK_BRACKET for side in (-1, 1) for k in (-1, 0, 1)]
 
 

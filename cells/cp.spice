@@ -44,7 +44,8 @@ xno dw fo VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.22 pd=34.3 
 
 * disabled, both output switches open: no current, out frozen on the filter. At 1:3.5 about 105 uA ran
 * through each; at 2 and 1 um the drop took the mirrors' headroom at the taps, and ss read 548 uS and a
-* -41.7 mV offset at the upper tap (benches/cp.sp), against 674 uS and -22.9 mV at these widths. Wider
+* -41.7 mV offset at the upper tap (benches/cp.sp), against 674 uS and -22.9 mV at these widths (638 uS
+* and -21.7 mV at 1:3.25). Wider
 * switches once moved the loop deck onto a false root of the xhigh resistor model, before its .ic on
 * vd_rep and vtune
 xsu up onb out VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
