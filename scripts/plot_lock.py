@@ -16,7 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-import loop  # noqa: E402
+import loopdeck  # noqa: E402
 import waves  # noqa: E402
 
 
@@ -51,10 +51,10 @@ def main(argv):
     top.plot(kept_i * 1e9, wrap(phase_i), ".", ms=2, label="I")
     top.plot(kept_q * 1e9, wrap(phase_q - 90), ".", ms=2, label="Q - 90 deg")
     top.set_ylabel("phase against input (deg)")
-    for mark in (loop.T_PHASE, loop.T_FREQ):
+    for mark in (loopdeck.T_PHASE, loopdeck.T_FREQ):
         top.axvline(mark * 1e9, color="grey", lw=0.5)
         bottom.axvline(mark * 1e9, color="grey", lw=0.5)
-    top.axvspan(loop.LOCK_WINDOW[0] * 1e9, loop.LOCK_WINDOW[1] * 1e9, color="green", alpha=0.1)
+    top.axvspan(loopdeck.LOCK_WINDOW[0] * 1e9, loopdeck.LOCK_WINDOW[1] * 1e9, color="green", alpha=0.1)
     top.legend(loc="best", fontsize=8)
     bottom.plot(t * 1e9, waves.vector(data, "v(vtune)") * 1e3, lw=0.8)
     bottom.set_ylabel("vtune (mV)")

@@ -9,7 +9,14 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-import loop  # noqa: E402
+import agreement  # noqa: E402
+import corner  # noqa: E402
+import locktrials  # noqa: E402
+import loopdeck  # noqa: E402
+import modelfit  # noqa: E402
+import ngspice  # noqa: E402
+import tuning  # noqa: E402
+import waves  # noqa: E402
 
 
 def run_bench(args, env_extra, tmp_path):
@@ -25,63 +32,43 @@ DONE = "No. of Data Rows : 100\nbinary raw file \"loop.raw\"\n"
 
 
 def test_log_clean():
-    assert loop.judge_log("Note: Starting dynamic gmin stepping\n" + DONE) == ([], [])
+    assert ngspice.judge_log("Note: Starting dynamic gmin stepping\n" + DONE) == ([], [])
 
 
 def test_log_varactor_overflow_is_a_note():
-    bad, notes = loop.judge_log("Error: 1193.32 out of range for cosh\n" + DONE)
+    bad, notes = ngspice.judge_log("Error: 1193.32 out of range for cosh\n" + DONE)
     assert bad == [] and "cosh" in notes[0]
 
 
 def test_log_singular_matrix_then_stepping_completes():
     log = ("Warning: True gmin stepping failed\nNote: Starting source stepping\n"
            "Warning: singular matrix:  check node x.t5\nNote: Source stepping completed\n" + DONE)
-    bad, notes = loop.judge_log(log)
+    bad, notes = ngspice.judge_log(log)
     assert bad == [] and "singular" in notes[0]
 
 
 def test_log_singular_matrix_then_transient_op():
     log = ("Warning: singular matrix:  check node x.t2\nWarning: source stepping failed\n"
            "Note: Transient op started\nNote: Transient op finished successfully\n" + DONE)
-    assert loop.judge_log(log)[0] == []
+    assert ngspice.judge_log(log)[0] == []
 
 
 def test_log_transient_op_failing_fails():
     log = ("Warning: singular matrix:  check node x.t2\nNote: Transient op started\n"
            "Error: Transient op failed, timestep too small\n" + DONE)
-    assert loop.judge_log(log)[0]
+    assert ngspice.judge_log(log)[0]
 
 
 def test_log_singular_matrix_left_standing_fails():
     log = "Note: Source stepping completed\nWarning: singular matrix:  check node x.t5\n" + DONE
-    assert loop.judge_log(log)[0]
+    assert ngspice.judge_log(log)[0]
 
 
 def test_log_failures():
-    assert loop.judge_log("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n" + DONE)[0]
-    assert loop.judge_log("Error: unknown subckt: xyz\n" + DONE)[0]
-    assert loop.judge_log("Error: 3.0 out of range for exp\n" + DONE)[0]
-    assert loop.judge_log("Note: Simulation executed from .control section\n")[0] == ["no data was written"]
-
-
-# picking the bank code
-
-def test_pick_code_nearest():
-    codes = {6: (1.96e9, 1.96e9), 7: (1.99e9, 1.99e9), 8: (2.02e9, 2.02e9)}
-    assert loop.pick_code(codes, 2.0e9) == 7
-    assert loop.pick_code(codes, 2.012e9) == 8
-
-
-def test_pick_code_either_order():
-    high_first = {9: (2.05e9, 0), 3: (1.90e9, 0), 5: (1.97e9, 0)}
-    low_first = {3: (1.90e9, 0), 5: (1.97e9, 0), 9: (2.05e9, 0)}
-    assert loop.pick_code(high_first, 1.96e9) == 5
-    assert loop.pick_code(low_first, 1.96e9) == 5
-
-
-def test_pick_code_empty_fails():
-    with pytest.raises(loop.BenchError):
-        loop.pick_code({}, 2e9)
+    assert ngspice.judge_log("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n" + DONE)[0]
+    assert ngspice.judge_log("Error: unknown subckt: xyz\n" + DONE)[0]
+    assert ngspice.judge_log("Error: 3.0 out of range for exp\n" + DONE)[0]
+    assert ngspice.judge_log("Note: Simulation executed from .control section\n")[0] == ["no data was written"]
 
 
 # transistor count
@@ -105,49 +92,49 @@ r1 n vss 1k
 
 
 def test_count_transistors_hierarchy():
-    assert loop.count_transistors(NETLIST, "top") == 6
-    assert loop.count_transistors(NETLIST, "buf") == 4
+    assert loopdeck.count_transistors(NETLIST, "top") == 6
+    assert loopdeck.count_transistors(NETLIST, "buf") == 4
 
 
 def test_count_transistors_missing_top():
-    with pytest.raises(loop.BenchError):
-        loop.count_transistors(NETLIST, "malquad_top")
+    with pytest.raises(corner.BenchError):
+        loopdeck.count_transistors(NETLIST, "malquad_top")
 
 
 # direction of the tracking loop from the preset detuning
 
 def ramp(slope):
-    t = np.linspace(0, loop.T_STOP, 2000)
+    t = np.linspace(0, loopdeck.T_STOP, 2000)
     return t, 0.9 + slope * t
 
 
 def test_tune_direction_sign():
     # core 10 mhz fast with frequency falling as vtune rises: vtune must rise
     t, v = ramp(2e6)
-    assert loop.tune_direction(t, v, -60e6, 10e6)[0] == 1
-    assert loop.tune_direction(t, v, 60e6, 10e6)[0] == -1
-    assert loop.tune_direction(t, v, -60e6, -10e6)[0] == -1
+    assert loopdeck.tune_direction(t, v, -60e6, 10e6)[0] == 1
+    assert loopdeck.tune_direction(t, v, 60e6, 10e6)[0] == -1
+    assert loopdeck.tune_direction(t, v, -60e6, -10e6)[0] == -1
     t, v = ramp(-2e6)
-    assert loop.tune_direction(t, v, -60e6, 10e6)[0] == -1
-    assert loop.tune_direction(t, v, 60e6, 10e6)[0] == 1
+    assert loopdeck.tune_direction(t, v, -60e6, 10e6)[0] == -1
+    assert loopdeck.tune_direction(t, v, 60e6, 10e6)[0] == 1
 
 
 def test_tune_direction_move_in_window():
     t, v = ramp(2e6)
-    move = loop.tune_direction(t, v, -60e6, 10e6)[1]
-    assert move == pytest.approx(2e6 * (loop.TUNE_WINDOW[1] - loop.TUNE_WINDOW[0]), rel=0.01)
+    move = loopdeck.tune_direction(t, v, -60e6, 10e6)[1]
+    assert move == pytest.approx(2e6 * (loopdeck.TUNE_WINDOW[1] - loopdeck.TUNE_WINDOW[0]), rel=0.01)
 
 
 def test_tune_direction_static_fails():
     t, v = ramp(0.0)
-    with pytest.raises(loop.BenchError):
-        loop.tune_direction(t, v, -60e6, 10e6)
+    with pytest.raises(corner.BenchError):
+        loopdeck.tune_direction(t, v, -60e6, 10e6)
 
 
 def test_tune_direction_needs_a_detuning():
     t, v = ramp(2e6)
-    with pytest.raises(loop.BenchError):
-        loop.tune_direction(t, v, -60e6, 0.5e6)
+    with pytest.raises(corner.BenchError):
+        loopdeck.tune_direction(t, v, -60e6, 0.5e6)
 
 
 # the order latch
@@ -159,30 +146,30 @@ def latch(order, valid, t=None):
 
 
 def test_read_order_both_states():
-    assert loop.read_order(latch(1.8, 1.8), 1.8, 12e-9, 16e-9) is True
-    assert loop.read_order(latch(0.0, 1.8), 1.8, 12e-9, 16e-9) is False
+    assert loopdeck.read_order(latch(1.8, 1.8), 1.8, 12e-9, 16e-9) is True
+    assert loopdeck.read_order(latch(0.0, 1.8), 1.8, 12e-9, 16e-9) is False
 
 
 def test_read_order_not_valid_fails():
-    with pytest.raises(loop.BenchError):
-        loop.read_order(latch(1.8, 0.0), 1.8, 12e-9, 16e-9)
+    with pytest.raises(corner.BenchError):
+        loopdeck.read_order(latch(1.8, 0.0), 1.8, 12e-9, 16e-9)
 
 
 def test_read_order_changing_fails():
     t = np.linspace(0, 20e-9, 401)
     data = latch(0.0, 1.8, t)
     data["v(order)"] = np.where(t < 14e-9, 0.0, 1.8)
-    with pytest.raises(loop.BenchError):
-        loop.read_order(data, 1.8, 12e-9, 16e-9)
+    with pytest.raises(corner.BenchError):
+        loopdeck.read_order(data, 1.8, 12e-9, 16e-9)
     # the same flip before the window is no change inside it
-    assert loop.read_order(data, 1.8, 14.5e-9, 16e-9) is True
+    assert loopdeck.read_order(data, 1.8, 14.5e-9, 16e-9) is True
 
 
 def test_read_order_missing_vector_fails():
     data = latch(1.8, 1.8)
     del data["v(valid)"]
-    with pytest.raises(loop.waves.WaveError):
-        loop.read_order(data, 1.8, 12e-9, 16e-9)
+    with pytest.raises(waves.WaveError):
+        loopdeck.read_order(data, 1.8, 12e-9, 16e-9)
 
 
 # the bank search
@@ -201,88 +188,110 @@ def recorded(frequency):
     return seen, measured
 
 
-def test_bank_search_nearest():
-    assert loop.bank_search(curve, curve(6) - 5e6) == 6
-    assert loop.bank_search(curve, curve(6) - 23e6) == 7
+def counts(table):
+    """a count function over a table of counts, code 0 first"""
+    return lambda code: table[code]
 
 
-def test_bank_search_ends():
-    assert loop.bank_search(curve, curve(0)) == 0
-    assert loop.bank_search(curve, curve(15)) == 15
+# falling by 4 counts a code from 353 at code 0, about 25 MHz a step
+TABLE = [353 - 4 * code for code in range(16)]
 
 
-def test_bank_search_counts_each_code_it_keeps():
-    seen, measured = recorded(curve)
-    code = loop.bank_search(measured, curve(9) + 3e6)
-    assert code == 9
-    assert {8, 9} <= set(seen) and len(set(seen)) <= 6
+def test_bank_search_visits_as_the_logic_does():
+    seen, measured = recorded(counts(TABLE))
+    # aim 312 lies between code 10 (313) and code 11 (309): 8, then 12, 10, 11
+    assert tuning.bank_search(measured, 312) == 10
+    assert seen == [8, 12, 10, 11]
 
 
-def test_bank_search_starts_at_a_measured_code_and_skips_the_ends():
-    seen, measured = recorded(curve)
-    assert loop.bank_search(measured, curve(6) - 5e6, first=8) == 6
-    assert seen[0] == 8
-    assert 0 not in seen and 15 not in seen
-    assert len(set(seen)) <= 5
+def test_bank_search_keeps_the_nearer_code_either_side():
+    assert tuning.bank_search(counts(TABLE), 312) == 10
+    assert tuning.bank_search(counts(TABLE), 310) == 11
 
 
-def test_bank_search_measures_an_end_only_when_it_bounds_the_bracket():
-    seen, measured = recorded(curve)
-    assert loop.bank_search(measured, curve(15) + 2e6, first=8) == 15
-    assert 15 in seen and 0 not in seen
+def test_bank_search_tie_keeps_the_slower_code():
+    # 311 is two counts from code 10 (313) and from code 11 (309)
+    assert tuning.bank_search(counts(TABLE), 311) == 11
 
 
-def test_bank_search_out_of_reach():
-    with pytest.raises(loop.BenchError):
-        loop.bank_search(curve, curve(0) + 1e6)
-    with pytest.raises(loop.BenchError):
-        loop.bank_search(curve, curve(15) - 1e6)
-    with pytest.raises(loop.BenchError, match="outside the bank's reach"):
-        loop.bank_search(curve, curve(0) + 1e6, first=8)
+def test_bank_search_fifth_window_at_code_0():
+    seen, measured = recorded(counts(TABLE))
+    assert tuning.bank_search(measured, 352) == 0
+    assert seen == [8, 4, 2, 1, 0]
+    seen, measured = recorded(counts(TABLE))
+    assert tuning.bank_search(measured, 350) == 1
+    assert seen[-1] == 0
 
 
-def test_bank_search_rising_curve_fails():
-    with pytest.raises(loop.BenchError):
-        loop.bank_search(lambda c: 1.8e9 + 28e6 * c, 2.0e9)
-    with pytest.raises(loop.BenchError, match="does not fall"):
-        loop.bank_search(lambda c: 1.8e9 + 28e6 * c, 2.0e9, first=8)
+def test_bank_search_reaches_code_15_without_a_fifth_window():
+    seen, measured = recorded(counts(TABLE))
+    assert tuning.bank_search(measured, 294) == 15
+    assert seen == [8, 12, 14, 15]
 
+
+def test_bank_search_one_count_beyond_an_end_is_kept():
+    assert tuning.bank_search(counts(TABLE), 354) == 0
+    assert tuning.bank_search(counts(TABLE), 292) == 15
+
+
+def test_bank_search_out_of_reach_fails():
+    with pytest.raises(corner.BenchError, match="below the aim"):
+        tuning.bank_search(counts(TABLE), 355)
+    with pytest.raises(corner.BenchError, match="above the aim"):
+        tuning.bank_search(counts(TABLE), 291)
+
+
+def test_bank_search_no_count_fails():
+    with pytest.raises(corner.BenchError, match="no input"):
+        tuning.bank_search(lambda code: 0, 311)
+
+
+def test_bank_search_asks_ahead_for_both_next_codes():
+    asked = []
+    tuning.bank_search(counts(TABLE), 311, ahead=lambda code, step: asked.append((code, step)))
+    assert asked == [(8, 4), (12, 2), (10, 1), (11, 0)]
+
+
+def test_counted_is_160_a_ghz():
+    assert tuning.counted(2.0e9) == 320
+    assert tuning.counted(1.953e9) == 312
+    assert tuning.counted(2.05e9) == 328
 
 
 # the window step and the vtune it acts on
 
 def test_settled_vtune_known_answer():
     # 10 MHz fast at the preset on -50 MHz/V settles 0.2 V above it
-    assert loop.settled_vtune(0.9, 2.010e9, 2.000e9, -50e6) == pytest.approx(1.1)
-    assert loop.settled_vtune(0.9, 1.990e9, 2.000e9, -50e6) == pytest.approx(0.7)
+    assert tuning.settled_vtune(0.9, 2.010e9, 2.000e9, -50e6) == pytest.approx(1.1)
+    assert tuning.settled_vtune(0.9, 1.990e9, 2.000e9, -50e6) == pytest.approx(0.7)
 
 
 def test_window_step_inside_the_taps():
-    assert loop.window_step(7, 0.9, 1.8, -60e6) == 0
-    assert loop.window_step(7, 0.31, 1.8, -60e6) == 0
-    assert loop.window_step(7, 1.49, 1.8, -60e6) == 0
+    assert tuning.window_step(7, 0.9, 1.8, -60e6) == 0
+    assert tuning.window_step(7, 0.31, 1.8, -60e6) == 0
+    assert tuning.window_step(7, 1.49, 1.8, -60e6) == 0
 
 
 def test_window_step_direction_follows_kv():
     # high vtune on a falling kv means the tank is fast: more capacitance, a higher code
-    assert loop.window_step(7, 1.6, 1.8, -60e6) == 1
-    assert loop.window_step(7, 0.2, 1.8, -60e6) == -1
-    assert loop.window_step(7, 1.6, 1.8, 60e6) == -1
-    assert loop.window_step(7, 0.2, 1.8, 60e6) == 1
+    assert tuning.window_step(7, 1.6, 1.8, -60e6) == 1
+    assert tuning.window_step(7, 0.2, 1.8, -60e6) == -1
+    assert tuning.window_step(7, 1.6, 1.8, 60e6) == -1
+    assert tuning.window_step(7, 0.2, 1.8, 60e6) == 1
 
 
 def test_window_step_off_the_bank_fails():
-    with pytest.raises(loop.BenchError):
-        loop.window_step(15, 1.6, 1.8, -60e6)
-    with pytest.raises(loop.BenchError):
-        loop.window_step(0, 0.2, 1.8, -60e6)
+    with pytest.raises(corner.BenchError):
+        tuning.window_step(15, 1.6, 1.8, -60e6)
+    with pytest.raises(corner.BenchError):
+        tuning.window_step(0, 0.2, 1.8, -60e6)
 
 
 def test_window_step_bad_inputs_fail():
-    with pytest.raises(loop.BenchError):
-        loop.window_step(7, 0.9, 1.8, 0.0)
-    with pytest.raises(loop.BenchError):
-        loop.window_step(7, 0.9, 0.0, -60e6)
+    with pytest.raises(corner.BenchError):
+        tuning.window_step(7, 0.9, 1.8, 0.0)
+    with pytest.raises(corner.BenchError):
+        tuning.window_step(7, 0.9, 0.0, -60e6)
 
 
 # wrong input stops the bench
@@ -338,11 +347,11 @@ def test_edge_delay_known_and_one_for_one():
     t = np.linspace(0, 5e-9, 50001)
     cause = np.sin(2 * np.pi * 2e9 * t)
     effect = np.sin(2 * np.pi * 2e9 * (t - 60e-12))
-    assert loop.edge_delay(t, cause, 0.0, effect, 0.0, 1e-9, 4e-9) == pytest.approx(60e-12, abs=0.2e-12)
+    assert tuning.edge_delay(t, cause, 0.0, effect, 0.0, 1e-9, 4e-9) == pytest.approx(60e-12, abs=0.2e-12)
     # swapped, the effect leads by 60 ps, so the next edge comes a period less 60 ps later
-    assert loop.edge_delay(t, effect, 0.0, cause, 0.0, 1e-9, 4e-9) == pytest.approx(440e-12, abs=0.2e-12)
-    with pytest.raises(loop.BenchError):
-        loop.edge_delay(t, cause, 0.0, np.zeros_like(t), 0.0, 1e-9, 4e-9)
+    assert tuning.edge_delay(t, effect, 0.0, cause, 0.0, 1e-9, 4e-9) == pytest.approx(440e-12, abs=0.2e-12)
+    with pytest.raises(corner.BenchError):
+        tuning.edge_delay(t, cause, 0.0, np.zeros_like(t), 0.0, 1e-9, 4e-9)
 
 
 def test_rx_delay_from_input_circular():
@@ -350,9 +359,9 @@ def test_rx_delay_from_input_circular():
     t = np.linspace(0, 3e-9, 60001)
     for delay in (30e-12, 240e-12):
         rx = np.sin(2 * np.pi * f * (t - delay))
-        assert loop.rx_delay_from_input(t, rx, f, 1e-9, 3e-9) == pytest.approx(delay, abs=0.2e-12)
-    with pytest.raises(loop.BenchError):
-        loop.rx_delay_from_input(t, np.ones_like(t), f, 1e-9, 3e-9)
+        assert modelfit.rx_delay_from_input(t, rx, f, 1e-9, 3e-9) == pytest.approx(delay, abs=0.2e-12)
+    with pytest.raises(corner.BenchError):
+        modelfit.rx_delay_from_input(t, np.ones_like(t), f, 1e-9, 3e-9)
 
 
 def test_step_gap_reads_the_largest_gap_and_latency():
@@ -365,17 +374,17 @@ def test_step_gap_reads_the_largest_gap_and_latency():
     phase = np.where(edges < t_step, 5.0, 5.0 + 15 * np.exp(-np.maximum(edges - t_step - 0.3e-9, 0) / 1.5e-9))
     bump = np.argmin(np.abs(edges - 14.1e-9))
     phase[bump] += 2.0
-    gap, tr, md = loop.step_gap(edges, phase, ref, t_step, times, model, 0.3e-9)
+    gap, tr, md = agreement.step_gap(edges, phase, ref, t_step, times, model, 0.3e-9)
     assert gap == pytest.approx(2.0, abs=0.05)
     phase[bump] -= 4.0
-    gap, _, _ = loop.step_gap(edges, phase, ref, t_step, times, model, 0.3e-9)
+    gap, _, _ = agreement.step_gap(edges, phase, ref, t_step, times, model, 0.3e-9)
     assert gap == pytest.approx(2.0, abs=0.05)
     # without the latency the early edges differ by much more
     phase[bump] += 2.0
-    gap, _, _ = loop.step_gap(edges, phase, ref, t_step, times, model, 0.0)
+    gap, _, _ = agreement.step_gap(edges, phase, ref, t_step, times, model, 0.0)
     assert gap > 2.0
-    with pytest.raises(loop.BenchError):
-        loop.step_gap(edges[:3], phase[:3], ref, t_step, times, model, 0.3e-9)
+    with pytest.raises(corner.BenchError):
+        agreement.step_gap(edges[:3], phase[:3], ref, t_step, times, model, 0.3e-9)
 
 
 # the transistor lock range
@@ -384,83 +393,85 @@ def test_lock_phases_read_the_tank_against_the_input():
     f = 2e9
     t = np.linspace(0, 40e-9, 400001)
     locked = 0.3 * np.cos(2 * np.pi * f * t + np.radians(40.0))
-    phases = loop.lock_phases(t, locked, f, loop.LOCK_READS)
+    phases = locktrials.lock_phases(t, locked, f, locktrials.LOCK_READS)
     assert phases == pytest.approx([40.0, 40.0, 40.0], abs=0.05)
-    assert loop.holds_lock(phases)
+    assert locktrials.holds_lock(phases)
     # 1 MHz off: the phase turns 1.44 deg in 4 ns, and the sign follows the offset
     beating = 0.3 * np.cos(2 * np.pi * (f + 1e6) * t)
-    phases = loop.lock_phases(t, beating, f, loop.LOCK_READS)
+    phases = locktrials.lock_phases(t, beating, f, locktrials.LOCK_READS)
     assert np.diff(phases) == pytest.approx([1.44, 1.44], abs=0.05)
-    assert not loop.holds_lock(phases)
-    assert not loop.holds_lock([10.0, 10.2, 9.0])
+    assert not locktrials.holds_lock(phases)
+    assert not locktrials.holds_lock([10.0, 10.2, 9.0])
     # a wrap through 180 deg is a small step
-    assert loop.holds_lock([179.8, -179.9, 179.9])
+    assert locktrials.holds_lock([179.8, -179.9, 179.9])
 
 
 def test_lock_edges_and_next_trials():
     points = {1.95e9: (False, 0.0), 1.97e9: (True, 0.0), 2.01e9: (True, 0.0), 2.05e9: (True, 0.0)}
-    edges = loop.lock_edges(points)
+    edges = locktrials.lock_edges(points)
     assert edges == {"low_in": 1.97e9, "low_out": 1.95e9, "high_in": 2.05e9, "high_out": None}
-    trials = loop.next_lock_trials(edges, step=40e6, bracket=14e6)
-    # the low bracket split in thirds, the high edge looked for further out
-    assert trials == pytest.approx([1.97e9 - 20e6 / 3, 1.97e9 - 40e6 / 3, 2.09e9, 2.13e9])
+    trials = locktrials.next_lock_trials(edges, step=8e6, bracket=14e6)
+    # the low bracket halved, the high edge looked for a step further out
+    assert trials == pytest.approx([1.96e9, 2.058e9])
     # the same points given in the other order
-    assert loop.lock_edges(dict(reversed(list(points.items())))) == edges
+    assert locktrials.lock_edges(dict(reversed(list(points.items())))) == edges
     narrow = {1.96e9: (False, 0.0), 1.97e9: (True, 0.0), 2.01e9: (True, 0.0), 2.02e9: (False, 0.0)}
-    assert loop.next_lock_trials(loop.lock_edges(narrow), step=40e6, bracket=14e6) == []
+    assert locktrials.next_lock_trials(locktrials.lock_edges(narrow), step=8e6, bracket=14e6) == []
+    # a low edge with no trial beyond it looks further down
+    assert locktrials.next_lock_trials({"low_in": 1.97e9, "low_out": None, "high_in": 2.01e9,
+                                        "high_out": 2.015e9}, step=8e6) == pytest.approx([1.962e9])
 
 
 def test_lock_edges_fail_without_lock_or_with_a_gap():
-    with pytest.raises(loop.BenchError):
-        loop.lock_edges({1.95e9: (False, 0.0), 2.0e9: (False, 0.0)})
-    with pytest.raises(loop.BenchError):
-        loop.lock_edges({1.95e9: (True, 0.0), 1.98e9: (False, 0.0), 2.0e9: (True, 0.0)})
+    with pytest.raises(corner.BenchError):
+        locktrials.lock_edges({1.95e9: (False, 0.0), 2.0e9: (False, 0.0)})
+    with pytest.raises(corner.BenchError):
+        locktrials.lock_edges({1.95e9: (True, 0.0), 1.98e9: (False, 0.0), 2.0e9: (True, 0.0)})
 
 
 def test_first_lock_trials_straddle_the_predicted_edges():
-    trials = loop.first_lock_trials(2.0e9, (5e6, 40e6))
-    step = loop.LOCK_BRACKET
-    inner = loop.LOCK_INNER * 40e6
-    assert trials == pytest.approx([2.005e9 - inner, 2.005e9 + inner,
-                                    1.965e9 - step, 1.965e9, 1.965e9 + step,
-                                    2.045e9 - step, 2.045e9, 2.045e9 + step])
+    trials = locktrials.first_lock_trials(2.0e9, (5e6, 40e6))
+    half = locktrials.LOCK_BRACKET / 2
+    edge = locktrials.LOCK_AIM * 40e6
+    assert trials == pytest.approx([2.005e9 - edge + half, 2.005e9 - edge - half,
+                                    2.005e9 + edge - half, 2.005e9 + edge + half])
     # without the model, about the configured offset's middle
-    plain = loop.first_lock_trials(2.0e9)
-    assert np.mean(plain) == pytest.approx(2.0e9 + loop.PULL_OFFSET_HZ)
-    assert np.diff(plain) == pytest.approx([loop.LOCK_STEP] * 3)
-    with pytest.raises(loop.BenchError):
-        loop.first_lock_trials(2.0e9, (0.0, 1.5 * loop.LOCK_BRACKET))
+    plain = locktrials.first_lock_trials(2.0e9)
+    assert np.mean(plain) == pytest.approx(2.0e9 + tuning.PULL_OFFSET_HZ)
+    assert np.diff(plain) == pytest.approx([locktrials.LOCK_STEP] * 3)
+    with pytest.raises(corner.BenchError):
+        locktrials.first_lock_trials(2.0e9, (0.0, 1.5 * locktrials.LOCK_BRACKET))
 
 
 def test_lock_middle_and_its_error():
     edges = {"low_in": 1.97e9, "low_out": 1.96e9, "high_in": 2.05e9, "high_out": 2.054e9}
-    middle, error = loop.lock_middle(edges)
+    middle, error = locktrials.lock_middle(edges)
     assert middle == pytest.approx(0.5 * (1.965e9 + 2.052e9))
     assert error == pytest.approx(5e6)
     # the wider bracket sets the error whichever edge it is
     swapped = {"low_in": 1.97e9, "low_out": 1.966e9, "high_in": 2.05e9, "high_out": 2.06e9}
-    assert loop.lock_middle(swapped)[1] == pytest.approx(5e6)
+    assert locktrials.lock_middle(swapped)[1] == pytest.approx(5e6)
 
 
 def test_vtune_rate_reads_the_slope_before_the_step():
     t = np.linspace(0.0, 70e-9, 7001)
     # 4 mV/ns rising up to the step at 65 ns, then falling twice as fast: only the part before counts
     vtune = np.where(t < 65e-9, 0.9 + 4e6 * t, 0.9 + 4e6 * 65e-9 - 8e6 * (t - 65e-9))
-    assert loop.vtune_rate(t, vtune, 65e-9) == pytest.approx(4e6, rel=1e-3)
-    assert loop.vtune_rate(t, 2.0 - vtune, 65e-9) == pytest.approx(-4e6, rel=1e-3)
+    assert agreement.vtune_rate(t, vtune, 65e-9) == pytest.approx(4e6, rel=1e-3)
+    assert agreement.vtune_rate(t, 2.0 - vtune, 65e-9) == pytest.approx(-4e6, rel=1e-3)
 
 
 def test_vtune_rate_fails_without_samples_before_the_step():
     t = np.linspace(66e-9, 70e-9, 50)
-    with pytest.raises(loop.BenchError):
-        loop.vtune_rate(t, np.full_like(t, 0.9), 65e-9)
+    with pytest.raises(corner.BenchError):
+        agreement.vtune_rate(t, np.full_like(t, 0.9), 65e-9)
 
 
 def test_model_track_starts_the_filter_with_the_given_slope():
     params = json.loads((ROOT / "tests" / "cases" / "model_tt.json").read_text())
-    still = loop.model_track(params, params["bank_code"], 0, params["vtune_preset_v"], params["f_in_hz"],
+    still = agreement.model_track(params, params["bank_code"], 0, params["vtune_preset_v"], params["f_in_hz"],
                              lambda plant: None, 5e-9)
-    moving = loop.model_track(params, params["bank_code"], 0, params["vtune_preset_v"], params["f_in_hz"],
+    moving = agreement.model_track(params, params["bank_code"], 0, params["vtune_preset_v"], params["f_in_hz"],
                               lambda plant: None, 5e-9, rate=4e6)
     # a filter that starts with current through R2 keeps vtune moving, so core A's phase moves
     # with no step at all; at rest only the pump's own current at the lock point moves it
