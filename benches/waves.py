@@ -1,4 +1,5 @@
 import numpy as np
+from spicelib import RawRead
 
 
 class WaveError(Exception):
@@ -6,7 +7,8 @@ class WaveError(Exception):
 
 
 def read_raw(path):
-    """Vectors of the last plot of an ngspice raw file (ascii or binary), names lower-cased."""
+    """Vectors of the last plot of an ngspice raw file (ascii or binary), names lower-cased. A transient
+    plot gives real vectors from 'time'; an AC plot gives a real 'frequency' and complex vectors."""
     try:
         with open(path, "rb") as f:
             blob = f.read()
@@ -14,131 +16,117 @@ def read_raw(path):
         raise WaveError(f"{path}: cannot read ({e.strerror})") from None
     if not blob.strip():
         raise WaveError(f"{path}: empty raw file")
-    pos = 0
-    plot = None
-    while pos < len(blob):
-        pos = _skip_blank(blob, pos)
-        if pos >= len(blob):
-            break
-        plot, pos = _read_plot(blob, pos, path)
-    return plot
+    if not blob.startswith(b"Title:"):
+        raise WaveError(f"{path}: garbled header, expected 'Title:' at the start, found {blob[:40]!r}")
+    binary = b"\nBinary:\n" in blob
+    if binary and b"\nValues:\n" in blob:
+        raise WaveError(f"{path}: mixes binary and ascii plots")
+    if not binary:
+        points = _ascii_points(blob, path)
 
-
-def _skip_blank(blob, pos):
-    while pos < len(blob) and blob[pos:pos + 1] in (b"\n", b"\r", b" ", b"\t"):
-        pos += 1
-    return pos
-
-
-def _next_line(blob, pos, path):
-    end = blob.find(b"\n", pos)
-    if end < 0:
+    # spicelib signals a garbled file by SpiceReadException and by plain ValueError, KeyError and others
+    try:
+        raw = RawRead(path, traces_to_read="*", dialect="ngspice", verbose=False)
+    except Exception as e:
+        raise WaveError(f"{path}: truncated or garbled raw file ({type(e).__name__}: {e})") from None
+    if not raw.plots:
         raise WaveError(f"{path}: truncated header (no 'Values:' or 'Binary:' line)")
-    return blob[pos:end].decode("latin-1").rstrip("\r"), end + 1
+    # spicelib also drops, without a word, anything after a plot that has no 'Binary:' or 'Values:' line
+    if not binary and points != [plot.nPoints for plot in raw.plots]:
+        raise WaveError(f"{path}: garbled ascii data, {points} points in the plots against 'No. Points' "
+                        f"{[plot.nPoints for plot in raw.plots]}")
+    # spicelib reads a plot from where the one before ends by its own count, so a wrong count shows here
+    for number, each in enumerate(raw.plots, 1):
+        if not each.header[0].startswith("Title:"):
+            raise WaveError(f"{path}: garbled data before plot {number}, which starts {each.header[0][:40]!r}")
+    plot = raw.plots[-1]
+    names = _variables(plot, path)
+    flags = [flag.lower() for flag in plot.flags]
+    complex_data = "complex" in flags
+    if complex_data == ("real" in flags):
+        raise WaveError(f"{path}: garbled header, flags {plot.get_raw_property('Flags')!r}")
+    axis = "frequency" if complex_data else "time"
+    if names[0] != axis:
+        raise WaveError(f"{path}: not a transient or AC plot ({plot.get_plot_name()}), first vector is "
+                        f"{names[0]!r}, and 'time' must lead real data, 'frequency' complex data")
+    if binary:
+        _check_binary_end(blob, plot.nPoints, len(names) * (16 if complex_data else 8), path)
 
-
-def _read_plot(blob, pos, path):
-    line, pos = _next_line(blob, pos, path)
-    if not line.startswith("Title:"):
-        raise WaveError(f"{path}: garbled header, expected 'Title:' at a plot's start, found {line[:40]!r}")
-    fields = {}
-    names = []
-    nvars = None
-    while True:
-        line, pos = _next_line(blob, pos, path)
-        key, sep, value = line.partition(":")
-        if line.startswith(("\t", " ")) and nvars is not None and len(names) < nvars:
-            names.append(_variable(line, len(names), path))
-            continue
-        if not sep:
-            raise WaveError(f"{path}: garbled header line {line[:40]!r}")
-        key = key.strip().lower()
-        value = value.strip()
-        if key in ("values", "binary"):
-            break
-        fields[key] = value
-        if key == "variables":
-            nvars = _count(fields, "No. Variables", path)
-            if value:
-                names.append(_variable(value, 0, path))
-    if nvars is None or len(names) != nvars:
-        raise WaveError(f"{path}: garbled header, {len(names)} variable lines for 'No. Variables' "
-                        f"{fields.get('no. variables')!r}")
-    npoints = _count(fields, "No. Points", path)
-    flags = fields.get("flags", "").lower().split()
-    if "complex" in flags:
-        raise WaveError(f"{path}: complex data ({fields.get('plotname', 'unnamed plot')}), "
-                        f"only real transient data is read")
-    if "real" not in flags:
-        raise WaveError(f"{path}: garbled header, flags {fields.get('flags')!r}")
-    if len(set(names)) != len(names):
-        raise WaveError(f"{path}: repeated vector names in {names}")
-    if names[0] != "time":
-        raise WaveError(f"{path}: not a transient plot ({fields.get('plotname', 'unnamed plot')}), "
-                        f"first vector is {names[0]!r}, not 'time'")
-    if key == "binary":  # the line that ended the header
-        values, pos = _binary_values(blob, pos, npoints, nvars, path)
-    else:
-        values, pos = _ascii_values(blob, pos, npoints, nvars, path)
     data = {}
-    for k, name in enumerate(names):
-        column = values[:, k].copy()
+    for name, trace_name in zip(names, plot.get_trace_names()):
+        # get_wave() returns abs() of 'time' (for an LTspice bug), so the stored data is taken as it is
+        column = np.array(plot.get_trace(trace_name).data, dtype=complex if complex_data else float)
         if not np.all(np.isfinite(column)):
             raise WaveError(f"{path}: vector {name!r} holds non-finite values")
         data[name] = column
-    if np.any(np.diff(data["time"]) < 0):
-        raise WaveError(f"{path}: garbled data, 'time' goes backwards")
-    return data, pos
+    if complex_data:
+        if np.any(data[axis].imag != 0):
+            raise WaveError(f"{path}: garbled data, 'frequency' is not real")
+        data[axis] = data[axis].real.copy()
+    if np.any(np.diff(data[axis]) < 0):
+        raise WaveError(f"{path}: garbled data, {axis!r} goes backwards")
+    return data
 
 
-def _count(fields, key, path):
-    try:
-        n = int(fields[key.lower()])
-    except (KeyError, ValueError):
-        raise WaveError(f"{path}: garbled header, {key!r} is {fields.get(key.lower())!r}") from None
-    if n < 1:
-        raise WaveError(f"{path}: {key!r} is {n}")
-    return n
+def _variables(plot, path):
+    lines = plot.header[plot.header.index("Variables:") + 1:-1]
+    for index, line in enumerate(lines):
+        if line.split()[:1] != [str(index)]:
+            raise WaveError(f"{path}: garbled variable line {line.strip()[:40]!r}")
+    names = [name.lower() for name in plot.get_trace_names()]
+    if len(names) != plot.nVariables:
+        raise WaveError(f"{path}: garbled header, {len(names)} variable lines for 'No. Variables' "
+                        f"{plot.nVariables}")
+    if len(set(names)) != len(names):
+        raise WaveError(f"{path}: repeated vector names in {names}")
+    return names
 
 
-def _variable(line, index, path):
-    parts = line.split()
-    if len(parts) < 3 or parts[0] != str(index):
-        raise WaveError(f"{path}: garbled variable line {line.strip()[:40]!r}")
-    return parts[1].lower()
+def _check_binary_end(blob, points, point_size, path):
+    # spicelib ignores up to 20 bytes after the last plot, and a last plot cut inside its header
+    start = blob.rindex(b"\nBinary:\n") + len(b"\nBinary:\n")
+    past = len(blob) - start - points * point_size
+    if past < 0:
+        raise WaveError(f"{path}: truncated binary data, {len(blob) - start} bytes for {points} points "
+                        f"({points * point_size} bytes)")
+    if past > 0:
+        raise WaveError(f"{path}: garbled binary data, {past} bytes past 'No. Points' {points}")
 
 
-def _binary_values(blob, pos, npoints, nvars, path):
-    size = npoints * nvars * 8
-    if len(blob) - pos < size:
-        raise WaveError(f"{path}: truncated binary data, {len(blob) - pos} bytes for {npoints} points "
-                        f"of {nvars} vectors ({size} bytes)")
-    values = np.frombuffer(blob, dtype="<f8", count=npoints * nvars, offset=pos).reshape(npoints, nvars)
-    pos += size
-    rest = _skip_blank(blob, pos)
-    if rest < len(blob) and not blob.startswith(b"Title:", rest):
-        raise WaveError(f"{path}: garbled binary data, {len(blob) - pos} bytes past 'No. Points' {npoints}")
-    return values, pos
-
-
-def _ascii_values(blob, pos, npoints, nvars, path):
-    end = blob.find(b"\nTitle:", pos)
-    end = len(blob) if end < 0 else end + 1
-    try:
-        tokens = blob[pos:end].decode("ascii").split()
-    except UnicodeDecodeError:
-        raise WaveError(f"{path}: garbled ascii data") from None
-    if len(tokens) != npoints * (nvars + 1):
-        raise WaveError(f"{path}: truncated or garbled ascii data, {len(tokens)} numbers for {npoints} points "
-                        f"of {nvars} vectors")
-    if tokens[::nvars + 1] != [str(k) for k in range(npoints)]:
-        raise WaveError(f"{path}: garbled ascii data, point indices out of sequence")
-    del tokens[::nvars + 1]
-    try:
-        values = np.array(tokens, dtype=float).reshape(npoints, nvars)
-    except ValueError:
-        raise WaveError(f"{path}: garbled ascii data, a value is not a real number") from None
-    return values, end
+def _ascii_points(blob, path):
+    """Points in each plot of an ascii file. ngspice writes a point as one line a vector and a blank
+    line, and spicelib loops forever when any other line follows a plot's last value, so the layout is
+    checked before spicelib reads the file."""
+    lines = [line.rstrip("\r") for line in blob.decode("latin-1").split("\n")]
+    counts = []
+    k = 0
+    while k < len(lines):
+        header = k
+        while k < len(lines) and lines[k] != "Values:":
+            k += 1
+        if k == len(lines):
+            raise WaveError(f"{path}: truncated header (no 'Values:' or 'Binary:' line)")
+        try:
+            width = k - lines.index("Variables:", header, k) - 1
+        except ValueError:
+            raise WaveError(f"{path}: garbled header, no 'Variables:' line") from None
+        k += 1
+        count = 0
+        run = 0
+        while k < len(lines) and not lines[k].startswith("Title:"):
+            if lines[k].strip():
+                run += 1
+            elif run:
+                if run != width:
+                    raise WaveError(f"{path}: truncated or garbled ascii data, a point of {run} lines "
+                                    f"for {width} vectors")
+                count += 1
+                run = 0
+            k += 1
+        if run:
+            raise WaveError(f"{path}: truncated or garbled ascii data, no blank line after the last point")
+        counts.append(count)
+    return counts
 
 
 def vector(data, name):

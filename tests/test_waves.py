@@ -12,7 +12,9 @@ CASES = Path(__file__).resolve().parent / "cases"
 ASCII = CASES / "sine_ascii.rawfile"
 BINARY = CASES / "sine_binary.rawfile"
 TWO_PLOTS = CASES / "two_plots.rawfile"
-COMPLEX = CASES / "ac_complex.rawfile"
+TWO_PLOTS_ASCII = CASES / "two_plots_ascii.rawfile"
+AC_ASCII = CASES / "ac_complex.rawfile"
+AC_BINARY = CASES / "ac_complex_binary.rawfile"
 
 
 def uneven_time(t_stop, seed=1):
@@ -49,10 +51,11 @@ def test_ascii_and_binary_agree():
         assert np.allclose(a[name], b[name], rtol=1e-12, atol=1e-18)
 
 
-def test_last_plot_is_read(tmp_path):
-    data = read_raw(TWO_PLOTS)
+@pytest.mark.parametrize("path", [TWO_PLOTS, TWO_PLOTS_ASCII])
+def test_last_plot_is_read(tmp_path, path):
+    data = read_raw(path)
     assert frequency(data["time"], data["v(sine)"], 0.9, 0, 2e-9) == pytest.approx(2e9, rel=1e-3)
-    blob = TWO_PLOTS.read_bytes()
+    blob = path.read_bytes()
     first = tmp_path / "first.rawfile"
     first.write_bytes(blob[:blob.index(b"Title:", 1)])
     data = read_raw(first)
@@ -60,22 +63,46 @@ def test_last_plot_is_read(tmp_path):
     assert np.diff(falls) == pytest.approx([1e-9], rel=1e-3)
 
 
+@pytest.mark.parametrize("path", [AC_ASCII, AC_BINARY])
+def test_read_raw_ac(path):
+    data = read_raw(path)
+    assert list(data) == ["frequency", "v(out)", "i(vin)"]
+    f = data["frequency"]
+    assert f.dtype == float and f == pytest.approx(np.logspace(6, 9, 7), rel=1e-9)
+    # 1k into 1p from a 1 V source; i(vin) flows into the source's positive node
+    s = 2j * np.pi * f
+    assert data["v(out)"] == pytest.approx(1 / (1 + s * 1e-9), rel=1e-9)
+    assert data["i(vin)"] == pytest.approx(-1 / (1e3 + 1 / (s * 1e-12)), rel=1e-9)
+    assert abs(data["v(out)"][-1]) == pytest.approx(0.1572, abs=1e-4)
+    assert np.degrees(np.angle(data["v(out)"][-1])) == pytest.approx(-80.96, abs=0.01)
+
+
+def test_ac_ascii_and_binary_agree():
+    a, b = read_raw(AC_ASCII), read_raw(AC_BINARY)
+    for name in a:
+        assert np.allclose(a[name], b[name], rtol=1e-12, atol=1e-18)
+
+
 def test_vector():
     data = read_raw(ASCII)
     assert vector(data, "V(Sine)") is data["v(sine)"]
     with pytest.raises(WaveError, match=r"v\(clk\).*i\(vdd\).*v\(sine\)"):
         vector(data, "v(clk)")
+    with pytest.raises(WaveError, match=r"i\(vin\)"):
+        vector(read_raw(AC_BINARY), "i(vdd)")
 
 
 def test_refused_files(tmp_path):
-    with pytest.raises(WaveError, match="complex data"):
-        read_raw(COMPLEX)
     with pytest.raises(WaveError, match="cannot read"):
         read_raw(tmp_path / "missing.rawfile")
     empty = tmp_path / "empty.rawfile"
     empty.write_bytes(b"")
     with pytest.raises(WaveError, match="empty"):
         read_raw(empty)
+    mixed = tmp_path / "mixed.rawfile"
+    mixed.write_bytes(BINARY.read_bytes() + ASCII.read_bytes())
+    with pytest.raises(WaveError, match="mixes binary and ascii"):
+        read_raw(mixed)
 
 
 def garbled(tmp_path, source, change):
@@ -84,16 +111,42 @@ def garbled(tmp_path, source, change):
     return copy
 
 
+def last_point_extra(blob):
+    # a fifth value in the last point, with no blank line before the one that ends it
+    return blob.rstrip(b"\n") + b"\n\t1.000000000000000e+00\n\n"
+
+
 @pytest.mark.parametrize("source, change, message", [
-    (BINARY, lambda b: b[:-100], "truncated binary"),
-    (BINARY, lambda b: b + b"\0" * 24, "past 'No. Points'"),
+    (BINARY, lambda b: b[:-100], "Not enough data in the binary section"),
+    (BINARY, lambda b: b + b"\0" * 24, "24 bytes past 'No. Points' 261"),
+    (BINARY, lambda b: b + b"\0" * 8, "8 bytes past 'No. Points' 261"),
     (BINARY, lambda b: b[:150], "truncated header"),
-    (BINARY, lambda b: b.replace(b"No. Variables: 4", b"No. Variables: x"), "No. Variables"),
+    (BINARY, lambda b: b.replace(b"No. Variables: 4", b"No. Variables: x"), "int.*'x'"),
+    (BINARY, lambda b: b.replace(b"No. Variables: 4", b"No. Variables: 5"), "4 variable lines for 'No. Variables' 5"),
     (BINARY, lambda b: b.replace(b"\t2\tv(square)", b"\t7\tv(square)"), "variable line"),
+    (BINARY, lambda b: b.replace(b"\tv(square)", b"\tv(sine)"), "'v\\(sine\\)' occurs more than once"),
+    (ASCII, lambda b: b.replace(b"\tv(square)", b"\tv(sine)"), "repeated vector names"),
+    (BINARY, lambda b: b.replace(b"Flags: real", b"Flags: "), "flags"),
+    (TWO_PLOTS, lambda b: b[:b.index(b"Title:", 1) + 120], "bytes past 'No. Points' 261"),
+    (TWO_PLOTS, lambda b: b[:b.index(b"Title:", 1)] + b"\0" * 8 + b[b.index(b"Title:", 1):], "before plot 2"),
+    (TWO_PLOTS, lambda b: b[:b.index(b"Title:", 1) - 8] + b[b.index(b"Title:", 1):], "before plot 2"),
+    (AC_BINARY, lambda b: b.replace(b"\tfrequency\tfrequency", b"\tv-sweep\tvoltage"), "not a transient or AC plot"),
+    (AC_BINARY, lambda b: b.replace(b"Flags: complex", b"Flags: real   "), "'frequency' complex data"),
     (ASCII, lambda b: b[:len(b) // 2], "truncated or garbled ascii"),
-    (ASCII, lambda b: b.replace(b"\t1.800000000000000e+00", b"\t1.8oooooooooooooe+00", 1), "not a real number"),
+    (ASCII, lambda b: b.replace(b"\t1.800000000000000e+00", b"\t1.8oooooooooooooe+00", 1), "convert string to float"),
     (ASCII, lambda b: b.replace(b"Title:", b"Tilte:"), "Title"),
     (ASCII, lambda b: b.replace(b"Flags: real", b"Flags: "), "flags"),
+    (ASCII, lambda b: b.replace(b"No. Points: 261", b"No. Points: 200"), r"\[261\] points .* \[200\]"),
+    (ASCII, lambda b: b.replace(b"No. Points: 261", b"No. Points: 262"), "end of file"),
+    (ASCII, last_point_extra, "a point of 5 lines for 4 vectors"),
+    (ASCII, lambda b: b + b"xyz\n", "a point of 1 lines for 4 vectors"),
+    (ASCII, lambda b: b[:-2], "no blank line after the last point"),
+    (ASCII, lambda b: b.replace(b" 7\t", b" 8\t", 1), "not in sequence"),
+    (TWO_PLOTS_ASCII, lambda b: b[:b.index(b"Title:", 1) + 120], "truncated header"),
+    (AC_ASCII, lambda b: b.replace(b",-1.552230961346477e-01", b""), "not a complex value"),
+    (AC_ASCII, lambda b: b.replace(b"1.000000000000000e+06,0.0", b"1.000000000000000e+06,1.0"), "'frequency' is not real"),
+    (ASCII, lambda b: b.replace(b" 1\t1.000000000000000e-13", b" 1\t-1.000000000000000e-13"), "'time' goes backwards"),
+    (ASCII, lambda b: b.replace(b"\t1.800000000000000e-02", b"\tnan", 1), r"'v\(square\)' holds non-finite"),
 ])
 def test_garbled_files(tmp_path, source, change, message):
     with pytest.raises(WaveError, match=message):

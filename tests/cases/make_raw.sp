@@ -20,13 +20,18 @@ write sine_binary.rawfile v(sine) v(square) i(vdd)
 alter @vsine[sin] = [ 0.9 0.4 1g ]
 tran 10p 2n 0 10p
 write two_plots.rawfile v(sine) i(vdd)
+set filetype=ascii
+write two_plots_ascii.rawfile v(sine) i(vdd)
 alter @vsine[sin] = [ 0.9 0.4 2g ]
 tran 10p 2n 0 10p
 set appendwrite
+write two_plots_ascii.rawfile v(sine) i(vdd)
+set filetype=binary
 write two_plots.rawfile v(sine) i(vdd)
 unset appendwrite
-* complex data, which the reader refuses
+* complex data of the 1k, 1p low-pass (corner 159 MHz)
 ac dec 2 1meg 1g
+write ac_complex_binary.rawfile v(out) i(vin)
 set filetype=ascii
 write ac_complex.rawfile v(out) i(vin)
 .endc
