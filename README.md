@@ -107,9 +107,9 @@ loop with behavioural stand-ins (benches/bringup/).
 
 ## Tools
 
-The project needs ngspice 45, Icarus Verilog 13, Python 3 with numpy, scipy and cocotb 2, and the
-SKY130 kit under `$PDK_ROOT`. Sign-off is
-the `signoff` command (read `signoff help`), which the project uses and does not change. Its last line
+The project needs ngspice 45, Icarus Verilog 13, Python 3 with numpy, scipy, cocotb 2 and spicelib
+1.6.4 (benches/waves.py reads ngspice's raw files with it), and the SKY130 kit under `$PDK_ROOT`.
+Sign-off is the `signoff` command (read `signoff help`), which the project uses and does not change. Its last line
 is the verdict, and only `SIGNOFF PASS` is signed off. While rows of the specification are unmet or
 parts are not built, `signoff run` ends in `SIGNOFF OPEN`, and signoff/pending lists every open item
 with its reason; `make test` prints that list.
