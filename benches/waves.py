@@ -83,13 +83,10 @@ def _variables(plot, path):
 
 
 def _check_binary_end(blob, points, point_size, path):
-    # spicelib ignores up to 20 bytes after the last plot, and a last plot cut inside its header
+    # spicelib ignores whatever follows the last plot when it holds no 'Binary:' line
     start = blob.rindex(b"\nBinary:\n") + len(b"\nBinary:\n")
     past = len(blob) - start - points * point_size
-    if past < 0:
-        raise WaveError(f"{path}: truncated binary data, {len(blob) - start} bytes for {points} points "
-                        f"({points * point_size} bytes)")
-    if past > 0:
+    if past:
         raise WaveError(f"{path}: garbled binary data, {past} bytes past 'No. Points' {points}")
 
 
