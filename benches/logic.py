@@ -3,6 +3,7 @@
 
 import argparse
 import json
+import math
 import shutil
 import sys
 import tempfile
@@ -58,6 +59,84 @@ def bench(build):
     print(f"reset_unknowns = {unknowns}")
 
 
+GROUPS = {0: "none", 1: "one", 2: "both"}
+TIMES = ("relock_pull_ns", "relock_order_ns", "relock_swap_ns")
+# the lock run polls every 1 ns, so a part may end up to 1 ns after the relock it gates
+POLL_NS = 1.0
+
+
+def case_times(figures):
+    """relock_ns and the parts' lists, checked against relock_cases; ValueError where one is missing or
+    garbled"""
+    lists = {}
+    for field in ("relock_cases", "relock_ns", "relock_flips", *TIMES):
+        if not isinstance(figures.get(field), list):
+            raise ValueError(f"no list '{field}'")
+        lists[field] = figures[field]
+    count = len(lists["relock_ns"])
+    short = [field for field, values in lists.items() if len(values) != count]
+    if short:
+        raise ValueError(f"{', '.join(short)} not {count} long like relock_ns")
+    for field in ("relock_ns", *TIMES):
+        for value in lists[field]:
+            if value is not None and (isinstance(value, bool) or not isinstance(value, (int, float))
+                                      or not math.isfinite(value) or value < 0):
+                raise ValueError(f"{field} holds {value!r}, not a time")
+    for name in lists["relock_cases"]:
+        if not isinstance(name, str):
+            raise ValueError(f"relock_cases holds {name!r}, not a name")
+    return lists
+
+
+def set_by(relock, flips, pull, swap):
+    """the part that ends last among those the relock waits for: the cores' pull-in and the output swap"""
+    if relock is None:
+        return None
+    if flips not in GROUPS:
+        raise ValueError(f"a relocked case with {flips!r} cores flipped")
+    if pull is None or pull > relock + POLL_NS or (swap is not None and swap > relock + POLL_NS):
+        raise ValueError(f"parts pull-in {pull}, swap {swap} against relock {relock} ns")
+    if flips == 1 and swap is None:
+        raise ValueError("one core flipped and swap_q never changed")
+    return "swap" if swap is not None and swap >= pull else "pull-in"
+
+
+def relock_worst(figures):
+    """per case the part that sets the relock, and the worst relock of each group by cores flipped"""
+    lists = case_times(figures)
+    cases = list(zip(lists["relock_cases"], lists["relock_ns"], lists["relock_flips"], *(lists[t] for t in TIMES)))
+    parts = []
+    for name, relock, flips, pull, order, swap in cases:
+        if flips is not None and (isinstance(flips, bool) or flips not in GROUPS):
+            raise ValueError(f"relock_flips holds {flips!r} for {name}")
+        parts.append(set_by(relock, flips, pull, swap))
+    unclassified = sum(flips is None for _, _, flips, *_ in cases)
+    worst = {}
+    for flips, group in GROUPS.items():
+        members = [(case, part) for case, part in zip(cases, parts) if case[2] == flips]
+        missed = sum(case[1] is None for case, _ in members)
+        entry = {"cases": len(members), "missed": missed, "relock_ns": None, "case": None, "set_by": None,
+                 "pull_ns": None, "order_ns": None, "swap_ns": None}
+        if members and not missed and not unclassified:
+            (name, relock, _, pull, order, swap), part = max(members, key=lambda member: member[0][1])
+            entry.update(relock_ns=relock, case=name, set_by=part, pull_ns=pull, order_ns=order, swap_ns=swap)
+        worst[group] = entry
+    return parts, worst, unclassified
+
+
+def print_worst(worst, unclassified):
+    for group, entry in worst.items():
+        line = f"relock, {group} flipped: {entry['cases']} cases, {entry['missed']} without relock"
+        if entry["relock_ns"] is not None:
+            parts = ", ".join(f"{label} {'none' if entry[key] is None else f'{entry[key]:g} ns'}"
+                              for label, key in (("pull-in", "pull_ns"), ("order read", "order_ns"),
+                                                 ("swap", "swap_ns")))
+            line += f", worst {entry['relock_ns']:g} ns set by {entry['set_by']} ({parts}) at {entry['case']}"
+        print(line)
+    if unclassified:
+        print(f"relock: {unclassified} cases with no flip count, so no group has a worst")
+
+
 def lock(build, params, f_in, out):
     if not Path(params).is_file():
         raise SystemExit(f"logic bench: no parameter file {params}")
@@ -75,8 +154,15 @@ def lock(build, params, f_in, out):
         raise SystemExit(f"logic bench: the lock run wrote no figures ({error})")
     if not figures.get("complete"):
         raise SystemExit(f"logic bench: the lock run stopped before its end; see {out}")
+    try:
+        parts, worst, unclassified = relock_worst(figures)
+    except ValueError as error:
+        raise SystemExit(f"logic bench: {out} is garbled: {error}") from None
+    figures.update(relock_set_by=parts, relock_worst=worst, relock_unclassified=unclassified)
+    out.write_text(json.dumps(figures, indent=1) + "\n")
     # a case that did not lock is a figure of the run (null), not a failure of the bench
     print(f"cold lock {figures['cold_lock_us']} us, relock {figures['relock_ns']} ns")
+    print_worst(worst, unclassified)
     verdicts = ", ".join(f"{name} {'pass' if passed else 'miss'}" for name, passed in cases)
     print(f"lock run cases: {verdicts}")
 

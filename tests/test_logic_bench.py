@@ -123,7 +123,8 @@ def test_lock_reads_figures(monkeypatch, capsys, tmp_path):
 
     def fake(build, toplevel, module, extra_env, **kwargs):
         figures = {"cold_lock_us": 29.75, "relock_ns": [1.0, 67.0], "relock_cases": ["high 0 deg", "idle 0 deg"],
-                   "complete": True}
+                   "relock_flips": [0, 1], "relock_pull_ns": [1.0, 2.0], "relock_order_ns": [61.0, 66.0],
+                   "relock_swap_ns": [None, 67.0], "complete": True}
         Path(extra_env["MALQUAD_LOCK_JSON"]).write_text(json.dumps(figures))
         return "results"
 
@@ -137,7 +138,9 @@ def test_lock_miss_is_a_figure(monkeypatch, tmp_path):
     out = tmp_path / "lock.json"
 
     def fake(build, toplevel, module, extra_env, **kwargs):
-        figures = {"cold_lock_us": 29.75, "relock_ns": [1.0, None], "complete": True}
+        figures = {"cold_lock_us": 29.75, "relock_ns": [1.0, None], "relock_cases": ["high 0 deg", "idle 0 deg"],
+                   "relock_flips": [0, None], "relock_pull_ns": [1.0, None], "relock_order_ns": [61.0, None],
+                   "relock_swap_ns": [None, None], "complete": True}
         Path(extra_env["MALQUAD_LOCK_JSON"]).write_text(json.dumps(figures))
         return "results"
 

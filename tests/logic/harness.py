@@ -2,6 +2,7 @@
 
 import copy
 import json
+import math
 import os
 import sys
 from pathlib import Path
@@ -14,6 +15,7 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
+from model import core  # noqa: E402
 from model import params as model_params  # noqa: E402
 from model.plant import Plant  # noqa: E402
 
@@ -23,6 +25,7 @@ F_IN = float(os.environ.get("MALQUAD_F_IN", "4e9"))
 REFCLK_NS = 10
 STEP_NS = 2
 CMP_DELAY_NS = 2
+LOCK_TOLERANCE_DEG = 3.0
 
 # the PULL register's reset value, the configured pull offset in counts
 PULL_RESET = -2
@@ -49,6 +52,64 @@ def target_counts(params, f_in_hz):
 
 def i_leads_q(plant):
     return plant._spacing() > 0.0
+
+
+def lock_state(theta, theta0):
+    """0 or 1: the lock point, theta0 or theta0 + pi, that theta sits nearer"""
+    return int(round((theta - theta0) / math.pi)) % 2
+
+
+def lock_states(plant):
+    """lock_state of cores A and B at their present detuning; None for a core with no lock point"""
+    w = plant.half_range()
+    states = []
+    for theta, detuning in zip(plant.theta, plant.detuning()):
+        theta0 = core.lock_point(detuning, w) if w > 0 else None
+        states.append(None if theta0 is None else lock_state(theta, theta0))
+    return tuple(states)
+
+
+def flipped_cores(before, after):
+    """how many cores changed lock point; None where a state is unknown"""
+    if len(before) != 2 or len(after) != 2:
+        raise ValueError(f"two cores expected, got {before} and {after}")
+    if None in before or None in after:
+        return None
+    if any(state not in (0, 1) for state in (*before, *after)):
+        raise ValueError(f"lock states {before} and {after} are not 0 or 1")
+    return sum(a != b for a, b in zip(before, after))
+
+
+class LastRise:
+    """time at which a condition last became true, None while it is false"""
+
+    def __init__(self):
+        self.since = None
+
+    def sample(self, now, condition):
+        if not condition:
+            self.since = None
+        elif self.since is None:
+            self.since = now
+        return self.since
+
+
+class LastChange:
+    """time of a value's last change, None while it has kept its first value"""
+
+    def __init__(self, value):
+        self.value = value
+        self.at = None
+
+    def sample(self, now, value):
+        if value != self.value:
+            self.value = value
+            self.at = now
+        return self.at
+
+
+def since_start(time, start):
+    return None if time is None else time - start
 
 
 def bank_shifted(params, shift_hz):
@@ -78,6 +139,7 @@ class Bench:
         self.trace = []
         self.tasks = []
         self.lock_in_gap = None
+        self.relock_parts = None
 
     async def start(self):
         dut = self.dut
@@ -224,14 +286,16 @@ class Bench:
         self.trace.append((get_ns(), self.state(), int(dut.bank.value), int(dut.preset.value),
                            int(dut.inj_en.value), int(dut.swap_q.value)))
 
-    async def wait_locked(self, limit_ns, hold_ns=200):
-        """time at which plant.locked() last became true and held for hold_ns, or None"""
-        dut = self.dut
+    async def wait_locked(self, limit_ns, hold_ns=200, watch=None):
+        """time at which plant.locked() last became true and held for hold_ns, or None; watch(now), where
+        given, is called at every poll"""
         since = None
         end = get_ns() + limit_ns
         while get_ns() < end:
             await Timer(1, unit="ns")
-            if self.plant.locked():
+            if watch is not None:
+                watch(get_ns())
+            if self.plant.locked(LOCK_TOLERANCE_DEG):
                 if since is None:
                     since = get_ns()
                 elif get_ns() - since >= hold_ns:
@@ -251,17 +315,32 @@ class Bench:
 
     async def gap(self, level, return_deg, gap_ns=100, b_deg=None):
         """stop the input for gap_ns and return it return_deg of input later, or with cores A and B
-        moved by return_deg and b_deg of output; relock time in ns, or None"""
-        self.plant.stop_input(level)
+        moved by return_deg and b_deg of output; relock time in ns, or None. relock_parts keeps the
+        cores flipped and, in ns from the return, the end of each part: the cores' pull-in, the order
+        accepted by the logic and swap_q's last change at the outputs"""
+        plant = self.plant
+        before = lock_states(plant)
+        plant.stop_input(level)
         await Timer(gap_ns, unit="ns")
         self.lock_in_gap = int(self.dut.lock.value)
         if b_deg is None:
-            self.plant.start_input(return_deg)
+            plant.start_input(return_deg)
         else:
-            self.plant.start_input(return_deg, b_deg)
+            plant.start_input(return_deg, b_deg)
         start = get_ns()
-        locked_at = await self.wait_locked(1500, hold_ns=300)
-        return None if locked_at is None else locked_at - start
+        pull, accepted, swap = LastRise(), LastRise(), LastChange(int(plant.swap_q))
+
+        def watch(now):
+            pull.sample(now, plant.phase_err_deg() <= LOCK_TOLERANCE_DEG)
+            accepted.sample(now, self.state() == S_LOCKED)
+            swap.sample(now, int(plant.swap_q))
+
+        locked_at = await self.wait_locked(1500, hold_ns=300, watch=watch)
+        self.relock_parts = {"flips": flipped_cores(before, lock_states(plant)),
+                             "pull_ns": since_start(pull.since, start),
+                             "order_ns": since_start(accepted.since, start),
+                             "swap_ns": since_start(swap.at, start)}
+        return since_start(locked_at, start)
 
 
 def get_ns():
