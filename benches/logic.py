@@ -82,6 +82,9 @@ def case_times(figures):
             if value is not None and (isinstance(value, bool) or not isinstance(value, (int, float))
                                       or not math.isfinite(value) or value < 0):
                 raise ValueError(f"{field} holds {value!r}, not a time")
+    for flips in lists["relock_flips"]:
+        if flips is not None and (type(flips) is not int or flips not in GROUPS):
+            raise ValueError(f"relock_flips holds {flips!r}, not 0, 1 or 2")
     for name in lists["relock_cases"]:
         if not isinstance(name, str):
             raise ValueError(f"relock_cases holds {name!r}, not a name")
@@ -105,11 +108,7 @@ def relock_worst(figures):
     """per case the part that sets the relock, and the worst relock of each group by cores flipped"""
     lists = case_times(figures)
     cases = list(zip(lists["relock_cases"], lists["relock_ns"], lists["relock_flips"], *(lists[t] for t in TIMES)))
-    parts = []
-    for name, relock, flips, pull, order, swap in cases:
-        if flips is not None and (isinstance(flips, bool) or flips not in GROUPS):
-            raise ValueError(f"relock_flips holds {flips!r} for {name}")
-        parts.append(set_by(relock, flips, pull, swap))
+    parts = [set_by(relock, flips, pull, swap) for _, relock, flips, pull, _, swap in cases]
     unclassified = sum(flips is None for _, _, flips, *_ in cases)
     worst = {}
     for flips, group in GROUPS.items():

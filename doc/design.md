@@ -103,6 +103,22 @@ state alone. The relock figure is therefore the worst over return phases of core
 independently, with the order latch, synchroniser and swap in the run, and the sweep must include cases
 where swap_q changes.
 
+The lock run (benches/logic.py lock) times three parts of every relock from the input's return. These
+are the cores' pull-in to within 3 degrees of a lock point, the order read (order latch valid and the
+order accepted by the logic) and the output swap (swap_q changed at the outputs). Each case is also
+counted as flipping no core, one or both. The bench advances the model in 2 ns steps and polls every
+1 ns, which sets the resolution. On the tt fit (tests/cases/model_tt.json, model with the logic) the
+48 cases that flipped no core or both relock in 6 ns at most, set by the pull-in. The 60 cases that
+flipped one core all take 62 ns, set by the swap, which reaches the outputs 1 ns after the order read
+(61 ns in every case). The order read takes seven REFCLK edges from the first that samples ck_ok high:
+two in ck_ok's synchroniser, one from lost to relock, three order samples and one to accept. It does
+not follow the cores, which is why the model bench reads 62 ns at tt, ss and ff. In the sweep the input returns on
+a REFCLK edge that already samples ck_ok, so a return just after an edge can cost up to one cycle
+(10 ns) more than the sweep shows. The 40 ns stretch therefore asks nothing of the cores at tt. It
+needs the output swap decided without the REFCLK round trip, for example taken from the order latch at
+CML level as the detector's sign already is, with the logic reading the order only to confirm it and
+to start the trims.
+
 ## Model
 
 The model (model/) advances each core's phase once an output cycle by the averaged equation of the
