@@ -173,7 +173,8 @@ def garbled(field, index, value):
 @pytest.mark.parametrize("found", [
     garbled("relock_ns", 1, "6"), garbled("relock_pull_ns", 0, -1.0), garbled("relock_order_ns", 2, math.nan),
     garbled("relock_swap_ns", 3, math.inf), garbled("relock_ns", 0, True), garbled("relock_flips", 0, 3),
-    garbled("relock_flips", 0, True), garbled("relock_flips", 0, 0.5), garbled("relock_flips", 2, 1.0), garbled("relock_flips", 1, None),
+    garbled("relock_flips", 0, True), garbled("relock_flips", 0, 0.5), garbled("relock_flips", 2, 1.0),
+    garbled("relock_flips", 1, None),
     garbled("relock_swap_ns", 3, None), garbled("relock_pull_ns", 1, None), garbled("relock_pull_ns", 3, 70.0),
     garbled("relock_swap_ns", 2, 64.0), garbled("relock_cases", 0, 7)])
 def test_garbled_case_fails(found):
