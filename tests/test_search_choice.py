@@ -10,7 +10,7 @@ BOOK_PATH = CASES / "search_cases.json"
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tests" / "logic"))
 
-import loop as emulation  # noqa: E402
+import tuning as emulation  # noqa: E402
 import run  # noqa: E402
 from harness import CAL_FAIL_BIT, CAUSE_NO_INPUT, CAUSE_RANGE, S_FAIL, S_INJECT  # noqa: E402
 
@@ -18,30 +18,23 @@ COUNTS_PER_GHZ = 160
 BOOK = json.loads(BOOK_PATH.read_text())
 NAMES = [case["name"] for case in BOOK["cases"]]
 
-# cases on which the two searches choose differently, kept in as strict expected failures
-DISAGREE = {
-    "middle_tie": "aim 310 lies 2 counts from code 8 (312) and code 9 (308): the logic keeps code 9, the slower, "
-                  "because it takes the faster code only when fast_over < slow_under; the emulation keeps code 8, "
-                  "the lower code on pick_code's second key",
-    "pull_7_tie": "aim 344 lies 3 counts from code 1 (347) and code 2 (341): the logic keeps code 2, the "
-                  "emulation code 1, by the same two tie rules",
-    "one_beyond_0": "aim 354 lies 1 count above code 0 (353): the logic keeps code 0, since it fails only when "
-                    "slow_under > 1; the emulation raises, since the aim is outside the bank's reach",
-    "one_beyond_15": "aim 285 lies 1 count below code 15 (286): the logic keeps code 15, since it fails only when "
-                     "fast_over > 1; the emulation raises, since the aim is outside the bank's reach",
-}
+def emulation_search(table, target, pull):
+    """the code bank_search keeps on a table of counts, or 'fail' where it raises, and the codes it
+    counts in order"""
+    seen = []
+
+    def count(code):
+        seen.append(code)
+        return table[code]
+
+    try:
+        return emulation.bank_search(count, target - (emulation.PULL_COUNTS if pull is None else pull)), seen
+    except emulation.BenchError:
+        return "fail", seen
 
 
 def emulation_choice(table, target, pull):
-    """the code bank_search keeps on a table of counts, or 'fail' where it raises"""
-    def frequency(code):
-        return table[code] * 1e9 / COUNTS_PER_GHZ
-
-    offset = emulation.PULL_OFFSET_HZ if pull is None else pull * 1e9 / COUNTS_PER_GHZ
-    try:
-        return emulation.bank_search(frequency, target * 1e9 / COUNTS_PER_GHZ - offset, first=8)
-    except emulation.BenchError:
-        return "fail"
+    return emulation_search(table, target, pull)[0]
 
 
 def logic_choice(record):
@@ -82,11 +75,6 @@ def acceptable(case):
     return case["expect"] if isinstance(case["expect"], list) else [case["expect"]]
 
 
-def marked(names):
-    return [pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=DISAGREE[name])) if name in DISAGREE
-            else name for name in names]
-
-
 # the logic's run, once for the module
 
 @pytest.fixture(scope="module")
@@ -105,11 +93,13 @@ def case_named(name):
     return next(case for case in BOOK["cases"] if case["name"] == name)
 
 
-@pytest.mark.parametrize("name", marked(NAMES))
+@pytest.mark.parametrize("name", NAMES)
 def test_same_choice(records, name):
     case = case_named(name)
     table = BOOK["tables"][case["table"]]
-    assert logic_choice(records[name]) == emulation_choice(table, case["target"], case["pull"])
+    choice, seen = emulation_search(table, case["target"], case["pull"])
+    assert logic_choice(records[name]) == choice
+    assert records[name]["visited"] == seen
 
 
 @pytest.mark.parametrize("name", NAMES)
