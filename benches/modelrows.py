@@ -60,10 +60,25 @@ def print_model_rows(setup, params):
         print("relock: figure left out, since a case did not relock")
     else:
         print(f"relock_ns = {max(relock):.4g}")
+    print_relock_groups(lock["relock_worst"])
+
+
+def print_relock_groups(worst):
+    """the worst relock of the cases that flipped no core, one core and both, and what sets each"""
+    for group, entry in worst.items():
+        if entry is None or entry["relock_ns"] is None:
+            print(f"relock, {group} flipped: no figure ({0 if entry is None else entry['cases']} cases)")
+            continue
+        print(f"relock, {group} flipped: {entry['cases']} cases, worst at {entry['case']}, set by {entry['set_by']}")
+        print(f"relock_flip_{group}_ns = {entry['relock_ns']:.4g}")
+        for part in ("pull", "order", "swap"):
+            if entry[f"{part}_ns"] is not None:
+                print(f"relock_flip_{group}_{part}_ns = {entry[f'{part}_ns']:.4g}")
 
 
 LOGIC_BENCH = ROOT / "benches" / "logic.py"
 MIN_RELOCK_CASES = 36 * 3
+WORST_KEYS = ("cases", "relock_ns", "case", "set_by", "pull_ns", "order_ns", "swap_ns")
 
 
 def logic_lock(setup, params):
@@ -86,6 +101,11 @@ def logic_lock(setup, params):
         cold = found["cold_lock_us"]
         cold = None if cold is None else float(cold)
         relock = [None if v is None else float(v) for v in found["relock_ns"]]
+        worst = found["relock_worst"] if cold is not None else {}
+        for group, entry in worst.items():
+            lacking = [key for key in WORST_KEYS if entry is not None and key not in entry]
+            if lacking:
+                raise KeyError(f"relock_worst {group} lacks {', '.join(lacking)}")
     except (ValueError, KeyError, TypeError) as error:
         raise BenchError(f"{out} is garbled: {error}") from None
     if cold is None:
@@ -96,6 +116,7 @@ def logic_lock(setup, params):
     if (cold is not None and not math.isfinite(cold)) or any(v is not None and not math.isfinite(v)
                                                             for v in relock):
         raise BenchError(f"{out} holds a time that is not finite")
-    return {"cold_lock_us": cold, "relock_ns": relock, "cold_note": str(found.get("cold_note", ""))}
+    return {"cold_lock_us": cold, "relock_ns": relock, "relock_worst": worst,
+            "cold_note": str(found.get("cold_note", ""))}
 
 

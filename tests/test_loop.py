@@ -14,6 +14,7 @@ import corner  # noqa: E402
 import locktrials  # noqa: E402
 import loopdeck  # noqa: E402
 import modelfit  # noqa: E402
+import modelrows  # noqa: E402
 import ngspice  # noqa: E402
 import tuning  # noqa: E402
 import waves  # noqa: E402
@@ -476,3 +477,58 @@ def test_model_track_starts_the_filter_with_the_given_slope():
     # a filter that starts with current through R2 keeps vtune moving, so core A's phase moves
     # with no step at all; at rest only the pump's own current at the lock point moves it
     assert abs(moving[1][-1]) > 5 * abs(still[1][-1])
+
+
+# relock by the cores a case flipped
+
+WORST = {"none": {"cases": 25, "missed": 0, "relock_ns": 6.0, "case": "high a 130 deg b 220 deg",
+                  "set_by": "pull-in", "pull_ns": 6.0, "order_ns": 61.0, "swap_ns": None},
+         "one": {"cases": 60, "missed": 0, "relock_ns": 62.0, "case": "high a 0 deg b 30 deg",
+                 "set_by": "swap", "pull_ns": 4.0, "order_ns": 61.0, "swap_ns": 62.0},
+         "both": None}
+
+
+def test_relock_groups_print_each_worst_and_its_parts(capsys):
+    modelrows.print_relock_groups(WORST)
+    out = capsys.readouterr().out
+    assert "relock_flip_none_ns = 6\n" in out and "relock_flip_one_ns = 62\n" in out
+    assert "relock_flip_one_swap_ns = 62\n" in out and "relock_flip_none_swap_ns" not in out
+    assert "set by swap" in out and "relock, both flipped: no figure" in out
+
+
+def test_logic_lock_garbled_worst_fails(tmp_path, monkeypatch):
+    figures = {"cold_lock_us": 31.3, "relock_ns": [6.0] * modelrows.MIN_RELOCK_CASES,
+               "relock_worst": {"one": {"cases": 1}}}
+
+    def fake_run(argv, cwd, stdout, stderr):
+        Path(argv[argv.index("--json") + 1]).write_text(json.dumps(figures))
+        return subprocess.CompletedProcess(argv, 0)
+
+    monkeypatch.setattr(modelrows.subprocess, "run", fake_run)
+    setup = type("S", (), {"rundir": tmp_path, "spec": {"f_in": 4e9}})()
+    with pytest.raises(corner.BenchError, match="garbled"):
+        modelrows.logic_lock(setup, {"corner": "tt"})
+    figures["relock_worst"] = WORST
+    assert modelrows.logic_lock(setup, {"corner": "tt"})["relock_worst"] == WORST
+    del figures["relock_worst"]
+    with pytest.raises(corner.BenchError, match="garbled"):
+        modelrows.logic_lock(setup, {"corner": "tt"})
+
+
+# batches that share the machine
+
+def test_batch_starts_its_first_run_whatever_the_load():
+    assert ngspice.may_start([], ["a"], None, lambda: 0)
+    assert not ngspice.may_start(["r"], ["a"], None, lambda: 0)
+    assert ngspice.may_start(["r"], ["a"], None, lambda: 1)
+    assert not ngspice.may_start(["r", "s"], ["a"], 2, lambda: 5)
+    assert not ngspice.may_start([], [], None, lambda: 8)
+
+
+def test_ngspice_runs_counts_by_command_name(tmp_path):
+    for pid, name in ((11, "ngspice"), (12, "python3"), (13, "ngspice")):
+        (tmp_path / str(pid)).mkdir()
+        (tmp_path / str(pid) / "comm").write_text(name + "\n")
+    (tmp_path / "self").mkdir()
+    (tmp_path / "14").mkdir()
+    assert ngspice.ngspice_runs(tmp_path) == 2
