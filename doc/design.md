@@ -162,11 +162,16 @@ the comparator's offset and noise, the trim and duty steps and the untrimmed err
 'assumed' in each parameter set with their source. tests/cases/model_tt.json is the parameter set at tt
 written by `make model-params`, and the logic bench closes around it.
 
-Before any step, the model bench and the loop bench print the lock range measured on the transistors
-beside the model's. The lock trials run both cores with every load at the chosen code and the vtune
-preset, injection on, for 40 ns, with three inputs 8 MHz apart across each edge the model predicts. A trial holds lock where core A's phase moves less than 1 deg between three windows 4 ns
-apart, and each edge lies midway between the trials that bracket it (8 MHz or less). The middle of that
-range is zero detuning for tune_sign.
+Before any step, the loop bench prints the lock range measured on the transistors beside the model's
+and their ratio (R7). The model bench prints the model's range only. The lock trials run both cores
+with every load at the chosen code and the vtune preset, injection on, for 40 ns. The first pass puts
+a pair of inputs 8 MHz apart across each edge the model predicts, centred at 0.95 of its one-sided
+range, because the fit has read the range 5 to 12% wide of the trials at every corner. Each later
+pass adds one trial at an edge not yet bracketed, 8 MHz further on, and halves a bracket that is wider.
+A trial holds lock where core A's phase moves less than 1 deg between three windows 4 ns apart, and
+each edge lies midway between the trials that bracket it (8 MHz or less). The middle of that range is
+zero detuning for tune_sign. Where the target lies within the middle's reading error, both brackets
+are halved down to 3 MHz so that the preset's detuning can be told from zero.
 
 The model's rows are printed by the model bench at each corner: the tracking loop's closed-loop
 bandwidth and peaking (linearised about the lock point at both span ends and both end bands), the cold
@@ -174,3 +179,29 @@ lock from enable and the worst relock after a 100 ns gap, both through the logic
 has no stable lock point, or the logic does not lock, the bench prints the reason and leaves that row's
 figure out, so the row reads unmet. The loop bench runs the same fits and compares the model with the
 transistor deck on its phase step and frequency step (agree_phase and agree_freq).
+
+## Loop and model benches
+
+benches/loop.py reads as the sequence of its stages, each in a module beside it:
+
+| stage | module | what it runs |
+|---|---|---|
+| set-up | corner.py | the corner, the kit's header and the cells, from signoff or standalone |
+| ngspice runs | ngspice.py | runs and judges decks; a batch starts a run only while a core is free of ngspice runs, so the benches signoff starts side by side share the machine |
+| tuning | tuning.py | the free-running trials, the search as the logic runs it on counts of core B (code 8, steps of 4, 2 and 1, a fifth window at code 0, the nearer code of the last bracket, the slower on a tie), Kv and the window step. Both codes the search can count next run beside the one it counts |
+| model fit | modelfit.py | the block decks and fits of the table above |
+| lock trials | locktrials.py | the transistor lock range at the chosen code (loop bench only) |
+| transistor deck | loopdeck.py | the 90 ns closed loop, its lock, spacing, duty and power figures, and tune_sign |
+| agreement | agreement.py | the model on the deck's two steps |
+| model rows | modelrows.py | tracking response, cold lock and relock through the logic |
+
+In the transistor deck the logic's order read is part of the run. The order latch's output is held at
+14 ns, after the cores have pulled in and before the preset is released at 15 ns, and swap_q follows
+it, so no separate probe run is needed. The bench then checks that the latch held the same state from
+12 to 16 ns and through the lock window. tests/test_search_choice.py runs the logic's search on tables
+of counts in Icarus and checks that the emulation in tuning.py counts the same codes in the same order
+and keeps the same code, bank-end and tie cases included.
+
+ngspice's raw files are read with spicelib's RawRead (binary and ascii, transient and AC). benches/waves.py
+checks the layout around it, because spicelib 1.6.4 hangs on some garbled ascii files and passes over
+damaged data after a plot without a data line.
