@@ -28,7 +28,7 @@ from corner import BenchError, Setup  # noqa: E402
 from locktrials import lock_range, print_lock_range  # noqa: E402
 from loopdeck import count_transistors, measure_loop, run_loop_deck, tune_direction  # noqa: E402
 from model import params as model_params_file  # noqa: E402
-from modelfit import KV_SPAN, model_params, write_params  # noqa: E402
+from modelfit import model_params, write_params  # noqa: E402
 from modelrows import print_model_rows  # noqa: E402
 from tuning import tuning  # noqa: E402
 
@@ -139,7 +139,7 @@ def main(argv=None):
         if args.bench == "params" and not args.write_params:
             raise BenchError("params needs --write-params PATH")
         setup = Setup(args)
-        tune = tuning(setup, kv_span=None if args.bench == "tuning" else KV_SPAN)
+        tune = tuning(setup)
         print_tuning(tune)
         if args.bench in ("model", "params"):
             model_bench(setup, tune, args)

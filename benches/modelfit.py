@@ -1,6 +1,7 @@
 import json
 import math
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -10,7 +11,7 @@ import waves
 from corner import AIN_VPPD, INPUT_CM, BenchError, deck_head
 from model import params as model_params_file
 from ngspice import parse_echoes, run_batch
-from tuning import TRIAL_WINDOW, tuning_deck
+from tuning import TRIAL_WINDOW, kv_points, kv_span_trials, tuning_deck
 
 KV_SPAN = 0.5
 SPD_WEIGHT_A = 0.48
@@ -106,7 +107,14 @@ def model_params(setup, tune):
         "filter": write_block(setup, "filter", fits.filter_deck(head, vdd)),
         "core_dc": write_block(setup, "core_dc", fits.core_dc_deck(head, vdd, tune["code"], mean, swing)),
     }
-    cpu += run_batch(forced + list(decks.values()))
+    # the kv table's span trials run beside the block decks
+    trials = tune["trials"]
+    before = trials.cpu_s
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        spans = pool.submit(trials.batch, kv_span_trials(tune["code"], KV_SPAN))
+        cpu += run_batch(forced + list(decks.values()))
+        spans.result()
+    cpu += trials.cpu_s - before
     copies = fits.injection_copies()
     running = len(fits.THETAS_DEG)
     current = [None] * len(copies)
@@ -164,7 +172,7 @@ def model_params(setup, tune):
     # the bank fit is moved to pass through the chosen code's own trial
     shift = tune["f_a"] - bank[tune["code"]]
     bank = [value + shift for value in bank]
-    at, kv = fits.kv_table(tune["kv_points"])
+    at, kv = fits.kv_table(kv_points(trials, tune["code"], tune["vtune_preset"], KV_SPAN))
     params = {
         "generated_by": "benches/loop.py model (the model bench) at this corner",
         "corner": setup.corner,

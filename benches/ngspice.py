@@ -38,10 +38,16 @@ def judge_log(log):
     return bad, notes
 
 
-def _start(deck_path, log_path):
+def _start(deck_path, log_path, priority=0):
     with open(log_path, "w") as log:
-        return subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
-                                stdout=log, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
+                                   stdout=log, stderr=subprocess.STDOUT)
+    if priority:
+        try:
+            os.setpriority(os.PRIO_PROCESS, process.pid, -priority)
+        except OSError:
+            pass
+    return process
 
 
 def _finish(process, deck_path, log_path, status=None, usage=None):
@@ -60,8 +66,9 @@ def _finish(process, deck_path, log_path, status=None, usage=None):
     return usage.ru_utime + usage.ru_stime, failure
 
 
-def run_ngspice(deck_path, log_path):
-    cpu, failure = _finish(_start(deck_path, log_path), deck_path, log_path)
+def run_ngspice(deck_path, log_path, priority=0):
+    """one run; priority raises its scheduling priority by that many nice steps where the user may"""
+    cpu, failure = _finish(_start(deck_path, log_path, priority), deck_path, log_path)
     if failure:
         raise BenchError(failure)
     return cpu

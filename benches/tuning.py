@@ -2,7 +2,7 @@ import numpy as np
 
 import waves
 from corner import AIN_VPPD, CONTROL_SETUP, INPUT_CM, KICK, T_STEP, BenchError, code_bits, deck_head
-from ngspice import run_batch
+from ngspice import free_cores, run_batch
 
 # the tuning trials: one bank code each, injection off
 SETTLE_NS = 20
@@ -153,7 +153,7 @@ class Tuning:
         return result
 
 
-def tuning(setup, kv_span=None):
+def tuning(setup):
     """the bank search as the logic runs it (injection off, aimed by the configured pull offset), then
     the window step on the vtune that tracking would settle to, predicted from kv and the same offset;
     the pull with the input 15% off nominal is measured and printed, not used"""
@@ -168,24 +168,23 @@ def tuning(setup, kv_span=None):
     # same late window. The search does not use this figure: it aims by the configured offset. The
     # search's first two codes run beside them
     tune.batch([(8, 0.0, True, PULL_NS * 1e-9), (8, 0.0, False, PULL_NS * 1e-9)]
-               + [(c, 0.0, False, TRIAL_NS * 1e-9) for c in (12, 4)])
+               + [(c, 0.0, False, TRIAL_NS * 1e-9) for c in ((12, 4) if free_cores() >= 4 else ())])
     far, ref = tune.result(8, far=True), tune.result(8)
     pull = far["f_a"] - ref["f_a"]
     # the short trials end while the cores still settle: their window reads this much high
     tune.early = {core: ref[f"f_{core}_early"] - ref[f"f_{core}"] for core in ("a", "b")}
 
+    # the next two codes run ahead only where cores are free for them, or they would only queue
     def ahead(code, step):
         if (code, 0.0, False) not in tune.trials:
-            codes = [code, code + step, code - step] if step else [code]
+            codes = [code, code + step, code - step] if step and free_cores() >= 3 else [code]
             tune.batch([(c, 0.0, False, TRIAL_NS * 1e-9) for c in codes])
 
     # the logic counts core b, through Q and the prescaler
     aim = counted(f_target) - PULL_COUNTS
     searched = bank_search(lambda c: counted(tune.trial(c)["f_b"]), aim, ahead=ahead)
     code = searched
-    # the span trials for the model's kv table run beside the search's own kv pair
-    spans = [-kv_span, kv_span] if kv_span else []
-    tune.batch([(code, dv, False, TRIAL_NS * 1e-9) for dv in [TUNE_DV, -TUNE_DV, *spans]])
+    tune.batch([(code, dv, False, TRIAL_NS * 1e-9) for dv in (TUNE_DV, -TUNE_DV)])
     kv = (tune.result(code, TUNE_DV)["f_a"] - tune.result(code, -TUNE_DV)["f_a"]) / (2 * TUNE_DV)
     if kv == 0:
         raise BenchError("vtune does not move the core's frequency")
@@ -219,7 +218,7 @@ def tuning(setup, kv_span=None):
         "vtune_preset": chosen["vd_rep"],
         "mean": tune.mean,
         "searched": {c: tune.result(c)["f_a"] for (c, dv, far) in tune.trials if dv == 0.0 and not far},
-        "kv_points": kv_points(tune, code, chosen["vd_rep"], kv_span),
+        "trials": tune,
         "swing": chosen["swing"],
         "buffer_delay": chosen["buffer_delay"],
         "swing_injected": far["swing"],
@@ -228,10 +227,14 @@ def tuning(setup, kv_span=None):
     }
 
 
+def kv_span_trials(code, span):
+    """the trials at +-span that the model's kv table adds to the search's own kv pair"""
+    return [(code, dv, False, TRIAL_NS * 1e-9) for dv in (-span, span)]
+
+
 def kv_points(tune, code, preset, span):
-    """(vtune, f_a) at the chosen code: the search's own points, and with span also at +-span"""
-    offsets = sorted([-TUNE_DV, 0.0, TUNE_DV] + ([-span, span] if span else []))
-    tune.batch([(code, dv, False, TRIAL_NS * 1e-9) for dv in offsets])
+    """(vtune, f_a) at the chosen code: the search's own points and those at +-span, all run before"""
+    offsets = sorted([-TUNE_DV, 0.0, TUNE_DV, -span, span])
     return [(preset + dv, tune.result(code, dv)["f_a"]) for dv in offsets]
 
 
