@@ -45,8 +45,8 @@ build/review/%.log: benches/%.sp $(wildcard cells/*.spice)
 # holds the deck's own values at that corner, as sed expressions
 CORNER_ARGS_spd_ss := -e 's/rxcm=1.61/rxcm=1.53/' -e 's/ain=0.75/ain=0.62/'
 CORNER_ARGS_spd_ff := -e 's/rxcm=1.61/rxcm=1.68/' -e 's/ain=0.75/ain=0.82/'
-CORNER_ARGS_cp_ss := -e 's/vcm=0.85 /vcm=0.90 /' -e 's/^let vsupply = 1.8$$/let vsupply = 1.71/'
-CORNER_ARGS_cp_ff := -e 's/vcm=0.85 /vcm=0.86 /' -e 's/^let vsupply = 1.8$$/let vsupply = 1.89/'
+CORNER_ARGS_cp_ss := -e 's/vcm=0.85 /vcm=0.90 /' -e 's/^let vsupply = 1.8$$/let vsupply = 1.71/' -e 's/^let corner = 0$$/let corner = 1/'
+CORNER_ARGS_cp_ff := -e 's/vcm=0.85 /vcm=0.86 /' -e 's/^let vsupply = 1.8$$/let vsupply = 1.89/' -e 's/^let corner = 0$$/let corner = 2/'
 
 define corner_rule
 build/review/%.$(1).log: benches/%.sp benches/corner.sh $$(wildcard cells/*.spice)

@@ -30,6 +30,25 @@ let vsupply = 1.8
 let vmid = vsupply/2
 let vlow = vsupply/6
 let vhigh = 5*vsupply/6
+* the detector sample goes as A cos(2 theta + psi), so its slope at the null is 2 A pi/180 mV a degree of
+* output. A is sample_peak_mv of benches/loop.py params (standalone run of the kit's process section) at
+* tt, ss and ff; corner is 0, 1 or 2, which the corner rule sets
+let corner = 0
+let peak_tt = 382.0
+let peak_ss = 217.8
+let peak_ff = 428.0
+let peak_mv = -1
+if corner = 0 & abs(vsupply - 1.8) < 1e-3
+  let peak_mv = peak_tt
+end
+if corner = 1 & abs(vsupply - 1.71) < 1e-3
+  let peak_mv = peak_ss
+end
+if corner = 2 & abs(vsupply - 1.89) < 1e-3
+  let peak_mv = peak_ff
+end
+let slope_mv_deg = 2*peak_mv*pi/180
+echo "sample_slope_mv_per_deg = $&slope_mv_deg"
 let gm0 = -1
 let gm1 = -1
 let omid0 = 1
@@ -125,6 +144,16 @@ echo "offset_ua_chop0_mid = $&a"
 echo "offset_ua_chop1_mid = $&b"
 echo "offset_ua_chopped_mid = $&r"
 echo "offset_mv_chopped_mid = $&rv"
+let rd = rv/slope_mv_deg
+echo "offset_deg_chopped_mid = $&rd"
+let rv = omid0/gm0*1e3
+let rd = rv/slope_mv_deg
+echo "offset_mv_chop0_mid = $&rv"
+echo "offset_deg_chop0_mid = $&rd"
+let rv = omid1/gm1*1e3
+let rd = rv/slope_mv_deg
+echo "offset_mv_chop1_mid = $&rv"
+echo "offset_deg_chop1_mid = $&rd"
 let a = olow0*1e6
 let b = olow1*1e6
 let r = (olow0 + olow1)/2*1e6
@@ -133,6 +162,16 @@ echo "offset_ua_chop0_low = $&a"
 echo "offset_ua_chop1_low = $&b"
 echo "offset_ua_chopped_low = $&r"
 echo "offset_mv_chopped_low = $&rv"
+let rd = rv/slope_mv_deg
+echo "offset_deg_chopped_low = $&rd"
+let rv = olow0/gm0*1e3
+let rd = rv/slope_mv_deg
+echo "offset_mv_chop0_low = $&rv"
+echo "offset_deg_chop0_low = $&rd"
+let rv = olow1/gm1*1e3
+let rd = rv/slope_mv_deg
+echo "offset_mv_chop1_low = $&rv"
+echo "offset_deg_chop1_low = $&rd"
 let a = ohigh0*1e6
 let b = ohigh1*1e6
 let r = (ohigh0 + ohigh1)/2*1e6
@@ -141,6 +180,16 @@ echo "offset_ua_chop0_high = $&a"
 echo "offset_ua_chop1_high = $&b"
 echo "offset_ua_chopped_high = $&r"
 echo "offset_mv_chopped_high = $&rv"
+let rd = rv/slope_mv_deg
+echo "offset_deg_chopped_high = $&rd"
+let rv = ohigh0/gm0*1e3
+let rd = rv/slope_mv_deg
+echo "offset_mv_chop0_high = $&rv"
+echo "offset_deg_chop0_high = $&rd"
+let rv = ohigh1/gm1*1e3
+let rd = rv/slope_mv_deg
+echo "offset_mv_chop1_high = $&rv"
+echo "offset_deg_chop1_high = $&rd"
 let cp_offset_a = (omid0 + omid1)/2
 echo "cp_gm_s = $&cp_gm_s"
 echo "cp_offset_a = $&cp_offset_a"
@@ -189,9 +238,10 @@ let idd = -i(vdd)*1e6
 let pw = idd*v(VDD)*1e-3
 echo "idd_ua = $&idd"
 echo "power_mw = $&pw"
-* a gain or offset that is missing, a gain not positive or apart between the chop states fails the bench
+* a gain or offset that is missing, a gain not positive or apart between the chop states, or no sample
+* peak for the corner and its supply fails the bench
 let fail = 0
-if gm0 <= 0 | gm1 <= 0 | omid0 = 1 | omid1 = 1 | olow0 = 1 | olow1 = 1 | ohigh0 = 1 | ohigh1 = 1
+if gm0 <= 0 | gm1 <= 0 | omid0 = 1 | omid1 = 1 | olow0 = 1 | olow1 = 1 | ohigh0 = 1 | ohigh1 = 1 | peak_mv <= 0
   let fail = 1
 else
   if gm_split > 0.1

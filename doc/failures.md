@@ -650,3 +650,32 @@ ck_ok is low, which gives 62 to 67 ns.
 The amplitude equation took its limiting from M1's fitted cubic, whose a3 came out positive on the
 current-fed core, so the amplitude decayed and div never toggled. Fix: the amplitude grows at M1's
 small-signal rate against the coil's loss and settles at the swing measured on the transistors.
+
+## Pump offset at the taps (cp)
+
+### The output mirrors left saturation at the taps (cp, attempts 1 to 3)
+With the 1:3.25 outputs each output device carried about 91 uA. At ss, vtune at the upper tap
+(1.425 V), the up mirror's output had 0.19 V across it against a saturation voltage near 0.26 V, with
+0.10 V more across its switch, and its current fell 18%. At the lower tap the fold's nmos output had
+0.22 V against 0.25 V. benches/cp.sp read -21.7 mV at the upper tap and +11.3 mV at the lower tap,
+referred to the pump's input, against about 9.6 mV for 5% of the lock range at ss. Chopping cannot
+reach it, since the error is the same in both chop states. Attempt 1, output switches twice as wide
+(8 and 4 um): -7.8 mV at the upper tap at tt, but the 1 um fingers of the nmos switch fail the kit's
+parameter check at ss (Pclm). Attempt 2, the four mirrors at L = 1 um for the same area: the up and
+down paths then differ at mid vtune (-9.6 mV at tt) and the upper tap reads -20 mV at tt. Attempt 3 (the
+fix), a bleed: pmos sources at the pair's drains supply 15 uA of each tail's 30 uA, and the mirrors
+are half as wide at the same current density and finger width. gm is unchanged, since the signal
+still passes through the mirrors at 1:3.25, while the standing current, and with it the error at the
+taps, halves, and the switches drop less. benches/cp.sp (schematic) reads gm 933 / 804 / 1100 uS at
+tt / ss / ff (967 / 812 / 1138 before), and the offset at the upper and lower taps -4.2 / +1.5 mV at
+tt, -7.2 / +4.1 mV at ss and -3.4 / +0.9 mV at ff, alike in both chop states since the bench has no
+mismatch. Over the sample's
+slope at the null (2 A pi/180 with A of 382.0 / 217.8 / 428.0 mV from benches/loop.py params) that is
+-0.31 / +0.11 deg of output at tt, -0.95 / +0.53 deg at ss and -0.23 / +0.06 deg at ff, against
+1.43 deg (5% of the lock range). The frozen leakage is as before (18.2 nA at most, ss, lower tap).
+The sample's peak was fitted on the cells before the bleed, whose input pair is unchanged, and the
+model bench has not been run on the new pump. In a scratch ac run of the pump deck the response at ss
+is as before (-3 dB at 21 MHz, 13.8 deg of lag at 4 MHz). The cost is the large-signal
+range: gm halves at +-0.10 V about the null at tt (+-0.18 V before) and the current limits at about
++-134 uA (+-180 uA before). Mirror widths at the old density with the bleed (40 / 130 um) read -5.2 mV
+at the upper tap at ss but put the ac response's -3 dB point at 16 MHz, so they were not taken.
