@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BEHAVIOURAL := bias,cml_rx,ilfd,spd,order,cp,lpf,qtrim_dac,qdet,cml2cmos,tspc_div32
 
-.PHONY: setup run test unit signoff pending bringup review spd-null lockrange plot plot-tuning model-params clean
+.PHONY: setup run test unit signoff pending bringup review spd-null spd-null-trim lockrange plot plot-tuning model-params clean
 
 # python packages the benches, tests and plots import
 setup:
@@ -75,16 +75,26 @@ NULL_VTF_lo := 0.25
 NULL_VTF_hi := 0.75
 spd-null: build/review/spd_null.$(NULL_CORNER).lo.log build/review/spd_null.$(NULL_CORNER).hi.log
 
+# the same at ss with the quadrature trim at the code that nulls the loop bench's untrimmed error there
+# (build/review/spd_null.ss.trim.lo.log). The loop bench reads 1.60 deg at ss, and the null run's cores
+# lock with b about 0.7 deg late at trim mid, so b is moved earlier. One core's phase moves by
+# 0.5 asin(d/W): W = 57.3 MHz (the model's fit at ss) needs d = -3.20 MHz of a against b, and
+# benches/qtrim.sp at ss (bank 2, as here) reads -0.32 MHz a code above mid, so code 74 (-3.27 MHz)
+NULL_TRIM_CODE_ss := 74
+spd-null-trim: build/review/spd_null.ss.trim.lo.log build/review/spd_null.ss.trim.hi.log
+
 define null_rule
-build/review/spd_null.$(1).$(2).log: benches/spd_null.sp benches/corner.sh $$(wildcard cells/*.spice)
-	@mkdir -p build/review/spd_null.$(1).$(2)
+build/review/spd_null.$(1)$(3).$(2).log: benches/spd_null.sp benches/corner.sh $$(wildcard cells/*.spice)
+	@mkdir -p build/review/spd_null.$(1)$(3).$(2)
 	sh benches/corner.sh $(1) $$< -e 's#\.\./cells/#../../../cells/#' $$(NULL_ARGS_$(1)) \
 		-e 's/vtf=0.5 /vtf=$$(NULL_VTF_$(2)) /' -e 's/^let fcen = .*/let fcen = $$(NULL_FC_$(1)_$(2))/' \
-		> build/review/spd_null.$(1).$(2)/deck.sp
-	cd build/review/spd_null.$(1).$(2) && ngspice -b deck.sp > ../spd_null.$(1).$(2).log 2>&1 || { tail -5 ../spd_null.$(1).$(2).log; exit 1; }
-	@grep -E "^[a-z_0-9]+ = " $$@ | sed "s/^/spd_null $(1) $(2): /"
+		-e 's/ code=64$$$$/ code=$(4)/' > build/review/spd_null.$(1)$(3).$(2)/deck.sp
+	grep -q ' code=$(4)$$$$' build/review/spd_null.$(1)$(3).$(2)/deck.sp
+	cd build/review/spd_null.$(1)$(3).$(2) && ngspice -b deck.sp > ../spd_null.$(1)$(3).$(2).log 2>&1 || { tail -5 ../spd_null.$(1)$(3).$(2).log; exit 1; }
+	@grep -E "^[a-z_0-9]+ = " $$@ | sed "s/^/spd_null $(1)$(3) $(2): /"
 endef
-$(foreach corner,tt ss ff,$(foreach end,lo hi,$(eval $(call null_rule,$(corner),$(end)))))
+$(foreach corner,tt ss ff,$(foreach end,lo hi,$(eval $(call null_rule,$(corner),$(end),,64))))
+$(foreach end,lo hi,$(eval $(call null_rule,ss,$(end),.trim,$(NULL_TRIM_CODE_ss))))
 
 # the model's parameter set at tt that the logic bench closes around (standalone run of the kit's tt)
 model-params: setup

@@ -11,16 +11,18 @@ spd null run: core a's locked phase at the pump's null against the lock range's 
 .include ../cells/order.spice
 .include ../cells/cp.spice
 .include ../cells/cml2cmos.spice
+.include ../cells/qtrim_dac.spice
 
 .param vdd=1.8
 .temp 27
 * forwarded clock: 200 mVppd open circuit, 50 ohm a side, 0.9 V common mode
 .param ain=0.2 vcmin=0.9
-* vtune as a share of the supply, the bank code k3..k0; the first pass is centred on fcen below.
+* vtune as a share of the supply, the bank code k3..k0, the quadrature trim code (64 at mid) on the
+* product's dac; the first pass is centred on fcen below.
 * tmean is the tanks' oscillating mean, 0.81 to 0.83 V at every corner in loop.py's tuning runs; a
 * start at 0.66 V left the tuning slices' coupling caps charging through the run, and the phase's
 * creep then read the upper edge 60 MHz low at tt
-.param vtf=0.5 k0=0 k1=1 k2=1 k3=0 tmean=0.82
+.param vtf=0.5 k0=0 k1=1 k2=1 k3=0 tmean=0.82 code=64
 
 * one core pair with its real tank loads, vtune held, injection on; the pump's current into the held
 * vtune is the null detector, so the gain stage and the pump's offset are in it
@@ -31,13 +33,20 @@ rsp sp ckp 50
 rsn sn ckn 50
 xbias VDD ib_rx ib_cora ib_corb ib_spd ib_ord ib_cp ib_c2ci ib_c2cq vd_rep VDD VSS bias
 vvt vt VSS {vtf*vdd}
-vq vq VSS {vdd/2}
+vt0 trim0 VSS {vdd*(floor(code) - 2*floor(code/2))}
+vt1 trim1 VSS {vdd*(floor(code/2) - 2*floor(code/4))}
+vt2 trim2 VSS {vdd*(floor(code/4) - 2*floor(code/8))}
+vt3 trim3 VSS {vdd*(floor(code/8) - 2*floor(code/16))}
+vt4 trim4 VSS {vdd*(floor(code/16) - 2*floor(code/32))}
+vt5 trim5 VSS {vdd*(floor(code/32) - 2*floor(code/64))}
+vt6 trim6 VSS {vdd*(floor(code/64) - 2*floor(code/128))}
+xdac trim0 trim1 trim2 trim3 trim4 trim5 trim6 vqp vqn VDD VSS qtrim_dac
 vb0 b0 VSS {k0*vdd}
 vb1 b1 VSS {k1*vdd}
 vb2 b2 VSS {k2*vdd}
 vb3 b3 VSS {k3*vdd}
 xrx ckp ckn VDD ib_rx rxp rxn ckok VDD VSS cml_rx
-xilfd rxp rxn VDD vt vq vq b0 b1 b2 b3 ib_cora ib_corb da ga db gb VDD VSS ilfd
+xilfd rxp rxn VDD vt vqp vqn b0 b1 b2 b3 ib_cora ib_corb da ga db gb VDD VSS ilfd
 xla da ga VSS coil_pi
 xlb db gb VSS coil_pi
 xspd rxp rxn da ga db gb ordp ordn ckok ib_spd vsp vsn VDD VSS spd
@@ -77,7 +86,8 @@ x3 VDD VSS da3 ga3 db3 gb3 vsp3 vsn3 ip3 unit fin={fin3}
 
 .save v(da0) v(ga0) v(db0) v(gb0) v(vsp0) v(vsn0) v(ip0) v(da1) v(ga1) v(db1) v(gb1) v(vsp1) v(vsn1) v(ip1)
 .save v(da2) v(ga2) v(db2) v(gb2) v(vsp2) v(vsn2) v(ip2) v(da3) v(ga3) v(db3) v(gb3) v(vsp3) v(vsn3) v(ip3)
-.save v(x0.vt)
+.save v(x0.vt) v(x0.vqp) v(x0.vqn)
+.csparam code_used = {code}
 
 .options method=trap
 .control
@@ -110,6 +120,8 @@ let highin = 0
 let highout = 0
 let fnul = 0
 let vrep = 0
+let vq_p_end = -1
+let vq_n_end = -1
 
 foreach pass 1 2 3
   foreach k 0 1 2 3
@@ -119,6 +131,8 @@ foreach pass 1 2 3
   reset
   tran 5p 40n 0 5p
   let const.vrep = v(x0.vt)[length(v(x0.vt))-1]
+  let const.vq_p_end = v(x0.vqp)[length(v(x0.vqp))-1]
+  let const.vq_n_end = v(x0.vqn)[length(v(x0.vqn))-1]
   foreach k 0 1 2 3
     let fk = 2*offs[$k]
     * core a's rising crossings 8 ns apart at the end of the run, and b's after the last
@@ -349,6 +363,10 @@ let null_offset_deg = wrap(pn - pc)
 let null_offset_ps = null_offset_deg/360/(2*centre)*1e12
 let vtune_v = vrep
 echo "vtune_v = $&vtune_v"
+let trim_code = code_used
+echo "trim_code = $&trim_code"
+echo "vq_p_v = $&vq_p_end"
+echo "vq_n_v = $&vq_n_end"
 echo "lock_low_mhz = $&lock_low_mhz"
 echo "lock_high_mhz = $&lock_high_mhz"
 echo "lock_centre_mhz = $&lock_centre_mhz"
