@@ -69,7 +69,9 @@ xholdnn out out_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435
 xholdnp out out_b VDD VDD sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
 
 * duty dac, unit sinks steered between the two bias points
-* code 1000 puts eight units on each side, and a higher code lengthens out's high time
+* code 1000 sinks seven units from bias_p and nine from bias_n, and a higher code lengthens out's
+* high time. The one-step offset at mid is deliberate: in_p is the core's drain, whose 2f and larger
+* swing against the gate shorten the drain half's high time by about one step
 xdacref dac_gate pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; about 1 uA
 xdacdiode dac_gate dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbit0invn du0_b du0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -103,5 +105,16 @@ xunit3g sink3 dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4.8 ad=0.1218 as
 xunit3h sink3 dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsteer3n bias_n du3 sink3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsteer3p bias_p du3_b sink3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xunitfixed bias_p dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; balances code 1000
+xunitfixed bias_n dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; on bias_n, the drain half's one-step offset
+
+* mid-code return
+* the eight units sunk on each side at mid would drop about 50 mV across the second feedback
+* resistor and pull both outputs' duty down by 1.1% at ss, so each bias point gets back about 2.5
+* times the reference current (9.1 units at ss, 8.5 at tt, 8.2 at ff) from copies of xdacref
+xcmp1 bias_p pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; xdacref's size, about 1 uA
+xcmp2 bias_p pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcmp3 bias_p pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; half a copy, sets ss near 50.2% and tt, ff near 49%
+xcmn1 bias_n pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcmn2 bias_n pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcmn3 bias_n pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends cml2cmos
