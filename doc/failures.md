@@ -650,3 +650,48 @@ ck_ok is low, which gives 62 to 67 ns.
 The amplitude equation took its limiting from M1's fitted cubic, whose a3 came out positive on the
 current-fed core, so the amplitude decayed and div never toggled. Fix: the amplitude grows at M1's
 small-signal rate against the coil's loss and settles at the swing measured on the transistors.
+
+## Buffer duty centring (cml2cmos)
+
+### Untrimmed duty sat 1.2% low at ss, the drain phase 1% below the gate phase (cml2cmos)
+At ss over 8 mismatch samples the least phase read 47.04%, with I and Q near 48.3% and Ib and Qb
+near 49.3%. A nominal run of the buffer bench at ss (schematic) read I 48.29% and Ib 49.52%, and a
+buffer-only deck driven by the tank waves fitted from that run (fundamental to sixth harmonic)
+read the same within 0.07%. That deck separated the two errors.
+
+The common part came from the duty DAC. At code 1000 it sinks eight units (2.1 uA at ss) from each
+bias point, and that current drops 52 mV across the second feedback resistor, which raises both
+slicer outputs' mean and shortens both outputs' high time. With the DAC's reference turned off the
+mean of the four phases was 50.04% at ss.
+
+The split between out and out_b is not the buffer's own. Driven by pure antiphase sines of equal
+swing the two outputs differed by 0.02%, with the swap mux in place. With the drain's 2f (7.5% of
+its fundamental at ss, the gate's 1.9%) removed the split fell from 1.2% to 0.76%, and with only
+the fundamentals left it stayed at 0.74%. The rest comes from the drain and gate swinging 0.242 and
+0.217 V, 155 deg apart, so the PMOS pair, whose tail sits in triode, sees a common-mode swing at f
+and its square law puts 2f on each load. Each slicer is self-biased at its own half's mean, so
+each half's 2f shows as duty. The free-running split at tt (1.2%) is the same size, so the
+injection is a small part of it.
+
+Attempts, on the buffer-only deck (schematic, nominal, both input amplitudes alike):
+
+| change | ss | tt | ff |
+|---|---|---|---|
+| none | 48.3 / 49.5 | 47.9 / 48.9 | 48.1 / 48.7 |
+| fixed unit moved to bias_n | 48.9 / 49.1 | | |
+| two xdacref copies returned to each bias point | 49.4 / 50.5 | | |
+| both of the above | 49.9 / 50.0 | 48.7 / 49.2 | 48.8 / 48.9 |
+| three copies, fixed unit on bias_n | 50.4 / 50.5 | 49.0 / 49.5 | 49.0 / 49.1 |
+| slicer PMOS 9 um, two copies, fixed unit on bias_n | 49.5 / 49.6 | | 48.6 / 48.7 |
+| two and a half copies, fixed unit on bias_n (kept) | 50.2 / 50.2 | 48.8 / 49.4 | 48.9 / 49.0 |
+
+Figures are I / Ib in percent; Q and Qb read within 0.1% of them. Every knob moves ss about twice as
+far as ff, and a trip point change does no better than the returned current across corners, so the
+slicers keep their 3 um / 7.5 um.
+
+Fix: the fixed DAC unit sits on bias_n, so code 1000 sinks seven units from bias_p and nine from
+bias_n, which offsets the drain half by one step. Each bias point gets back 2.5 times the DAC's
+reference current from copies of xdacref (two at 0.42 um / 2 um and one at 4 um length), 9.1 units
+at ss, 8.5 at tt and 8.2 at ff. This leaves ss about 0.2% high and tt and ff about 1% low, where
+the trim still has seven steps each way. The DAC's range is unchanged about the new mid. Over 8
+mismatch samples at ss (signoff sim buffer, schematic) every phase reads 48.96 to 51.38%.
