@@ -677,7 +677,7 @@ Attempts, on the buffer-only deck (schematic, nominal, both input amplitudes ali
 
 | change | ss | tt | ff |
 |---|---|---|---|
-| none | 48.3 / 49.5 | 47.9 / 48.9 | 48.1 / 48.7 |
+| none | 48.4 / 49.6 | 47.9 / 48.9 | 48.1 / 48.8 (bench) |
 | fixed unit moved to bias_n | 48.9 / 49.1 | | |
 | two xdacref copies returned to each bias point | 49.4 / 50.5 | | |
 | both of the above | 49.9 / 50.0 | 48.7 / 49.2 | 48.8 / 48.9 |
@@ -692,6 +692,6 @@ slicers keep their 3 um / 7.5 um.
 Fix: the fixed DAC unit sits on bias_n, so code 1000 sinks seven units from bias_p and nine from
 bias_n, which offsets the drain half by one step. Each bias point gets back 2.5 times the DAC's
 reference current from copies of xdacref (two at 0.42 um / 2 um and one at 4 um length), 9.1 units
-at ss, 8.5 at tt and 8.2 at ff. This leaves ss about 0.2% high and tt and ff about 1% low, where
-the trim still has seven steps each way. The DAC's range is unchanged about the new mid. Over 8
+at ss, 8.5 at tt and 8.2 at ff. This leaves ss about 0.2% high and tt and ff about 1% low. The DAC
+keeps its eight steps down and seven up about the new mid. Over 8
 mismatch samples at ss (signoff sim buffer, schematic) every phase reads 48.96 to 51.38%.
