@@ -70,6 +70,40 @@ sensed otherwise; the quadrature trim detunes it.
 | tspc_div32 | cells/tspc_div32.spice | five TSPC toggle stages on Q |
 | malquad_top | cells/malquad_top.spice | every block with the two coils |
 
+## Pull
+
+The bank search counts core B with injection off, while the cores lock about the middle of their lock
+range, which lies above that frequency. The PULL register aims the search by the difference, in counts
+of 6.25 MHz. At tt, 27 C and 200 mVppd, on the schematic cores with every tank load (detector, order
+latch, buffers), the bias cell and vtune at its preset, bank code 6, the middle is 2015.0 MHz within
+1.8 MHz, and the injection-off frequency is 2003.6 MHz for core B and 2004.7 MHz for core A, read 110
+to 120 ns into a free-running run started at the tanks' mean. The pull the search sees is therefore
++11.4 MHz (+10.3 MHz against core A), and PULL resets to +2 counts (+12.5 MHz). The range is lopsided,
+65 MHz below and 86 MHz above core A's free-running frequency.
+
+The edges come from 40 ns lock trials on the deck of the loop bench's tuning runs (benches/loop.py,
+tuning_deck, injection on), judged by core A's phase drift between 32 and 40 ns as the loop bench
+judges it. These runs were made once at tt and are not part of sign-off.
+
+| trial (tt, 27 C, 200 mVppd) | held | lost |
+|---|---|---|
+| loaded cores, code 6, started at the tanks' mean | 1941, 2082, 2089 MHz | 1934, 1937.5, 2092.5 MHz; 2096, 2106 MHz in 80 ns |
+| tank loads removed, rx loaded as in benches/lockrange.sp | 2076, 2096 MHz | |
+| the same, started from the DC operating point | 2056, 2076 MHz | |
+| the same at code 7 | 2045, 2065 MHz | |
+
+benches/lockrange.sp reads -10.5 MHz on the present cells (code 7, injection-off 1985.1 MHz, edges
+-61.5 and +40.4 MHz). Its cores start from the DC operating point. As the swing grows, the tanks' mean
+falls and the tuning slices' coupling recovers over tens of ns, so the free-running frequency is still
+falling by about 0.1 MHz/ns in the bench's 20 to 35 ns window. A locked core's phase follows that
+drift, most steeply near an edge, so locked probes run 0.3 to 0.4 MHz below half the input and fail the
+bench's 0.3 MHz test. Its probes at +40, +50 and +60 MHz all lock in the waveforms, each still
+settling toward half the input, and its injection-off frequency, read at 20 to 28 ns, is about 3 MHz
+above the settled one. Neither the tank loads nor the bias cell accounts for the difference. Removing
+the loads moves the free-running frequency by 7 MHz and leaves the upper side locked beyond +80 MHz.
+The bias cell feeds the cores and the receiver 49.8 uA against the bench's ideal 50 uA, and moves the
+free-running frequency by 0.5 MHz.
+
 ## Start-up and calibration sequence
 
 The logic (rtl/malquad_logic.sv) runs the following order at cold start; the datasheet gives its registers and timing.

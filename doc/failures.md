@@ -650,3 +650,18 @@ ck_ok is low, which gives 62 to 67 ns.
 The amplitude equation took its limiting from M1's fitted cubic, whose a3 came out positive on the
 current-fed core, so the amplitude decayed and div never toggled. Fix: the amplitude grows at M1's
 small-signal rate against the coil's loss and settles at the swing measured on the transistors.
+
+## Pull offset (rtl/malquad_regs.sv, benches/lockrange.sp)
+
+### The configured pull had the wrong sign (malquad_regs, benches/lockrange.sp)
+PULL reset to -2 counts from benches/lockrange.sp's -14.1 MHz at tt, while the lock trials on the
+loaded cores read the pull positive, so the search aimed about 18 MHz low. The -14.1 MHz row came from
+an earlier core (2020.3 MHz injection-off at code 7, where the present cells read 1985.1 MHz); rerun on
+the present cells the bench reads -10.5 MHz. Its cores start from the DC operating point, and in its 20
+to 35 ns window the free-running frequency is still falling by about 0.1 MHz/ns while the tanks' mean
+settles. Locked probes near the upper edge follow that drift 0.3 to 0.4 MHz below half the input and
+fail its 0.3 MHz test, so the upper edge read +40 MHz where probes to +60 MHz lock. Trials that start
+at the tanks' mean, on the loaded cores with the bias cell at code 6, put the middle 11.4 MHz above core
+B's settled injection-off frequency (doc/design.md). Fix: PULL resets to +2 counts. Open: the
+lock-range bench still starts from the operating point, so its pull column is not the product's and
+must not set the offset until its probes start settled.
