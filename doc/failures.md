@@ -724,3 +724,18 @@ reference current from copies of xdacref (two at 0.42 um / 2 um and one at 4 um 
 at ss, 8.5 at tt and 8.2 at ff. This leaves ss about 0.2% high and tt and ff about 1% low. The DAC
 keeps its eight steps down and seven up about the new mid. Over 8
 mismatch samples at ss (signoff sim buffer, schematic) every phase reads 48.96 to 51.38%.
+
+## Pull offset (rtl/malquad_regs.sv, benches/lockrange.sp)
+
+### The configured pull had the wrong sign (malquad_regs, benches/lockrange.sp)
+PULL reset to -2 counts from benches/lockrange.sp's -14.1 MHz at tt, while the lock trials on the
+loaded cores read the pull positive, so the search aimed about 18 MHz low. The -14.1 MHz row came from
+an earlier core (2020.3 MHz injection-off at code 7, where the present cells read 1985.1 MHz); rerun on
+the present cells the bench reads -10.5 MHz. Its cores start from the DC operating point, and in its 20
+to 35 ns window the free-running frequency is still falling by about 0.1 MHz/ns while the tanks' mean
+settles. Locked probes near the upper edge follow that drift 0.3 to 0.4 MHz below half the input and
+fail its 0.3 MHz test, so the upper edge read +40 MHz where probes to +60 MHz lock. Trials that start
+at the tanks' mean, on the loaded cores with the bias cell at code 6, put the middle 11.4 MHz above core
+B's settled injection-off frequency (doc/design.md). Fix: PULL resets to +2 counts. Open: the
+lock-range bench still starts from the operating point, so its pull column is not the product's and
+must not set the offset until its probes start settled.
