@@ -173,7 +173,8 @@ def test_records_garbled_or_missing_case(tmp_path, text):
 
 def test_emulation_reads_counts():
     table = BOOK["tables"]["tt_bank"]
-    assert emulation_choice(table, 318, None) == 6
+    assert emulation_choice(table, 318, -2) == 6
     assert emulation_choice(table, 318, 2) == 7
+    assert emulation_choice(table, 322, None) == emulation_choice(table, 322, emulation.PULL_COUNTS) == 6
     assert emulation_choice(table, 318, -8) == 5
     assert emulation_choice(table, 280, None) == "fail"

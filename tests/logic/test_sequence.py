@@ -5,11 +5,8 @@ from cocotb.triggers import RisingEdge, Timer
 
 from harness import (CAUSE_BAD_WRITE, CAUSE_NO_INPUT, CAUSE_RANGE, CAUSE_TRIM_END, CAUSE_WINDOW, CODES,
                      CONFIG, DECIDE, FLIPPED_BIT, LOCK_BIT, PULL, S_COUNT, S_DUTY_I, S_FAIL, S_INJECT,
-                     S_LOCKED, S_ORDER, S_STEP, S_TAP_HIGH, STATUS, TARGET, Bench, DeadDivider, Plant,
-                     bank_shifted, counts, get_ns, i_leads_q, load_params, target_counts)
-
-# the PULL register's reset value in counts, the pull of the loaded cores at tt
-PULL_RESET = 2
+                     PULL_RESET, S_LOCKED, S_ORDER, S_STEP, S_TAP_HIGH, STATUS, TARGET, Bench, DeadDivider,
+                     Plant, bank_shifted, counts, get_ns, i_leads_q, load_params, target_counts)
 
 CAUSES = {"range": CAUSE_RANGE, "no input": CAUSE_NO_INPUT, "trim end": CAUSE_TRIM_END, "window": CAUSE_WINDOW}
 

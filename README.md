@@ -119,7 +119,7 @@ with its reason; `make test` prints that list.
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block; malquad_top.spice joins them with the coils |
-| benches/ | ngspice decks of the block benches; loop.py (the model and loop command benches), fits.py (the model's block runs and fits), waves.py (measurements), logic.py (the logic bench), lockrange.py |
+| benches/ | ngspice decks of the block benches; loop.py (the model and loop command benches) with its stages beside it (corner.py, ngspice.py, tuning.py, modelfit.py, locktrials.py, loopdeck.py, agreement.py, modelrows.py), fits.py (the model's fits), waves.py (measurements, raw files through spicelib), logic.py (the logic bench), lockrange.py |
 | model/ | the edge-by-edge model: averaged equations (core.py), the plant the logic sees (plant.py), the tracking response (response.py), its parameter sets (params.py) |
 | rtl/ | the logic in SystemVerilog: sequencer, search, counter, trims, order, registers |
 | signoff/ | malquad.toml (benches and cells), the locked malquad.limits.toml, and pending |
