@@ -152,11 +152,12 @@ def print_lock_range(lock, tune, params):
     print(f"lock_high_ghz = {lock['high_hz'] / 1e9:.5f}")
     print(f"lock_range_mhz = {lock['half_range_hz'] / 1e6:.2f}")
     print(f"lock_bracket_mhz = {lock['bracket_hz'] / 1e6:.2f}")
-    pull = lock["middle_hz"] - tune["f_a"]
-    print(f"pull_measured_mhz = {pull / 1e6:.2f}")
-    # positive where the search's aim, set by the configured offset, lies above the free-running
-    # frequency that puts the lock range's middle on the target
-    print(f"aim_error_mhz = {(pull - PULL_OFFSET_HZ) / 1e6:.2f}")
+    print(f"pull_measured_mhz = {(lock['middle_hz'] - tune['f_a']) / 1e6:.2f}")
+    # the search counts core b: positive where its aim, set by the configured offset, lies above the
+    # free-running frequency of core b that puts the lock range's middle on the target
+    pull_counted = lock["middle_hz"] - tune["f_b"]
+    print(f"pull_counted_mhz = {pull_counted / 1e6:.2f}")
+    print(f"aim_error_mhz = {(pull_counted - PULL_OFFSET_HZ) / 1e6:.2f}")
     print(f"lock_trials = {len(lock['points'])}")
     print(f"lock_cpu_min = {lock['cpu_s'] / 60:.2f}")
     if params is not None:

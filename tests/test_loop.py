@@ -532,3 +532,14 @@ def test_ngspice_runs_counts_by_command_name(tmp_path):
     (tmp_path / "self").mkdir()
     (tmp_path / "14").mkdir()
     assert ngspice.ngspice_runs(tmp_path) == 2
+
+
+def test_print_lock_range_aim_error_against_core_b(capsys):
+    lock = {"low_hz": 1.935e9, "high_hz": 2.083e9, "middle_hz": 2.009e9, "half_range_hz": 74e6,
+            "bracket_hz": 8e6, "points": {1: 0, 2: 0}, "cpu_s": 60.0}
+    tune = {"f_a": 2.0055e9, "f_b": 2.0035e9}
+    locktrials.print_lock_range(lock, tune, {"lock_range_hz": 77.8e6})
+    out = capsys.readouterr().out
+    assert "pull_measured_mhz = 3.50\n" in out and "pull_counted_mhz = 5.50\n" in out
+    assert f"aim_error_mhz = {5.5 - tuning.PULL_OFFSET_HZ / 1e6:.2f}\n" in out
+    assert "model_over_transistor_lock_range = 1.0514\n" in out
