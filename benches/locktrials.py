@@ -20,7 +20,7 @@ LOCK_FINE = 3e6
 LOCK_PASSES = 5
 # the model's fit has read the one-sided range 5 to 12% wider than the trials at every corner, so the
 # first pair across each edge is centred a little inside the prediction
-LOCK_AIM = 0.95
+LOCK_AIM = 0.92
 # without the model, the first pass stands about the middle that the configured offset predicts
 LOCK_STEP = 40e6
 
@@ -75,17 +75,32 @@ def first_lock_trials(f_free, predicted=None):
     return [middle + side * (LOCK_AIM * half + k * LOCK_BRACKET / 2) for side in (-1, 1) for k in (-1, 1)]
 
 
-def next_lock_trials(edges, step=LOCK_BRACKET, bracket=LOCK_BRACKET):
-    """one trial an edge for the next pass: a step further out where no trial beyond the edge has
-    lost lock, the middle of a bracket wider than bracket otherwise"""
-    trials = []
-    for inside, outside, sign in (("low_in", "low_out", -1), ("high_in", "high_out", 1)):
-        f_in, f_out = edges[inside], edges[outside]
-        if f_out is None:
-            trials.append(f_in + sign * step)
-        elif abs(f_out - f_in) > bracket + 1.0:
-            trials.append(0.5 * (f_in + f_out))
-    return trials
+def side_trial(points, middle, sign, step=LOCK_BRACKET, bracket=LOCK_BRACKET):
+    """the next trial for the edge on one side of the predicted middle (sign -1 below, +1 above), or
+    None where that edge is bracketed to bracket: a step out from the outermost trial that held where
+    none beyond it has lost lock, the middle of a wider bracket, or a step in from the innermost trial
+    that lost where none on this side has held"""
+    def out(f):
+        return (f - middle) * sign
+    held = [f for f, (ok, _) in points.items() if ok and out(f) >= 0]
+    lost = [f for f, (ok, _) in points.items() if not ok and out(f) > 0]
+    if held:
+        edge = max(held, key=out)
+        beyond = [f for f in lost if out(f) > out(edge)]
+        if not beyond:
+            return edge + sign * step
+        nearest = min(beyond, key=out)
+        return 0.5 * (edge + nearest) if abs(nearest - edge) > bracket + 1.0 else None
+    if not lost:
+        raise BenchError("no lock trial on one side of the predicted middle")
+    inner = min(lost, key=out)
+    return inner - sign * step if out(inner) > step else middle
+
+
+def next_lock_trials(points, middle, step=LOCK_BRACKET, bracket=LOCK_BRACKET):
+    """one trial an edge for the next pass, from side_trial, without repeating a trial"""
+    trials = [side_trial(points, middle, sign, step, bracket) for sign in (-1, 1)]
+    return list(dict.fromkeys(f for f in trials if f is not None and f not in points))
 
 
 def lock_range(setup, tune, predicted=None, fine=True):
@@ -95,9 +110,10 @@ def lock_range(setup, tune, predicted=None, fine=True):
     halved down to LOCK_FINE, so the preset's detuning can be told from zero"""
     points = {}
     aim = setup.spec["f_in"] / 2
+    middle = tune["f_a"] + (PULL_OFFSET_HZ if predicted is None else predicted[0])
     trials = first_lock_trials(tune["f_a"], predicted)
+    bracket = LOCK_BRACKET
     cpu = 0.0
-    edges = None
     for _ in range(LOCK_PASSES):
         decks = []
         for f_out in trials:
@@ -114,24 +130,18 @@ def lock_range(setup, tune, predicted=None, fine=True):
             across = waves.vector(data, "v(d_a)") - waves.vector(data, "v(g_a)")
             phases = lock_phases(t, across, f_out, LOCK_READS)
             points[f_out] = (holds_lock(phases), phases[-1])
-        if not any(ok for ok, _ in points.values()):
-            # every trial fell outside lock: the range is narrower than predicted on both sides,
-            # so the middle is tried before the edges are looked for again
-            centre = tune["f_a"] + (PULL_OFFSET_HZ if predicted is None else predicted[0])
-            if centre in points:
-                lock_edges(points)
-            trials = [centre]
-            continue
-        edges = lock_edges(points)
-        trials = next_lock_trials(edges)
+        trials = next_lock_trials(points, middle, bracket=bracket)
         if not trials:
-            middle, error = lock_middle(edges)
-            if not fine or abs(middle - aim) > error or 2 * error <= LOCK_FINE:
+            found, error = lock_middle(lock_edges(points))
+            if not fine or abs(found - aim) > error or 2 * error <= LOCK_FINE:
                 break
-            trials = next_lock_trials(edges, bracket=LOCK_FINE)
-    if edges is None or next_lock_trials(edges):
-        raise BenchError(f"the lock range's edges were not bracketed to {LOCK_BRACKET / 1e6:.0f} MHz in "
-                         f"{LOCK_PASSES} passes: {edges}")
+            bracket = LOCK_FINE
+            trials = next_lock_trials(points, middle, bracket=bracket)
+    if trials:
+        raise BenchError(f"the lock range's edges were not bracketed to {bracket / 1e6:.0f} MHz in "
+                         f"{LOCK_PASSES} passes: " + ", ".join(f"{f / 1e6:.1f} {'held' if ok else 'lost'}"
+                                                         for f, (ok, _) in sorted(points.items())))
+    edges = lock_edges(points)
     low = 0.5 * (edges["low_in"] + edges["low_out"])
     high = 0.5 * (edges["high_in"] + edges["high_out"])
     middle, error = lock_middle(edges)

@@ -102,14 +102,22 @@ def loop_bench(setup, tune):
             print(f"model: not fitted: {error}")
             params, fitted = None, {}
         predicted = None if params is None else (params["pull_hz"], params["lock_range_hz"])
-        lock = lock_range(setup, tune, predicted)
+        try:
+            lock = lock_range(setup, tune, predicted)
+        except ERRORS as error:
+            # without the lock range tune_sign cannot be read; the deck's other figures stand
+            print(f"lock range: not read: {error}")
+            lock = None
         leads, swap, data, cpu = deck_run.result()
     print_figures(fitted)
-    print_lock_range(lock, tune, params)
+    if lock is not None:
+        print_lock_range(lock, tune, params)
     print(f"order_read = {int(leads)}")
     print(f"swap_q = {swap}")
     figures = measure_loop(data, s["vdd"], s["f_in"])
     try:
+        if lock is None:
+            raise BenchError("the lock range was not read")
         figures.update(tune_sign(setup, tune, lock, params, data))
     except BenchError as error:
         print(f"tune_sign: not read: {error}")

@@ -407,20 +407,37 @@ def test_lock_phases_read_the_tank_against_the_input():
     assert locktrials.holds_lock([179.8, -179.9, 179.9])
 
 
-def test_lock_edges_and_next_trials():
+def test_lock_edges():
     points = {1.95e9: (False, 0.0), 1.97e9: (True, 0.0), 2.01e9: (True, 0.0), 2.05e9: (True, 0.0)}
     edges = locktrials.lock_edges(points)
     assert edges == {"low_in": 1.97e9, "low_out": 1.95e9, "high_in": 2.05e9, "high_out": None}
-    trials = locktrials.next_lock_trials(edges, step=8e6, bracket=14e6)
-    # the low bracket halved, the high edge looked for a step further out
-    assert trials == pytest.approx([1.96e9, 2.058e9])
     # the same points given in the other order
     assert locktrials.lock_edges(dict(reversed(list(points.items())))) == edges
+
+
+def test_next_trials_halve_a_bracket_and_step_out():
+    points = {1.95e9: (False, 0.0), 1.97e9: (True, 0.0), 2.01e9: (True, 0.0), 2.05e9: (True, 0.0)}
+    trials = locktrials.next_lock_trials(points, 2.0e9, step=8e6, bracket=14e6)
+    # the low bracket of 20 MHz halved, the high edge looked for a step further out
+    assert trials == pytest.approx([1.96e9, 2.058e9])
     narrow = {1.96e9: (False, 0.0), 1.97e9: (True, 0.0), 2.01e9: (True, 0.0), 2.02e9: (False, 0.0)}
-    assert locktrials.next_lock_trials(locktrials.lock_edges(narrow), step=8e6, bracket=14e6) == []
-    # a low edge with no trial beyond it looks further down
-    assert locktrials.next_lock_trials({"low_in": 1.97e9, "low_out": None, "high_in": 2.01e9,
-                                        "high_out": 2.015e9}, step=8e6) == pytest.approx([1.962e9])
+    assert locktrials.next_lock_trials(narrow, 2.0e9, step=8e6, bracket=14e6) == []
+
+
+def test_next_trials_step_in_where_a_side_only_lost():
+    # the pairs across both predicted edges all lost: each edge is looked for a step inside its pair
+    points = {1.87e9: (False, 0.0), 1.878e9: (False, 0.0), 2.078e9: (False, 0.0), 2.086e9: (False, 0.0)}
+    assert locktrials.next_lock_trials(points, 1.978e9, step=8e6) == pytest.approx([1.886e9, 2.07e9])
+    # one side held, the other only lost
+    points = {1.87e9: (False, 0.0), 1.878e9: (True, 0.0), 2.078e9: (False, 0.0), 2.086e9: (False, 0.0)}
+    assert locktrials.next_lock_trials(points, 1.978e9, step=8e6) == pytest.approx([2.07e9])
+    # a lost trial within a step of the middle sends the next trial to the middle itself
+    assert locktrials.side_trial({1.982e9: (False, 0.0)}, 1.978e9, 1, step=8e6) == pytest.approx(1.978e9)
+
+
+def test_next_trials_fail_without_a_trial_on_a_side():
+    with pytest.raises(corner.BenchError):
+        locktrials.side_trial({1.9e9: (True, 0.0)}, 2.0e9, 1)
 
 
 def test_lock_edges_fail_without_lock_or_with_a_gap():
