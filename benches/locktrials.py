@@ -17,7 +17,7 @@ LOCK_SPAN = 2e-9
 LOCK_DRIFT_DEG = 1.0
 LOCK_BRACKET = 8e6
 LOCK_FINE = 3e6
-LOCK_PASSES = 5
+LOCK_PASSES = 6
 # the model's fit has read the one-sided range 5 to 12% wider than the trials at every corner, so the
 # first pair across each edge is centred a little inside the prediction
 LOCK_AIM = 0.92
@@ -84,6 +84,9 @@ def side_trial(points, middle, sign, step=LOCK_BRACKET, bracket=LOCK_BRACKET):
         return (f - middle) * sign
     held = [f for f, (ok, _) in points.items() if ok and out(f) >= 0]
     lost = [f for f, (ok, _) in points.items() if not ok and out(f) > 0]
+    # the step doubles with the span already tried on this side, so a far edge costs few passes
+    tried = [out(f) for f in held + lost]
+    step = max(step, max(tried) - min(tried)) if tried else step
     if held:
         edge = max(held, key=out)
         beyond = [f for f in lost if out(f) > out(edge)]

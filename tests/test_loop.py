@@ -418,8 +418,8 @@ def test_lock_edges():
 def test_next_trials_halve_a_bracket_and_step_out():
     points = {1.95e9: (False, 0.0), 1.97e9: (True, 0.0), 2.01e9: (True, 0.0), 2.05e9: (True, 0.0)}
     trials = locktrials.next_lock_trials(points, 2.0e9, step=8e6, bracket=14e6)
-    # the low bracket of 20 MHz halved, the high edge looked for a step further out
-    assert trials == pytest.approx([1.96e9, 2.058e9])
+    # the low bracket of 20 MHz halved; above, the held trials span 40 MHz, so the step out is 40
+    assert trials == pytest.approx([1.96e9, 2.09e9])
     narrow = {1.96e9: (False, 0.0), 1.97e9: (True, 0.0), 2.01e9: (True, 0.0), 2.02e9: (False, 0.0)}
     assert locktrials.next_lock_trials(narrow, 2.0e9, step=8e6, bracket=14e6) == []
 
@@ -431,6 +431,9 @@ def test_next_trials_step_in_where_a_side_only_lost():
     # one side held, the other only lost
     points = {1.87e9: (False, 0.0), 1.878e9: (True, 0.0), 2.078e9: (False, 0.0), 2.086e9: (False, 0.0)}
     assert locktrials.next_lock_trials(points, 1.978e9, step=8e6) == pytest.approx([2.07e9])
+    # three lost trials spanning 16 MHz step in by 16
+    points = {1.87e9: (False, 0.0), 1.878e9: (False, 0.0), 1.886e9: (False, 0.0), 2.0e9: (True, 0.0)}
+    assert locktrials.side_trial(points, 1.978e9, -1, step=8e6) == pytest.approx(1.902e9)
     # a lost trial within a step of the middle sends the next trial to the middle itself
     assert locktrials.side_trial({1.982e9: (False, 0.0)}, 1.978e9, 1, step=8e6) == pytest.approx(1.978e9)
 

@@ -181,7 +181,7 @@ value; an illegal write changes nothing and sets STATUS bit 11.
 | 0x00 | CTRL | 0 enable (0) | starts the calibration; low turns Malquad off and keeps the codes |
 | | | 1 recal (0) | write 1 to calibrate again from the start; reads 0 |
 | 0x04 | TARGET | 9:0 (320) | div counts in 512 REFCLK cycles, 160 a GHz of output; legal 280 to 352 |
-| 0x08 | PULL | 7:0 signed (-2) | counts that the search aims below the target, the injection's pull at tt; legal -32 to 31 |
+| 0x08 | PULL | 7:0 signed (+2) | counts that the search aims below the target, the injection's pull on the loaded cores at tt; legal -32 to 31 |
 | 0x0C | WAIT | 9:0 (100) | REFCLK cycles before the search; 0 reserved |
 | | | 19:10 (150) | cycles of tracking before the window check; 0 reserved |
 | | | 27:20 (20) | cycles after injection on or a window step before the order is read |
