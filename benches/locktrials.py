@@ -17,7 +17,7 @@ LOCK_SPAN = 2e-9
 LOCK_DRIFT_DEG = 1.0
 LOCK_BRACKET = 8e6
 LOCK_FINE = 3e6
-LOCK_PASSES = 6
+LOCK_PASSES = 8
 # the model's fit has read the one-sided range 5 to 12% wider than the trials at every corner, so the
 # first pair across each edge is centred a little inside the prediction
 LOCK_AIM = 0.92
