@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work (R1 to R13, with the second reading's cases S1 to S4);
-findings made while building the first cut are R14 to R20, and the review of that change gave C1
-to C8. Each row gives the failing case, its severity, the fix, the test or run that covers it and
+findings made while building the first cut are R14 to R20, the review of that change gave C1
+to C8, and the review of the tracking loop gave D1 to D6. Each row gives the failing case, its severity, the fix, the test or run that covers it and
 its status. A run named benches/X.sp is a plain deck (make review); the core, buffer, loop and
 model benches run in `signoff run signoff/malquad.toml`. Figures are from the schematic unless a
 row says model. Items not built or not met are also in signoff/pending.
@@ -29,7 +29,7 @@ row says model. Items not built or not met are also in signoff/pending.
      - serious
      - clock the hold from a CML slicer on the tanks; rx through a matched replica stage
      - benches/spd.sp (phase offset at tt, ss, ff); benches/spd_null.sp, make spd-null (closed through the pump)
-     - open: the hold is steered at CML level (R19); with 10 fF more on the replica's outputs than the slicer's the model's fit puts the lock point -3.4 deg of output (-4.7 ps of input) from the middle at tt, +1.2 at ss and +0.3 at ff (model bench, signoff sim); make spd-null, closed through the pump, read -0.37 / -0.31 ps at tt and -12.0 / -13.5 ps at ss on the cells before that load and has not been run since (spd_null, open)
+     - open: the hold is steered at CML level (R19); with 10 fF more on the replica's outputs than the slicer's the model's fit puts the lock point -3.4 deg of output (-4.7 ps of input) from the middle at tt, +1.2 at ss and +0.3 at ff (model bench, signoff sim); make spd-null, closed through the pump, on the present cells reads -1.87 / -1.17 ps at ss (vtune at a quarter / three quarters of the supply, trim at mid) and +2.91 / -0.65 ps at ss with the trim at code 74; tt and ff are not run on the present cells (spd_null, open)
    * - R3
      - a 4-trial search leaves a step plus a count on one side, more than the varactor span and the lock range at ss
      - serious
@@ -58,8 +58,8 @@ row says model. Items not built or not met are also in signoff/pending.
      - a cubic fitted at a quiescent bias is another circuit; lock range and gains come out tens of percent off
      - serious
      - fit at the oscillating operating point; the measured injected current; agreement windows defined
-     - model bench prints its lock range beside the transistor figure; loop bench agree_phase and agree_freq
-     - built: the model bench and the loop bench measure the lock range on the loaded cores at the preset (lock trials) and print it beside the model's before any step: 73.8 / 46.9 / 97.9 MHz against 77.8 / 50.9 / 109.5 MHz at tt / ss / ff (model bench, signoff sim); agree_phase met (12.8%, 8.1%, 9.1%), agree_freq missed (25.2%, 30.9%, 23.5%), both recomputed on the loop runs' waveforms with the model's filter started at vtune's slope (agree_freq, open)
+     - loop bench prints the transistor lock range beside the model's, with their ratio; loop bench agree_phase and agree_freq
+     - built: the loop bench measures the lock range on the loaded cores at the preset (lock trials from the model's predicted edges) and prints it beside the model's before any step; at tt 73.9 MHz against the model's 77.8 MHz, ratio 1.053 (signoff sim loop, 4 trials). Earlier runs, with the model bench trialling too: 73.8 / 46.9 / 97.9 MHz against 77.8 / 50.9 / 109.5 MHz at tt / ss / ff (model bench, signoff sim); agree_phase met (12.8%, 8.1%, 9.1%), agree_freq missed (25.2%, 30.9%, 23.5%), both recomputed on the loop runs' waveforms with the model's filter started at vtune's slope (agree_freq, open)
    * - R8
      - the pump keeps pumping through a clock gap, and restart waits as long again: relock 85 to 150 ns
      - serious
@@ -112,14 +112,14 @@ row says model. Items not built or not met are also in signoff/pending.
      - core B locks ahead of or behind A at random, and the summing slicer's sign must follow
      - serious
      - B's sign from the order latch; swap_q for the outputs
-     - loop bench (probe run reads the order latch); benches/order.sp
-     - built; both lock states met in loop runs at tt and ff
+     - loop bench (the logic's order read at 14 ns inside the 90 ns deck sets swap_q); benches/order.sp
+     - built; both lock states met in loop runs at tt and ff; the order read inside the deck read core A ahead at tt and ff (signoff sim loop)
    * - R17
      - with the switch's gate at VSS when injection is off, the lock range's middle sat 15 to 92 MHz above what the search counts
      - serious
      - the gate keeps its DC bias with injection off; a configured pull offset aims the search; the window step catches the rest
      - core bench and benches/lockrange.sp print the pull at each corner; the loop bench picks its codes by the product's rule
-     - built: with injection off a series switch opens the drive path (0.2% of the drive gets through) and the gate keeps its bias; make lockrange prints the pull at every corner, temperature end and amplitude end, -47.8 to +3.3 MHz over the points run (doc/datasheet.md); the logic's configured offset is -2 counts (-12.5 MHz) against the tt value of -14.1 MHz, and the loop bench picks its codes by the logic's rule with it. The lock trials on the loaded cores read the pull +6.0 MHz at tt (pull_offset, open)
+     - built: with injection off a series switch opens the drive path (0.2% of the drive gets through) and the gate keeps its bias; the pull is measured on the loaded cores against core B's settled injection-off frequency, +11.4 MHz at tt, and PULL resets to +2 counts (D1); make lockrange's pull column (-47.8 to +3.3 MHz, doc/datasheet.md) reads low because its lock test rejects probes that are still settling, and does not set the offset. The loop bench picks its codes by the logic's rule and prints the search's aim error at each corner
    * - R18
      - a gate bias from a fraction of VDD does not track the switch: 25 MHz at ss 125 C against 30
      - serious
@@ -131,7 +131,7 @@ row says model. Items not built or not met are also in signoff/pending.
      - serious
      - steer the hold at CML level
      - benches/spd.sp; make spd-null at every corner
-     - built: the hold is steered at CML level; make spd-null at tt read -0.37 ps at vtune 0.45 V and -0.31 ps at 1.35 V on the cells before the replica's added load; not run since, nor at ff (spd_null, open)
+     - built: the hold is steered at CML level; make spd-null on the present cells reads -1.87 / -1.17 ps at ss; tt and ff not run on the present cells (spd_null, open)
    * - R20
      - the hold could not follow 4 GHz; the held sample was 3.5 to 29 mV of a 106 to 130 mVppd swing
      - serious
@@ -167,7 +167,7 @@ row says model. Items not built or not met are also in signoff/pending.
      - serious
      - a gain of about 5 after the hold; the pump's offset chopped or auto-zeroed
      - make spd-null closed through the pump at both vtune ends
-     - built: a gain stage of about 5 after the hold (4.9 / 4.4 / 5.3 at tt / ss / ff) and a chopped pump; the residual at the pump's input is -2.0 mV at tt mid-range and -21.7 mV at the ss upper tap, about 11% of the lock range (benches/cp.sp, 1:3.25; pump_offset_ss, open)
+     - built: a gain stage of about 5 after the hold (4.9 / 4.4 / 5.3 at tt / ss / ff) and a chopped pump; with the output mirrors' bleed (D2) the residual at the taps is -0.95 / +0.53 deg of output at ss and within 0.31 deg at tt and ff, against 1.43 deg (benches/cp.sp); the null closed through the pump reads -1.87 / -1.17 ps at ss (make spd-null, D3); tt and ff not run (spd_null)
    * - C2
      - the tracking bandwidth is a tenth of the row: about 0.03 MHz in the loop
      - serious
@@ -197,7 +197,7 @@ row says model. Items not built or not met are also in signoff/pending.
      - lesser
      - the null measured with the trim at mid and after it; both cores' spend counted
      - make spd-null with the trim at mid and trimmed
-     - open: the trimmed-code null is not run (spd_null)
+     - open: at ss the trimmed code (74) reads +2.91 / -0.65 ps against -1.87 / -1.17 ps at mid (make spd-null-trim, make spd-null); tt and ff not run (spd_null)
    * - C7
      - the trim's span (+-3.1 deg at tt) is smaller than the error it trims (3.6 deg)
      - serious
@@ -210,3 +210,40 @@ row says model. Items not built or not met are also in signoff/pending.
      - count the end code where the last bracket touches it
      - logic bench known-answer counts at both bank ends
      - met: search_counts_bank_end and search_keeps_nearer_code pass (logic bench); the planted farther-code fault makes them fail
+   * - D1
+     - the search's configured offset (-2 counts) came from benches/lockrange.sp's unloaded core at tt (-14.1 MHz), while lock trials on the loaded cores read the pull +6.0 / +5.8 / +15.7 MHz at tt / ss / ff, so the search aimed about 18 MHz low
+     - serious
+     - the pull measured on the cores as the product loads them, against core B's settled injection-off frequency (the core the search counts): +11.4 MHz at tt; PULL resets to +2 counts. lockrange.sp's negative reading comes from its lock test, which rejects probes that are locked but still settling, and from an injection-off reading taken before the tanks settle (doc/design.md, Pull)
+     - the loop bench prints pull_counted_mhz and aim_error_mhz at each corner; the logic bench and tests/test_search_choice.py on the reset value
+     - AIM_D1
+   * - D2
+     - the pump's offset at the upper tap read -21.7 mV at its input at ss, 3.2 deg of output and 11% of the lock range against 5%; chopping does not reach the output mirrors, which leave saturation at the taps
+     - serious
+     - a bleed supplies half of each tail's current at the pair's drains, so the output mirrors carry half the standing current at half the width and the same gm
+     - benches/cp.sp at tt, ss and ff (offset in degrees of output at both taps, each chop state)
+     - met: -0.31 / +0.11 deg at tt, -0.95 / +0.53 deg at ss and -0.23 / +0.06 deg at ff (upper / lower tap) against 1.43 deg; gm 933 / 804 / 1100 uS, within 3.5% of before (benches/cp.sp, schematic)
+   * - D3
+     - make spd-null, the null closed through the pump, had not run on the cells with the replica's added load
+     - serious
+     - run at every corner, both ends of vtune, the trim at mid and at a trimmed code
+     - make spd-null NULL_CORNER=tt|ss|ff and make spd-null-trim (benches/spd_null.sp through the product's trim DAC)
+     - open: at ss, -1.87 / -1.17 ps with the trim at mid (code 64) and +2.91 / -0.65 ps at code 74, the code that nulls ss's untrimmed error (vtune at a quarter / three quarters of the supply; edges bracketed to 12.5 MHz, so each centre carries up to about 4 ps), all within +-8 ps; tt and ff not run on the present cells (spd_null)
+   * - D4
+     - the untrimmed duty at ss over 8 samples read 47.04 to 50.52%, the least sample 0.04% inside the bar and the middle about 1.2% low
+     - serious
+     - the duty DAC's mid-code current is returned to each self-biased slicer's bias point, and a fixed unit sits on the drain half's side; the input pair and its loads, which load the tanks, are unchanged
+     - buffer bench at ss over 8 samples (duty_low, duty_high)
+     - met: every phase of every sample 48.96 to 51.38% (`signoff sim ... buffer --corner ss`, seed 1); at tt and ff one nominal run each reads 48.8 to 49.4% injected and free-running. The 1% split between the drain and gate halves comes from the tank, whose drain and gate swing 0.242 and 0.217 V 155 deg apart
+   * - D5
+     - the sign-off ran 97 minutes in CI and 109 on a clean clone of 8 cores against the 45 asked: lock trials in two benches at 17 to 62 CPU minutes a corner, the circuit fault's three model runs with their trials, batches of four per bench on a loaded machine
+     - serious
+     - lock trials in the loop bench only, from the model's predicted edges; the model bench runs none, so the circuit fault stays on track_bw; batches start runs only on free cores; the search's next codes run ahead only on free cores; the order read inside the 90 ns deck in place of a probe run; the deck at a higher priority
+     - README's run-time table from a whole run of .ci/run on a clean clone with an empty HOME
+     - RUN_D5
+   * - D6
+     - relock read 62 ns at tt, ss and ff, so a fixed part of the sequence and not the cores set it, and the 40 ns stretch had no aim
+     - lesser
+     - the lock run times each case's pull-in, order read and swap, and the model bench prints the worst relock of the cases that flipped no core, one and both, with the part that sets it
+     - model bench (relock_flip_none_ns, relock_flip_one_ns, relock_flip_both_ns and their parts)
+     - RELOCK_D6
+

@@ -115,8 +115,7 @@ beyond it that did not, and the bench narrows that bracket to 2 MHz or less (the
 failing a row where it cannot. A probe holds lock when every core it drives is within 0.3 MHz of
 half the input frequency in two windows from 20 to 35 ns, so a probe just inside an edge that has not
 settled by 20 ns reads unlocked, and an edge can read up to about a bracket inside its true place.
-The pull is the lock range's middle less the injection-off frequency. The tt row at 27 C sets the
-logic's configured pull offset.
+The pull is the lock range's middle less the injection-off frequency.
 
 The rows are from the inj_gm with its replica at about 15 uA at tt and a 72 um switch. The points
 ran in six batches of the same script, deck and cells, at most two decks at a time, 10 to 18 CPU
@@ -141,9 +140,12 @@ The least one-sided range is 34.8 MHz (ss, 125 C, 0.2 Vppd), which meets the 30 
 is 63.4 MHz (ff, 125 C, 0.6 Vppd), so the spread is 1.82:1, which meets the 2:1 on the points run.
 Two points were not run: tt -40 C and tt 27 C at 0.6 Vppd.
 
-The pull runs from -47.8 to +3.3 MHz. At tt 27 C and 0.2 Vppd it is -14.1 MHz, or -2.25
-counts of 6.25 MHz, so the configured offset of -2 counts (-12.5 MHz) stays the nearest whole count
-and leaves 1.6 MHz, inside half a count.
+The pull column reads low and does not set the configured offset. This bench's cores start from
+the DC operating point, so their free-running frequency is still falling in its window, and a probe
+that has locked but is still settling fails its 0.3 MHz test, most often near an edge. Rerun on the
+present cells at tt, 27 C and 0.2 Vppd it reads -10.5 MHz, where 40 ns lock trials on the loaded
+cores started at the tanks' mean put the lock range's middle 11.4 MHz above core B's settled
+injection-off frequency (doc/design.md, Pull). PULL therefore resets to +2 counts (+12.5 MHz).
 
 The first cut (replica at 29 uA, 60 um switch), rerun with the same bench at the two points that
 set its spread, read 34.8 MHz at ss 125 C 0.2 Vppd (-30.0 / +39.6 MHz) and 79.0 MHz at ff 125 C

@@ -739,3 +739,33 @@ at the tanks' mean, on the loaded cores with the bias cell at code 6, put the mi
 B's settled injection-off frequency (doc/design.md). Fix: PULL resets to +2 counts. Open: the
 lock-range bench still starts from the operating point, so its pull column is not the product's and
 must not set the offset until its probes start settled.
+
+## Sign-off run time and the loop bench's trials (benches/loop.py and its stages)
+
+### The bench's search chose unlike the logic's (benches/tuning.py)
+The emulation of the bank search measured midpoints of the remaining range and broke a tie toward the
+lower code, and it failed an aim one count beyond a bank end. On the same tables of counts the logic
+(rtl/malquad_logic.sv) counts code 8, then steps of 4, 2 and 1, keeps the slower code on a tie and
+fails only two counts beyond an end, so 4 of 18 cases of tests/test_search_choice.py chose another
+code or failed where the logic did not, and the codes counted differed on the high side. Fix: the
+emulation follows the logic on counts of core B (the core the logic counts), and the test compares
+both the code kept and the codes counted in every case.
+
+### The first pass of lock trials missed both edges at ff (benches/locktrials.py)
+With the first pair across each edge at 0.95 of the model's range, all four trials at ff lost lock,
+and the bench went on by splitting the whole range from its middle, which needs more than its passes.
+A second try (0.92, a step in or out of 8 MHz an edge) found ff's lower edge in three passes, while
+its upper edge lay more than 10 MHz beyond the model's, so the fixed step needed several passes more.
+Fix: each edge is looked for on its own side of the predicted middle, the step doubles with the span
+already tried on that side, and the bench allows eight passes. A lock range that still cannot be read
+leaves tune_sign out and the deck's other figures standing.
+
+### The whole sign-off ran 97 to 109 minutes (loop_runtime, attempts 1 to 3)
+The lock trials took 17 to 62 CPU minutes a corner in both the model and the loop bench, the circuit
+fault reran the model bench with its trials at three corners, and each bench started up to four
+ngspice runs while signoff ran every bench at once (a load of 14 to 15 on 8 cores). Attempt 1: the
+trials run in the loop bench only, from the model's predicted edges (4 trials, 14 CPU minutes at tt
+against 19 for its tuning and fits), and the model bench runs none. Attempt 2: a batch starts a run
+only while a core is free of ngspice runs, the search's next codes run ahead only where cores are free,
+the kv table's span trials run beside the block decks, and the 90 ns deck takes the order read inside
+its own run (no 16 ns probe run) at five nice steps ahead of the block runs.
