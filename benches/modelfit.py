@@ -11,7 +11,7 @@ import waves
 from corner import AIN_VPPD, INPUT_CM, BenchError, deck_head
 from model import params as model_params_file
 from ngspice import parse_echoes, run_batch
-from tuning import TRIAL_WINDOW, kv_points, kv_span_trials, tuning_deck
+from tuning import TRIAL_WINDOW, kv_points, kv_table_trials, tuning_deck
 
 KV_SPAN = 0.5
 SPD_WEIGHT_A = 0.48
@@ -107,11 +107,11 @@ def model_params(setup, tune):
         "filter": write_block(setup, "filter", fits.filter_deck(head, vdd)),
         "core_dc": write_block(setup, "core_dc", fits.core_dc_deck(head, vdd, tune["code"], mean, swing)),
     }
-    # the kv table's span trials run beside the block decks
+    # the kv table's trials run beside the block decks
     trials = tune["trials"]
     before = trials.cpu_s
     with ThreadPoolExecutor(max_workers=1) as pool:
-        spans = pool.submit(trials.batch, kv_span_trials(tune["code"], KV_SPAN))
+        spans = pool.submit(trials.batch, kv_table_trials(tune["code"], KV_SPAN))
         cpu += run_batch(forced + list(decks.values()))
         spans.result()
     cpu += trials.cpu_s - before

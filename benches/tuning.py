@@ -227,9 +227,10 @@ def tuning(setup):
     }
 
 
-def kv_span_trials(code, span):
-    """the trials at +-span that the model's kv table adds to the search's own kv pair"""
-    return [(code, dv, False, TRIAL_NS * 1e-9) for dv in (-span, span)]
+def kv_table_trials(code, span):
+    """the trials of the model's kv table at the chosen code; Tuning.batch runs only those not yet run,
+    which after a window step include the search's own kv pair"""
+    return [(code, dv, False, TRIAL_NS * 1e-9) for dv in (-span, -TUNE_DV, TUNE_DV, span)]
 
 
 def kv_points(tune, code, preset, span):
