@@ -23,13 +23,9 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-# every bench run of the sign-off (21 at the corners and samples of malquad.toml) starts at once, so
-# the loop bench, the longest, does not queue behind the core and buffer decks; the loop and model
-# benches start their own ngspice runs only on free cores, and the loop bench's runs go first
-SIGNOFF_JOBS ?= 24
 signoff:
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
-	@for config in $(CONFIGS); do $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || exit 1; done
+	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # the loop with every block behavioural, or BLOCKS=... for some
 bringup: setup

@@ -22,7 +22,6 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import fits  # noqa: E402
-import ngspice  # noqa: E402
 import waves  # noqa: E402
 from agreement import agreement  # noqa: E402
 from corner import BenchError, Setup  # noqa: E402
@@ -33,7 +32,6 @@ from modelfit import model_params, write_params  # noqa: E402
 from modelrows import print_model_rows  # noqa: E402
 from tuning import tuning  # noqa: E402
 
-LOOP_PRIORITY = 5
 ERRORS = (BenchError, waves.WaveError, fits.FitError, model_params_file.ParamError)
 
 
@@ -149,9 +147,6 @@ def main(argv=None):
         if args.bench == "params" and not args.write_params:
             raise BenchError("params needs --write-params PATH")
         setup = Setup(args)
-        if args.bench == "loop":
-            # the loop bench's chain of tuning, then its 90 ns deck, is the longest of the sign-off
-            ngspice.PRIORITY = LOOP_PRIORITY
         tune = tuning(setup)
         print_tuning(tune)
         if args.bench in ("model", "params"):

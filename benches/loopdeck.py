@@ -20,7 +20,7 @@ TUNE_WINDOW = (16e-9, 40e-9)
 # releases the preset
 ORDER_WINDOW = (12e-9, 16e-9)
 T_ORDER = 14e-9
-DECK_PRIORITY = 10
+DECK_PRIORITY = 5
 MIN_DETUNING = 2e6
 
 
@@ -182,7 +182,7 @@ def run_loop_deck(setup, tune):
     vdd = setup.spec["vdd"]
     path = setup.rundir / "loop.sp"
     path.write_text(loop_deck(setup, tune["code"], tune["mean"], tune["vtune_preset"]))
-    # the longest single run of the sign-off, so it goes ahead of every other run
+    # the longest single run of the sign-off, so it goes ahead of the block runs beside it
     cpu = run_ngspice(path, setup.rundir / "loop.log", priority=DECK_PRIORITY)
     data = waves.read_raw(setup.rundir / "loop.raw")
     leads = read_order(data, vdd, *ORDER_WINDOW)

@@ -11,8 +11,6 @@ from corner import BenchError
 # side share the machine rather than queue behind their own runs; MALQUAD_JOBS caps a batch by hand
 JOBS_CAP = int(os.environ["MALQUAD_JOBS"]) if os.environ.get("MALQUAD_JOBS") else None
 POLL_S = 0.5
-# nice steps ahead of other runs for every run of this bench; the loop bench sets it
-PRIORITY = 0
 
 
 def judge_log(log):
@@ -115,7 +113,7 @@ def run_batch(decks, cap=None, free=free_cores):
         while may_start(running, waiting, cap, free):
             deck = waiting.pop(0)
             log = deck.with_suffix(".log")
-            running.append((_start(deck, log, PRIORITY), deck, log))
+            running.append((_start(deck, log), deck, log))
         done = []
         for entry in running:
             pid, status, usage = os.wait4(entry[0].pid, os.WNOHANG)
