@@ -215,7 +215,7 @@ row says model. Items not built or not met are also in signoff/pending.
      - serious
      - the pull measured on the cores as the product loads them, against core B's settled injection-off frequency (the core the search counts): +11.4 MHz at tt; PULL resets to +2 counts. lockrange.sp's negative reading comes from its lock test, which rejects probes that are locked but still settling, and from an injection-off reading taken before the tanks settle (doc/design.md, Pull)
      - the loop bench prints pull_counted_mhz and aim_error_mhz at each corner; the logic bench and tests/test_search_choice.py on the reset value
-     - AIM_D1
+     - met at tt (an aim error inside half a count, 3.1 MHz): the search keeps code 7 with no window step, and the aim error against core B reads -1.78 MHz at tt, -5.75 MHz at ss and +4.10 MHz at ff (the pull on the loaded cores 10.7 / 6.8 / 16.6 MHz against core B, lock ranges to 8 / 2 / 8 MHz; loop bench, whole run of .ci/run at f6f11a9 on a clean clone); the logic bench reads failures 0 on the reset value
    * - D2
      - the pump's offset at the upper tap read -21.7 mV at its input at ss, 3.2 deg of output and 11% of the lock range against 5%; chopping does not reach the output mirrors, which leave saturation at the taps
      - serious
@@ -239,11 +239,11 @@ row says model. Items not built or not met are also in signoff/pending.
      - serious
      - lock trials in the loop bench only, from the model's predicted edges; the model bench runs none, so the circuit fault stays on track_bw; batches start runs only on free cores; the search's next codes run ahead only on free cores; the order read inside the 90 ns deck in place of a probe run; the deck at a higher priority
      - README's run-time table from a whole run of .ci/run on a clean clone with an empty HOME
-     - RUN_D5
+     - open: attempts 1 and 2 are in place; attempt 3 (every run at once) ran the spec check in 3022 s on a clean clone but timed out the core and buffer decks and was reverted; the committed configuration has no timed whole run (loop_runtime). Lock trials in that run: 5 / 8 / 6 trials, 13.8 / 21.3 / 29.7 CPU minutes at tt / ss / ff
    * - D6
      - relock read 62 ns at tt, ss and ff, so a fixed part of the sequence and not the cores set it, and the 40 ns stretch had no aim
      - lesser
      - the lock run times each case's pull-in, order read and swap, and the model bench prints the worst relock of the cases that flipped no core, one and both, with the part that sets it
      - model bench (relock_flip_none_ns, relock_flip_one_ns, relock_flip_both_ns and their parts)
-     - RELOCK_D6
+     - built: at tt, ss and ff the cases that flipped no core or both relock in 6 / 14 / 6 ns, set by the pull-in, and those that flipped one core in 62 ns at every corner, set by the swap after the order read's 61 ns of REFCLK cycles (model bench, whole run of .ci/run at f6f11a9). The 40 ns stretch needs the output swap taken from the order latch without the REFCLK round trip. Not swept: the input's return against REFCLK's phase, which can add up to one cycle (10 ns)
 

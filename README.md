@@ -23,65 +23,63 @@ operating conditions and every figure with its run.
 ## Results
 
 Every figure below comes from the schematic (transistors with junction areas and estimated wire
-loads) or from the model; nothing is extracted yet. The run that made each figure is
-named beside it: loop.py is the loop bench (`benches/loop.py loop`), model the model bench, each
-under `signoff sim` (`make run` makes the loop run at tt) or in `signoff run signoff/malquad.toml`; the
-decks named ran as plain ngspice (`make review`).
+loads) or from the model; nothing is extracted yet. Unless a row says otherwise, the figures come
+from one run of `.ci/run` on a clean clone of f6f11a9 with an empty HOME (called "the whole run"
+below), on the cells as committed. That run started every bench run at once (`signoff run -j 24`),
+which has since been reverted because its core and buffer decks ran past their time-outs, so the core
+and buffer rows are from the runs named beside them. The scheduling moves no figure of the benches
+that finished.
 
-| figure | limit | value | corner | run | source |
-|---|---|---|---|---|---|
-| lock: wander of I against the input, 30 to 40 ns | at most 3 deg | 0.14 deg; 0.25 deg; 1.34 deg | tt; ss; ff | loop.py | schematic |
-| tracking loop moves vtune toward zero detuning (tune_sign) | 1 | 1; 1; 1 (vtune moved 116, 12.6 and 204 mV toward it from +9.3, +3.1 and +35.2 MHz) | tt; ss; ff | loop.py | schematic |
-| power | at most 50 mW | 34.4 mW (30.4 ss, 39.2 ff) | tt | loop.py | schematic |
-| lowest free-running frequency, worst corner | at most 1.95 GHz | 1.834 GHz | ff -40 C | core | schematic |
-| highest free-running frequency, worst corner | at least 2.05 GHz | 2.181 GHz | ss 125 C | core | schematic |
-| least band overlap, share of the larger step | at least 20% | 130.2% | ss 125 C | core | schematic |
-| duty of each phase, untrimmed, injected cores, 8 mismatch samples | 47 to 53% | 47.04 to 50.52% | ss | buffer | schematic |
-| four-spacing quadrature error before trim | (at most 2 deg after trim) | 0.74 deg; 1.60 deg; 1.28 deg | tt; ss; ff | loop.py | schematic |
-| one-sided lock range on the loaded cores at the preset (lock trials) | | 73.8 MHz; 46.9 MHz; 97.9 MHz | tt; ss; ff | model | schematic |
-| model's lock range over the lock trials' | | 1.054; 1.085; 1.119 | tt; ss; ff | model | model and schematic |
-| cold lock from enable | at most 40 us | 31.3 us; 31.29 us; 31.29 us | tt; ss; ff | model | model with the logic |
-| relock after a 100 ns gap, 108 return cases | at most 80 ns | 62 ns at each corner | tt; ss; ff | model | model with the logic |
-| tracking bandwidth (1:3.5 pump, see below) | 1 to 4 MHz | 2.60 to 3.33 MHz; 1.28 to 1.81 MHz; 3.00 to 4.006 MHz | tt; ss; ff | model | model |
-| tracking peaking | at most 1 dB | 0 dB | tt; ss; ff | model | model |
-| model against transistors, phase step | at most 20% | 12.8%; 8.1%; 9.1% | tt; ss; ff | loop.py (recomputed) | model and schematic |
-| model against transistors, frequency step | at most 20% | 25.2%; 30.9%; 23.5% (open) | tt; ss; ff | loop.py (recomputed) | model and schematic |
-| logic bench failures, unknown outputs after reset | 0, 0 | 0 (one listed miss, window_step_order), 0 | | logic (signoff sim) | logic with the model |
-| added random jitter | at most 1 ps rms | not built yet | | jitter bench | |
-| quadrature error after trim | at most 2 deg | not built yet | | quad bench and logic | |
+| figure | limit | tt | ss | ff | run | source |
+|---|---|---|---|---|---|---|
+| lock: wander of I against the input, 30 to 40 ns | at most 3 deg | 0.18 deg | 0.21 deg | 1.63 deg | loop, whole run | schematic |
+| tune_sign (vtune's move from the preset's detuning) | 1 | 1 (-76.8 mV from -16.5 MHz) | 1 (+4.8 mV from +2.8 MHz) | 1 (+198 mV from +12.0 MHz) | loop, whole run | schematic |
+| power | at most 50 mW at tt | 34.2 mW | 30.4 mW | 39.8 mW | loop, whole run | schematic |
+| four-spacing quadrature error before trim | (at most 2 deg after trim) | 1.76 deg | 2.32 deg | 1.99 deg | loop, whole run | schematic |
+| bank code kept by the search (window steps) | | 7 (0) | 2 (0) | 12 (0) | loop, whole run | schematic |
+| search's aim error against core B | | -1.78 MHz | -5.75 MHz | +4.10 MHz | loop, whole run | schematic |
+| one-sided lock range at the preset (lock trials; bracket) | | 73.3 MHz (8) | 48.8 MHz (2) | 98.2 MHz (8) | loop, whole run | schematic |
+| model's lock range over the trials' | | 1.028 | 1.042 | 1.087 | loop, whole run | model and schematic |
+| model against transistors, phase step | at most 20% | 9.9% | 8.7% | 8.3% | loop, whole run | model and schematic |
+| model against transistors, frequency step | at most 20% | 54.8% (open) | 27.6% (open) | 37.7% (open) | loop, whole run | model and schematic |
+| cold lock from enable | at most 40 us | 31.3 us | 31.29 us | 31.3 us | model, whole run | model with the logic |
+| relock after a 100 ns gap, 108 return cases | at most 80 ns | 62 ns | 62 ns | 62 ns | model, whole run | model with the logic |
+| relock of the cases that flipped no core / one / both | (40 ns stretch) | 6 / 62 / 6 ns | 14 / 62 / 14 ns | 6 / 62 / 6 ns | model, whole run | model with the logic |
+| tracking bandwidth | 1 to 4 MHz | 2.32 to 2.99 MHz | 1.15 to 1.63 MHz | 2.67 to 3.60 MHz | model, whole run | model |
+| tracking peaking | at most 1 dB | 0 dB | 0 dB | 0 dB | model, whole run | model |
+| duty of each phase, untrimmed, injected cores, 8 mismatch samples | 47 to 53% | | 48.96 to 51.38% | | buffer (`signoff sim ... buffer --corner ss`) | schematic |
+| pump offset at the upper / lower tap, degrees of output | (1.43 deg, 5% of the lock range) | -0.31 / +0.11 | -0.95 / +0.53 | -0.23 / +0.06 | benches/cp.sp (plain decks) | schematic |
+| detector's null through the pump, vtune at a quarter / three quarters | +-8 ps | not run | -1.87 / -1.17 ps | not run | make spd-null | schematic |
+| lowest free-running frequency, worst corner | at most 1.95 GHz | | | 1.834 GHz (-40 C) | core, last whole run before the pump and buffer changes | schematic |
+| highest free-running frequency, worst corner | at least 2.05 GHz | | 2.181 GHz (125 C) | | core, same | schematic |
+| least band overlap, share of the larger step | at least 20% | | 130.2% (125 C) | | core, same | schematic |
+| logic bench failures, unknown outputs after reset | 0, 0 | 0 (one listed miss, window_step_order), 0 | | | logic, whole run | logic with the model |
+| added random jitter | at most 1 ps rms | not built yet | | | jitter bench | |
+| quadrature error after trim | at most 2 deg | not built yet | | | quad bench and logic | |
 
-The loop and model rows come from `signoff sim signoff/malquad.toml loop` and `... model` at each corner
-on the cells with the replica's added load and the pump's outputs at 1:3.5. At ff the model read 4.006
-MHz at its fastest case (the near end band at the upper tap), over the 4 allowed, so the pump's outputs
-went to 1:3.25: benches/cp.sp reads its gm 0.93 times the 1:3.5 figure at every corner, which puts the
-model's range at about 2.42 to 3.10, 1.19 to 1.68 and 2.79 to 3.73 MHz; at ff the model bench's fits on the 1:3.25 cells (signoff sim, its parameter set read by tracking_cases before its lock trials ended) give 2.75 to 3.69 MHz; the whole `signoff run` is the
-run on the 1:3.25 cells. "recomputed" marks the two agreement figures, which come from the same runs'
-waveforms and parameter sets with the model's filter started at vtune's slope on the transistors
-(doc/failures.md); the runs themselves printed 9.5 / 8.1 / 9.1% and 50.8 / 28.0 / 63.9% with the filter
-at rest. The core and buffer rows are from the last whole `signoff run`; neither bench holds the
-detector or the pump.
+The core bench holds neither the pump nor the buffers' duty DAC, the two cells changed since its last
+whole run. The frequency step's agreement is open (agree_freq); doc/failures.md keeps its attempts.
 
-Run times (CPU minutes a corner, one thread each, this machine under `signoff sim` with other runs
-beside them; the time-outs allow four times the wall time). The model and loop benches run their fit
-decks and lock trials in batches of up to four, and the loop bench runs its transistor deck beside them:
+Run times, in CPU minutes a corner from the whole run (one thread a run, 8 cores, under a load of 8
+to 22). The time-outs allow four times a run's wall time on this machine. Each model and loop bench
+starts a batch's runs only while a core is free of ngspice runs:
 
 | bench | tt | ss | ff | time-out |
 |---|---|---|---|---|
 | core (six runs a corner, both temperature ends) | about 6 | about 6.5 | about 6 | 30 |
-| buffer (a mismatch sample, 50 ns) | | about 5 | | 30 |
-| model (tuning, block fits, lock trials, logic) | 5.2 + 8.7 + 17.7 + 2 | 5.3 + 8.4 + 17.4 + 2 | 11.8 + 11.3 + 62.2 + 2 | 120 |
-| loop (tuning, block fits, lock trials, 90 ns deck) | 5.4 + 8.7 + 18.0 + 14.6 | 5.0 + 8.4 + 29.6 + 13.2 | 11.6 + 11.4 + 62.2 + 29.1 | 180 |
+| buffer (a mismatch sample, 50 ns) | | about 7 to 9 | | 30 |
+| model (tuning, block fits, logic) | 7.4 + 9.7 + 2 | 7.3 + 9.5 + 2 | 12.3 + 12.7 + 2 | 120 |
+| loop (tuning, block fits, lock trials, 90 ns deck) | 6.3 + 12.4 + 13.8 + 13.9 | 6.3 + 11.7 + 21.3 + 12.7 | 12.9 + 14.2 + 29.7 + 33.2 | 180 |
 | logic (no corners) | 2.5 | | | 20 |
 
-At ff the model's lock range stood 12% wide of the trials, and the lock trials took 12 runs in 5
-passes in each bench; the first pass now adds a trial at 0.8 of the predicted half-range on each
-side, which on those runs' outcomes would have bracketed ff's lower edge in the first pass. The whole
-`signoff run` on an 8-core machine is not yet inside the 60 minutes asked (loop_runtime, open).
+The core and buffer figures are from earlier runs (signoff sim and the last whole run). No whole run
+of the committed scheduling has been timed: the last one in CI took 97 minutes, with lock trials in
+both the model and the loop bench (loop_runtime, open).
 
 ![lock transient at tt](doc/img/lock_tt.png)
 
-doc/img/lock_tt.png is generated by scripts/plot_lock.py from the tt run of the loop bench (`make plot`
-after `make run`). The steps at 40 ns (30 deg of input phase) and 65 ns (10 MHz of input frequency) are
+doc/img/lock_tt.png is generated by scripts/plot_lock.py from the tt run of the loop bench in the whole run
+(`make plot` after `make run` makes the same from a run of its own). The steps at 40 ns (30 deg of input phase) and 65 ns (10 MHz of input frequency) are
 the bench's own; the shaded window is where lock is judged.
 
 ![tuning curves at tt](doc/img/tuning_tt.png)

@@ -39,44 +39,49 @@ to block runs at each corner. Figures not met are listed in signoff/pending.
 
 ## Performance
 
-All on the schematic unless marked model. The core and buffer rows are from the last whole `signoff
-run signoff/malquad.toml` (neither bench holds the detector or the pump). The loop and model rows are
-from `signoff sim ... loop` and `... model` at each corner on the cells with the replica's added load
-and the pump's outputs at 1:3.5; the pump is now 1:3.25 (below), and no whole run has been made on it.
+All on the schematic unless marked model. The loop, model and logic rows are from one run of `.ci/run`
+on a clean clone of f6f11a9 (the whole run), on the cells as committed. Its core and buffer decks ran
+past their time-outs under that run's scheduling (every bench run started at once, since reverted),
+so the core rows are from the last whole run before the pump and buffer changes, which neither bench
+holds, and the duty row is from `signoff sim signoff/malquad.toml buffer --corner ss` on the
+committed buffer.
 
 | row | limit | tt | ss (1.71 V, 125 C) | ff (1.89 V, -40 C) | bench |
 |---|---|---|---|---|---|
 | lowest free-running frequency, both temperature ends | at most 1.95 GHz | | | 1.834 GHz (worst, -40 C) | core |
 | highest free-running frequency, both temperature ends | at least 2.05 GHz | | 2.181 GHz (worst, 125 C) | | core |
 | least band overlap | at least 20% | | 130.2% (worst, 125 C) | | core |
-| duty, untrimmed, injected cores, 8 mismatch samples | 47 to 53% | | 47.04 to 50.52% | | buffer |
-| lock wander, 30 to 40 ns | at most 3 deg | 0.14 deg | 0.25 deg | 1.34 deg | loop |
-| tune_sign (vtune's move toward zero detuning) | 1 | 1 (116 mV from +9.3 MHz) | 1 (12.6 mV from +3.1 MHz) | 1 (204 mV from +35.2 MHz) | loop |
-| power | at most 50 mW (tt) | 34.4 mW | 30.4 mW | 39.2 mW | loop |
-| quadrature error before trim | (2 deg after trim) | 0.74 deg | 1.60 deg | 1.28 deg | loop |
-| bank code the product's search keeps | | 6 | 2 | 11 | loop |
-| model against transistors, phase step (recomputed) | at most 20% | 12.8% | 8.1% | 9.1% | loop |
-| model against transistors, frequency step (recomputed) | at most 20% | 25.2% (open) | 30.9% (open) | 23.5% (open) | loop |
-| cold lock (model with the logic) | at most 40 us | 31.3 us | 31.29 us | 31.29 us | model |
+| duty, untrimmed, injected cores, 8 mismatch samples | 47 to 53% | | 48.96 to 51.38% | | buffer |
+| duty of I / Ib / Q / Qb, injected, no mismatch | | 48.8 / 49.4 / 48.9 / 49.3% | | 48.8 / 49.1 / 48.9 / 49.0% | buffer deck, one nominal run |
+| duty of I / Ib / Q / Qb, free-running, no mismatch | | 48.8 / 49.3 / 48.8 / 49.3% | | 48.8 / 49.1 / 48.8 / 49.1% | buffer deck with inj_en low |
+| lock wander, 30 to 40 ns | at most 3 deg | 0.18 deg | 0.21 deg | 1.63 deg | loop |
+| tune_sign (vtune's move toward zero detuning) | 1 | 1 (-76.8 mV from -16.5 MHz) | 1 (+4.8 mV from +2.8 MHz) | 1 (+198 mV from +12.0 MHz) | loop |
+| power | at most 50 mW (tt) | 34.2 mW | 30.4 mW | 39.8 mW | loop |
+| quadrature error before trim | (2 deg after trim) | 1.76 deg | 2.32 deg | 1.99 deg | loop |
+| bank code the product's search keeps (window steps) | | 7 (0) | 2 (0) | 12 (0) | loop |
+| search's aim error against core B | | -1.78 MHz | -5.75 MHz | +4.10 MHz | loop |
+| pull on the loaded cores against core B (A) | | 10.7 (9.8) MHz | 6.8 (5.4) MHz | 16.6 (15.8) MHz | loop |
+| lock range on the loaded cores at the preset (one-sided; bracket) | | 73.3 MHz (8) | 48.8 MHz (2) | 98.2 MHz (8) | loop |
+| model's lock range (forced-tank switch fit) | | 75.3 MHz | 50.9 MHz | 106.7 MHz | loop (model) |
+| model against transistors, phase step | at most 20% | 9.9% | 8.7% | 8.3% | loop |
+| model against transistors, frequency step | at most 20% | 54.8% (open) | 27.6% (open) | 37.7% (open) | loop |
+| cold lock (model with the logic) | at most 40 us | 31.3 us | 31.29 us | 31.3 us | model |
 | relock, 108 return cases (model with the logic) | at most 80 ns | 62 ns | 62 ns | 62 ns | model |
-| tracking bandwidth (model, 1:3.5 pump) | 1 to 4 MHz | 2.60 to 3.33 MHz | 1.28 to 1.81 MHz | 3.00 to 4.006 MHz | model |
-| tracking bandwidth scaled to the 1:3.25 pump (gm 0.93 times, benches/cp.sp) | 1 to 4 MHz | about 2.42 to 3.10 MHz | about 1.19 to 1.68 MHz | 2.75 to 3.69 MHz (the model bench's fit on 1:3.25, signoff sim, read before its lock trials ended) | model, scaled by hand at tt and ss |
+| relock, cases that flipped no core / one / both | (40 ns stretch) | 6 / 62 / 6 ns | 14 / 62 / 14 ns | 6 / 62 / 6 ns | model |
+| tracking bandwidth (model) | 1 to 4 MHz | 2.32 to 2.99 MHz | 1.15 to 1.63 MHz | 2.67 to 3.60 MHz | model |
 | tracking peaking (model) | at most 1 dB | 0 dB | 0 dB | 0 dB | model |
-| lock point from the lock range's middle (model's fit) | (+-5.8 deg, 8 ps of input) | -3.4 deg | +1.2 deg | +0.3 deg | model |
-| lock range on the loaded cores at the preset (lock trials, one-sided) | | 73.8 MHz (bracket 8) | 48.2 MHz (bracket 2.7) | 97.9 MHz (bracket 8) | loop |
-| model's lock range (forced-tank switch fit) | | 77.8 MHz | 50.9 MHz | 109.5 MHz | model |
-| pull on the loaded cores (middle less injection-off frequency) | | +6.0 MHz | +5.8 MHz | +15.7 MHz | loop |
+| pump offset at the upper / lower tap, degrees of output | (1.43 deg) | -0.31 / +0.11 | -0.95 / +0.53 | -0.23 / +0.06 | benches/cp.sp |
+| detector's null through the pump, trim at mid / code 74 | +-8 ps | not run | -1.87, -1.17 / +2.91, -0.65 ps | not run | make spd-null |
 | logic bench failures, reset unknowns | 0, 0 | 0 (one listed miss), 0 | | | logic |
 
-"recomputed": the agreement figures come from the loop runs' own waveforms and parameter sets with the
-model's filter started at vtune's slope on the transistors at each step, the bench's present code; the
-runs printed 9.5 / 8.1 / 9.1% and 50.8 / 28.0 / 63.9% with the filter at rest (doc/failures.md). The
-lock trials run both cores with every load at the chosen code and the vtune preset with injection on,
-for 40 ns at each input frequency, across each edge the model predicts; the middle of the range they
-find is zero detuning for tune_sign. The configured pull offset is -2 counts (-12.5 MHz), from make
-lockrange's core without the detector, order latch and buffer loads (-14.1 MHz at tt); on the loaded
-cores the pull is positive (pull_offset, open). The logic bench's listed miss is window_step_order, on
-the plain-tt parameter set whose lock point sits -5.5 deg from the middle (spd_null, open).
+The lock trials run both cores with every load at the chosen code and the vtune preset with injection
+on, for 40 ns at each input frequency, from a pair across each edge the model predicts; the middle
+of the range they find is zero detuning for tune_sign. The aim error is the pull measured against
+core B (the core the search counts) less PULL's +2 counts (+12.5 MHz). The relock of the cases that
+flipped one core is set by the output swap, which follows the order read through the REFCLK
+synchroniser (61 ns); the others are set by the cores' pull-in. The null's two figures in each cell
+are at vtune a quarter and three quarters of the supply; its edges are bracketed to 12.5 MHz, so each
+centre carries up to about 4 ps. The logic bench's listed miss is window_step_order.
 
 ## Blocks
 
