@@ -72,8 +72,9 @@ starts a batch's runs only while a core is free of ngspice runs:
 | loop (tuning, block fits, lock trials, 90 ns deck) | 6.3 + 12.4 + 13.8 + 13.9 | 6.3 + 11.7 + 21.3 + 12.7 | 12.9 + 14.2 + 29.7 + 33.2 | 180 |
 | logic (no corners) | 2.5 | | | 20 |
 
-The core and buffer figures are from earlier runs (signoff sim and the last whole run). No whole run
-of the committed scheduling has been timed: the last one in CI took 97 minutes, with lock trials in
+The core and buffer figures are from earlier runs (signoff sim and the last whole run). The whole run
+took 3823 s (64 minutes, the two planted faults 791 s of it, both caught) with its core and buffer
+decks timed out. No whole run of the committed scheduling has been timed: the last one in CI took 97 minutes, with lock trials in
 both the model and the loop bench (loop_runtime, open).
 
 ![lock transient at tt](doc/img/lock_tt.png)

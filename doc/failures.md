@@ -771,6 +771,6 @@ the kv table's span trials run beside the block decks, and the 90 ns deck takes 
 its own run (no 16 ns probe run) at five nice steps ahead of the block runs. Attempt 3: every bench run
 started at once (signoff run -j 24), so the loop benches would not queue 15 minutes behind the core
 and buffer decks, with every run of the loop bench five nice steps ahead and its deck ten. On a clean
-clone the spec check took 3022 s, but the core and buffer decks, left with little of the machine,
+clone the spec check took 3022 s and the whole .ci/run 3823 s, but the core and buffer decks, left with little of the machine,
 ran past their 30-minute time-outs, so it was reverted to attempt 2. No whole run of attempt 2 has
 been timed (loop_runtime, open).
