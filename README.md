@@ -27,8 +27,9 @@ loads) or from the model; nothing is extracted yet. Unless a row says otherwise,
 from one run of `.ci/run` on a clean clone of f6f11a9 with an empty HOME (called "the whole run"
 below), on the cells as committed. That run started every bench run at once (`signoff run -j 24`),
 which has since been reverted because its core and buffer decks ran past their time-outs, so the core
-and buffer rows are from the runs named beside them. The scheduling moves no figure of the benches
-that finished.
+and buffer rows are from a later clean-clone run of `.ci/run` at b21b248, the committed scheduling,
+whose core and buffer benches finished in 20 minutes (the rest of that run did not finish within the
+session). The scheduling moves no figure of the benches that finished.
 
 | figure | limit | tt | ss | ff | run | source |
 |---|---|---|---|---|---|---|
@@ -47,18 +48,17 @@ that finished.
 | relock of the cases that flipped no core / one / both | (40 ns stretch) | 6 / 62 / 6 ns | 14 / 62 / 14 ns | 6 / 62 / 6 ns | model, whole run | model with the logic |
 | tracking bandwidth | 1 to 4 MHz | 2.32 to 2.99 MHz | 1.15 to 1.63 MHz | 2.67 to 3.60 MHz | model, whole run | model |
 | tracking peaking | at most 1 dB | 0 dB | 0 dB | 0 dB | model, whole run | model |
-| duty of each phase, untrimmed, injected cores, 8 mismatch samples | 47 to 53% | | 48.96 to 51.38% | | buffer (`signoff sim ... buffer --corner ss`) | schematic |
+| duty of each phase, untrimmed, injected cores, 8 mismatch samples | 47 to 53% | | 48.96 to 51.38% | | buffer, run of .ci/run at b21b248 (and signoff sim) | schematic |
 | pump offset at the upper / lower tap, degrees of output | (1.43 deg, 5% of the lock range) | -0.31 / +0.11 | -0.95 / +0.53 | -0.23 / +0.06 | benches/cp.sp (plain decks) | schematic |
 | detector's null through the pump, vtune at a quarter / three quarters | +-8 ps | not run | -1.87 / -1.17 ps | not run | make spd-null | schematic |
-| lowest free-running frequency, worst corner | at most 1.95 GHz | | | 1.834 GHz (-40 C) | core, last whole run before the pump and buffer changes | schematic |
-| highest free-running frequency, worst corner | at least 2.05 GHz | | 2.181 GHz (125 C) | | core, same | schematic |
-| least band overlap, share of the larger step | at least 20% | | 130.2% (125 C) | | core, same | schematic |
+| lowest free-running frequency, worst corner | at most 1.95 GHz | | | 1.834 GHz (-40 C) | core, run of .ci/run at b21b248 | schematic |
+| highest free-running frequency, worst corner | at least 2.05 GHz | | 2.181 GHz (125 C) | | core, run of .ci/run at b21b248 | schematic |
+| least band overlap, share of the larger step | at least 20% | | 130.2% (125 C) | | core, run of .ci/run at b21b248 | schematic |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0 (one listed miss, window_step_order), 0 | | | logic, whole run | logic with the model |
 | added random jitter | at most 1 ps rms | not built yet | | | jitter bench | |
 | quadrature error after trim | at most 2 deg | not built yet | | | quad bench and logic | |
 
-The core bench holds neither the pump nor the buffers' duty DAC, the two cells changed since its last
-whole run. The frequency step's agreement is open (agree_freq); doc/failures.md keeps its attempts.
+The frequency step's agreement is open (agree_freq); doc/failures.md keeps its attempts.
 
 Run times, in CPU minutes a corner from the whole run (one thread a run, 8 cores, under a load of 8
 to 22). The time-outs allow four times a run's wall time on this machine. Each model and loop bench

@@ -42,9 +42,9 @@ to block runs at each corner. Figures not met are listed in signoff/pending.
 All on the schematic unless marked model. The loop, model and logic rows are from one run of `.ci/run`
 on a clean clone of f6f11a9 (the whole run), on the cells as committed. Its core and buffer decks ran
 past their time-outs under that run's scheduling (every bench run started at once, since reverted),
-so the core rows are from the last whole run before the pump and buffer changes, which neither bench
-holds, and the duty row is from `signoff sim signoff/malquad.toml buffer --corner ss` on the
-committed buffer.
+so the core and duty rows are from a later clean-clone run of `.ci/run` at b21b248, the committed
+scheduling, whose core and buffer benches finished (the rest of that run did not finish within the
+session); `signoff sim signoff/malquad.toml buffer --corner ss` read the same duty figures.
 
 | row | limit | tt | ss (1.71 V, 125 C) | ff (1.89 V, -40 C) | bench |
 |---|---|---|---|---|---|
