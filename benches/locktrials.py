@@ -113,7 +113,7 @@ def lock_range(setup, tune, predicted=None, fine=True):
     halved down to LOCK_FINE, so the preset's detuning can be told from zero"""
     points = {}
     aim = setup.spec["f_in"] / 2
-    middle = tune["f_a"] + (PULL_OFFSET_HZ if predicted is None else predicted[0])
+    guess = tune["f_a"] + (PULL_OFFSET_HZ if predicted is None else predicted[0])
     trials = first_lock_trials(tune["f_a"], predicted)
     bracket = LOCK_BRACKET
     cpu = 0.0
@@ -133,13 +133,13 @@ def lock_range(setup, tune, predicted=None, fine=True):
             across = waves.vector(data, "v(d_a)") - waves.vector(data, "v(g_a)")
             phases = lock_phases(t, across, f_out, LOCK_READS)
             points[f_out] = (holds_lock(phases), phases[-1])
-        trials = next_lock_trials(points, middle, bracket=bracket)
+        trials = next_lock_trials(points, guess, bracket=bracket)
         if not trials:
             found, error = lock_middle(lock_edges(points))
             if not fine or abs(found - aim) > error or 2 * error <= LOCK_FINE:
                 break
             bracket = LOCK_FINE
-            trials = next_lock_trials(points, middle, bracket=bracket)
+            trials = next_lock_trials(points, guess, bracket=bracket)
     if trials:
         raise BenchError(f"the lock range's edges were not bracketed to {bracket / 1e6:.0f} MHz in "
                          f"{LOCK_PASSES} passes: " + ", ".join(f"{f / 1e6:.1f} {'held' if ok else 'lost'}"
