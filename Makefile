@@ -81,7 +81,11 @@ spd-null: build/review/spd_null.$(NULL_CORNER).lo.log build/review/spd_null.$(NU
 # 0.5 asin(d/W): W = 57.3 MHz (the model's fit at ss) needs d = -3.20 MHz of a against b, and
 # benches/qtrim.sp at ss (bank 2, as here) reads -0.32 MHz a code above mid, so code 74 (-3.27 MHz)
 NULL_TRIM_CODE_ss := 74
-spd-null-trim: build/review/spd_null.ss.trim.lo.log build/review/spd_null.ss.trim.hi.log
+# at tt and ff the same code, ten steps above mid as at ss: a trimmed code of the size ss needs, not
+# one derived from those corners' own untrimmed error (NULL_TRIM_CORNER=tt|ff)
+NULL_TRIM_CODE_tt := 74
+NULL_TRIM_CODE_ff := 74
+spd-null-trim: build/review/spd_null.$(or $(NULL_TRIM_CORNER),ss).trim.lo.log build/review/spd_null.$(or $(NULL_TRIM_CORNER),ss).trim.hi.log
 
 define null_rule
 build/review/spd_null.$(1)$(3).$(2).log: benches/spd_null.sp benches/corner.sh $$(wildcard cells/*.spice)
@@ -94,7 +98,7 @@ build/review/spd_null.$(1)$(3).$(2).log: benches/spd_null.sp benches/corner.sh $
 	@grep -E "^[a-z_0-9]+ = " $$@ | sed "s/^/spd_null $(1)$(3) $(2): /"
 endef
 $(foreach corner,tt ss ff,$(foreach end,lo hi,$(eval $(call null_rule,$(corner),$(end),,64))))
-$(foreach end,lo hi,$(eval $(call null_rule,ss,$(end),.trim,$(NULL_TRIM_CODE_ss))))
+$(foreach corner,tt ss ff,$(foreach end,lo hi,$(eval $(call null_rule,$(corner),$(end),.trim,$(NULL_TRIM_CODE_$(corner))))))
 
 # the model's parameter set at tt that the logic bench closes around (standalone run of the kit's tt)
 model-params: setup

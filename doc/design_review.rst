@@ -239,7 +239,7 @@ row says model. Items not built or not met are also in signoff/pending.
      - serious
      - lock trials in the loop bench only, from the model's predicted edges; the model bench runs none, so the circuit fault stays on track_bw; batches start runs only on free cores; the search's next codes run ahead only on free cores; the order read inside the 90 ns deck in place of a probe run; the deck at a higher priority
      - README's run-time table from a whole run of .ci/run on a clean clone with an empty HOME
-     - open: attempts 1 and 2 are in place; attempt 3 (every run at once) ran the spec check in 3022 s and the whole .ci/run in 3823 s on a clean clone (faults 791 s, both caught) but timed out the core and buffer decks and was reverted; the committed configuration has no timed whole run (loop_runtime). Lock trials in that run: 5 / 8 / 6 trials, 13.8 / 21.3 / 29.7 CPU minutes at tt / ss / ff
+     - open: attempts 1 and 2 are in place; attempt 3 (every run at once) ran the spec check in 3022 s and the whole .ci/run in 3823 s on a clean clone (faults 791 s, both caught) but timed out the core and buffer decks and was reverted; the committed configuration (attempt 2, 385a152) took 4258 s for the whole .ci/run in CI, green, which the analysis in doc/failures.md shows is about the least these benches allow (loop_runtime). Lock trials in that run: 5 / 8 / 6 trials, 13.8 / 21.3 / 29.7 CPU minutes at tt / ss / ff
    * - D6
      - relock read 62 ns at tt, ss and ff, so a fixed part of the sequence and not the cores set it, and the 40 ns stretch had no aim
      - lesser

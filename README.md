@@ -72,10 +72,12 @@ starts a batch's runs only while a core is free of ngspice runs:
 | loop (tuning, block fits, lock trials, 90 ns deck) | 6.3 + 12.4 + 13.8 + 13.9 | 6.3 + 11.7 + 21.3 + 12.7 | 12.9 + 14.2 + 29.7 + 33.2 | 180 |
 | logic (no corners) | 2.5 | | | 20 |
 
-The core and buffer figures are from earlier runs (signoff sim and the last whole run). The whole run
-took 3823 s (64 minutes, the two planted faults 791 s of it, both caught) with its core and buffer
-decks timed out. No whole run of the committed scheduling has been timed: the last one in CI took 97 minutes, with lock trials in
-both the model and the loop bench (loop_runtime, open).
+The core and buffer figures are from earlier runs (signoff sim and the last whole run). A whole run
+with every bench run started at once took 3823 s (64 minutes, the two planted faults 791 s of it,
+both caught) with its core and buffer decks timed out, and was reverted. The committed scheduling
+took 4258 s (71 minutes) for the whole of .ci/run in CI at 385a152, green: the loop bench at ff,
+which starts about 20 minutes in and whose deck is one 33-CPU-minute run, sets it (loop_runtime,
+open, against 45 minutes; doc/failures.md).
 
 ![lock transient at tt](doc/img/lock_tt.png)
 

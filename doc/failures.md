@@ -772,5 +772,18 @@ its own run (no 16 ns probe run) at five nice steps ahead of the block runs. Att
 started at once (signoff run -j 24), so the loop benches would not queue 15 minutes behind the core
 and buffer decks, with every run of the loop bench five nice steps ahead and its deck ten. On a clean
 clone the spec check took 3022 s and the whole .ci/run 3823 s, but the core and buffer decks, left with little of the machine,
-ran past their 30-minute time-outs, so it was reverted to attempt 2. No whole run of attempt 2 has
-been timed (loop_runtime, open).
+ran past their 30-minute time-outs, so it was reverted to attempt 2. Attempt 2, as committed at
+385a152, took 4258 s (71 minutes) for the whole of .ci/run in CI, green (loop_runtime, open).
+
+Why 45 minutes is out of reach with these benches (analysis, from the timestamps of the run folders in
+a clean-clone run of b21b248 and the CPU minutes in README): signoff starts the locked rows' bench
+points in order in 8 slots, and the loop bench at ff is the 20th point, so it starts once 12 have
+finished, the six core points and six buffer samples: at 20.4 minutes. Its tuning runs take about 5
+minutes of wall; then its 90 ns deck is one ngspice run of 33 CPU minutes at ff (5 ps steps, 50 a
+cycle of the 4 GHz input; the frequency step at 65 ns needs the state locked before it, so the deck
+cannot be split), with the fits and lock trials beside it. The planted faults run after every check:
+791 s. That is 20 + 5 + 33 + 13 = 71 minutes, as measured. Raising the slots (attempt 3) lets the
+loop bench start at once but leaves the core and buffer decks a share of the machine that a machine
+four times slower would carry past their time-outs. Shared results between benches are ruled out (a
+bench writes no cache). Reaching 45 minutes needs the ff deck, the buffer samples or the core points
+themselves to run in about half the CPU time.
