@@ -23,7 +23,7 @@ LAYERS = {
     "npc": (95, 20), "rpm": (86, 20), "urpm": (79, 20), "poly_res": (66, 13), "capm": (89, 44),
     "boundary": (235, 4),
     "li_label": (67, 5), "met1_label": (68, 5), "met2_label": (69, 5), "met3_label": (70, 5),
-    "met4_label": (71, 5), "li_pin": (67, 16), "met1_pin": (68, 16), "met2_pin": (69, 16),
+    "met4_label": (71, 5), "met5_label": (72, 5), "li_pin": (67, 16), "met1_pin": (68, 16), "met2_pin": (69, 16),
     "met3_pin": (70, 16), "met4_pin": (71, 16),
 }
 
@@ -56,9 +56,12 @@ class Drawing:
         transform = db.DCplxTrans(1, rotation, mirror, snap(x), snap(y))
         return parent.insert(db.DCellInstArray(child.cell_index(), transform))
 
-    def write(self, path):
+    def write(self, path, top=None):
         Path(path).parent.mkdir(parents=True, exist_ok=True)
-        self.layout.write(str(path))
+        options = db.SaveLayoutOptions()
+        if top is not None:
+            options.select_cell(top.cell_index())
+        self.layout.write(str(path), options)
 
 
 class Device:
@@ -73,14 +76,375 @@ class Device:
         return self.cell.dbbox()
 
 
+# vias between a metal and the one above: cut, size, spacing, enclosure (the larger of the two)
+VIAS = {
+    "li": ("mcon", 0.17, 0.19, 0.08),
+    "met1": ("via", 0.15, 0.17, 0.085),
+    "met2": ("via2", 0.20, 0.20, 0.085),
+    "met3": ("via3", 0.20, 0.20, 0.09),
+    "met4": ("via4", 0.80, 0.80, 0.31),
+}
+METALS = ["li", "met1", "met2", "met3", "met4", "met5"]
+SIDES = ("top", "bottom", "left", "right")
+
+
+def vias(drawing, cell, box, lower):
+    """as many cuts from lower to the metal above as fit in box"""
+    cut, size, space, enclosure = VIAS[lower]
+    pitch = size + space
+    columns = int((box.width() - 2 * enclosure + space) // pitch)
+    rows = int((box.height() - 2 * enclosure + space) // pitch)
+    if columns < 1 or rows < 1:
+        raise ValueError(f"no room for {cut} in {box}")
+    x0 = snap(box.center().x - (columns * pitch - space) / 2)
+    y0 = snap(box.center().y - (rows * pitch - space) / 2)
+    for column in range(columns):
+        for row in range(rows):
+            x = x0 + column * pitch
+            y = y0 + row * pitch
+            drawing.box(cell, cut, x, y, x + size, y + size)
+
+
+def stack(drawing, cell, box, lower, upper):
+    """metal on every layer from lower to upper over box, joined by vias"""
+    first, last = METALS.index(lower), METALS.index(upper)
+    for index in range(first, last + 1):
+        drawing.box(cell, METALS[index], box.left, box.bottom, box.right, box.top)
+        if index < last:
+            vias(drawing, cell, box, METALS[index])
+    return box
+
+
+def grow(box, width, height):
+    """box widened about its centre to at least width by height"""
+    x, y = box.center().x, box.center().y
+    w, h = max(box.width(), width), max(box.height(), height)
+    return db.DBox(snap(x - w / 2), snap(y - h / 2), snap(x + w / 2), snap(y + h / 2))
+
+
+class Placed:
+    """a device put into a cell: its frame there, its bounding box and its terminals"""
+
+    def __init__(self, device, trans):
+        self.device = device
+        self.trans = trans
+
+    def bbox(self):
+        return self.device.bbox().transformed(self.trans)
+
+    def pins(self, name):
+        return [(layer, box.transformed(self.trans)) for layer, box in self.device.pins[name]]
+
+
+def facing(device, wants):
+    """the orientation (DCplxTrans at the origin) that turns each named terminal toward its side"""
+    best = None
+    for mirror in (False, True):
+        for rotation in (0, 90, 180, 270):
+            trans = db.DCplxTrans(1, rotation, mirror, 0, 0)
+            frame = device.bbox().transformed(trans)
+            score = 0.0
+            for pin, side in wants.items():
+                union = db.DBox()
+                for _, box in device.pins[pin]:
+                    union += box.transformed(trans)
+                dx = (union.center().x - frame.center().x) / max(frame.width(), 1e-3)
+                dy = (union.center().y - frame.center().y) / max(frame.height(), 1e-3)
+                score += {"top": dy, "bottom": -dy, "right": dx, "left": -dx}[side]
+            if best is None or score > best[0] + 1e-6:
+                best = (score, trans)
+    return best[1]
+
+
+def size(device, orientation=None):
+    frame = device.bbox().transformed(orientation or db.DCplxTrans())
+    return frame.width(), frame.height()
+
+
+def put(drawing, parent, device, x, y, orientation=None, anchor="lb"):
+    """place device so that the anchor of its turned bounding box (l/c/r, b/c/t) sits at x, y"""
+    orientation = orientation or db.DCplxTrans()
+    frame = device.bbox().transformed(orientation)
+    ax = {"l": frame.left, "c": frame.center().x, "r": frame.right}[anchor[0]]
+    ay = {"b": frame.bottom, "c": frame.center().y, "t": frame.top}[anchor[1]]
+    trans = db.DCplxTrans(snap(x - ax), snap(y - ay)) * orientation
+    parent.insert(db.DCellInstArray(device.cell.cell_index(), trans))
+    return Placed(device, trans)
+
+
+def mirrored(orientation):
+    """the same orientation flipped top to bottom"""
+    return db.DCplxTrans(1, 0, True, 0, 0) * orientation
+
+
+def land(drawing, cell, placed, pin, side, upper="met3", span=(0.0, 1.0), gap=0.35, length=0.7):
+    """run a terminal out of its device past the named side on its own layer and stack vias up to
+    upper there (side None: stack in place on the terminal); returns the landing box"""
+    frame = placed.bbox()
+    boxes = placed.pins(pin)
+    if side is None:
+        layer, box = max(boxes, key=lambda item: item[1].area())
+    else:
+        key = {"top": lambda b: b[1].top, "bottom": lambda b: -b[1].bottom,
+               "right": lambda b: b[1].right, "left": lambda b: -b[1].left}[side]
+        layer, box = max(boxes, key=key)
+    minimum = 2.0 if upper == "met5" else 0.5
+    vertical = side in ("top", "bottom")
+    if vertical or side is None:
+        low, high = box.left, box.right
+    else:
+        low, high = box.bottom, box.top
+    start = snap(low + span[0] * (high - low))
+    end = snap(low + span[1] * (high - low))
+    if side is None:
+        if vertical or True:
+            inner = db.DBox(start, box.bottom, end, box.top)
+        landing = inner
+        if min(landing.width(), landing.height()) < minimum - 1e-9:
+            raise ValueError(f"{pin} of {placed.device.cell.name} too small to stack in place")
+        return stack(drawing, cell, landing, layer, upper)
+    if side == "top":
+        edge = frame.top + gap
+        drawing.box(cell, layer, start, box.top - min(box.height(), 0.2), end, edge)
+        landing = grow(db.DBox(start, edge, end, edge + length), minimum, minimum)
+        landing.move(0, edge - landing.bottom)
+    elif side == "bottom":
+        edge = frame.bottom - gap
+        drawing.box(cell, layer, start, box.bottom + min(box.height(), 0.2), end, edge)
+        landing = grow(db.DBox(start, edge - length, end, edge), minimum, minimum)
+        landing.move(0, edge - landing.top)
+    elif side == "right":
+        edge = frame.right + gap
+        drawing.box(cell, layer, box.right - min(box.width(), 0.2), start, edge, end)
+        landing = grow(db.DBox(edge, start, edge + length, end), minimum, minimum)
+        landing.move(edge - landing.left, 0)
+    else:
+        edge = frame.left - gap
+        drawing.box(cell, layer, box.left + min(box.width(), 0.2), start, edge, end)
+        landing = grow(db.DBox(edge - length, start, edge, end), minimum, minimum)
+        landing.move(edge - landing.right, 0)
+    return stack(drawing, cell, landing, layer, upper)
+
+
+class Tracks:
+    """horizontal met4 tracks, each joined by met3 drops from landings above or below it"""
+
+    def __init__(self, drawing, cell, layer="met4", width=0.6):
+        self.drawing = drawing
+        self.cell = cell
+        self.layer = layer
+        self.width = width
+        self.spans = {}
+        self.joints = {}
+
+    def add(self, key, y, x0=None, x1=None, width=None):
+        self.spans[key] = [y, x0, x1, width or self.width]
+
+    def y(self, key):
+        return self.spans[key][0]
+
+    def reach(self, key, x):
+        span = self.spans[key]
+        span[1] = x if span[1] is None else min(span[1], x)
+        span[2] = x if span[2] is None else max(span[2], x)
+
+    def drop(self, landing, key, width=None):
+        """a met3 run from the landing to the track, with vias onto it"""
+        y, _, _, track_width = self.spans[key]
+        width = width or min(landing.width(), 1.0)
+        x = landing.center().x
+        x0, x1 = snap(x - width / 2), snap(x + width / 2)
+        joint = db.DBox(x0, snap(y - track_width / 2), x1, snap(y + track_width / 2))
+        self.drawing.box(self.cell, "met3", x0, min(landing.bottom, joint.bottom), x1,
+                         max(landing.top, joint.top))
+        # a joint next to one already made on this track shares its vias
+        near = [old for old in self.joints.setdefault(key, []) if old.enlarged(0.5, 0.5).overlaps(joint)]
+        if near:
+            for old in near:
+                bridge = old + joint
+                self.drawing.box(self.cell, "met3", bridge.left, bridge.bottom, bridge.right, bridge.top)
+        else:
+            vias(self.drawing, self.cell, joint, "met3")
+            self.joints[key].append(joint)
+        self.reach(key, x0)
+        self.reach(key, x1)
+        return joint
+
+    def draw(self, margin=0.0):
+        for key, (y, x0, x1, width) in self.spans.items():
+            if x0 is None:
+                continue
+            self.drawing.box(self.cell, self.layer, x0 - margin, y - width / 2, x1 + margin,
+                             y + width / 2)
+
+
+def sheet(drawing, cell, boxes, layer="met4", top="met5", margin=0.0):
+    """one plate over the union of boxes, on layer and, with vias, on the metal above"""
+    union = db.DBox()
+    for box in boxes:
+        union += box
+    union = db.DBox(snap(union.left - margin), snap(union.bottom - margin), snap(union.right + margin),
+                    snap(union.top + margin))
+    drawing.box(cell, layer, union.left, union.bottom, union.right, union.top)
+    if top:
+        stack(drawing, cell, union, layer, top)
+    return union
+
+
+def exit_down(drawing, cell, tracks, key, x, y_end, width=0.6):
+    """a met2 run from track key at x down (or up) to y_end; returns the end box on met2"""
+    joint = tracks.drop(db.DBox(snap(x - width / 2), tracks.y(key) - width / 2, snap(x + width / 2),
+                                tracks.y(key) + width / 2), key, width)
+    vias(drawing, cell, joint, "met2")
+    return drawing.box(cell, "met2", joint.left, min(y_end, joint.bottom), joint.right,
+                       max(y_end, joint.top))
+
+
+# bank bits: bit, mim side, switch width and fingers, rows the switch is folded into
+BANK = [(3, 24.35, 256, 64, 4), (2, 17.25, 128, 32, 2), (1, 12.2, 64, 16, 1), (0, 8.65, 32, 8, 1)]
+TRACK = 0.6
+PITCH = 1.1
+
+
+def cap_bank(drawing):
+    """four switched pairs across the tank, the larger bits outward, y = 0 between d and g"""
+    cell = drawing.cell("cap_bank")
+    d_plates, g_plates, ports, exits, frames = [], [], {}, [], []
+    tracks = Tracks(drawing, cell)
+    x = 0.0
+    rows = []
+    for bit, side, width, fingers, fold in BANK:
+        extra = {"rows": fold} if fold > 1 else {}
+        row = {
+            "cap_d": mim(drawing, f"xc{bit}d", side, side),
+            "cap_g": mim(drawing, f"xc{bit}g", side, side),
+            # switch q near 60 with the pair in series
+            "switch": mosfet(drawing, f"xs{bit}", "nfet_01v8", width, 0.15, fingers, **extra),
+            "res_d": resistor(drawing, f"xr{bit}d", "xhigh_po_0p35", 9),
+            "res_g": resistor(drawing, f"xr{bit}g", "xhigh_po_0p35", 9),
+            "inv_n": mosfet(drawing, f"xi{bit}n", "nfet_01v8", 0.5, 0.15),
+            "inv_p": mosfet(drawing, f"xi{bit}p", "pfet_01v8", 1, 0.15),
+        }
+        rows.append((bit, row))
+
+    # heights: switch row about y = 0, channels and resistors either side
+    turn = {
+        "switch": facing(rows[0][1]["switch"], {"d": "top", "s": "bottom"}),
+        "res": facing(rows[0][1]["res_d"], {"r0": "left", "r1": "right"}),
+        "inv": facing(rows[0][1]["inv_n"], {"d": "top", "s": "bottom"}),
+    }
+    row_half = max(max(size(row["switch"], turn["switch"])[1], size(row["inv_n"], turn["inv"])[1],
+                       size(row["inv_p"], turn["inv"])[1]) for _, row in rows) / 2
+    res_height = max(size(row["res_d"], turn["res"])[1] for _, row in rows)
+    channel = 0.35 + 0.7 + 0.5 + 2 * PITCH
+    res_bottom = row_half + channel
+    res_top = res_bottom + res_height
+    y_m = res_top + 0.5 + TRACK / 2
+    cap_edge = y_m + TRACK / 2 + 1.5
+    tracks.add("b", row_half + 0.35 + 0.7 + 0.5 + TRACK / 2)
+    tracks.add("n", tracks.y("b") + PITCH)
+    tracks.add("VSS", -tracks.y("b"))
+    tracks.add("VDD", -tracks.y("n"))
+
+    for bit, row in rows:
+        cap_w = size(row["cap_d"])[0]
+        left = x + 1.2
+        placed = {}
+        placed["switch"] = put(drawing, cell, row["switch"], left, 0, turn["switch"], anchor="lc")
+        sw = placed["switch"].bbox()
+        placed["inv_n"] = put(drawing, cell, row["inv_n"], sw.right + 1.5, 0, turn["inv"], anchor="lc")
+        placed["inv_p"] = put(drawing, cell, row["inv_p"], placed["inv_n"].bbox().right + 1.5, 0,
+                              turn["inv"], anchor="lc")
+        # resistors end past the driver, so the g side's feed passes it
+        res_right = placed["inv_p"].bbox().right + 0.3
+        res_right = max(res_right, left + size(row["res_d"], turn["res"])[0] + 1.1)
+        placed["res_d"] = put(drawing, cell, row["res_d"], res_right, res_bottom, turn["res"], anchor="rb")
+        placed["res_g"] = put(drawing, cell, row["res_g"], res_right, -res_bottom,
+                              mirrored(turn["res"]), anchor="rt")
+        content = res_right + 1.05 + 0.6 - x
+        column_w = max(cap_w + 2.0, content)
+        centre = x + column_w / 2
+        placed["cap_d"] = put(drawing, cell, row["cap_d"], centre, cap_edge, anchor="cb")
+        placed["cap_g"] = put(drawing, cell, row["cap_g"], centre, -cap_edge,
+                              mirrored(db.DCplxTrans()), anchor="ct")
+        tracks.add(f"m{bit}d", y_m)
+        tracks.add(f"m{bit}g", -y_m)
+        tracks.add(f"n{bit}", tracks.y("n"))
+        tracks.add(f"b{bit}", tracks.y("b"))
+
+        # middle nodes: plate, resistor and switch
+        for half in "dg":
+            key = f"m{bit}{half}"
+            plate = max(placed[f"cap_{half}"].pins("c1"), key=lambda item: item[1].area())[1]
+            tracks.drop(grow(db.DBox(plate.center().x, plate.center().y, plate.center().x,
+                                     plate.center().y), 1.0, plate.height()), key, 1.0)
+            pin_side = "left"
+            tracks.drop(land(drawing, cell, placed[f"res_{half}"], "r0", pin_side), key)
+            tracks.drop(land(drawing, cell, placed[f"res_{half}"], "r1", "right"), f"n{bit}")
+        # switch drains rise clear of the resistor's r0 landing
+        r0_right = placed["res_d"].bbox().left - 0.35 + 0.5
+        for pin, key in (("d", f"m{bit}d"), ("s", f"m{bit}g")):
+            box = max(placed["switch"].pins(pin), key=lambda item: item[1].area())[1]
+            x_drop = min(max(sw.center().x, r0_right + 1.0), box.right - 0.6)
+            low = (x_drop - 0.5 - box.left) / box.width()
+            high = (x_drop + 0.5 - box.left) / box.width()
+            tracks.drop(land(drawing, cell, placed["switch"], pin, None, span=(low, high)), key)
+        tracks.drop(land(drawing, cell, placed["switch"], "g", "top", span=(0.0, 0.1)), f"b{bit}")
+        tracks.drop(land(drawing, cell, placed["switch"], "b", "bottom", span=(0.0, 0.15)), "VSS")
+
+        # bit driver
+        for kind, rail in (("inv_n", "VSS"), ("inv_p", "VDD")):
+            tracks.drop(land(drawing, cell, placed[kind], "g", "top", span=(0.0, 0.3)), f"b{bit}")
+            tracks.drop(land(drawing, cell, placed[kind], "d", "top", span=(0.7, 1.0)), f"n{bit}")
+            tracks.drop(land(drawing, cell, placed[kind], "s", "bottom", span=(0.7, 1.0)), rail)
+            tracks.drop(land(drawing, cell, placed[kind], "b", "bottom", span=(0.0, 0.3)), rail)
+
+        exits.append((bit, x + 0.6))
+        for name in ("cap_d", "cap_g"):
+            frames.append(placed[name].bbox())
+        d_plates += [box for _, box in placed["cap_d"].pins("c0")]
+        g_plates += [box for _, box in placed["cap_g"].pins("c0")]
+        x += column_w
+
+    # bits leave on met2 under the g plates, the supply on met2 past the last column
+    top = max(frame.top for frame in frames)
+    bottom = min(frame.bottom for frame in frames)
+    for bit, exit_x in exits:
+        ports[f"b{bit}"] = [("met2", exit_down(drawing, cell, tracks, f"b{bit}", exit_x, bottom))]
+    ports["VDD"] = [("met2", exit_down(drawing, cell, tracks, "VDD", x + 0.6, top))]
+    x += 1.2
+    for rail in ("VDD", "VSS"):
+        tracks.reach(rail, 0.0)
+        tracks.reach(rail, x)
+    tracks.draw()
+    y = tracks.y("VSS")
+    ports["VSS"] = [("met4", db.DBox(0, y - TRACK / 2, x, y + TRACK / 2))]
+    ports["d"] = [("met4", sheet(drawing, cell, d_plates))]
+    ports["g"] = [("met4", sheet(drawing, cell, g_plates))]
+    drawing.box(cell, "boundary", 0, bottom, x, top)
+    for name, boxes in ports.items():
+        layer, box = boxes[0]
+        drawing.label(cell, layer, name, box.center().x, box.center().y)
+    return Device(cell, ports)
+
+
+CELLS = {"cap_bank": cap_bank}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="draw the ilfd block")
     parser.add_argument("--out", default="build/gds/ilfd.gds")
+    parser.add_argument("--cell", default="ilfd", choices=sorted(CELLS),
+                        help="the cell written as top (a part alone, for checking)")
     args = parser.parse_args(argv)
+    missing = [name for name in ("mosfet", "mim", "resistor", "varactor") if name not in globals()]
+    if missing:
+        print(f"ilfd.py: no device function {', '.join(missing)}", file=sys.stderr)
+        return 1
     drawing = Drawing()
-    top = drawing.cell("ilfd")
-    drawing.write(args.out)
-    print(f"ilfd.py: wrote {args.out}")
+    top = CELLS[args.cell](drawing).cell
+    drawing.write(args.out, top)
+    print(f"ilfd.py: wrote {args.out} ({top.name}, {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um)")
     return 0
 
 
