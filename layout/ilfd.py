@@ -182,6 +182,8 @@ def land(drawing, cell, placed, pin, side, upper="met3", span=(0.0, 1.0), gap=0.
     upper there (side None: stack in place on the terminal); returns the landing box"""
     frame = placed.bbox()
     boxes = placed.pins(pin)
+    if side == "auto":
+        side = nearest_side(placed, pin)
     if side is None:
         layer, box = max(boxes, key=lambda item: item[1].area())
     else:
@@ -197,9 +199,7 @@ def land(drawing, cell, placed, pin, side, upper="met3", span=(0.0, 1.0), gap=0.
     start = snap(low + span[0] * (high - low))
     end = snap(low + span[1] * (high - low))
     if side is None:
-        if vertical or True:
-            inner = db.DBox(start, box.bottom, end, box.top)
-        landing = inner
+        landing = db.DBox(start, box.bottom, end, box.top)
         if min(landing.width(), landing.height()) < minimum - 1e-9:
             raise ValueError(f"{pin} of {placed.device.cell.name} too small to stack in place")
         return stack(drawing, cell, landing, layer, upper)
@@ -224,6 +224,46 @@ def land(drawing, cell, placed, pin, side, upper="met3", span=(0.0, 1.0), gap=0.
         landing = grow(db.DBox(edge - length, start, edge, end), minimum, minimum)
         landing.move(edge - landing.right, 0)
     return stack(drawing, cell, landing, layer, upper)
+
+
+def nearest_side(placed, pin, sides=SIDES):
+    """the side of the device's box nearest to a terminal"""
+    frame = placed.bbox()
+    gaps = []
+    for _, box in placed.pins(pin):
+        gaps += [(frame.top - box.top, "top"), (box.bottom - frame.bottom, "bottom"),
+                 (box.left - frame.left, "left"), (frame.right - box.right, "right")]
+    return min((gap, sides.index(side), side) for gap, side in gaps if side in sides)[2]
+
+
+def plate_top(drawing, cell, placed, side="bottom", span=(0.4, 0.6), clear=1.6, down=True):
+    """a mim's top plate brought out past its side on met4 and down to met3 clear of the plate"""
+    frame = placed.bbox()
+    box = max(placed.pins("c0"), key=lambda item: item[1].area())[1]
+    if side == "bottom":
+        x0 = snap(box.left + span[0] * box.width())
+        x1 = snap(box.left + span[1] * box.width())
+        x0, x1 = min(x0, snap((x0 + x1) / 2 - 0.3)), max(x1, snap((x0 + x1) / 2 + 0.3))
+        end = frame.bottom - clear
+        drawing.box(cell, "met4", x0, box.bottom + 0.1, x1, end)
+        landing = db.DBox(x0, end - 0.6, x1, end)
+    else:
+        x0 = snap(box.left + span[0] * box.width())
+        x1 = snap(box.left + span[1] * box.width())
+        x0, x1 = min(x0, snap((x0 + x1) / 2 - 0.3)), max(x1, snap((x0 + x1) / 2 + 0.3))
+        end = frame.top + clear
+        drawing.box(cell, "met4", x0, box.top - 0.1, x1, end)
+        landing = db.DBox(x0, end, x1, end + 0.6)
+    if not down:
+        return drawing.box(cell, "met4", x0, min(landing.bottom, box.top), x1, max(landing.top, box.bottom))
+    return stack(drawing, cell, landing, "met3", "met4")
+
+
+def plate_bottom(placed, at=0.5):
+    """a mim's bottom plate as a landing for a met3 drop, at a fraction of its width"""
+    box = max(placed.pins("c1"), key=lambda item: item[1].area())[1]
+    x = snap(box.left + at * box.width())
+    return db.DBox(x - 0.5, box.bottom, x + 0.5, box.top)
 
 
 class Tracks:
@@ -428,7 +468,246 @@ def cap_bank(drawing):
     return Device(cell, ports)
 
 
-CELLS = {"cap_bank": cap_bank}
+WAYS = {"top": "up", "bottom": "down", "top-down": "down", "bottom-up": "up", "left": "up",
+        "left-down": "down", "right": "up", "right-down": "down", "plate-up": "up",
+        "plate-down": "down", "c1-up": "up", "c1-down": "down"}
+
+
+class Rows:
+    """devices in rows, a channel of met4 tracks above and below each; every terminal runs to the
+    channel on its side and a net found in several channels is strapped on met3 past the rows' end.
+    Between two rows at most one net shares a track, so runs from above and below never cross."""
+
+    def __init__(self, drawing, cell, tracks, top, external=()):
+        self.drawing = drawing
+        self.cell = cell
+        self.tracks = tracks
+        self.top = top
+        self.external = set(external)
+        self.rows = []
+        self.placed = {}
+
+    def row(self, x, entries, gap=3.0):
+        """entries: (name, device, orientation, {pin: (net, way, span)})"""
+        self.rows.append((x, entries, gap))
+
+    def _nets(self, index, direction):
+        nets = []
+        for _, _, _, pins in self.rows[index][1]:
+            for net, way, _ in pins.values():
+                if WAYS[way] == direction and net not in self.external and net not in nets:
+                    nets.append(net)
+        return nets
+
+    def build(self, center=None):
+        """place the rows from the top down; center: the row whose middle is put on y = 0"""
+        if center is not None:
+            self.top -= self._layout(dry=True)[center]
+        self._layout(dry=False)
+
+    def _layout(self, dry):
+        count = len(self.rows)
+        keys = {}
+        middles = []
+        y = self.top
+        for index in range(count + 1):
+            above = self._nets(index - 1, "down") if index > 0 else []
+            below = self._nets(index, "up") if index < count else []
+            shared = [net for net in above if net in below][:1]
+            order = ([(net, "a") for net in above if net not in shared] + [(net, "s") for net in shared]
+                     + [(net, "b") for net in below if net not in shared])
+            y -= 1.6 + TRACK / 2
+            for net, part in order:
+                key = f"{net}@{index}{part}"
+                if not dry:
+                    self.tracks.add(key, snap(y))
+                keys.setdefault(net, []).append(key)
+                y -= PITCH
+            if order:
+                y += PITCH
+            y -= TRACK / 2 + 1.6
+            if index == count:
+                break
+            x, entries, gap = self.rows[index]
+            height = max(size(device, orientation)[1] for _, device, orientation, _ in entries)
+            middles.append(y - height / 2)
+            if not dry:
+                for name, device, orientation, _ in entries:
+                    self.placed[name] = put(self.drawing, self.cell, device, x, y - height / 2,
+                                            orientation, anchor="lc")
+                    x = self.placed[name].bbox().right + gap
+            y -= height
+        if dry:
+            return middles
+        self.bottom = y
+        self.keys = keys
+        self.right = max(item.bbox().right for item in self.placed.values())
+        return middles
+
+    def wire(self):
+        for index, (_, entries, _) in enumerate(self.rows):
+            for name, device, orientation, pins in entries:
+                for pin, (net, way, span) in pins.items():
+                    self._wire(index, self.placed[name], pin, net, way, span)
+
+    def key(self, index, net, direction):
+        channel = index if direction == "up" else index + 1
+        for part in ("s", "b" if direction == "up" else "a"):
+            key = f"{net}@{channel}{part}"
+            if key in self.tracks.spans:
+                return key
+        raise KeyError(key)
+
+    def _wire(self, index, placed, pin, net, way, span):
+        direction = WAYS[way]
+        key = net if net in self.external else self.key(index, net, direction)
+        span = span or (0.0, 1.0)
+        if way.startswith("plate"):
+            landing = plate_top(self.drawing, self.cell, placed, "top" if direction == "up" else "bottom",
+                                span)
+        elif way.startswith("c1"):
+            landing = plate_bottom(placed, sum(span) / 2)
+        else:
+            landing = land(self.drawing, self.cell, placed, pin, way.split("-")[0], span=span)
+        self.tracks.drop(landing, key)
+
+    def join(self, x, pitch=1.2, ends=None):
+        """strap every net's tracks together past the rows, from x rightward; ends maps a net to a y
+        its strap runs on to (a port at an edge); returns each strap as a met3 box"""
+        straps = {}
+        ends = ends or {}
+        for net, keys in self.keys.items():
+            if len(keys) < 2 and net not in ends:
+                continue
+            ys = [self.tracks.y(key) for key in keys] + ([ends[net]] if net in ends else [])
+            strap = db.DBox(snap(x - 0.3), snap(min(ys) - TRACK / 2), snap(x + 0.3), snap(max(ys) + TRACK / 2))
+            for key in keys:
+                self.tracks.drop(strap, key)
+            straps[net] = strap
+            x += pitch
+        self.strap_end = x
+        return straps
+
+
+def fet_pins(d, g, s, b, span=((0.0, 0.4), (0.6, 1.0)), gate="left", body="right-down"):
+    """a transistor turned drain up: drain out the top, source out the bottom, gate and body out the
+    sides; drain and source runs pass the device apart"""
+    return {"d": (d, "top", span[0]), "s": (s, "bottom", span[1]), "g": (g, gate, None),
+            "b": (b, body, None)}
+
+
+def resistor_turn(device, up, down):
+    """upright with r0 toward up's side when its two tracks lie apart, across when they lie together"""
+    if up == down:
+        return facing(device, {"r0": "left", "r1": "right"})
+    return facing(device, {"r0": "top" if up == "r0" else "bottom", "r1": "top" if up == "r1" else "bottom"})
+
+
+def inj_gm(drawing, bar=None):
+    """the injection switch across the tank with its gate bias, x = 0 on the core's side; bar is the
+    tank bars' (bottom, top) above y = 0, mirrored below"""
+    cell = drawing.cell("inj_gm")
+    tracks = Tracks(drawing, cell)
+    fet = lambda device: facing(device, {"d": "top", "s": "bottom"})
+    device = {
+        # switch across the tank, carries no dc since d and g share dc through the coil
+        "xsw": mosfet(drawing, "xsw", "nfet_01v8", 72, 0.15, 12),
+        "xrmd": resistor(drawing, "xrmd", "xhigh_po_0p35", 1.75),
+        "xrmg": resistor(drawing, "xrmg", "xhigh_po_0p35", 1.75),
+        "xrep": mosfet(drawing, "xrep", "nfet_01v8", 6, 0.15),
+        "xr1": resistor(drawing, "xr1", "xhigh_po_0p35", 3.5),
+        "xr2": resistor(drawing, "xr2", "xhigh_po_0p35", 3.5),
+        "xser": mosfet(drawing, "xser", "pfet_01v8", 24, 0.15, 4),
+        "xns": mosfet(drawing, "xns", "nfet_01v8", 8, 1, 2),
+        "xpm": mosfet(drawing, "xpm", "pfet_01v8", 32, 1, 4),
+        "xpr": mosfet(drawing, "xpr", "pfet_01v8", 32, 1, 4),
+        "xpn": mosfet(drawing, "xpn", "pfet_01v8", 32, 1, 4),
+        "xnd": mosfet(drawing, "xnd", "nfet_01v8", 8, 1, 2),
+        "xrr": resistor(drawing, "xrr", "xhigh_po_0p35", 6),
+        "xenp": mosfet(drawing, "xenp", "pfet_01v8", 1, 0.15),
+        "xenn": mosfet(drawing, "xenn", "nfet_01v8", 0.5, 0.15),
+        "xctm": mim(drawing, "xctm", 20, 20),
+        "xcvb": mim(drawing, "xcvb", 10, 10),
+        "xcin": mim(drawing, "xcin", 16, 16),
+    }
+    across = resistor_turn(device["xr1"], "both", "both")
+    rows = Rows(drawing, cell, tracks, 0.0, external=("d", "g"))
+
+    # the coupling and hold capacitors above, the switch and its bias in the middle, mirrors below
+    switch_w = size(device["xsw"], fet(device["xsw"]))[0]
+    sense_w = size(device["xrmd"], across)[0]
+    start = 1.5 + switch_w + 3.0 + 2 * (sense_w + 3.0)
+    rows.row(start, [
+        ("xctm", device["xctm"], None, {"c0": ("tm", "plate-down", (0.1, 0.3)), "c1": ("VSS", "c1-down", (0.8, 0.8))}),
+        ("xcvb", device["xcvb"], None, {"c0": ("vb", "plate-down", (0.1, 0.3)), "c1": ("VSS", "c1-down", (0.8, 0.8))}),
+        ("xcin", device["xcin"], None, {"c1": ("x1", "c1-down", (0.5, 0.5))}),
+    ])
+    rows.row(1.5, [
+        ("xsw", device["xsw"], fet(device["xsw"]),
+         {"d": ("d", "top", (0.3, 0.7)), "s": ("g", "bottom", (0.3, 0.7)), "g": ("x", "right-down", None),
+          "b": ("VSS", "left-down", None)}),
+        ("xrmd", device["xrmd"], across, {"r0": ("d", "left", None), "r1": ("tm", "right", None)}),
+        ("xrmg", device["xrmg"], across, {"r0": ("g", "left-down", None), "r1": ("tm", "right", None)}),
+        ("xrep", device["xrep"], fet(device["xrep"]), fet_pins("vb", "vb", "tm", "VSS", body="right-down")),
+        ("xr1", device["xr1"], across, {"r0": ("x1", "left", None), "r1": ("vb", "right", None)}),
+        ("xr2", device["xr2"], resistor_turn(device["xr2"], "r1", "r0"),
+         {"r0": ("x", "bottom", None), "r1": ("vb", "top", None)}),
+        ("xser", device["xser"], fet(device["xser"]),
+         {"d": ("x1", "top", (0.0, 0.4)), "s": ("x", "bottom", (0.6, 1.0)), "g": ("enb", "left-down", None),
+          "b": ("VDD", "right-down", None)}),
+        ("xns", device["xns"], fet(device["xns"]),
+         {"d": ("tm", "top", (0.0, 0.4)), "s": ("VSS", "bottom", (0.6, 1.0)), "g": ("nd", "left-down", None),
+          "b": ("VSS", "right-down", None)}),
+        ("xpm", device["xpm"], fet(device["xpm"]),
+         {"d": ("vb", "top", (0.0, 0.4)), "s": ("VDD", "bottom", (0.6, 1.0)), "g": ("pr", "left-down", None),
+          "b": ("VDD", "right-down", None)}),
+    ])
+    rows.row(start, [
+        ("xpr", device["xpr"], fet(device["xpr"]), fet_pins("pr", "pr", "VDD", "VDD", gate="left")),
+        ("xpn", device["xpn"], fet(device["xpn"]), fet_pins("nd", "pr", "VDD", "VDD", gate="left")),
+        ("xnd", device["xnd"], fet(device["xnd"]), fet_pins("nd", "nd", "VSS", "VSS", gate="left")),
+        ("xrr", device["xrr"], resistor_turn(device["xrr"], "r0", "r1"),
+         {"r0": ("pr", "top", None), "r1": ("VSS", "bottom", None)}),
+        ("xenp", device["xenp"], fet(device["xenp"]), fet_pins("enb", "en", "VDD", "VDD", gate="left-down")),
+        ("xenn", device["xenn"], fet(device["xenn"]), fet_pins("enb", "en", "VSS", "VSS", gate="left-down")),
+    ])
+    rows.build(center=1)
+    placed = rows.placed
+    ports = {}
+
+    # tank bars beside the switch, in the core's tank plates' height when given
+    switch = placed["xsw"].bbox()
+    low, high = bar if bar else (switch.top + 8.0, switch.top + 13.0)
+    bar_right = max(placed["xrmg"].bbox().right, placed["xrmd"].bbox().right) + 1.0
+    for key, sign in (("d", 1), ("g", -1)):
+        box = db.DBox(0.0, sign * low, bar_right, sign * high)
+        tracks.add(key, box.center().y, 0.0, bar_right, box.height())
+        stack(drawing, cell, box, "met4", "met5")
+        ports[key] = [("met5", box)]
+    rows.wire()
+
+    # supplies and the enable reach the edges past the straps
+    caps_top = max(placed[name].bbox().top for name in ("xctm", "xcvb", "xcin"))
+    top = max(caps_top, high) + 1.0
+    bottom = min(rows.bottom, -high) - 1.0
+    straps = rows.join(rows.right + 1.5, ends={"VDD": top, "VSS": bottom, "en": bottom})
+    for net in ("VDD", "VSS", "en"):
+        strap = straps[net]
+        edge = top if net == "VDD" else bottom
+        ports[net] = [("met3", db.DBox(strap.left, edge - 0.6, strap.right, edge) if net == "VDD"
+                       else db.DBox(strap.left, edge, strap.right, edge + 0.6))]
+    lift = plate_top(drawing, cell, placed["xcin"], "top", (0.4, 0.6), clear=top - placed["xcin"].bbox().top,
+                     down=False)
+    ports["in"] = [("met4", db.DBox(lift.left, top - 0.6, lift.right, top))]
+    tracks.draw()
+    drawing.box(cell, "boundary", 0, bottom, rows.strap_end + 1.0, top)
+    for name, boxes in ports.items():
+        layer, box = boxes[0]
+        drawing.label(cell, layer, name, box.center().x, box.center().y)
+    return Device(cell, ports)
+
+
+CELLS = {"cap_bank": cap_bank, "inj_gm": inj_gm}
 
 
 def main(argv=None):
