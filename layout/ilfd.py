@@ -73,6 +73,149 @@ class Device:
         return self.cell.dbbox()
 
 
+# implant of the channel, implant of the tap, low threshold
+MOS_KINDS = {"nfet_01v8": ("nsdm", "psdm", False), "pfet_01v8": ("psdm", "nsdm", False),
+             "pfet_01v8_lvt": ("psdm", "nsdm", True)}
+
+
+def _cuts(start, stop, size, space):
+    """lower edges of as many cuts as fit between start and stop, centred"""
+    count = int((stop - start + space) / (size + space) + 1e-9)
+    if count < 1:
+        raise ValueError(f"no room for a {size} um cut in {stop - start:.3f} um")
+    first = snap(start + (stop - start - count * size - (count - 1) * space) / 2)
+    return [round(first + k * (size + space), 3) for k in range(count)]
+
+
+def mosfet(drawing, name, kind, w, l, nf=1, rows=1):
+    """fingers w/nf wide with shared diffusion, sources and drains on met2 buses, gate on a met1
+    bus, body tap row on met1; rows > 1 folds the fingers into rows mirrored in pairs, which share
+    gate straps and tap rows, joined by vertical straps at the sides"""
+    implant, tap_implant, low_vt = MOS_KINDS[kind]
+    finger = snap(w / nf)
+    if nf % rows or abs(finger * nf - w) > 1e-6:
+        raise ValueError(f"{name}: w={w} nf={nf} rows={rows} gives no whole finger on the grid")
+    per_row = nf // rows
+    cell = drawing.cell(name)
+
+    # strips between gates hold a licon 0.055 from either gate (licon.11); end strips keep 0.045
+    # beyond the licon (licon.5a) and the 0.25 overhang of the gate (poly.7)
+    end = 0.27
+    pitch = snap(l + 0.28)
+    width = snap(2 * end + per_row * l + (per_row - 1) * 0.28)
+    centres = [0.13] + [snap(end + k * pitch - 0.14) for k in range(1, per_row)] + [snap(width - 0.13)]
+    gates = [snap(end + k * pitch) for k in range(per_row)]
+
+    # strip metal stops 0.08 over the diffusion, 0.14 short of the gate bus, and grows downward
+    # on narrow fingers until both met2 buses fit
+    strip_top = snap(finger + 0.08)
+    strip_bottom = min(-0.08, snap(strip_top - 0.72))
+    bus = min(1.0, max(0.26, snap((strip_top - strip_bottom - 0.26) / 2)))
+
+    # tap row 0.3 under the diffusion (difftap.3), its met1 0.14 under the strips
+    tap_top = min(-0.30, snap(strip_bottom - 0.08))
+    tap_bottom = snap(tap_top - 0.41)
+    tap_mid = snap((tap_top + tap_bottom) / 2)
+
+    # poly contacts 0.25 over the diffusion (licon.14, and licon.9 from a pfet's psdm); strap and
+    # gate bus are symmetric about the contacts, so mirrored rows can share them
+    gate_licon = snap(finger + 0.25)
+    strap = (snap(gate_licon - 0.08), snap(gate_licon + 0.25))
+    gate_bus = (snap(gate_licon - 0.03), snap(gate_licon + 0.2))
+    gate_mid = snap(gate_licon + 0.085)
+    first_gate, last_gate = gates[0] + l / 2, gates[-1] + l / 2
+
+    # folded rows leave room for a 0.3 strap and 0.14 of space at either side
+    folded = rows > 1
+    margin = 0.55 if folded else 0.3
+    left, right = -margin, snap(width + margin)
+    inner_left, inner_right = (left + 0.44, right - 0.44) if folded else (left, right)
+
+    licons = _cuts(0.06, finger - 0.06, 0.17, 0.17)
+    li_span = (licons[0] - 0.08, licons[-1] + 0.25)
+    mcons = _cuts(max(li_span[0], strip_bottom + 0.06), min(li_span[1], strip_top - 0.06), 0.17, 0.19)
+    low_bus = (snap(strip_bottom + 0.03), snap(strip_bottom + 0.03 + bus))
+    high_bus = (snap(strip_top - 0.03 - bus), snap(strip_top - 0.03))
+    low_vias = _cuts(low_bus[0] + 0.055, low_bus[1] - 0.055, 0.15, 0.17)
+    high_vias = _cuts(high_bus[0] + 0.055, high_bus[1] - 0.055, 0.15, 0.17)
+    spans = {"s": (left, inner_right), "d": (inner_left, right)}
+
+    half = snap(gate_mid - tap_mid)
+    pins = {"d": [], "g": [], "s": [], "b": []}
+    shared = set()
+    for row in range(rows):
+        sign = -1 if row % 2 else 1
+        base = (row + row % 2) * half
+
+        def put(layer, x0, y0, x1, y1):
+            return drawing.box(cell, layer, x0, base + sign * (y0 - tap_mid), x1, base + sign * (y1 - tap_mid))
+
+        # diffusion and fingers
+        put("diff", 0, 0, width, finger)
+        put(implant, -0.125, -0.125, width + 0.125, finger + 0.125)
+        for x in gates:
+            put("poly", x, -0.13, x + l, strap[0])
+
+        # source and drain strips; odd rows swap the nets of strips and buses, so an even count of
+        # rows gives source and drain the same diffusion and the same neighbours
+        low, high = ("d", "s") if row % 2 else ("s", "d")
+        vias = {low: low_vias, high: high_vias}
+        for index, x in enumerate(centres):
+            net = "sd"[(index + row) % 2]
+            for y in licons:
+                put("licon", x - 0.085, y, x + 0.085, y + 0.17)
+            put("li", x - 0.085, li_span[0], x + 0.085, li_span[1])
+            for y in mcons:
+                put("mcon", x - 0.085, y, x + 0.085, y + 0.17)
+            put("met1", x - 0.13, strip_bottom, x + 0.13, strip_top)
+            for y in vias[net]:
+                put("via", x - 0.075, y, x + 0.075, y + 0.15)
+        pins[low].append(("met2", put("met2", spans[low][0], low_bus[0], spans[low][1], low_bus[1])))
+        pins[high].append(("met2", put("met2", spans[high][0], high_bus[0], spans[high][1], high_bus[1])))
+
+        # gate strap and bus, once for a pair of rows
+        key = ("g", round(base + sign * half, 3))
+        if key not in shared:
+            shared.add(key)
+            put("poly", first_gate - 0.135, strap[0], last_gate + 0.135, strap[1])
+            put("npc", first_gate - 0.185, gate_licon - 0.1, last_gate + 0.185, gate_licon + 0.27)
+            for x in gates:
+                put("licon", x + l / 2 - 0.085, gate_licon, x + l / 2 + 0.085, gate_licon + 0.17)
+                put("mcon", x + l / 2 - 0.085, gate_licon, x + l / 2 + 0.085, gate_licon + 0.17)
+            put("li", first_gate - 0.165, gate_licon, last_gate + 0.165, gate_licon + 0.17)
+            pins["g"].append(("met1", put("met1", left, gate_bus[0], inner_right, gate_bus[1])))
+
+        # tap row, likewise
+        key = ("b", round(base, 3))
+        if key not in shared:
+            shared.add(key)
+            put("tap", 0, tap_bottom, width, tap_top)
+            put(tap_implant, -0.125, tap_bottom - 0.125, width + 0.125, tap_top + 0.125)
+            for x in _cuts(0.12, width - 0.12, 0.17, 0.17):
+                put("licon", x, tap_bottom + 0.12, x + 0.17, tap_top - 0.12)
+            put("li", 0.04, tap_bottom + 0.12, width - 0.04, tap_top - 0.12)
+            for x in _cuts(0.12, width - 0.12, 0.17, 0.19):
+                put("mcon", x, tap_bottom + 0.12, x + 0.17, tap_top - 0.12)
+            tap_left = inner_left if rows > 2 else left
+            pins["b"].append(("met1", put("met1", tap_left, tap_bottom + 0.06, right, tap_top - 0.06)))
+
+    # side straps: sources and gates on the left, drains and taps on the right
+    sides = {"s": ("met2", left), "g": ("met1", left), "d": ("met2", right - 0.3), "b": ("met1", right - 0.3)}
+    for net, (layer, x) in sides.items():
+        boxes = [box for _, box in pins[net]]
+        if len(boxes) > 1:
+            bottom, top = min(box.bottom for box in boxes), max(box.top for box in boxes)
+            pins[net].append((layer, drawing.box(cell, layer, x, bottom, x + 0.3, top)))
+
+    # well 0.18 or more around the taps and diffusion, threshold implant over every gate
+    extent = cell.dbbox()
+    if kind.startswith("pfet"):
+        drawing.box(cell, "nwell", -0.3, extent.bottom - 0.06, width + 0.3, extent.top + 0.06)
+    if low_vt:
+        drawing.box(cell, "lvtn", -0.25, extent.bottom, width + 0.25, extent.top)
+    return Device(cell, pins)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="draw the ilfd block")
     parser.add_argument("--out", default="build/gds/ilfd.gds")
