@@ -73,6 +73,76 @@ class Device:
         return self.cell.dbbox()
 
 
+def cut_origins(start, stop, size, space):
+    """origins of as many cuts of a size and space as fit in [start, stop], centred"""
+    count = int((stop - start + space) / (size + space) + 1e-9)
+    margin = (stop - start - count * size - (count - 1) * space) / 2
+    first = snap(start + int(margin / GRID + 1e-9) * GRID)
+    return [snap(first + index * (size + space)) for index in range(count)]
+
+
+# mim plate margins
+# Mims abutted on one met3 plate sit at the 0.84 um of capm.2a. Mims on separate plates need 0.92 um
+# between their boxes, which is Magic's 1.34 um from capm to unrelated met3 (capm.11).
+MIM_PLATE = 0.42
+MIM_VIA = 0.14  # capm.4
+
+
+def mim(drawing, name, w, l):
+    """sky130_fd_pr__cap_mim_m3_1: c0 is the capm top plate on met4, c1 the met3 bottom plate"""
+    cell = drawing.cell(name)
+    x0, y0, x1, y1 = MIM_PLATE, MIM_PLATE, MIM_PLATE + w, MIM_PLATE + l
+    bottom = drawing.box(cell, "met3", 0, 0, x1 + MIM_PLATE, y1 + MIM_PLATE)
+    drawing.box(cell, "capm", x0, y0, x1, y1)
+    top = drawing.box(cell, "met4", x0, y0, x1, y1)
+
+    # via3 over the whole plate at the least pitch, which Magic reads as one contact
+    columns = cut_origins(x0 + MIM_VIA, x1 - MIM_VIA, 0.2, 0.2)
+    rows = cut_origins(y0 + MIM_VIA, y1 - MIM_VIA, 0.2, 0.2)
+    for x in columns:
+        for y in rows:
+            drawing.box(cell, "via3", x, y, x + 0.2, y + 0.2)
+    return Device(cell, {"c0": [("met4", top)], "c1": [("met3", bottom)]})
+
+
+# poly resistor head
+RES_WIDTH = 0.35
+RES_CUT = 2.0  # licon.1c: the one 0.19 x 2.0 contact of a precision resistor
+RES_HEAD = RES_CUT + 0.08  # poly beyond the marker; Magic counts 0.08 of the marker into the head, for 2.16 um
+RES_IMPLANT = {"xhigh_po_0p35": "urpm", "high_po_0p35": "rpm"}
+
+
+def resistor(drawing, name, kind, l):
+    """sky130_fd_pr__res_xhigh_po_0p35 or _high_po_0p35, vertical with r0 at the bottom; its body is the substrate"""
+    cell = drawing.cell(name)
+    implant_width = 1.27  # rpm.1a and urpm.1a
+    x0 = (implant_width - RES_WIDTH) / 2
+    x1 = x0 + RES_WIDTH
+    poly_y0 = 0.2  # rpm grows 0.2 around the poly
+    marker_y0 = poly_y0 + RES_HEAD
+    marker_y1 = marker_y0 + l
+    poly_y1 = marker_y1 + RES_HEAD
+    top = poly_y1 + 0.2
+
+    # body; Magic reports the marker's length as l
+    drawing.box(cell, RES_IMPLANT[kind], 0, 0, implant_width, top)
+    drawing.box(cell, "poly", x0, poly_y0, x1, poly_y1)
+    drawing.box(cell, "poly_res", x0, marker_y0, x1, marker_y1)
+    drawing.box(cell, "npc", x0 - 0.095, poly_y0 - 0.095, x1 + 0.095, poly_y1 + 0.095)
+    drawing.box(cell, "psdm", x0 - 0.11, poly_y0 - 0.11, x1 + 0.11, poly_y1 + 0.11)
+
+    # heads: the cut starts at the marker's edge
+    pins = {}
+    for terminal, cut_y0, metal_y0, metal_y1 in (("r0", marker_y0 - RES_CUT, 0, marker_y0 + 0.08),
+                                                 ("r1", marker_y1, marker_y1 - 0.08, top)):
+        drawing.box(cell, "licon", x0 + 0.08, cut_y0, x1 - 0.08, cut_y0 + RES_CUT)
+        drawing.box(cell, "li", x0, cut_y0 - 0.08, x1, cut_y0 + RES_CUT + 0.08)
+        for y in cut_origins(cut_y0, cut_y0 + RES_CUT, 0.17, 0.19):
+            drawing.box(cell, "mcon", x0 + 0.09, y, x1 - 0.09, y + 0.17)
+        pins[terminal] = [("met1", drawing.box(cell, "met1", x0, metal_y0, x1, metal_y1))]
+    return Device(cell, pins)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="draw the ilfd block")
     parser.add_argument("--out", default="build/gds/ilfd.gds")
