@@ -73,18 +73,19 @@ class Device:
         return self.cell.dbbox()
 
 
-# implant of the channel, implant of the tap, low threshold
-MOS_KINDS = {"nfet_01v8": ("nsdm", "psdm", False), "pfet_01v8": ("psdm", "nsdm", False),
-             "pfet_01v8_lvt": ("psdm", "nsdm", True)}
-
-
-def _cuts(start, stop, size, space):
-    """lower edges of as many cuts as fit between start and stop, centred"""
+def cut_origins(start, stop, size, space):
+    """origins of as many cuts of a size and space as fit in [start, stop], centred"""
     count = int((stop - start + space) / (size + space) + 1e-9)
     if count < 1:
         raise ValueError(f"no room for a {size} um cut in {stop - start:.3f} um")
-    first = snap(start + (stop - start - count * size - (count - 1) * space) / 2)
-    return [round(first + k * (size + space), 3) for k in range(count)]
+    margin = (stop - start - count * size - (count - 1) * space) / 2
+    first = snap(start + int(margin / GRID + 1e-9) * GRID)
+    return [snap(first + index * (size + space)) for index in range(count)]
+
+
+# implant of the channel, implant of the tap, low threshold
+MOS_KINDS = {"nfet_01v8": ("nsdm", "psdm", False), "pfet_01v8": ("psdm", "nsdm", False),
+             "pfet_01v8_lvt": ("psdm", "nsdm", True)}
 
 
 def mosfet(drawing, name, kind, w, l, nf=1, rows=1):
@@ -131,13 +132,13 @@ def mosfet(drawing, name, kind, w, l, nf=1, rows=1):
     left, right = -margin, snap(width + margin)
     inner_left, inner_right = (left + 0.44, right - 0.44) if folded else (left, right)
 
-    licons = _cuts(0.06, finger - 0.06, 0.17, 0.17)
+    licons = cut_origins(0.06, finger - 0.06, 0.17, 0.17)
     li_span = (licons[0] - 0.08, licons[-1] + 0.25)
-    mcons = _cuts(max(li_span[0], strip_bottom + 0.06), min(li_span[1], strip_top - 0.06), 0.17, 0.19)
+    mcons = cut_origins(max(li_span[0], strip_bottom + 0.06), min(li_span[1], strip_top - 0.06), 0.17, 0.19)
     low_bus = (snap(strip_bottom + 0.03), snap(strip_bottom + 0.03 + bus))
     high_bus = (snap(strip_top - 0.03 - bus), snap(strip_top - 0.03))
-    low_vias = _cuts(low_bus[0] + 0.055, low_bus[1] - 0.055, 0.15, 0.17)
-    high_vias = _cuts(high_bus[0] + 0.055, high_bus[1] - 0.055, 0.15, 0.17)
+    low_vias = cut_origins(low_bus[0] + 0.055, low_bus[1] - 0.055, 0.15, 0.17)
+    high_vias = cut_origins(high_bus[0] + 0.055, high_bus[1] - 0.055, 0.15, 0.17)
     spans = {"s": (left, inner_right), "d": (inner_left, right)}
 
     half = snap(gate_mid - tap_mid)
@@ -191,10 +192,10 @@ def mosfet(drawing, name, kind, w, l, nf=1, rows=1):
             shared.add(key)
             put("tap", 0, tap_bottom, width, tap_top)
             put(tap_implant, -0.125, tap_bottom - 0.125, width + 0.125, tap_top + 0.125)
-            for x in _cuts(0.12, width - 0.12, 0.17, 0.17):
+            for x in cut_origins(0.12, width - 0.12, 0.17, 0.17):
                 put("licon", x, tap_bottom + 0.12, x + 0.17, tap_top - 0.12)
             put("li", 0.04, tap_bottom + 0.12, width - 0.04, tap_top - 0.12)
-            for x in _cuts(0.12, width - 0.12, 0.17, 0.19):
+            for x in cut_origins(0.12, width - 0.12, 0.17, 0.19):
                 put("mcon", x, tap_bottom + 0.12, x + 0.17, tap_top - 0.12)
             tap_left = inner_left if rows > 2 else left
             pins["b"].append(("met1", put("met1", tap_left, tap_bottom + 0.06, right, tap_top - 0.06)))
@@ -213,6 +214,68 @@ def mosfet(drawing, name, kind, w, l, nf=1, rows=1):
         drawing.box(cell, "nwell", -0.3, extent.bottom - 0.06, width + 0.3, extent.top + 0.06)
     if low_vt:
         drawing.box(cell, "lvtn", -0.25, extent.bottom, width + 0.25, extent.top)
+    return Device(cell, pins)
+
+
+# mim plate margins
+# Mims abutted on one met3 plate sit at the 0.84 um of capm.2a. Mims on separate plates need 0.92 um
+# between their boxes, which is Magic's 1.34 um from capm to unrelated met3 (capm.11).
+MIM_PLATE = 0.42
+MIM_VIA = 0.14  # capm.4
+
+
+def mim(drawing, name, w, l):
+    """sky130_fd_pr__cap_mim_m3_1: c0 is the capm top plate on met4, c1 the met3 bottom plate"""
+    cell = drawing.cell(name)
+    x0, y0, x1, y1 = MIM_PLATE, MIM_PLATE, MIM_PLATE + w, MIM_PLATE + l
+    bottom = drawing.box(cell, "met3", 0, 0, x1 + MIM_PLATE, y1 + MIM_PLATE)
+    drawing.box(cell, "capm", x0, y0, x1, y1)
+    top = drawing.box(cell, "met4", x0, y0, x1, y1)
+
+    # via3 over the whole plate at the least pitch, which Magic reads as one contact
+    columns = cut_origins(x0 + MIM_VIA, x1 - MIM_VIA, 0.2, 0.2)
+    rows = cut_origins(y0 + MIM_VIA, y1 - MIM_VIA, 0.2, 0.2)
+    for x in columns:
+        for y in rows:
+            drawing.box(cell, "via3", x, y, x + 0.2, y + 0.2)
+    return Device(cell, {"c0": [("met4", top)], "c1": [("met3", bottom)]})
+
+
+# poly resistor head
+RES_WIDTH = 0.35
+RES_CUT = 2.0  # licon.1c: the one 0.19 x 2.0 contact of a precision resistor
+RES_HEAD = RES_CUT + 0.08  # poly beyond the marker; Magic counts 0.08 of the marker into the head, for 2.16 um
+RES_IMPLANT = {"xhigh_po_0p35": "urpm", "high_po_0p35": "rpm"}
+
+
+def resistor(drawing, name, kind, l):
+    """sky130_fd_pr__res_xhigh_po_0p35 or _high_po_0p35, vertical with r0 at the bottom; its body is the substrate"""
+    cell = drawing.cell(name)
+    implant_width = 1.27  # rpm.1a and urpm.1a
+    x0 = (implant_width - RES_WIDTH) / 2
+    x1 = x0 + RES_WIDTH
+    poly_y0 = 0.2  # rpm grows 0.2 around the poly
+    marker_y0 = poly_y0 + RES_HEAD
+    marker_y1 = marker_y0 + l
+    poly_y1 = marker_y1 + RES_HEAD
+    top = poly_y1 + 0.2
+
+    # body; Magic reports the marker's length as l
+    drawing.box(cell, RES_IMPLANT[kind], 0, 0, implant_width, top)
+    drawing.box(cell, "poly", x0, poly_y0, x1, poly_y1)
+    drawing.box(cell, "poly_res", x0, marker_y0, x1, marker_y1)
+    drawing.box(cell, "npc", x0 - 0.095, poly_y0 - 0.095, x1 + 0.095, poly_y1 + 0.095)
+    drawing.box(cell, "psdm", x0 - 0.11, poly_y0 - 0.11, x1 + 0.11, poly_y1 + 0.11)
+
+    # heads: the cut starts at the marker's edge
+    pins = {}
+    for terminal, cut_y0, metal_y0, metal_y1 in (("r0", marker_y0 - RES_CUT, 0, marker_y0 + 0.08),
+                                                 ("r1", marker_y1, marker_y1 - 0.08, top)):
+        drawing.box(cell, "licon", x0 + 0.08, cut_y0, x1 - 0.08, cut_y0 + RES_CUT)
+        drawing.box(cell, "li", x0, cut_y0 - 0.08, x1, cut_y0 + RES_CUT + 0.08)
+        for y in cut_origins(cut_y0, cut_y0 + RES_CUT, 0.17, 0.19):
+            drawing.box(cell, "mcon", x0 + 0.09, y, x1 - 0.09, y + 0.17)
+        pins[terminal] = [("met1", drawing.box(cell, "met1", x0, metal_y0, x1, metal_y1))]
     return Device(cell, pins)
 
 
