@@ -787,3 +787,15 @@ loop bench start at once but leaves the core and buffer decks a share of the mac
 four times slower would carry past their time-outs. Shared results between benches are ruled out (a
 bench writes no cache). Reaching 45 minutes needs the ff deck, the buffer samples or the core points
 themselves to run in about half the CPU time.
+
+## Drawn ilfd (layout/ilfd.py)
+
+### The varactors could not match their schematic lines (pierce_core)
+The cells gave each varactor as one instance with the kit's vm (gate fingers). Magic extracts every
+drawn finger as a device of its own and writes w and l only, netgen's setup merges them by adding w,
+and signoff reads only m as a multiplier, so w=2 vm=50 compared as W=2 against W=100 in the layout.
+The varactors now take m (m=50 and so on). In an ngspice ac run of the kit's model at tt the m form
+gives the same gate-to-well capacitance at -0.9, 0 and 0.9 V and matches vm separate instances
+exactly; against the vm form it adds each finger's fixed 0.15 fF to the body (7.35 fF at 50 fingers).
+Under mismatch an m instance repeats one draw for every finger, so schematic mismatch runs overstate
+the varactors' mismatch by the square root of m; the extracted block has one draw a finger.
