@@ -471,7 +471,8 @@ def land(drawing, cell, placed, pin, side, upper="met3", span=(0.0, 1.0), gap=0.
     start = snap(low + span[0] * (high - low))
     end = snap(low + span[1] * (high - low))
     if side is None:
-        landing = db.DBox(start, box.bottom, end, box.top)
+        inset = 0.06 if box.height() > minimum + 0.12 else 0.0
+        landing = db.DBox(start, box.bottom + inset, end, box.top - inset)
         if min(landing.width(), landing.height()) < minimum - 1e-9:
             raise ValueError(f"{pin} of {placed.device.cell.name} too small to stack in place")
         return stack(drawing, cell, landing, layer, upper)
@@ -508,7 +509,7 @@ def nearest_side(placed, pin, sides=SIDES):
     return min((gap, sides.index(side), side) for gap, side in gaps if side in sides)[2]
 
 
-def plate_top(drawing, cell, placed, side="bottom", span=(0.4, 0.6), clear=1.6, down=True):
+def plate_top(drawing, cell, placed, side="bottom", span=(0.4, 0.6), clear=1.0, down=True):
     """a mim's top plate brought out past its side on met4 and down to met3 clear of the plate"""
     frame = placed.bbox()
     box = max(placed.pins("c0"), key=lambda item: item[1].area())[1]
@@ -518,14 +519,14 @@ def plate_top(drawing, cell, placed, side="bottom", span=(0.4, 0.6), clear=1.6, 
         x0, x1 = min(x0, snap((x0 + x1) / 2 - 0.3)), max(x1, snap((x0 + x1) / 2 + 0.3))
         end = frame.bottom - clear
         drawing.box(cell, "met4", x0, box.bottom + 0.1, x1, end)
-        landing = db.DBox(x0, end - 0.6, x1, end)
+        landing = db.DBox(x0, end - 0.5, x1, end)
     else:
         x0 = snap(box.left + span[0] * box.width())
         x1 = snap(box.left + span[1] * box.width())
         x0, x1 = min(x0, snap((x0 + x1) / 2 - 0.3)), max(x1, snap((x0 + x1) / 2 + 0.3))
         end = frame.top + clear
         drawing.box(cell, "met4", x0, box.top - 0.1, x1, end)
-        landing = db.DBox(x0, end, x1, end + 0.6)
+        landing = db.DBox(x0, end, x1, end + 0.5)
     if not down:
         return drawing.box(cell, "met4", x0, min(landing.bottom, box.top), x1, max(landing.top, box.bottom))
     return stack(drawing, cell, landing, "met3", "met4")
@@ -631,10 +632,13 @@ def exit_down(drawing, cell, tracks, key, x, y_end, width=0.6):
 BANK = [(3, 24.35, 256, 64, 4), (2, 17.25, 128, 32, 2), (1, 12.2, 64, 16, 1), (0, 8.65, 32, 8, 1)]
 TRACK = 0.6
 PITCH = 1.1
+# a row's edge to its channel's nearest track; a mim's top-plate landing (1.0 to 1.5 out) fits
+CLEAR = 2.1
 
 
-def cap_bank(drawing):
-    """four switched pairs across the tank, the larger bits outward, y = 0 between d and g"""
+def cap_bank(drawing, edge=0.0):
+    """four switched pairs across the tank, the larger bits outward, y = 0 between d and g; the
+    mims' boxes start edge or more from y = 0"""
     cell = drawing.cell("cap_bank")
     d_plates, g_plates, ports, exits, frames = [], [], {}, [], []
     tracks = Tracks(drawing, cell)
@@ -667,7 +671,7 @@ def cap_bank(drawing):
     res_bottom = row_half + channel
     res_top = res_bottom + res_height
     y_m = res_top + 0.5 + TRACK / 2
-    cap_edge = y_m + TRACK / 2 + 1.5
+    cap_edge = max(y_m + TRACK / 2 + 1.5, edge)
     tracks.add("b", row_half + 0.35 + 0.7 + 0.5 + TRACK / 2)
     tracks.add("n", tracks.y("b") + PITCH)
     tracks.add("VSS", -tracks.y("b"))
@@ -752,7 +756,9 @@ def cap_bank(drawing):
     for name, boxes in ports.items():
         layer, box = boxes[0]
         drawing.label(cell, layer, name, box.center().x, box.center().y)
-    return Device(cell, ports)
+    bank = Device(cell, ports)
+    bank.edge = cap_edge
+    return bank
 
 
 WAYS = {"top": "up", "bottom": "down", "top-down": "down", "bottom-up": "up", "left": "up",
@@ -765,31 +771,40 @@ class Rows:
     channel on its side and a net found in several channels is strapped on met3 past the rows' end.
     Between two rows at most one net shares a track, so runs from above and below never cross."""
 
-    def __init__(self, drawing, cell, tracks, top, external=()):
+    def __init__(self, drawing, cell, tracks, top, external=(), packed=(), shared=(), widths=None,
+                 sink=(), name=""):
+        self.name = name  # keeps this set's track keys apart from others' in the same cell
         self.drawing = drawing
         self.cell = cell
         self.tracks = tracks
         self.top = top
         self.external = set(external)
+        self.packed = set(packed)  # nets whose runs lie apart, on one track height
+        self.shared = set(shared)  # channels between mirrored rows, where every net shares a track
+        self.widths = widths or {}
+        self.sink = list(sink)  # nets put at the bottom of their channel
         self.rows = []
         self.placed = {}
 
     def row(self, x, entries, gap=3.0):
-        """entries: (name, device, orientation, {pin: (net, way, span)})"""
+        """entries: (name, device, orientation, {pin: (net, way, span)}[, x])"""
         self.rows.append((x, entries, gap))
 
     def _nets(self, index, direction):
         nets = []
-        for _, _, _, pins in self.rows[index][1]:
-            for net, way, _ in pins.values():
+        for entry in self.rows[index][1]:
+            for net, way, _ in entry[3].values():
                 if WAYS[way] == direction and net not in self.external and net not in nets:
                     nets.append(net)
         return nets
 
     def build(self, center=None):
-        """place the rows from the top down; center: the row whose middle is put on y = 0"""
-        if center is not None:
-            self.top -= self._layout(dry=True)[center]
+        """place the rows from the top down; center: the row whose middle is put on y = 0, or
+        "middle" for the middle of the whole"""
+        if center == "middle":
+            self.top -= (self.top + self._layout(dry=True)[1]) / 2
+        elif center is not None:
+            self.top -= self._layout(dry=True)[0][center]
         self._layout(dry=False)
 
     def _layout(self, dry):
@@ -800,32 +815,48 @@ class Rows:
         for index in range(count + 1):
             above = self._nets(index - 1, "down") if index > 0 else []
             below = self._nets(index, "up") if index < count else []
-            shared = [net for net in above if net in below][:1]
+            shared = [net for net in above if net in below]
+            if index not in self.shared:
+                shared = shared[:1]
             order = ([(net, "a") for net in above if net not in shared] + [(net, "s") for net in shared]
                      + [(net, "b") for net in below if net not in shared])
-            y -= 1.6 + TRACK / 2
+            order.sort(key=lambda item: item[0] in self.sink)
+            levels = []
             for net, part in order:
-                key = f"{net}@{index}{part}"
+                if net in self.packed and any(level[0] == "packed" for level in levels):
+                    continue
+                levels.append(("packed" if net in self.packed else (net, part), self.widths.get(net, TRACK)))
+            heights = {}
+            y -= CLEAR
+            previous = None
+            for level, width in levels:
+                y -= (previous / 2 + 0.5 + width / 2) if previous is not None else width / 2
+                heights[level] = snap(y)
+                previous = width
+            if previous is not None:
+                y -= previous / 2
+            y -= CLEAR
+            for net, part in order:
+                key = f"{net}@{self.name}{index}{part}"
                 if not dry:
-                    self.tracks.add(key, snap(y))
+                    self.tracks.add(key, heights["packed" if net in self.packed else (net, part)],
+                                    width=self.widths.get(net, TRACK))
                 keys.setdefault(net, []).append(key)
-                y -= PITCH
-            if order:
-                y += PITCH
-            y -= TRACK / 2 + 1.6
             if index == count:
                 break
             x, entries, gap = self.rows[index]
-            height = max(size(device, orientation)[1] for _, device, orientation, _ in entries)
+            height = max(size(entry[1], entry[2])[1] for entry in entries)
             middles.append(y - height / 2)
             if not dry:
-                for name, device, orientation, _ in entries:
-                    self.placed[name] = put(self.drawing, self.cell, device, x, y - height / 2,
+                for entry in entries:
+                    name, device, orientation = entry[:3]
+                    at = entry[4] if len(entry) > 4 else x
+                    self.placed[name] = put(self.drawing, self.cell, device, at, y - height / 2,
                                             orientation, anchor="lc")
                     x = self.placed[name].bbox().right + gap
             y -= height
         if dry:
-            return middles
+            return middles, y
         self.bottom = y
         self.keys = keys
         self.right = max(item.bbox().right for item in self.placed.values())
@@ -833,14 +864,14 @@ class Rows:
 
     def wire(self):
         for index, (_, entries, _) in enumerate(self.rows):
-            for name, device, orientation, pins in entries:
-                for pin, (net, way, span) in pins.items():
-                    self._wire(index, self.placed[name], pin, net, way, span)
+            for entry in entries:
+                for pin, (net, way, span) in entry[3].items():
+                    self._wire(index, self.placed[entry[0]], pin, net, way, span)
 
     def key(self, index, net, direction):
         channel = index if direction == "up" else index + 1
         for part in ("s", "b" if direction == "up" else "a"):
-            key = f"{net}@{channel}{part}"
+            key = f"{net}@{self.name}{channel}{part}"
             if key in self.tracks.spans:
                 return key
         raise KeyError(key)
@@ -994,7 +1025,268 @@ def inj_gm(drawing, bar=None):
     return Device(cell, ports)
 
 
-CELLS = {"cap_bank": cap_bank, "inj_gm": inj_gm}
+def insert(parent, device, x, y, orientation=None):
+    """place a device (or a block cell) by its own origin"""
+    trans = db.DCplxTrans(snap(x), snap(y)) * (orientation or db.DCplxTrans())
+    parent.insert(db.DCellInstArray(device.cell.cell_index(), trans))
+    return Placed(device, trans)
+
+
+def strap(drawing, cell, tracks, keys, x, extra=(), width=0.6):
+    """a met3 strap at x joining the tracks named, and running on to any y in extra"""
+    ys = [tracks.y(key) for key in keys] + list(extra)
+    box = db.DBox(snap(x - width / 2), snap(min(ys) - TRACK / 2), snap(x + width / 2), snap(max(ys) + TRACK / 2))
+    for key in keys:
+        tracks.drop(box, key, width)
+    drawing.box(cell, "met3", box.left, box.bottom, box.right, box.top)
+    return box
+
+
+# tuning slices: slice, varactor fingers, well; trim slices likewise
+TUNING = [(1, 50, "VSS"), (2, 35, "t2"), (3, 35, "t4"), (4, 35, "t6"), (5, 56, "t8")]
+TRIM = [(0, 14, "VSS"), (1, 11, "t2"), (2, 9, "t6"), (3, 11, "t8")]
+# the ladder from VDD down: t12 is VDD and t0 is VSS
+LADDER = ["VDD"] + [f"t{k}" for k in range(11, 0, -1)] + ["VSS"]
+
+
+def pierce_core(drawing):
+    """one core: m1 and the pierce capacitors at the outer edge (x = 0, where the coil lands), the
+    tuning and trim slices, then the bank; d above y = 0 and g below it, bias above, ladder below"""
+    cell = drawing.cell("pierce_core")
+    tracks = Tracks(drawing, cell)
+    fet = lambda device: facing(device, {"d": "top", "s": "bottom"})
+    ports = {}
+
+    # m1, 160 um for gm near 35 ms at 4 ma, in one row under the pierce capacitors
+    m1 = mosfet(drawing, "xm1", "nfet_01v8", 160, 0.15, 80)
+    pierce = {half: mim(drawing, f"xc{half}", 33.6, 33.6) for half in "dg"}
+
+    # slices: resistor then varactor, in groups under their coupling mims
+    slices = []
+    for index, fingers, well in TUNING:
+        slices.append((f"s{index}", f"xrs{index}", f"xv{index}", f"xcs{index}", 20, 0.25, fingers, well,
+                       "vt", "xhigh_po_0p35", 3.5))
+    for index, fingers, well in TRIM:
+        slices.append((f"q{index}", f"xrq{index}", f"xvq{index}", f"xcq{index}", 14, 0.5, fingers, well,
+                       "vqf", "xhigh_po_0p35", 3.5))
+    made = {}
+    for node, res, var, cap, side, length, fingers, well, feed, kind, res_l in slices:
+        for half in "dg":
+            made[res + half] = resistor(drawing, res + half, kind, res_l)
+            made[var + half] = varactor(drawing, var + half, 2, length, fingers)
+            made[cap + half] = mim(drawing, cap + half, side, side)
+    upright = resistor_turn(made["xrs1d"], "r0", "r1")
+    var_turn = facing(made["xv1d"], {"c0": "top", "c1": "bottom"})
+
+    c0_left = 4.0
+    x = max(c0_left + size(m1, fet(m1))[0], 2.2 + size(pierce["d"])[0]) + 3.0
+    row_d, row_g, groups = [], [], []
+    for position, (node, res, var, cap, side, length, fingers, well, feed, kind, res_l) in enumerate(slices):
+        if node == "q0":
+            corridor = x
+            x += 9.0
+        start = x
+        res_w = size(made[res + "d"], upright)[0]
+        var_at = x + res_w + 3.0
+        span = (0.02, min(0.3, 0.02 + 2.0 / size(made[var + "d"], var_turn)[0]))
+        row_d += [(res + "d", made[res + "d"], upright,
+                   {"r0": (node + "d", "top", None), "r1": (feed, "bottom", None)}, x),
+                  (var + "d", made[var + "d"], var_turn,
+                   {"c0": (node + "d", "top", span), "c1": (well, "left-down", None),
+                    "b": ("VSS", "bottom", (0.45, 0.55))}, var_at)]
+        row_g += [(res + "g", made[res + "g"], mirrored(upright),
+                   {"r0": (node + "g", "bottom", None), "r1": (feed, "top", None)}, x),
+                  (var + "g", made[var + "g"], mirrored(var_turn),
+                   {"c0": (node + "g", "bottom", span), "c1": (well, "left", None),
+                    "b": ("VSS", "top", (0.45, 0.55))}, var_at)]
+        x = var_at + size(made[var + "d"], var_turn)[0] + 3.0
+        groups.append((node, cap, start, x - 3.0))
+    slices_end = x
+    nodes = [node + half for node, *_ in slices for half in "dg"]
+    band = Rows(drawing, cell, tracks, 0.0, packed=nodes, shared={1}, sink=["VSS"])
+    band.row(0, row_d)
+    band.row(0, row_g)
+    band.build(center="middle")
+
+    # the bank past the slices, its mims level with the core's
+    bank = cap_bank(drawing, edge=band.top)
+    edge = bank.edge
+    bank_at = insert(cell, bank, slices_end, 0)
+    bank_box = bank_at.bbox()
+
+    # tank mims on the rows either side of the band
+    placed = dict(band.placed)
+    placed["xcd"] = put(drawing, cell, pierce["d"], 2.2, edge, anchor="lb")
+    placed["xcg"] = put(drawing, cell, pierce["g"], 2.2, -edge, mirrored(db.DCplxTrans()), anchor="lt")
+    previous = placed["xcd"].bbox().right + 2.0
+    for node, cap, start, end in groups:
+        width = size(made[cap + "d"])[0]
+        left = max((start + end) / 2 - width / 2, previous)
+        placed[cap + "d"] = put(drawing, cell, made[cap + "d"], left, edge, anchor="lb")
+        placed[cap + "g"] = put(drawing, cell, made[cap + "g"], left, -edge, mirrored(db.DCplxTrans()), anchor="lt")
+        previous = left + width + 2.0
+        if previous > end + 3.0:
+            raise ValueError(f"{cap}: no room over its slice")
+    placed["xm1"] = put(drawing, cell, m1, c0_left, 0, fet(m1), anchor="lc")
+    band.wire()
+    for node, cap, start, end in groups:
+        tracks.drop(plate_bottom(placed[cap + "d"]), f"{node}d@0s" if f"{node}d@0s" in tracks.spans else f"{node}d@0b")
+        tracks.drop(plate_bottom(placed[cap + "g"]), f"{node}g@2a" if f"{node}g@2a" in tracks.spans else f"{node}g@2s")
+    spine = {net: key for net, keys in band.keys.items() for key in keys if key.endswith("@1s")}
+
+    # m1: drain up into the d plate, gate out to the left on met5 down to the g plate, source and
+    # body onto the spine's vss, which the pierce mims' bottom plates share
+    m1_at = placed["xm1"]
+    frame = m1_at.bbox()
+    drain = land(drawing, cell, m1_at, "d", None, span=(0.03, 0.85))
+    stack(drawing, cell, drain, "met3", "met4")
+    d_reach = drawing.box(cell, "met4", drain.left, drain.bottom, drain.right, edge + 1.0)
+    gate = land(drawing, cell, m1_at, "g", "left", upper="met5")
+    tracks.drop(land(drawing, cell, m1_at, "s", None, span=(0.0, 0.85)), spine["VSS"])
+    tracks.drop(land(drawing, cell, m1_at, "b", "bottom", span=(0.0, 0.1)), spine["VSS"])
+    tracks.drop(plate_bottom(placed["xcd"], 0.97), spine["VSS"])
+    tracks.drop(plate_bottom(placed["xcg"], 0.97), spine["VSS"])
+    g_reach = drawing.box(cell, "met5", gate.left, -edge - 1.0, gate.right, gate.top)
+
+    # bias above the d plate: the 40x source, its mirror and the gate low-pass
+    top_devices = {
+        # 40x source, 4 ma into the drain, lvt for headroom at the swing top
+        "xps": mosfet(drawing, "xps", "pfet_01v8_lvt", 200, 0.5, 40),
+        "xpd": mosfet(drawing, "xpd", "pfet_01v8_lvt", 5, 0.5),
+        "xcpb": mim(drawing, "xcpb", 20, 20),
+        "xnm": mosfet(drawing, "xnm", "nfet_01v8", 16, 1, 4),
+        "xnd": mosfet(drawing, "xnd", "nfet_01v8", 8, 1, 2),
+    }
+    down = facing(top_devices["xps"], {"d": "bottom", "s": "top"})
+    d_top = max(placed["xcd"].bbox().top, max(placed[cap + "d"].bbox().top for _, cap, _, _ in groups),
+                bank_box.top)
+    top_rows = Rows(drawing, cell, tracks, 0.0, external=("d",), widths={"VDD": 3.0}, name="top")
+    top_rows.row(3.0, [
+        ("xps", top_devices["xps"], down, {"s": ("VDD", "top", (0.6, 1.0)), "b": ("VDD", "top", (0.0, 0.3)),
+                                            "g": ("pb", "left", None)}),
+        ("xpd", top_devices["xpd"], fet(top_devices["xpd"]),
+         {"d": ("pb", "top", (0.0, 0.4)), "g": ("pb", "left", None), "s": ("VDD", "bottom-up", (0.6, 1.0)),
+          "b": ("VDD", "right", None)}),
+        ("xcpb", top_devices["xcpb"], None, {"c0": ("pb", "plate-up", (0.1, 0.3)), "c1": ("VDD", "c1-up", (0.8, 0.8))}),
+        ("xnm", top_devices["xnm"], fet(top_devices["xnm"]),
+         {"d": ("pb", "top", (0.0, 0.4)), "g": ("ib", "left", None), "s": ("VSS", "bottom-up", (0.6, 1.0)),
+          "b": ("VSS", "right", None)}),
+        ("xnd", top_devices["xnd"], fet(top_devices["xnd"]),
+         {"d": ("ib", "top", (0.0, 0.4)), "g": ("ib", "left", None), "s": ("VSS", "bottom-up", (0.6, 1.0)),
+          "b": ("VSS", "right", None)}),
+    ])
+    middles, bottom_y = top_rows._layout(dry=True)
+    top_rows.top = d_top + 3.2 - bottom_y
+    top_rows.build()
+    top_rows.wire()
+    placed.update(top_rows.placed)
+    source = land(drawing, cell, placed["xps"], "d", None)
+    stack(drawing, cell, source, "met3", "met4")
+    drawing.box(cell, "met4", source.left, d_top - 1.0, source.right, source.top)
+    top_edge = top_rows.top
+
+    # ladder, vtune and trim entries and their mims below the g plate
+    low = {}
+    for index in range(12):
+        # bias ladder for the varactor wells, 15 ua
+        low[f"xl{index}"] = resistor(drawing, f"xl{index}", "xhigh_po_0p35", 1.7)
+    # vtune entry, 5 kohm and 2 pf stop 2 ghz passing between the cores
+    low["xrt"] = resistor(drawing, "xrt", "high_po_0p35", 5.5)
+    low["xrq"] = resistor(drawing, "xrq", "high_po_0p35", 5.5)
+    for name, side in (("xct2", 20), ("xct4", 20), ("xct6", 20), ("xct8", 20), ("xctv", 32), ("xcqv", 20)):
+        low[name] = mim(drawing, name, side, side)
+    ladder = [(f"xl{index}", low[f"xl{index}"], upright,
+               {"r0": (LADDER[index], "top", None), "r1": (LADDER[index + 1], "bottom", None)})
+              for index in range(12)]
+    ladder += [("xrt", low["xrt"], upright, {"r0": ("vtune", "top", None), "r1": ("vt", "bottom", None)}),
+               ("xrq", low["xrq"], upright, {"r0": ("vq", "top", None), "r1": ("vqf", "bottom", None)})]
+    holds = [(name, low[name], None, {"c0": (net, "plate-up", (0.1, 0.3)), "c1": ("VSS", "c1-down", (0.8, 0.8))})
+             for name, net in (("xct2", "t2"), ("xct4", "t4"), ("xct6", "t6"), ("xct8", "t8"), ("xctv", "vt"),
+                               ("xcqv", "vqf"))]
+    g_bottom = min(placed["xcg"].bbox().bottom, min(placed[cap + "g"].bbox().bottom for _, cap, _, _ in groups),
+                   bank_box.bottom)
+    bottom_rows = Rows(drawing, cell, tracks, g_bottom, widths={"VSS": 3.0}, sink=["VSS"], name="low")
+    bottom_rows.row(2.2, ladder)
+    bottom_rows.row(2.2, holds)
+    bottom_rows.build()
+    bottom_rows.wire()
+    placed.update(bottom_rows.placed)
+    bottom_edge = bottom_rows.bottom
+    if bottom_rows.right > corridor - 1.0:
+        raise ValueError("the ladder row runs into the riser corridor")
+
+    # bottom band nets joined past its rows; vtune and vq run on to the bottom edge
+    join_x = bottom_rows.right + 1.5
+    straps = bottom_rows.join(join_x, ends={"vtune": bottom_edge, "vq": bottom_edge})
+    for net in ("vtune", "vq"):
+        box = straps[net]
+        ports[net] = [("met3", db.DBox(box.left, bottom_edge, box.right, bottom_edge + 0.6))]
+
+    # risers in the corridor: vt, vqf and the taps from the ladder's tracks up to the spine
+    x = corridor + 1.5
+    for net in ("vt", "vqf", "t2", "t4", "t6", "t8"):
+        low_key = bottom_rows.keys[net][0]
+        strap(drawing, cell, tracks, [low_key, spine[net]], x)
+        x += 1.2
+
+    # vss: a strap at the outer edge joins the top band's, the spine's and the bottom rail; vdd:
+    # one past the bank joins the top rail and the ladder's top
+    strap(drawing, cell, tracks, [top_rows.keys["VSS"][0], spine["VSS"]] + bottom_rows.keys["VSS"], 0.65)
+    vdd_x = bank_box.right + 1.0
+    strap(drawing, cell, tracks, [top_rows.keys["VDD"][0]] + bottom_rows.keys["VDD"][:1], vdd_x)
+    right = vdd_x + 1.5
+
+    # the bank's vss onto the spine's, its vdd up to the rail, its bits down to the bottom edge
+    vss_box = max(bank_at.pins("VSS"), key=lambda item: item[1].width())[1]
+    jog = strap(drawing, cell, tracks, [spine["VSS"]], slices_end - 1.0, extra=[vss_box.center().y])
+    drawing.box(cell, "met4", jog.left, vss_box.bottom, vss_box.left + 0.5, vss_box.top)
+    vias(drawing, cell, db.DBox(jog.left, vss_box.bottom, jog.right, vss_box.top), "met3")
+    vdd_box = bank_at.pins("VDD")[0][1]
+    rail = tracks.y(top_rows.keys["VDD"][0])
+    drawing.box(cell, "met2", vdd_box.left, vdd_box.bottom, vdd_box.right, rail)
+    stack(drawing, cell, db.DBox(vdd_box.left, rail - 0.3, vdd_box.right, rail + 0.3), "met2", "met4")
+    for bit in range(4):
+        box = bank_at.pins(f"b{bit}")[0][1]
+        drawing.box(cell, "met2", box.left, bottom_edge, box.right, box.top)
+        ports[f"b{bit}"] = [("met2", db.DBox(box.left, bottom_edge, box.right, bottom_edge + 0.6))]
+
+    # ib leaves at the top edge
+    ib_x = top_rows.right + 1.5
+    ib_box = strap(drawing, cell, tracks, top_rows.keys["ib"], ib_x, extra=[top_edge - 0.3])
+    ports["ib"] = [("met3", db.DBox(ib_box.left, top_edge - 0.6, ib_box.right, top_edge))]
+
+    # every track reaches from the outer strap to the last of its runs; the rails span the core
+    for key in [top_rows.keys["VSS"][0], spine["VSS"]] + bottom_rows.keys["VSS"]:
+        tracks.reach(key, 0.3)
+    for key in [top_rows.keys["VDD"][0]] + bottom_rows.keys["VDD"] + bottom_rows.keys["VSS"]:
+        tracks.reach(key, 0.3)
+        tracks.reach(key, right)
+    tracks.draw()
+
+    # tank plates from the outer edge over every tank mim and the bank's
+    d_boxes = [box for name in ["xcd"] + [cap + "d" for _, cap, _, _ in groups] for _, box in placed[name].pins("c0")]
+    g_boxes = [box for name in ["xcg"] + [cap + "g" for _, cap, _, _ in groups] for _, box in placed[name].pins("c0")]
+    d_bank = bank_at.pins("d")[0][1]
+    g_bank = bank_at.pins("g")[0][1]
+    d_edge = db.DBox(0.0, d_boxes[0].bottom, 0.5, d_boxes[0].top)
+    g_edge = db.DBox(0.0, g_boxes[0].bottom, 0.5, g_boxes[0].top)
+    ports["d"] = [("met5", sheet(drawing, cell, d_boxes + [d_bank, d_edge], avoid=d_boxes + [d_bank]))]
+    ports["g"] = [("met5", sheet(drawing, cell, g_boxes + [g_bank, g_edge], avoid=g_boxes + [g_bank]))]
+    ports["VDD"] = [("met4", db.DBox(0.3, rail - 1.5, right, rail + 1.5))]
+    vss_rail = tracks.y(bottom_rows.keys["VSS"][-1])
+    ports["VSS"] = [("met4", db.DBox(0.3, vss_rail - 1.5, right, vss_rail + 1.5))]
+    drawing.box(cell, "boundary", 0, bottom_edge, right, top_edge)
+    for name, boxes in ports.items():
+        layer, box = boxes[0]
+        at = (box.left + 1.0, box.center().y) if name in ("d", "g") else (box.center().x, box.center().y)
+        drawing.label(cell, layer, name, *at)
+    core = Device(cell, ports)
+    core.edge = edge
+    core.bar = (d_boxes[0].bottom, d_boxes[0].top)
+    return core
+
+
+CELLS = {"cap_bank": cap_bank, "inj_gm": inj_gm, "pierce_core": pierce_core}
 
 
 def main(argv=None):
