@@ -1286,7 +1286,93 @@ def pierce_core(drawing):
     return core
 
 
-CELLS = {"cap_bank": cap_bank, "inj_gm": inj_gm, "pierce_core": pierce_core}
+def ilfd(drawing):
+    """both cores, injected in antiphase: core a with its injection at x = 0 outward, core b its
+    mirror image, the injection cells back to back in the middle; shared inputs along the bottom"""
+    cell = drawing.cell("ilfd")
+    tracks = Tracks(drawing, cell)
+    core = pierce_core(drawing)
+    # the injection's tank bars sit on the low part of the core's tank plates
+    inj = inj_gm(drawing, bar=(core.bar[0], core.bar[0] + 8.0))
+    inj_x = core.bbox().right + 4.0
+    axis = inj_x + inj.bbox().right + 2.0
+    flip = db.DCplxTrans(1, 180, True, 0, 0)
+    halves = {
+        "a": (insert(cell, core, 0, 0), insert(cell, inj, inj_x, 0), "p", "cora"),
+        "b": (insert(cell, core, 2 * axis, 0, flip), insert(cell, inj, 2 * axis - inj_x, 0, flip), "n", "corb"),
+    }
+    frame = halves["a"][0].bbox() + halves["b"][0].bbox()
+    vdd = halves["a"][0].pins("VDD")[0][1]
+    vss = halves["a"][0].pins("VSS")[0][1]
+    left, right = frame.left, frame.right
+
+    # supply rails across the block, the injection cells strapped onto them
+    drawing.box(cell, "met4", left + 0.3, vdd.bottom, right - 0.3, vdd.top)
+    drawing.box(cell, "met4", left + 0.3, vss.bottom, right - 0.3, vss.top)
+    for core_at, inj_at, _, _ in halves.values():
+        for net, rail in (("VDD", vdd), ("VSS", vss)):
+            box = inj_at.pins(net)[0][1]
+            run = db.DBox(box.left, min(box.bottom, rail.bottom + 0.2), box.right, max(box.top, rail.top - 0.2))
+            drawing.box(cell, "met3", run.left, run.bottom, run.right, run.top)
+            vias(drawing, cell, db.DBox(run.left, rail.bottom + 0.2, run.right, rail.top - 0.2), "met3")
+
+    # tank plates bridged to the injection cells' bars
+    for core_at, inj_at, _, _ in halves.values():
+        for net in ("d", "g"):
+            plate = core_at.pins(net)[0][1]
+            bar = inj_at.pins(net)[0][1]
+            x0 = plate.right - 1.0 if bar.left > plate.right else bar.right - 1.0
+            x1 = bar.left + 1.0 if bar.left > plate.right else plate.left + 1.0
+            sheet(drawing, cell, [db.DBox(x0, bar.bottom, x1, bar.top)], avoid=[plate, bar])
+
+    # shared inputs on tracks below the cores, each labelled once at the bottom edge
+    shared = ["vtune", "b0", "b1", "b2", "b3", "inj_en"]
+    y = frame.bottom - CLEAR - TRACK / 2
+    for net in shared:
+        tracks.add(net, snap(y))
+        y -= PITCH
+    bottom = y + PITCH - TRACK / 2 - CLEAR
+    for core_at, inj_at, _, _ in halves.values():
+        tracks.drop(core_at.pins("vtune")[0][1], "vtune")
+        for bit in range(4):
+            box = core_at.pins(f"b{bit}")[0][1]
+            stack(drawing, cell, box, "met2", "met3")
+            tracks.drop(box, f"b{bit}")
+        en = inj_at.pins("en")[0][1]
+        drawing.box(cell, "met2", en.left, en.bottom, en.right, en.top)
+        tracks.drop(en, "inj_en")
+    labels = {}
+    for index, net in enumerate(shared):
+        x = axis + (index - (len(shared) - 1) / 2) * 1.2
+        stub = db.DBox(snap(x - 0.3), bottom, snap(x + 0.3), bottom + 0.6)
+        tracks.drop(stub, net)
+        labels[net] = ("met3", stub)
+    tracks.draw()
+
+    # per-core ports: trim inputs at the bottom edge, bias and rx at the top, tank at the sides
+    top = frame.top
+    for side, (core_at, inj_at, polarity, bias) in halves.items():
+        box = core_at.pins("vq")[0][1]
+        drawing.box(cell, "met3", box.left, bottom, box.right, box.top)
+        labels[f"vq_{polarity}"] = ("met3", db.DBox(box.left, bottom, box.right, bottom + 0.6))
+        labels[f"ib_{bias}"] = core_at.pins("ib")[0]
+        lift = grow(inj_at.pins("in")[0][1], 2.0, 2.0)
+        stack(drawing, cell, lift, "met4", "met5")
+        drawing.box(cell, "met5", lift.left, lift.bottom, lift.right, top)
+        labels[f"rx_{polarity}"] = ("met5", db.DBox(lift.left, top - 2.0, lift.right, top))
+        for net in ("d", "g"):
+            plate = core_at.pins(net)[0][1]
+            at = plate.left + 1.0 if side == "a" else plate.right - 1.0
+            labels[f"{net}_{side}"] = ("met5", db.DBox(at - 0.5, plate.center().y - 0.5, at + 0.5, plate.center().y + 0.5))
+    labels["VDD"] = ("met4", db.DBox(left + 0.3, vdd.bottom, left + 1.3, vdd.top))
+    labels["VSS"] = ("met4", db.DBox(left + 0.3, vss.bottom, left + 1.3, vss.top))
+    drawing.box(cell, "boundary", left, bottom, right, top)
+    for name, (layer, box) in labels.items():
+        drawing.label(cell, layer, name, box.center().x, box.center().y)
+    return Device(cell, {name: [item] for name, item in labels.items()})
+
+
+CELLS = {"cap_bank": cap_bank, "inj_gm": inj_gm, "pierce_core": pierce_core, "ilfd": ilfd}
 
 
 def main(argv=None):
