@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BEHAVIOURAL := bias,cml_rx,ilfd,spd,order,cp,lpf,qtrim_dac,qdet,cml2cmos,tspc_div32
 
-.PHONY: setup run test unit signoff pending bringup review spd-null spd-null-trim lockrange plot plot-tuning model-params clean
+.PHONY: setup run test unit signoff pending bringup review spd-null spd-null-trim lockrange plot plot-tuning model-params layout clean
 
 # python packages the benches, tests and plots import
 setup:
@@ -23,13 +23,20 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-signoff:
+signoff: layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # the loop with every block behavioural, or BLOCKS=... for some
 bringup: setup
 	$(PYTHON) benches/loop.py loop --bringup $(or $(BLOCKS),$(BEHAVIOURAL)) --rundir build/bringup
+
+# the drawn ilfd; PYTHON_EXE is the python with the klayout module
+layout: build/gds/ilfd.gds
+
+build/gds/ilfd.gds: layout/ilfd.py
+	@test -n "$(PYTHON_EXE)" || { echo "layout: PYTHON_EXE is not set (a python with the klayout module)" >&2; exit 1; }
+	$(PYTHON_EXE) layout/ilfd.py --out $@
 
 # block and design-review benches at typical, each a plain deck; figures land in build/review/NAME.log.
 # The buffer bench takes its supply from the corner, so it runs through signoff sim only

@@ -619,6 +619,19 @@ def sheet(drawing, cell, boxes, layer="met4", top="met5", margin=0.0, avoid=()):
     return union
 
 
+def tank_bus(drawing, cell, plates, x0, x1, height, avoid=()):
+    """a met4 and met5 bus across the near side of a row of tank mims (the side toward y = 0),
+    touching each top plate; only the bus is thick, so the plates' gaps carry no metal"""
+    above = min(plate.center().y for plate in plates) > 0
+    if above:
+        y0 = min(plate.bottom for plate in plates)
+        box = db.DBox(x0, y0, x1, y0 + height)
+    else:
+        y1 = max(plate.top for plate in plates)
+        box = db.DBox(x0, y1 - height, x1, y1)
+    return sheet(drawing, cell, [box], avoid=list(avoid) + list(plates))
+
+
 def exit_down(drawing, cell, tracks, key, x, y_end, width=0.6):
     """a met2 run from track key at x down (or up) to y_end; returns the end box on met2"""
     joint = tracks.drop(db.DBox(snap(x - width / 2), tracks.y(key) - width / 2, snap(x + width / 2),
@@ -632,6 +645,8 @@ def exit_down(drawing, cell, tracks, key, x, y_end, width=0.6):
 BANK = [(3, 24.35, 256, 64, 4), (2, 17.25, 128, 32, 2), (1, 12.2, 64, 16, 1), (0, 8.65, 32, 8, 1)]
 TRACK = 0.6
 PITCH = 1.1
+# tank buses: 12 um of met4 and met5 keep a row's 10 ma of rf current under 0.1 ohm a 40 um mim
+BUS = 12.0
 # a row's edge to its channel's nearest track; a mim's top-plate landing (1.0 to 1.5 out) fits
 CLEAR = 2.1
 
@@ -750,8 +765,8 @@ def cap_bank(drawing, edge=0.0):
     tracks.draw()
     y = tracks.y("VSS")
     ports["VSS"] = [("met4", db.DBox(0, y - TRACK / 2, x, y + TRACK / 2))]
-    ports["d"] = [("met4", sheet(drawing, cell, d_plates, avoid=d_plates))]
-    ports["g"] = [("met4", sheet(drawing, cell, g_plates, avoid=g_plates))]
+    ports["d"] = [("met4", tank_bus(drawing, cell, d_plates, 0.0, x, BUS))]
+    ports["g"] = [("met4", tank_bus(drawing, cell, g_plates, 0.0, x, BUS))]
     drawing.box(cell, "boundary", 0, bottom, x, top)
     for name, boxes in ports.items():
         layer, box = boxes[0]
@@ -1270,8 +1285,8 @@ def pierce_core(drawing):
     g_bank = bank_at.pins("g")[0][1]
     d_edge = db.DBox(0.0, d_boxes[0].bottom, 0.5, d_boxes[0].top)
     g_edge = db.DBox(0.0, g_boxes[0].bottom, 0.5, g_boxes[0].top)
-    ports["d"] = [("met5", sheet(drawing, cell, d_boxes + [d_bank, d_edge], avoid=d_boxes + [d_bank]))]
-    ports["g"] = [("met5", sheet(drawing, cell, g_boxes + [g_bank, g_edge], avoid=g_boxes + [g_bank]))]
+    ports["d"] = [("met5", tank_bus(drawing, cell, d_boxes, 0.0, d_bank.right, BUS, [d_bank]))]
+    ports["g"] = [("met5", tank_bus(drawing, cell, g_boxes, 0.0, g_bank.right, BUS, [g_bank]))]
     ports["VDD"] = [("met4", db.DBox(0.3, rail - 1.5, right, rail + 1.5))]
     vss_rail = tracks.y(bottom_rows.keys["VSS"][-1])
     ports["VSS"] = [("met4", db.DBox(0.3, vss_rail - 1.5, right, vss_rail + 1.5))]
