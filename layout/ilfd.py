@@ -471,7 +471,7 @@ def land(drawing, cell, placed, pin, side, upper="met3", span=(0.0, 1.0), gap=0.
     start = snap(low + span[0] * (high - low))
     end = snap(low + span[1] * (high - low))
     if side is None:
-        inset = 0.06 if box.height() > minimum + 0.12 else 0.0
+        inset = 0.1 if box.height() > minimum + 0.2 else 0.0
         landing = db.DBox(start, box.bottom + inset, end, box.top - inset)
         if min(landing.width(), landing.height()) < minimum - 1e-9:
             raise ValueError(f"{pin} of {placed.device.cell.name} too small to stack in place")
@@ -647,6 +647,8 @@ TRACK = 0.6
 PITCH = 1.1
 # tank buses: 12 um of met4 and met5 keep a row's 10 ma of rf current under 0.1 ohm a 40 um mim
 BUS = 12.0
+# supply rails: 5 um of met4 for the 4 ma a core draws
+RAIL = 5.0
 # a row's edge to its channel's nearest track; a mim's top-plate landing (1.0 to 1.5 out) fits
 CLEAR = 2.1
 
@@ -787,7 +789,8 @@ class Rows:
     Between two rows at most one net shares a track, so runs from above and below never cross."""
 
     def __init__(self, drawing, cell, tracks, top, external=(), packed=(), shared=(), widths=None,
-                 sink=(), name=""):
+                 sink=(), name="", wide=()):
+        self.wide = set(wide)  # nets whose runs take the landing's whole width
         self.name = name  # keeps this set's track keys apart from others' in the same cell
         self.drawing = drawing
         self.cell = cell
@@ -902,7 +905,7 @@ class Rows:
             landing = plate_bottom(placed, sum(span) / 2)
         else:
             landing = land(self.drawing, self.cell, placed, pin, way.split("-")[0], span=span)
-        self.tracks.drop(landing, key)
+        self.tracks.drop(landing, key, landing.width() if net in self.wide else None)
 
     def join(self, x, pitch=1.2, ends=None):
         """strap every net's tracks together past the rows, from x rightward; ends maps a net to a y
@@ -1093,13 +1096,10 @@ def pierce_core(drawing):
     upright = resistor_turn(made["xrs1d"], "r0", "r1")
     var_turn = facing(made["xv1d"], {"c0": "top", "c1": "bottom"})
 
-    c0_left = 4.0
-    x = max(c0_left + size(m1, fet(m1))[0], 2.2 + size(pierce["d"])[0]) + 3.0
+    c0_left = 6.1
+    x = max(c0_left + size(m1, fet(m1))[0], 4.7 + size(pierce["d"])[0]) + 3.0
     row_d, row_g, groups = [], [], []
     for position, (node, res, var, cap, side, length, fingers, well, feed, kind, res_l) in enumerate(slices):
-        if node == "q0":
-            corridor = x
-            x += 9.0
         start = x
         res_w = size(made[res + "d"], upright)[0]
         var_at = x + res_w + 3.0
@@ -1116,9 +1116,11 @@ def pierce_core(drawing):
                     "b": ("VSS", "top", (0.45, 0.55))}, var_at)]
         x = var_at + size(made[var + "d"], var_turn)[0] + 3.0
         groups.append((node, cap, start, x - 3.0))
-    slices_end = x
+    # a corridor for the risers from the ladder to the spine, clear of devices and mims
+    corridor = x
+    slices_end = x + 10.5
     nodes = [node + half for node, *_ in slices for half in "dg"]
-    band = Rows(drawing, cell, tracks, 0.0, packed=nodes, shared={1}, sink=["VSS"])
+    band = Rows(drawing, cell, tracks, 0.0, packed=nodes, shared={1}, sink=["VSS"], widths={"VSS": 3.0})
     band.row(0, row_d)
     band.row(0, row_g)
     band.build(center="middle")
@@ -1131,8 +1133,8 @@ def pierce_core(drawing):
 
     # tank mims on the rows either side of the band
     placed = dict(band.placed)
-    placed["xcd"] = put(drawing, cell, pierce["d"], 2.2, edge, anchor="lb")
-    placed["xcg"] = put(drawing, cell, pierce["g"], 2.2, -edge, mirrored(db.DCplxTrans()), anchor="lt")
+    placed["xcd"] = put(drawing, cell, pierce["d"], 4.7, edge, anchor="lb")
+    placed["xcg"] = put(drawing, cell, pierce["g"], 4.7, -edge, mirrored(db.DCplxTrans()), anchor="lt")
     previous = placed["xcd"].bbox().right + 2.0
     for node, cap, start, end in groups:
         width = size(made[cap + "d"])[0]
@@ -1157,7 +1159,8 @@ def pierce_core(drawing):
     stack(drawing, cell, drain, "met3", "met4")
     d_reach = drawing.box(cell, "met4", drain.left, drain.bottom, drain.right, edge + 1.0)
     gate = land(drawing, cell, m1_at, "g", "left", upper="met5")
-    tracks.drop(land(drawing, cell, m1_at, "s", None, span=(0.0, 0.85)), spine["VSS"])
+    m1_source = land(drawing, cell, m1_at, "s", None, span=(0.03, 0.85))
+    tracks.drop(m1_source, spine["VSS"], m1_source.width())
     tracks.drop(land(drawing, cell, m1_at, "b", "bottom", span=(0.0, 0.1)), spine["VSS"])
     tracks.drop(plate_bottom(placed["xcd"], 0.97), spine["VSS"])
     tracks.drop(plate_bottom(placed["xcg"], 0.97), spine["VSS"])
@@ -1175,9 +1178,10 @@ def pierce_core(drawing):
     down = facing(top_devices["xps"], {"d": "bottom", "s": "top"})
     d_top = max(placed["xcd"].bbox().top, max(placed[cap + "d"].bbox().top for _, cap, _, _ in groups),
                 bank_box.top)
-    top_rows = Rows(drawing, cell, tracks, 0.0, external=("d",), widths={"VDD": 3.0}, name="top")
-    top_rows.row(3.0, [
-        ("xps", top_devices["xps"], down, {"s": ("VDD", "top", (0.6, 1.0)), "b": ("VDD", "top", (0.0, 0.3)),
+    top_rows = Rows(drawing, cell, tracks, 0.0, external=("d",), widths={"VDD": RAIL}, name="top",
+                    wide={"VDD"})
+    top_rows.row(5.0, [
+        ("xps", top_devices["xps"], down, {"s": ("VDD", "top", (0.6, 1.0)), "b": ("VDD", "top", (0.05, 0.3)),
                                             "g": ("pb", "left", None)}),
         ("xpd", top_devices["xpd"], fet(top_devices["xpd"]),
          {"d": ("pb", "top", (0.0, 0.4)), "g": ("pb", "left", None), "s": ("VDD", "bottom-up", (0.6, 1.0)),
@@ -1210,19 +1214,19 @@ def pierce_core(drawing):
     low["xrq"] = resistor(drawing, "xrq", "high_po_0p35", 5.5)
     for name, side in (("xct2", 20), ("xct4", 20), ("xct6", 20), ("xct8", 20), ("xctv", 32), ("xcqv", 20)):
         low[name] = mim(drawing, name, side, side)
-    ladder = [(f"xl{index}", low[f"xl{index}"], upright,
-               {"r0": (LADDER[index], "top", None), "r1": (LADDER[index + 1], "bottom", None)})
+    across = resistor_turn(low["xl0"], "both", "both")
+    ladder = [(f"xl{index}", low[f"xl{index}"], across,
+               {"r0": (LADDER[index], "top", None), "r1": (LADDER[index + 1], "top", None)})
               for index in range(12)]
-    ladder += [("xrt", low["xrt"], upright, {"r0": ("vtune", "top", None), "r1": ("vt", "bottom", None)}),
-               ("xrq", low["xrq"], upright, {"r0": ("vq", "top", None), "r1": ("vqf", "bottom", None)})]
+    ladder += [("xrt", low["xrt"], across, {"r0": ("vtune", "top", None), "r1": ("vt", "top", None)}),
+               ("xrq", low["xrq"], across, {"r0": ("vq", "top", None), "r1": ("vqf", "top", None)})]
     holds = [(name, low[name], None, {"c0": (net, "plate-up", (0.1, 0.3)), "c1": ("VSS", "c1-down", (0.8, 0.8))})
              for name, net in (("xct2", "t2"), ("xct4", "t4"), ("xct6", "t6"), ("xct8", "t8"), ("xctv", "vt"),
                                ("xcqv", "vqf"))]
     g_bottom = min(placed["xcg"].bbox().bottom, min(placed[cap + "g"].bbox().bottom for _, cap, _, _ in groups),
                    bank_box.bottom)
-    bottom_rows = Rows(drawing, cell, tracks, g_bottom, widths={"VSS": 3.0}, sink=["VSS"], name="low")
-    bottom_rows.row(2.2, ladder)
-    bottom_rows.row(2.2, holds)
+    bottom_rows = Rows(drawing, cell, tracks, g_bottom, widths={"VSS": RAIL}, sink=["VSS"], name="low")
+    bottom_rows.row(5.0, ladder + holds)
     bottom_rows.build()
     bottom_rows.wire()
     placed.update(bottom_rows.placed)
@@ -1246,10 +1250,11 @@ def pierce_core(drawing):
 
     # vss: a strap at the outer edge joins the top band's, the spine's and the bottom rail; vdd:
     # one past the bank joins the top rail and the ladder's top
-    strap(drawing, cell, tracks, [top_rows.keys["VSS"][0], spine["VSS"]] + bottom_rows.keys["VSS"], 0.65)
-    vdd_x = bank_box.right + 1.0
-    strap(drawing, cell, tracks, [top_rows.keys["VDD"][0]] + bottom_rows.keys["VDD"][:1], vdd_x)
-    right = vdd_x + 1.5
+    strap(drawing, cell, tracks, [top_rows.keys["VSS"][0], spine["VSS"]] + bottom_rows.keys["VSS"], 1.8,
+          width=3.0)
+    vdd_x = bank_box.right + 2.0
+    strap(drawing, cell, tracks, [top_rows.keys["VDD"][0]] + bottom_rows.keys["VDD"][:1], vdd_x, width=2.0)
+    right = vdd_x + 2.0
 
     # the bank's vss onto the spine's, its vdd up to the rail, its bits down to the bottom edge
     vss_box = max(bank_at.pins("VSS"), key=lambda item: item[1].width())[1]
@@ -1287,9 +1292,9 @@ def pierce_core(drawing):
     g_edge = db.DBox(0.0, g_boxes[0].bottom, 0.5, g_boxes[0].top)
     ports["d"] = [("met5", tank_bus(drawing, cell, d_boxes, 0.0, d_bank.right, BUS, [d_bank]))]
     ports["g"] = [("met5", tank_bus(drawing, cell, g_boxes, 0.0, g_bank.right, BUS, [g_bank]))]
-    ports["VDD"] = [("met4", db.DBox(0.3, rail - 1.5, right, rail + 1.5))]
+    ports["VDD"] = [("met4", db.DBox(0.3, rail - RAIL / 2, right, rail + RAIL / 2))]
     vss_rail = tracks.y(bottom_rows.keys["VSS"][-1])
-    ports["VSS"] = [("met4", db.DBox(0.3, vss_rail - 1.5, right, vss_rail + 1.5))]
+    ports["VSS"] = [("met4", db.DBox(0.3, vss_rail - RAIL / 2, right, vss_rail + RAIL / 2))]
     drawing.box(cell, "boundary", 0, bottom_edge, right, top_edge)
     for name, boxes in ports.items():
         layer, box = boxes[0]
