@@ -1215,14 +1215,17 @@ def pierce_core(drawing):
     for name, side in (("xct2", 20), ("xct4", 20), ("xct6", 20), ("xct8", 20), ("xctv", 32), ("xcqv", 20)):
         low[name] = mim(drawing, name, side, side)
     across = resistor_turn(low["xl0"], "both", "both")
+    hold = lambda name, net: (name, low[name], None, {"c0": (net, "plate-up", (0.1, 0.3)),
+                                                      "c1": ("VSS", "c1-down", (0.8, 0.8))})
     ladder = [(f"xl{index}", low[f"xl{index}"], across,
                {"r0": (LADDER[index], "top", None), "r1": (LADDER[index + 1], "top", None)})
               for index in range(12)]
-    ladder += [("xrt", low["xrt"], across, {"r0": ("vtune", "top", None), "r1": ("vt", "top", None)}),
-               ("xrq", low["xrq"], across, {"r0": ("vq", "top", None), "r1": ("vqf", "top", None)})]
-    holds = [(name, low[name], None, {"c0": (net, "plate-up", (0.1, 0.3)), "c1": ("VSS", "c1-down", (0.8, 0.8))})
-             for name, net in (("xct2", "t2"), ("xct4", "t4"), ("xct6", "t6"), ("xct8", "t8"), ("xctv", "vt"),
-                               ("xcqv", "vqf"))]
+    holds = [hold(name, net) for name, net in (("xct2", "t2"), ("xct4", "t4"), ("xct6", "t6"), ("xct8", "t8"))]
+    # vtune and trim entries end the row under the riser corridor, where vt and vqf rise to the slices
+    holds += [("xrt", low["xrt"], across, {"r0": ("vtune", "top", None), "r1": ("vt", "top", None)}),
+              hold("xctv", "vt"),
+              ("xrq", low["xrq"], across, {"r0": ("vq", "top", None), "r1": ("vqf", "top", None)}),
+              hold("xcqv", "vqf")]
     g_bottom = min(placed["xcg"].bbox().bottom, min(placed[cap + "g"].bbox().bottom for _, cap, _, _ in groups),
                    bank_box.bottom)
     bottom_rows = Rows(drawing, cell, tracks, g_bottom, widths={"VSS": RAIL}, sink=["VSS"], name="low")
