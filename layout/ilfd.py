@@ -619,6 +619,18 @@ def sheet(drawing, cell, boxes, layer="met4", top="met5", margin=0.0, avoid=()):
     return union
 
 
+def substrate_tap(drawing, cell, x0, x1, y):
+    """a p+ tap row along y with its met1, tying the substrate to what the met1 meets"""
+    drawing.box(cell, "tap", x0, y - 0.145, x1, y + 0.145)
+    drawing.box(cell, "psdm", x0 - 0.18, y - 0.27, x1 + 0.18, y + 0.27)
+    for x in cut_origins(x0 + 0.12, x1 - 0.12, 0.17, 0.17):
+        drawing.box(cell, "licon", x, y - 0.085, x + 0.17, y + 0.085)
+    drawing.box(cell, "li", x0 + 0.04, y - 0.085, x1 - 0.04, y + 0.085)
+    for x in cut_origins(x0 + 0.12, x1 - 0.12, 0.17, 0.19):
+        drawing.box(cell, "mcon", x, y - 0.085, x + 0.17, y + 0.085)
+    return drawing.box(cell, "met1", x0, y - 0.145, x1, y + 0.145)
+
+
 def tank_bus(drawing, cell, plates, x0, x1, height, avoid=()):
     """a met4 and met5 bus across the near side of a row of tank mims (the side toward y = 0),
     touching each top plate; only the bus is thick, so the plates' gaps carry no metal"""
@@ -1297,6 +1309,9 @@ def pierce_core(drawing):
     ports["g"] = [("met5", tank_bus(drawing, cell, g_boxes, 0.0, g_bank.right, BUS, [g_bank]))]
     ports["VDD"] = [("met4", db.DBox(0.3, rail - RAIL / 2, right, rail + RAIL / 2))]
     vss_rail = tracks.y(bottom_rows.keys["VSS"][-1])
+    # substrate tap under the vss rail, by the ladder and the hold mims, met1 joined at the outer strap
+    substrate_tap(drawing, cell, 0.3, right, vss_rail)
+    stack(drawing, cell, db.DBox(0.3, vss_rail - 0.3, 3.3, vss_rail + 0.3), "met1", "met3")
     ports["VSS"] = [("met4", db.DBox(0.3, vss_rail - RAIL / 2, right, vss_rail + RAIL / 2))]
     drawing.box(cell, "boundary", 0, bottom_edge, right, top_edge)
     for name, boxes in ports.items():
