@@ -799,3 +799,12 @@ gives the same gate-to-well capacitance at -0.9, 0 and 0.9 V and matches vm sepa
 exactly; against the vm form it adds each finger's fixed 0.15 fF to the body (7.35 fF at 50 fingers).
 Under mismatch an m instance repeats one draw for every finger, so schematic mismatch runs overstate
 the varactors' mismatch by the square root of m; the extracted block has one draw a finger.
+
+### Magic split the tank mims' contacts under the tank plates' via4 (cap_bank, pierce_core)
+The first tank plates were met4 and met5 over the whole row of tank mims, with via4 on a grid across
+them. Magic's full rules then flagged MiM cap contact width (via3.1 + 2 * via3.4) along the edges of
+the mims' via3 arrays wherever a via4 sat over the capm; a lone mim with the same met4 and met5 but no
+via4 passed. The plates now carry via4 only off the mims, at least 0.5 um clear of each top plate, and
+the thick part is a 12 um met4 and met5 bus along the near side of each row rather than a plate over
+the whole row, which also took 85 fF off d_a in the extraction (786 to 702 fF, signoff extract of the
+whole block).
