@@ -986,9 +986,11 @@ def inj_gm(drawing, bar=None):
     sense_w = size(device["xrmd"], across)[0]
     start = 1.5 + switch_w + 3.0 + 2 * (sense_w + 3.0)
     rows.row(start, [
-        ("xctm", device["xctm"], None, {"c0": ("tm", "plate-down", (0.1, 0.3)), "c1": ("VSS", "c1-down", (0.8, 0.8))}),
-        ("xcvb", device["xcvb"], None, {"c0": ("vb", "plate-down", (0.1, 0.3)), "c1": ("VSS", "c1-down", (0.8, 0.8))}),
         ("xcin", device["xcin"], None, {"c1": ("x1", "c1-down", (0.5, 0.5))}),
+        ("xcvb", device["xcvb"], None, {"c0": ("vb", "plate-down", (0.1, 0.3)), "c1": ("VSS", "c1-down", (0.8, 0.8))}),
+    ])
+    rows.row(start, [
+        ("xctm", device["xctm"], None, {"c0": ("tm", "plate-down", (0.1, 0.3)), "c1": ("VSS", "c1-down", (0.8, 0.8))}),
     ])
     rows.row(1.5, [
         ("xsw", device["xsw"], fet(device["xsw"]),
@@ -1019,7 +1021,7 @@ def inj_gm(drawing, bar=None):
         ("xenp", device["xenp"], fet(device["xenp"]), fet_pins("enb", "en", "VDD", "VDD", gate="left-down")),
         ("xenn", device["xenn"], fet(device["xenn"]), fet_pins("enb", "en", "VSS", "VSS", gate="left-down")),
     ])
-    rows.build(center=1)
+    rows.build(center=2)
     placed = rows.placed
     ports = {}
 
