@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """The drawn ilfd: both Pierce cores, their injection devices and their banks, on SKY130 layers.
 
-    $PYTHON_EXE layout/ilfd.py [--out build/gds/ilfd.gds]
+    $PYTHON_EXE layout/ilfd.py [--out build/gds/ilfd.gds] [--cell cap_bank|inj_gm|pierce_core|ilfd]
 
 Devices are drawn with klayout.db shapes; the kit's PCells need gdsfactory, which is not installed.
 Units are um on the 5 nm grid.
@@ -701,10 +701,10 @@ def cap_bank(drawing, edge=0.0):
     res_top = res_bottom + res_height
     y_m = res_top + 0.5 + TRACK / 2
     cap_edge = max(y_m + TRACK / 2 + 1.5, edge)
-    tracks.add("b", row_half + 0.35 + 0.7 + 0.5 + TRACK / 2)
-    tracks.add("n", tracks.y("b") + PITCH)
-    tracks.add("VSS", -tracks.y("b"))
-    tracks.add("VDD", -tracks.y("n"))
+    y_b = row_half + 0.35 + 0.7 + 0.5 + TRACK / 2
+    y_n = y_b + PITCH
+    tracks.add("VSS", -y_b)
+    tracks.add("VDD", -y_n)
 
     for bit, row in rows:
         cap_w = size(row["cap_d"])[0]
@@ -729,8 +729,8 @@ def cap_bank(drawing, edge=0.0):
                               mirrored(db.DCplxTrans()), anchor="ct")
         tracks.add(f"m{bit}d", y_m)
         tracks.add(f"m{bit}g", -y_m)
-        tracks.add(f"n{bit}", tracks.y("n"))
-        tracks.add(f"b{bit}", tracks.y("b"))
+        tracks.add(f"n{bit}", y_n)
+        tracks.add(f"b{bit}", y_b)
 
         # middle nodes: plate, resistor and switch
         for half in "dg":
@@ -738,8 +738,7 @@ def cap_bank(drawing, edge=0.0):
             plate = max(placed[f"cap_{half}"].pins("c1"), key=lambda item: item[1].area())[1]
             tracks.drop(grow(db.DBox(plate.center().x, plate.center().y, plate.center().x,
                                      plate.center().y), 1.0, plate.height()), key, 1.0)
-            pin_side = "left"
-            tracks.drop(land(drawing, cell, placed[f"res_{half}"], "r0", pin_side), key)
+            tracks.drop(land(drawing, cell, placed[f"res_{half}"], "r0", "left"), key)
             tracks.drop(land(drawing, cell, placed[f"res_{half}"], "r1", "right"), f"n{bit}")
         # switch drains rise clear of the resistor's r0 landing
         r0_right = placed["res_d"].bbox().left - 0.35 + 0.5
@@ -1171,14 +1170,14 @@ def pierce_core(drawing):
     frame = m1_at.bbox()
     drain = land(drawing, cell, m1_at, "d", None, span=(0.03, 0.85))
     stack(drawing, cell, drain, "met3", "met4")
-    d_reach = drawing.box(cell, "met4", drain.left, drain.bottom, drain.right, edge + 1.0)
+    drawing.box(cell, "met4", drain.left, drain.bottom, drain.right, edge + 1.0)
     gate = land(drawing, cell, m1_at, "g", "left", upper="met5")
     m1_source = land(drawing, cell, m1_at, "s", None, span=(0.03, 0.85))
     tracks.drop(m1_source, spine["VSS"], m1_source.width())
     tracks.drop(land(drawing, cell, m1_at, "b", "bottom", span=(0.0, 0.1)), spine["VSS"])
     tracks.drop(plate_bottom(placed["xcd"], 0.97), spine["VSS"])
     tracks.drop(plate_bottom(placed["xcg"], 0.97), spine["VSS"])
-    g_reach = drawing.box(cell, "met5", gate.left, -edge - 1.0, gate.right, gate.top)
+    drawing.box(cell, "met5", gate.left, -edge - 1.0, gate.right, gate.top)
 
     # bias above the d plate: the 40x source, its mirror and the gate low-pass
     top_devices = {
@@ -1208,7 +1207,7 @@ def pierce_core(drawing):
          {"d": ("ib", "top", (0.0, 0.4)), "g": ("ib", "left", None), "s": ("VSS", "bottom-up", (0.6, 1.0)),
           "b": ("VSS", "right", None)}),
     ])
-    middles, bottom_y = top_rows._layout(dry=True)
+    _, bottom_y = top_rows._layout(dry=True)
     top_rows.top = d_top + 3.2 - bottom_y
     top_rows.build()
     top_rows.wire()
@@ -1305,8 +1304,6 @@ def pierce_core(drawing):
     g_boxes = [box for name in ["xcg"] + [cap + "g" for _, cap, _, _ in groups] for _, box in placed[name].pins("c0")]
     d_bank = bank_at.pins("d")[0][1]
     g_bank = bank_at.pins("g")[0][1]
-    d_edge = db.DBox(0.0, d_boxes[0].bottom, 0.5, d_boxes[0].top)
-    g_edge = db.DBox(0.0, g_boxes[0].bottom, 0.5, g_boxes[0].top)
     ports["d"] = [("met5", tank_bus(drawing, cell, d_boxes, 0.0, d_bank.right, BUS, [d_bank]))]
     ports["g"] = [("met5", tank_bus(drawing, cell, g_boxes, 0.0, g_bank.right, BUS, [g_bank]))]
     ports["VDD"] = [("met4", db.DBox(0.3, rail - RAIL / 2, right, rail + RAIL / 2))]
