@@ -123,7 +123,8 @@ with its reason; `make test` prints that list.
 | benches/ | ngspice decks of the block benches; loop.py (the model and loop command benches) with its stages beside it (corner.py, ngspice.py, tuning.py, modelfit.py, locktrials.py, loopdeck.py, agreement.py, modelrows.py), fits.py (the model's fits), waves.py (measurements, raw files through spicelib), logic.py (the logic bench), lockrange.py |
 | model/ | the edge-by-edge model: averaged equations (core.py), the plant the logic sees (plant.py), the tracking response (response.py), its parameter sets (params.py) |
 | rtl/ | the logic in SystemVerilog: sequencer, search, counter, trims, order, registers |
-| signoff/ | malquad.toml (benches and cells), the locked malquad.limits.toml, and pending |
+| layout/ | ilfd.py, the drawn ilfd (`make layout` writes build/gds/ilfd.gds with PYTHON_EXE) |
+| signoff/ | malquad.toml (benches and cells), ilfd.toml (the drawn ilfd), the locked malquad.limits.toml and ilfd.limits.toml, and pending |
 | tests/ | short tests of the measurement code and the model; tests/logic/ holds the cocotb cases and the reset test; tests/cases/ holds inputs the project wrote (model_tt.json from `make model-params`); tests/faults/ the planted logic fault and the planted pump fault |
 | scripts/ | plot_lock.py and plot_tuning.py, which generate doc/img/lock_tt.png and doc/img/tuning_tt.png |
 | doc/ | design description, datasheet, review table, design failures |

@@ -55,7 +55,7 @@ sensed otherwise; the quadrature trim detunes it.
 |---|---|---|
 | bias | cells/bias.spice | constant-gm reference, one 50 uA current a consumer, vd_rep (half of VDD from the core ladder's resistor, the centre of the varactor span) |
 | cml_rx | cells/cml_rx.spice | 100 ohm termination, four limiting CML stages with swing control, missing-edge ck_ok |
-| ilfd | cells/ilfd.spice | two pierce_core, two inj_gm; the block to be drawn |
+| ilfd | cells/ilfd.spice | two pierce_core, two inj_gm; the drawn block (layout/ilfd.py) |
 | pierce_core | cells/pierce_core.spice | M1, PMOS feed, fixed capacitors, bank, five varactor slices on a ladder (wells VDD/6 apart, centred on the preset), trim varactors |
 | cap_bank | cells/cap_bank.spice | 4-bit binary MIM bank, back-to-back pairs with a middle switch |
 | inj_gm | cells/inj_gm.spice | injection device: an NMOS across the tank (drain on d, source on g), gate AC-coupled from rx through a series switch and biased from a replica of the switch on the tank's mean; disabled, only the drive is removed |
@@ -69,6 +69,40 @@ sensed otherwise; the quadrature trim detunes it.
 | cml2cmos | cells/cml2cmos.spice | PMOS-input CML stage, inverters, swap, 4-bit duty DAC |
 | tspc_div32 | cells/tspc_div32.spice | five TSPC toggle stages on Q |
 | malquad_top | cells/malquad_top.spice | every block with the two coils |
+
+## Drawn ilfd
+
+layout/ilfd.py draws the block with klayout.db shapes (`make layout` writes build/gds/ilfd.gds) and
+signoff/ilfd.toml checks it. Core a is placed with its coil ports at the block's left edge and core b is
+its mirror image at the right edge. The two inj_gm cells sit back to back between them. In each core d
+lies above the core's middle line and g below it. The tank MIMs stand in one row on each side: the
+Pierce capacitors with M1 between them at the outer edge, then the coupling MIMs of the five tuning and
+four trim slices, each over its own resistor and varactor, then the bank with its switches between
+their two coupling MIMs. A 12 um bus of met4 and met5 runs along the near side of each MIM row from the
+coil port to the injection switch, touching every top plate, with via4 kept off the MIMs. The bias and the
+40x PMOS source lie above the d row, the ladder, the hold MIMs and the vtune and trim entries below the
+g row, where the entries sit under the corridor in which vt, vqf and the ladder taps rise to the slices.
+
+| part | size (um) | note |
+|---|---|---|
+| ilfd | 1091.8 x 228.6 | 0.250 mm2 |
+| pierce_core | 461.1 x 218.3 | each core, with its bank |
+| cap_bank | 84.0 x 85.6 | |
+| inj_gm | 78.8 x 96.2 | |
+
+| net | metal |
+|---|---|
+| d, g | met4 and met5 bus 12 um wide, the MIMs' top plates on met4 |
+| VDD | met4 rail 5 um wide above the bias, met3 straps |
+| VSS | met4 rail 5 um wide under the ladder with a p+ tap row, met4 3 um under M1, met3 strap 3 um at the outer edge |
+| signals | met4 tracks in channels between device rows, met3 runs down to the devices |
+
+In `signoff extract signoff/ilfd.toml ilfd` of the layout at 6e1959d the extracted
+netlist carries 706.8 fF on d_a and d_b and 635.0 fF on g_a and g_b (every capacitor on the node
+summed). Most of it is Magic's met4-to-met3 overlap within the tank MIMs, which a lone 20 x 20 um MIM
+also shows (35.8 fF); the bus adds about 3.3 fF per micron of its width (684 fF on d_a at 4 um and 738 fF at
+20 um in the same extraction). Magic's full rules flag licon.16 on every varactor gate finger, so the
+block's drc fails (signoff/pending).
 
 ## Pull
 
