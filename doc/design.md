@@ -100,7 +100,7 @@ g row, where the entries sit under the corridor in which vt, vqf and the ladder 
 In `signoff extract signoff/ilfd.toml ilfd` of the layout at 6e1959d the extracted
 netlist carries 706.8 fF on d_a and d_b and 635.0 fF on g_a and g_b (every capacitor on the node
 summed). Most of it is Magic's met4-to-met3 overlap within the tank MIMs, which a lone 20 x 20 um MIM
-also shows (35.8 fF); the bus adds about 3.3 fF per micron of its width (684 fF on d_a at 4 um and 738 fF at
+also shows (35.8 fF). The bus adds about 3.3 fF per micron of its width (684 fF on d_a at 4 um and 738 fF at
 20 um in the same extraction). Magic's full rules flag licon.16 on every varactor gate finger, so the
 block's drc fails (signoff/pending).
 
