@@ -31,12 +31,13 @@ signoff: layout
 bringup: setup
 	$(PYTHON) benches/loop.py loop --bringup $(or $(BLOCKS),$(BEHAVIOURAL)) --rundir build/bringup
 
-# the drawn ilfd; PYTHON_EXE is the python with the klayout module
+# the drawn ilfd, by PYTHON_EXE (a python with the klayout module), else python3
 layout: build/gds/ilfd.gds
 
+LAYOUT_PYTHON := $(or $(PYTHON_EXE),$(PYTHON))
 build/gds/ilfd.gds: layout/ilfd.py
-	@test -n "$(PYTHON_EXE)" || { echo "layout: PYTHON_EXE is not set (a python with the klayout module)" >&2; exit 1; }
-	$(PYTHON_EXE) layout/ilfd.py --out $@
+	@$(LAYOUT_PYTHON) -c "import klayout.db" 2>/dev/null || { echo "layout: $(LAYOUT_PYTHON) has no klayout module (set PYTHON_EXE)" >&2; exit 1; }
+	$(LAYOUT_PYTHON) layout/ilfd.py --out $@
 
 # block and design-review benches at typical, each a plain deck; figures land in build/review/NAME.log.
 # The buffer bench takes its supply from the corner, so it runs through signoff sim only
