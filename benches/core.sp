@@ -14,78 +14,40 @@ vss VSS 0 0
 * the supply's value, read by the control script
 vsupplyref supplyref 0 {vdd}
 
-* injection disabled, rx static at the receiver's common mode, ideal mid-scale vq for every slot
+* one ilfd, injection disabled, rx static at the receiver's common mode, ideal 50 ua into each
+* core's bias and ideal mid-scale vq. each run sets the bank code and vtune (the preset vd_rep at
+* half of vdd, or a window tap at 1/6 or 5/6 of vdd), which both cores share
 vrx rxcm 0 'vdd-0.19'
 vq vqmid 0 'vdd/2'
+vt tv 0 {vdd/2}
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+vb3 b3 0 0
+icora VDD iba 50u
+icorb VDD ibb 50u
+xdut rxcm rxcm VSS tv vqmid vqmid b0 b1 b2 b3 iba ibb da ga db gb VDD VSS ilfd
 
-* four slots, each a whole ilfd with its two coils; each run sets a slot's bank code and vtune
-* (the preset vd_rep at half of vdd, or a window tap at 1/6 or 5/6 of vdd), shared by both cores.
+* the coils, outside the drawn block as in malquad_top
+xla da ga VSS coil_pi
+xlb db gb VSS coil_pi
+
 * a hard kick on each drain brings the swing within 1% of its final value by 4 ns
+ika da VSS pulse(0 12m 0 10p 10p 150p 1)
+ikb db VSS pulse(0 12m 0 10p 10p 150p 1)
 
-vt0 tv0 0 {vdd/2}
-vb0s0 b0s0 0 0
-vb1s0 b1s0 0 0
-vb2s0 b2s0 0 0
-vb3s0 b3s0 0 0
-x0 rxcm rxcm VSS tv0 vqmid vqmid b0s0 b1s0 b2s0 b3s0 iba0 ibb0 da0 ga0 db0 gb0 VDD VSS ilfd
-xla0 da0 ga0 VSS coil_pi
-xlb0 db0 gb0 VSS coil_pi
-icora0 VDD iba0 50u
-icorb0 VDD ibb0 50u
-ika0 da0 VSS pulse(0 12m 0 10p 10p 150p 1)
-ikb0 db0 VSS pulse(0 12m 0 10p 10p 150p 1)
-
-vt1 tv1 0 {vdd/2}
-vb0s1 b0s1 0 0
-vb1s1 b1s1 0 0
-vb2s1 b2s1 0 0
-vb3s1 b3s1 0 0
-x1 rxcm rxcm VSS tv1 vqmid vqmid b0s1 b1s1 b2s1 b3s1 iba1 ibb1 da1 ga1 db1 gb1 VDD VSS ilfd
-xla1 da1 ga1 VSS coil_pi
-xlb1 db1 gb1 VSS coil_pi
-icora1 VDD iba1 50u
-icorb1 VDD ibb1 50u
-ika1 da1 VSS pulse(0 12m 0 10p 10p 150p 1)
-ikb1 db1 VSS pulse(0 12m 0 10p 10p 150p 1)
-
-vt2 tv2 0 {vdd/2}
-vb0s2 b0s2 0 0
-vb1s2 b1s2 0 0
-vb2s2 b2s2 0 0
-vb3s2 b3s2 0 0
-x2 rxcm rxcm VSS tv2 vqmid vqmid b0s2 b1s2 b2s2 b3s2 iba2 ibb2 da2 ga2 db2 gb2 VDD VSS ilfd
-xla2 da2 ga2 VSS coil_pi
-xlb2 db2 gb2 VSS coil_pi
-icora2 VDD iba2 50u
-icorb2 VDD ibb2 50u
-ika2 da2 VSS pulse(0 12m 0 10p 10p 150p 1)
-ikb2 db2 VSS pulse(0 12m 0 10p 10p 150p 1)
-
-vt3 tv3 0 {vdd/2}
-vb0s3 b0s3 0 0
-vb1s3 b1s3 0 0
-vb2s3 b2s3 0 0
-vb3s3 b3s3 0 0
-x3 rxcm rxcm VSS tv3 vqmid vqmid b0s3 b1s3 b2s3 b3s3 iba3 ibb3 da3 ga3 db3 gb3 VDD VSS ilfd
-xla3 da3 ga3 VSS coil_pi
-xlb3 db3 gb3 VSS coil_pi
-icora3 VDD iba3 50u
-icorb3 VDD ibb3 50u
-ika3 da3 VSS pulse(0 12m 0 10p 10p 150p 1)
-ikb3 db3 VSS pulse(0 12m 0 10p 10p 150p 1)
-
-* start every tank at its oscillating mean, so the coupling caps of the tuning slices hold
+* start both tanks at their oscillating mean, so the coupling caps of the tuning slices hold
 * their settled charge; a mean 0.1 V off moves the slices' bias by about 80 mV, which
 * relaxes only through their 20 kohm (about 18 ns)
-.ic v(da0)={tankmeana} v(ga0)={tankmeana} v(db0)={tankmeanb} v(gb0)={tankmeanb} v(da1)={tankmeana} v(ga1)={tankmeana} v(db1)={tankmeanb} v(gb1)={tankmeanb} v(da2)={tankmeana} v(ga2)={tankmeana} v(db2)={tankmeanb} v(gb2)={tankmeanb} v(da3)={tankmeana} v(ga3)={tankmeana} v(db3)={tankmeanb} v(gb3)={tankmeanb}
+.ic v(da)={tankmeana} v(ga)={tankmeana} v(db)={tankmeanb} v(gb)={tankmeanb}
 
 .options method=trap
 .control
 set num_threads=1
-* with every tank held at its .ic, gmin stepping crawls at -40 C (over 12 minutes with no point
+* with the tanks held at their .ic, gmin stepping crawls at -40 C (over 12 minutes with no point
 * found); source stepping alone finds the operating point in seconds
 option noopiter gminsteps=0
-save v(da0) v(ga0) v(db0) v(gb0) v(da1) v(ga1) v(db1) v(gb1) v(da2) v(ga2) v(db2) v(gb2) v(da3) v(ga3) v(db3) v(gb3) v(supplyref)
+save v(da) v(ga) v(db) v(gb) v(supplyref)
 
 * results live in the constants plot, so every later run can reach them. a core's frequencies sit
 * at 16*core + code, core 0 for a and 1 for b
@@ -100,11 +62,11 @@ let fkvdn = vector(32)*0
 let kvdone = vector(16)*0
 let driftdone = vector(16)*0
 let chosen = vector(16)*0
-let slotcode = vector(4)
-let slotvt = vector(4)
-let fslot = vector(8)
+let fcore = vector(2)
 let supply = 0
 let middle = 0
+let other = 0
+let first = 0
 let runfail = 0
 op
 let supply[0] = v(supplyref)
@@ -115,41 +77,41 @@ let vtaplo = supply/6
 let vtaphi = 5*supply/6
 let dv = 0.05
 
-* runs 0 to 11: four codes a run at the preset and at both taps, at the corner's temperature;
-* run 12: kv about the preset at the code nearest 2.00 GHz and its neighbour;
-* runs 13 and 14: that code and three around it at -40 and 125 C.
-* each temperature starts with a short run that finds each core's oscillating mean for .ic
+* runs 0 to 47: each code at the preset and at both taps, at the corner's temperature;
+* runs 48 to 51: kv about the preset at the code nearest 2.00 GHz and its neighbour;
+* runs 52 to 59: that code and three around it at -40 and then at 125 C.
+* each temperature starts with a short run that finds each core's oscillating mean for .ic.
+* one ilfd a run is the cheapest arrangement: per core a run of one ilfd took half the cpu time
+* of a run of four, with the same time steps and iterations
 let run = 0
 let calibrated = -1
-while run < 15
-  if run > 12
+while run < 60
+  if run = 52
     let calibrated = -1
-    if run = 13
-      option temp=-40
-    else
-      option temp=125
-    end
+    option temp=-40
+  end
+  if run = 56
+    let calibrated = -1
+    option temp=125
   end
   if calibrated < 0
-    foreach s 0 1 2 3
-      alter vt$s dc = $&vpre
-      alter vb0s$s dc = 0
-      alter vb1s$s dc = 0
-      alter vb2s$s dc = 0
-      alter vb3s$s dc = $&supply
-    end
+    alter vt dc = $&vpre
+    alter vb0 dc = 0
+    alter vb1 dc = 0
+    alter vb2 dc = 0
+    alter vb3 dc = $&supply
     tran 5p 5.5n 0 5p
     foreach k a b
       let t1 = 0
       let t2 = 0
-      meas tran t1 when v(d{$k}0)=v(g{$k}0) rise=1 td=3n
-      meas tran t2 when v(d{$k}0)=v(g{$k}0) rise=4 td=3n
+      meas tran t1 when v(d{$k})=v(g{$k}) rise=1 td=3n
+      meas tran t2 when v(d{$k})=v(g{$k}) rise=4 td=3n
       if t2 <= t1
         echo "error: no oscillation in core $k of the calibration run before run $&run"
         quit 1
       end
-      meas tran meand avg v(d{$k}0) from=t1 to=t2
-      meas tran meang avg v(g{$k}0) from=t1 to=t2
+      meas tran meand avg v(d{$k}) from=t1 to=t2
+      meas tran meang avg v(g{$k}) from=t1 to=t2
       let mean = (meand + meang)/2
       echo "tank mean of core $k before run $&run: $&mean V"
       alterparam tankmean{$k}=$&mean
@@ -158,30 +120,27 @@ while run < 15
     setplot const
     reset
     option noopiter gminsteps=0
-    save v(da0) v(ga0) v(db0) v(gb0) v(da1) v(ga1) v(db1) v(gb1) v(da2) v(ga2) v(db2) v(gb2) v(da3) v(ga3) v(db3) v(gb3) v(supplyref)
-    if run = 13
+    save v(da) v(ga) v(db) v(gb) v(supplyref)
+    if run = 52
       option temp=-40
     end
-    if run = 14
+    if run = 56
       option temp=125
     end
     let calibrated = 1
   end
-  if run < 12
-    let group = floor(run/3)
-    let level = run - 3*group
-    foreach s 0 1 2 3
-      let slotcode[$s] = 4*group + $s
-      let slotvt[$s] = vpre
-      if level = 1
-        let slotvt[$s] = vtaplo
-      end
-      if level = 2
-        let slotvt[$s] = vtaphi
-      end
+  if run < 48
+    let code = floor(run/3)
+    let level = run - 3*code
+    let volts = vpre
+    if level = 1
+      let volts = vtaplo
+    end
+    if level = 2
+      let volts = vtaphi
     end
   end
-  if run = 12
+  if run = 48
     * the codes a nearest-code search on core b's count picks for outputs from 1.95 to 2.05 GHz
     let target = 1.95e9
     while target < 2.0501e9
@@ -203,16 +162,6 @@ while run < 15
     if middle = 15
       let other = 14
     end
-    let slotcode[0] = middle
-    let slotcode[1] = middle
-    let slotcode[2] = other
-    let slotcode[3] = other
-    let slotvt[0] = vpre + dv
-    let slotvt[1] = vpre - dv
-    let slotvt[2] = vpre + dv
-    let slotvt[3] = vpre - dv
-  end
-  if run = 13
     let first = middle - 1
     if first < 0
       let first = 0
@@ -220,76 +169,87 @@ while run < 15
     if first > 12
       let first = 12
     end
-    foreach s 0 1 2 3
-      let slotcode[$s] = first + $s
-      let slotvt[$s] = vpre
+  end
+  if run >= 48
+    if run < 52
+      let code = middle
+      if run >= 50
+        let code = other
+      end
+      let volts = vpre + dv
+      if run = 49
+        let volts = vpre - dv
+      end
+      if run = 51
+        let volts = vpre - dv
+      end
+    else
+      let code = first + run - 52
+      if run >= 56
+        let code = first + run - 56
+      end
+      let volts = vpre
     end
   end
 
-  * set each slot's code and vtune
-  foreach s 0 1 2 3
-    let code = slotcode[$s]
-    let volts = slotvt[$s]
-    alter vt$s dc = $&volts
-    foreach b 0 1 2 3
-      let bit = floor(code/2^$b) - 2*floor(code/2^($b+1))
-      let volts = bit*supply
-      alter vb{$b}s$s dc = $&volts
-    end
+  * set the code and vtune
+  alter vt dc = $&volts
+  foreach b 0 1 2 3
+    let bit = floor(code/2^$b) - 2*floor(code/2^($b+1))
+    let bitvolts = bit*supply
+    alter vb$b dc = $&bitvolts
   end
 
   tran 5p 8.4n 0 5p
 
   * frequency of each tank over 6 periods after 4 ns
-  foreach s 0 1 2 3
-    let core = 0
-    foreach k a b
-      let t1 = 0
-      let t2 = 0
-      meas tran t1 when v(d{$k}{$s})=v(g{$k}{$s}) rise=1 td=4n
-      meas tran t2 when v(d{$k}{$s})=v(g{$k}{$s}) rise=7 td=4n
-      if t2 <= t1
-        echo "error: no frequency in core $k of slot $s in run $&run"
-        let runfail = 1
-      else
-        let fslot[2*$s + core] = 6/(t2-t1)
-      end
-      let core = core + 1
+  let index = 0
+  foreach k a b
+    let t1 = 0
+    let t2 = 0
+    meas tran t1 when v(d{$k})=v(g{$k}) rise=1 td=4n
+    meas tran t2 when v(d{$k})=v(g{$k}) rise=7 td=4n
+    if t2 <= t1
+      echo "error: no frequency in core $k in run $&run"
+      let runfail = 1
+      let fcore[index] = 0
+    else
+      let fcore[index] = 6/(t2-t1)
     end
+    let index = index + 1
   end
   destroy
   setplot const
 
-  foreach s 0 1 2 3
-    foreach k 0 1
-      let code = slotcode[$s]
-      let at = 16*$k + code
-      let f = fslot[2*$s + $k]
-      if run < 12
-        if level = 0
-          let fpre[at] = f
-        end
-        if level = 1
-          let flo[at] = f
-        end
-        if level = 2
-          let fhi[at] = f
-        end
+  foreach k 0 1
+    let at = 16*$k + code
+    let f = fcore[$k]
+    if run < 48
+      if level = 0
+        let fpre[at] = f
       end
-      if run = 12
-        if slotvt[$s] > vpre
+      if level = 1
+        let flo[at] = f
+      end
+      if level = 2
+        let fhi[at] = f
+      end
+    end
+    if run >= 48
+      if run < 52
+        if volts > vpre
           let fkvup[at] = f
         else
           let fkvdn[at] = f
         end
         let kvdone[code] = 1
-      end
-      if run = 13
-        let fcold[at] = f
-      end
-      if run = 14
-        let fhot[at] = f
-        let driftdone[code] = 1
+      else
+        if run < 56
+          let fcold[at] = f
+        else
+          let fhot[at] = f
+          let driftdone[code] = 1
+        end
       end
     end
   end

@@ -214,6 +214,34 @@ has no stable lock point, or the logic does not lock, the bench prints the reaso
 figure out, so the row reads unmet. The loop bench runs the same fits and compares the model with the
 transistor deck on its phase step and frequency step (agree_phase and agree_freq).
 
+## Core bench
+
+benches/core.sp runs the ilfd free, injection off, as signoff simulates it: from its schematic until
+the block has its layout key, and from the flat extracted netlist after that. The cores are read only
+through the ilfd's ports. The deck holds one ilfd with a coil_pi across d and g of each core, inj_en
+low, rx_p and rx_n static at the receiver's common mode (VDD - 0.19 V), an ideal 50 uA into ib_cora
+and ib_corb, and vq_p and vq_n at half of VDD. Both cores share the bank code and vtune, so every run
+reads one code on both cores.
+
+| runs | codes | vtune | reads |
+|---|---|---|---|
+| calibration, before runs 0, 52 and 56 | 8 | preset | each core's oscillating mean over 3 periods after 3 ns, for its tank's .ic |
+| 0 to 47 | each of 0 to 15 | preset, low tap (VDD/6), high tap (5 VDD/6) | range, bands and overlap |
+| 48 to 51 | the middle code and its neighbour | preset +- 50 mV | Kv |
+| 52 to 59 | the middle code's four neighbours | preset, at -40 C and then 125 C | a code's drift |
+
+Every run is 8.4 ns at 5 ps steps, and a frequency is six periods after 4 ns. The range, overlap, span,
+step and drift figures are those of the worse core, because each core must reach every band on its
+own. Kv is that of the core which tunes less. The chosen codes and the middle code come from core B's
+frequencies, because the bank search counts core B. Each code at the preset is printed for both cores
+(f_code5_a_ghz, f_code5_b_ghz), with each core's range and overlap and the widest gap between the
+cores (ab_gap_mhz), so the extracted block can be set beside its schematic. f_cN_mhz is the mean of
+the two cores. tests/test_core_figures.py runs the figure script on tables with a known answer.
+
+One ilfd a run is the cheapest arrangement found. With the same time steps and iterations, one 8.4 ns
+run took 8.4 s of CPU for one ilfd, 36 s for two and 81 s for four (tt -40 C, schematic, this machine
+under a load of about 10), so the kit devices' evaluation costs more per device in a larger deck.
+
 ## Loop and model benches
 
 benches/loop.py reads as the sequence of its stages, each in a module beside it:
