@@ -787,3 +787,13 @@ loop bench start at once but leaves the core and buffer decks a share of the mac
 four times slower would carry past their time-outs. Shared results between benches are ruled out (a
 bench writes no cache). Reaching 45 minutes needs the ff deck, the buffer samples or the core points
 themselves to run in about half the CPU time.
+
+## Core bench on the whole ilfd (benches/core.sp)
+
+### Four ilfd a run tripled the bench's CPU time (benches/core.sp)
+With each of the former four slots made a whole ilfd (both cores at the slot's code), a point took
+19.5 CPU minutes at tt against 6.7 for four single cores, three times as much for twice the devices.
+The time steps and Newton iterations were the same, but the kit devices' evaluation cost more per
+device in the larger deck (one 8.4 ns run: 8.4 s for one ilfd, 36 s for two, 81 s for four, tt -40 C,
+schematic). Fix: one ilfd a run and sixty runs, 10.3 CPU minutes a point at tt, with every figure
+within 0.15% of the four-core bench's.
