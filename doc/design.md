@@ -240,7 +240,9 @@ the two cores. tests/test_core_figures.py runs the figure script on tables with 
 
 One ilfd a run is the cheapest arrangement found. With the same time steps and iterations, one 8.4 ns
 run took 8.4 s of CPU for one ilfd, 36 s for two and 81 s for four (tt -40 C, schematic, this machine
-under a load of about 10), so the kit devices' evaluation costs more per device in a larger deck.
+under a load of about 10), so the kit devices' evaluation costs more per device in a larger deck. A
+point takes 10.3 CPU minutes at tt and 8.7 at ff -40 C, against 6.7 and 6.4 for the former bench of
+four single cores a run (signoff sim on the schematic).
 
 ## Loop and model benches
 

@@ -795,5 +795,6 @@ With each of the former four slots made a whole ilfd (both cores at the slot's c
 19.5 CPU minutes at tt against 6.7 for four single cores, three times as much for twice the devices.
 The time steps and Newton iterations were the same, but the kit devices' evaluation cost more per
 device in the larger deck (one 8.4 ns run: 8.4 s for one ilfd, 36 s for two, 81 s for four, tt -40 C,
-schematic). Fix: one ilfd a run and sixty runs, 10.3 CPU minutes a point at tt, with every figure
-within 0.15% of the four-core bench's.
+schematic). Fix: one ilfd a run and sixty runs, 10.3 CPU minutes a point at tt and 8.7 at ff -40 C,
+with every figure within 0.15% of the four-core bench's. Steps of 10 ps would have cost 4.5 minutes at
+ff -40 C, but moved the spans by 0.3% and the highest chosen code from 12 to 11, so the runs keep 5 ps.
