@@ -808,3 +808,14 @@ via4 passed. The plates now carry via4 only off the mims, at least 0.5 um clear 
 the thick part is a 12 um met4 and met5 bus along the near side of each row rather than a plate over
 the whole row, which also took 85 fF off d_a in the extraction (786 to 702 fF, signoff extract of the
 whole block).
+
+## Core bench on the whole ilfd (benches/core.sp)
+
+### Four ilfd a run tripled the bench's CPU time (benches/core.sp)
+With each of the former four slots made a whole ilfd (both cores at the slot's code), a point took
+19.5 CPU minutes at tt against 6.7 for four single cores, three times as much for twice the devices.
+The time steps and Newton iterations were the same, but the kit devices' evaluation cost more per
+device in the larger deck (one 8.4 ns run: 8.4 s for one ilfd, 36 s for two, 81 s for four, tt -40 C,
+schematic). Fix: one ilfd a run and sixty runs, 10.3 CPU minutes a point at tt and 8.7 at ff -40 C,
+with every figure within 0.15% of the four-core bench's. Steps of 10 ps would have cost 4.5 minutes at
+ff -40 C, but moved the spans by 0.3% and the highest chosen code from 12 to 11, so the runs keep 5 ps.
