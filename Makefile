@@ -7,8 +7,8 @@ BEHAVIOURAL := bias,cml_rx,ilfd,spd,order,cp,lpf,qtrim_dac,qdet,cml2cmos,tspc_di
 
 # python packages the benches, tests and plots import
 setup:
-	@$(PYTHON) -c "import numpy, scipy, pytest, matplotlib, cocotb, spicelib" 2>/dev/null || \
-		$(PYTHON) -m pip install --quiet --no-cache-dir numpy scipy pytest matplotlib "cocotb>=2.0" "spicelib==1.6.4"
+	@$(PYTHON) -c "import numpy, scipy, pytest, matplotlib, cocotb, spicelib, klayout.db" 2>/dev/null || \
+		$(PYTHON) -m pip install --quiet --no-cache-dir numpy scipy pytest matplotlib "cocotb>=2.0" "spicelib==1.6.4" klayout
 
 # the closed transistor loop at typical
 run: setup
