@@ -819,3 +819,15 @@ device in the larger deck (one 8.4 ns run: 8.4 s for one ilfd, 36 s for two, 81 
 schematic). Fix: one ilfd a run and sixty runs, 10.3 CPU minutes a point at tt and 8.7 at ff -40 C,
 with every figure within 0.15% of the four-core bench's. Steps of 10 ps would have cost 4.5 minutes at
 ff -40 C, but moved the spans by 0.3% and the highest chosen code from 12 to 11, so the runs keep 5 ps.
+
+## Detector null through the pump at tt (benches/spd_null.sp)
+
+### The null sat 8.4 to 9.2 ps from the lock range's centre at tt (spd, open)
+make spd-null at tt on the present cells reads +8.41 / +8.99 ps with the trim at mid (vtune at a
+quarter / three quarters of the supply) and +8.60 / +9.21 ps at trim code 74, against +-8 ps and
+against -0.37 / -0.31 ps on the cells before the replica's outputs carried 10 fF more than the
+slicer's. That load was added to centre the null at ss, which now reads -1.87 / -1.17 ps. The two
+corners sit about 10 ps apart, so one replica load cannot put both near zero, and half of it would
+put each near 5 ps. The edges are bracketed to 25 and 12.5 MHz, so each centre carries up to 8 and
+4 ps; the tt figures are over the bar by less than that. Not mended: a replica load between the two,
+with tt, ss and ff rerun (about 90 minutes a run), is the next step.
