@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BEHAVIOURAL := bias,cml_rx,ilfd,spd,order,cp,lpf,qtrim_dac,qdet,cml2cmos,tspc_div32
 
-.PHONY: setup run test unit signoff pending bringup review spd-null spd-null-trim lockrange plot plot-tuning model-params layout clean
+.PHONY: setup run test unit signoff pending bringup review spd-null spd-null-trim lockrange plot plot-tuning model-params layout extracted clean
 
 # python packages the benches, tests and plots import
 setup:
@@ -23,7 +23,7 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-signoff: layout
+signoff: layout extracted
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
@@ -38,6 +38,13 @@ LAYOUT_PYTHON := $(or $(PYTHON_EXE),$(PYTHON))
 build/gds/ilfd.gds: layout/ilfd.py
 	@$(LAYOUT_PYTHON) -c "import klayout.db" 2>/dev/null || { echo "layout: $(LAYOUT_PYTHON) has no klayout module (set PYTHON_EXE)" >&2; exit 1; }
 	$(LAYOUT_PYTHON) layout/ilfd.py --out $@
+
+# Magic's extraction of the drawn ilfd, its parallel fingers joined into one device each
+extracted: build/extracted/ilfd.merged.spice
+
+build/extracted/ilfd.merged.spice: build/gds/ilfd.gds layout/merge_fingers.py
+	$(SIGNOFF) extract signoff/ilfd.toml ilfd -D ilfd_extracted= --out build/signoff/extract
+	$(PYTHON) layout/merge_fingers.py build/extracted/ilfd.spice $@
 
 # block and design-review benches at typical, each a plain deck; figures land in build/review/NAME.log.
 # The buffer bench takes its supply from the corner, so it runs through signoff sim only

@@ -831,3 +831,11 @@ corners sit about 10 ps apart, so one replica load cannot put both near zero, an
 put each near 5 ps. The edges are bracketed to 25 and 12.5 MHz, so each centre carries up to 8 and
 4 ps; the tt figures are over the bar by less than that. Not mended: a replica load between the two,
 with tt, ss and ff rerun (about 90 minutes a run), is the next step.
+
+### The extracted block ran twenty times slower than its schematic (ilfd, benches/core.sp)
+Magic's extraction writes every gate finger as a device: 1770 in ilfd (1024 varactor fingers, 456
+nfet and 124 pfet fingers) against 256 in the schematic. The core bench's first 5.5 ns run on it
+took over 20 CPU minutes, where the schematic's whole point takes 10. In a capacitance-only
+extraction the fingers of one device are exactly parallel, so layout/merge_fingers.py joins each
+group into one device (total w with nf and the summed junctions, m for the varactors) and the
+configurations simulate that netlist (extracted = ..., make extracted); LVS still compares the GDS.
