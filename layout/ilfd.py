@@ -665,9 +665,10 @@ RAIL = 5.0
 CLEAR = 2.1
 
 
-def cap_bank(drawing, edge=0.0):
+def cap_bank(drawing, edge=0.0, bits="bottom"):
     """four switched pairs across the tank, the larger bits outward, y = 0 between d and g; the
-    mims' boxes start edge or more from y = 0"""
+    mims' boxes start edge or more from y = 0; the bits leave past the g plates (bits "bottom") or
+    past the d plates ("top")"""
     cell = drawing.cell("cap_bank")
     d_plates, g_plates, ports, exits, frames = [], [], {}, [], []
     tracks = Tracks(drawing, cell)
@@ -765,11 +766,12 @@ def cap_bank(drawing, edge=0.0):
         g_plates += [box for _, box in placed["cap_g"].pins("c0")]
         x += column_w
 
-    # bits leave on met2 under the g plates, the supply on met2 past the last column
+    # bits leave on met2 under the plates, the supply on met2 past the last column
     top = max(frame.top for frame in frames)
     bottom = min(frame.bottom for frame in frames)
     for bit, exit_x in exits:
-        ports[f"b{bit}"] = [("met2", exit_down(drawing, cell, tracks, f"b{bit}", exit_x, bottom))]
+        end = top if bits == "top" else bottom
+        ports[f"b{bit}"] = [("met2", exit_down(drawing, cell, tracks, f"b{bit}", exit_x, end))]
     ports["VDD"] = [("met2", exit_down(drawing, cell, tracks, "VDD", x + 0.6, top))]
     x += 1.2
     for rail in ("VDD", "VSS"):
@@ -1081,8 +1083,10 @@ LADDER = ["VDD"] + [f"t{k}" for k in range(11, 0, -1)] + ["VSS"]
 
 
 def pierce_core(drawing):
-    """one core: m1 and the pierce capacitors at the outer edge (x = 0, where the coil lands), the
-    tuning and trim slices, then the bank; d above y = 0 and g below it, bias above, ladder below"""
+    """one core in two tiers about a shared g plate: m1, the pierce capacitors and the first tuning
+    slices in the upper tier (d above, g below), the other slices and the bank in the lower tier,
+    its mirror image (g above, d below); the coil lands at the outer edge (x = 0), where a met5
+    trunk joins the two d buses, bias above, ladder below"""
     cell = drawing.cell("pierce_core")
     tracks = Tracks(drawing, cell)
     fet = lambda device: facing(device, {"d": "top", "s": "bottom"})
@@ -1109,65 +1113,117 @@ def pierce_core(drawing):
     upright = resistor_turn(made["xrs1d"], "r0", "r1")
     var_turn = facing(made["xv1d"], {"c0": "top", "c1": "bottom"})
 
+    def slice_rows(chosen, x, near, far):
+        """slices from x on: the near half's row above the spine, the far half's below"""
+        above, below, groups = [], [], []
+        for node, res, var, cap, side, length, fingers, well, feed, kind, res_l in chosen:
+            start = x
+            res_w = size(made[res + near], upright)[0]
+            var_at = x + res_w + 3.0
+            span = (0.02, min(0.3, 0.02 + 2.0 / size(made[var + near], var_turn)[0]))
+            above += [(res + near, made[res + near], upright,
+                       {"r0": (node + near, "top", None), "r1": (feed, "bottom", None)}, x),
+                      (var + near, made[var + near], var_turn,
+                       {"c0": (node + near, "top", span), "c1": (well, "left-down", None),
+                        "b": ("VSS", "bottom", (0.45, 0.55))}, var_at)]
+            below += [(res + far, made[res + far], mirrored(upright),
+                       {"r0": (node + far, "bottom", None), "r1": (feed, "top", None)}, x),
+                      (var + far, made[var + far], mirrored(var_turn),
+                       {"c0": (node + far, "bottom", span), "c1": (well, "left", None),
+                        "b": ("VSS", "top", (0.45, 0.55))}, var_at)]
+            x = var_at + size(made[var + near], var_turn)[0] + 3.0
+            groups.append((node, cap, start, x - 3.0))
+        return above, below, groups, x
+
+    # tuning slices 1 to 4 in the upper tier; slice 5, the trim slices and the bank in the lower
+    upper_slices = [item for item in slices if item[0] in ("s1", "s2", "s3", "s4")]
+    lower_slices = [item for item in slices if item[0] not in ("s1", "s2", "s3", "s4")]
     c0_left = 6.1
     x = max(c0_left + size(m1, fet(m1))[0], 4.7 + size(pierce["d"])[0]) + 3.0
-    row_d, row_g, groups = [], [], []
-    for position, (node, res, var, cap, side, length, fingers, well, feed, kind, res_l) in enumerate(slices):
-        start = x
-        res_w = size(made[res + "d"], upright)[0]
-        var_at = x + res_w + 3.0
-        span = (0.02, min(0.3, 0.02 + 2.0 / size(made[var + "d"], var_turn)[0]))
-        row_d += [(res + "d", made[res + "d"], upright,
-                   {"r0": (node + "d", "top", None), "r1": (feed, "bottom", None)}, x),
-                  (var + "d", made[var + "d"], var_turn,
-                   {"c0": (node + "d", "top", span), "c1": (well, "left-down", None),
-                    "b": ("VSS", "bottom", (0.45, 0.55))}, var_at)]
-        row_g += [(res + "g", made[res + "g"], mirrored(upright),
-                   {"r0": (node + "g", "bottom", None), "r1": (feed, "top", None)}, x),
-                  (var + "g", made[var + "g"], mirrored(var_turn),
-                   {"c0": (node + "g", "bottom", span), "c1": (well, "left", None),
-                    "b": ("VSS", "top", (0.45, 0.55))}, var_at)]
-        x = var_at + size(made[var + "d"], var_turn)[0] + 3.0
-        groups.append((node, cap, start, x - 3.0))
-    # a corridor for the risers from the ladder to the spine, clear of devices and mims
-    corridor = x
-    slices_end = x + 10.5
+    row_d, row_g, upper_groups, upper_end = slice_rows(upper_slices, x, "d", "g")
+    row_top, row_bottom, lower_groups, lower_end = slice_rows(lower_slices, c0_left, "g", "d")
     nodes = [node + half for node, *_ in slices for half in "dg"]
     band = Rows(drawing, cell, tracks, 0.0, packed=nodes, shared={1}, sink=["VSS"], widths={"VSS": 3.0})
     band.row(0, row_d)
     band.row(0, row_g)
     band.build(center="middle")
+    lower = Rows(drawing, cell, tracks, 0.0, packed=nodes, shared={1}, sink=["VSS"], widths={"VSS": 3.0},
+                 name="L")
+    lower.row(0, row_top)
+    lower.row(0, row_bottom)
+    _, lower_span = lower._layout(dry=True)
 
-    # the bank past the slices, its mims level with the core's
-    bank = cap_bank(drawing, edge=band.top)
+    # the bank ends the lower tier, its mims level with the slices'; its bits leave past its d plates
+    bank = cap_bank(drawing, edge=max(band.top, -lower_span / 2), bits="top")
     edge = bank.edge
-    bank_at = insert(cell, bank, slices_end, 0)
-    bank_box = bank_at.bbox()
+    bank_x = lower_end + 2.0
 
-    # tank mims on the rows either side of the band
+    # tank mims on the rows either side of the upper band
     placed = dict(band.placed)
     placed["xcd"] = put(drawing, cell, pierce["d"], 4.7, edge, anchor="lb")
     placed["xcg"] = put(drawing, cell, pierce["g"], 4.7, -edge, mirrored(db.DCplxTrans()), anchor="lt")
-    previous = placed["xcd"].bbox().right + 2.0
-    for node, cap, start, end in groups:
-        width = size(made[cap + "d"])[0]
-        left = max((start + end) / 2 - width / 2, previous)
-        placed[cap + "d"] = put(drawing, cell, made[cap + "d"], left, edge, anchor="lb")
-        placed[cap + "g"] = put(drawing, cell, made[cap + "g"], left, -edge, mirrored(db.DCplxTrans()), anchor="lt")
-        previous = left + width + 2.0
-        if previous > end + 3.0:
-            raise ValueError(f"{cap}: no room over its slice")
+
+    def lefts(groups, previous):
+        """each coupling mim's left edge, centred over its slice and 2 um past the one before"""
+        found = []
+        for node, cap, start, end in groups:
+            width = size(made[cap + "d"])[0]
+            left = max((start + end) / 2 - width / 2, previous)
+            found.append(left)
+            previous = left + width + 2.0
+            if previous > end + 3.0:
+                raise ValueError(f"{cap}: no room over its slice")
+        return found
+
+    def mims(groups, y, previous):
+        """the coupling mims over their slices, near sides at y +- edge"""
+        for (node, cap, start, end), left in zip(groups, lefts(groups, previous)):
+            for half, sign in (("d", 1), ("g", -1)):
+                near = half if y == 0 else {"d": "g", "g": "d"}[half]
+                turn = None if sign > 0 else mirrored(db.DCplxTrans())
+                placed[cap + near] = put(drawing, cell, made[cap + near], left, y + sign * edge, turn,
+                                         anchor="lb" if sign > 0 else "lt")
+
+    mims(upper_groups, 0.0, placed["xcd"].bbox().right + 2.0)
+    upper_g = [placed["xcg"].bbox()] + [placed[cap + "g"].bbox() for _, cap, _, _ in upper_groups]
+
+    # the lower tier sits as high as its g plates and the bank clear the upper g plates by 2 um;
+    # its first mim starts past the pierce g plate, which hangs deepest
+    lower_first = placed["xcg"].bbox().right + 2.0
+    drop = 0.0
+    for (node, cap, start, end), left in zip(lower_groups, lefts(lower_groups, lower_first)):
+        width, height = size(made[cap + "g"])
+        span = db.DBox(left - 2.0, 0, left + width + 2.0, 1)
+        for frame in upper_g:
+            if frame.left < span.right and frame.right > span.left:
+                drop = max(drop, -frame.bottom + 2.0 + height + edge)
+    bank_box = bank.bbox()
+    for frame in upper_g:
+        if frame.left < bank_x + bank_box.right + 2.0 and frame.right > bank_x - 2.0:
+            drop = max(drop, -frame.bottom + 2.0 - bank_box.bottom)
+    y_lower = -snap(drop)
+    lower.top = y_lower - lower_span / 2
+    lower.build()
+    placed.update(lower.placed)
+    mims(lower_groups, y_lower, lower_first)
+    bank_at = insert(cell, bank, bank_x, y_lower, db.DCplxTrans(1, 0, True, 0, 0))
+    bank_box = bank_at.bbox()
+
     placed["xm1"] = put(drawing, cell, m1, c0_left, 0, fet(m1), anchor="lc")
     band.wire()
-    for node, cap, start, end in groups:
+    lower.wire()
+    for node, cap, start, end in upper_groups:
         tracks.drop(plate_bottom(placed[cap + "d"]), f"{node}d@0s" if f"{node}d@0s" in tracks.spans else f"{node}d@0b")
         tracks.drop(plate_bottom(placed[cap + "g"]), f"{node}g@2a" if f"{node}g@2a" in tracks.spans else f"{node}g@2s")
+    for node, cap, start, end in lower_groups:
+        tracks.drop(plate_bottom(placed[cap + "g"]), f"{node}g@L0s" if f"{node}g@L0s" in tracks.spans else f"{node}g@L0b")
+        tracks.drop(plate_bottom(placed[cap + "d"]), f"{node}d@L2a" if f"{node}d@L2a" in tracks.spans else f"{node}d@L2s")
     spine = {net: key for net, keys in band.keys.items() for key in keys if key.endswith("@1s")}
+    lower_spine = {net: key for net, keys in lower.keys.items() for key in keys if key.endswith("@L1s")}
 
     # m1: drain up into the d plate, gate out to the left on met5 down to the g plate, source and
     # body onto the spine's vss, which the pierce mims' bottom plates share
     m1_at = placed["xm1"]
-    frame = m1_at.bbox()
     drain = land(drawing, cell, m1_at, "d", None, span=(0.03, 0.85))
     stack(drawing, cell, drain, "met3", "met4")
     drawing.box(cell, "met4", drain.left, drain.bottom, drain.right, edge + 1.0)
@@ -1189,8 +1245,7 @@ def pierce_core(drawing):
         "xnd": mosfet(drawing, "xnd", "nfet_01v8", 8, 1, 2),
     }
     down = facing(top_devices["xps"], {"d": "bottom", "s": "top"})
-    d_top = max(placed["xcd"].bbox().top, max(placed[cap + "d"].bbox().top for _, cap, _, _ in groups),
-                bank_box.top)
+    d_top = max(placed["xcd"].bbox().top, max(placed[cap + "d"].bbox().top for _, cap, _, _ in upper_groups))
     top_rows = Rows(drawing, cell, tracks, 0.0, external=("d",), widths={"VDD": RAIL}, name="top",
                     wide={"VDD"})
     top_rows.row(5.0, [
@@ -1217,7 +1272,7 @@ def pierce_core(drawing):
     drawing.box(cell, "met4", source.left, d_top - 1.0, source.right, source.top)
     top_edge = top_rows.top
 
-    # ladder, vtune and trim entries and their mims below the g plate
+    # ladder, vtune and trim entries and their mims in rows below the lower d plates
     low = {}
     for index in range(12):
         # bias ladder for the varactor wells, 15 ua
@@ -1234,21 +1289,20 @@ def pierce_core(drawing):
                {"r0": (LADDER[index], "top", None), "r1": (LADDER[index + 1], "top", None)})
               for index in range(12)]
     holds = [hold(name, net) for name, net in (("xct2", "t2"), ("xct4", "t4"), ("xct6", "t6"), ("xct8", "t8"))]
-    # vtune and trim entries end the row under the riser corridor, where vt and vqf rise to the slices
-    holds += [("xrt", low["xrt"], across, {"r0": ("vtune", "top", None), "r1": ("vt", "top", None)}),
-              hold("xctv", "vt"),
-              ("xrq", low["xrq"], across, {"r0": ("vq", "top", None), "r1": ("vqf", "top", None)}),
-              hold("xcqv", "vqf")]
-    g_bottom = min(placed["xcg"].bbox().bottom, min(placed[cap + "g"].bbox().bottom for _, cap, _, _ in groups),
-                   bank_box.bottom)
-    bottom_rows = Rows(drawing, cell, tracks, g_bottom, widths={"VSS": RAIL}, sink=["VSS"], name="low")
-    bottom_rows.row(5.0, ladder + holds)
+    entries = [("xrt", low["xrt"], across, {"r0": ("vtune", "top", None), "r1": ("vt", "top", None)}),
+               hold("xctv", "vt"),
+               ("xrq", low["xrq"], across, {"r0": ("vq", "top", None), "r1": ("vqf", "top", None)}),
+               hold("xcqv", "vqf")]
+    d_bottom = min(min(placed[cap + "d"].bbox().bottom for _, cap, _, _ in lower_groups), bank_box.bottom)
+    bottom_rows = Rows(drawing, cell, tracks, d_bottom, widths={"VSS": RAIL}, sink=["VSS"], name="low")
+    bottom_rows.row(5.0, ladder + entries[0:1] + entries[2:3])
+    bottom_rows.row(5.0, holds + entries[1:2] + entries[3:4], gap=1.2)
     bottom_rows.build()
     bottom_rows.wire()
     placed.update(bottom_rows.placed)
     bottom_edge = bottom_rows.bottom
-    if bottom_rows.right > corridor - 1.0:
-        raise ValueError("the ladder row runs into the riser corridor")
+    if bottom_rows.right > bank_x - 0.5:
+        raise ValueError("the ladder rows run under the bank's bit exits")
 
     # bottom band nets joined past its rows; vtune and vq run on to the bottom edge
     join_x = bottom_rows.right + 1.5
@@ -1257,30 +1311,33 @@ def pierce_core(drawing):
         box = straps[net]
         ports[net] = [("met3", db.DBox(box.left, bottom_edge, box.right, bottom_edge + 0.6))]
 
-    # risers in the corridor: vt, vqf and the taps from the ladder's tracks up to the spine
-    x = corridor + 1.5
+    # risers past both tiers: vt, vqf and the taps from the ladder's tracks up to the spines
+    corridor = max(upper_end, bank_box.right) + 1.5
+    x = corridor
     for net in ("vt", "vqf", "t2", "t4", "t6", "t8"):
-        low_key = bottom_rows.keys[net][0]
-        strap(drawing, cell, tracks, [low_key, spine[net]], x)
+        keys = [bottom_rows.keys[net][0]] + [found[net] for found in (lower_spine, spine) if net in found]
+        strap(drawing, cell, tracks, keys, x)
         x += 1.2
 
-    # vss: a strap at the outer edge joins the top band's, the spine's and the bottom rail; vdd:
-    # one past the bank joins the top rail and the ladder's top
-    strap(drawing, cell, tracks, [top_rows.keys["VSS"][0], spine["VSS"]] + bottom_rows.keys["VSS"], 1.8,
-          width=3.0)
-    vdd_x = bank_box.right + 2.0
+    # vss: a strap at the outer edge joins the top band's, both spines' and the bottom rail; vdd:
+    # one past the risers joins the top rail and the ladder's top
+    strap(drawing, cell, tracks, [top_rows.keys["VSS"][0], spine["VSS"], lower_spine["VSS"]]
+          + bottom_rows.keys["VSS"], 1.8, width=3.0)
+    vdd_x = x + 1.0
     strap(drawing, cell, tracks, [top_rows.keys["VDD"][0]] + bottom_rows.keys["VDD"][:1], vdd_x, width=2.0)
     right = vdd_x + 2.0
 
-    # the bank's vss onto the spine's, its vdd up to the rail, its bits down to the bottom edge
+    # the bank's vss onto the lower spine's, its vdd down to the ladder's top, its bits down to the
+    # bottom edge
     vss_box = max(bank_at.pins("VSS"), key=lambda item: item[1].width())[1]
-    jog = strap(drawing, cell, tracks, [spine["VSS"]], slices_end - 1.0, extra=[vss_box.center().y])
+    jog = strap(drawing, cell, tracks, [lower_spine["VSS"]], bank_x - 1.0, extra=[vss_box.center().y])
     drawing.box(cell, "met4", jog.left, vss_box.bottom, vss_box.left + 0.5, vss_box.top)
     vias(drawing, cell, db.DBox(jog.left, vss_box.bottom, jog.right, vss_box.top), "met3")
     vdd_box = bank_at.pins("VDD")[0][1]
-    rail = tracks.y(top_rows.keys["VDD"][0])
-    drawing.box(cell, "met2", vdd_box.left, vdd_box.bottom, vdd_box.right, rail)
+    rail = tracks.y(bottom_rows.keys["VDD"][0])
+    drawing.box(cell, "met2", vdd_box.left, rail, vdd_box.right, vdd_box.top)
     stack(drawing, cell, db.DBox(vdd_box.left, rail - 0.3, vdd_box.right, rail + 0.3), "met2", "met4")
+    tracks.reach(bottom_rows.keys["VDD"][0], vdd_box.left)
     for bit in range(4):
         box = bank_at.pins(f"b{bit}")[0][1]
         drawing.box(cell, "met2", box.left, bottom_edge, box.right, box.top)
@@ -1292,34 +1349,52 @@ def pierce_core(drawing):
     ports["ib"] = [("met3", db.DBox(ib_box.left, top_edge - 0.6, ib_box.right, top_edge))]
 
     # every track reaches from the outer strap to the last of its runs; the rails span the core
-    for key in [top_rows.keys["VSS"][0], spine["VSS"]] + bottom_rows.keys["VSS"]:
+    for key in [top_rows.keys["VSS"][0], spine["VSS"], lower_spine["VSS"]] + bottom_rows.keys["VSS"]:
         tracks.reach(key, 0.3)
     for key in [top_rows.keys["VDD"][0]] + bottom_rows.keys["VDD"] + bottom_rows.keys["VSS"]:
         tracks.reach(key, 0.3)
         tracks.reach(key, right)
     tracks.draw()
 
-    # tank plates from the outer edge over every tank mim and the bank's
-    d_boxes = [box for name in ["xcd"] + [cap + "d" for _, cap, _, _ in groups] for _, box in placed[name].pins("c0")]
-    g_boxes = [box for name in ["xcg"] + [cap + "g" for _, cap, _, _ in groups] for _, box in placed[name].pins("c0")]
+    # tank buses: d along the near side of each tier's d plates, g one plate over both tiers' g
+    # plates; both run from the outer edge to the core's end, the lower d from the trunk to the bank
+    upper_d = [box for name in ["xcd"] + [cap + "d" for _, cap, _, _ in upper_groups]
+               for _, box in placed[name].pins("c0")]
+    lower_d = [box for name in [cap + "d" for _, cap, _, _ in lower_groups] for _, box in placed[name].pins("c0")]
+    g_plates = [box for name in ["xcg"] + [cap + "g" for _, cap, _, _ in upper_groups + lower_groups]
+                for _, box in placed[name].pins("c0")]
     d_bank = bank_at.pins("d")[0][1]
     g_bank = bank_at.pins("g")[0][1]
-    ports["d"] = [("met5", tank_bus(drawing, cell, d_boxes, 0.0, d_bank.right, BUS, [d_bank]))]
-    ports["g"] = [("met5", tank_bus(drawing, cell, g_boxes, 0.0, g_bank.right, BUS, [g_bank]))]
-    ports["VDD"] = [("met4", db.DBox(0.3, rail - RAIL / 2, right, rail + RAIL / 2))]
+    trunk_left, trunk_right = -BUS - 2.0, -2.0
+    d_upper = tank_bus(drawing, cell, upper_d, trunk_left, right, BUS)
+    d_lower = tank_bus(drawing, cell, lower_d + [d_bank], trunk_left, d_bank.right, BUS, [d_bank])
+    lower_g = [box for _, cap, _, _ in lower_groups for _, box in placed[cap + "g"].pins("c0")]
+    g_top = -edge - MIM_PLATE
+    g_bottom = min(min(box.bottom for box in lower_g), g_bank.bottom)
+    g_bus = sheet(drawing, cell, [db.DBox(0.0, g_bottom, right, g_top)], avoid=g_plates + [g_bank])
+    # the d trunk is met5 alone, so the g plate reaches the edge under it on met4
+    middle = snap((g_top + g_bottom) / 2)
+    drawing.box(cell, "met5", trunk_left, d_lower.bottom, trunk_right, d_upper.top)
+    g_entry = drawing.box(cell, "met4", trunk_left, middle - BUS / 2, 0.5, middle + BUS / 2)
+    ports["d"] = [("met5", db.DBox(trunk_left, middle - BUS / 2, trunk_right, middle + BUS / 2))]
+    ports["g"] = [("met4", g_entry)]
+    vdd_rail = tracks.y(top_rows.keys["VDD"][0])
+    ports["VDD"] = [("met4", db.DBox(0.3, vdd_rail - RAIL / 2, right, vdd_rail + RAIL / 2))]
     vss_rail = tracks.y(bottom_rows.keys["VSS"][-1])
     # substrate tap under the vss rail, by the ladder and the hold mims, met1 joined at the outer strap
     substrate_tap(drawing, cell, 0.3, right, vss_rail)
     stack(drawing, cell, db.DBox(0.3, vss_rail - 0.3, 3.3, vss_rail + 0.3), "met1", "met3")
     ports["VSS"] = [("met4", db.DBox(0.3, vss_rail - RAIL / 2, right, vss_rail + RAIL / 2))]
-    drawing.box(cell, "boundary", 0, bottom_edge, right, top_edge)
+    drawing.box(cell, "boundary", trunk_left, bottom_edge, right, top_edge)
     for name, boxes in ports.items():
         layer, box = boxes[0]
         at = (box.left + 1.0, box.center().y) if name in ("d", "g") else (box.center().x, box.center().y)
         drawing.label(cell, layer, name, *at)
     core = Device(cell, ports)
+    core.ends = {"d": d_upper, "g": g_bus}
     core.edge = edge
-    core.bar = (d_boxes[0].bottom, d_boxes[0].top)
+    core.bar = (upper_d[0].bottom, upper_d[0].top)
+    core.runs = {"d_upper": d_upper, "d_lower": d_lower, "g": g_bus, "port": middle}
     return core
 
 
@@ -1356,7 +1431,7 @@ def ilfd(drawing):
     # tank plates bridged to the injection cells' bars
     for core_at, inj_at, _, _ in halves.values():
         for net in ("d", "g"):
-            plate = core_at.pins(net)[0][1]
+            plate = core_at.device.ends[net].transformed(core_at.trans)
             bar = inj_at.pins(net)[0][1]
             x0 = plate.right - 1.0 if bar.left > plate.right else bar.right - 1.0
             x1 = bar.left + 1.0 if bar.left > plate.right else plate.left + 1.0
@@ -1398,9 +1473,9 @@ def ilfd(drawing):
         drawing.box(cell, "met5", lift.left, lift.bottom, lift.right, top)
         labels[f"rx_{polarity}"] = ("met5", db.DBox(lift.left, top - 2.0, lift.right, top))
         for net in ("d", "g"):
-            plate = core_at.pins(net)[0][1]
-            at = plate.left + 1.0 if side == "a" else plate.right - 1.0
-            labels[f"{net}_{side}"] = ("met5", db.DBox(at - 0.5, plate.center().y - 0.5, at + 0.5, plate.center().y + 0.5))
+            layer, entry = core_at.pins(net)[0]
+            at = entry.left + 1.0 if side == "a" else entry.right - 1.0
+            labels[f"{net}_{side}"] = (layer, db.DBox(at - 0.5, entry.center().y - 0.5, at + 0.5, entry.center().y + 0.5))
     labels["VDD"] = ("met4", db.DBox(left + 0.3, vdd.bottom, left + 1.3, vdd.top))
     labels["VSS"] = ("met4", db.DBox(left + 0.3, vss.bottom, left + 1.3, vss.top))
     drawing.box(cell, "boundary", left, bottom, right, top)
