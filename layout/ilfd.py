@@ -1372,8 +1372,9 @@ def pierce_core(drawing):
     g_top = -edge - MIM_PLATE
     g_bottom = min(min(box.bottom for box in lower_g), g_bank.bottom)
     g_bus = sheet(drawing, cell, [db.DBox(0.0, g_bottom, right, g_top)], avoid=g_plates + [g_bank])
-    # the d trunk is met5 alone, so the g plate reaches the edge under it on met4
-    middle = snap((g_top + g_bottom) / 2)
+    # the d trunk is met5 alone, so the g plate reaches the edge under it on met4; the coil lands
+    # at the g plate's top, nearer the upper tier, whose d run is the longer
+    middle = snap(g_top - BUS / 2 - 0.5)
     drawing.box(cell, "met5", trunk_left, d_lower.bottom, trunk_right, d_upper.top)
     g_entry = drawing.box(cell, "met4", trunk_left, middle - BUS / 2, 0.5, middle + BUS / 2)
     ports["d"] = [("met5", db.DBox(trunk_left, middle - BUS / 2, trunk_right, middle + BUS / 2))]
