@@ -1356,25 +1356,33 @@ def pierce_core(drawing):
         tracks.reach(key, right)
     tracks.draw()
 
-    # tank buses: d along the near side of each tier's d plates, g one plate over both tiers' g
-    # plates; both run from the outer edge to the core's end, the lower d from the trunk to the bank
+    # tank buses along the near side of each tier's plates, from the outer edge to the core's end
+    # (the lower ones to the bank's); a met5 trunk at the edge joins the two d buses, and straps
+    # at the edge and past the bank join the two g buses across the gap between the tiers
     upper_d = [box for name in ["xcd"] + [cap + "d" for _, cap, _, _ in upper_groups]
                for _, box in placed[name].pins("c0")]
     lower_d = [box for name in [cap + "d" for _, cap, _, _ in lower_groups] for _, box in placed[name].pins("c0")]
-    g_plates = [box for name in ["xcg"] + [cap + "g" for _, cap, _, _ in upper_groups + lower_groups]
-                for _, box in placed[name].pins("c0")]
+    upper_g = [box for name in ["xcg"] + [cap + "g" for _, cap, _, _ in upper_groups]
+               for _, box in placed[name].pins("c0")]
+    lower_g = [box for _, cap, _, _ in lower_groups for _, box in placed[cap + "g"].pins("c0")]
     d_bank = bank_at.pins("d")[0][1]
     g_bank = bank_at.pins("g")[0][1]
     trunk_left, trunk_right = -BUS - 2.0, -2.0
     d_upper = tank_bus(drawing, cell, upper_d, trunk_left, right, BUS)
     d_lower = tank_bus(drawing, cell, lower_d + [d_bank], trunk_left, d_bank.right, BUS, [d_bank])
-    lower_g = [box for _, cap, _, _ in lower_groups for _, box in placed[cap + "g"].pins("c0")]
-    g_top = -edge - MIM_PLATE
-    g_bottom = min(min(box.bottom for box in lower_g), g_bank.bottom)
-    g_bus = sheet(drawing, cell, [db.DBox(0.0, g_bottom, right, g_top)], avoid=g_plates + [g_bank])
-    # the d trunk is met5 alone, so the g plate reaches the edge under it on met4; the coil lands
-    # at the g plate's top, nearer the upper tier, whose d run is the longer
-    middle = snap(g_top - BUS / 2 - 0.5)
+    g_upper = tank_bus(drawing, cell, upper_g, 0.0, right, BUS)
+    g_near = min(min(box.bottom for box in lower_g), g_bank.bottom)
+    g_lower = sheet(drawing, cell, [db.DBox(0.0, g_near, g_bank.right, g_near + BUS)], avoid=lower_g + [g_bank])
+    g_top = g_upper.top
+    # the straps overlap the buses' ends and carry no via4 of their own, which would fall off the
+    # buses' via grid
+    for x0, x1 in ((0.0, 4.5), (snap(g_bank.right - 2.0), right)):
+        for layer in ("met4", "met5"):
+            drawing.box(cell, layer, x0, g_near, x1, g_top)
+
+    # the d trunk is met5 alone, so the g bus reaches the edge under it on met4; the coil lands
+    # at the upper g bus, nearer the upper tier, whose d run is the longer
+    middle = snap(g_top - BUS / 2)
     drawing.box(cell, "met5", trunk_left, d_lower.bottom, trunk_right, d_upper.top)
     g_entry = drawing.box(cell, "met4", trunk_left, middle - BUS / 2, 0.5, middle + BUS / 2)
     ports["d"] = [("met5", db.DBox(trunk_left, middle - BUS / 2, trunk_right, middle + BUS / 2))]
@@ -1392,10 +1400,10 @@ def pierce_core(drawing):
         at = (box.left + 1.0, box.center().y) if name in ("d", "g") else (box.center().x, box.center().y)
         drawing.label(cell, layer, name, *at)
     core = Device(cell, ports)
-    core.ends = {"d": d_upper, "g": g_bus}
+    core.ends = {"d": d_upper, "g": g_upper}
     core.edge = edge
     core.bar = (upper_d[0].bottom, upper_d[0].top)
-    core.runs = {"d_upper": d_upper, "d_lower": d_lower, "g": g_bus, "port": middle}
+    core.runs = {"d_upper": d_upper, "d_lower": d_lower, "g_upper": g_upper, "g_lower": g_lower, "port": middle}
     return core
 
 
