@@ -74,35 +74,59 @@ sensed otherwise; the quadrature trim detunes it.
 
 layout/ilfd.py draws the block with klayout.db shapes (`make layout` writes build/gds/ilfd.gds) and
 signoff/ilfd.toml checks it. Core a is placed with its coil ports at the block's left edge and core b is
-its mirror image at the right edge. The two inj_gm cells sit back to back between them. In each core d
-lies above the core's middle line and g below it. The tank MIMs stand in one row on each side: the
-Pierce capacitors with M1 between them at the outer edge, then the coupling MIMs of the five tuning and
-four trim slices, each over its own resistor and varactor, then the bank with its switches between
-their two coupling MIMs. A 12 um bus of met4 and met5 runs along the near side of each MIM row from the
-coil port to the injection switch, touching every top plate, with via4 kept off the MIMs. The bias and the
-40x PMOS source lie above the d row, the ladder, the hold MIMs and the vtune and trim entries below the
-g row, where the entries sit under the corridor in which vt, vqf and the ladder taps rise to the slices.
+its mirror image at the right edge. The two inj_gm cells sit back to back between them.
+
+Each core is folded into two tiers whose g MIM rows face each other across a 2 um gap. The upper tier
+holds M1 under the Pierce capacitors at the outer edge and tuning slices 1 to 4, with d above its middle
+line and g below it. The lower tier is its mirror image (g above, d below) and holds tuning slice 5, the
+four trim slices and the bank, whose switches sit between their two coupling MIMs. Every coupling MIM
+stands over its own resistor and varactor. A 12 um bus of met4 and met5 runs along the near side of each
+MIM row, touching every top plate, with via4 kept off the MIMs. The upper d and g buses run from the outer
+edge to the core's inner end, where the injection switch is bridged to them, and the lower ones end with
+the bank. At the outer edge a met5 trunk joins the two d buses. Under the trunk g reaches the edge on
+met4 alone, and the coil lands there, level with the upper g bus. Straps of met4 and met5 at the outer
+edge and past the bank join the two g buses across the gap.
+
+The bias and the 40x PMOS source lie above the upper d row. The ladder with the vtune and trim entries,
+and below it the hold MIMs, fill two rows under the lower d row. Both rows end short of the bank, whose
+bit lines run down past its d plates to the bottom edge. Between the bank and the core's inner end a
+corridor carries vt, vqf and the ladder taps up to both tiers' spines, beside the VDD strap.
 
 | part | size (um) | note |
 |---|---|---|
-| ilfd | 1091.8 x 228.6 | 0.250 mm2 |
-| pierce_core | 461.1 x 218.3 | each core, with its bank |
-| cap_bank | 84.0 x 85.6 | |
+| ilfd | 693.1 x 316.2 | 0.219 mm2 |
+| pierce_core | 261.7 x 305.9 | each core, with its bank and the trunk |
+| cap_bank | 84.0 x 88.8 | |
 | inj_gm | 78.8 x 96.2 | |
 
 | net | metal |
 |---|---|
-| d, g | met4 and met5 bus 12 um wide, the MIMs' top plates on met4 |
+| d, g | met4 and met5 bus 12 um wide on each tier, the MIMs' top plates on met4; d trunk of met5 12 um wide, g straps of met4 and met5 |
 | VDD | met4 rail 5 um wide above the bias, met3 straps |
-| VSS | met4 rail 5 um wide under the ladder with a p+ tap row, met4 3 um under M1, met3 strap 3 um at the outer edge |
+| VSS | met4 rail 5 um wide under the ladder rows with a p+ tap row, met4 3 um in each tier's spine, met3 strap 3 um at the outer edge |
 | signals | met4 tracks in channels between device rows, met3 runs down to the devices |
 
-In `signoff extract signoff/ilfd.toml ilfd` of the layout at 6e1959d the extracted
-netlist carries 706.8 fF on d_a and d_b and 635.0 fF on g_a and g_b (every capacitor on the node
-summed). Most of it is Magic's met4-to-met3 overlap within the tank MIMs, which a lone 20 x 20 um MIM
-also shows (35.8 fF). The bus adds about 3.3 fF per micron of its width (684 fF on d_a at 4 um and 738 fF at
-20 um in the same extraction). Magic's full rules flag licon.16 on every varactor gate finger, so the
-block's drc fails (signoff/pending).
+The tank bus runs below are measured on the drawn shapes (layout/ilfd.py at d89a95b against the single
+tier at e43319c), along the buses' centre lines from the coil landing to the far side of the injection
+switch or to the bank's far end. The fold does not halve the longest run. The trunk adds 51 um on the
+way to the upper d bus and 87 um on the way to the lower one, and the bank's 84 um keeps the lower tier as
+long as the upper.
+
+| run | one tier (e43319c) | two tiers (d89a95b) |
+|---|---|---|
+| d, coil to the injection switch | 472.6 um | 324.5 um |
+| d, coil to the bank's far end | 456.9 um | 336.3 um |
+| g, coil to the injection switch | 472.6 um | 273.2 um |
+| g, coil to the bank's far end | 456.9 um | 285.0 um |
+
+In `signoff extract signoff/ilfd.toml ilfd` of the layout at d89a95b the extracted netlist carries
+760.3 fF on d_a and d_b and 694.0 fF on g_a and g_b (every capacitor on the node summed), against 706.8
+and 635.0 fF for the single tier at e43319c. Most of it is Magic's met4-to-met3 overlap within the tank
+MIMs, which a lone 20 x 20 um MIM also shows (35.8 fF). Of the increase, d gains 33.8 fF to VSS, mostly
+under the trunk, and g gains 24.5 fF to VSS. The coupling between d and g rises from 21.0 to 36.4 fF,
+mostly where the trunk crosses the g entry, g picks up 15.6 fF to vt, t2, t4 and t6 where
+their risers pass under the upper g bus, and 7.9 fF to VDD. Magic's full rules flag licon.16 on every varactor gate finger, so
+the block's drc fails (signoff/pending).
 
 ## Pull
 

@@ -819,3 +819,27 @@ device in the larger deck (one 8.4 ns run: 8.4 s for one ilfd, 36 s for two, 81 
 schematic). Fix: one ilfd a run and sixty runs, 10.3 CPU minutes a point at tt and 8.7 at ff -40 C,
 with every figure within 0.15% of the four-core bench's. Steps of 10 ps would have cost 4.5 minutes at
 ff -40 C, but moved the spans by 0.3% and the highest chosen code from 12 to 11, so the runs keep 5 ps.
+
+## Folded ilfd (layout/ilfd.py)
+
+### The first fold merged vqf into VSS (pierce_core)
+The first two-tier layout put the ladder and its entries, the four tap hold MIMs, and the vtune and
+trim hold MIMs in three rows. The channel above the third row carried VSS from the hold MIMs' bottom
+plates as its lowest track, and the met4 lead from each top plate of the third row rose through it.
+LVS found vqf merged into VSS and one MIM fewer per core. Fix: the vtune and trim hold MIMs share the
+second row with the tap hold MIMs at a 1.2 um gap, under the channel of the ladder taps, which carries
+no VSS.
+
+### Straps with their own via4 broke the g buses' via grid (pierce_core)
+The straps that join the two g buses were first drawn as plates with via4 of their own, overlapping the
+buses. Their cuts fell off the buses' grid (KLayout via4.1, via4.1_b and via4.2), and the strap past the
+bank left a 0.44 um notch of met5 against the bank's g bus (m5.2, Magic met5.2). Fix: the straps are
+met4 and met5 only and overlap the ends of both buses and the bank's g bus.
+
+### The fold leaves the longest tank run at 0.71 of the single tier's (pierce_core)
+Two tiers shortened the longest run from the coil landing from 472.6 to 336.3 um, not to one half. The
+two d buses lie 138 um apart, so the trunk between them adds 51 um on the way to the upper tier and
+87 um on the way to the lower, and the bank's 84 um keeps the lower tier as long as the upper. The
+fold also adds 53.5 fF on d and 59.0 fF on g in the extraction. Not fixed. A shorter run needs one d
+and one g bus with coupling MIMs in rows on both sides of each, and the slices in more than one row
+under them, so that no trunk is needed.
