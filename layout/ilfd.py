@@ -1083,10 +1083,10 @@ LADDER = ["VDD"] + [f"t{k}" for k in range(11, 0, -1)] + ["VSS"]
 
 
 def pierce_core(drawing):
-    """one core in two tiers about a shared g plate: m1, the pierce capacitors and the first tuning
-    slices in the upper tier (d above, g below), the other slices and the bank in the lower tier,
-    its mirror image (g above, d below); the coil lands at the outer edge (x = 0), where a met5
-    trunk joins the two d buses, bias above, ladder below"""
+    """one core about one d bus and one g bus, each with a row of coupling mims on either side: m1
+    and the pierce capacitors at the outer edge (x = 0, where the coil lands), some slices and the
+    bank in the middle band between the inner rows, the other slices' halves in a band beyond each
+    outer row; bias above, ladder below"""
     cell = drawing.cell("pierce_core")
     tracks = Tracks(drawing, cell)
     fet = lambda device: facing(device, {"d": "top", "s": "bottom"})
@@ -1113,55 +1113,63 @@ def pierce_core(drawing):
     upright = resistor_turn(made["xrs1d"], "r0", "r1")
     var_turn = facing(made["xv1d"], {"c0": "top", "c1": "bottom"})
 
-    def slice_rows(chosen, x, near, far):
-        """slices from x on: the near half's row above the spine, the far half's below"""
-        above, below, groups = [], [], []
+    def half_row(chosen, x, half, toward):
+        """one half of each slice from x on, its node toward the named side (its mim's)"""
+        entries, groups = [], []
         for node, res, var, cap, side, length, fingers, well, feed, kind, res_l in chosen:
             start = x
-            res_w = size(made[res + near], upright)[0]
+            res_w = size(made[res + half], upright)[0]
             var_at = x + res_w + 3.0
-            span = (0.02, min(0.3, 0.02 + 2.0 / size(made[var + near], var_turn)[0]))
-            above += [(res + near, made[res + near], upright,
-                       {"r0": (node + near, "top", None), "r1": (feed, "bottom", None)}, x),
-                      (var + near, made[var + near], var_turn,
-                       {"c0": (node + near, "top", span), "c1": (well, "left-down", None),
-                        "b": ("VSS", "bottom", (0.45, 0.55))}, var_at)]
-            below += [(res + far, made[res + far], mirrored(upright),
-                       {"r0": (node + far, "bottom", None), "r1": (feed, "top", None)}, x),
-                      (var + far, made[var + far], mirrored(var_turn),
-                       {"c0": (node + far, "bottom", span), "c1": (well, "left", None),
-                        "b": ("VSS", "top", (0.45, 0.55))}, var_at)]
-            x = var_at + size(made[var + near], var_turn)[0] + 3.0
+            span = (0.02, min(0.3, 0.02 + 2.0 / size(made[var + half], var_turn)[0]))
+            if toward == "top":
+                entries += [(res + half, made[res + half], upright,
+                             {"r0": (node + half, "top", None), "r1": (feed, "bottom", None)}, x),
+                            (var + half, made[var + half], var_turn,
+                             {"c0": (node + half, "top", span), "c1": (well, "left-down", None),
+                              "b": ("VSS", "bottom", (0.45, 0.55))}, var_at)]
+            else:
+                entries += [(res + half, made[res + half], mirrored(upright),
+                             {"r0": (node + half, "bottom", None), "r1": (feed, "top", None)}, x),
+                            (var + half, made[var + half], mirrored(var_turn),
+                             {"c0": (node + half, "bottom", span), "c1": (well, "left", None),
+                              "b": ("VSS", "top", (0.45, 0.55))}, var_at)]
+            x = var_at + size(made[var + half], var_turn)[0] + 3.0
             groups.append((node, cap, start, x - 3.0))
-        return above, below, groups, x
+        return entries, groups, x
 
-    # tuning slices 1 to 4 in the upper tier; slice 5, the trim slices and the bank in the lower
-    upper_slices = [item for item in slices if item[0] in ("s1", "s2", "s3", "s4")]
-    lower_slices = [item for item in slices if item[0] not in ("s1", "s2", "s3", "s4")]
+    # tuning slice 4 and the trim slices 1 to 3 in the middle band with m1 and the bank; the rest
+    # in the outer bands, their d halves above the d bus and their g halves below the g bus
+    inner_names = ("s4", "q1", "q2", "q3")
+    inner_slices = [item for item in slices if item[0] in inner_names]
+    outer_slices = [item for item in slices if item[0] not in inner_names]
     c0_left = 6.1
     x = max(c0_left + size(m1, fet(m1))[0], 4.7 + size(pierce["d"])[0]) + 3.0
-    row_d, row_g, upper_groups, upper_end = slice_rows(upper_slices, x, "d", "g")
-    row_top, row_bottom, lower_groups, lower_end = slice_rows(lower_slices, c0_left, "g", "d")
+    row_d, inner_groups, inner_end = half_row(inner_slices, x, "d", "top")
+    row_g, _, _ = half_row(inner_slices, x, "g", "bottom")
+    row_outer_d, outer_groups, outer_end = half_row(outer_slices, c0_left, "d", "bottom")
+    row_outer_g, _, _ = half_row(outer_slices, c0_left, "g", "top")
     nodes = [node + half for node, *_ in slices for half in "dg"]
     band = Rows(drawing, cell, tracks, 0.0, packed=nodes, shared={1}, sink=["VSS"], widths={"VSS": 3.0})
     band.row(0, row_d)
     band.row(0, row_g)
     band.build(center="middle")
-    lower = Rows(drawing, cell, tracks, 0.0, packed=nodes, shared={1}, sink=["VSS"], widths={"VSS": 3.0},
-                 name="L")
-    lower.row(0, row_top)
-    lower.row(0, row_bottom)
-    _, lower_span = lower._layout(dry=True)
 
-    # the bank ends the lower tier, its mims level with the slices'; its bits leave past its d plates
-    bank = cap_bank(drawing, edge=max(band.top, -lower_span / 2), bits="top")
+    # the bank ends the middle band, its mims level with the slices'
+    bank = cap_bank(drawing, edge=band.top)
     edge = bank.edge
-    bank_x = lower_end + 2.0
+    bank_x = inner_end + 2.0
+    bank_at = insert(cell, bank, bank_x, 0)
+    bank_box = bank_at.bbox()
 
-    # tank mims on the rows either side of the upper band
+    # the buses lie past the tallest inner mim (a pierce capacitor); every tank mim's plate
+    # overlaps a bus by 5 um, the rows either side 1.16 um apart
+    frame = size(pierce["d"])[1]
+    bus_y = snap(edge + frame + 0.58)
+    inner_edge, outer_edge = bus_y - 0.58, bus_y + 0.58
+
     placed = dict(band.placed)
-    placed["xcd"] = put(drawing, cell, pierce["d"], 4.7, edge, anchor="lb")
-    placed["xcg"] = put(drawing, cell, pierce["g"], 4.7, -edge, mirrored(db.DCplxTrans()), anchor="lt")
+    placed["xcd"] = put(drawing, cell, pierce["d"], 4.7, inner_edge, anchor="lt")
+    placed["xcg"] = put(drawing, cell, pierce["g"], 4.7, -inner_edge, mirrored(db.DCplxTrans()), anchor="lb")
 
     def lefts(groups, previous):
         """each coupling mim's left edge, centred over its slice and 2 um past the one before"""
@@ -1175,53 +1183,51 @@ def pierce_core(drawing):
                 raise ValueError(f"{cap}: no room over its slice")
         return found
 
-    def mims(groups, y, previous):
-        """the coupling mims over their slices, near sides at y +- edge"""
-        for (node, cap, start, end), left in zip(groups, lefts(groups, previous)):
-            for half, sign in (("d", 1), ("g", -1)):
-                near = half if y == 0 else {"d": "g", "g": "d"}[half]
-                turn = None if sign > 0 else mirrored(db.DCplxTrans())
-                placed[cap + near] = put(drawing, cell, made[cap + near], left, y + sign * edge, turn,
-                                         anchor="lb" if sign > 0 else "lt")
+    for (node, cap, start, end), left in zip(inner_groups, lefts(inner_groups, placed["xcd"].bbox().right + 2.0)):
+        placed[cap + "d"] = put(drawing, cell, made[cap + "d"], left, inner_edge, anchor="lt")
+        placed[cap + "g"] = put(drawing, cell, made[cap + "g"], left, -inner_edge, mirrored(db.DCplxTrans()),
+                                anchor="lb")
+    for (node, cap, start, end), left in zip(outer_groups, lefts(outer_groups, c0_left - 1.0)):
+        placed[cap + "d"] = put(drawing, cell, made[cap + "d"], left, outer_edge, anchor="lb")
+        placed[cap + "g"] = put(drawing, cell, made[cap + "g"], left, -outer_edge, mirrored(db.DCplxTrans()),
+                                anchor="lt")
+    outer_top = max(placed[cap + "d"].bbox().top for _, cap, _, _ in outer_groups)
 
-    mims(upper_groups, 0.0, placed["xcd"].bbox().right + 2.0)
-    upper_g = [placed["xcg"].bbox()] + [placed[cap + "g"].bbox() for _, cap, _, _ in upper_groups]
-
-    # the lower tier sits as high as its g plates and the bank clear the upper g plates by 2 um;
-    # its first mim starts past the pierce g plate, which hangs deepest
-    lower_first = placed["xcg"].bbox().right + 2.0
-    drop = 0.0
-    for (node, cap, start, end), left in zip(lower_groups, lefts(lower_groups, lower_first)):
-        width, height = size(made[cap + "g"])
-        span = db.DBox(left - 2.0, 0, left + width + 2.0, 1)
-        for frame in upper_g:
-            if frame.left < span.right and frame.right > span.left:
-                drop = max(drop, -frame.bottom + 2.0 + height + edge)
-    bank_box = bank.bbox()
-    for frame in upper_g:
-        if frame.left < bank_x + bank_box.right + 2.0 and frame.right > bank_x - 2.0:
-            drop = max(drop, -frame.bottom + 2.0 - bank_box.bottom)
-    y_lower = -snap(drop)
-    lower.top = y_lower - lower_span / 2
+    # the outer bands beyond the outer mim rows
+    upper = Rows(drawing, cell, tracks, 0.0, packed=nodes, sink=["VSS"], widths={"VSS": 3.0}, name="dA")
+    upper.row(0, row_outer_d)
+    _, upper_span = upper._layout(dry=True)
+    upper.top = snap(outer_top - upper_span)
+    upper.build()
+    lower = Rows(drawing, cell, tracks, snap(-outer_top), packed=nodes, sink=["VSS"], widths={"VSS": 3.0},
+                 name="gA")
+    lower.row(0, row_outer_g)
     lower.build()
+    placed.update(upper.placed)
     placed.update(lower.placed)
-    mims(lower_groups, y_lower, lower_first)
-    bank_at = insert(cell, bank, bank_x, y_lower, db.DCplxTrans(1, 0, True, 0, 0))
-    bank_box = bank_at.bbox()
 
     placed["xm1"] = put(drawing, cell, m1, c0_left, 0, fet(m1), anchor="lc")
     band.wire()
+    upper.wire()
     lower.wire()
-    for node, cap, start, end in upper_groups:
-        tracks.drop(plate_bottom(placed[cap + "d"]), f"{node}d@0s" if f"{node}d@0s" in tracks.spans else f"{node}d@0b")
-        tracks.drop(plate_bottom(placed[cap + "g"]), f"{node}g@2a" if f"{node}g@2a" in tracks.spans else f"{node}g@2s")
-    for node, cap, start, end in lower_groups:
-        tracks.drop(plate_bottom(placed[cap + "g"]), f"{node}g@L0s" if f"{node}g@L0s" in tracks.spans else f"{node}g@L0b")
-        tracks.drop(plate_bottom(placed[cap + "d"]), f"{node}d@L2a" if f"{node}d@L2a" in tracks.spans else f"{node}d@L2s")
-    spine = {net: key for net, keys in band.keys.items() for key in keys if key.endswith("@1s")}
-    lower_spine = {net: key for net, keys in lower.keys.items() for key in keys if key.endswith("@L1s")}
 
-    # m1: drain up into the d plate, gate out to the left on met5 down to the g plate, source and
+    def node_key(rows, net, channel):
+        for key in rows.keys[net]:
+            if f"@{rows.name}{channel}" in key:
+                return key
+        raise KeyError(net)
+
+    for node, cap, start, end in inner_groups:
+        tracks.drop(plate_bottom(placed[cap + "d"]), node_key(band, node + "d", 0))
+        tracks.drop(plate_bottom(placed[cap + "g"]), node_key(band, node + "g", 2))
+    for node, cap, start, end in outer_groups:
+        tracks.drop(plate_bottom(placed[cap + "d"]), node_key(upper, node + "d", 1))
+        tracks.drop(plate_bottom(placed[cap + "g"]), node_key(lower, node + "g", 0))
+    spine = {net: key for net, keys in band.keys.items() for key in keys if key.endswith("@1s")}
+    upper_feeds = {net: keys[0] for net, keys in upper.keys.items() if net not in nodes}
+    lower_feeds = {net: keys[0] for net, keys in lower.keys.items() if net not in nodes}
+
+    # m1: drain up into the d plate, gate out to the left on met5 down to the g bus, source and
     # body onto the spine's vss, which the pierce mims' bottom plates share
     m1_at = placed["xm1"]
     drain = land(drawing, cell, m1_at, "d", None, span=(0.03, 0.85))
@@ -1233,9 +1239,9 @@ def pierce_core(drawing):
     tracks.drop(land(drawing, cell, m1_at, "b", "bottom", span=(0.0, 0.1)), spine["VSS"])
     tracks.drop(plate_bottom(placed["xcd"], 0.97), spine["VSS"])
     tracks.drop(plate_bottom(placed["xcg"], 0.97), spine["VSS"])
-    drawing.box(cell, "met5", gate.left, -edge - 1.0, gate.right, gate.top)
+    drawing.box(cell, "met5", gate.left, -bus_y, gate.right, gate.top)
 
-    # bias above the d plate: the 40x source, its mirror and the gate low-pass
+    # bias above the upper band: the 40x source, its mirror and the gate low-pass
     top_devices = {
         # 40x source, 4 ma into the drain, lvt for headroom at the swing top
         "xps": mosfet(drawing, "xps", "pfet_01v8_lvt", 200, 0.5, 40),
@@ -1245,7 +1251,6 @@ def pierce_core(drawing):
         "xnd": mosfet(drawing, "xnd", "nfet_01v8", 8, 1, 2),
     }
     down = facing(top_devices["xps"], {"d": "bottom", "s": "top"})
-    d_top = max(placed["xcd"].bbox().top, max(placed[cap + "d"].bbox().top for _, cap, _, _ in upper_groups))
     top_rows = Rows(drawing, cell, tracks, 0.0, external=("d",), widths={"VDD": RAIL}, name="top",
                     wide={"VDD"})
     top_rows.row(5.0, [
@@ -1263,16 +1268,19 @@ def pierce_core(drawing):
           "b": ("VSS", "right", None)}),
     ])
     _, bottom_y = top_rows._layout(dry=True)
-    top_rows.top = d_top + 3.2 - bottom_y
+    top_rows.top = upper.top + 3.2 - bottom_y
     top_rows.build()
     top_rows.wire()
     placed.update(top_rows.placed)
+    # the source's drain reaches the d bus on met5, over the upper band's met4 tracks
     source = land(drawing, cell, placed["xps"], "d", None)
     stack(drawing, cell, source, "met3", "met4")
-    drawing.box(cell, "met4", source.left, d_top - 1.0, source.right, source.top)
+    pad = drawing.box(cell, "met4", source.left, source.bottom - 2.0, source.right, source.top)
+    stack(drawing, cell, db.DBox(pad.left, pad.bottom, pad.right, pad.bottom + 2.0), "met4", "met5")
+    drawing.box(cell, "met5", pad.left, bus_y, pad.right, pad.bottom + 2.0)
     top_edge = top_rows.top
 
-    # ladder, vtune and trim entries and their mims in rows below the lower d plates
+    # ladder, vtune and trim entries and their mims in rows below the lower band
     low = {}
     for index in range(12):
         # bias ladder for the varactor wells, 15 ua
@@ -1293,16 +1301,13 @@ def pierce_core(drawing):
                hold("xctv", "vt"),
                ("xrq", low["xrq"], across, {"r0": ("vq", "top", None), "r1": ("vqf", "top", None)}),
                hold("xcqv", "vqf")]
-    d_bottom = min(min(placed[cap + "d"].bbox().bottom for _, cap, _, _ in lower_groups), bank_box.bottom)
-    bottom_rows = Rows(drawing, cell, tracks, d_bottom, widths={"VSS": RAIL}, sink=["VSS"], name="low")
+    bottom_rows = Rows(drawing, cell, tracks, lower.bottom, widths={"VSS": RAIL}, sink=["VSS"], name="low")
     bottom_rows.row(5.0, ladder + entries[0:1] + entries[2:3])
     bottom_rows.row(5.0, holds + entries[1:2] + entries[3:4], gap=1.2)
     bottom_rows.build()
     bottom_rows.wire()
     placed.update(bottom_rows.placed)
     bottom_edge = bottom_rows.bottom
-    if bottom_rows.right > bank_x - 0.5:
-        raise ValueError("the ladder rows run under the bank's bit exits")
 
     # bottom band nets joined past its rows; vtune and vq run on to the bottom edge
     join_x = bottom_rows.right + 1.5
@@ -1311,37 +1316,47 @@ def pierce_core(drawing):
         box = straps[net]
         ports[net] = [("met3", db.DBox(box.left, bottom_edge, box.right, bottom_edge + 0.6))]
 
-    # risers past both tiers: vt, vqf and the taps from the ladder's tracks up to the spines
-    corridor = max(upper_end, bank_box.right) + 1.5
-    x = corridor
+    # risers past the bands and the bank: vt, vqf and the taps from the ladder's tracks to every band
+    corridor = max(outer_end, bank_box.right) + 1.5
+    if bottom_rows.strap_end > corridor + 8 * 1.2:
+        raise ValueError("the ladder's straps run into the riser corridor")
+    x = max(corridor, bottom_rows.strap_end + 0.6)
     for net in ("vt", "vqf", "t2", "t4", "t6", "t8"):
-        keys = [bottom_rows.keys[net][0]] + [found[net] for found in (lower_spine, spine) if net in found]
+        keys = [bottom_rows.keys[net][0]] + [found[net] for found in (lower_feeds, spine, upper_feeds)
+                                             if net in found]
         strap(drawing, cell, tracks, keys, x)
         x += 1.2
 
-    # vss: a strap at the outer edge joins the top band's, both spines' and the bottom rail; vdd:
-    # one past the risers joins the top rail and the ladder's top
-    strap(drawing, cell, tracks, [top_rows.keys["VSS"][0], spine["VSS"], lower_spine["VSS"]]
+    # the bank's bits: down past its g plates on met2, then right under them, one level a bit, and
+    # down past the risers to the bottom edge; the outermost bit turns lowest and nearest
+    exits = sorted(((bank_at.pins(f"b{bit}")[0][1], bit) for bit in range(4)), key=lambda item: item[0].left)
+    below = bank_box.bottom - 0.5
+    for order, (box, bit) in enumerate(exits):
+        level = snap(below - (len(exits) - 1 - order) * 1.2)
+        column = snap(x + order * 1.2)
+        drawing.box(cell, "met2", box.left, level - 0.3, box.right, box.top)
+        drawing.box(cell, "met2", box.left, level - 0.3, column + 0.3, level + 0.3)
+        drawing.box(cell, "met2", column - 0.3, bottom_edge, column + 0.3, level + 0.3)
+        ports[f"b{bit}"] = [("met2", db.DBox(column - 0.3, bottom_edge, column + 0.3, bottom_edge + 0.6))]
+    x += len(exits) * 1.2
+
+    # vss: a strap at the outer edge joins every band's and the bottom rail; vdd: one past the
+    # bits joins the top rail and the ladder's top
+    strap(drawing, cell, tracks, [top_rows.keys["VSS"][0], upper_feeds["VSS"], spine["VSS"], lower_feeds["VSS"]]
           + bottom_rows.keys["VSS"], 1.8, width=3.0)
     vdd_x = x + 1.0
     strap(drawing, cell, tracks, [top_rows.keys["VDD"][0]] + bottom_rows.keys["VDD"][:1], vdd_x, width=2.0)
     right = vdd_x + 2.0
 
-    # the bank's vss onto the lower spine's, its vdd down to the ladder's top, its bits down to the
-    # bottom edge
+    # the bank's vss onto the spine's, its vdd up to the rail
     vss_box = max(bank_at.pins("VSS"), key=lambda item: item[1].width())[1]
-    jog = strap(drawing, cell, tracks, [lower_spine["VSS"]], bank_x - 1.0, extra=[vss_box.center().y])
+    jog = strap(drawing, cell, tracks, [spine["VSS"]], bank_x - 1.0, extra=[vss_box.center().y])
     drawing.box(cell, "met4", jog.left, vss_box.bottom, vss_box.left + 0.5, vss_box.top)
     vias(drawing, cell, db.DBox(jog.left, vss_box.bottom, jog.right, vss_box.top), "met3")
     vdd_box = bank_at.pins("VDD")[0][1]
-    rail = tracks.y(bottom_rows.keys["VDD"][0])
-    drawing.box(cell, "met2", vdd_box.left, rail, vdd_box.right, vdd_box.top)
+    rail = tracks.y(top_rows.keys["VDD"][0])
+    drawing.box(cell, "met2", vdd_box.left, vdd_box.bottom, vdd_box.right, rail)
     stack(drawing, cell, db.DBox(vdd_box.left, rail - 0.3, vdd_box.right, rail + 0.3), "met2", "met4")
-    tracks.reach(bottom_rows.keys["VDD"][0], vdd_box.left)
-    for bit in range(4):
-        box = bank_at.pins(f"b{bit}")[0][1]
-        drawing.box(cell, "met2", box.left, bottom_edge, box.right, box.top)
-        ports[f"b{bit}"] = [("met2", db.DBox(box.left, bottom_edge, box.right, bottom_edge + 0.6))]
 
     # ib leaves at the top edge
     ib_x = top_rows.right + 1.5
@@ -1349,61 +1364,44 @@ def pierce_core(drawing):
     ports["ib"] = [("met3", db.DBox(ib_box.left, top_edge - 0.6, ib_box.right, top_edge))]
 
     # every track reaches from the outer strap to the last of its runs; the rails span the core
-    for key in [top_rows.keys["VSS"][0], spine["VSS"], lower_spine["VSS"]] + bottom_rows.keys["VSS"]:
+    for key in [top_rows.keys["VSS"][0], upper_feeds["VSS"], spine["VSS"], lower_feeds["VSS"]] + bottom_rows.keys["VSS"]:
         tracks.reach(key, 0.3)
     for key in [top_rows.keys["VDD"][0]] + bottom_rows.keys["VDD"] + bottom_rows.keys["VSS"]:
         tracks.reach(key, 0.3)
         tracks.reach(key, right)
     tracks.draw()
 
-    # tank buses along the near side of each tier's plates, from the outer edge to the core's end
-    # (the lower ones to the bank's); a met5 trunk at the edge joins the two d buses, and straps
-    # at the edge and past the bank join the two g buses across the gap between the tiers
-    upper_d = [box for name in ["xcd"] + [cap + "d" for _, cap, _, _ in upper_groups]
-               for _, box in placed[name].pins("c0")]
-    lower_d = [box for name in [cap + "d" for _, cap, _, _ in lower_groups] for _, box in placed[name].pins("c0")]
-    upper_g = [box for name in ["xcg"] + [cap + "g" for _, cap, _, _ in upper_groups]
-               for _, box in placed[name].pins("c0")]
-    lower_g = [box for _, cap, _, _ in lower_groups for _, box in placed[cap + "g"].pins("c0")]
-    d_bank = bank_at.pins("d")[0][1]
-    g_bank = bank_at.pins("g")[0][1]
-    trunk_left, trunk_right = -BUS - 2.0, -2.0
-    d_upper = tank_bus(drawing, cell, upper_d, trunk_left, right, BUS)
-    d_lower = tank_bus(drawing, cell, lower_d + [d_bank], trunk_left, d_bank.right, BUS, [d_bank])
-    g_upper = tank_bus(drawing, cell, upper_g, 0.0, right, BUS)
-    g_near = min(min(box.bottom for box in lower_g), g_bank.bottom)
-    g_lower = sheet(drawing, cell, [db.DBox(0.0, g_near, g_bank.right, g_near + BUS)], avoid=lower_g + [g_bank])
-    g_top = g_upper.top
-    # the straps overlap the buses' ends and carry no via4 of their own, which would fall off the
-    # buses' via grid
-    for x0, x1 in ((0.0, 4.5), (snap(g_bank.right - 2.0), right)):
+    # tank buses from the outer edge to the core's end between the inner and outer mim rows; the
+    # bank's own buses lie at its plates' near side and are joined to them by met4 and met5 over its
+    # plates, without via4 (off the buses' grid)
+    plates = {half: [box for name in ["xc" + half] + [cap + half for _, cap, _, _ in inner_groups + outer_groups]
+                     for _, box in placed[name].pins("c0")] for half in "dg"}
+    buses = {}
+    for half, sign in (("d", 1), ("g", -1)):
+        piece = bank_at.pins(half)[0][1]
+        box = db.DBox(0.0, sign * bus_y - BUS / 2, right, sign * bus_y + BUS / 2)
+        buses[half] = sheet(drawing, cell, [box], avoid=plates[half] + [piece])
         for layer in ("met4", "met5"):
-            drawing.box(cell, layer, x0, g_near, x1, g_top)
-
-    # the d trunk is met5 alone, so the g bus reaches the edge under it on met4; the coil lands
-    # at the upper g bus, nearer the upper tier, whose d run is the longer
-    middle = snap(g_top - BUS / 2)
-    drawing.box(cell, "met5", trunk_left, d_lower.bottom, trunk_right, d_upper.top)
-    g_entry = drawing.box(cell, "met4", trunk_left, middle - BUS / 2, 0.5, middle + BUS / 2)
-    ports["d"] = [("met5", db.DBox(trunk_left, middle - BUS / 2, trunk_right, middle + BUS / 2))]
-    ports["g"] = [("met4", g_entry)]
-    vdd_rail = tracks.y(top_rows.keys["VDD"][0])
-    ports["VDD"] = [("met4", db.DBox(0.3, vdd_rail - RAIL / 2, right, vdd_rail + RAIL / 2))]
+            drawing.box(cell, layer, piece.left, min(piece.center().y, sign * bus_y), piece.right,
+                        max(piece.center().y, sign * bus_y))
+    ports["d"] = [("met5", db.DBox(0.0, buses["d"].bottom, 2.0, buses["d"].top))]
+    ports["g"] = [("met5", db.DBox(0.0, buses["g"].bottom, 2.0, buses["g"].top))]
+    ports["VDD"] = [("met4", db.DBox(0.3, rail - RAIL / 2, right, rail + RAIL / 2))]
     vss_rail = tracks.y(bottom_rows.keys["VSS"][-1])
     # substrate tap under the vss rail, by the ladder and the hold mims, met1 joined at the outer strap
     substrate_tap(drawing, cell, 0.3, right, vss_rail)
     stack(drawing, cell, db.DBox(0.3, vss_rail - 0.3, 3.3, vss_rail + 0.3), "met1", "met3")
     ports["VSS"] = [("met4", db.DBox(0.3, vss_rail - RAIL / 2, right, vss_rail + RAIL / 2))]
-    drawing.box(cell, "boundary", trunk_left, bottom_edge, right, top_edge)
+    drawing.box(cell, "boundary", 0, bottom_edge, right, top_edge)
     for name, boxes in ports.items():
         layer, box = boxes[0]
         at = (box.left + 1.0, box.center().y) if name in ("d", "g") else (box.center().x, box.center().y)
         drawing.label(cell, layer, name, *at)
     core = Device(cell, ports)
-    core.ends = {"d": d_upper, "g": g_upper}
+    core.ends = buses
     core.edge = edge
-    core.bar = (upper_d[0].bottom, upper_d[0].top)
-    core.runs = {"d_upper": d_upper, "d_lower": d_lower, "g_upper": g_upper, "g_lower": g_lower, "port": middle}
+    core.bar = (bus_y - 4.0, bus_y + 4.0)
+    core.runs = {"d": buses["d"], "g": buses["g"], "bank": bank_box.right}
     return core
 
 
