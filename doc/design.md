@@ -76,57 +76,53 @@ layout/ilfd.py draws the block with klayout.db shapes (`make layout` writes buil
 signoff/ilfd.toml checks it. Core a is placed with its coil ports at the block's left edge and core b is
 its mirror image at the right edge. The two inj_gm cells sit back to back between them.
 
-Each core is folded into two tiers whose g MIM rows face each other across a 2 um gap. The upper tier
-holds M1 under the Pierce capacitors at the outer edge and tuning slices 1 to 4, with d above its middle
-line and g below it. The lower tier is its mirror image (g above, d below) and holds tuning slice 5, the
-four trim slices and the bank, whose switches sit between their two coupling MIMs. Every coupling MIM
-stands over its own resistor and varactor. A 12 um bus of met4 and met5 runs along the near side of each
-MIM row, touching every top plate, with via4 kept off the MIMs. The upper d and g buses run from the outer
-edge to the core's inner end, where the injection switch is bridged to them, and the lower ones end with
-the bank. At the outer edge a met5 trunk joins the two d buses. Under the trunk g reaches the edge on
-met4 alone, and the coil lands there, level with the upper g bus. Straps of met4 and met5 at the outer
-edge and past the bank join the two g buses across the gap.
+Each core is built about one d bus above its middle line and one g bus below it, both 12 um of met4 and
+met5 running from the outer edge, where the coil lands, to the core's inner end, where the injection
+switch is bridged to them. A row of tank MIMs lies on either side of each bus, and every top plate
+overlaps its bus by 5 um, with via4 kept off the MIMs. The middle band, between the two inner rows,
+holds M1 under the Pierce capacitors at the outer edge, tuning slice 4, trim slices 1 to 3 and the
+bank, whose switches sit between their two coupling MIMs. The bank's own short buses at its plates'
+near side are joined to the main buses by met4 and met5 over its plates. Tuning slices 1, 2, 3 and 5
+and trim slice 0 have their coupling MIMs in the outer rows, with the d halves in a band above the d
+bus and the g halves in a band below the g bus. Every coupling MIM stands over its own resistor and
+varactor, and both halves of a slice meet only on the shared feed, well and VSS nets.
 
-The bias and the 40x PMOS source lie above the upper d row. The ladder with the vtune and trim entries,
-and below it the hold MIMs, fill two rows under the lower d row. Both rows end short of the bank, whose
-bit lines run down past its d plates to the bottom edge. Between the bank and the core's inner end a
-corridor carries vt, vqf and the ladder taps up to both tiers' spines, beside the VDD strap.
+The bias and the 40x PMOS source lie above the upper band; the source's drain reaches the d bus on
+met5 over the band's tracks. The ladder with the vtune and trim entries, and below it the hold MIMs,
+fill two rows under the lower band. Past the bank a corridor carries vt, vqf and the ladder taps to
+all three bands' tracks, the bank's bit lines down to the bottom edge and the VDD strap. The bits leave
+the bank past its g plates and turn under them toward the corridor on met2.
 
 | part | size (um) | note |
 |---|---|---|
-| ilfd | 693.1 x 316.2 | 0.219 mm2 |
-| pierce_core | 261.7 x 305.9 | each core, with its bank and the trunk |
+| ilfd | 664.0 x 334.2 | 0.222 mm2 |
+| pierce_core | 247.2 x 323.9 | each core, with its bank |
 | cap_bank | 84.0 x 88.8 | |
-| inj_gm | 78.8 x 96.2 | |
+| inj_gm | 78.8 x 119.3 | its tank bars level with the core's buses |
 
 | net | metal |
 |---|---|
-| d, g | met4 and met5 bus 12 um wide on each tier, the MIMs' top plates on met4; d trunk of met5 12 um wide, g straps of met4 and met5 |
+| d, g | met4 and met5 bus 12 um wide, the MIMs' top plates on met4 |
 | VDD | met4 rail 5 um wide above the bias, met3 straps |
-| VSS | met4 rail 5 um wide under the ladder rows with a p+ tap row, met4 3 um in each tier's spine, met3 strap 3 um at the outer edge |
-| signals | met4 tracks in channels between device rows, met3 runs down to the devices |
+| VSS | met4 rail 5 um wide under the ladder rows with a p+ tap row, met4 3 um in each band, met3 strap 3 um at the outer edge |
+| signals | met4 tracks in channels between device rows, met3 runs down to the devices, the bits on met2 |
 
-The tank bus runs below are measured on the drawn shapes (layout/ilfd.py at d89a95b against the single
-tier at e43319c), along the buses' centre lines from the coil landing to the far side of the injection
-switch or to the bank's far end. The fold does not halve the longest run. The trunk adds 51 um on the
-way to the upper d bus and 87 um on the way to the lower one, and the bank's 84 um keeps the lower tier as
-long as the upper.
+The tank bus runs below are measured on the drawn shapes (layout/ilfd.py at 107f056, against the single
+row of tank MIMs at e43319c), along each bus from the coil's landing at the outer edge. Both buses run
+straight, so d and g read the same.
 
-| run | one tier (e43319c) | two tiers (d89a95b) |
+| run | single row (e43319c) | two rows a bus (107f056) |
 |---|---|---|
-| d, coil to the injection switch | 472.6 um | 324.5 um |
-| d, coil to the bank's far end | 456.9 um | 336.3 um |
-| g, coil to the injection switch | 472.6 um | 273.2 um |
-| g, coil to the bank's far end | 456.9 um | 285.0 um |
+| coil to the far side of the injection switch | 472.6 um | 258.7 um |
+| coil to the bank's far end | 456.9 um | 230.5 um |
 
-In `signoff extract signoff/ilfd.toml ilfd` of the layout at d89a95b the extracted netlist carries
-760.3 fF on d_a and d_b and 694.0 fF on g_a and g_b (every capacitor on the node summed), against 706.8
-and 635.0 fF for the single tier at e43319c. Most of it is Magic's met4-to-met3 overlap within the tank
-MIMs, which a lone 20 x 20 um MIM also shows (35.8 fF). Of the increase, d gains 33.8 fF to VSS, mostly
-under the trunk, and g gains 24.5 fF to VSS. The coupling between d and g rises from 21.0 to 36.4 fF,
-mostly where the trunk crosses the g entry, g picks up 15.6 fF to vt, t2, t4 and t6 where
-their risers pass under the upper g bus, and 7.9 fF to VDD. Magic's full rules flag licon.16 on every varactor gate finger, so
-the block's drc fails (signoff/pending).
+In `signoff extract signoff/ilfd.toml ilfd` of the layout at 107f056 the extracted netlist carries
+737.2 fF on d_a and d_b and 638.4 fF on g_a and g_b (every capacitor on the node summed), against 706.8
+and 635.0 fF at e43319c. Most of it is Magic's met4-to-met3 overlap within the tank MIMs, which a lone
+20 x 20 um MIM also shows (35.8 fF). Of d's increase, 9.8 fF is to VSS and 6.5 fF to vt, whose riser
+passes under the d bus. Magic's full rules flag licon.16 on every varactor gate finger, so the block's
+drc fails (signoff/pending). They give 1028 marks for the 1024 fingers, because Magic splits the marks
+of four fingers in two.
 
 ## Pull
 

@@ -836,10 +836,11 @@ buses. Their cuts fell off the buses' grid (KLayout via4.1, via4.1_b and via4.2)
 bank left a 0.44 um notch of met5 against the bank's g bus (m5.2, Magic met5.2). Fix: the straps are
 met4 and met5 only and overlap the ends of both buses and the bank's g bus.
 
-### The fold leaves the longest tank run at 0.71 of the single tier's (pierce_core)
-Two tiers shortened the longest run from the coil landing from 472.6 to 336.3 um, not to one half. The
-two d buses lie 138 um apart, so the trunk between them adds 51 um on the way to the upper tier and
-87 um on the way to the lower, and the bank's 84 um keeps the lower tier as long as the upper. The
-fold also adds 53.5 fF on d and 59.0 fF on g in the extraction. Not fixed. A shorter run needs one d
-and one g bus with coupling MIMs in rows on both sides of each, and the slices in more than one row
-under them, so that no trunk is needed.
+### Two tiers left the longest tank run at 0.71 of the single row's (pierce_core)
+The first fold stacked two tiers about a shared g gap, the lower one mirrored, and joined the two d
+buses by a met5 trunk at the outer edge over a met4 g entry. The longest run from the coil fell only
+from 472.6 to 336.3 um, because the two d buses lay 138 um apart and the trunk added 51 um on the way to
+the upper tier and 87 um on the way to the lower. It also added 53.5 fF on d and 59.0 fF on g in the
+extraction, mostly under the trunk and at its crossing of the g entry. Fix: one d bus and one g bus with
+a row of coupling MIMs on either side of each, the outer rows' slice halves in bands beyond them, so no
+trunk is needed (258.7 um to the injection switch, 737.2 and 638.4 fF on d and g).
