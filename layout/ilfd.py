@@ -707,6 +707,8 @@ def cap_bank(drawing, edge=0.0, bits="bottom"):
     tracks.add("VSS", -y_b)
     tracks.add("VDD", -y_n)
 
+    for bit, _ in rows:
+        tracks.add(f"b{bit}", y_b)
     for bit, row in rows:
         cap_w = size(row["cap_d"])[0]
         left = x + 1.2
@@ -731,7 +733,6 @@ def cap_bank(drawing, edge=0.0, bits="bottom"):
         tracks.add(f"m{bit}d", y_m)
         tracks.add(f"m{bit}g", -y_m)
         tracks.add(f"n{bit}", y_n)
-        tracks.add(f"b{bit}", y_b)
 
         # middle nodes: plate, resistor and switch
         for half in "dg":
@@ -1401,7 +1402,6 @@ def pierce_core(drawing):
     core.ends = buses
     core.edge = edge
     core.bar = (bus_y - 4.0, bus_y + 4.0)
-    core.runs = {"d": buses["d"], "g": buses["g"], "bank": bank_box.right}
     return core
 
 

@@ -844,3 +844,10 @@ the upper tier and 87 um on the way to the lower. It also added 53.5 fF on d and
 extraction, mostly under the trunk and at its crossing of the g entry. Fix: one d bus and one g bus with
 a row of coupling MIMs on either side of each, the outer rows' slice halves in bands beyond them, so no
 trunk is needed (258.7 um to the injection switch, 737.2 and 638.4 fF on d and g).
+
+### The planted bank fault did not build (cap_bank, tests/faults/layout_bank_gate_swap.patch)
+The fault drops each bank switch's gate on the neighbouring bit's track, but cap_bank added a bit's
+track only when it reached that bit's column, so bit 3's gate asked for b2 before it existed. The
+fault's build stopped with a KeyError at e43319c as well, and the faults check read it as no catch.
+Fix: the four bit tracks are added before the columns are drawn, which leaves the drawn block unchanged
+(the GDS compares equal) and lets the fault build, where LVS refuses it.
