@@ -93,6 +93,11 @@ fill two rows under the lower band. Past the bank a corridor carries vt, vqf and
 all three bands' tracks, the bank's bit lines down to the bottom edge and the VDD strap. The bits leave
 the bank past its g plates and turn under them toward the corridor on met2.
 
+![drawn ilfd](img/layout_ilfd.png)
+
+doc/img/layout_ilfd.png is rendered by scripts/plot_layout.py from the GDS that layout/ilfd.py writes
+at 4d39c59 (the drawn layout). The two yellow bars across each core are its d and g buses on met5.
+
 | part | size (um) | note |
 |---|---|---|
 | ilfd | 664.0 x 334.2 | 0.222 mm2 |
