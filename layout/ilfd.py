@@ -665,10 +665,9 @@ RAIL = 5.0
 CLEAR = 2.1
 
 
-def cap_bank(drawing, edge=0.0, bits="bottom"):
+def cap_bank(drawing, edge=0.0):
     """four switched pairs across the tank, the larger bits outward, y = 0 between d and g; the
-    mims' boxes start edge or more from y = 0; the bits leave past the g plates (bits "bottom") or
-    past the d plates ("top")"""
+    mims' boxes start edge or more from y = 0"""
     cell = drawing.cell("cap_bank")
     d_plates, g_plates, ports, exits, frames = [], [], {}, [], []
     tracks = Tracks(drawing, cell)
@@ -767,12 +766,11 @@ def cap_bank(drawing, edge=0.0, bits="bottom"):
         g_plates += [box for _, box in placed["cap_g"].pins("c0")]
         x += column_w
 
-    # bits leave on met2 under the plates, the supply on met2 past the last column
+    # bits leave on met2 under the g plates, the supply on met2 past the last column
     top = max(frame.top for frame in frames)
     bottom = min(frame.bottom for frame in frames)
     for bit, exit_x in exits:
-        end = top if bits == "top" else bottom
-        ports[f"b{bit}"] = [("met2", exit_down(drawing, cell, tracks, f"b{bit}", exit_x, end))]
+        ports[f"b{bit}"] = [("met2", exit_down(drawing, cell, tracks, f"b{bit}", exit_x, bottom))]
     ports["VDD"] = [("met2", exit_down(drawing, cell, tracks, "VDD", x + 0.6, top))]
     x += 1.2
     for rail in ("VDD", "VSS"):
@@ -1164,8 +1162,8 @@ def pierce_core(drawing):
 
     # the buses lie past the tallest inner mim (a pierce capacitor); every tank mim's plate
     # overlaps a bus by 5 um, the rows either side 1.16 um apart
-    frame = size(pierce["d"])[1]
-    bus_y = snap(edge + frame + 0.58)
+    tallest = size(pierce["d"])[1]
+    bus_y = snap(edge + tallest + 0.58)
     inner_edge, outer_edge = bus_y - 0.58, bus_y + 0.58
 
     placed = dict(band.placed)
