@@ -125,7 +125,9 @@ In `signoff extract signoff/ilfd.toml ilfd` of the layout at 107f056 the extract
 737.2 fF on d_a and d_b and 638.4 fF on g_a and g_b (every capacitor on the node summed), against 706.8
 and 635.0 fF at e43319c. Most of it is Magic's met4-to-met3 overlap within the tank MIMs, which a lone
 20 x 20 um MIM also shows (35.8 fF). Of d's increase, 9.8 fF is to VSS and 6.5 fF to vt, whose riser
-passes under the d bus. Magic's full rules flag licon.16 on every varactor gate finger, so the block's
+passes under the d bus. How far the added load moves the top of the free-running range on the
+extracted block is not known, because the core bench on either extraction did not finish (doc/failures.md).
+Magic's full rules flag licon.16 on every varactor gate finger, so the block's
 drc fails (signoff/pending). They give 1028 marks for the 1024 fingers, because Magic splits the marks
 of four fingers in two.
 

@@ -851,3 +851,10 @@ track only when it reached that bit's column, so bit 3's gate asked for b2 befor
 fault's build stopped with a KeyError at e43319c as well, and the faults check read it as no catch.
 Fix: the four bit tracks are added before the columns are drawn, which leaves the drawn block unchanged
 (the GDS compares equal) and lets the fault build, where LVS refuses it.
+
+### The core bench on the extracted block runs far past its time (benches/core.sp)
+The deck that signoff's spec check builds for ss 125 C (signoff/ilfd.toml, bench core) was run alone in
+ngspice on the extracted netlist of the single row (e43319c) and of the folded layout (107f056). Each
+had reached 2.3 ns of the first 5.5 ns calibration transient after 16 CPU minutes, against 10.3 CPU
+minutes for a whole tt point of 60 runs on the schematic, so neither run was finished and range_high
+was not read on either layout. The cause was not looked into. Not fixed.
