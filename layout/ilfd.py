@@ -706,6 +706,8 @@ def cap_bank(drawing, edge=0.0):
     tracks.add("VSS", -y_b)
     tracks.add("VDD", -y_n)
 
+    for bit, _ in rows:
+        tracks.add(f"b{bit}", y_b)
     for bit, row in rows:
         cap_w = size(row["cap_d"])[0]
         left = x + 1.2
@@ -730,7 +732,6 @@ def cap_bank(drawing, edge=0.0):
         tracks.add(f"m{bit}d", y_m)
         tracks.add(f"m{bit}g", -y_m)
         tracks.add(f"n{bit}", y_n)
-        tracks.add(f"b{bit}", y_b)
 
         # middle nodes: plate, resistor and switch
         for half in "dg":
@@ -1081,8 +1082,10 @@ LADDER = ["VDD"] + [f"t{k}" for k in range(11, 0, -1)] + ["VSS"]
 
 
 def pierce_core(drawing):
-    """one core: m1 and the pierce capacitors at the outer edge (x = 0, where the coil lands), the
-    tuning and trim slices, then the bank; d above y = 0 and g below it, bias above, ladder below"""
+    """one core about one d bus and one g bus, each with a row of coupling mims on either side: m1
+    and the pierce capacitors at the outer edge (x = 0, where the coil lands), some slices and the
+    bank in the middle band between the inner rows, the other slices' halves in a band beyond each
+    outer row; bias above, ladder below"""
     cell = drawing.cell("pierce_core")
     tracks = Tracks(drawing, cell)
     fet = lambda device: facing(device, {"d": "top", "s": "bottom"})
@@ -1109,65 +1112,123 @@ def pierce_core(drawing):
     upright = resistor_turn(made["xrs1d"], "r0", "r1")
     var_turn = facing(made["xv1d"], {"c0": "top", "c1": "bottom"})
 
+    def half_row(chosen, x, half, toward):
+        """one half of each slice from x on, its node toward the named side (its mim's)"""
+        entries, groups = [], []
+        for node, res, var, cap, side, length, fingers, well, feed, kind, res_l in chosen:
+            start = x
+            res_w = size(made[res + half], upright)[0]
+            var_at = x + res_w + 3.0
+            span = (0.02, min(0.3, 0.02 + 2.0 / size(made[var + half], var_turn)[0]))
+            if toward == "top":
+                entries += [(res + half, made[res + half], upright,
+                             {"r0": (node + half, "top", None), "r1": (feed, "bottom", None)}, x),
+                            (var + half, made[var + half], var_turn,
+                             {"c0": (node + half, "top", span), "c1": (well, "left-down", None),
+                              "b": ("VSS", "bottom", (0.45, 0.55))}, var_at)]
+            else:
+                entries += [(res + half, made[res + half], mirrored(upright),
+                             {"r0": (node + half, "bottom", None), "r1": (feed, "top", None)}, x),
+                            (var + half, made[var + half], mirrored(var_turn),
+                             {"c0": (node + half, "bottom", span), "c1": (well, "left", None),
+                              "b": ("VSS", "top", (0.45, 0.55))}, var_at)]
+            x = var_at + size(made[var + half], var_turn)[0] + 3.0
+            groups.append((node, cap, start, x - 3.0))
+        return entries, groups, x
+
+    # tuning slice 4 and the trim slices 1 to 3 in the middle band with m1 and the bank; the rest
+    # in the outer bands, their d halves above the d bus and their g halves below the g bus
+    inner_names = ("s4", "q1", "q2", "q3")
+    inner_slices = [item for item in slices if item[0] in inner_names]
+    outer_slices = [item for item in slices if item[0] not in inner_names]
     c0_left = 6.1
     x = max(c0_left + size(m1, fet(m1))[0], 4.7 + size(pierce["d"])[0]) + 3.0
-    row_d, row_g, groups = [], [], []
-    for position, (node, res, var, cap, side, length, fingers, well, feed, kind, res_l) in enumerate(slices):
-        start = x
-        res_w = size(made[res + "d"], upright)[0]
-        var_at = x + res_w + 3.0
-        span = (0.02, min(0.3, 0.02 + 2.0 / size(made[var + "d"], var_turn)[0]))
-        row_d += [(res + "d", made[res + "d"], upright,
-                   {"r0": (node + "d", "top", None), "r1": (feed, "bottom", None)}, x),
-                  (var + "d", made[var + "d"], var_turn,
-                   {"c0": (node + "d", "top", span), "c1": (well, "left-down", None),
-                    "b": ("VSS", "bottom", (0.45, 0.55))}, var_at)]
-        row_g += [(res + "g", made[res + "g"], mirrored(upright),
-                   {"r0": (node + "g", "bottom", None), "r1": (feed, "top", None)}, x),
-                  (var + "g", made[var + "g"], mirrored(var_turn),
-                   {"c0": (node + "g", "bottom", span), "c1": (well, "left", None),
-                    "b": ("VSS", "top", (0.45, 0.55))}, var_at)]
-        x = var_at + size(made[var + "d"], var_turn)[0] + 3.0
-        groups.append((node, cap, start, x - 3.0))
-    # a corridor for the risers from the ladder to the spine, clear of devices and mims
-    corridor = x
-    slices_end = x + 10.5
+    row_d, inner_groups, inner_end = half_row(inner_slices, x, "d", "top")
+    row_g, _, _ = half_row(inner_slices, x, "g", "bottom")
+    row_outer_d, outer_groups, outer_end = half_row(outer_slices, c0_left, "d", "bottom")
+    row_outer_g, _, _ = half_row(outer_slices, c0_left, "g", "top")
     nodes = [node + half for node, *_ in slices for half in "dg"]
     band = Rows(drawing, cell, tracks, 0.0, packed=nodes, shared={1}, sink=["VSS"], widths={"VSS": 3.0})
     band.row(0, row_d)
     band.row(0, row_g)
     band.build(center="middle")
 
-    # the bank past the slices, its mims level with the core's
+    # the bank ends the middle band, its mims level with the slices'
     bank = cap_bank(drawing, edge=band.top)
     edge = bank.edge
-    bank_at = insert(cell, bank, slices_end, 0)
+    bank_x = inner_end + 2.0
+    bank_at = insert(cell, bank, bank_x, 0)
     bank_box = bank_at.bbox()
 
-    # tank mims on the rows either side of the band
+    # the buses lie past the tallest inner mim (a pierce capacitor); every tank mim's plate
+    # overlaps a bus by 5 um, the rows either side 1.16 um apart
+    tallest = size(pierce["d"])[1]
+    bus_y = snap(edge + tallest + 0.58)
+    inner_edge, outer_edge = bus_y - 0.58, bus_y + 0.58
+
     placed = dict(band.placed)
-    placed["xcd"] = put(drawing, cell, pierce["d"], 4.7, edge, anchor="lb")
-    placed["xcg"] = put(drawing, cell, pierce["g"], 4.7, -edge, mirrored(db.DCplxTrans()), anchor="lt")
-    previous = placed["xcd"].bbox().right + 2.0
-    for node, cap, start, end in groups:
-        width = size(made[cap + "d"])[0]
-        left = max((start + end) / 2 - width / 2, previous)
-        placed[cap + "d"] = put(drawing, cell, made[cap + "d"], left, edge, anchor="lb")
-        placed[cap + "g"] = put(drawing, cell, made[cap + "g"], left, -edge, mirrored(db.DCplxTrans()), anchor="lt")
-        previous = left + width + 2.0
-        if previous > end + 3.0:
-            raise ValueError(f"{cap}: no room over its slice")
+    placed["xcd"] = put(drawing, cell, pierce["d"], 4.7, inner_edge, anchor="lt")
+    placed["xcg"] = put(drawing, cell, pierce["g"], 4.7, -inner_edge, mirrored(db.DCplxTrans()), anchor="lb")
+
+    def lefts(groups, previous):
+        """each coupling mim's left edge, centred over its slice and 2 um past the one before"""
+        found = []
+        for node, cap, start, end in groups:
+            width = size(made[cap + "d"])[0]
+            left = max((start + end) / 2 - width / 2, previous)
+            found.append(left)
+            previous = left + width + 2.0
+            if previous > end + 3.0:
+                raise ValueError(f"{cap}: no room over its slice")
+        return found
+
+    for (node, cap, start, end), left in zip(inner_groups, lefts(inner_groups, placed["xcd"].bbox().right + 2.0)):
+        placed[cap + "d"] = put(drawing, cell, made[cap + "d"], left, inner_edge, anchor="lt")
+        placed[cap + "g"] = put(drawing, cell, made[cap + "g"], left, -inner_edge, mirrored(db.DCplxTrans()),
+                                anchor="lb")
+    for (node, cap, start, end), left in zip(outer_groups, lefts(outer_groups, c0_left - 1.0)):
+        placed[cap + "d"] = put(drawing, cell, made[cap + "d"], left, outer_edge, anchor="lb")
+        placed[cap + "g"] = put(drawing, cell, made[cap + "g"], left, -outer_edge, mirrored(db.DCplxTrans()),
+                                anchor="lt")
+    outer_top = max(placed[cap + "d"].bbox().top for _, cap, _, _ in outer_groups)
+
+    # the outer bands beyond the outer mim rows
+    upper = Rows(drawing, cell, tracks, 0.0, packed=nodes, sink=["VSS"], widths={"VSS": 3.0}, name="dA")
+    upper.row(0, row_outer_d)
+    _, upper_span = upper._layout(dry=True)
+    upper.top = snap(outer_top - upper_span)
+    upper.build()
+    lower = Rows(drawing, cell, tracks, snap(-outer_top), packed=nodes, sink=["VSS"], widths={"VSS": 3.0},
+                 name="gA")
+    lower.row(0, row_outer_g)
+    lower.build()
+    placed.update(upper.placed)
+    placed.update(lower.placed)
+
     placed["xm1"] = put(drawing, cell, m1, c0_left, 0, fet(m1), anchor="lc")
     band.wire()
-    for node, cap, start, end in groups:
-        tracks.drop(plate_bottom(placed[cap + "d"]), f"{node}d@0s" if f"{node}d@0s" in tracks.spans else f"{node}d@0b")
-        tracks.drop(plate_bottom(placed[cap + "g"]), f"{node}g@2a" if f"{node}g@2a" in tracks.spans else f"{node}g@2s")
-    spine = {net: key for net, keys in band.keys.items() for key in keys if key.endswith("@1s")}
+    upper.wire()
+    lower.wire()
 
-    # m1: drain up into the d plate, gate out to the left on met5 down to the g plate, source and
+    def node_key(rows, net, channel):
+        for key in rows.keys[net]:
+            if f"@{rows.name}{channel}" in key:
+                return key
+        raise KeyError(net)
+
+    for node, cap, start, end in inner_groups:
+        tracks.drop(plate_bottom(placed[cap + "d"]), node_key(band, node + "d", 0))
+        tracks.drop(plate_bottom(placed[cap + "g"]), node_key(band, node + "g", 2))
+    for node, cap, start, end in outer_groups:
+        tracks.drop(plate_bottom(placed[cap + "d"]), node_key(upper, node + "d", 1))
+        tracks.drop(plate_bottom(placed[cap + "g"]), node_key(lower, node + "g", 0))
+    spine = {net: key for net, keys in band.keys.items() for key in keys if key.endswith("@1s")}
+    upper_feeds = {net: keys[0] for net, keys in upper.keys.items() if net not in nodes}
+    lower_feeds = {net: keys[0] for net, keys in lower.keys.items() if net not in nodes}
+
+    # m1: drain up into the d plate, gate out to the left on met5 down to the g bus, source and
     # body onto the spine's vss, which the pierce mims' bottom plates share
     m1_at = placed["xm1"]
-    frame = m1_at.bbox()
     drain = land(drawing, cell, m1_at, "d", None, span=(0.03, 0.85))
     stack(drawing, cell, drain, "met3", "met4")
     drawing.box(cell, "met4", drain.left, drain.bottom, drain.right, edge + 1.0)
@@ -1177,9 +1238,9 @@ def pierce_core(drawing):
     tracks.drop(land(drawing, cell, m1_at, "b", "bottom", span=(0.0, 0.1)), spine["VSS"])
     tracks.drop(plate_bottom(placed["xcd"], 0.97), spine["VSS"])
     tracks.drop(plate_bottom(placed["xcg"], 0.97), spine["VSS"])
-    drawing.box(cell, "met5", gate.left, -edge - 1.0, gate.right, gate.top)
+    drawing.box(cell, "met5", gate.left, -bus_y, gate.right, gate.top)
 
-    # bias above the d plate: the 40x source, its mirror and the gate low-pass
+    # bias above the upper band: the 40x source, its mirror and the gate low-pass
     top_devices = {
         # 40x source, 4 ma into the drain, lvt for headroom at the swing top
         "xps": mosfet(drawing, "xps", "pfet_01v8_lvt", 200, 0.5, 40),
@@ -1189,8 +1250,6 @@ def pierce_core(drawing):
         "xnd": mosfet(drawing, "xnd", "nfet_01v8", 8, 1, 2),
     }
     down = facing(top_devices["xps"], {"d": "bottom", "s": "top"})
-    d_top = max(placed["xcd"].bbox().top, max(placed[cap + "d"].bbox().top for _, cap, _, _ in groups),
-                bank_box.top)
     top_rows = Rows(drawing, cell, tracks, 0.0, external=("d",), widths={"VDD": RAIL}, name="top",
                     wide={"VDD"})
     top_rows.row(5.0, [
@@ -1208,16 +1267,19 @@ def pierce_core(drawing):
           "b": ("VSS", "right", None)}),
     ])
     _, bottom_y = top_rows._layout(dry=True)
-    top_rows.top = d_top + 3.2 - bottom_y
+    top_rows.top = upper.top + 3.2 - bottom_y
     top_rows.build()
     top_rows.wire()
     placed.update(top_rows.placed)
+    # the source's drain reaches the d bus on met5, over the upper band's met4 tracks
     source = land(drawing, cell, placed["xps"], "d", None)
     stack(drawing, cell, source, "met3", "met4")
-    drawing.box(cell, "met4", source.left, d_top - 1.0, source.right, source.top)
+    pad = drawing.box(cell, "met4", source.left, source.bottom - 2.0, source.right, source.top)
+    stack(drawing, cell, db.DBox(pad.left, pad.bottom, pad.right, pad.bottom + 2.0), "met4", "met5")
+    drawing.box(cell, "met5", pad.left, bus_y, pad.right, pad.bottom + 2.0)
     top_edge = top_rows.top
 
-    # ladder, vtune and trim entries and their mims below the g plate
+    # ladder, vtune and trim entries and their mims in rows below the lower band
     low = {}
     for index in range(12):
         # bias ladder for the varactor wells, 15 ua
@@ -1234,21 +1296,17 @@ def pierce_core(drawing):
                {"r0": (LADDER[index], "top", None), "r1": (LADDER[index + 1], "top", None)})
               for index in range(12)]
     holds = [hold(name, net) for name, net in (("xct2", "t2"), ("xct4", "t4"), ("xct6", "t6"), ("xct8", "t8"))]
-    # vtune and trim entries end the row under the riser corridor, where vt and vqf rise to the slices
-    holds += [("xrt", low["xrt"], across, {"r0": ("vtune", "top", None), "r1": ("vt", "top", None)}),
-              hold("xctv", "vt"),
-              ("xrq", low["xrq"], across, {"r0": ("vq", "top", None), "r1": ("vqf", "top", None)}),
-              hold("xcqv", "vqf")]
-    g_bottom = min(placed["xcg"].bbox().bottom, min(placed[cap + "g"].bbox().bottom for _, cap, _, _ in groups),
-                   bank_box.bottom)
-    bottom_rows = Rows(drawing, cell, tracks, g_bottom, widths={"VSS": RAIL}, sink=["VSS"], name="low")
-    bottom_rows.row(5.0, ladder + holds)
+    entries = [("xrt", low["xrt"], across, {"r0": ("vtune", "top", None), "r1": ("vt", "top", None)}),
+               hold("xctv", "vt"),
+               ("xrq", low["xrq"], across, {"r0": ("vq", "top", None), "r1": ("vqf", "top", None)}),
+               hold("xcqv", "vqf")]
+    bottom_rows = Rows(drawing, cell, tracks, lower.bottom, widths={"VSS": RAIL}, sink=["VSS"], name="low")
+    bottom_rows.row(5.0, ladder + entries[0:1] + entries[2:3])
+    bottom_rows.row(5.0, holds + entries[1:2] + entries[3:4], gap=1.2)
     bottom_rows.build()
     bottom_rows.wire()
     placed.update(bottom_rows.placed)
     bottom_edge = bottom_rows.bottom
-    if bottom_rows.right > corridor - 1.0:
-        raise ValueError("the ladder row runs into the riser corridor")
 
     # bottom band nets joined past its rows; vtune and vq run on to the bottom edge
     join_x = bottom_rows.right + 1.5
@@ -1257,34 +1315,47 @@ def pierce_core(drawing):
         box = straps[net]
         ports[net] = [("met3", db.DBox(box.left, bottom_edge, box.right, bottom_edge + 0.6))]
 
-    # risers in the corridor: vt, vqf and the taps from the ladder's tracks up to the spine
-    x = corridor + 1.5
+    # risers past the bands and the bank: vt, vqf and the taps from the ladder's tracks to every band
+    corridor = max(outer_end, bank_box.right) + 1.5
+    if bottom_rows.strap_end > corridor + 8 * 1.2:
+        raise ValueError("the ladder's straps run into the riser corridor")
+    x = max(corridor, bottom_rows.strap_end + 0.6)
     for net in ("vt", "vqf", "t2", "t4", "t6", "t8"):
-        low_key = bottom_rows.keys[net][0]
-        strap(drawing, cell, tracks, [low_key, spine[net]], x)
+        keys = [bottom_rows.keys[net][0]] + [found[net] for found in (lower_feeds, spine, upper_feeds)
+                                             if net in found]
+        strap(drawing, cell, tracks, keys, x)
         x += 1.2
 
-    # vss: a strap at the outer edge joins the top band's, the spine's and the bottom rail; vdd:
-    # one past the bank joins the top rail and the ladder's top
-    strap(drawing, cell, tracks, [top_rows.keys["VSS"][0], spine["VSS"]] + bottom_rows.keys["VSS"], 1.8,
-          width=3.0)
-    vdd_x = bank_box.right + 2.0
+    # the bank's bits: down past its g plates on met2, then right under them, one level a bit, and
+    # down past the risers to the bottom edge; the outermost bit turns lowest and nearest
+    exits = sorted(((bank_at.pins(f"b{bit}")[0][1], bit) for bit in range(4)), key=lambda item: item[0].left)
+    below = bank_box.bottom - 0.5
+    for order, (box, bit) in enumerate(exits):
+        level = snap(below - (len(exits) - 1 - order) * 1.2)
+        column = snap(x + order * 1.2)
+        drawing.box(cell, "met2", box.left, level - 0.3, box.right, box.top)
+        drawing.box(cell, "met2", box.left, level - 0.3, column + 0.3, level + 0.3)
+        drawing.box(cell, "met2", column - 0.3, bottom_edge, column + 0.3, level + 0.3)
+        ports[f"b{bit}"] = [("met2", db.DBox(column - 0.3, bottom_edge, column + 0.3, bottom_edge + 0.6))]
+    x += len(exits) * 1.2
+
+    # vss: a strap at the outer edge joins every band's and the bottom rail; vdd: one past the
+    # bits joins the top rail and the ladder's top
+    strap(drawing, cell, tracks, [top_rows.keys["VSS"][0], upper_feeds["VSS"], spine["VSS"], lower_feeds["VSS"]]
+          + bottom_rows.keys["VSS"], 1.8, width=3.0)
+    vdd_x = x + 1.0
     strap(drawing, cell, tracks, [top_rows.keys["VDD"][0]] + bottom_rows.keys["VDD"][:1], vdd_x, width=2.0)
     right = vdd_x + 2.0
 
-    # the bank's vss onto the spine's, its vdd up to the rail, its bits down to the bottom edge
+    # the bank's vss onto the spine's, its vdd up to the rail
     vss_box = max(bank_at.pins("VSS"), key=lambda item: item[1].width())[1]
-    jog = strap(drawing, cell, tracks, [spine["VSS"]], slices_end - 1.0, extra=[vss_box.center().y])
+    jog = strap(drawing, cell, tracks, [spine["VSS"]], bank_x - 1.0, extra=[vss_box.center().y])
     drawing.box(cell, "met4", jog.left, vss_box.bottom, vss_box.left + 0.5, vss_box.top)
     vias(drawing, cell, db.DBox(jog.left, vss_box.bottom, jog.right, vss_box.top), "met3")
     vdd_box = bank_at.pins("VDD")[0][1]
     rail = tracks.y(top_rows.keys["VDD"][0])
     drawing.box(cell, "met2", vdd_box.left, vdd_box.bottom, vdd_box.right, rail)
     stack(drawing, cell, db.DBox(vdd_box.left, rail - 0.3, vdd_box.right, rail + 0.3), "met2", "met4")
-    for bit in range(4):
-        box = bank_at.pins(f"b{bit}")[0][1]
-        drawing.box(cell, "met2", box.left, bottom_edge, box.right, box.top)
-        ports[f"b{bit}"] = [("met2", db.DBox(box.left, bottom_edge, box.right, bottom_edge + 0.6))]
 
     # ib leaves at the top edge
     ib_x = top_rows.right + 1.5
@@ -1292,20 +1363,28 @@ def pierce_core(drawing):
     ports["ib"] = [("met3", db.DBox(ib_box.left, top_edge - 0.6, ib_box.right, top_edge))]
 
     # every track reaches from the outer strap to the last of its runs; the rails span the core
-    for key in [top_rows.keys["VSS"][0], spine["VSS"]] + bottom_rows.keys["VSS"]:
+    for key in [top_rows.keys["VSS"][0], upper_feeds["VSS"], spine["VSS"], lower_feeds["VSS"]] + bottom_rows.keys["VSS"]:
         tracks.reach(key, 0.3)
     for key in [top_rows.keys["VDD"][0]] + bottom_rows.keys["VDD"] + bottom_rows.keys["VSS"]:
         tracks.reach(key, 0.3)
         tracks.reach(key, right)
     tracks.draw()
 
-    # tank plates from the outer edge over every tank mim and the bank's
-    d_boxes = [box for name in ["xcd"] + [cap + "d" for _, cap, _, _ in groups] for _, box in placed[name].pins("c0")]
-    g_boxes = [box for name in ["xcg"] + [cap + "g" for _, cap, _, _ in groups] for _, box in placed[name].pins("c0")]
-    d_bank = bank_at.pins("d")[0][1]
-    g_bank = bank_at.pins("g")[0][1]
-    ports["d"] = [("met5", tank_bus(drawing, cell, d_boxes, 0.0, d_bank.right, BUS, [d_bank]))]
-    ports["g"] = [("met5", tank_bus(drawing, cell, g_boxes, 0.0, g_bank.right, BUS, [g_bank]))]
+    # tank buses from the outer edge to the core's end between the inner and outer mim rows; the
+    # bank's own buses lie at its plates' near side and are joined to them by met4 and met5 over its
+    # plates, without via4 (off the buses' grid)
+    plates = {half: [box for name in ["xc" + half] + [cap + half for _, cap, _, _ in inner_groups + outer_groups]
+                     for _, box in placed[name].pins("c0")] for half in "dg"}
+    buses = {}
+    for half, sign in (("d", 1), ("g", -1)):
+        piece = bank_at.pins(half)[0][1]
+        box = db.DBox(0.0, sign * bus_y - BUS / 2, right, sign * bus_y + BUS / 2)
+        buses[half] = sheet(drawing, cell, [box], avoid=plates[half] + [piece])
+        for layer in ("met4", "met5"):
+            drawing.box(cell, layer, piece.left, min(piece.center().y, sign * bus_y), piece.right,
+                        max(piece.center().y, sign * bus_y))
+    ports["d"] = [("met5", db.DBox(0.0, buses["d"].bottom, 2.0, buses["d"].top))]
+    ports["g"] = [("met5", db.DBox(0.0, buses["g"].bottom, 2.0, buses["g"].top))]
     ports["VDD"] = [("met4", db.DBox(0.3, rail - RAIL / 2, right, rail + RAIL / 2))]
     vss_rail = tracks.y(bottom_rows.keys["VSS"][-1])
     # substrate tap under the vss rail, by the ladder and the hold mims, met1 joined at the outer strap
@@ -1318,8 +1397,9 @@ def pierce_core(drawing):
         at = (box.left + 1.0, box.center().y) if name in ("d", "g") else (box.center().x, box.center().y)
         drawing.label(cell, layer, name, *at)
     core = Device(cell, ports)
+    core.ends = buses
     core.edge = edge
-    core.bar = (d_boxes[0].bottom, d_boxes[0].top)
+    core.bar = (bus_y - 4.0, bus_y + 4.0)
     return core
 
 
@@ -1356,7 +1436,7 @@ def ilfd(drawing):
     # tank plates bridged to the injection cells' bars
     for core_at, inj_at, _, _ in halves.values():
         for net in ("d", "g"):
-            plate = core_at.pins(net)[0][1]
+            plate = core_at.device.ends[net].transformed(core_at.trans)
             bar = inj_at.pins(net)[0][1]
             x0 = plate.right - 1.0 if bar.left > plate.right else bar.right - 1.0
             x1 = bar.left + 1.0 if bar.left > plate.right else plate.left + 1.0
@@ -1398,9 +1478,9 @@ def ilfd(drawing):
         drawing.box(cell, "met5", lift.left, lift.bottom, lift.right, top)
         labels[f"rx_{polarity}"] = ("met5", db.DBox(lift.left, top - 2.0, lift.right, top))
         for net in ("d", "g"):
-            plate = core_at.pins(net)[0][1]
-            at = plate.left + 1.0 if side == "a" else plate.right - 1.0
-            labels[f"{net}_{side}"] = ("met5", db.DBox(at - 0.5, plate.center().y - 0.5, at + 0.5, plate.center().y + 0.5))
+            layer, entry = core_at.pins(net)[0]
+            at = entry.left + 1.0 if side == "a" else entry.right - 1.0
+            labels[f"{net}_{side}"] = (layer, db.DBox(at - 0.5, entry.center().y - 0.5, at + 0.5, entry.center().y + 0.5))
     labels["VDD"] = ("met4", db.DBox(left + 0.3, vdd.bottom, left + 1.3, vdd.top))
     labels["VSS"] = ("met4", db.DBox(left + 0.3, vss.bottom, left + 1.3, vss.top))
     drawing.box(cell, "boundary", left, bottom, right, top)

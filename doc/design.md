@@ -74,35 +74,62 @@ sensed otherwise; the quadrature trim detunes it.
 
 layout/ilfd.py draws the block with klayout.db shapes (`make layout` writes build/gds/ilfd.gds) and
 signoff/ilfd.toml checks it. Core a is placed with its coil ports at the block's left edge and core b is
-its mirror image at the right edge. The two inj_gm cells sit back to back between them. In each core d
-lies above the core's middle line and g below it. The tank MIMs stand in one row on each side: the
-Pierce capacitors with M1 between them at the outer edge, then the coupling MIMs of the five tuning and
-four trim slices, each over its own resistor and varactor, then the bank with its switches between
-their two coupling MIMs. A 12 um bus of met4 and met5 runs along the near side of each MIM row from the
-coil port to the injection switch, touching every top plate, with via4 kept off the MIMs. The bias and the
-40x PMOS source lie above the d row, the ladder, the hold MIMs and the vtune and trim entries below the
-g row, where the entries sit under the corridor in which vt, vqf and the ladder taps rise to the slices.
+its mirror image at the right edge. The two inj_gm cells sit back to back between them.
+
+Each core is built about one d bus above its middle line and one g bus below it, both 12 um of met4 and
+met5 running from the outer edge, where the coil lands, to the core's inner end, where the injection
+switch is bridged to them. A row of tank MIMs lies on either side of each bus, and every top plate
+overlaps its bus by 5 um, with via4 kept off the MIMs. The middle band, between the two inner rows,
+holds M1 under the Pierce capacitors at the outer edge, tuning slice 4, trim slices 1 to 3 and the
+bank, whose switches sit between their two coupling MIMs. The bank's own short buses at its plates'
+near side are joined to the main buses by met4 and met5 over its plates. Tuning slices 1, 2, 3 and 5
+and trim slice 0 have their coupling MIMs in the outer rows, with the d halves in a band above the d
+bus and the g halves in a band below the g bus. Every coupling MIM stands over its own resistor and
+varactor, and both halves of a slice meet only on the shared feed, well and VSS nets.
+
+The bias and the 40x PMOS source lie above the upper band; the source's drain reaches the d bus on
+met5 over the band's tracks. The ladder with the vtune and trim entries, and below it the hold MIMs,
+fill two rows under the lower band. Past the bank a corridor carries vt, vqf and the ladder taps to
+all three bands' tracks, the bank's bit lines down to the bottom edge and the VDD strap. The bits leave
+the bank past its g plates and turn under them toward the corridor on met2.
+
+![drawn ilfd](img/layout_ilfd.png)
+
+doc/img/layout_ilfd.png is rendered by scripts/plot_layout.py from the GDS that layout/ilfd.py writes
+at 4d39c59 (the drawn layout). The two yellow bars across each core are its d and g buses on met5.
 
 | part | size (um) | note |
 |---|---|---|
-| ilfd | 1091.8 x 228.6 | 0.250 mm2 |
-| pierce_core | 461.1 x 218.3 | each core, with its bank |
-| cap_bank | 84.0 x 85.6 | |
-| inj_gm | 78.8 x 96.2 | |
+| ilfd | 664.0 x 334.2 | 0.222 mm2 |
+| pierce_core | 247.2 x 323.9 | each core, with its bank |
+| cap_bank | 84.0 x 88.8 | |
+| inj_gm | 78.8 x 119.3 | its tank bars level with the core's buses |
 
 | net | metal |
 |---|---|
 | d, g | met4 and met5 bus 12 um wide, the MIMs' top plates on met4 |
 | VDD | met4 rail 5 um wide above the bias, met3 straps |
-| VSS | met4 rail 5 um wide under the ladder with a p+ tap row, met4 3 um under M1, met3 strap 3 um at the outer edge |
-| signals | met4 tracks in channels between device rows, met3 runs down to the devices |
+| VSS | met4 rail 5 um wide under the ladder rows with a p+ tap row, met4 3 um in each band, met3 strap 3 um at the outer edge |
+| signals | met4 tracks in channels between device rows, met3 runs down to the devices, the bits on met2 |
 
-In `signoff extract signoff/ilfd.toml ilfd` of the layout at 6e1959d the extracted
-netlist carries 706.8 fF on d_a and d_b and 635.0 fF on g_a and g_b (every capacitor on the node
-summed). Most of it is Magic's met4-to-met3 overlap within the tank MIMs, which a lone 20 x 20 um MIM
-also shows (35.8 fF). The bus adds about 3.3 fF per micron of its width (684 fF on d_a at 4 um and 738 fF at
-20 um in the same extraction). Magic's full rules flag licon.16 on every varactor gate finger, so the
-block's drc fails (signoff/pending).
+The tank bus runs below are measured on the drawn shapes (layout/ilfd.py at 107f056, against the single
+row of tank MIMs at e43319c), along each bus from the coil's landing at the outer edge. Both buses run
+straight, so d and g read the same.
+
+| run | single row (e43319c) | two rows a bus (107f056) |
+|---|---|---|
+| coil to the far side of the injection switch | 472.6 um | 258.7 um |
+| coil to the bank's far end | 456.9 um | 230.5 um |
+
+In `signoff extract signoff/ilfd.toml ilfd` of the layout at 107f056 the extracted netlist carries
+737.2 fF on d_a and d_b and 638.4 fF on g_a and g_b (every capacitor on the node summed), against 706.8
+and 635.0 fF at e43319c. Most of it is Magic's met4-to-met3 overlap within the tank MIMs, which a lone
+20 x 20 um MIM also shows (35.8 fF). Of d's increase, 9.8 fF is to VSS and 6.5 fF to vt, whose riser
+passes under the d bus. How far the added load moves the top of the free-running range on the
+extracted block is not known, because the core bench on either extraction did not finish (doc/failures.md).
+Magic's full rules flag licon.16 on every varactor gate finger, so the block's
+drc fails (signoff/pending). They give 1028 marks for the 1024 fingers, because Magic splits the marks
+of four fingers in two.
 
 ## Pull
 

@@ -839,3 +839,42 @@ took over 20 CPU minutes, where the schematic's whole point takes 10. In a capac
 extraction the fingers of one device are exactly parallel, so layout/merge_fingers.py joins each
 group into one device (total w with nf and the summed junctions, m for the varactors) and the
 configurations simulate that netlist (extracted = ..., make extracted); LVS still compares the GDS.
+
+## Folded ilfd (layout/ilfd.py)
+
+### The first fold merged vqf into VSS (pierce_core)
+The first two-tier layout put the ladder and its entries, the four tap hold MIMs, and the vtune and
+trim hold MIMs in three rows. The channel above the third row carried VSS from the hold MIMs' bottom
+plates as its lowest track, and the met4 lead from each top plate of the third row rose through it.
+LVS found vqf merged into VSS and one MIM fewer per core. Fix: the vtune and trim hold MIMs share the
+second row with the tap hold MIMs at a 1.2 um gap, under the channel of the ladder taps, which carries
+no VSS.
+
+### Straps with their own via4 broke the g buses' via grid (pierce_core)
+The straps that join the two g buses were first drawn as plates with via4 of their own, overlapping the
+buses. Their cuts fell off the buses' grid (KLayout via4.1, via4.1_b and via4.2), and the strap past the
+bank left a 0.44 um notch of met5 against the bank's g bus (m5.2, Magic met5.2). Fix: the straps are
+met4 and met5 only and overlap the ends of both buses and the bank's g bus.
+
+### Two tiers left the longest tank run at 0.71 of the single row's (pierce_core)
+The first fold stacked two tiers about a shared g gap, the lower one mirrored, and joined the two d
+buses by a met5 trunk at the outer edge over a met4 g entry. The longest run from the coil fell only
+from 472.6 to 336.3 um, because the two d buses lay 138 um apart and the trunk added 51 um on the way to
+the upper tier and 87 um on the way to the lower. It also added 53.5 fF on d and 59.0 fF on g in the
+extraction, mostly under the trunk and at its crossing of the g entry. Fix: one d bus and one g bus with
+a row of coupling MIMs on either side of each, the outer rows' slice halves in bands beyond them, so no
+trunk is needed (258.7 um to the injection switch, 737.2 and 638.4 fF on d and g).
+
+### The planted bank fault did not build (cap_bank, tests/faults/layout_bank_gate_swap.patch)
+The fault drops each bank switch's gate on the neighbouring bit's track, but cap_bank added a bit's
+track only when it reached that bit's column, so bit 3's gate asked for b2 before it existed. The
+fault's build stopped with a KeyError at e43319c as well, and the faults check read it as no catch.
+Fix: the four bit tracks are added before the columns are drawn, which leaves the drawn block unchanged
+(the GDS compares equal) and lets the fault build, where LVS refuses it.
+
+### The core bench on the extracted block runs far past its time (benches/core.sp)
+The deck that signoff's spec check builds for ss 125 C (signoff/ilfd.toml, bench core) was run alone in
+ngspice on the extracted netlist of the single row (e43319c) and of the folded layout (107f056). Each
+had reached 2.3 ns of the first 5.5 ns calibration transient after 16 CPU minutes, against 10.3 CPU
+minutes for a whole tt point of 60 runs on the schematic, so neither run was finished and range_high
+was not read on either layout. The cause was not looked into. Not fixed.
