@@ -832,14 +832,6 @@ put each near 5 ps. The edges are bracketed to 25 and 12.5 MHz, so each centre c
 4 ps; the tt figures are over the bar by less than that. Not mended: a replica load between the two,
 with tt, ss and ff rerun (about 90 minutes a run), is the next step.
 
-### The extracted block ran twenty times slower than its schematic (ilfd, benches/core.sp)
-Magic's extraction writes every gate finger as a device: 1770 in ilfd (1024 varactor fingers, 456
-nfet and 124 pfet fingers) against 256 in the schematic. The core bench's first 5.5 ns run on it
-took over 20 CPU minutes, where the schematic's whole point takes 10. In a capacitance-only
-extraction the fingers of one device are exactly parallel, so layout/merge_fingers.py joins each
-group into one device (total w with nf and the summed junctions, m for the varactors) and the
-configurations simulate that netlist (extracted = ..., make extracted); LVS still compares the GDS.
-
 ## Folded ilfd (layout/ilfd.py)
 
 ### The first fold merged vqf into VSS (pierce_core)
@@ -872,9 +864,10 @@ fault's build stopped with a KeyError at e43319c as well, and the faults check r
 Fix: the four bit tracks are added before the columns are drawn, which leaves the drawn block unchanged
 (the GDS compares equal) and lets the fault build, where LVS refuses it.
 
-### The core bench on the extracted block runs far past its time (benches/core.sp)
-The deck that signoff's spec check builds for ss 125 C (signoff/ilfd.toml, bench core) was run alone in
-ngspice on the extracted netlist of the single row (e43319c) and of the folded layout (107f056). Each
-had reached 2.3 ns of the first 5.5 ns calibration transient after 16 CPU minutes, against 10.3 CPU
-minutes for a whole tt point of 60 runs on the schematic, so neither run was finished and range_high
-was not read on either layout. The cause was not looked into. Not fixed.
+### The extracted block ran twenty times slower than its schematic (ilfd, benches/core.sp)
+Magic's extraction writes every gate finger as a device: 1770 in ilfd (1024 varactor fingers, 456
+nfet and 124 pfet fingers) against 256 in the schematic. The core bench's first 5.5 ns run on it
+took over 20 CPU minutes, where the schematic's whole point takes 10. In a capacitance-only
+extraction the fingers of one device are exactly parallel, so layout/merge_fingers.py joins each
+group into one device (total w with nf and the summed junctions, m for the varactors) and the
+configurations simulate that netlist (extracted = ..., make extracted); LVS still compares the GDS.
