@@ -10,9 +10,10 @@ vtune coupling between the two cores: quadrature with vtune held stiff against v
 .include ../cells/qtrim_dac.spice
 
 .param vdd=1.8
-.param ain=0.2 vcmin=0.9 fin=4e9 tmean=0.82
+.param ain=0.2 vcmin=0.9 fin=4e9 tmean=0.82 code=7
 
-* one locked pair, bank code 7 (the loop bench's pick at tt), trim at mid; vtune comes in on port vt
+* one locked pair at bank code (7 is the loop bench's pick at tt on the schematic), trim at mid;
+* vtune comes in on port vt
 .subckt pair VDD VSS da ga db gb vt
 vsp sp VSS sin({vcmin} {ain/4} {fin})
 vsn sn VSS sin({vcmin} {-ain/4} {fin})
@@ -27,10 +28,10 @@ vt4 t4 VSS 0
 vt5 t5 VSS 0
 vt6 t6 VSS {vdd}
 xdac t0 t1 t2 t3 t4 t5 t6 vqp vqn VDD VSS qtrim_dac
-vb0 b0 VSS {vdd}
-vb1 b1 VSS {vdd}
-vb2 b2 VSS {vdd}
-vb3 b3 VSS 0
+vb0 b0 VSS {vdd*(floor(code) - 2*floor(code/2))}
+vb1 b1 VSS {vdd*(floor(code/2) - 2*floor(code/4))}
+vb2 b2 VSS {vdd*(floor(code/4) - 2*floor(code/8))}
+vb3 b3 VSS {vdd*(floor(code/8) - 2*floor(code/16))}
 xrx ckp ckn VDD ib_rx rxp rxn ckok VDD VSS cml_rx
 xilfd rxp rxn VDD vt vqp vqn b0 b1 b2 b3 ib_cora ib_corb da ga db gb VDD VSS ilfd
 xla da ga VSS coil_pi
@@ -80,6 +81,15 @@ foreach s 0 1
       quit 1
     end
     let lagsum = lagsum + wrap(360*fout*(tb - ta))
+    if $n = 1
+      let tfirst = ta
+    end
+  end
+  * a pair that is not locked runs off the input's half frequency
+  let fa = 7/(ta - tfirst)
+  if abs(fa - fout) > 1e6
+    echo "error: pair $s is not locked: core a runs at $&fa Hz"
+    quit 1
   end
   let lag$s = lagsum/8
 end

@@ -871,3 +871,13 @@ took over 20 CPU minutes, where the schematic's whole point takes 10. In a capac
 extraction the fingers of one device are exactly parallel, so layout/merge_fingers.py joins each
 group into one device (total w with nf and the summed junctions, m for the varactors) and the
 configurations simulate that netlist (extracted = ..., make extracted); LVS still compares the GDS.
+
+### The extracted block's range top fell below 2.05 GHz at ss (ilfd, open)
+On the extracted layout the core bench reads f_high 2.0179 GHz at ss 125 C and 2.0215 GHz at ss
+-40 C, against 2.181 GHz on the schematic and the 2.05 GHz of range_high: every band moved down about
+7.5%, which is the 737 fF (d) and 638 fF (g) of wiring against the tanks' node capacitance. Attempt
+1: the Pierce capacitors cut by that load (xcd 27.85 um and xcg 28.7 um in place of 33.6) in both the
+schematic and layout/ilfd.py; the layout then shorted d to VSS (LVS), because M1's drain strap and the
+band's rows are placed against the Pierce capacitor's outline, and an equal 28.3 um pair shorted the
+same way. Reverted. The cut also needs the loop's benches on the extracted block, since on the
+schematic it would raise range_low at ff (1.834 GHz) past 1.95 GHz.
