@@ -71,7 +71,7 @@ session); `signoff sim signoff/malquad.toml buffer --corner ss` read the same du
 | tracking bandwidth (model) | 1 to 4 MHz | 2.32 to 2.99 MHz | 1.15 to 1.63 MHz | 2.67 to 3.60 MHz | model |
 | tracking peaking (model) | at most 1 dB | 0 dB | 0 dB | 0 dB | model |
 | pump offset at the upper / lower tap, degrees of output | (1.43 deg) | -0.31 / +0.11 | -0.95 / +0.53 | -0.23 / +0.06 | benches/cp.sp |
-| detector's null through the pump, trim at mid / code 74 | +-8 ps | not run | -1.87, -1.17 / +2.91, -0.65 ps | not run | make spd-null |
+| detector's null through the pump, trim at mid / code 74 | +-8 ps | +8.41, +8.99 / +8.60, +9.21 ps (open) | -1.87, -1.17 / +2.91, -0.65 ps | not run to the end | make spd-null |
 | logic bench failures, reset unknowns | 0, 0 | 0 (one listed miss), 0 | | | logic |
 
 The lock trials run both cores with every load at the chosen code and the vtune preset with injection
@@ -80,8 +80,29 @@ of the range they find is zero detuning for tune_sign. The aim error is the pull
 core B (the core the search counts) less PULL's +2 counts (+12.5 MHz). The relock of the cases that
 flipped one core is set by the output swap, which follows the order read through the REFCLK
 synchroniser (61 ns); the others are set by the cores' pull-in. The null's two figures in each cell
-are at vtune a quarter and three quarters of the supply; its edges are bracketed to 12.5 MHz, so each
-centre carries up to about 4 ps. The logic bench's listed miss is window_step_order.
+are at vtune a quarter and three quarters of the supply; at ss its edges are bracketed to 12.5 MHz, so each
+centre carries up to about 4 ps, and at tt to 25 and 12.5 MHz (up to 8 and 4 ps). The logic bench's listed miss is window_step_order.
+
+## Layout of ilfd
+
+The two cores, their injection devices and banks are drawn (layout/ilfd.py); the coils stay outside.
+The extracted figures below are from Magic's capacitance-only extraction of the drawn block as
+signoff/ilfd.toml reads it (make extracted joins each device's parallel fingers), with layout/ilfd.py as at c805803 (signoff sim signoff/ilfd.toml core at tt, ss and ff).
+
+| figure | value |
+|---|---|
+| size | 664.0 x 334.2 um (0.222 mm2), each core 247.2 x 323.9 um |
+| tank bus run, coil port to the farthest element | 258.7 um, 12 um of met4 and met5 |
+| wiring capacitance on d_a, d_b / g_a, g_b | 737.2 / 638.4 fF, most of it Magic's met4-to-met3 overlap within the tank MIMs |
+| highest free-running frequency, ss -40 / 125 C | 2.0215 / 2.0179 GHz extracted against 2.181 GHz (125 C) on the schematic; the limit is 2.05 GHz (open) |
+| highest free-running frequency, tt -40 / 125 C | 2.0878 / 2.0793 GHz extracted |
+| highest free-running frequency, ff -40 / 125 C | 2.1617 / 2.1426 GHz extracted |
+| lowest free-running frequency, ff -40 C | 1.7405 GHz extracted against 1.834 GHz on the schematic |
+| least band overlap | 123.2% at ss 125 C extracted |
+| DRC, LVS | KLayout deck clean; Magic's full rules clean but licon.16 on every varactor gate finger (the kit's own varactor too, signoff/pending); LVS matches |
+
+Every band sits 5 to 8% lower on the extracted block, so the top of the range misses 2.05 GHz at ss.
+The loop, model, buffer and logic figures above are still from the schematic of ilfd.
 
 ## Blocks
 
@@ -90,7 +111,8 @@ centre carries up to about 4 ps. The logic bench's listed miss is window_step_or
 | cml_rx | output swing at 200 / 600 mVppd input | 0.75 / 0.76 Vppd tt, 0.62 / 0.66 ss, 0.82 / 0.83 ff | benches/rx.sp |
 | cml_rx | ck_ok low after the input stops high, low, idle | 1.45, 1.45, 1.53 ns tt; 1.31, 1.31, 1.24 ns ss; 1.79, 1.79, 1.59 ns ff | benches/ckok.sp, on the receiver before its last two fixes; 1.45 to 1.54 ns at tt with a 10 ns gap on the final one |
 | bias | vd_rep (the centre of the varactor span) | 0.901 V tt, 0.859 V ss, 0.945 V ff | benches/bias.sp |
-| ilfd | free-running frequency, code 0 / 7 / 15 at the preset | 2200.1 / 1961.6 / 1769.2 MHz | benches/core.sp, tt 27 C |
+| ilfd | free-running frequency, code 0 / 7 / 15 at the preset, tt -40 C | 2210.7 / 1974.0 / 1780.5 MHz schematic; 2042.3 / 1853.6 / 1692.9 MHz extracted, cores a and b alike | core bench (signoff sim, schematic and signoff/ilfd.toml) |
+| ilfd | 2 GHz shift of the cores' spacing from vtune's coupling (R12): vtune on the loop filter's impedance against a stiff source | 0.0009 deg schematic (code 7), 0.0027 deg extracted (code 1), ripple on vtune 0.025 / 0.12 mV | benches/vtune_coupling.sp at tt (make review; the extracted block through make extracted) |
 | ilfd | one-sided lock range, code 0111, least over corners, temperature ends and 200 / 600 mVppd | 34.8 MHz at ss 125 C 0.2 Vppd (the plan asks 30); spread 1.82:1 | make lockrange |
 | ilfd | core B against core A in lock | 90 deg within 0.26 deg, either sign with the lock state, every point of the lock-range table | make lockrange |
 | ilfd | Kv at the preset | -72 MHz/V tt, -74 MHz/V ss | loop.py |

@@ -96,7 +96,7 @@ the bank past its g plates and turn under them toward the corridor on met2.
 ![drawn ilfd](img/layout_ilfd.png)
 
 doc/img/layout_ilfd.png is rendered by scripts/plot_layout.py from the GDS that layout/ilfd.py writes
-at 4d39c59 (the drawn layout). The two yellow bars across each core are its d and g buses on met5.
+as at c805803 (the drawn layout). The two yellow bars across each core are its d and g buses on met5.
 
 | part | size (um) | note |
 |---|---|---|
@@ -125,8 +125,12 @@ In `signoff extract signoff/ilfd.toml ilfd` of the layout at 107f056 the extract
 737.2 fF on d_a and d_b and 638.4 fF on g_a and g_b (every capacitor on the node summed), against 706.8
 and 635.0 fF at e43319c. Most of it is Magic's met4-to-met3 overlap within the tank MIMs, which a lone
 20 x 20 um MIM also shows (35.8 fF). Of d's increase, 9.8 fF is to VSS and 6.5 fF to vt, whose riser
-passes under the d bus. How far the added load moves the top of the free-running range on the
-extracted block is not known, because the core bench on either extraction did not finish (doc/failures.md).
+passes under the d bus. Magic writes each finger as a device of its own, so the configurations simulate the
+extraction with each device's parallel fingers joined (layout/merge_fingers.py, `make extracted`); on
+it the core bench takes about as long as on the schematic. Every band then sits 5 to 8% lower than on
+the schematic, and the top of the range reads 2.018 GHz at ss 125 C against the 2.05 GHz of
+range_high (signoff sim signoff/ilfd.toml core, datasheet), so the tank is still to be re-centred on
+the extraction, and the loop's benches simulate ilfd's schematic until it is (signoff/pending).
 Magic's full rules flag licon.16 on every varactor gate finger, so the block's
 drc fails (signoff/pending). They give 1028 marks for the 1024 fingers, because Magic splits the marks
 of four fingers in two.
