@@ -88,8 +88,8 @@ row says model. Items not built or not met are also in signoff/pending.
      - the back-to-back pairs' middle nodes carry about 9% of Vd, so a shared vtune couples the cores at 90 deg
      - lesser
      - series resistor and local MIM on vtune in each core
-     - built into pierce_core; coupling to be measured on the extracted block
-     - built; coupling not measured apart (needs the extracted block)
+     - benches/vtune_coupling.sp: the cores' spacing with vtune on the loop filter's impedance against a stiff vtune, both pairs checked locked, at tt on the schematic (make review) and on the extracted block (make extracted)
+     - met: 0.0009 deg on the schematic (code 7) and 0.0027 deg on the extracted block (code 1, where its tanks now sit), with 0.025 and 0.12 mV of ripple on vtune
    * - R13
      - the lock range is centred on twice the measured free-running frequency, not the linear tank's
      - lesser
@@ -131,7 +131,7 @@ row says model. Items not built or not met are also in signoff/pending.
      - serious
      - steer the hold at CML level
      - benches/spd.sp; make spd-null at every corner
-     - built: the hold is steered at CML level; make spd-null on the present cells reads -1.87 / -1.17 ps at ss; tt and ff not run on the present cells (spd_null, open)
+     - built: the hold is steered at CML level; make spd-null on the present cells reads -1.87 / -1.17 ps at ss; at tt +8.41 / +8.99 ps (mid) and +8.60 / +9.21 ps (code 74), over the 8 ps by less than the centre's uncertainty (edges to 25 / 12.5 MHz); ff stopped unfinished (spd_null, open)
    * - R20
      - the hold could not follow 4 GHz; the held sample was 3.5 to 29 mV of a 106 to 130 mVppd swing
      - serious
@@ -167,7 +167,7 @@ row says model. Items not built or not met are also in signoff/pending.
      - serious
      - a gain of about 5 after the hold; the pump's offset chopped or auto-zeroed
      - make spd-null closed through the pump at both vtune ends
-     - built: a gain stage of about 5 after the hold (4.9 / 4.4 / 5.3 at tt / ss / ff) and a chopped pump; with the output mirrors' bleed (D2) the residual at the taps is -0.95 / +0.53 deg of output at ss and within 0.31 deg at tt and ff, against 1.43 deg (benches/cp.sp); the null closed through the pump reads -1.87 / -1.17 ps at ss (make spd-null, D3); tt and ff not run (spd_null)
+     - built: a gain stage of about 5 after the hold (4.9 / 4.4 / 5.3 at tt / ss / ff) and a chopped pump; with the output mirrors' bleed (D2) the residual at the taps is -0.95 / +0.53 deg of output at ss and within 0.31 deg at tt and ff, against 1.43 deg (benches/cp.sp); the null closed through the pump reads -1.87 / -1.17 ps at ss (make spd-null, D3); at tt +8.41 / +8.99 ps (mid) and +8.60 / +9.21 ps (code 74), over the 8 ps by less than the centre's uncertainty (edges to 25 / 12.5 MHz); ff stopped unfinished (spd_null)
    * - C2
      - the tracking bandwidth is a tenth of the row: about 0.03 MHz in the loop
      - serious
@@ -197,7 +197,7 @@ row says model. Items not built or not met are also in signoff/pending.
      - lesser
      - the null measured with the trim at mid and after it; both cores' spend counted
      - make spd-null with the trim at mid and trimmed
-     - open: at ss the trimmed code (74) reads +2.91 / -0.65 ps against -1.87 / -1.17 ps at mid (make spd-null-trim, make spd-null); tt and ff not run (spd_null)
+     - open: at ss the trimmed code (74) reads +2.91 / -0.65 ps against -1.87 / -1.17 ps at mid (make spd-null-trim, make spd-null); at tt +8.41 / +8.99 ps (mid) and +8.60 / +9.21 ps (code 74), over the 8 ps by less than the centre's uncertainty (edges to 25 / 12.5 MHz); ff stopped unfinished (spd_null)
    * - C7
      - the trim's span (+-3.1 deg at tt) is smaller than the error it trims (3.6 deg)
      - serious
@@ -227,7 +227,7 @@ row says model. Items not built or not met are also in signoff/pending.
      - serious
      - run at every corner, both ends of vtune, the trim at mid and at a trimmed code
      - make spd-null NULL_CORNER=tt|ss|ff and make spd-null-trim (benches/spd_null.sp through the product's trim DAC)
-     - open: at ss, -1.87 / -1.17 ps with the trim at mid (code 64) and +2.91 / -0.65 ps at code 74, the code that nulls ss's untrimmed error (vtune at a quarter / three quarters of the supply; edges bracketed to 12.5 MHz, so each centre carries up to about 4 ps), all within +-8 ps; tt and ff not run on the present cells (spd_null)
+     - open: at ss, -1.87 / -1.17 ps with the trim at mid (code 64) and +2.91 / -0.65 ps at code 74, the code that nulls ss's untrimmed error (vtune at a quarter / three quarters of the supply; edges bracketed to 12.5 MHz, so each centre carries up to about 4 ps), all within +-8 ps; at tt +8.41 / +8.99 ps (mid) and +8.60 / +9.21 ps (code 74), over the 8 ps by less than the centre's uncertainty (edges to 25 / 12.5 MHz); ff stopped unfinished (spd_null)
    * - D4
      - the untrimmed duty at ss over 8 samples read 47.04 to 50.52%, the least sample 0.04% inside the bar and the middle about 1.2% low
      - serious

@@ -23,7 +23,9 @@ operating conditions and every figure with its run.
 ## Results
 
 Every figure below comes from the schematic (transistors with junction areas and estimated wire
-loads) or from the model; nothing is extracted yet. Unless a row says otherwise, the figures come
+loads) or from the model. The drawn ilfd is extracted and judged alone (signoff/ilfd.toml); its
+figures are in the datasheet's layout section, and the benches of malquad still simulate ilfd's
+schematic, because on the extracted block the top of the range misses 2.05 GHz at ss (2.018 GHz). Unless a row says otherwise, the figures come
 from one run of `.ci/run` on a clean clone of f6f11a9 with an empty HOME (called "the whole run"
 below), on the cells as committed. That run started every bench run at once (`signoff run -j 24`),
 which has since been reverted because its core and buffer decks ran past their time-outs, so the core
@@ -66,7 +68,7 @@ starts a batch's runs only while a core is free of ngspice runs:
 
 | bench | tt | ss | ff | time-out |
 |---|---|---|---|---|
-| core (six runs a corner, both temperature ends) | about 6 | about 6.5 | about 6 | 30 |
+| core (one ilfd a run, 60 runs a point, both temperature ends) | 10.3 | | 8.7 | 45 |
 | buffer (a mismatch sample, 50 ns) | | about 7 to 9 | | 30 |
 | model (tuning, block fits, logic) | 7.4 + 9.7 + 2 | 7.3 + 9.5 + 2 | 12.3 + 12.7 + 2 | 120 |
 | loop (tuning, block fits, lock trials, 90 ns deck) | 6.3 + 12.4 + 13.8 + 13.9 | 6.3 + 11.7 + 21.3 + 12.7 | 12.9 + 14.2 + 29.7 + 33.2 | 180 |
@@ -100,16 +102,20 @@ taps Kv stays within 15% of its peak (0.15 V segments, codes 0, 4, 8, 12 and 15 
     make run     # the closed transistor loop at typical; prints the results of the loop bench
     make test    # the short tests, then `signoff run` whole on every configuration in signoff/
 
-Both install the Python packages they import (numpy, scipy, pytest, matplotlib, cocotb) when they are
-missing. `make review` runs the design-review decks at typical, `make lockrange` the lock range at
+Both install the Python packages they import (numpy, scipy, pytest, matplotlib, cocotb, spicelib,
+klayout) when they are missing. `make layout` draws the ilfd (build/gds/ilfd.gds) and `make extracted`
+extracts it through `signoff extract`, with each device's parallel fingers joined
+(build/extracted/ilfd.merged.spice); `make test` runs both first. `make review` runs the design-review decks at typical, `make lockrange` the lock range at
 every corner, `make spd-null` the detector's null through the pump, `make model-params` the model's
 parameter set at tt for the logic bench, `make plot-tuning` the tuning curves and `make bringup` the
 loop with behavioural stand-ins (benches/bringup/).
 
 ## Tools
 
-The project needs ngspice 45, Icarus Verilog 13, Python 3 with numpy, scipy, cocotb 2 and spicelib
-1.6.4 (benches/waves.py reads ngspice's raw files with it), and the SKY130 kit under `$PDK_ROOT`.
+The project needs ngspice 45, Icarus Verilog 13, Python 3 with numpy, scipy, cocotb 2, spicelib
+1.6.4 (benches/waves.py reads ngspice's raw files with it) and klayout (layout/ilfd.py draws with
+it), Magic and Netgen (which signoff runs for DRC, LVS and extraction), and the SKY130 kit under
+`$PDK_ROOT`.
 Sign-off is the `signoff` command (read `signoff help`), which the project uses and does not change. Its last line
 is the verdict, and only `SIGNOFF PASS` is signed off. While rows of the specification are unmet or
 parts are not built, `signoff run` ends in `SIGNOFF OPEN`, and signoff/pending lists every open item
@@ -123,8 +129,8 @@ with its reason; `make test` prints that list.
 | benches/ | ngspice decks of the block benches; loop.py (the model and loop command benches) with its stages beside it (corner.py, ngspice.py, tuning.py, modelfit.py, locktrials.py, loopdeck.py, agreement.py, modelrows.py), fits.py (the model's fits), waves.py (measurements, raw files through spicelib), logic.py (the logic bench), lockrange.py |
 | model/ | the edge-by-edge model: averaged equations (core.py), the plant the logic sees (plant.py), the tracking response (response.py), its parameter sets (params.py) |
 | rtl/ | the logic in SystemVerilog: sequencer, search, counter, trims, order, registers |
-| layout/ | ilfd.py, the drawn ilfd (`make layout` writes build/gds/ilfd.gds with PYTHON_EXE) |
+| layout/ | ilfd.py, the drawn ilfd (`make layout` writes build/gds/ilfd.gds with PYTHON_EXE); merge_fingers.py, which joins the extraction's parallel fingers |
 | signoff/ | malquad.toml (benches and cells), ilfd.toml (the drawn ilfd), the locked malquad.limits.toml and ilfd.limits.toml, and pending |
-| tests/ | short tests of the measurement code and the model; tests/logic/ holds the cocotb cases and the reset test; tests/cases/ holds inputs the project wrote (model_tt.json from `make model-params`); tests/faults/ the planted logic fault and the planted pump fault |
-| scripts/ | plot_lock.py and plot_tuning.py, which generate doc/img/lock_tt.png and doc/img/tuning_tt.png |
+| tests/ | short tests of the measurement code and the model; tests/logic/ holds the cocotb cases and the reset test; tests/cases/ holds inputs the project wrote (model_tt.json from `make model-params`); tests/faults/ the planted logic, pump and layout faults |
+| scripts/ | plot_lock.py, plot_tuning.py and plot_layout.py, which generate doc/img/lock_tt.png, doc/img/tuning_tt.png and doc/img/layout_ilfd.png |
 | doc/ | design description, datasheet, review table, design failures |
