@@ -26,13 +26,13 @@ from trimsearch import SEL_DUTY_I, SEL_DUTY_Q, SEL_QUAD, Search, SearchError  # 
 
 ERRORS = (BenchError, waves.WaveError, SearchError)
 
-# the first run starts cold and lasts until the injection bias, the bank's switch nodes and core b's
-# pull-in have settled; each later run starts its slow nodes at the last run's means and the cores at
-# the last run's phases, with the dac's outputs held for T_HOLD
-T_COLD, T_COLD_HOLD = 40e-9, 20e-9
-T_TRIAL = 16e-9
-T_MEASURE = 24e-9
-T_HOLD = 10e-9
+# the first run starts cold with the loop closed and lasts until the injection bias, the bank's switch
+# nodes, core b's pull-in and the loop have settled; each later run starts its slow nodes at the last run's means and the cores at
+# the last run's phases
+T_COLD = 48e-9
+MAX_WINDOW_STEPS = 2
+T_TRIAL = 12e-9
+T_MEASURE = 20e-9
 # the window a run keeps: its last periods, for the spacings and the detector's replay
 T_KEPT = 3e-9
 # the nodes that settle slowly after the cores start and that no code moves: the injection switches'
@@ -41,8 +41,6 @@ SLOW_NODES = (r"^v\(xilfd\.xinj[ab]\.(x|x1|vb|tm|pr|nd)\)$|^v\(xilfd\.xcore[ab]\
               r"^v\(xilfd\.xcore[ab]\.xbank\.(m\d[dg]|n\d)\)$")
 # the tuning slices and their feed sit at vtune on average
 ON_VTUNE = r"xcore[ab]\.(vt|s\d[dg])$"
-# the loop's null is read at the mid codes by a step of vtune from the preset
-NULL_STEP_V = 0.03
 
 
 def fail(message):
@@ -85,7 +83,7 @@ class Point:
         path.mkdir(parents=True, exist_ok=True)
         return path
 
-    def deck(self, codes, t_stop, t_hold, vtune):
+    def deck(self, codes, t_stop, vtune):
         start = None
         if self.start is not None:
             # the tuning slices follow vtune
@@ -93,13 +91,13 @@ class Point:
             start = {name: value + (shift if re.search(ON_VTUNE, name) else 0.0)
                      for name, value in self.start.items()}
         return quaddeck.core_deck(self.core_head, self.setup.spec, self.bank, self.ain, codes, self.swap,
-                                  vtune, start, self.phases, t_stop, t_stop - T_KEPT, t_hold)
+                                  vtune, start, self.phases, t_stop, t_stop - T_KEPT)
 
-    def run(self, name, codes, t_stop, t_hold, vtune):
+    def run(self, name, codes, t_stop, vtune):
         """one core run, which the next run starts from"""
         folder = self.folder(name)
         deck = folder / "core.sp"
-        deck.write_text(self.deck(codes, t_stop, t_hold, vtune))
+        deck.write_text(self.deck(codes, t_stop, vtune))
         self.cpu_s += run_ngspice(deck, folder / "core.log")
         run = self.read(codes, folder)
         self.follow(run)
@@ -111,11 +109,11 @@ class Point:
         self.phases = run["phases"]
 
     def core(self, codes, t_stop=T_TRIAL):
-        """the run at codes (trim, duty_i, duty_q) and the loop's null, run once"""
+        """the run at codes (trim, duty_i, duty_q), run once"""
         key = codes
         if key not in self.runs:
             name = f"core_t{codes[0]}_i{codes[1]}_q{codes[2]}"
-            self.runs[key] = self.run(name, codes, t_stop, T_HOLD, self.vtune)
+            self.runs[key] = self.run(name, codes, t_stop, self.vtune)
         return self.runs[key]
 
     def batch(self, wanted):
@@ -125,7 +123,7 @@ class Point:
             if codes in self.runs:
                 continue
             folder = self.folder(f"core_t{codes[0]}_i{codes[1]}_q{codes[2]}")
-            (folder / "core.sp").write_text(self.deck(codes, t_stop, T_HOLD, self.vtune))
+            (folder / "core.sp").write_text(self.deck(codes, t_stop, self.vtune))
             decks.append((codes, folder))
         if decks:
             self.cpu_s += run_batch([folder / "core.sp" for _, folder in decks])
@@ -171,9 +169,13 @@ class Point:
             "means": means,
             "slow": {name[2:-1]: quadmeasure.window_mean(t, v, t1 - 2 * self.period, t1)
                      for name, v in data.items() if re.search(SLOW_NODES, name)},
-            "vtune": means["vtune"],
+            "vtune": quadmeasure.window_mean(t, waves.vector(data, "v(vtune)"), t0, t1),
+            # the closed loop's move over the kept window, a measure of how far it is from its null
+            "vtune_drift_v": float(np.interp(t1, t, waves.vector(data, "v(vtune)"))
+                                   - np.interp(t0, t, waves.vector(data, "v(vtune)"))),
             "preset": preset,
             "pump_a": pump,
+            "sample_v": means["vs_p"] - means["vs_n"],
             # the dac's outputs against their own operating point, differential, once let go
             "vq_residual_v": (means["vq_p"] - dc_p) - (means["vq_n"] - dc_n),
         }
@@ -203,26 +205,6 @@ class Point:
             raise BenchError(f"the cores locked in the other order at codes {run['codes']}")
 
 
-def null_search(point, mid):
-    """the cold run at the preset, then one step of vtune; the loop's null is where the pump's mean
-    current, interpolated between the two, is zero"""
-    cold = point.run("cold", mid, T_COLD, T_COLD_HOLD, None)
-    # the logic sets swap_q from the order latch so that I leads Q
-    point.leads = cold["leads"]
-    point.swap = 0 if cold["leads"] else 1
-    preset = cold["preset"]
-    step = NULL_STEP_V if cold["pump_a"] > 0 else -NULL_STEP_V
-    stepped = point.run("null_step", mid, T_MEASURE, T_HOLD, preset + step)
-    point.check_state(stepped)
-    slope = (stepped["pump_a"] - cold["pump_a"]) / step
-    if slope == 0:
-        raise BenchError("the pump's current does not move with vtune")
-    null = preset - cold["pump_a"] / slope
-    if abs(null - preset) > 0.25:
-        raise BenchError(f"the loop's null reads {null:.3f} V, more than 0.25 V from the preset {preset:.3f} V")
-    return cold, stepped, null
-
-
 def concurrent(point, searches, codes):
     """searches of the two duty trims side by side: each buffer's duty code moves its own two phases
     alone, so a run serves a decision of each"""
@@ -239,9 +221,27 @@ def concurrent(point, searches, codes):
 
 def measure(point):
     mid = (quaddeck.TRIM_MID, quaddeck.DUTY_MID, quaddeck.DUTY_MID)
-    cold, stepped, null = null_search(point, mid)
-    point.vtune = null
-    point.runs[mid] = point.run("untrimmed", mid, T_MEASURE, T_HOLD, null)
+    low, high = point.vdd / 6, 5 * point.vdd / 6
+    steps = 0
+    while True:
+        point.start, point.phases = None, (180.0, 90.0)
+        cold = point.run(f"cold_b{point.bank}", mid, T_COLD, None)
+        if low < cold["vtune"] < high:
+            break
+        if steps == MAX_WINDOW_STEPS:
+            raise BenchError(f"vtune settles at {cold['vtune']:.3f} V after {steps} window steps, outside "
+                             f"the taps (cal_fail)")
+        # the window step: frequency falls as vtune and the bank code rise
+        point.bank += 1 if cold["vtune"] > high else -1
+        steps += 1
+        if not 0 <= point.bank <= 15:
+            raise BenchError("the window step leaves the bank (cal_fail)")
+    # the logic sets swap_q from the order latch so that I leads Q; the loop's null, where the first
+    # run's loop has settled, holds vtune from then on
+    point.leads = cold["leads"]
+    point.swap = 0 if cold["leads"] else 1
+    point.vtune = cold["vtune"]
+    point.runs[mid] = point.run("untrimmed", mid, T_MEASURE, point.vtune)
     untrimmed = point.runs[mid]
     point.check_state(untrimmed)
 
@@ -254,7 +254,7 @@ def measure(point):
     visited = {codes[0]: run["offset"] for codes, run in point.runs.items() if codes[1:] == final_codes[1:]}
     point.batch([((0,) + final_codes[1:], T_TRIAL), ((127,) + final_codes[1:], T_TRIAL)])
     low, high = point.runs[(0,) + final_codes[1:]], point.runs[(127,) + final_codes[1:]]
-    final = point.run("final", final_codes, T_MEASURE, T_HOLD, null)
+    final = point.run("final", final_codes, T_MEASURE, point.vtune)
     point.check_state(final)
 
     figures = {}
@@ -277,11 +277,14 @@ def measure(point):
     figures["trim_span_down_deg"] = low["offset"] - base
     figures["trim_span_up_deg"] = high["offset"] - base
     figures["trim_lsb_deg"] = quadmeasure.trim_step_deg(visited)
-    figures["vtune_null_v"] = null
+    figures["bank_code"] = point.bank
+    figures["window_steps"] = steps
+    figures["vtune_v"] = point.vtune
     figures["vtune_preset_v"] = cold["preset"]
-    figures["pump_preset_ua"] = cold["pump_a"] * 1e6
-    figures["pump_step_ua"] = stepped["pump_a"] * 1e6
-    figures["pump_untrimmed_ua"] = untrimmed["pump_a"] * 1e6
+    figures["vtune_drift_mv"] = cold["vtune_drift_v"] * 1e3
+    figures["sample_untrimmed_mv"] = cold["sample_v"] * 1e3
+    figures["sample_final_mv"] = final["sample_v"] * 1e3
+    figures["pump_untrimmed_ua"] = cold["pump_a"] * 1e6
     figures["pump_final_ua"] = final["pump_a"] * 1e6
     figures["swap_q"] = point.swap
     figures["phase_a_deg"], figures["phase_b_deg"] = final["phases"]
