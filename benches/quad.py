@@ -26,11 +26,10 @@ from trimsearch import SEL_DUTY_I, SEL_DUTY_Q, SEL_QUAD, Search, SearchError  # 
 
 ERRORS = (BenchError, waves.WaveError, SearchError)
 
-# the first run starts cold with the loop closed and lasts until the injection bias, the bank's switch
-# nodes, core b's pull-in and the loop have settled; each later run starts its slow nodes at the last run's means and the cores at
+# the first run starts cold and lasts until the injection bias, the bank's switch nodes and core b's
+# pull-in have settled; each later run starts its slow nodes at the last run's means and the cores at
 # the last run's phases
-T_COLD = 48e-9
-MAX_WINDOW_STEPS = 2
+T_COLD = 40e-9
 T_TRIAL = 12e-9
 T_MEASURE = 20e-9
 # the window a run keeps: its last periods, for the spacings and the detector's replay
@@ -169,10 +168,7 @@ class Point:
             "means": means,
             "slow": {name[2:-1]: quadmeasure.window_mean(t, v, t1 - 2 * self.period, t1)
                      for name, v in data.items() if re.search(SLOW_NODES, name)},
-            "vtune": quadmeasure.window_mean(t, waves.vector(data, "v(vtune)"), t0, t1),
-            # the closed loop's move over the kept window, a measure of how far it is from its null
-            "vtune_drift_v": float(np.interp(t1, t, waves.vector(data, "v(vtune)"))
-                                   - np.interp(t0, t, waves.vector(data, "v(vtune)"))),
+            "vtune": means["vtune"],
             "preset": preset,
             "pump_a": pump,
             "sample_v": means["vs_p"] - means["vs_n"],
@@ -221,23 +217,9 @@ def concurrent(point, searches, codes):
 
 def measure(point):
     mid = (quaddeck.TRIM_MID, quaddeck.DUTY_MID, quaddeck.DUTY_MID)
-    low, high = point.vdd / 6, 5 * point.vdd / 6
-    steps = 0
-    while True:
-        point.start, point.phases = None, (180.0, 90.0)
-        cold = point.run(f"cold_b{point.bank}", mid, T_COLD, None)
-        if low < cold["vtune"] < high:
-            break
-        if steps == MAX_WINDOW_STEPS:
-            raise BenchError(f"vtune settles at {cold['vtune']:.3f} V after {steps} window steps, outside "
-                             f"the taps (cal_fail)")
-        # the window step: frequency falls as vtune and the bank code rise
-        point.bank += 1 if cold["vtune"] > high else -1
-        steps += 1
-        if not 0 <= point.bank <= 15:
-            raise BenchError("the window step leaves the bank (cal_fail)")
-    # the logic sets swap_q from the order latch so that I leads Q; the loop's null, where the first
-    # run's loop has settled, holds vtune from then on
+    # vtune at the bias cell's preset, read from the first run's operating point and held from then on
+    cold = point.run("cold", mid, T_COLD, None)
+    # the logic sets swap_q from the order latch so that I leads Q
     point.leads = cold["leads"]
     point.swap = 0 if cold["leads"] else 1
     point.vtune = cold["vtune"]
@@ -278,10 +260,7 @@ def measure(point):
     figures["trim_span_up_deg"] = high["offset"] - base
     figures["trim_lsb_deg"] = quadmeasure.trim_step_deg(visited)
     figures["bank_code"] = point.bank
-    figures["window_steps"] = steps
     figures["vtune_v"] = point.vtune
-    figures["vtune_preset_v"] = cold["preset"]
-    figures["vtune_drift_mv"] = cold["vtune_drift_v"] * 1e3
     figures["sample_untrimmed_mv"] = cold["sample_v"] * 1e3
     figures["sample_final_mv"] = final["sample_v"] * 1e3
     figures["pump_untrimmed_ua"] = cold["pump_a"] * 1e6

@@ -9,9 +9,6 @@ PHASES = ("i", "ib", "q", "qb")
 SEL_QUAD, SEL_DUTY_I, SEL_DUTY_Q = 0, 1, 2
 # the tanks start at about their oscillating mean, as in the buffer bench
 TANK_MEAN = 0.65
-# the loop filter's place in the first run: a tenth of the 29 pF that the pump integrates on in the
-# product, so the loop settles within the run, and ahead of the detector's own poles
-LOOP_C = 3e-12
 # about the tanks' own oscillation current, gone within a few periods
 PILOT_A = 3e-3
 PILOT_DECAY = 0.7e9
@@ -28,9 +25,8 @@ def detector(clock):
 
 
 def core_deck(head, spec, bank, ain, codes, swap, vtune, start, phases, t_stop, t_save):
-    """malquad_top's blocks less the loop filter at the codes (trim, duty_i, duty_q). vtune is held by a
-    source with the pump's output into it through vpump, or, where vtune is None, the loop is closed:
-    the pump charges LOOP_C from the bias cell's preset and vtune follows it.
+    """malquad_top's blocks less the loop filter at the codes (trim, duty_i, duty_q): vtune is held by a
+    source, at the bias cell's preset where vtune is None, and the pump drives it through vpump.
     start: the slow nodes' voltages to begin from (the last run's means), or None for rest; phases:
     the output phases (deg, against the input) that the cores are started at"""
     vdd = spec["vdd"]
@@ -46,11 +42,7 @@ def core_deck(head, spec, bank, ain, codes, swap, vtune, start, phases, t_stop, 
               f"vswap swap_q 0 {swap * vdd}\nvch chop 0 0",
               "vs0 s0 0 0\nvs1 s1 0 0\nvs2 s2 0 0",
               ]
-    if vtune is None:
-        lines += ["vpump pump loop 0", f"cloop loop 0 {LOOP_C:.3e}", "evt vtune 0 loop 0 1",
-                  "vpre preset 0 pwl(0 1 1n 1 1.01n 0)", "spre loop vd_rep preset 0 clamp"]
-    else:
-        lines += [f"vvt vtune 0 {vtune:.5f}", "vpump pump vtune 0"]
+    lines += [f"vvt vtune 0 {vdd / 2 if vtune is None else vtune:.5f}", "vpump pump vtune 0"]
     lines += sources("b", "b", bank, 4, vdd)
     lines += sources("t", "t", trim, 7, vdd)
     lines += sources("di", "di", duty_i, 4, vdd)
@@ -103,6 +95,8 @@ def core_deck(head, spec, bank, ain, codes, swap, vtune, start, phases, t_stop, 
     control = ["set num_threads=1", "op", "let dc_p = v(vq_p)", "let dc_n = v(vq_n)", "let preset = v(vd_rep)",
                'echo "dc_vq_p = $&dc_p"', 'echo "dc_vq_n = $&dc_n"', 'echo "preset_v = $&preset"',
                "alter vheldp dc = $&dc_p", "alter vheldn dc = $&dc_n"]
+    if vtune is None:
+        control.append("alter vvt dc = $&preset")
     control += [f"tran {T_STEP} {t_stop:.4e} {t_save:.4e} {T_STEP}", "write core.raw"]
     lines.append(".control\n" + "\n".join(control) + "\n.endc\n.end\n")
     return "\n".join(lines)

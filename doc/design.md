@@ -239,3 +239,38 @@ and keeps the same code, bank-end and tie cases included.
 ngspice's raw files are read with spicelib's RawRead (binary and ascii, transient and AC). benches/waves.py
 checks the layout around it, because spicelib 1.6.4 hangs on some garbled ascii files and passes over
 damaged data after a plot without a data line.
+
+## Quadrature bench
+
+benches/quad.py is the command bench of the quad rows (quad_trimmed, quad_untrimmed, quad_stretch). It
+runs the duty and quadrature trims as the logic runs them and measures the four rising-edge spacings at
+the final codes, one corner, mismatch sample and input amplitude (ain) a run. Every core run is one
+deck of malquad_top's blocks without the loop filter (benches/quaddeck.py), the same text at every
+code, so the sample's mismatch is the same in all of them.
+
+| stage | what it runs |
+|---|---|
+| first run | 48 ns from rest at the mid codes with the loop closed: the pump charges 3 pF from the bias cell's preset and vtune follows it. Where vtune settles outside the window taps, the bank steps one code (frequency falls as vtune and the code rise) and the run starts again, at most twice, as in the logic. The order latch's state sets swap_q, and the settled vtune is held by a source in every later run |
+| core runs | 12 ns at each code a search asks for, 20 ns for the untrimmed run at the mid codes and for the final run; each starts its slow nodes (injection bias and gate coupling, varactor ladders, tuning slices, bank switch nodes) at the last run's means and the cores at the last run's phases, from decaying sine currents across the tanks |
+| decisions | qdet alone, replaying one recorded period of the four phases, its averages started at the means that the core run's own qdet gates produced; the comparator is clocked at 4 ns and read 1.8 ns later |
+| searches | benches/trimsearch.py, rtl/malquad_trim.sv's OP_SAR: 8 for a duty trim and 64 for the quadrature trim first, one bit a decision, a second search in chop state 1, the mean rounded up applied. The two duty searches run side by side (each buffer's code moves only its own two phases), then the quadrature search at the duty codes found |
+| span | runs at trim codes 0 and 127 with the final duty codes |
+
+The trim DAC's 50 kohm output drives the cores' trim slices, a time constant near 0.3 us at ss. The
+charge the slices take as the cores start would return through it over about a microsecond, and a new
+code would settle as slowly, so from 1 ps on every run holds the DAC's outputs through 100 ohm at the
+DAC's own operating point at that run's codes, which is where it settles them. Decisions are therefore
+made on settled codes, not after the logic's settle count (see doc/failures.md, Quadrature bench).
+
+qdet is the first instance of both decks, so its transistors draw the same mismatch in the core and
+decision runs; its resistors do not (ngspice draws them after every instance), which leaves the
+averages' resistors and the ladder taps unmatched between the two. The decisions start the averages at
+the core run's values and use no ladder tap.
+
+The bench prints err_deg (the worst of the four spacings' deviation from 90 deg at the final codes),
+err_untrimmed_deg (the same at the mid codes), the spacings, the offset the trim acts on (the mean of the
+I to Q and Ib to Qb spacings less 90 deg), every search's two codes and the mean, the trim's reach down
+and up from mid in degrees and its largest step between codes one apart among those visited, the bank
+code and window steps, vtune, and the settling figures: settle_drift_deg, the worst change of any
+spacing between the two halves of a decision run's kept window, and vq_residual_mv, how far the DAC
+outputs moved from their operating point.
