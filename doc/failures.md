@@ -787,3 +787,40 @@ loop bench start at once but leaves the core and buffer decks a share of the mac
 four times slower would carry past their time-outs. Shared results between benches are ruled out (a
 bench writes no cache). Reaching 45 minutes needs the ff deck, the buffer samples or the core points
 themselves to run in about half the CPU time.
+
+## Quadrature bench (benches/quad.py)
+
+### A restarted core run settles for tens of nanoseconds
+The first cut ran each trim and duty code as a fresh run from rest, kicked, and read the spacings after
+12 to 36 ns. At ss, mismatch sample 2, 0.2 Vppd, the spacings were still moving by 0.17 to 4 deg/ns at
+20 to 33 ns: the injection switches' gate coupling and replica bias, the bank's switch nodes and the
+varactor ladders settle over 20 to 40 ns after the cores start, and core B slipped slowly for 20 ns
+before it locked. The trim slices also took charge as the cores started and returned it through the
+DAC's 50 kohm, which moved vq_p 78 mV above the DAC's own operating point (0.853 V) and left it there,
+decaying over a microsecond. Fix: each run after the first starts its slow nodes at the last run's means
+and the cores at the last run's phases, and holds the DAC's outputs at their operating point at the
+run's codes through 100 ohm, which took the DAC residual to under 0.1 mV. Open: the runs still drift
+(settle_drift_deg), so a decision near the comparator's threshold can go either way.
+
+### The trim's settle count is shorter than the DAC's time constant (not fixed)
+qtrim_dac's outputs (about 50 kohm) drive the trim slices of both cores, a few pF each. Two cores at
+rest, ss, sample 2's mismatch, a step of trim bit 6 from code 0: the slices' feed reached 47% of the step
+at 200 ns, 60% at 300 ns and 84% at 600 ns, a time constant near 330 ns. The logic waits quad_settle =
+26 REFCLK cycles (260 ns) before each decision, so the product decides on about 55% of each step; the
+largest settable count (63, 630 ns) reaches about 85%. The cells and the logic were not changed; a lower
+DAC output resistance or a longer settle field is needed. The quad bench decides on settled codes, so
+its figures do not include this.
+
+### The closed loop ran vtune to a rail at two mismatch samples (not fixed)
+The bench's first run was to settle vtune at the loop's null, with the pump's output on a 3 pF
+integrator (a tenth of the product's 29 pF) in place of the loop filter. At ss, 0.2 Vppd, bank code 2:
+sample 1 ran vtune from the preset (0.90 V) down to 0.09 V, with the detector's sample at -152 mV and the
+pump at -31 uA; sample 2 ran it up to 1.60 V, where the detector's sample had reached 1 mV and the pump
+still gave +26 uA. The window step to codes 1 and 3 left vtune at 0.18 and 1.61 V (the detector's
+sample -9 and +29 mV, the pump -35 and +27 uA), and at code 3 sample 2's cores slipped. So at both rails
+the pump's own current, not the detector, held the loop, and sample 2's null lay outside the taps even
+with the detector nulled. Not settled here: the detector's offset under mismatch, the pump's offset
+where its output devices leave saturation near the rails, and whether the window step's direction
+(frequency falling as vtune rises, from the loop bench's tune_sign at ss) holds at these samples. The
+quad bench holds vtune at the bias cell's preset (vd_rep at the first run's operating point) instead,
+where the loop bench reads zero detuning within 2.8 MHz at ss without mismatch.
