@@ -817,9 +817,9 @@ integrator (a tenth of the product's 29 pF) in place of the loop filter. At ss, 
 sample 1 ran vtune from the preset (0.90 V) down to 0.09 V, with the detector's sample at -152 mV and the
 pump at -31 uA; sample 2 ran it up to 1.60 V, where the detector's sample had reached 1 mV and the pump
 still gave +26 uA. The window step to codes 1 and 3 left vtune at 0.18 and 1.61 V (the detector's
-sample -9 and +29 mV, the pump -35 and +27 uA), and at code 3 sample 2's cores slipped. So at both rails
-the pump's own current, not the detector, held the loop, and sample 2's null lay outside the taps even
-with the detector nulled. Not settled here: the detector's offset under mismatch, the pump's offset
+sample -9 and +29 mV, the pump -35 and +27 uA), and at code 3 sample 2's cores slipped. Sample 2's
+detector was nulled at 1.60 V while the pump's own current still drove vtune on, and sample 1's
+detector stayed negative down to the rail, so at code 2 each sample's null lay outside the taps. Not settled here: the detector's offset under mismatch, the pump's offset
 where its output devices leave saturation near the rails, and whether the window step's direction
 (frequency falling as vtune rises, from the loop bench's tune_sign at ss) holds at these samples. The
 quad bench holds vtune at the bias cell's preset (vd_rep at the first run's operating point) instead,
