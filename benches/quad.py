@@ -21,7 +21,7 @@ import quaddeck  # noqa: E402
 import quadmeasure  # noqa: E402
 import waves  # noqa: E402
 from corner import BenchError, Setup, deck_head  # noqa: E402
-from ngspice import run_batch, run_ngspice  # noqa: E402
+from ngspice import run_ngspice  # noqa: E402
 from trimsearch import SEL_DUTY_I, SEL_DUTY_Q, SEL_QUAD, Search, SearchError  # noqa: E402
 
 ERRORS = (BenchError, waves.WaveError, SearchError)
@@ -76,6 +76,7 @@ class Point:
         self.cpu_s = 0.0
         self.core_count = 0
         self.decision_count = 0
+        self.retries = 0
 
     def folder(self, name):
         path = self.setup.rundir / name
@@ -93,12 +94,22 @@ class Point:
                                   vtune, start, self.phases, t_stop, t_stop - T_KEPT)
 
     def run(self, name, codes, t_stop, vtune):
-        """one core run, which the next run starts from"""
+        """one core run, which the next run starts from. A run whose phases are not all switching yet
+        (core b grows slowly where it starts far from its lock point) runs once more for T_MEASURE"""
         folder = self.folder(name)
         deck = folder / "core.sp"
         deck.write_text(self.deck(codes, t_stop, vtune))
         self.cpu_s += run_ngspice(deck, folder / "core.log")
-        run = self.read(codes, folder)
+        try:
+            run = self.read(codes, folder)
+        except waves.WaveError as error:
+            if t_stop >= T_MEASURE:
+                raise
+            print(f"quad.py: note: {name}: {error}; run again for {T_MEASURE * 1e9:.0f} ns", file=sys.stderr)
+            self.retries += 1
+            deck.write_text(self.deck(codes, T_MEASURE, vtune))
+            self.cpu_s += run_ngspice(deck, folder / "core.log")
+            run = self.read(codes, folder)
         self.follow(run)
         return run
 
@@ -114,20 +125,6 @@ class Point:
             name = f"core_t{codes[0]}_i{codes[1]}_q{codes[2]}"
             self.runs[key] = self.run(name, codes, t_stop, self.vtune)
         return self.runs[key]
-
-    def batch(self, wanted):
-        """the runs (codes, t_stop) side by side, all from the same start"""
-        decks = []
-        for codes, t_stop in wanted:
-            if codes in self.runs:
-                continue
-            folder = self.folder(f"core_t{codes[0]}_i{codes[1]}_q{codes[2]}")
-            (folder / "core.sp").write_text(self.deck(codes, t_stop, self.vtune))
-            decks.append((codes, folder))
-        if decks:
-            self.cpu_s += run_batch([folder / "core.sp" for _, folder in decks])
-        for codes, folder in decks:
-            self.runs[codes] = self.read(codes, folder)
 
     def read(self, codes, folder):
         log = (folder / "core.log").read_text(errors="replace")
@@ -234,10 +231,10 @@ def measure(point):
     final_codes = (quad.result, duty_i.result, duty_q.result)
 
     visited = {codes[0]: run["offset"] for codes, run in point.runs.items() if codes[1:] == final_codes[1:]}
-    point.batch([((0,) + final_codes[1:], T_TRIAL), ((127,) + final_codes[1:], T_TRIAL)])
-    low, high = point.runs[(0,) + final_codes[1:]], point.runs[(127,) + final_codes[1:]]
     final = point.run("final", final_codes, T_MEASURE, point.vtune)
     point.check_state(final)
+    low = point.run("span_t0", (0,) + final_codes[1:], T_TRIAL, point.vtune)
+    high = point.run("span_t127", (127,) + final_codes[1:], T_TRIAL, point.vtune)
 
     figures = {}
     figures["err_deg"] = final["error"]
@@ -272,6 +269,7 @@ def measure(point):
     figures["final_drift_deg"] = final["drift"]
     figures["vq_residual_mv"] = max(abs(run["vq_residual_v"]) for run in point.runs.values()) * 1e3
     figures["core_runs"] = point.core_count
+    figures["longer_runs"] = point.retries
     figures["decisions"] = point.decision_count
     figures["quad_cpu_min"] = point.cpu_s / 60
     return figures
