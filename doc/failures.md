@@ -824,3 +824,23 @@ where its output devices leave saturation near the rails, and whether the window
 (frequency falling as vtune rises, from the loop bench's tune_sign at ss) holds at these samples. The
 quad bench holds vtune at the bias cell's preset (vd_rep at the first run's operating point) instead,
 where the loop bench reads zero detuning within 2.8 MHz at ss without mismatch.
+
+### The chop-1 searches run the wrong way (rtl/malquad_trim.sv against qdet; not fixed)
+qdet exchanges its comparator's inputs in chop state 1 (the xor and xnor paths in the quadrature mode,
+the two averages in the duty modes), so its output inverts: benches/qdet.sp at tt reads 1 and 0 for
++5 deg in chop 0 and 1, and 0 and 1 for -5 deg. malquad_trim.sv takes cmp as it is in both chop states,
+and model/plant.py's decide() returns the unchopped sense in chop 1, so the logic bench cannot see it.
+On the transistors the second search of every trim therefore runs away from the null. In the quad bench
+at ss, 0.2 Vppd, sample 2 (signoff sim, 2 samples), the quadrature search kept code 16 in chop 0 and 127
+in chop 1 and applied 72; the duty searches kept 9 and 15 (I) and 15 and 9 (Q) and applied 12 and 12.
+The error went from 3.51 deg at the mid codes to 19.09 deg after the trims. The background steps
+(OP_STEP) need the two chop states to agree, so they would rarely move. Fix (not made here): the
+decision taken as cmp XOR chop in malquad_trim.sv, with plant.decide() inverting its output in chop 1
+as qdet does, then the logic bench and the quad bench run again.
+
+### Core B's buffer stops switching at sample 1 (not fixed)
+At sample 1 (ss, both amplitudes) core B's tank swings about +-0.19 V at the mid codes against core A's
++-0.28 V, and with the duty codes the searches reach (duty_q 10 to 12) Q and Qb stop toggling in 12 ns
+runs and in the 20 ns rerun (0 or 3 rising edges of Q in the last 3 ns), so the bench fails at that
+sample. Whether core B's amplitude is still growing after the warm start or is that low in steady state
+was not settled; the cold run's 40 ns read the same spacings within 0.1 deg.
