@@ -843,4 +843,4 @@ At sample 1 (ss, both amplitudes) core B's tank swings about +-0.19 V at the mid
 +-0.28 V, and with the duty codes the searches reach (duty_q 10 to 12) Q and Qb stop toggling in 12 ns
 runs and in the 20 ns rerun (0 or 3 rising edges of Q in the last 3 ns), so the bench fails at that
 sample. Whether core B's amplitude is still growing after the warm start or is that low in steady state
-was not settled; the cold run's 40 ns read the same spacings within 0.1 deg.
+was not settled.
