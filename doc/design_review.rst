@@ -161,7 +161,7 @@ row says model. Items not built or not met are also in signoff/pending.
      - serious
      - one SAR in each chop state, the mean of the two codes applied
      - logic bench; quad bench with the transistor comparator
-     - built: one SAR in each chop state, the mean applied (logic bench); the quad bench on the transistor comparator not built
+     - open: on the transistor comparator (quad bench, ss, 2 samples) the chop-1 search runs away from the null, since qdet's output inverts with chop and the logic does not undo it; sample 2 reads 19.09 / 20.51 deg after trim at 0.2 / 0.6 Vppd against 3.51 / 3.94 deg at mid (doc/failures.md)
    * - C1
      - the pump's offset (15 and 42 mV at its input) parks the cores at 23 to 80% of the lock range before any null error
      - serious
@@ -203,7 +203,7 @@ row says model. Items not built or not met are also in signoff/pending.
      - serious
      - span covering the worst untrimmed error with a third to spare; LSB at most 0.4 deg
      - benches/qtrim.sp prints span and LSB in degrees at each corner; quad bench
-     - met in part: a 7-bit DAC over +-0.45 V a side on four trim slices; at an 85 MHz lock range the span is at least 7.41 deg and within +-7.3 deg the step at a 30 MHz lock range is at most 0.38 deg at every corner (benches/qtrim.sp at tt, ss, ff); the end codes step 0.96 to 1.23 deg there (trim_step_ends, open); quad bench not built
+     - met in part: a 7-bit DAC over +-0.45 V a side on four trim slices; at an 85 MHz lock range the span is at least 7.41 deg and within +-7.3 deg the step at a 30 MHz lock range is at most 0.38 deg at every corner (benches/qtrim.sp at tt, ss, ff); the end codes step 0.96 to 1.23 deg there (trim_step_ends, open); the quad bench at ss, sample 2, reads the trim's reach from mid as +7.97 / -22.87 deg and its largest step among the codes visited as 1.99 deg at 0.2 Vppd (+10.49 / -18.47 and 1.01 deg at 0.6 Vppd) beside 3.51 / 3.94 deg untrimmed, vtune at the preset
    * - C8
      - the search can end on a bank end it never counted
      - lesser

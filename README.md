@@ -56,9 +56,15 @@ session). The scheduling moves no figure of the benches that finished.
 | least band overlap, share of the larger step | at least 20% | | 130.2% (125 C) | | core, run of .ci/run at b21b248 | schematic |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0 (one listed miss, window_step_order), 0 | | | logic, whole run | logic with the model |
 | added random jitter | at most 1 ps rms | not built yet | | | jitter bench | |
-| quadrature error after trim | at most 2 deg | not built yet | | | quad bench and logic | |
+| quadrature error after trim, mismatch samples at 0.2 Vppd | at most 2 deg | | 19.09 deg at sample 2 (untrimmed 3.51 deg); sample 1 failed (core B's buffer stopped switching) | | `signoff sim signoff/malquad.toml quad --corner ss --samples 2 --at ain=0.2 -j 2` | schematic |
+| the same at 0.6 Vppd | at most 2 deg | | 20.51 deg at sample 2 (untrimmed 3.94 deg); sample 1 failed as at 0.2 Vppd | | `signoff sim signoff/malquad.toml quad --corner ss --samples 2 --at ain=0.6 -j 2` | schematic |
 
 The frequency step's agreement is open (agree_freq); doc/failures.md keeps its attempts.
+
+The quad figures are the product as it stands: its second trim search in each chop state runs away
+from the null, because qdet's output inverts with chop and the logic takes it as it is (doc/failures.md,
+Quadrature bench). The bench holds vtune at the bias cell's preset and the bank at code 2, and decides
+on settled codes (doc/design.md, Quadrature bench). The 8-sample run has not been made.
 
 Run times, in CPU minutes a corner from the whole run (one thread a run, 8 cores, under a load of 8
 to 22). The time-outs allow four times a run's wall time on this machine. Each model and loop bench
@@ -71,6 +77,7 @@ starts a batch's runs only while a core is free of ngspice runs:
 | model (tuning, block fits, logic) | 7.4 + 9.7 + 2 | 7.3 + 9.5 + 2 | 12.3 + 12.7 + 2 | 120 |
 | loop (tuning, block fits, lock trials, 90 ns deck) | 6.3 + 12.4 + 13.8 + 13.9 | 6.3 + 11.7 + 21.3 + 12.7 | 12.9 + 14.2 + 29.7 + 33.2 | 180 |
 | logic (no corners) | 2.5 | | | 20 |
+| quad (a mismatch sample at one amplitude: 21 to 23 core runs and 30 detector runs) | | 51 to 56 | | 240 |
 
 The core and buffer figures are from earlier runs (signoff sim and the last whole run). A whole run
 with every bench run started at once took 3823 s (64 minutes, the two planted faults 791 s of it,

@@ -58,6 +58,7 @@ session); `signoff sim signoff/malquad.toml buffer --corner ss` read the same du
 | tune_sign (vtune's move toward zero detuning) | 1 | 1 (-76.8 mV from -16.5 MHz) | 1 (+4.8 mV from +2.8 MHz) | 1 (+198 mV from +12.0 MHz) | loop |
 | power | at most 50 mW (tt) | 34.2 mW | 30.4 mW | 39.8 mW | loop |
 | quadrature error before trim | (2 deg after trim) | 1.76 deg | 2.32 deg | 1.99 deg | loop |
+| quadrature error after / before trim, mismatch sample 2, 0.2 and 0.6 Vppd | at most 2 deg after trim | | 19.09 / 3.51 and 20.51 / 3.94 deg; sample 1 failed | | quad (2 samples) |
 | bank code the product's search keeps (window steps) | | 7 (0) | 2 (0) | 12 (0) | loop |
 | search's aim error against core B | | -1.78 MHz | -5.75 MHz | +4.10 MHz | loop |
 | pull on the loaded cores against core B (A) | | 10.7 (9.8) MHz | 6.8 (5.4) MHz | 16.6 (15.8) MHz | loop |
