@@ -250,11 +250,15 @@ code, so the sample's mismatch is the same in all of them.
 
 | stage | what it runs |
 |---|---|
-| first run | 48 ns from rest at the mid codes with the loop closed: the pump charges 3 pF from the bias cell's preset and vtune follows it. Where vtune settles outside the window taps, the bank steps one code (frequency falls as vtune and the code rise) and the run starts again, at most twice, as in the logic. The order latch's state sets swap_q, and the settled vtune is held by a source in every later run |
+| first run | 40 ns from rest at the mid codes, vtune held at the bias cell's preset (vd_rep at the run's operating point) and the bank at code 2, the code the loop bench's search keeps at ss. The order latch's state sets swap_q. A closed loop in this run ran vtune to a rail at both samples tried (doc/failures.md), so the preset stands in for the loop's null, where the loop bench reads zero detuning within 2.8 MHz at ss without mismatch; the detector's sample and the pump's current there are printed |
 | core runs | 12 ns at each code a search asks for, 20 ns for the untrimmed run at the mid codes and for the final run; each starts its slow nodes (injection bias and gate coupling, varactor ladders, tuning slices, bank switch nodes) at the last run's means and the cores at the last run's phases, from decaying sine currents across the tanks |
 | decisions | qdet alone, replaying one recorded period of the four phases, its averages started at the means that the core run's own qdet gates produced; the comparator is clocked at 4 ns and read 1.8 ns later |
 | searches | benches/trimsearch.py, rtl/malquad_trim.sv's OP_SAR: 8 for a duty trim and 64 for the quadrature trim first, one bit a decision, a second search in chop state 1, the mean rounded up applied. The two duty searches run side by side (each buffer's code moves only its own two phases), then the quadrature search at the duty codes found |
-| span | runs at trim codes 0 and 127 with the final duty codes |
+| span | runs at trim codes 0 and 127 with the final duty codes, after the final run |
+
+A run whose four phases are not all switching in its kept window runs once more for 20 ns, and fails
+the bench if they still are not (longer_runs counts them). A point takes 21 to 23 core runs and 30
+detector runs, 51 to 56 CPU minutes at ss on this machine under a load of 10 to 12.
 
 The trim DAC's 50 kohm output drives the cores' trim slices, a time constant near 0.3 us at ss. The
 charge the slices take as the cores start would return through it over about a microsecond, and a new

@@ -844,3 +844,10 @@ At sample 1 (ss, both amplitudes) core B's tank swings about +-0.19 V at the mid
 runs and in the 20 ns rerun (0 or 3 rising edges of Q in the last 3 ns), so the bench fails at that
 sample. Whether core B's amplitude is still growing after the warm start or is that low in steady state
 was not settled.
+
+### The quad bench takes five times its aim (not fixed)
+A point (one sample at one amplitude) took 50.9 and 56.3 CPU minutes at ss against about 10: 21 to 23
+core runs of malquad_top less its filter (about 1000 devices, 6 to 7 CPU seconds a nanosecond at 5 ps
+steps under a load of 10) at 12 to 40 ns each, and 30 detector runs of about 5 s. The core runs are
+set by how long a restarted run takes to settle (the first note of this section); shorter ones left
+the spacings moving by more than the trim's step.
