@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BEHAVIOURAL := bias,cml_rx,ilfd,spd,order,cp,lpf,qtrim_dac,qdet,cml2cmos,tspc_div32
 
-.PHONY: setup run test unit signoff pending bringup review spd-null spd-null-trim lockrange plot plot-tuning model-params layout extracted clean
+.PHONY: setup run test unit signoff pending bringup review spd-null spd-null-trim lockrange plot plot-tuning model-params layout extracted quad clean
 
 # python packages the benches, tests and plots import
 setup:
@@ -45,6 +45,16 @@ extracted: build/extracted/ilfd.merged.spice
 build/extracted/ilfd.merged.spice: build/gds/ilfd.gds layout/merge_fingers.py
 	$(SIGNOFF) extract signoff/ilfd.toml ilfd -D ilfd_extracted= --out build/signoff/extract
 	$(PYTHON) layout/merge_fingers.py build/extracted/ilfd.spice $@
+
+# the quad bench (benches/quad.py) at ss: 51 to 56 CPU minutes a mismatch sample and amplitude, more
+# than the sign-off's run can carry, so it runs from a copy of signoff/malquad.toml with its bench added
+QUAD_SAMPLES ?= 2
+QUAD_AIN ?= 0.2
+quad: setup
+	@mkdir -p build/quad
+	@{ cat signoff/malquad.toml; printf '\n[[bench]]\nname = "quad"\ncommand = "python3 benches/quad.py"\n'; \
+	  printf 'cell = ["bias", "cml_rx", "ilfd", "spd", "order", "cp", "lpf", "qtrim_dac", "qdet", "cml2cmos", "tspc_div32", "coil_pi"]\nminutes = 240\n'; } > build/quad/malquad.toml
+	$(SIGNOFF) sim build/quad/malquad.toml quad --corner ss --samples $(QUAD_SAMPLES) --at ain=$(QUAD_AIN) -j $(or $(JOBS),2)
 
 # block and design-review benches at typical, each a plain deck; figures land in build/review/NAME.log.
 # The buffer bench takes its supply from the corner, so it runs through signoff sim only

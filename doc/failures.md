@@ -881,3 +881,67 @@ schematic and layout/ilfd.py; the layout then shorted d to VSS (LVS), because M1
 band's rows are placed against the Pierce capacitor's outline, and an equal 28.3 um pair shorted the
 same way. Reverted. The cut also needs the loop's benches on the extracted block, since on the
 schematic it would raise range_low at ff (1.834 GHz) past 1.95 GHz.
+
+## Quadrature bench (benches/quad.py)
+
+### A restarted core run settles for tens of nanoseconds
+The first cut ran each trim and duty code as a fresh run from rest, kicked, and read the spacings after
+12 to 36 ns. At ss, mismatch sample 2, 0.2 Vppd, the spacings were still moving by 0.17 to 4 deg/ns at
+20 to 33 ns: the injection switches' gate coupling and replica bias, the bank's switch nodes and the
+varactor ladders settle over 20 to 40 ns after the cores start, and core B slipped slowly for 20 ns
+before it locked. The trim slices also took charge as the cores started and returned it through the
+DAC's 50 kohm, which moved vq_p 78 mV above the DAC's own operating point (0.853 V) and left it there,
+decaying over a microsecond. Fix: each run after the first starts its slow nodes at the last run's means
+and the cores at the last run's phases, and holds the DAC's outputs at their operating point at the
+run's codes through 100 ohm, which took the DAC residual to under 0.1 mV. Open: the runs still drift
+(settle_drift_deg), so a decision near the comparator's threshold can go either way.
+
+### The trim's settle count is shorter than the DAC's time constant (not fixed)
+qtrim_dac's outputs (about 50 kohm) drive the trim slices of both cores, a few pF each. Two cores at
+rest, ss, sample 2's mismatch, a step of trim bit 6 from code 0: the slices' feed reached 47% of the step
+at 200 ns, 60% at 300 ns and 84% at 600 ns, a time constant near 330 ns. The logic waits quad_settle =
+26 REFCLK cycles (260 ns) before each decision, so the product decides on about 55% of each step; the
+largest settable count (63, 630 ns) reaches about 85%. The cells and the logic were not changed; a lower
+DAC output resistance or a longer settle field is needed. The quad bench decides on settled codes, so
+its figures do not include this.
+
+### The closed loop ran vtune to a rail at two mismatch samples (not fixed)
+The bench's first run was to settle vtune at the loop's null, with the pump's output on a 3 pF
+integrator (a tenth of the product's 29 pF) in place of the loop filter. At ss, 0.2 Vppd, bank code 2:
+sample 1 ran vtune from the preset (0.90 V) down to 0.09 V, with the detector's sample at -152 mV and the
+pump at -31 uA; sample 2 ran it up to 1.60 V, where the detector's sample had reached 1 mV and the pump
+still gave +26 uA. The window step to codes 1 and 3 left vtune at 0.18 and 1.61 V (the detector's
+sample -9 and +29 mV, the pump -35 and +27 uA), and at code 3 sample 2's cores slipped. Sample 2's
+detector was nulled at 1.60 V while the pump's own current still drove vtune on, and sample 1's
+detector stayed negative down to the rail, so at code 2 each sample's null lay outside the taps. Not settled here: the detector's offset under mismatch, the pump's offset
+where its output devices leave saturation near the rails, and whether the window step's direction
+(frequency falling as vtune rises, from the loop bench's tune_sign at ss) holds at these samples. The
+quad bench holds vtune at the bias cell's preset (vd_rep at the first run's operating point) instead,
+where the loop bench reads zero detuning within 2.8 MHz at ss without mismatch.
+
+### The chop-1 searches run the wrong way (rtl/malquad_trim.sv against qdet; not fixed)
+qdet exchanges its comparator's inputs in chop state 1 (the xor and xnor paths in the quadrature mode,
+the two averages in the duty modes), so its output inverts: benches/qdet.sp at tt reads 1 and 0 for
++5 deg in chop 0 and 1, and 0 and 1 for -5 deg. malquad_trim.sv takes cmp as it is in both chop states,
+and model/plant.py's decide() returns the unchopped sense in chop 1, so the logic bench cannot see it.
+On the transistors the second search of every trim therefore runs away from the null. In the quad bench
+at ss, 0.2 Vppd, sample 2 (signoff sim, 2 samples), the quadrature search kept code 16 in chop 0 and 127
+in chop 1 and applied 72; the duty searches kept 9 and 15 (I) and 15 and 9 (Q) and applied 12 and 12.
+The error went from 3.51 deg at the mid codes to 19.09 deg after the trims. The background steps
+(OP_STEP) need the two chop states to agree, so they would rarely move. Fix (not made here): the
+decision taken as cmp XOR chop in malquad_trim.sv, with plant.decide() inverting its output in chop 1
+as qdet does, then the logic bench and the quad bench run again.
+
+### Core B's buffer stops switching at sample 1 (not fixed)
+At sample 1 (ss, both amplitudes) core B's tank swings about +-0.19 V at the mid codes against core A's
++-0.28 V, and with the duty codes the searches reach (duty_q 10 to 12) Q and Qb stop toggling in 12 ns
+runs and in the 20 ns rerun (0 or 3 rising edges of Q in the last 3 ns), so the bench fails at that
+sample. Whether core B's amplitude is still growing after the warm start or is that low in steady state
+was not settled.
+
+### The quad bench takes five times its aim (not fixed)
+A point (one sample at one amplitude) took 50.9 and 56.3 CPU minutes at ss against about 10: 21 to 23
+core runs of malquad_top less its filter (about 1000 devices, 6 to 7 CPU seconds a nanosecond at 5 ps
+steps under a load of 10) at 12 to 40 ns each, and 30 detector runs of about 5 s. The core runs are
+set by how long a restarted run takes to settle (the first note of this section); shorter ones left
+the spacings moving by more than the trim's step.
