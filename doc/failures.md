@@ -945,3 +945,13 @@ core runs of malquad_top less its filter (about 1000 devices, 6 to 7 CPU seconds
 steps under a load of 10) at 12 to 40 ns each, and 30 detector runs of about 5 s. The core runs are
 set by how long a restarted run takes to settle (the first note of this section); shorter ones left
 the spacings moving by more than the trim's step.
+
+### Two buffer-bench samples lost lock after the varactors took m (pierce_core, benches/buffer.sp, open)
+In the whole run of .ci/run on a clean clone of 416a94d, the buffer bench at ss read no duty for
+mismatch samples 2 and 4: core I drifted 16.2 deg (sample 2) and 4.8 deg (sample 4) over eight
+periods in one of each sample's two runs, against the 3 deg lock test, at the bench's fixed 4.1 GHz
+input and bank code 2. In the run before (vm form) all eight samples held and read 48.96 to 51.38%.
+The m form moves two things at once: each finger's fixed 0.15 fF to the body, which lowers the bands
+by about 0.4% (range_high at ss 125 C 2.1717 against 2.181 GHz), and one mismatch draw repeated over
+every finger, where the vm form scales the draw down by the square root of the finger count. Which of
+the two breaks the lock is not separated. Not mended.
