@@ -25,37 +25,33 @@ operating conditions and every figure with its run.
 Every figure below comes from the schematic (transistors with junction areas and estimated wire
 loads) or from the model. The drawn ilfd is extracted and judged alone (signoff/ilfd.toml); its
 figures are in the datasheet's layout section, and the benches of malquad still simulate ilfd's
-schematic, because on the extracted block the top of the range misses 2.05 GHz at ss (2.018 GHz). Unless a row says otherwise, the figures come
-from one run of `.ci/run` on a clean clone of f6f11a9 with an empty HOME (called "the whole run"
-below), on the cells as committed. That run started every bench run at once (`signoff run -j 24`),
-which has since been reverted because its core and buffer decks ran past their time-outs, so the core
-and buffer rows are from a later clean-clone run of `.ci/run` at b21b248, the committed scheduling,
-whose core and buffer benches finished in 20 minutes (the rest of that run did not finish within the
-session). The scheduling moves no figure of the benches that finished.
+schematic, because on the extracted block the top of the range misses 2.05 GHz at ss (2.018 GHz). Unless a row says otherwise, the figures come from one run of `.ci/run` on a clean clone of 416a94d
+with an empty HOME (called "the whole run" below), on the cells as committed, with the varactors in the
+m form that LVS needs; its verdict was SIGNOFF FAIL only because buffer samples 2 and 4 printed no duty,
+which signoff/pending now lists (malquad:spec:duty_low, duty_high).
 
 | figure | limit | tt | ss | ff | run | source |
 |---|---|---|---|---|---|---|
-| lock: wander of I against the input, 30 to 40 ns | at most 3 deg | 0.18 deg | 0.21 deg | 1.63 deg | loop, whole run | schematic |
-| tune_sign (vtune's move from the preset's detuning) | 1 | 1 (-76.8 mV from -16.5 MHz) | 1 (+4.8 mV from +2.8 MHz) | 1 (+198 mV from +12.0 MHz) | loop, whole run | schematic |
-| power | at most 50 mW at tt | 34.2 mW | 30.4 mW | 39.8 mW | loop, whole run | schematic |
-| four-spacing quadrature error before trim | (at most 2 deg after trim) | 1.76 deg | 2.32 deg | 1.99 deg | loop, whole run | schematic |
-| bank code kept by the search (window steps) | | 7 (0) | 2 (0) | 12 (0) | loop, whole run | schematic |
-| search's aim error against core B | | -1.78 MHz | -5.75 MHz | +4.10 MHz | loop, whole run | schematic |
-| one-sided lock range at the preset (lock trials; bracket) | | 73.3 MHz (8) | 48.8 MHz (2) | 98.2 MHz (8) | loop, whole run | schematic |
-| model's lock range over the trials' | | 1.028 | 1.042 | 1.087 | loop, whole run | model and schematic |
-| model against transistors, phase step | at most 20% | 9.9% | 8.7% | 8.3% | loop, whole run | model and schematic |
-| model against transistors, frequency step | at most 20% | 54.8% (open) | 27.6% (open) | 37.7% (open) | loop, whole run | model and schematic |
-| cold lock from enable | at most 40 us | 31.3 us | 31.29 us | 31.3 us | model, whole run | model with the logic |
+| lock: wander of I against the input, 30 to 40 ns | at most 3 deg | 0.12 deg | 0.26 deg | 1.51 deg | loop, whole run | schematic |
+| tune_sign (vtune's move from the preset's detuning) | 1 | 1 (+70.4 mV from +6.4 MHz) | 1 (-14.5 mV from -4.0 MHz) | 1 (+145.4 mV from +6.8 MHz) | loop, whole run | schematic |
+| power | at most 50 mW at tt | 34.3 mW | 30.4 mW | 39.8 mW | loop, whole run | schematic |
+| four-spacing quadrature error before trim | (at most 2 deg after trim) | 1.84 deg | 2.36 deg | 1.99 deg | loop, whole run | schematic |
+| bank code kept by the search (window steps) | | 6 (0) | 2 (0) | 12 (0) | loop, whole run | schematic |
+| search's aim error against core B | | -1.45 MHz | -5.92 MHz | +3.95 MHz | loop, whole run | schematic |
+| one-sided lock range at the preset (lock trials) | | 75.3 MHz | 50.2 MHz | 97.4 MHz | loop, whole run | schematic |
+| model against transistors, phase step | at most 20% | 10.9% | 6.3% | 8.5% | loop, whole run | model and schematic |
+| model against transistors, frequency step | at most 20% | 26.7% (open) | 47.5% (open) | 33.7% (open) | loop, whole run | model and schematic |
+| cold lock from enable | at most 40 us | 31.3 us | 31.27 us | 31.29 us | model, whole run | model with the logic |
 | relock after a 100 ns gap, 108 return cases | at most 80 ns | 62 ns | 62 ns | 62 ns | model, whole run | model with the logic |
-| relock of the cases that flipped no core / one / both | (40 ns stretch) | 6 / 62 / 6 ns | 14 / 62 / 14 ns | 6 / 62 / 6 ns | model, whole run | model with the logic |
-| tracking bandwidth | 1 to 4 MHz | 2.32 to 2.99 MHz | 1.15 to 1.63 MHz | 2.67 to 3.60 MHz | model, whole run | model |
+| relock of the cases that flipped no core / one / both | (40 ns stretch) | 10 / 62 / 10 ns | 8 / 62 / 8 ns | 6 / 62 / 6 ns | model, whole run | model with the logic |
+| tracking bandwidth | 1 to 4 MHz | 2.25 to 2.90 MHz | 1.13 to 1.60 MHz | 2.62 to 3.53 MHz | model, whole run | model |
 | tracking peaking | at most 1 dB | 0 dB | 0 dB | 0 dB | model, whole run | model |
-| duty of each phase, untrimmed, injected cores, 8 mismatch samples | 47 to 53% | | 48.96 to 51.38% | | buffer, run of .ci/run at b21b248 (and signoff sim) | schematic |
+| duty of each phase, untrimmed, injected cores, 8 mismatch samples | 47 to 53% | | 48.86 to 51.48% over six samples; samples 2 and 4 out of lock (open) | | buffer, whole run | schematic |
 | pump offset at the upper / lower tap, degrees of output | (1.43 deg, 5% of the lock range) | -0.31 / +0.11 | -0.95 / +0.53 | -0.23 / +0.06 | benches/cp.sp (plain decks) | schematic |
-| detector's null through the pump, vtune at a quarter / three quarters | +-8 ps | not run | -1.87 / -1.17 ps | not run | make spd-null | schematic |
-| lowest free-running frequency, worst corner | at most 1.95 GHz | | | 1.834 GHz (-40 C) | core, run of .ci/run at b21b248 | schematic |
-| highest free-running frequency, worst corner | at least 2.05 GHz | | 2.181 GHz (125 C) | | core, run of .ci/run at b21b248 | schematic |
-| least band overlap, share of the larger step | at least 20% | | 130.2% (125 C) | | core, run of .ci/run at b21b248 | schematic |
+| detector's null through the pump, vtune at a quarter / three quarters | +-8 ps | +8.41 / +8.99 ps (open) | -1.87 / -1.17 ps | not run to the end | make spd-null | schematic |
+| lowest free-running frequency, worst corner | at most 1.95 GHz | | | 1.830 GHz (-40 C) | core, whole run | schematic |
+| highest free-running frequency, worst corner | at least 2.05 GHz | | 2.172 GHz (125 C) | | core, whole run | schematic |
+| least band overlap, share of the larger step | at least 20% | | 127.6% (125 C) | | core, whole run | schematic |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0 (one listed miss, window_step_order), 0 | | | logic, whole run | logic with the model |
 | added random jitter | at most 1 ps rms | not built yet | | | jitter bench | |
 | quadrature error after trim, mismatch samples at 0.2 Vppd | at most 2 deg | | 19.09 deg at sample 2 (untrimmed 3.51 deg); sample 1 failed (core B's buffer stopped switching) | | `make quad` (2 samples, ain 0.2) | schematic |
@@ -76,19 +72,18 @@ starts a batch's runs only while a core is free of ngspice runs:
 
 | bench | tt | ss | ff | time-out |
 |---|---|---|---|---|
-| core (one ilfd a run, 60 runs a point, both temperature ends) | 10.3 | | 8.7 | 45 |
+| core (one ilfd a run, 60 runs a point, both temperature ends; also in signoff/ilfd.toml on the extracted block) | 10.3 | | 8.7 | 45 |
 | buffer (a mismatch sample, 50 ns) | | about 7 to 9 | | 30 |
-| model (tuning, block fits, logic) | 7.4 + 9.7 + 2 | 7.3 + 9.5 + 2 | 12.3 + 12.7 + 2 | 120 |
-| loop (tuning, block fits, lock trials, 90 ns deck) | 6.3 + 12.4 + 13.8 + 13.9 | 6.3 + 11.7 + 21.3 + 12.7 | 12.9 + 14.2 + 29.7 + 33.2 | 180 |
+| model (tuning, block fits, logic) | 4.1 + 8.4 + 2 | 4.0 + 8.1 + 2 | 9.5 + 10.8 + 2 | 120 |
+| loop (tuning, block fits, lock trials, 90 ns deck) | 4.5 + 8.2 + 11.9 + 10.6 | 4.5 + 7.5 + 22.8 + 9.2 | 9.7 + 10.6 + 33.0 + 33.8 | 180 |
 | logic (no corners) | 2.5 | | | 20 |
 | quad (a mismatch sample at one amplitude: 21 to 23 core runs and 30 detector runs) | | 51 to 56 | | 240 |
 
-The core and buffer figures are from earlier runs (signoff sim and the last whole run). A whole run
-with every bench run started at once took 3823 s (64 minutes, the two planted faults 791 s of it,
-both caught) with its core and buffer decks timed out, and was reverted. The committed scheduling
-took 4258 s (71 minutes) for the whole of .ci/run in CI at 385a152, green: the loop bench at ff,
-which starts about 20 minutes in and whose deck is one 33-CPU-minute run, sets it (loop_runtime,
-open, against 45 minutes; doc/failures.md).
+The core figures are from signoff sim on the schematic, the others from the whole run. That run
+took 5304 s (88 minutes) for the whole of .ci/run on this machine, with a 4-core worker running beside
+it for its first hour: signoff/ilfd.toml about 11 minutes (its core bench on the extracted block 571 s),
+signoff/malquad.toml's spec check 3848 s and its two planted faults 856 s, both caught. That is over the
+75 minutes asked with the drawn block; the loop bench at ff sets the malquad run (loop_runtime, open).
 
 ![lock transient at tt](doc/img/lock_tt.png)
 

@@ -39,37 +39,32 @@ to block runs at each corner. Figures not met are listed in signoff/pending.
 
 ## Performance
 
-All on the schematic unless marked model. The loop, model and logic rows are from one run of `.ci/run`
-on a clean clone of f6f11a9 (the whole run), on the cells as committed. Its core and buffer decks ran
-past their time-outs under that run's scheduling (every bench run started at once, since reverted),
-so the core and duty rows are from a later clean-clone run of `.ci/run` at b21b248, the committed
-scheduling, whose core and buffer benches finished (the rest of that run did not finish within the
-session); `signoff sim signoff/malquad.toml buffer --corner ss` read the same duty figures.
+All on the schematic unless marked model. The core, buffer, loop, model and logic rows are from one
+run of `.ci/run` on a clean clone of 416a94d with an empty HOME (the whole run), on the cells as
+committed; ilfd's benches simulate its schematic (the drawn block's figures are under Layout of ilfd).
 
 | row | limit | tt | ss (1.71 V, 125 C) | ff (1.89 V, -40 C) | bench |
 |---|---|---|---|---|---|
-| lowest free-running frequency, both temperature ends | at most 1.95 GHz | | | 1.834 GHz (worst, -40 C) | core |
-| highest free-running frequency, both temperature ends | at least 2.05 GHz | | 2.181 GHz (worst, 125 C) | | core |
-| least band overlap | at least 20% | | 130.2% (worst, 125 C) | | core |
-| duty, untrimmed, injected cores, 8 mismatch samples | 47 to 53% | | 48.96 to 51.38% | | buffer |
+| lowest free-running frequency, both temperature ends | at most 1.95 GHz | | | 1.830 GHz (worst, -40 C) | core |
+| highest free-running frequency, both temperature ends | at least 2.05 GHz | | 2.172 GHz (worst, 125 C) | | core |
+| least band overlap | at least 20% | | 127.6% (worst, 125 C) | | core |
+| duty, untrimmed, injected cores, 8 mismatch samples | 47 to 53% | | 48.86 to 51.48% over six samples; samples 2 and 4 out of lock (open) | | buffer |
 | duty of I / Ib / Q / Qb, injected, no mismatch | | 48.8 / 49.4 / 48.9 / 49.3% | | 48.8 / 49.1 / 48.9 / 49.0% | buffer deck, one nominal run |
 | duty of I / Ib / Q / Qb, free-running, no mismatch | | 48.8 / 49.3 / 48.8 / 49.3% | | 48.8 / 49.1 / 48.8 / 49.1% | buffer deck with inj_en low |
-| lock wander, 30 to 40 ns | at most 3 deg | 0.18 deg | 0.21 deg | 1.63 deg | loop |
-| tune_sign (vtune's move toward zero detuning) | 1 | 1 (-76.8 mV from -16.5 MHz) | 1 (+4.8 mV from +2.8 MHz) | 1 (+198 mV from +12.0 MHz) | loop |
-| power | at most 50 mW (tt) | 34.2 mW | 30.4 mW | 39.8 mW | loop |
-| quadrature error before trim | (2 deg after trim) | 1.76 deg | 2.32 deg | 1.99 deg | loop |
+| lock wander, 30 to 40 ns | at most 3 deg | 0.12 deg | 0.26 deg | 1.51 deg | loop |
+| tune_sign (vtune's move toward zero detuning) | 1 | 1 (+70.4 mV from +6.4 MHz) | 1 (-14.5 mV from -4.0 MHz) | 1 (+145.4 mV from +6.8 MHz) | loop |
+| power | at most 50 mW (tt) | 34.3 mW | 30.4 mW | 39.8 mW | loop |
+| quadrature error before trim | (2 deg after trim) | 1.84 deg | 2.36 deg | 1.99 deg | loop |
 | quadrature error after / before trim, mismatch sample 2, 0.2 and 0.6 Vppd | at most 2 deg after trim | | 19.09 / 3.51 and 20.51 / 3.94 deg; sample 1 failed | | quad bench, make quad (2 samples) |
-| bank code the product's search keeps (window steps) | | 7 (0) | 2 (0) | 12 (0) | loop |
-| search's aim error against core B | | -1.78 MHz | -5.75 MHz | +4.10 MHz | loop |
-| pull on the loaded cores against core B (A) | | 10.7 (9.8) MHz | 6.8 (5.4) MHz | 16.6 (15.8) MHz | loop |
-| lock range on the loaded cores at the preset (one-sided; bracket) | | 73.3 MHz (8) | 48.8 MHz (2) | 98.2 MHz (8) | loop |
-| model's lock range (forced-tank switch fit) | | 75.3 MHz | 50.9 MHz | 106.7 MHz | loop (model) |
-| model against transistors, phase step | at most 20% | 9.9% | 8.7% | 8.3% | loop |
-| model against transistors, frequency step | at most 20% | 54.8% (open) | 27.6% (open) | 37.7% (open) | loop |
-| cold lock (model with the logic) | at most 40 us | 31.3 us | 31.29 us | 31.3 us | model |
+| bank code the product's search keeps (window steps) | | 6 (0) | 2 (0) | 12 (0) | loop |
+| search's aim error against core B | | -1.45 MHz | -5.92 MHz | +3.95 MHz | loop |
+| lock range on the loaded cores at the preset (one-sided) | | 75.3 MHz | 50.2 MHz | 97.4 MHz | loop |
+| model against transistors, phase step | at most 20% | 10.9% | 6.3% | 8.5% | loop |
+| model against transistors, frequency step | at most 20% | 26.7% (open) | 47.5% (open) | 33.7% (open) | loop |
+| cold lock (model with the logic) | at most 40 us | 31.3 us | 31.27 us | 31.29 us | model |
 | relock, 108 return cases (model with the logic) | at most 80 ns | 62 ns | 62 ns | 62 ns | model |
-| relock, cases that flipped no core / one / both | (40 ns stretch) | 6 / 62 / 6 ns | 14 / 62 / 14 ns | 6 / 62 / 6 ns | model |
-| tracking bandwidth (model) | 1 to 4 MHz | 2.32 to 2.99 MHz | 1.15 to 1.63 MHz | 2.67 to 3.60 MHz | model |
+| relock, cases that flipped no core / one / both | (40 ns stretch) | 10 / 62 / 10 ns | 8 / 62 / 8 ns | 6 / 62 / 6 ns | model |
+| tracking bandwidth (model) | 1 to 4 MHz | 2.25 to 2.90 MHz | 1.13 to 1.60 MHz | 2.62 to 3.53 MHz | model |
 | tracking peaking (model) | at most 1 dB | 0 dB | 0 dB | 0 dB | model |
 | pump offset at the upper / lower tap, degrees of output | (1.43 deg) | -0.31 / +0.11 | -0.95 / +0.53 | -0.23 / +0.06 | benches/cp.sp |
 | detector's null through the pump, trim at mid / code 74 | +-8 ps | +8.41, +8.99 / +8.60, +9.21 ps (open) | -1.87, -1.17 / +2.91, -0.65 ps | not run to the end | make spd-null |
