@@ -151,7 +151,7 @@ class Point:
         leads = quadmeasure.logic_level(means["order"], self.vdd)
         if not quadmeasure.logic_level(means["valid"], self.vdd):
             raise BenchError(f"the order latch is not valid at codes {codes}")
-        pump = quadmeasure.window_mean(t, waves.vector(data, "i(vpump)"), t0, t1)
+        pump = waves.window_mean(t, waves.vector(data, "i(vpump)"), t0, t1)
         self.core_count += 1
         return {
             "codes": codes,
@@ -163,7 +163,7 @@ class Point:
             "phases": tuple(phases),
             "replay": quadmeasure.period_waves(data, self.period, t1),
             "means": means,
-            "slow": {name[2:-1]: quadmeasure.window_mean(t, v, t1 - 2 * self.period, t1)
+            "slow": {name[2:-1]: waves.window_mean(t, v, t1 - 2 * self.period, t1)
                      for name, v in data.items() if re.search(SLOW_NODES, name)},
             "vtune": means["vtune"],
             "preset": preset,

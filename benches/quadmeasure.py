@@ -23,24 +23,11 @@ def period_waves(data, period, t_end, points=100):
     return result
 
 
-def window_mean(t, v, t0, t1):
-    """time average over [t0, t1], trapezoids between samples and the ends interpolated"""
-    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
-    if not t1 > t0:
-        raise waves.WaveError(f"window_mean: empty window [{t0:g}, {t1:g}] s")
-    if t0 < t[0] or t1 > t[-1]:
-        raise waves.WaveError(f"window_mean: window [{t0:g}, {t1:g}] s outside the data [{t[0]:g}, {t[-1]:g}] s")
-    inner = (t > t0) & (t < t1)
-    ts = np.concatenate(([t0], t[inner], [t1]))
-    vs = np.concatenate(([np.interp(t0, t, v)], v[inner], [np.interp(t1, t, v)]))
-    return float(np.sum(0.5 * (vs[1:] + vs[:-1]) * np.diff(ts)) / (t1 - t0))
-
-
 def node_means(data, t0, t1, skip):
     """mean of every node voltage in [t0, t1] whose name the pattern skip does not match"""
     t = waves.vector(data, "time")
     pattern = re.compile(skip)
-    return {name[2:-1]: window_mean(t, v, t0, t1) for name, v in data.items()
+    return {name[2:-1]: waves.window_mean(t, v, t0, t1) for name, v in data.items()
             if name.startswith("v(") and not pattern.search(name)}
 
 

@@ -272,18 +272,23 @@ def quad_error_deg(spacings):
     return float(np.max(np.abs(s - 90.0)))
 
 
-def mean_power_mw(t, i_supply, vdd, t0, t1):
-    """mW delivered by a supply source over [t0, t1]; ngspice's i(vdd) is negative while it delivers."""
+def window_mean(t, v, t0, t1, what="window_mean"):
+    """time average over [t0, t1], trapezoids between samples and the ends interpolated"""
     _window(t0, t1)
-    t, i = _wave(t, i_supply, "mean_power_mw")
-    if not vdd > 0:
-        raise WaveError(f"mean_power_mw: vdd must be positive, not {vdd}")
+    t, v = _wave(t, v, what)
     if t0 < t[0] or t1 > t[-1]:
-        raise WaveError(f"mean_power_mw: window [{t0:g}, {t1:g}] s outside the data [{t[0]:g}, {t[-1]:g}] s")
+        raise WaveError(f"{what}: window [{t0:g}, {t1:g}] s outside the data [{t[0]:g}, {t[-1]:g}] s")
     inner = (t > t0) & (t < t1)
     ts = np.concatenate(([t0], t[inner], [t1]))
-    delivered = -np.concatenate(([np.interp(t0, t, i)], i[inner], [np.interp(t1, t, i)]))
-    mean = np.sum(0.5 * (delivered[1:] + delivered[:-1]) * np.diff(ts)) / (t1 - t0)
+    vs = np.concatenate(([np.interp(t0, t, v)], v[inner], [np.interp(t1, t, v)]))
+    return float(np.sum(0.5 * (vs[1:] + vs[:-1]) * np.diff(ts)) / (t1 - t0))
+
+
+def mean_power_mw(t, i_supply, vdd, t0, t1):
+    """mW delivered by a supply source over [t0, t1]; ngspice's i(vdd) is negative while it delivers."""
+    if not vdd > 0:
+        raise WaveError(f"mean_power_mw: vdd must be positive, not {vdd}")
+    mean = -window_mean(t, i_supply, t0, t1, "mean_power_mw")
     if mean < 0:
         raise WaveError(f"mean_power_mw: the source absorbs {-vdd * mean * 1e3:.4g} mW on average in "
                         f"[{t0:g}, {t1:g}] s; pass the supply source's own current i(vdd)")

@@ -36,6 +36,11 @@ def parameters(words, line):
     return values
 
 
+def is_device(line):
+    words = line.split()
+    return bool(words) and words[0].upper().startswith("X")
+
+
 def number(value):
     return f"{value:.6g}"
 
@@ -49,10 +54,10 @@ def merge(text):
     kept = []
     before = 0
     for line in lines:
-        words = line.split()
-        if not words or not words[0].upper().startswith("X"):
+        if not is_device(line):
             kept.append(line)
             continue
+        words = line.split()
         model_at = next((i for i, word in enumerate(words) if word.startswith("sky130_fd_pr__")), None)
         if model_at is None:
             raise NetlistError(f"a device without a kit model: {line!r}")
@@ -101,8 +106,7 @@ def merge(text):
                    f"l={number(group['l'])} nf={count} ad={number(group['area'][drain])} "
                    f"as={number(group['area'][source])} pd={number(group['perimeter'][drain])} "
                    f"ps={number(group['perimeter'][source])}")
-    return "\n".join(out) + "\n", before, len(written) + sum(1 for item in kept if isinstance(item, str)
-                                                             and item.split()[:1] and item.split()[0].upper().startswith("X"))
+    return "\n".join(out) + "\n", before, sum(1 for line in out if is_device(line))
 
 
 def main(argv=None):

@@ -5,10 +5,9 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from quadmeasure import (logic_level, node_means, period_waves, quad_offset_deg, trim_step_deg,  # noqa: E402
-                         window_mean)
+from quadmeasure import logic_level, node_means, period_waves, quad_offset_deg, trim_step_deg  # noqa: E402
 from trimsearch import SEL_DUTY_I, SEL_DUTY_Q, SEL_QUAD, Search, SearchError  # noqa: E402
-from waves import WaveError, crossings, quad_error_deg, spacings_deg  # noqa: E402
+from waves import WaveError, crossings, quad_error_deg, spacings_deg, window_mean  # noqa: E402
 
 F_OUT = 2.05e9
 PERIOD = 1 / F_OUT
