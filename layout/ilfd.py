@@ -657,8 +657,12 @@ def exit_down(drawing, cell, tracks, key, x, y_end, width=0.6):
 BANK = [(3, 24.35, 256, 64, 4), (2, 17.25, 128, 32, 2), (1, 12.2, 64, 16, 1), (0, 8.65, 32, 8, 1)]
 TRACK = 0.6
 PITCH = 1.1
-# tank buses: 12 um of met4 and met5 keep a row's 10 ma of rf current under 0.1 ohm a 40 um mim
-BUS = 12.0
+# tank buses: 8 um of met4 and met5 keep a row's 10 ma of rf current under 0.1 ohm a 40 um mim
+BUS = 8.0
+# tank leads from the 40x source and from m1, narrow since the tank sees their area: 4 um of met5
+# carries the source's 4 ma, 8 um of met4 keeps m1's drain run near 0.1 ohm
+LEAD = 4.0
+M1_LEAD = 8.0
 # supply rails: 5 um of met4 for the 4 ma a core draws
 RAIL = 5.0
 # a row's edge to its channel's nearest track; a mim's top-plate landing (1.0 to 1.5 out) fits
@@ -1161,7 +1165,7 @@ def pierce_core(drawing):
     bank_box = bank_at.bbox()
 
     # the buses lie past the tallest inner mim (a pierce capacitor); every tank mim's plate
-    # overlaps a bus by 5 um, the rows either side 1.16 um apart
+    # overlaps a bus by 3 um, the rows either side 1.16 um apart
     tallest = size(pierce["d"])[1]
     bus_y = snap(edge + tallest + 0.58)
     inner_edge, outer_edge = bus_y - 0.58, bus_y + 0.58
@@ -1230,8 +1234,10 @@ def pierce_core(drawing):
     # body onto the spine's vss, which the pierce mims' bottom plates share
     m1_at = placed["xm1"]
     drain = land(drawing, cell, m1_at, "d", None, span=(0.03, 0.85))
-    stack(drawing, cell, drain, "met3", "met4")
-    drawing.box(cell, "met4", drain.left, drain.bottom, drain.right, edge + 1.0)
+    middle = snap(drain.center().x)
+    riser = db.DBox(snap(middle - M1_LEAD / 2), drain.bottom, snap(middle + M1_LEAD / 2), drain.top)
+    stack(drawing, cell, riser, "met3", "met4")
+    drawing.box(cell, "met4", riser.left, riser.bottom, riser.right, edge + 1.0)
     gate = land(drawing, cell, m1_at, "g", "left", upper="met5")
     m1_source = land(drawing, cell, m1_at, "s", None, span=(0.03, 0.85))
     tracks.drop(m1_source, spine["VSS"], m1_source.width())
@@ -1273,8 +1279,10 @@ def pierce_core(drawing):
     placed.update(top_rows.placed)
     # the source's drain reaches the d bus on met5, over the upper band's met4 tracks
     source = land(drawing, cell, placed["xps"], "d", None)
-    stack(drawing, cell, source, "met3", "met4")
-    pad = drawing.box(cell, "met4", source.left, source.bottom - 2.0, source.right, source.top)
+    middle = snap(source.center().x)
+    riser = db.DBox(snap(middle - LEAD / 2), source.bottom, snap(middle + LEAD / 2), source.top)
+    stack(drawing, cell, riser, "met3", "met4")
+    pad = drawing.box(cell, "met4", riser.left, source.bottom - 2.0, riser.right, source.top)
     stack(drawing, cell, db.DBox(pad.left, pad.bottom, pad.right, pad.bottom + 2.0), "met4", "met5")
     drawing.box(cell, "met5", pad.left, bus_y, pad.right, pad.bottom + 2.0)
     top_edge = top_rows.top
