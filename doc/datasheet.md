@@ -83,21 +83,28 @@ centre carries up to about 4 ps, and at tt to 25 and 12.5 MHz (up to 8 and 4 ps)
 
 The two cores, their injection devices and banks are drawn (layout/ilfd.py); the coils stay outside.
 The extracted figures below are from Magic's capacitance-only extraction of the drawn block as
-signoff/ilfd.toml reads it (make extracted joins each device's parallel fingers), with layout/ilfd.py as at c805803 (signoff sim signoff/ilfd.toml core at tt, ss and ff).
+signoff/ilfd.toml reads it (make extracted joins each device's parallel fingers). The ss and ff rows,
+the wiring and DRC and LVS are from layout/ilfd.py as at 392fcfe (signoff sim signoff/ilfd.toml core
+at ss and ff, signoff run signoff/ilfd.toml --only drc,lvs,pex). The tt row is from c805803 and was
+not rerun.
 
 | figure | value |
 |---|---|
 | size | 664.0 x 334.2 um (0.222 mm2), each core 247.2 x 323.9 um |
-| tank bus run, coil port to the farthest element | 258.7 um, 12 um of met4 and met5 |
-| wiring capacitance on d_a, d_b / g_a, g_b | 737.2 / 638.4 fF, most of it Magic's met4-to-met3 overlap within the tank MIMs |
-| highest free-running frequency, ss -40 / 125 C | 2.0215 / 2.0179 GHz extracted against 2.181 GHz (125 C) on the schematic; the limit is 2.05 GHz (open) |
-| highest free-running frequency, tt -40 / 125 C | 2.0878 / 2.0793 GHz extracted |
-| highest free-running frequency, ff -40 / 125 C | 2.1617 / 2.1426 GHz extracted |
-| lowest free-running frequency, ff -40 C | 1.7405 GHz extracted against 1.834 GHz on the schematic |
-| least band overlap | 123.2% at ss 125 C extracted |
+| tank bus run, coil port to the farthest element | 258.7 um, 8 um of met4 and met5 |
+| wiring capacitance on d_a, d_b / g_a, g_b | 693.5 / 628.7 fF, of which 450.3 fF on each node is Magic's met4-to-met3 overlap over the tank MIMs' own top plates, counted on top of the MIM devices |
+| highest free-running frequency, ss -40 / 125 C | 2.0273 / 2.0237 GHz extracted against 2.181 GHz (125 C) on the schematic; the limit is 2.05 GHz (open) |
+| highest free-running frequency, tt -40 / 125 C | 2.0878 / 2.0793 GHz extracted (c805803) |
+| highest free-running frequency, ff -40 / 125 C | 2.1692 / 2.1495 GHz extracted |
+| lowest free-running frequency, ff -40 / 125 C | 1.7444 / 1.7312 GHz extracted against 1.834 GHz (-40 C) on the schematic |
+| least band overlap | 123.1% at ss 125 C extracted |
 | DRC, LVS | KLayout deck clean; Magic's full rules clean but licon.16 on every varactor gate finger (the kit's own varactor too, signoff/pending); LVS matches |
 
 Every band sits 5 to 8% lower on the extracted block, so the top of the range misses 2.05 GHz at ss.
+The overlap over the MIMs' top plates is counted twice, since the capm between met3 and met4 shields
+them and the kit's MIM model already holds that capacitance (doc/failures.md, Tank wiring). It costs
+about 1.3% of the range top: with it taken off the netlist as a diagnostic, the core bench at ss reads
+2.0534 / 2.0497 GHz at -40 / 125 C.
 The loop, model, buffer and logic figures above are still from the schematic of ilfd.
 
 ## Blocks

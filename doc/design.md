@@ -76,10 +76,10 @@ layout/ilfd.py draws the block with klayout.db shapes (`make layout` writes buil
 signoff/ilfd.toml checks it. Core a is placed with its coil ports at the block's left edge and core b is
 its mirror image at the right edge. The two inj_gm cells sit back to back between them.
 
-Each core is built about one d bus above its middle line and one g bus below it, both 12 um of met4 and
+Each core is built about one d bus above its middle line and one g bus below it, both 8 um of met4 and
 met5 running from the outer edge, where the coil lands, to the core's inner end, where the injection
 switch is bridged to them. A row of tank MIMs lies on either side of each bus, and every top plate
-overlaps its bus by 5 um, with via4 kept off the MIMs. The middle band, between the two inner rows,
+overlaps its bus by 3 um, with via4 kept off the MIMs. The middle band, between the two inner rows,
 holds M1 under the Pierce capacitors at the outer edge, tuning slice 4, trim slices 1 to 3 and the
 bank, whose switches sit between their two coupling MIMs. The bank's own short buses at its plates'
 near side are joined to the main buses by met4 and met5 over its plates. Tuning slices 1, 2, 3 and 5
@@ -87,8 +87,8 @@ and trim slice 0 have their coupling MIMs in the outer rows, with the d halves i
 bus and the g halves in a band below the g bus. Every coupling MIM stands over its own resistor and
 varactor, and both halves of a slice meet only on the shared feed, well and VSS nets.
 
-The bias and the 40x PMOS source lie above the upper band; the source's drain reaches the d bus on
-met5 over the band's tracks. The ladder with the vtune and trim entries, and below it the hold MIMs,
+The bias and the 40x PMOS source lie above the upper band; the source's drain reaches the d bus on a
+4 um met5 lead over the band's tracks. The ladder with the vtune and trim entries, and below it the hold MIMs,
 fill two rows under the lower band. Past the bank a corridor carries vt, vqf and the ladder taps to
 all three bands' tracks, the bank's bit lines down to the bottom edge and the VDD strap. The bits leave
 the bank past its g plates and turn under them toward the corridor on met2.
@@ -96,7 +96,7 @@ the bank past its g plates and turn under them toward the corridor on met2.
 ![drawn ilfd](img/layout_ilfd.png)
 
 doc/img/layout_ilfd.png is rendered by scripts/plot_layout.py from the GDS that layout/ilfd.py writes
-as at c805803 (the drawn layout). The two yellow bars across each core are its d and g buses on met5.
+as at 392fcfe (the drawn layout). The two yellow bars across each core are its d and g buses on met5.
 
 | part | size (um) | note |
 |---|---|---|
@@ -107,7 +107,7 @@ as at c805803 (the drawn layout). The two yellow bars across each core are its d
 
 | net | metal |
 |---|---|
-| d, g | met4 and met5 bus 12 um wide, the MIMs' top plates on met4 |
+| d, g | met4 and met5 bus 8 um wide, the MIMs' top plates on met4 |
 | VDD | met4 rail 5 um wide above the bias, met3 straps |
 | VSS | met4 rail 5 um wide under the ladder rows with a p+ tap row, met4 3 um in each band, met3 strap 3 um at the outer edge |
 | signals | met4 tracks in channels between device rows, met3 runs down to the devices, the bits on met2 |
@@ -125,10 +125,12 @@ In `signoff extract signoff/ilfd.toml ilfd` of the layout at 107f056 the extract
 737.2 fF on d_a and d_b and 638.4 fF on g_a and g_b (every capacitor on the node summed), against 706.8
 and 635.0 fF at e43319c. Most of it is Magic's met4-to-met3 overlap within the tank MIMs, which a lone
 20 x 20 um MIM also shows (35.8 fF). Of d's increase, 9.8 fF is to VSS and 6.5 fF to vt, whose riser
-passes under the d bus. Magic writes each finger as a device of its own, so the configurations simulate the
+passes under the d bus. At 392fcfe, with the source's lead, m1's riser and the buses narrowed, it
+reads 693.5 fF on d and 628.7 fF on g, 450.3 fF of each over the MIMs' own top plates, which the
+capm shields on silicon (doc/failures.md, Tank wiring). Magic writes each finger as a device of its own, so the configurations simulate the
 extraction with each device's parallel fingers joined (layout/merge_fingers.py, `make extracted`); on
 it the core bench takes about as long as on the schematic. Every band then sits 5 to 8% lower than on
-the schematic, and the top of the range reads 2.018 GHz at ss 125 C against the 2.05 GHz of
+the schematic, and the top of the range reads 2.024 GHz at ss 125 C (392fcfe) against the 2.05 GHz of
 range_high (signoff sim signoff/ilfd.toml core, datasheet), so the tank is still to be re-centred on
 the extraction, and the loop's benches simulate ilfd's schematic until it is (signoff/pending).
 Magic's full rules flag licon.16 on every varactor gate finger, so the block's

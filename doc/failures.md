@@ -955,3 +955,45 @@ The m form moves two things at once: each finger's fixed 0.15 fF to the body, wh
 by about 0.4% (range_high at ss 125 C 2.1717 against 2.181 GHz), and one mismatch draw repeated over
 every finger, where the vm form scales the draw down by the square root of the finger count. Which of
 the two breaks the lock is not separated. Not mended.
+
+## Tank wiring of the drawn ilfd (layout/ilfd.py)
+
+### Magic counts met4 over each MIM's own top plate (tool, not mended)
+Of the 737.2 fF (d) and 638.4 fF (g) of wiring on each tank at 9af9d49, 450.3 fF per node sits between
+a tank MIM's two plates, on top of the MIM device: 98.6 fF in the Pierce capacitor (to VSS), 179.2 fF
+in the five tuning couplings, 72.1 fF in the four trim couplings and 100.5 fF in the bank's four. The
+smallest case shows where it comes from. One MIM as mim() draws it (capm, met4 over the whole capm,
+via3 across it), with a 2 x 10 um met4 lead on the top plate and a 2 x 10 um met3 lead on the bottom
+plate, extracted alone with signoff extract, reads the device plus a parasitic between its own plates
+of 9.74 fF at 10 um, 36.05 fF at 20 um and 98.81 fF at 33.6 um. That fits 0.0840 fF/um2 of area,
+0.0277 fF/um of edge and 0.23 fF of lead, and the area term is the tech file's met4-to-met3 overlap
+(84.03 aF/um2). The kit's model gives the 20 um MIM 815.2 fF at tt (2.00 fF/um2 and 0.19 fF/um), so
+the extraction adds 4.4% to it. Magic's tech file keeps capm on a plane of its own (cap1, planeorder
+12), outside metal3 to metal4, so it never shields met4 from met3. In the process the capm lies
+between met3 and met4 and is joined to met4 by the via3 array, so the met4 over it has no field to
+met3, and the kit's capacitance between c0 and c1 already covers the plate's area and edges. The
+count is therefore made twice. It is reported as a tool finding; the layout and the netlist keep
+it. A diagnostic netlist with the fitted part taken off every MIM (build/ only, not signed off)
+reads f_high 2.0534 GHz at ss -40 C and 2.0497 GHz at ss 125 C on the core bench
+(build/wirecap_nodouble_ss, layout at 392fcfe), against 2.0273 and 2.0237 GHz with it. The double
+count costs about 1.3% of the range top, and most of the 7.5% against the schematic is the real
+part below.
+
+### The tank's leads and buses were wider than their currents (pierce_core)
+The 40x source's drain reached the d bus as a 31.5 um met5 sheet across the upper band's tracks (its
+3 um VSS track among them), m1's drain rose to the Pierce capacitor as a 28 um met4 sheet, and both
+tank buses were 12 um of met4 and met5. Fix: a 4 um lead from the middle of the source's drain
+landing (4 mA), an 8 um riser from m1's drain, and 8 um buses, which still hold a 40 um run under
+0.1 ohm. signoff extract at 392fcfe reads 693.5 fF on d (from 737.2) and 628.7 fF on g (from 638.4),
+both cores alike; DRC is clean in both decks but the listed licon.16 row, and LVS matches. The core
+bench on that extraction (signoff sim signoff/ilfd.toml core --corner ss, build/wirecap_ss) reads
+f_high 2.0273 GHz at -40 C and 2.0237 GHz at 125 C, against 2.0215 and 2.0179 GHz before, so
+range_high stays open. At ff (build/wirecap_ff) f_low is 1.7444 / 1.7312 GHz and f_high 2.1692 /
+2.1495 GHz at -40 / 125 C.
+
+The 243.2 fF left on d after the MIMs' own count is spread thin. Each part extracted alone gives the
+devices' own strips: m1 41.6 fF to VSS and 5.7 fF to g, the 40x source 27.2 fF to VDD and 10.4 fF to
+pb, the injection switch 13.9 fF d to g and 8.9 fF to VSS, and the bank's wiring 22.5 fF. The tank
+MIMs' top-plate edges to the substrate come to about 34 fF (0.034 fF/um of edge, one-MIM case), and
+the buses, the bridges to the injection cells and the coupling MIMs' bottom-plate margins under the
+buses make up the rest. No single run of wire is left that the tank would notice.
