@@ -10,9 +10,10 @@ class SearchError(Exception):
 
 class Search:
     """one trim's search: a binary search in chop state 0, another in chop state 1, the two codes'
-    mean rounded up applied. A high comparator means a positive error, so the quadrature trim rises
-    to null it and a duty trim falls. pending() gives the (code, chop) to decide next, or None once
-    the code is applied; take() is the comparator's majority there, True for high"""
+    mean rounded up applied. qdet's output inverts in chop state 1, so the error's sign is the
+    comparator's bit XOR chop; a positive error raises the quadrature trim and lowers a duty trim.
+    pending() gives the (code, chop) to decide next, or None once the code is applied; take() is the
+    comparator's majority there as qdet gives it, True for high"""
 
     def __init__(self, which):
         if which not in MSB:
@@ -36,7 +37,8 @@ class Search:
             raise SearchError("the search has ended")
         if high is not True and high is not False:
             raise SearchError(f"decision at code {self.code}, chop {self.chop} is {high!r}, not a bit")
-        up = high if self.which == SEL_QUAD else not high
+        positive = high != bool(self.chop)
+        up = positive if self.which == SEL_QUAD else not positive
         self.steps.append((self.chop, self.code, int(high)))
         kept = self.code if up else self.code & ~(1 << self.bit)
         if self.bit:

@@ -144,8 +144,10 @@ class Plant:
         else:
             raise ValueError(f"sel {sel} selects no input")
         noise = p["cmp_noise_v"] * self.rng.standard_normal()
+        # qdet exchanges the comparator's inputs in chop state 1 in every mode, so its output inverts
+        # there and its offset does not
         if self.chop:
-            return not (-signal + p["cmp_offset_v"] + noise > 0.0)
+            signal = -signal
         return signal + p["cmp_offset_v"] + noise > 0.0
 
     def phase_err_deg(self):

@@ -38,7 +38,7 @@ module malquad_trim (
     logic [2:0] bit_index;
     logic [6:0] first;
     logic       vote;
-    logic       cmp_now;
+    logic       cmp_now, high;
     logic [3:0] highs, taken;
     logic [4:0] highs_now;
     logic       last_vote, decision;
@@ -50,8 +50,12 @@ module malquad_trim (
 
     sync2 cmp_sync (.clk(refclk), .rst_n(rst_n), .d(cmp), .q(cmp_now));
 
+    // qdet exchanges its comparator's inputs in chop state 1, so cmp inverts there; chop is held from
+    // the settle count to the read, so the synchronised bit belongs to the chop state applied
+    assign high = cmp_now ^ chop;
+
     // majority of the decisions taken at one code
-    assign highs_now = {1'b0, highs} + {4'd0, cmp_now};
+    assign highs_now = {1'b0, highs} + {4'd0, high};
     assign last_vote = {1'b0, taken} + 5'd1 >= {1'b0, votes};
     assign decision  = {highs_now, 1'b0} > {2'b00, votes};
 

@@ -129,12 +129,13 @@ def test_trim_step_needs_neighbours():
 
 
 def ideal(target, offset=0.0, rising=True):
-    """a comparator on an error that crosses zero at target: positive below it for the quadrature
-    trim, positive above it for a duty trim; offset moves the crossing by +offset in chop 0 and
-    -offset in chop 1"""
+    """qdet on an error that crosses zero at target: positive below it for the quadrature trim,
+    positive above it for a duty trim; its output inverts in chop 1, and offset moves the crossing by
+    +offset in chop 0 and -offset in chop 1"""
     def decide(code, chop):
         crossing = target + (offset if chop == 0 else -offset)
-        return code < crossing if rising else code > crossing
+        positive = code < crossing if rising else code > crossing
+        return positive != bool(chop)
     return decide
 
 
@@ -179,10 +180,25 @@ def test_search_codes_in_order():
 
 
 def test_search_ends():
+    # a positive error at every code, as qdet gives it in each chop state
     search = Search(SEL_QUAD)
-    assert search.run(lambda code, chop: True) == 127 and search.at_end
+    assert search.run(lambda code, chop: chop == 0) == 127 and search.at_end
+    assert search.kept == [127, 127]
     search = Search(SEL_DUTY_I)
-    assert search.run(lambda code, chop: True) == 0 and search.at_end
+    assert search.run(lambda code, chop: chop == 0) == 0 and search.at_end
+    assert search.kept == [0, 0]
+
+
+def test_search_undoes_chop():
+    # a comparator stuck high reads a positive error in chop 0 and a negative one in chop 1
+    search = Search(SEL_QUAD)
+    assert search.run(lambda code, chop: True) == 64
+    assert search.kept == [127, 0]
+    # the chop-1 search follows the error, not the comparator's raw bit
+    search = Search(SEL_QUAD)
+    search.run(ideal(20.5))
+    assert search.kept == [20, 20]
+    assert [high for chop, _, high in search.steps[7:]] == [1 - high for _, _, high in search.steps[:7]]
 
 
 def test_search_refuses_garbled():

@@ -4,8 +4,8 @@ import cocotb
 from cocotb.triggers import RisingEdge, Timer
 
 from harness import (CAUSE_BAD_WRITE, CAUSE_NO_INPUT, CAUSE_RANGE, CAUSE_TRIM_END, CAUSE_WINDOW, CODES,
-                     CONFIG, DECIDE, FLIPPED_BIT, LOCK_BIT, PULL, S_COUNT, S_DUTY_I, S_FAIL, S_INJECT,
-                     PULL_RESET, S_LOCKED, S_ORDER, S_STEP, S_TAP_HIGH, STATUS, TARGET, Bench, DeadDivider,
+                     CONFIG, DECIDE, FLIPPED_BIT, LOCK_BIT, PULL, S_COUNT, S_DUTY_I, S_DUTY_Q, S_FAIL, S_INJECT,
+                     PULL_RESET, S_LOCKED, S_ORDER, S_QUAD, S_STEP, S_TAP_HIGH, STATUS, TARGET, Bench, DeadDivider,
                      Plant, bank_shifted, counts, get_ns, i_leads_q, load_params, target_counts)
 
 CAUSES = {"range": CAUSE_RANGE, "no input": CAUSE_NO_INPUT, "trim end": CAUSE_TRIM_END, "window": CAUSE_WINDOW}
@@ -96,6 +96,49 @@ async def cold_lock_three_votes(dut):
     step = bench.params["duty_step_pct"]
     assert all(abs(error) <= step for error in bench.plant.duty_err_pct()), "duty left above one LSB"
     assert i_leads_q(bench.plant)
+    bench.stop()
+
+
+@cocotb.test()
+async def trims_undo_chop(dut):
+    """the comparator inverts in chop state 1 and carries an offset of about 0.4 deg: both searches of
+    every trim must close on the null from either side, and their mean must cancel the offset. The
+    untrimmed quadrature error is set inside the trim's reach on this fit, which 3.6 deg is not"""
+    params = copy.deepcopy(load_params())
+    params["cmp_offset_v"] = 8e-3
+    params["quad_untrimmed_deg"] = 1.5
+    bench = Bench(dut, params=params)
+    await bench.start()
+    searches = {}
+
+    async def watch():
+        while True:
+            await RisingEdge(dut.refclk)
+            if int(dut.trim_done.value) and bench.state() in (S_DUTY_I, S_DUTY_Q, S_QUAD):
+                searches[bench.state()] = (int(dut.decide.first.value), int(dut.decide.code.value))
+
+    watcher = cocotb.start_soon(watch())
+    cold_us = await cold_lock(bench)
+    watcher.cancel()
+    duty = bench.plant.duty_err_pct()
+    quad = bench.plant.quad_err_deg()
+    dut._log.info(f"chop: cold lock {cold_us:.2f} us, searches (first, mean) {searches}, duty {duty}, "
+                  f"quad {quad:.3f} deg")
+    assert set(searches) == {S_DUTY_I, S_DUTY_Q, S_QUAD}, f"searches seen: {searches}"
+    tops = {S_DUTY_I: 15, S_DUTY_Q: 15, S_QUAD: 127}
+    # the mean rounds up, so the second search kept 2 mean - first or one below it
+    apart, ends = {}, []
+    for state, (first, mean) in searches.items():
+        second = (2 * mean - first - 1, 2 * mean - first)
+        apart[state] = max(abs(code - first) for code in second)
+        if first in (0, tops[state]) or min(second) <= 0 or max(second) >= tops[state]:
+            ends.append(state)
+    assert not ends, f"a search ran to its end: {searches}"
+    assert apart[S_DUTY_I] <= 3 and apart[S_DUTY_Q] <= 3, f"duty searches apart by {apart}"
+    assert apart[S_QUAD] <= 24, f"quadrature searches apart by {apart[S_QUAD]}"
+    step = params["duty_step_pct"]
+    assert all(abs(error) <= step for error in duty), f"duty left above one LSB: {duty}"
+    assert abs(quad) <= 0.2, f"quadrature error {quad:.3f} deg after trim"
     bench.stop()
 
 
