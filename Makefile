@@ -58,7 +58,7 @@ quad: setup
 
 # block and design-review benches at typical, each a plain deck; figures land in build/review/NAME.log.
 # The buffer bench takes its supply from the corner, so it runs through signoff sim only
-REVIEW := order ckok spd cp rx bias div qtrim_dac qtrim qdet lockrange vtune_coupling
+REVIEW := order ckok spd cp rx bias div qtrim_dac qtrim qtrim_settle qdet lockrange vtune_coupling
 review: $(REVIEW:%=build/review/%.log)
 
 build/review/%.log: benches/%.sp $(wildcard cells/*.spice)

@@ -68,10 +68,10 @@ def core_deck(head, spec, bank, ain, codes, swap, vtune, start, phases, t_stop, 
     # sampler and wire load on each phase, as in the loop deck
     lines += [f"xcl{node} {node} 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5" for node in PHASES]
 
-    # the dac's 50 kohm drives a few pF of trim slices, about 0.3 us, so the charge that the slices
-    # take as the cores start would take a microsecond to return through it, and a code would take as
-    # long to settle. From 1 ps on, the dac's outputs are held through 100 ohm at their own operating
-    # point at the codes, which is where the dac settles them
+    # the dac's 5 kohm drives about 5 pF of trim slices a core, so the charge that the slices take as
+    # the cores start would take some 400 ns to return through it, far beyond a run. From 1 ps on, the
+    # dac's outputs are held through 100 ohm at their own operating point at the codes, which is where
+    # the dac settles them
     lines.append(".model clamp sw vt=0.5 vh=0.1 ron=100 roff=1e12")
     lines.append("vhold hold 0 pwl(0 0 1p 1)")
     lines.append("vheldp heldp 0 0\nvheldn heldn 0 0")

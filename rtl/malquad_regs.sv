@@ -100,7 +100,8 @@ module malquad_regs (
             track_wait      <= 10'd150;
             pullin_wait     <= 8'd20;
             duty_settle     <= 6'd11;
-            quad_settle     <= 6'd26;
+            // a bit-6 step reaches the comparator within half an LSB after 514 ns at ss (benches/qtrim_settle.sp)
+            quad_settle     <= 6'd54;
             order_samples   <= 4'd3;
             relock_wait     <= 4'd0;
             votes           <= 4'd1;

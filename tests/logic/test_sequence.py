@@ -381,7 +381,7 @@ async def bad_register_writes(dut):
     pull, _ = await bench.read(PULL)
     config, _ = await bench.read(CONFIG)
     decide, _ = await bench.read(DECIDE)
-    assert (target, pull, config, decide) == (320, PULL_RESET & 0xffffffff, 0xc82, 0x10368b), \
+    assert (target, pull, config, decide) == (320, PULL_RESET & 0xffffffff, 0xc82, 0x103d8b), \
         f"a refused write changed a register: {target}, {pull}, {config:#x}, {decide:#x}"
     assert await bench.write(TARGET, 330) == 0
     target, _ = await bench.read(TARGET)

@@ -64,8 +64,8 @@ sensed otherwise; the quadrature trim detunes it.
 | cp | cells/cp.spice | lightly degenerated transconductance pump with 1:3.25 output mirrors, chopped (input pair and drains exchanged), running only while ck_ok and valid are high |
 | lpf | cells/lpf.spice | C1 integrator (5 pF), R2 (3 kohm) to vtune, whose ripple pole with the cores' load sits near 12 MHz, preset gates to vd_rep |
 | order | cells/order.spice | CML flip-flops on both crossings of core A, data from core B; order and valid, and a CML pair for the slicer |
-| qtrim_dac | cells/qtrim_dac.spice | 7-bit complementary trim DAC for the trim varactors |
-| qdet | cells/qdet.spice | XOR/XNOR and phase averages, mux, clocked comparator, chop |
+| qtrim_dac | cells/qtrim_dac.spice | 7-bit complementary R-2R trim DAC (10 kohm units, 5 kohm output) for the trim varactors |
+| qdet | cells/qdet.spice | XOR/XNOR and phase averages, mux, clocked comparator, chop (which inverts cmp) |
 | cml2cmos | cells/cml2cmos.spice | PMOS-input CML stage, inverters, swap, 4-bit duty DAC |
 | tspc_div32 | cells/tspc_div32.spice | five TSPC toggle stages on Q |
 | malquad_top | cells/malquad_top.spice | every block with the two coils |
@@ -184,9 +184,20 @@ The logic (rtl/malquad_logic.sv) runs the following order at cold start; the dat
    injected 4 GHz component's duty shift (about 0.75%, 2.7 degrees on one spacing) in the final phases.
 5. The quadrature trim runs last.
 
-The duty and quadrature trims share one chopped comparator. Each trim completes one SAR search in each
-chop state and applies the mean of the two final codes. Two decisions per bit, one in each chop state,
-give no information where the error is smaller than the comparator's offset.
+The duty and quadrature trims share one chopped comparator. In chop state 1 qdet exchanges the
+comparator's inputs (and the XOR and XNOR paths in the quadrature mode), so cmp inverts there while the
+comparator's offset keeps its sign. The logic (rtl/malquad_trim.sv) therefore takes the error's sign as
+cmp XOR chop, and the model's comparator (model/plant.py) inverts in chop state 1 as qdet does. Each trim
+completes one SAR search in each chop state and applies the mean of the two final codes, which cancels
+the offset. Two decisions per bit, one in each chop state, give no information where the error is
+smaller than the comparator's offset.
+
+Each decision waits a settle count after its code is applied, 11 REFCLK cycles for a duty trim and 54
+(540 ns) for the quadrature trim (DECIDE register). A 7-bit search needs every decision within half an
+LSB of its code's final value, and the largest step it makes is bit 6, at the start of each search. At
+ss (benches/qtrim_settle.sp, schematic, no mismatch) such a step reaches the trim slices within half an
+LSB after 389 ns (core A) and 394 ns (core B), and through a replica of qdet's average 514 ns. qdet's
+average alone (67.6 ns at ss) needs 328 ns, so the count is set by both.
 
 After a relock that flipped a core, the trims run again in the background. They start from the retained
 codes and move one LSB at a time, never restarting a SAR, so the live phases stay within 3 degrees while
@@ -350,18 +361,19 @@ code, so the sample's mismatch is the same in all of them.
 | first run | 40 ns from rest at the mid codes, vtune held at the bias cell's preset (vd_rep at the run's operating point) and the bank at code 2, the code the loop bench's search keeps at ss. The order latch's state sets swap_q. A closed loop in this run ran vtune to a rail at both samples tried (doc/failures.md), so the preset stands in for the loop's null, where the loop bench reads zero detuning within 2.8 MHz at ss without mismatch; the detector's sample and the pump's current there are printed |
 | core runs | 12 ns at each code a search asks for, 20 ns for the untrimmed run at the mid codes and for the final run; each starts its slow nodes (injection bias and gate coupling, varactor ladders, tuning slices, bank switch nodes) at the last run's means and the cores at the last run's phases, from decaying sine currents across the tanks |
 | decisions | qdet alone, replaying one recorded period of the four phases, its averages started at the means that the core run's own qdet gates produced; the comparator is clocked at 4 ns and read 1.8 ns later |
-| searches | benches/trimsearch.py, rtl/malquad_trim.sv's OP_SAR: 8 for a duty trim and 64 for the quadrature trim first, one bit a decision, a second search in chop state 1, the mean rounded up applied. The two duty searches run side by side (each buffer's code moves only its own two phases), then the quadrature search at the duty codes found |
+| searches | benches/trimsearch.py, rtl/malquad_trim.sv's OP_SAR: 8 for a duty trim and 64 for the quadrature trim first, one bit a decision taken on the comparator's bit XOR chop, a second search in chop state 1, the mean rounded up applied. The two duty searches run side by side (each buffer's code moves only its own two phases), then the quadrature search at the duty codes found |
 | span | runs at trim codes 0 and 127 with the final duty codes, after the final run |
 
 A run whose four phases are not all switching in its kept window runs once more for 20 ns, and fails
 the bench if they still are not (longer_runs counts them). A point takes 21 to 23 core runs and 30
 detector runs, 51 to 56 CPU minutes at ss on this machine under a load of 10 to 12.
 
-The trim DAC's 50 kohm output drives the cores' trim slices, a time constant near 0.3 us at ss. The
-charge the slices take as the cores start would return through it over about a microsecond, and a new
-code would settle as slowly, so from 1 ps on every run holds the DAC's outputs through 100 ohm at the
-DAC's own operating point at that run's codes, which is where it settles them. Decisions are therefore
-made on settled codes, not after the logic's settle count (see doc/failures.md, Quadrature bench).
+The trim DAC's 5 kohm output drives the cores' trim slices, which settle to half an LSB of a bit-6 step
+in about 390 ns at ss. The charge the slices take as the cores start would return through it over a
+similar time, far longer than a 12 ns run, so from 1 ps on every run holds the DAC's outputs through
+100 ohm at the DAC's own operating point at that run's codes, which is where it settles them. Decisions
+are therefore made on settled codes, not after the logic's settle count (see doc/failures.md, Quadrature
+bench).
 
 qdet is the first instance of both decks, so its transistors draw the same mismatch in the core and
 decision runs; its resistors do not (ngspice draws them after every instance), which leaves the

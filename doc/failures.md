@@ -955,3 +955,44 @@ The m form moves two things at once: each finger's fixed 0.15 fF to the body, wh
 by about 0.4% (range_high at ss 125 C 2.1717 against 2.181 GHz), and one mismatch draw repeated over
 every finger, where the vm form scales the draw down by the square root of the finger count. Which of
 the two breaks the lock is not separated. Not mended.
+
+## Trim chop sign and settling (rtl/malquad_trim.sv, model/plant.py, cells/qtrim_dac.spice)
+
+### The chop-1 searches ran away from the null (fixed)
+The cause is in the quad bench's note above: qdet inverts cmp in chop state 1, malquad_trim.sv took cmp
+as it was, and plant.decide() undid the inversion itself, so the logic bench closed around a comparator
+that the transistors do not have. Fix: malquad_trim.sv decides on the synchronised cmp XOR chop (chop
+is held from the settle count to the read, so the bit belongs to the chop state applied), which serves
+the SAR, the background steps (OP_STEP) and the taps (chop 0). plant.decide() now inverts its output in
+chop state 1 and keeps the offset's sign, as qdet does, and benches/trimsearch.py, which runs the quad
+bench's searches, takes the same XOR. The logic case test_sequence.trims_undo_chop gives the comparator
+0.4 deg of offset (8 mV) and the untrimmed quadrature error 1.5 deg, inside the trim's reach on the tt
+fit. With the new RTL the quadrature searches kept 100 and 85 or 86 (mean 93) and the duty searches 12
+and 13 or 14 (mean 13), leaving -0.02 deg. The old RTL on the new plant failed the case: the chop-1
+searches ran to 0, and the trims left 2.22 deg and -2.3 and -2.1% of duty. The logic bench
+(signoff sim, logic) passes with the new case. The quad bench was not run again.
+
+### The quadrature trim's settle count was shorter than the trim slices and qdet's averages (fixed)
+qtrim_dac's R-2R ladder was built of 100 kohm units, so each output saw the ladder's R in parallel with
+the two 2R resistors to the rails, 50 kohm. It drives one core's trim feed (5 kohm and 0.8 pF) and eight
+slices (0.4 pF couplings and varactors, each through 20 kohm), about 5 pF. At ss, with two cores at
+operating point and no mismatch (benches/qtrim_settle.sp, schematic), a step of bit 6 from code 0 put the
+feed at 46% of the step at 200 ns and 83% at 600 ns (t63 332 ns), and core A's slice within half an LSB
+after 1693 ns. qdet's average (250 kohm and 200 fF, 67.6 ns at ss) adds to that, 1766 ns in all, and
+alone needs 328 ns, so the old count of 26 cycles was short even for an ideal DAC. Fix: 10 kohm units
+(5.73 um by 28.4 um, more area than before), and bit drivers of 10 um and 25 um so their on-resistance
+stays under 1% of a 2R leg. At 5 um and 12.5 um the smallest step at ss fell to 7.78 mV. The output is
+now 5 kohm, and the 5 kohm feed inside pierce_core sets much of what is left. The same run then reads
+t63 81 ns and half an LSB after 389 ns at core A's slice and 394 ns at core B's, 514 ns through the
+average. quad_settle resets to 54 cycles (540 ns), within the 6-bit field. At ss benches/qtrim_dac.sp
+reads the LSB as 13.33 mV before and after, the steps as 10.40 to 13.45 mV before and 10.58 to 13.44 mV
+after, and the mid-code offset as -1.56 and -1.47 mV. The DAC's supply power rises from 46 to 470 uW.
+The quadrature trim's 14 decisions take 28 cycles more each, 3.92 us, so cold lock goes from 31.3 us to
+about 35.2 us. That figure is computed from the logic's counts, and the model bench was not run again.
+
+### The duty trims' settle count is shorter than qdet's averages at ss (not fixed)
+The duty modes compare qdet's averages of I and Ib (or Q and Qb), the same 250 kohm and 200 fF as in the
+quadrature mode, whose time constant benches/qtrim_settle.sp reads as 67.6 ns at ss. The largest step of
+a 4-bit search, 8 LSB at the start of each search, needs about 187 ns to come within half an LSB, while
+duty_settle's 11 cycles (110 ns) leave about a fifth of it, 1.6 LSB. The duty DAC's own settling in
+cml2cmos was not measured, and the count was not changed.
