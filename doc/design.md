@@ -184,20 +184,21 @@ The logic (rtl/malquad_logic.sv) runs the following order at cold start; the dat
    injected 4 GHz component's duty shift (about 0.75%, 2.7 degrees on one spacing) in the final phases.
 5. The quadrature trim runs last.
 
-The duty and quadrature trims share one chopped comparator. In chop state 1 qdet exchanges the
-comparator's inputs (and the XOR and XNOR paths in the quadrature mode), so cmp inverts there while the
-comparator's offset keeps its sign. The logic (rtl/malquad_trim.sv) therefore takes the error's sign as
-cmp XOR chop, and the model's comparator (model/plant.py) inverts in chop state 1 as qdet does. Each trim
-completes one SAR search in each chop state and applies the mean of the two final codes, which cancels
-the offset. Two decisions per bit, one in each chop state, give no information where the error is
-smaller than the comparator's offset.
+The duty and quadrature trims share one chopped comparator. In chop state 1 qdet exchanges the XOR and
+XNOR paths ahead of their averages in the quadrature mode and the comparator's inputs in the other
+modes, so cmp inverts there while the comparator's offset keeps its sign. The logic
+(rtl/malquad_trim.sv) therefore takes the error's sign as cmp XOR chop, and the model's comparator
+(model/plant.py) inverts in chop state 1 as qdet does. Each trim completes one SAR search in each chop
+state and applies the mean of the two final codes, which cancels the offset. Two decisions per bit, one
+in each chop state, give no information where the error is smaller than the comparator's offset.
 
 Each decision waits a settle count after its code is applied, 11 REFCLK cycles for a duty trim and 54
 (540 ns) for the quadrature trim (DECIDE register). A 7-bit search needs every decision within half an
-LSB of its code's final value, and the largest step it makes is bit 6, at the start of each search. At
-ss (benches/qtrim_settle.sp, schematic, no mismatch) such a step reaches the trim slices within half an
-LSB after 389 ns (core A) and 394 ns (core B), and through a replica of qdet's average 514 ns. qdet's
-average alone (67.6 ns at ss) needs 328 ns, so the count is set by both.
+LSB of its code's final value, and its largest step is bit 6, at the start of each search. At ss and
+125 C (benches/qtrim_settle.sp, schematic, no mismatch) such a step reaches the trim slices within half
+an LSB after 389 ns (core A) and 394 ns (core B), and passes a replica of qdet's average within half an
+LSB after 514 ns (504 ns at -40 C). qdet's average alone (67.6 ns at ss) needs 328 ns, so the count is
+set by both. The duty count is shorter than the averages need at ss (doc/failures.md).
 
 After a relock that flipped a core, the trims run again in the background. They start from the retained
 codes and move one LSB at a time, never restarting a SAR, so the live phases stay within 3 degrees while

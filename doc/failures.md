@@ -986,9 +986,13 @@ now 5 kohm, and the 5 kohm feed inside pierce_core sets much of what is left. Th
 t63 81 ns and half an LSB after 389 ns at core A's slice and 394 ns at core B's, 514 ns through the
 average. quad_settle resets to 54 cycles (540 ns), within the 6-bit field. At ss benches/qtrim_dac.sp
 reads the LSB as 13.33 mV before and after, the steps as 10.40 to 13.45 mV before and 10.58 to 13.44 mV
-after, and the mid-code offset as -1.56 and -1.47 mV. The DAC's supply power rises from 46 to 470 uW.
+after, and the mid-code offset as -1.56 and -1.47 mV. benches/qtrim.sp at ss on the same cores reads
+the least span as 7.29 deg before and 7.30 deg after, the largest step within +-7.3 deg as 0.342 deg
+both times and the end codes' step as 0.90 and 0.91 deg. At ss and -40 C the settling run reads 376 ns
+at core A's slice and 504 ns through the average. The DAC's supply power rises from 46 to 470 uW.
 The quadrature trim's 14 decisions take 28 cycles more each, 3.92 us, so cold lock goes from 31.3 us to
-about 35.2 us. That figure is computed from the logic's counts, and the model bench was not run again.
+35.2 us. The logic bench's cold_lock_tt case (the model with the logic, tt fit) reads 31.30 us before
+and 35.22 us after. The model bench was not run again.
 
 ### The duty trims' settle count is shorter than qdet's averages at ss (not fixed)
 The duty modes compare qdet's averages of I and Ib (or Q and Qb), the same 250 kohm and 200 fF as in the
