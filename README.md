@@ -59,9 +59,9 @@ which signoff/pending now lists (malquad:spec:duty_low, duty_high).
 
 The frequency step's agreement is open (agree_freq); doc/failures.md keeps its attempts.
 
-The quad figures are the product as it stands: its second trim search in each chop state runs away
-from the null, because qdet's output inverts with chop and the logic takes it as it is (doc/failures.md,
-Quadrature bench). The bench holds vtune at the bias cell's preset and the bank at code 2, and decides
+The quad figures were read before the trims decided on cmp XOR chop, when the second search in each
+chop state ran away from the null because qdet's output inverts with chop (doc/failures.md,
+Quadrature bench), and before qtrim_dac's 10 kohm ladder. The bench holds vtune at the bias cell's preset and the bank at code 2, and decides
 on settled codes (doc/design.md, Quadrature bench). The 8-sample run has not been made. At 51 to
 56 CPU minutes a point the bench is not in signoff/malquad.toml (16 points would take the sign-off
 past its time): `make quad` runs it from a copy of that configuration with its bench added.

@@ -199,7 +199,8 @@ split is from the block decks named, each at tt, so it adds up only roughly.
 | spd and order | about 2 mW | benches/spd.sp, benches/order.sp |
 | bias | 0.9 mW | benches/bias.sp |
 | tspc_div32 | 0.56 mW | benches/div.sp |
-| cp, qtrim_dac, qdet (clock stopped) | under 0.5 mW | benches/cp.sp, benches/qtrim.sp |
+| cp, qdet (clock stopped) | under 0.5 mW | benches/cp.sp, benches/qtrim.sp |
+| qtrim_dac (10 kohm ladder) | 0.47 mW | benches/qtrim_settle.sp, ss |
 | injection devices | 0.17 mW (two replica biases, 47 uA each) | inj_gm operating point, tt |
 
 ## Logic
@@ -218,7 +219,7 @@ value; an illegal write changes nothing and sets STATUS bit 11.
 | | | 19:10 (150) | cycles of tracking before the window check; 0 reserved |
 | | | 27:20 (20) | cycles after injection on or a window step before the order is read |
 | 0x10 | DECIDE | 5:0 (11) | cycles from a duty code change to cmpclk |
-| | | 11:6 (26) | the same for the quadrature trim |
+| | | 11:6 (54) | the same for the quadrature trim |
 | | | 15:12 (3) | equal valid order samples needed; 0 reserved |
 | | | 19:16 (0) | cycles after ck_ok returns before order samples count |
 | | | 23:20 (1) | comparator decisions per trim decision, by majority; 0 reserved |
