@@ -47,40 +47,41 @@ xcs1d d s1d sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcs1g g s1g sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xrs1d s1d vt VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5
 xrs1g s1g vt VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5
-* m counts the gate fingers: the kit's vm is not read by the extraction, which writes each finger as
-* a device of its own, and m gives the same capacitance plus each finger's fixed 0.15 ff to the body
+* each varactor is a row of 2 um gate fingers: w is the row's total, which lvs compares, and wc and vm
+* give the kit's model the finger and the count. vm scales the mismatch draw to the row's area, where m
+* would repeat one draw over every finger
 * short fingers, q near 11 at worst; the end slices are larger since each has
 * a neighbour on one side only, which holds kv at the span's ends
-xv1d s1d VSS VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 m=50
-xv1g s1g VSS VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 m=50
+xv1d s1d VSS VSS sky130_fd_pr__cap_var_lvt w=100 l=0.25 wc=2 vm=50
+xv1g s1g VSS VSS sky130_fd_pr__cap_var_lvt w=100 l=0.25 wc=2 vm=50
 
 xcs2d d s2d sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcs2g g s2g sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xrs2d s2d vt VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5
 xrs2g s2g vt VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5
-xv2d s2d t2 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 m=35
-xv2g s2g t2 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 m=35
+xv2d s2d t2 VSS sky130_fd_pr__cap_var_lvt w=70 l=0.25 wc=2 vm=35
+xv2g s2g t2 VSS sky130_fd_pr__cap_var_lvt w=70 l=0.25 wc=2 vm=35
 
 xcs3d d s3d sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcs3g g s3g sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xrs3d s3d vt VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5
 xrs3g s3g vt VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5
-xv3d s3d t4 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 m=35
-xv3g s3g t4 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 m=35
+xv3d s3d t4 VSS sky130_fd_pr__cap_var_lvt w=70 l=0.25 wc=2 vm=35
+xv3g s3g t4 VSS sky130_fd_pr__cap_var_lvt w=70 l=0.25 wc=2 vm=35
 
 xcs4d d s4d sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcs4g g s4g sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xrs4d s4d vt VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5
 xrs4g s4g vt VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5
-xv4d s4d t6 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 m=35
-xv4g s4g t6 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 m=35
+xv4d s4d t6 VSS sky130_fd_pr__cap_var_lvt w=70 l=0.25 wc=2 vm=35
+xv4g s4g t6 VSS sky130_fd_pr__cap_var_lvt w=70 l=0.25 wc=2 vm=35
 
 xcs5d d s5d sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcs5g g s5g sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xrs5d s5d vt VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5
 xrs5g s5g vt VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5
-xv5d s5d t8 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 m=56
-xv5g s5g t8 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 m=56
+xv5d s5d t8 VSS sky130_fd_pr__cap_var_lvt w=112 l=0.25 wc=2 vm=56
+xv5g s5g t8 VSS sky130_fd_pr__cap_var_lvt w=112 l=0.25 wc=2 vm=56
 
 * quadrature trim: four slices whose c-v steps sit at vq near 0.35, 0.65, 1.25 and 1.55 v, either
 * side of the dac's 0.45 to 1.35 v, so the step is finest about mid-scale, where a trim lands at the
@@ -109,16 +110,16 @@ xrq3g q3g vqf VSS sky130_fd_pr__res_xhigh_po_0p35 l=3.5
 * half-micron fingers: cmax/cmin 4.4 against 3.1 at 0.25, so less fixed capacitance for the span,
 * at a q that still costs the tank under 2% of its swing
 * well on vss, step 0.55 v below mid; the largest, since the ss shift carries it to the span's end
-xvq0d q0d VSS VSS sky130_fd_pr__cap_var_lvt w=2 l=0.5 m=14
-xvq0g q0g VSS VSS sky130_fd_pr__cap_var_lvt w=2 l=0.5 m=14
+xvq0d q0d VSS VSS sky130_fd_pr__cap_var_lvt w=28 l=0.5 wc=2 vm=14
+xvq0g q0g VSS VSS sky130_fd_pr__cap_var_lvt w=28 l=0.5 wc=2 vm=14
 * well on 0.3 v, step 0.25 v below mid
-xvq1d q1d t2 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.5 m=11
-xvq1g q1g t2 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.5 m=11
+xvq1d q1d t2 VSS sky130_fd_pr__cap_var_lvt w=22 l=0.5 wc=2 vm=11
+xvq1g q1g t2 VSS sky130_fd_pr__cap_var_lvt w=22 l=0.5 wc=2 vm=11
 * well on 0.9 v, step 0.35 v above mid; smaller, since the ff shift brings it toward mid
-xvq2d q2d t6 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.5 m=9
-xvq2g q2g t6 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.5 m=9
+xvq2d q2d t6 VSS sky130_fd_pr__cap_var_lvt w=18 l=0.5 wc=2 vm=9
+xvq2g q2g t6 VSS sky130_fd_pr__cap_var_lvt w=18 l=0.5 wc=2 vm=9
 * well on 1.2 v, step 0.65 v above mid
-xvq3d q3d t8 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.5 m=11
-xvq3g q3g t8 VSS sky130_fd_pr__cap_var_lvt w=2 l=0.5 m=11
+xvq3d q3d t8 VSS sky130_fd_pr__cap_var_lvt w=22 l=0.5 wc=2 vm=11
+xvq3g q3g t8 VSS sky130_fd_pr__cap_var_lvt w=22 l=0.5 wc=2 vm=11
 
 .ends pierce_core

@@ -302,8 +302,8 @@ def varactor(drawing, name, w, l, vm):
             else:
                 drawing.box(cell, layer, x0, at, x0 + cut, at + cut)
 
-    # Magic extracts every finger as a device of its own and netgen merges them into one of
-    # w = vm * w, so the schematic line that matches is w l m=vm (the kit's vm is not read).
+    # Magic extracts every finger as a device of its own and LVS merges them into one of
+    # w = vm * w, so the schematic line is w=vm*w l wc=w vm (LVS reads w and m, the model wc and vm).
     # Magic's full rules mark each gate as an uncontacted tap (licon.16), the kit's own
     # generated varactor too.
     # n+ tap in nwell, gate fingers across it

@@ -6,8 +6,10 @@
 Magic writes every gate finger as a device of its own (1770 in ilfd against the schematic's 230), which
 made a 5.5 ns core run take over 20 CPU minutes. Fingers on the same nets are exactly parallel in a
 capacitance-only extraction, so each group becomes one device: a mosfet with its total w, nf fingers
-and summed junctions (drain and source may swap from finger to finger), a varactor with m fingers.
-The wiring capacitors and every other line are kept as they are.
+and summed junctions (drain and source may swap from finger to finger), a varactor as the schematic
+writes it: w the total gate width, wc the finger's width and vm the finger count. m would repeat one
+mismatch draw over every finger, where the kit's vm scales the draw for the device's area. The wiring
+capacitors and every other line are kept as they are.
 """
 
 import re
@@ -76,8 +78,8 @@ def merge(text):
             group["fingers"] += 1
             kept.append(key)
         elif model == VARACTOR:
-            if len(nodes) != 3 or not {"w", "l"} <= values.keys():
-                raise NetlistError(f"a varactor without three nets and w, l: {line!r}")
+            if len(nodes) != 3 or values.keys() != {"w", "l"}:
+                raise NetlistError(f"a varactor without three nets and w, l alone: {line!r}")
             key = (model, tuple(nodes), values["w"], values["l"])
             group = groups.setdefault(key, {"name": words[0], "model": model, "nodes": nodes, "fingers": 0,
                                             "w": values["w"], "l": values["l"]})
@@ -97,7 +99,8 @@ def merge(text):
         group = groups[item]
         name, model, nodes, count = group["name"], group["model"], group["nodes"], group["fingers"]
         if model == VARACTOR:
-            out.append(f"{name} {' '.join(nodes)} {model} w={number(group['w'])} l={number(group['l'])} m={count}")
+            out.append(f"{name} {' '.join(nodes)} {model} w={number(group['w'] * count)} l={number(group['l'])} "
+                       f"wc={number(group['w'])} vm={count}")
             continue
         drain, gate, source, body = nodes
         if drain == source:

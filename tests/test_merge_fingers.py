@@ -39,11 +39,29 @@ def test_fingers_on_other_nets_or_lengths_stay_apart():
     assert (before, after) == (3, 3)
 
 
-def test_varactor_fingers_become_m():
-    line = "X{n} v w VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25\n"
-    merged, before, after = merge(HEAD + "".join(line.format(n=n) for n in range(5)) + TAIL)
+VARACTOR = "X{n} {gate} w VSS sky130_fd_pr__cap_var_lvt w=2 l={l}\n"
+
+
+def varactors(count, gate="v", l=0.25, first=0):
+    return "".join(VARACTOR.format(n=n, gate=gate, l=l) for n in range(first, first + count))
+
+
+def test_varactor_fingers_become_total_width_with_finger_width_and_count():
+    merged, before, after = merge(HEAD + varactors(5) + TAIL)
     (device,) = devices(merged)
-    assert device[-1] == "m=5" and (before, after) == (5, 1)
+    assert (before, after) == (5, 1)
+    assert device[1:5] == ["v", "w", "VSS", "sky130_fd_pr__cap_var_lvt"]
+    assert device[5:] == ["w=10", "l=0.25", "wc=2", "vm=5"]
+
+
+def test_varactor_rows_on_other_gates_or_lengths_stay_apart():
+    text = HEAD + varactors(3) + varactors(7, gate="d", first=3) + varactors(2, l=0.5, first=10) + TAIL
+    merged, before, after = merge(text)
+    rows = {(device[1], device[6]): device[5:] for device in devices(merged)}
+    assert (before, after) == (12, 3)
+    assert rows[("v", "l=0.25")] == ["w=6", "l=0.25", "wc=2", "vm=3"]
+    assert rows[("d", "l=0.25")] == ["w=14", "l=0.25", "wc=2", "vm=7"]
+    assert rows[("v", "l=0.5")] == ["w=4", "l=0.5", "wc=2", "vm=2"]
 
 
 def test_other_devices_pass_through():
@@ -56,6 +74,9 @@ def test_other_devices_pass_through():
     f"X1 d g s VSS {NFET} w=2 l=0.15\n",
     f"X1 d g s VSS {NFET} ad=x pd=1 as=1 ps=1 w=2 l=0.15\n",
     "X1 d g s VSS somemodel w=2\n",
+    "X1 v w VSS sky130_fd_pr__cap_var_lvt w=2\n",
+    "X1 v w VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 m=4\n",
+    "X1 v w sky130_fd_pr__cap_var_lvt w=2 l=0.25\n",
 ])
 def test_garbled_devices_fail(line):
     with pytest.raises(NetlistError):
