@@ -955,3 +955,52 @@ The m form moves two things at once: each finger's fixed 0.15 fF to the body, wh
 by about 0.4% (range_high at ss 125 C 2.1717 against 2.181 GHz), and one mismatch draw repeated over
 every finger, where the vm form scales the draw down by the square root of the finger count. Which of
 the two breaks the lock is not separated. Not mended.
+
+### The m form overstated the varactors' mismatch (pierce_core, layout/merge_fingers.py)
+The kit's cap_var_lvt model multiplies its gate charge by vm, divides its series resistance by vm and
+divides the sigma of each mismatch term by the square root of vm. Its fixed 0.15 fF from gate and
+from well to the body are added once an instance. The charge is linear in cmin and cmax, so one
+draw at vm fingers has the same distribution as vm fingers drawn one by one. The benches take
+mismatch from the kit's ss_mm and tt_mm sections (MC_MM_SWITCH = 1), and ngspice draws each AGAUSS
+once an instance, so m = N repeats one single-finger draw over N fingers. Plain ngspice runs of one
+device in each form (ac at 1 MHz, 30 copies of each in one run, ss_mm, 27 C) gave these sigmas at a
+0 V gate bias:
+
+| Device | N lines of one finger | vm = N | m = N |
+|---|---|---|---|
+| 50 fingers, l = 0.25 (seed 7) | 1.58 fF | 1.51 fF | 12.9 fF |
+| 14 fingers, l = 0.5 (seed 7) | 1.07 fF | 1.05 fF | 4.57 fF |
+
+At tt the capacitance of 50 fingers at -0.9, 0 and 0.9 V was 91.24, 97.18 and 265.01 fF for m = 50
+and for 50 separate lines, 83.89, 89.83 and 257.66 fF for vm = 50 (7.35 fF less, the 49 fixed parts),
+and 50.74, 56.53 and 219.94 fF for one device of w = 100.
+
+Each of the three forms fails one need. signoff's LVS multiplies w by m and does not read vm, so
+w=2 vm=50 compares as W = 2 against the layout's 100 (run: signoff run signoff/ilfd.toml --only lvs).
+One line a finger passes LVS and draws every finger, but the kit model's behavioural charge and
+resistance make ngspice slow with many instances: a 5 ns transient of 64, 128, 256 and 512 fingers on
+one node took 3.3, 14.7, 87 and 464 s, and 510 spread over ten nodes 48.6 s, against 0.04 s for one
+line of m = 512. The buffer deck would carry 2048 of them. Fix: each varactor is written as its whole
+row, w the total gate width (which LVS compares) and the kit's own wc and vm as the finger width and
+the count (w=100 l=0.25 wc=2 vm=50). In ngspice this gives exactly the vm form's capacitance and Q at
+the three biases, and one draw scaled to the row's area (sigma 1.99 fF against 1.73 fF for separate
+lines, seed 11). signoff run signoff/ilfd.toml --only lvs passes with it. layout/merge_fingers.py
+writes the extracted rows in the same form, so the extracted block no longer repeats one draw over
+every finger either. The form keeps the kit's fixed 0.15 fF once a row. A netlist with a device a
+finger counts it on every finger, which puts 37 fF more from each tank side's slice and trim gates to
+the body.
+
+### The buffer bench's lock at ss hangs on the fixed varactor capacitance (benches/buffer.sp, open)
+With the row form, signoff sim signoff/malquad.toml buffer --corner ss -j 2 (schematic, samples 1 to
+8) held lock in every sample, with the largest drift 2.19 deg (sample 3, 0.6 Vppd). duty_min read 48.96
+to 49.89% and duty_max 50.63 to 51.38%. Sample 4 of the m form had lost lock to the overstated
+mismatch alone: a scratch copy of the cells with the row form's draws and ideal capacitors for the
+missing (N - 1) x 0.15 fF held it (drift 0.39 deg). The same copy lost lock at samples 2 (core I drifted
+25.1 deg at 0.2 Vppd) and 8 (3.19 deg). Free-running runs of sample 2 (the bench's deck with injection
+disabled, 22 ns a code, read over the last 11 ns) show why. At bank code 2 and vtune at half the
+supply, core I runs at 2.0213 GHz with the row form and 2.0141 GHz with the added capacitance, 28.7
+and 35.9 MHz below the 2.05 GHz that a 4.1 GHz input asks for, and core Q runs at 2.0292 and 2.0219 GHz.
+benches/lockrange.sp gave a one-sided lock range of 34.8 MHz at ss 125 C and 0.2 Vppd. Code 1 puts
+core I at 2.0572 GHz (7 MHz above). So the bench's fixed code 2 does not sit near the middle of the
+lock range at ss, and whether a sample holds depends on about 0.4% of the tank frequency. Not mended:
+the bench's code choice at ss, or the tank's centre at ss, needs a decision, and the bench is unchanged.
