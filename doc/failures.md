@@ -1075,6 +1075,11 @@ writes the extracted rows in the same form, so the extracted block no longer rep
 every finger either. The form keeps the kit's fixed 0.15 fF once a row. A netlist with a device a
 finger counts it on every finger, which puts 37 fF more from each tank side's slice and trim gates to
 the body.
+layout/merge_fingers.py then writes the other fingers' share of the fixed part, (N - 1) x 0.15 fF from
+gate and from well to the body, as two capacitors beside each extracted row (tests/test_merge_fingers.py),
+so the extracted block carries the capacitance of one device a finger as Magic drew and extracted them.
+The schematic's rows do not carry it, so the schematic reads about 0.35% higher in frequency than the
+same tank with a device a finger.
 
 ### The buffer bench's lock at ss hangs on the fixed varactor capacitance (benches/buffer.sp, open)
 With the row form, signoff sim signoff/malquad.toml buffer --corner ss -j 2 (schematic, samples 1 to
