@@ -12,9 +12,11 @@ xcpb pb VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * m1, 160 um for gm near 35 ms at 4 ma
 xm1 d g VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=80 ad=46.4 as=46.4 pd=366 ps=366
 
-* fixed pierce capacitors, trimmed for the varactors' mean so code 8 sits at 1.94 ghz at tt
-xcd d VSS sky130_fd_pr__cap_mim_m3_1 w=33.6 l=33.6
-xcg g VSS sky130_fd_pr__cap_mim_m3_1 w=33.6 l=33.6
+* fixed pierce capacitors, equal so the tank stays symmetric
+* 32.3 um, cut from 33.6 for the drawn tank's wiring, puts the extracted range top near 2.075 ghz at ss
+xcd d VSS sky130_fd_pr__cap_mim_m3_1 w=32.3 l=32.3
+* 32.3 um, as xcd
+xcg g VSS sky130_fd_pr__cap_mim_m3_1 w=32.3 l=32.3
 
 xbank d g b0 b1 b2 b3 VDD VSS cap_bank
 

@@ -654,6 +654,9 @@ def exit_down(drawing, cell, tracks, key, x, y_end, width=0.6):
 
 
 # bank bits: bit, mim side, switch width and fingers, rows the switch is folded into
+# fixed pierce capacitors (xcd, xcg) as in the schematic, cut from 33.6 um so the extracted range top
+# clears 2.05 ghz at ss
+PIERCE = 32.3
 BANK = [(3, 24.35, 256, 64, 4), (2, 17.25, 128, 32, 2), (1, 12.2, 64, 16, 1), (0, 8.65, 32, 8, 1)]
 TRACK = 0.6
 PITCH = 1.1
@@ -1097,7 +1100,7 @@ def pierce_core(drawing):
 
     # m1, 160 um for gm near 35 ms at 4 ma, in one row under the pierce capacitors
     m1 = mosfet(drawing, "xm1", "nfet_01v8", 160, 0.15, 80)
-    pierce = {half: mim(drawing, f"xc{half}", 33.6, 33.6) for half in "dg"}
+    pierce = {half: mim(drawing, f"xc{half}", PIERCE, PIERCE) for half in "dg"}
 
     # slices: resistor then varactor, in groups under their coupling mims
     slices = []
@@ -1146,7 +1149,8 @@ def pierce_core(drawing):
     inner_slices = [item for item in slices if item[0] in inner_names]
     outer_slices = [item for item in slices if item[0] not in inner_names]
     c0_left = 6.1
-    x = max(c0_left + size(m1, fet(m1))[0], 4.7 + size(pierce["d"])[0]) + 3.0
+    m1_end = c0_left + size(m1, fet(m1))[0]
+    x = m1_end + 3.0
     row_d, inner_groups, inner_end = half_row(inner_slices, x, "d", "top")
     row_g, _, _ = half_row(inner_slices, x, "g", "bottom")
     row_outer_d, outer_groups, outer_end = half_row(outer_slices, c0_left, "d", "bottom")
@@ -1164,15 +1168,22 @@ def pierce_core(drawing):
     bank_at = insert(cell, bank, bank_x, 0)
     bank_box = bank_at.bbox()
 
-    # the buses lie past the tallest inner mim (a pierce capacitor); every tank mim's plate
-    # overlaps a bus by 3 um, the rows either side 1.16 um apart
-    tallest = size(pierce["d"])[1]
+    # the buses lie past the tallest inner mim; every tank mim's plate overlaps a bus by 3 um, the
+    # rows either side 1.16 um apart
+    tallest = max([size(pierce["d"])[1], max(side for _, side, *_ in BANK) + 2 * MIM_PLATE]
+                  + [size(made[cap + "d"])[1] for _, cap, _, _ in inner_groups])
     bus_y = snap(edge + tallest + 0.58)
     inner_edge, outer_edge = bus_y - 0.58, bus_y + 0.58
 
+    # the pierce capacitors end flush with m1, so a smaller one leaves room at the outer edge and
+    # never reaches the slices; its vss drop is placed from m1's drain, not from its own outline
+    pierce_left = m1_end - size(pierce["d"])[0]
+    if pierce_left < 4.7:
+        raise ValueError("the pierce capacitors are wider than m1's row")
     placed = dict(band.placed)
-    placed["xcd"] = put(drawing, cell, pierce["d"], 4.7, inner_edge, anchor="lt")
-    placed["xcg"] = put(drawing, cell, pierce["g"], 4.7, -inner_edge, mirrored(db.DCplxTrans()), anchor="lb")
+    placed["xcd"] = put(drawing, cell, pierce["d"], pierce_left, inner_edge, anchor="lt")
+    placed["xcg"] = put(drawing, cell, pierce["g"], pierce_left, -inner_edge, mirrored(db.DCplxTrans()),
+                        anchor="lb")
 
     def lefts(groups, previous):
         """each coupling mim's left edge, centred over its slice and 2 um past the one before"""
@@ -1237,13 +1248,20 @@ def pierce_core(drawing):
     middle = snap(drain.center().x)
     riser = db.DBox(snap(middle - M1_LEAD / 2), drain.bottom, snap(middle + M1_LEAD / 2), drain.top)
     stack(drawing, cell, riser, "met3", "met4")
+    top_plate = placed["xcd"].pins("c0")[0][1]
+    if riser.left < top_plate.left or riser.right > top_plate.right or top_plate.bottom > edge + 0.5:
+        raise ValueError("m1's drain riser misses the pierce capacitor's top plate")
     drawing.box(cell, "met4", riser.left, riser.bottom, riser.right, edge + 1.0)
     gate = land(drawing, cell, m1_at, "g", "left", upper="met5")
     m1_source = land(drawing, cell, m1_at, "s", None, span=(0.03, 0.85))
     tracks.drop(m1_source, spine["VSS"], m1_source.width())
     tracks.drop(land(drawing, cell, m1_at, "b", "bottom", span=(0.0, 0.1)), spine["VSS"])
-    tracks.drop(plate_bottom(placed["xcd"], 0.97), spine["VSS"])
-    tracks.drop(plate_bottom(placed["xcg"], 0.97), spine["VSS"])
+    drop_x = snap(drain.right + 2.0)
+    for half in "dg":
+        plate = placed["xc" + half].pins("c1")[0][1]
+        if drop_x + 1.0 > plate.right:
+            raise ValueError("the pierce capacitor's vss drop falls off its bottom plate")
+        tracks.drop(db.DBox(drop_x - 0.5, plate.bottom, drop_x + 0.5, plate.top), spine["VSS"])
     drawing.box(cell, "met5", gate.left, -bus_y, gate.right, gate.top)
 
     # bias above the upper band: the 40x source, its mirror and the gate low-pass
