@@ -83,29 +83,33 @@ centre carries up to about 4 ps, and at tt to 25 and 12.5 MHz (up to 8 and 4 ps)
 
 The two cores, their injection devices and banks are drawn (layout/ilfd.py); the coils stay outside.
 The extracted figures below are from Magic's capacitance-only extraction of the drawn block as
-signoff/ilfd.toml reads it (make extracted joins each device's parallel fingers). The ss and ff rows,
-the wiring and DRC and LVS are from layout/ilfd.py as at 392fcfe (signoff sim signoff/ilfd.toml core
-at ss and ff, signoff run signoff/ilfd.toml --only drc,lvs,pex). The tt row is from c805803 and was
-not rerun.
+signoff/ilfd.toml reads it (make extracted joins each device's parallel fingers). The size, the wiring,
+DRC, LVS and the ss rows are from layout/ilfd.py as at 418d0b8, with the Pierce capacitors xcd and xcg
+at 32.3 um (signoff sim signoff/ilfd.toml core at ss, signoff run signoff/ilfd.toml --only
+drc,lvs,pex). The extracted ff rows are from 392fcfe (Pierce capacitors at 33.6 um) and the tt row
+from c805803, and neither was rerun. The schematic figures beside them are from signoff sim
+signoff/malquad.toml core at 418d0b8.
 
 | figure | value |
 |---|---|
-| size | 664.0 x 334.2 um (0.222 mm2), each core 247.2 x 323.9 um |
+| size | 664.0 x 331.6 um (0.220 mm2), each core 247.2 x 321.3 um |
 | tank bus run, coil port to the farthest element | 258.7 um, 8 um of met4 and met5 |
-| wiring capacitance on d_a, d_b / g_a, g_b | 693.5 / 628.7 fF, of which 450.3 fF on each node is Magic's met4-to-met3 overlap over the tank MIMs' own top plates, counted on top of the MIM devices |
-| highest free-running frequency, ss -40 / 125 C | 2.0273 / 2.0237 GHz extracted against 2.181 GHz (125 C) on the schematic; the limit is 2.05 GHz (open) |
-| highest free-running frequency, tt -40 / 125 C | 2.0878 / 2.0793 GHz extracted (c805803) |
-| highest free-running frequency, ff -40 / 125 C | 2.1692 / 2.1495 GHz extracted |
-| lowest free-running frequency, ff -40 / 125 C | 1.7444 / 1.7312 GHz extracted against 1.834 GHz (-40 C) on the schematic |
-| least band overlap | 123.1% at ss 125 C extracted |
+| wiring capacitance on d_a, d_b / g_a, g_b | 684.6 / 620.0 fF, most of it Magic's met4-to-met3 overlap over the tank MIMs' own top plates (450.3 fF a node at 392fcfe), counted on top of the MIM devices |
+| highest free-running frequency, ss -40 / 125 C | 2.0789 / 2.0750 GHz extracted; the limit is 2.05 GHz |
+| lowest free-running frequency, ss -40 / 125 C | 1.6311 / 1.6290 GHz extracted |
+| least band overlap | 123.34% at ss 125 C extracted |
+| highest free-running frequency, tt -40 / 125 C | 2.0878 / 2.0793 GHz extracted (c805803, Pierce capacitors at 33.6 um) |
+| highest free-running frequency, ff -40 / 125 C | 2.1692 / 2.1495 GHz extracted (392fcfe); 2.4180 / 2.3924 GHz on the schematic (418d0b8) |
+| lowest free-running frequency, ff -40 / 125 C | 1.7444 / 1.7312 GHz extracted (392fcfe); 1.8594 / 1.8427 GHz on the schematic (418d0b8), against at most 1.95 GHz |
 | DRC, LVS | KLayout deck clean; Magic's full rules clean but licon.16 on every varactor gate finger (the kit's own varactor too, signoff/pending); LVS matches |
 
-Every band sits 5 to 8% lower on the extracted block, so the top of the range misses 2.05 GHz at ss.
-The overlap over the MIMs' top plates is counted twice, since the capm between met3 and met4 shields
-them and the kit's MIM model already holds that capacitance (doc/failures.md, Tank wiring). It costs
-about 1.3% of the range top: with it taken off the netlist as a diagnostic, the core bench at ss reads
-2.0534 / 2.0497 GHz at -40 / 125 C.
-The loop, model, buffer and logic figures above are still from the schematic of ilfd.
+At 392fcfe every band sat 5 to 8% lower on the extracted block than on its schematic, so the Pierce
+capacitors were cut from 33.6 to 32.3 um in both (doc/failures.md, attempt 2 under the extracted
+block's range top). The overlap over the MIMs' top plates is counted twice, since the capm between met3 and met4
+shields them and the kit's MIM model already holds that capacitance (doc/failures.md, Tank wiring).
+At 392fcfe it cost about 1.3% of the range top.
+The loop, model, buffer and logic figures above are still from the schematic of ilfd with the Pierce
+capacitors at 33.6 um (416a94d).
 
 ## Blocks
 

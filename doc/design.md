@@ -80,8 +80,8 @@ Each core is built about one d bus above its middle line and one g bus below it,
 met5 running from the outer edge, where the coil lands, to the core's inner end, where the injection
 switch is bridged to them. A row of tank MIMs lies on either side of each bus, and every top plate
 overlaps its bus by 3 um, with via4 kept off the MIMs. The middle band, between the two inner rows,
-holds M1 under the Pierce capacitors at the outer edge, tuning slice 4, trim slices 1 to 3 and the
-bank, whose switches sit between their two coupling MIMs. The bank's own short buses at its plates'
+holds M1 at the outer edge under the Pierce capacitors, which end flush with M1's inner end, tuning
+slice 4, trim slices 1 to 3 and the bank, whose switches sit between their two coupling MIMs. The bank's own short buses at its plates'
 near side are joined to the main buses by met4 and met5 over its plates. Tuning slices 1, 2, 3 and 5
 and trim slice 0 have their coupling MIMs in the outer rows, with the d halves in a band above the d
 bus and the g halves in a band below the g bus. Every coupling MIM stands over its own resistor and
@@ -96,14 +96,14 @@ the bank past its g plates and turn under them toward the corridor on met2.
 ![drawn ilfd](img/layout_ilfd.png)
 
 doc/img/layout_ilfd.png is rendered by scripts/plot_layout.py from the GDS that layout/ilfd.py writes
-as at 392fcfe (the drawn layout). The two yellow bars across each core are its d and g buses on met5.
+as at 418d0b8 (the drawn layout). The two yellow bars across each core are its d and g buses on met5.
 
 | part | size (um) | note |
 |---|---|---|
-| ilfd | 664.0 x 334.2 | 0.222 mm2 |
-| pierce_core | 247.2 x 323.9 | each core, with its bank |
+| ilfd | 664.0 x 331.6 | 0.220 mm2 |
+| pierce_core | 247.2 x 321.3 | each core, with its bank |
 | cap_bank | 84.0 x 88.8 | |
-| inj_gm | 78.8 x 119.3 | its tank bars level with the core's buses |
+| inj_gm | 78.8 x 117.2 | its tank bars level with the core's buses |
 
 | net | metal |
 |---|---|
@@ -127,12 +127,16 @@ and 635.0 fF at e43319c. Most of it is Magic's met4-to-met3 overlap within the t
 20 x 20 um MIM also shows (35.8 fF). Of d's increase, 9.8 fF is to VSS and 6.5 fF to vt, whose riser
 passes under the d bus. At 392fcfe, with the source's lead, m1's riser and the buses narrowed, it
 reads 693.5 fF on d and 628.7 fF on g, 450.3 fF of each over the MIMs' own top plates, which the
-capm shields on silicon (doc/failures.md, Tank wiring). Magic writes each finger as a device of its own, so the configurations simulate the
-extraction with each device's parallel fingers joined (layout/merge_fingers.py, `make extracted`); on
-it the core bench takes about as long as on the schematic. Every band then sits 5 to 8% lower than on
-the schematic, and the top of the range reads 2.024 GHz at ss 125 C (392fcfe) against the 2.05 GHz of
-range_high (signoff sim signoff/ilfd.toml core, datasheet), so the tank is still to be re-centred on
-the extraction, and the loop's benches simulate ilfd's schematic until it is (signoff/pending).
+capm shields on silicon (doc/failures.md, Tank wiring). At 418d0b8, with the Pierce capacitors
+at 32.3 um, it reads 684.6 fF on d and 620.0 fF on g. Magic writes each finger as a device of its own,
+so the configurations simulate the extraction with each device's parallel fingers joined
+(layout/merge_fingers.py, `make extracted`); on it the core bench takes about as long as on the
+schematic. At 392fcfe every band sat 5 to 8% lower on the extraction than on the schematic, and the
+top of the range read 2.024 GHz at ss 125 C against the 2.05 GHz of range_high. The Pierce capacitors
+were therefore cut from 33.6 to 32.3 um in the schematic and the layout alike. On the extracted block
+at 418d0b8 the top of the range reads 2.075 GHz at ss 125 C, and on the schematic the bottom reads
+1.859 GHz at ff -40 C against the 1.95 GHz of range_low (signoff sim core, datasheet). The loop's
+benches still simulate ilfd's schematic (signoff/pending).
 Magic's full rules flag licon.16 on every varactor gate finger, so the block's
 drc fails (signoff/pending). They give 1028 marks for the 1024 fingers, because Magic splits the marks
 of four fingers in two.

@@ -882,6 +882,32 @@ band's rows are placed against the Pierce capacitor's outline, and an equal 28.3
 same way. Reverted. The cut also needs the loop's benches on the extracted block, since on the
 schematic it would raise range_low at ff (1.834 GHz) past 1.95 GHz.
 
+Attempt 2, the Pierce cut: layout/ilfd.py now ends the Pierce MIMs flush with m1's inner end and
+places their VSS drop 2 um past m1's drain landing, so a smaller MIM leaves a gap at the outer edge
+and never reaches the drain. The buses follow the tallest inner MIM of any kind. With the schematic
+and the layout at the same size, LVS matches at 32.3, 28.3 and 25 um, and DRC is clean at all three
+but the listed licon.16 row. The size came from the schematic core bench at ss (signoff sim
+signoff/malquad.toml core), whose f_high at 125 C reads 2.1717 GHz at 33.6 um and 2.3461 GHz at 30 um
+(build/rc_ss_30, 2.3515 GHz at -40 C). A line through the two points in 1/f^2 against the MIM's
+capacitance, with the extraction taken as a fixed load plus Magic's count over the MIM's own plate
+(0.084 fF/um2), gave 32.3 um for 2.075 GHz extracted. xcd and xcg are both 32.3 um, so the tank stays
+symmetric. The figures at 418d0b8:
+
+| figure | -40 C | 125 C | run |
+|---|---|---|---|
+| f_high, ss | 2.0789 GHz | 2.0750 GHz | extracted, signoff sim signoff/ilfd.toml core (build/rc_ilfd_ss) |
+| f_low, ss | 1.6311 GHz | 1.6290 GHz | extracted, same run |
+| band overlap, ss | 124.41% | 123.34% | extracted, same run |
+| f_low, ff | 1.8594 GHz | 1.8427 GHz | schematic, signoff sim signoff/malquad.toml core (build/rc_core_ff) |
+| f_high, ff | 2.4180 GHz | 2.3924 GHz | schematic, same run |
+| band overlap, ff | 250.49% | 250.41% | schematic, same run |
+
+signoff extract reads 684.6 fF on d and 620.0 fF on g (from 693.5 and 628.7), since the smaller MIM
+carries less of Magic's count over its own plate. range_high is met on the extracted block at ss with
+about 1.2% to spare, and range_low on the schematic at ff with 4.6%. The extracted block was not run
+at ff or tt, and the loop's benches still simulate ilfd's schematic, on which every band now sits
+higher than before (the schematic's ss f_high was not rerun at 32.3 um).
+
 ## Quadrature bench (benches/quad.py)
 
 ### A restarted core run settles for tens of nanoseconds
