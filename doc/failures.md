@@ -906,7 +906,21 @@ signoff extract reads 684.6 fF on d and 620.0 fF on g (from 693.5 and 628.7), si
 carries less of Magic's count over its own plate. range_high is met on the extracted block at ss with
 about 1.2% to spare, and range_low on the schematic at ff with 4.6%. The extracted block was not run
 at ff or tt, and the loop's benches still simulate ilfd's schematic, on which every band now sits
-higher than before (the schematic's ss f_high was not rerun at 32.3 um).
+higher than before (the schematic's ss f_high was not rerun at 32.3 um). The buffer bench at ss on
+the schematic (signoff sim signoff/malquad.toml buffer, build/rc_buffer_ss, 4.1 GHz input, bank code
+2) holds lock in all eight mismatch samples at both amplitudes, with drifts of 0.15 to 0.82 deg, and
+reads duty 48.55 to 52.31% (sample 2 lowest, sample 6 highest).
+
+| sample | drift, 200 / 600 mVppd | duty, least to most |
+|---|---|---|
+| 1 | 0.82 / 0.78 deg | 49.29 to 50.68% |
+| 2 | 0.67 / 0.42 deg | 48.55 to 51.32% |
+| 3 | 0.55 / 0.59 deg | 48.95 to 51.15% |
+| 4 | 0.69 / 0.47 deg | 49.66 to 50.77% |
+| 5 | 0.70 / 0.64 deg | 49.43 to 50.94% |
+| 6 | 0.34 / 0.79 deg | 49.20 to 52.31% |
+| 7 | 0.15 / 0.71 deg | 49.20 to 51.49% |
+| 8 | 0.70 / 0.61 deg | 49.54 to 50.66% |
 
 ## Quadrature bench (benches/quad.py)
 
@@ -980,7 +994,10 @@ input and bank code 2. In the run before (vm form) all eight samples held and re
 The m form moves two things at once: each finger's fixed 0.15 fF to the body, which lowers the bands
 by about 0.4% (range_high at ss 125 C 2.1717 against 2.181 GHz), and one mismatch draw repeated over
 every finger, where the vm form scales the draw down by the square root of the finger count. Which of
-the two breaks the lock is not separated. Not mended.
+the two breaks the lock is not separated. Not mended. With the Pierce capacitors at 32.3 um (attempt 2
+under the extracted block's range top) all eight samples hold at ss on the schematic
+(build/rc_buffer_ss). The cut also moves the code 2 band against the fixed 4.1 GHz input, so this does
+not separate the cause either.
 
 ## Tank wiring of the drawn ilfd (layout/ilfd.py)
 
