@@ -88,16 +88,16 @@ DRC, LVS and the ss rows are from layout/ilfd.py as at 418d0b8, with the Pierce 
 at 32.3 um (signoff sim signoff/ilfd.toml core at ss, signoff run signoff/ilfd.toml --only
 drc,lvs,pex). The extracted ff rows are from 392fcfe (Pierce capacitors at 33.6 um) and the tt row
 from c805803, and neither was rerun. The schematic figures beside them are from signoff sim
-signoff/malquad.toml core at 418d0b8.
+signoff/malquad.toml core at ss and ff at 418d0b8.
 
 | figure | value |
 |---|---|
 | size | 664.0 x 331.6 um (0.220 mm2), each core 247.2 x 321.3 um |
 | tank bus run, coil port to the farthest element | 258.7 um, 8 um of met4 and met5 |
 | wiring capacitance on d_a, d_b / g_a, g_b | 684.6 / 620.0 fF, most of it Magic's met4-to-met3 overlap over the tank MIMs' own top plates (450.3 fF a node at 392fcfe), counted on top of the MIM devices |
-| highest free-running frequency, ss -40 / 125 C | 2.0789 / 2.0750 GHz extracted; the limit is 2.05 GHz |
-| lowest free-running frequency, ss -40 / 125 C | 1.6311 / 1.6290 GHz extracted |
-| least band overlap | 123.34% at ss 125 C extracted |
+| highest free-running frequency, ss -40 / 125 C | 2.0789 / 2.0750 GHz extracted; 2.2368 / 2.2323 GHz on the schematic; the limit is 2.05 GHz |
+| lowest free-running frequency, ss -40 / 125 C | 1.6311 / 1.6290 GHz extracted; 1.6981 / 1.6970 GHz on the schematic |
+| least band overlap | 123.34% at ss 125 C extracted; 127.86% on the schematic |
 | highest free-running frequency, tt -40 / 125 C | 2.0878 / 2.0793 GHz extracted (c805803, Pierce capacitors at 33.6 um) |
 | highest free-running frequency, ff -40 / 125 C | 2.1692 / 2.1495 GHz extracted (392fcfe); 2.4180 / 2.3924 GHz on the schematic (418d0b8) |
 | lowest free-running frequency, ff -40 / 125 C | 1.7444 / 1.7312 GHz extracted (392fcfe); 1.8594 / 1.8427 GHz on the schematic (418d0b8), against at most 1.95 GHz |

@@ -898,6 +898,9 @@ symmetric. The figures at 418d0b8:
 | f_high, ss | 2.0789 GHz | 2.0750 GHz | extracted, signoff sim signoff/ilfd.toml core (build/rc_ilfd_ss) |
 | f_low, ss | 1.6311 GHz | 1.6290 GHz | extracted, same run |
 | band overlap, ss | 124.41% | 123.34% | extracted, same run |
+| f_high, ss | 2.2368 GHz | 2.2323 GHz | schematic, signoff sim signoff/malquad.toml core (build/rc_ss_32p3) |
+| f_low, ss | 1.6981 GHz | 1.6970 GHz | schematic, same run |
+| band overlap, ss | 128.85% | 127.86% | schematic, same run |
 | f_low, ff | 1.8594 GHz | 1.8427 GHz | schematic, signoff sim signoff/malquad.toml core (build/rc_core_ff) |
 | f_high, ff | 2.4180 GHz | 2.3924 GHz | schematic, same run |
 | band overlap, ff | 250.49% | 250.41% | schematic, same run |
@@ -906,7 +909,7 @@ signoff extract reads 684.6 fF on d and 620.0 fF on g (from 693.5 and 628.7), si
 carries less of Magic's count over its own plate. range_high is met on the extracted block at ss with
 about 1.2% to spare, and range_low on the schematic at ff with 4.6%. The extracted block was not run
 at ff or tt, and the loop's benches still simulate ilfd's schematic, on which every band now sits
-higher than before (the schematic's ss f_high was not rerun at 32.3 um). The buffer bench at ss on
+higher than before. The extracted range top is 7.0% under the schematic's at ss 125 C. The buffer bench at ss on
 the schematic (signoff sim signoff/malquad.toml buffer, build/rc_buffer_ss, 4.1 GHz input, bank code
 2) holds lock in all eight mismatch samples at both amplitudes, with drifts of 0.15 to 0.82 deg, and
 reads duty 48.55 to 52.31% (sample 2 lowest, sample 6 highest).
