@@ -891,7 +891,8 @@ signoff/malquad.toml core), whose f_high at 125 C reads 2.1717 GHz at 33.6 um an
 (build/rc_ss_30, 2.3515 GHz at -40 C). A line through the two points in 1/f^2 against the MIM's
 capacitance, with the extraction taken as a fixed load plus Magic's count over the MIM's own plate
 (0.084 fF/um2), gave 32.3 um for 2.075 GHz extracted. xcd and xcg are both 32.3 um, so the tank stays
-symmetric. The figures at 418d0b8:
+symmetric. The planted bank fault still applies to layout/ilfd.py and LVS refuses it (signoff run
+signoff/ilfd.toml --only faults). The figures at 418d0b8:
 
 | figure | -40 C | 125 C | run |
 |---|---|---|---|
