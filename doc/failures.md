@@ -887,8 +887,8 @@ places their VSS drop 2 um past m1's drain landing, so a smaller MIM leaves a ga
 and never reaches the drain. The buses follow the tallest inner MIM of any kind. With the schematic
 and the layout at the same size, LVS matches at 32.3, 28.3 and 25 um, and DRC is clean at all three
 but the listed licon.16 row. The size came from the schematic core bench at ss (signoff sim
-signoff/malquad.toml core), whose f_high at 125 C reads 2.1717 GHz at 33.6 um and 2.3461 GHz at 30 um
-(build/rc_ss_30, 2.3515 GHz at -40 C). A line through the two points in 1/f^2 against the MIM's
+signoff/malquad.toml core), whose f_high at 125 C reads 2.1717 GHz at 33.6 um (the whole run at 416a94d) and
+2.3461 GHz at 30 um (build/rc_ss_30, 2.3515 GHz at -40 C). A line through the two points in 1/f^2 against the MIM's
 capacitance, with the extraction taken as a fixed load plus Magic's count over the MIM's own plate
 (0.084 fF/um2), gave 32.3 um for 2.075 GHz extracted. xcd and xcg are both 32.3 um, so the tank stays
 symmetric. The planted bank fault still applies to layout/ilfd.py and LVS refuses it (signoff run
@@ -906,8 +906,8 @@ signoff/ilfd.toml --only faults). The figures at 418d0b8:
 | f_high, ff | 2.4180 GHz | 2.3924 GHz | schematic, same run |
 | band overlap, ff | 250.49% | 250.41% | schematic, same run |
 
-signoff extract reads 684.6 fF on d and 620.0 fF on g (from 693.5 and 628.7), since the smaller MIM
-carries less of Magic's count over its own plate. range_high is met on the extracted block at ss with
+signoff extract reads 684.6 fF on d and 620.0 fF on g (from 693.5 and 628.7). The one-MIM fit puts
+about 7 fF of the fall in Magic's count over the smaller MIM's own plate. range_high is met on the extracted block at ss with
 about 1.2% to spare, and range_low on the schematic at ff with 4.6%. The extracted block was not run
 at ff or tt, and the loop's benches still simulate ilfd's schematic, on which every band now sits
 higher than before. The extracted range top is 7.0% under the schematic's at ss 125 C. The buffer bench at ss on
