@@ -882,6 +882,50 @@ band's rows are placed against the Pierce capacitor's outline, and an equal 28.3
 same way. Reverted. The cut also needs the loop's benches on the extracted block, since on the
 schematic it would raise range_low at ff (1.834 GHz) past 1.95 GHz.
 
+Attempt 2, the Pierce cut: layout/ilfd.py now ends the Pierce MIMs flush with m1's inner end and
+places their VSS drop 2 um past m1's drain landing, so a smaller MIM leaves a gap at the outer edge
+and never reaches the drain. The buses follow the tallest inner MIM of any kind. With the schematic
+and the layout at the same size, LVS matches at 32.3, 28.3 and 25 um, and DRC is clean at all three
+but the listed licon.16 row. The size came from the schematic core bench at ss (signoff sim
+signoff/malquad.toml core), whose f_high at 125 C reads 2.1717 GHz at 33.6 um (the whole run at 416a94d) and
+2.3461 GHz at 30 um (build/rc_ss_30, 2.3515 GHz at -40 C). A line through the two points in 1/f^2 against the MIM's
+capacitance, with the extraction taken as a fixed load plus Magic's count over the MIM's own plate
+(0.084 fF/um2), gave 32.3 um for 2.075 GHz extracted. xcd and xcg are both 32.3 um, so the tank stays
+symmetric. The planted bank fault still applies to layout/ilfd.py and LVS refuses it (signoff run
+signoff/ilfd.toml --only faults). The figures at 418d0b8:
+
+| figure | -40 C | 125 C | run |
+|---|---|---|---|
+| f_high, ss | 2.0789 GHz | 2.0750 GHz | extracted, signoff sim signoff/ilfd.toml core (build/rc_ilfd_ss) |
+| f_low, ss | 1.6311 GHz | 1.6290 GHz | extracted, same run |
+| band overlap, ss | 124.41% | 123.34% | extracted, same run |
+| f_high, ss | 2.2368 GHz | 2.2323 GHz | schematic, signoff sim signoff/malquad.toml core (build/rc_ss_32p3) |
+| f_low, ss | 1.6981 GHz | 1.6970 GHz | schematic, same run |
+| band overlap, ss | 128.85% | 127.86% | schematic, same run |
+| f_low, ff | 1.8594 GHz | 1.8427 GHz | schematic, signoff sim signoff/malquad.toml core (build/rc_core_ff) |
+| f_high, ff | 2.4180 GHz | 2.3924 GHz | schematic, same run |
+| band overlap, ff | 250.49% | 250.41% | schematic, same run |
+
+signoff extract reads 684.6 fF on d and 620.0 fF on g (from 693.5 and 628.7). The one-MIM fit puts
+about 7 fF of the fall in Magic's count over the smaller MIM's own plate. range_high is met on the extracted block at ss with
+about 1.2% to spare, and range_low on the schematic at ff with 4.6%. The extracted block was not run
+at ff or tt, and the loop's benches still simulate ilfd's schematic, on which every band now sits
+higher than before. The extracted range top is 7.0% under the schematic's at ss 125 C. The buffer bench at ss on
+the schematic (signoff sim signoff/malquad.toml buffer, build/rc_buffer_ss, 4.1 GHz input, bank code
+2) holds lock in all eight mismatch samples at both amplitudes, with drifts of 0.15 to 0.82 deg, and
+reads duty 48.55 to 52.31% (sample 2 lowest, sample 6 highest).
+
+| sample | drift, 200 / 600 mVppd | duty, least to most |
+|---|---|---|
+| 1 | 0.82 / 0.78 deg | 49.29 to 50.68% |
+| 2 | 0.67 / 0.42 deg | 48.55 to 51.32% |
+| 3 | 0.55 / 0.59 deg | 48.95 to 51.15% |
+| 4 | 0.69 / 0.47 deg | 49.66 to 50.77% |
+| 5 | 0.70 / 0.64 deg | 49.43 to 50.94% |
+| 6 | 0.34 / 0.79 deg | 49.20 to 52.31% |
+| 7 | 0.15 / 0.71 deg | 49.20 to 51.49% |
+| 8 | 0.70 / 0.61 deg | 49.54 to 50.66% |
+
 ## Quadrature bench (benches/quad.py)
 
 ### A restarted core run settles for tens of nanoseconds
@@ -954,7 +998,10 @@ input and bank code 2. In the run before (vm form) all eight samples held and re
 The m form moves two things at once: each finger's fixed 0.15 fF to the body, which lowers the bands
 by about 0.4% (range_high at ss 125 C 2.1717 against 2.181 GHz), and one mismatch draw repeated over
 every finger, where the vm form scales the draw down by the square root of the finger count. Which of
-the two breaks the lock is not separated. Not mended.
+the two breaks the lock is not separated. Not mended. With the Pierce capacitors at 32.3 um (attempt 2
+under the extracted block's range top) all eight samples hold at ss on the schematic
+(build/rc_buffer_ss). The cut also moves the code 2 band against the fixed 4.1 GHz input, so this does
+not separate the cause either.
 
 ## Tank wiring of the drawn ilfd (layout/ilfd.py)
 
