@@ -872,7 +872,7 @@ extraction the fingers of one device are exactly parallel, so layout/merge_finge
 group into one device (total w with nf and the summed junctions, m for the varactors) and the
 configurations simulate that netlist (extracted = ..., make extracted); LVS still compares the GDS.
 
-### The extracted block's range top fell below 2.05 GHz at ss (ilfd, open)
+### The extracted block's range top fell below 2.05 GHz at ss (ilfd, fixed by the Pierce cut)
 On the extracted layout the core bench reads f_high 2.0179 GHz at ss 125 C and 2.0215 GHz at ss
 -40 C, against 2.181 GHz on the schematic and the 2.05 GHz of range_high: every band moved down about
 7.5%, which is the 737 fF (d) and 638 fF (g) of wiring against the tanks' node capacitance. Attempt
