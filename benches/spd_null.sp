@@ -95,15 +95,15 @@ set num_threads=1
 define wrap(x) x - 360*floor((x+180)/360)
 define frac(x) x - floor(x)
 
-* three passes of four output frequencies: the first spans the expected lock range, the next two
+* four passes of four output frequencies: the first spans the expected lock range, the next three
 * close on its edges; the last also puts two points about the pump's null.
 * Results that outlive a transient live in the const plot
 setplot const
-let fo = vector(12)*0
-let lk = vector(12)*0
-let smp = vector(12)*0
-let phs = vector(12)*0
-let lag = vector(12)*0
+let fo = vector(16)*0
+let lk = vector(16)*0
+let smp = vector(16)*0
+let phs = vector(16)*0
+let lag = vector(16)*0
 let np = 0
 * first pass about the expected centre at this vtune and corner, fstep apart
 let fcen = 2.005e9
@@ -113,7 +113,7 @@ let offs[0] = fcen - 1.5*fstep
 let offs[1] = fcen - 0.5*fstep
 let offs[2] = fcen + 0.5*fstep
 let offs[3] = fcen + 1.5*fstep
-let sam = vector(12)*0
+let sam = vector(16)*0
 let lowin = 0
 let lowout = 0
 let highin = 0
@@ -123,13 +123,14 @@ let vrep = 0
 let vq_p_end = -1
 let vq_n_end = -1
 
-foreach pass 1 2 3
+foreach pass 1 2 3 4
   foreach k 0 1 2 3
     let fin = 2*offs[$k]
     alterparam fin$k = $&fin
   end
   reset
   tran 5p 40n 0 5p
+  rusage time
   let const.vrep = v(x0.vt)[length(v(x0.vt))-1]
   let const.vq_p_end = v(x0.vqp)[length(v(x0.vqp))-1]
   let const.vq_n_end = v(x0.vqn)[length(v(x0.vqn))-1]
@@ -245,7 +246,7 @@ foreach pass 1 2 3
     let const.offs[2] = highin + (highout - highin)/3
     let const.offs[3] = highin + 2*(highout - highin)/3
   end
-  if $pass = 2
+  if $pass = 3
     * last pass: each bracket halved, and two points 6 MHz either side of the sample's zero
     if lowout > 0
       let const.offs[0] = (lowin + lowout)/2
