@@ -15,13 +15,14 @@ xdb d_b VSS sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xgb g_b VSS sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 * replica: rx through the slicer's b path, sign fixed, the other input idle
 xrep VSS VSS rx_p rx_n rep_p rep_n vb ib VDD vb VDD VSS spd_cml ws2=0.5
-* 10 fF more on the replica's outputs than on the slicer's: the data lags the clock by more at ss, where
+* more load on the replica's outputs than on the slicer's: the data lags the clock by more at ss, where
 * the injection's phase moves the lock range's middle 26 deg of output and the detector's clock only 20.
-* In the model's fit the lock point moved from 0.0 / +7.5 / +0.2 deg of output off the middle (tt / ss /
-* ff) to -5.5 / +0.6 / about -4.3, for a fifth of the sample; on the clock side 8 fF moved it the wrong
-* way (+12.9 at tt, +15.5 at ss), and a pass gate in the replica's input moved tt and ss alike
-xdr1 rep_p VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
-xdr2 rep_n VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+* On the clock side 8 fF moved the null the wrong way, and a pass gate in the replica's input moved tt
+* and ss alike. 11 fF (2.2 um) put ss at -1.87 / -1.17 ps and tt at +8.41 / +8.99 ps (make spd-null),
+* about 0.9 ps a fF at both, so half of it is taken: 1.51 um is 5.5 fF in the kit's model, 2 fF/um2 on
+* each side grown by 0.15 um
+xdr1 rep_p VSS sky130_fd_pr__cap_mim_m3_1 w=1.51 l=1.51
+xdr2 rep_n VSS sky130_fd_pr__cap_mim_m3_1 w=1.51 l=1.51
 
 * clock: the slicer's pair through the same gate resistor and follower as the data
 xfcp sa_p ckd_p ib VDD VSS spd_follower
