@@ -83,20 +83,21 @@ endef
 $(foreach corner,ss ff,$(eval $(call corner_rule,$(corner))))
 
 # the core-plus-SPD null run closed through the pump (R2, C1) at both ends of vtune, a quarter and
-# three quarters of the supply; three passes took 37 to 41 CPU minutes an end at tt and ss.
+# three quarters of the supply; four passes took 46 to 51 CPU minutes an end at tt and ss.
 # NULL_CORNER=ss or ff for the others, with the bank code the loop bench picks there. At tt and ss the
 # centre and step put both edges of the lock range the null run found there between the first pass's
-# inner and outer points; ff's are from the loop bench's tuning trials and lock range
+# inner and outer points. At ff a three-pass run found the lower edges and the nulls but no upper edge
+# within 50 MHz of its last locked point, so ff's first pass reaches 150 MHz either side (not yet run)
 NULL_CORNER ?= tt
 NULL_ARGS_tt := -e 's/k0=0 k1=1 k2=1 k3=0/k0=0 k1=1 k2=1 k3=0/' -e 's/^let fstep = .*/let fstep = 80e6/'
 NULL_ARGS_ss := -e 's/k0=0 k1=1 k2=1 k3=0/k0=0 k1=1 k2=0 k3=0/' -e 's/^let fstep = .*/let fstep = 56e6/'
-NULL_ARGS_ff := -e 's/k0=0 k1=1 k2=1 k3=0/k0=1 k1=1 k2=0 k3=1/'
+NULL_ARGS_ff := -e 's/k0=0 k1=1 k2=1 k3=0/k0=1 k1=1 k2=0 k3=1/' -e 's/^let fstep = .*/let fstep = 100e6/'
 NULL_FC_tt_lo := 2.045e9
 NULL_FC_tt_hi := 1.975e9
 NULL_FC_ss_lo := 2.087e9
 NULL_FC_ss_hi := 2.020e9
-NULL_FC_ff_lo := 1.955e9
-NULL_FC_ff_hi := 1.890e9
+NULL_FC_ff_lo := 2.030e9
+NULL_FC_ff_hi := 1.960e9
 NULL_VTF_lo := 0.25
 NULL_VTF_hi := 0.75
 spd-null: build/review/spd_null.$(NULL_CORNER).lo.log build/review/spd_null.$(NULL_CORNER).hi.log

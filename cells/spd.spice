@@ -18,11 +18,11 @@ xrep VSS VSS rx_p rx_n rep_p rep_n vb ib VDD vb VDD VSS spd_cml ws2=0.5
 * more load on the replica's outputs than on the slicer's: the data lags the clock by more at ss, where
 * the injection's phase moves the lock range's middle 26 deg of output and the detector's clock only 20.
 * On the clock side 8 fF moved the null the wrong way, and a pass gate in the replica's input moved tt
-* and ss alike. 11 fF (2.2 um) put ss at -1.87 / -1.17 ps and tt at +8.41 / +8.99 ps (make spd-null),
-* about 0.9 ps a fF at both, so half of it is taken: 1.51 um is 5.5 fF in the kit's model, 2 fF/um2 on
-* each side grown by 0.15 um
-xdr1 rep_p VSS sky130_fd_pr__cap_mim_m3_1 w=1.51 l=1.51
-xdr2 rep_n VSS sky130_fd_pr__cap_mim_m3_1 w=1.51 l=1.51
+* and ss alike. Each fF moves the null about 0.8 ps at tt and 0.9 at ss (make spd-null at 0, 5.5 and
+* 11 fF), and the two corners stay 10 to 12 ps apart, so the load is set where tt's and ss's worst ends
+* are equal and opposite. 1.73 um is 7.1 fF in the kit's model, 2 fF/um2 on each side grown by 0.15 um
+xdr1 rep_p VSS sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73
+xdr2 rep_n VSS sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73
 
 * clock: the slicer's pair through the same gate resistor and follower as the data
 xfcp sa_p ckd_p ib VDD VSS spd_follower

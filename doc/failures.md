@@ -832,6 +832,31 @@ put each near 5 ps. The edges are bracketed to 25 and 12.5 MHz, so each centre c
 4 ps; the tt figures are over the bar by less than that. Not mended: a replica load between the two,
 with tt, ss and ff rerun (about 90 minutes a run), is the next step.
 
+Attempt 2, half the load (MIM 1.51 um, 5.5 fF in the kit's model against 11.0 fF at 2.2 um), from the
+linear move between the two earlier loads. make spd-null, three passes, schematic, trim at mid, lo / hi
+end of vtune: tt +2.66 / +3.81 ps, ss -7.24 / -5.72 ps. tt's first pass missed its upper edges and
+ss's first pass missed both, so the edges closed to 6.7 to 25 MHz (tt lo 6.7 and 25, tt hi 6.7 and
+12.5, ss 12.5 on every edge), and each centre carries up to 3.9 / 2.5 ps at tt and 4.1 / 4.5 ps at ss
+(both edges at their brackets' ends, on the phase slope at the centre). A run took 41 CPU minutes at
+tt and 37 at ss. ff stopped with an edge not bracketed after 78 CPU minutes a run: its lock range is
+wider than the three passes reach. It found the lower edges (1915 to 1921.7 MHz at lo, 1856.7 to
+1863.3 MHz at hi) and the nulls (2053 and 1979 MHz) but no unlocked point above 2090 and 2025 MHz, so
+ff has no figure. Over the three loads each fF moves the null about 0.8 ps at tt and 0.9 ps at ss, and
+tt stays 10 to 12 ps above ss.
+
+Attempt 3, 7.1 fF (MIM 1.73 um), where the straight lines through the three loads put tt's highest
+end and ss's lowest end equal and opposite. A MOS gate capacitance in place of the MIM was not run:
+the kit's MIM is about 20% larger at ss than at tt and 20% smaller at ff, while the gate oxide is 3.7%
+thicker at ss, so a gate load would give ss less of the added lag than tt, the wrong way. The null
+run now takes a fourth pass, and tt's and ss's first passes are centred on the lock ranges attempt 2
+found with steps that put both edges inside them (80 and 56 MHz). make spd-null, four passes,
+schematic, trim at mid: tt +5.55 / +5.47 ps, ss -4.62 / -4.58 ps, every edge closed to 4.5 MHz at tt
+and 3.1 MHz at ss, so each centre carries up to 1.1 ps. A run took 51 / 50 CPU minutes at tt and 47
+at ss (ngspice's analysis time 67 and 63 minutes on the machine's load). ff was not run at this load
+for time. Fix: the 1.73 um load is kept, the best worst case of the three loads at tt and ss (5.55 ps
+against 7.24 ps at 5.5 fF and 8.99 ps at 11 fF). Open: ff at both ends, with its first pass widened
+to 150 MHz either side, and the trimmed code at the new load.
+
 ## Folded ilfd (layout/ilfd.py)
 
 ### The first fold merged vqf into VSS (pierce_core)
