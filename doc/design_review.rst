@@ -131,7 +131,7 @@ row says model. Items not built or not met are also in signoff/pending.
      - serious
      - steer the hold at CML level
      - benches/spd.sp; make spd-null at every corner
-     - built: the hold is steered at CML level; make spd-null on the present cells reads -1.87 / -1.17 ps at ss; at tt +8.41 / +8.99 ps (mid) and +8.60 / +9.21 ps (code 74), over the 8 ps by less than the centre's uncertainty (edges to 25 / 12.5 MHz); ff stopped unfinished (spd_null, open)
+     - built: the hold is steered at CML level; with 7.1 fF on the replica's outputs make spd-null reads +5.55 / +5.47 ps at tt and -4.62 / -4.58 ps at ss with the trim at mid (vtune at a quarter / three quarters of the supply, edges to 4.5 / 3.1 MHz, each centre within 1.1 ps; cells before the Pierce cut and the varactors' row form); 11 fF and 5.5 fF are recorded as the other two attempts (doc/failures.md); ff has no figure and the trimmed code is not run at this load (spd_null), open
    * - R20
      - the hold could not follow 4 GHz; the held sample was 3.5 to 29 mV of a 106 to 130 mVppd swing
      - serious
@@ -161,7 +161,7 @@ row says model. Items not built or not met are also in signoff/pending.
      - serious
      - one SAR in each chop state, the mean of the two codes applied
      - logic bench; quad bench with the transistor comparator
-     - open: on the transistor comparator (quad bench, ss, 2 samples) the chop-1 search runs away from the null, since qdet's output inverts with chop and the logic does not undo it; sample 2 reads 19.09 / 20.51 deg after trim at 0.2 / 0.6 Vppd against 3.51 / 3.94 deg at mid (doc/failures.md)
+     - open: on the transistor comparator (quad bench, ss, 2 samples) the chop-1 search ran away from the null, since qdet's output inverts with chop; sample 2 read 19.09 / 20.51 deg after trim at 0.2 / 0.6 Vppd against 3.51 / 3.94 deg at mid (doc/failures.md). The logic now decides on cmp XOR chop and the logic bench's plant inverts as qdet does (case trims_undo_chop); the quad bench has not been rerun on it
    * - C1
      - the pump's offset (15 and 42 mV at its input) parks the cores at 23 to 80% of the lock range before any null error
      - serious
@@ -197,7 +197,7 @@ row says model. Items not built or not met are also in signoff/pending.
      - lesser
      - the null measured with the trim at mid and after it; both cores' spend counted
      - make spd-null with the trim at mid and trimmed
-     - open: at ss the trimmed code (74) reads +2.91 / -0.65 ps against -1.87 / -1.17 ps at mid (make spd-null-trim, make spd-null); at tt +8.41 / +8.99 ps (mid) and +8.60 / +9.21 ps (code 74), over the 8 ps by less than the centre's uncertainty (edges to 25 / 12.5 MHz); ff stopped unfinished (spd_null)
+     - open: with 7.1 fF on the replica's outputs make spd-null reads +5.55 / +5.47 ps at tt and -4.62 / -4.58 ps at ss with the trim at mid (vtune at a quarter / three quarters of the supply, edges to 4.5 / 3.1 MHz, each centre within 1.1 ps; cells before the Pierce cut and the varactors' row form); 11 fF and 5.5 fF are recorded as the other two attempts (doc/failures.md); ff has no figure and the trimmed code is not run at this load (spd_null); with 11 fF the trimmed code (74) read +2.91 / -0.65 ps at ss and +8.60 / +9.21 ps at tt
    * - C7
      - the trim's span (+-3.1 deg at tt) is smaller than the error it trims (3.6 deg)
      - serious
@@ -227,7 +227,7 @@ row says model. Items not built or not met are also in signoff/pending.
      - serious
      - run at every corner, both ends of vtune, the trim at mid and at a trimmed code
      - make spd-null NULL_CORNER=tt|ss|ff and make spd-null-trim (benches/spd_null.sp through the product's trim DAC)
-     - open: at ss, -1.87 / -1.17 ps with the trim at mid (code 64) and +2.91 / -0.65 ps at code 74, the code that nulls ss's untrimmed error (vtune at a quarter / three quarters of the supply; edges bracketed to 12.5 MHz, so each centre carries up to about 4 ps), all within +-8 ps; at tt +8.41 / +8.99 ps (mid) and +8.60 / +9.21 ps (code 74), over the 8 ps by less than the centre's uncertainty (edges to 25 / 12.5 MHz); ff stopped unfinished (spd_null)
+     - open: with 7.1 fF on the replica's outputs make spd-null reads +5.55 / +5.47 ps at tt and -4.62 / -4.58 ps at ss with the trim at mid (vtune at a quarter / three quarters of the supply, edges to 4.5 / 3.1 MHz, each centre within 1.1 ps; cells before the Pierce cut and the varactors' row form); 11 fF and 5.5 fF are recorded as the other two attempts (doc/failures.md); ff has no figure and the trimmed code is not run at this load (spd_null); with 11 fF the trimmed code (74, the code that nulls ss's untrimmed error) read +2.91 / -0.65 ps at ss and +8.60 / +9.21 ps at tt
    * - D4
      - the untrimmed duty at ss over 8 samples read 47.04 to 50.52%, the least sample 0.04% inside the bar and the middle about 1.2% low
      - serious
