@@ -11,9 +11,11 @@ cml2cmos duty cycle on the injected cores, at 200 and 600 mVppd input
 
 * supply, temperature and models come from the corner, so the deck sets none of them.
 * input frequency and bank code hold the cores near the middle of their lock range with vtune at
-* mid-supply; the corner is read from its supply (ss 1.71 V, tt 1.8 V, ff 1.89 V)
+* mid-supply; the corner is read from its supply (ss 1.71 V, tt 1.8 V, ff 1.89 V). The Pierce cut to
+* 32.3 um raised the bands about 3%, and at code 2 three of eight ss samples lost lock at 0.2 Vppd, so
+* ss takes code 3
 .param fin = {vdd < 1.75 ? 4.1e9 : (vdd < 1.85 ? 4.05e9 : 3.9e9)}
-.param bank = {vdd < 1.75 ? 2 : (vdd < 1.85 ? 6 : 15)}
+.param bank = {vdd < 1.75 ? 3 : (vdd < 1.85 ? 6 : 15)}
 .csparam frequency={fin}
 
 * receiver, both cores with their coils, trim dac at mid-scale, both buffers with duty codes at mid
