@@ -161,7 +161,7 @@ row says model. Items not built or not met are also in signoff/pending.
      - serious
      - one SAR in each chop state, the mean of the two codes applied
      - logic bench; quad bench with the transistor comparator
-     - open: on the transistor comparator (quad bench, ss, 2 samples) the chop-1 search ran away from the null, since qdet's output inverts with chop; sample 2 read 19.09 / 20.51 deg after trim at 0.2 / 0.6 Vppd against 3.51 / 3.94 deg at mid (doc/failures.md). The logic now decides on cmp XOR chop and the logic bench's plant inverts as qdet does (case trims_undo_chop); the quad bench has not been rerun on it
+     - open: on the transistor comparator (quad bench, ss, 2 samples) the chop-1 search ran away from the null, since qdet's output inverts with chop; sample 2 read 19.09 / 20.51 deg after trim at 0.2 / 0.6 Vppd against 3.51 / 3.94 deg at mid (doc/failures.md). The logic now decides on cmp XOR chop and the logic bench's plant inverts as qdet does (case trims_undo_chop); make quad at d848991 then read sample 2 at 2.29 deg after trim against 5.85 deg untrimmed at 0.2 Vppd (codes 28 and 8 in the two chop states), and sample 1 stopped at the mid codes with the order latch not valid
    * - C1
      - the pump's offset (15 and 42 mV at its input) parks the cores at 23 to 80% of the lock range before any null error
      - serious

@@ -54,14 +54,15 @@ which signoff/pending now lists (malquad:spec:duty_low, duty_high).
 | least band overlap, share of the larger step | at least 20% | | 127.6% (125 C) | | core, whole run | schematic |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0 (one listed miss, window_step_order), 0 | | | logic, whole run | logic with the model |
 | added random jitter | at most 1 ps rms | not built yet | | | jitter bench | |
-| quadrature error after trim, mismatch samples at 0.2 Vppd | at most 2 deg | | 19.09 deg at sample 2 (untrimmed 3.51 deg); sample 1 failed (core B's buffer stopped switching) | | `make quad` (2 samples, ain 0.2) | schematic |
-| the same at 0.6 Vppd | at most 2 deg | | 20.51 deg at sample 2 (untrimmed 3.94 deg); sample 1 failed as at 0.2 Vppd | | `make quad QUAD_AIN=0.6` | schematic |
+| quadrature error after trim, mismatch samples at 0.2 Vppd | at most 2 deg | | 2.29 deg at sample 2 (untrimmed 5.85 deg); sample 1 stopped at the mid codes (order latch not valid) | | `make quad` (2 samples, ain 0.2) at d848991 | schematic |
+| the same at 0.6 Vppd | at most 2 deg | | not run since the trims' chop fix (20.51 deg at sample 2 before it) | | `make quad QUAD_AIN=0.6` | schematic |
 
 The frequency step's agreement is open (agree_freq); doc/failures.md keeps its attempts.
 
-The quad figures were read before the trims decided on cmp XOR chop, when the second search in each
-chop state ran away from the null because qdet's output inverts with chop (doc/failures.md,
-Quadrature bench), and before qtrim_dac's 10 kohm ladder. The bench holds vtune at the bias cell's preset and the bank at code 2, and decides
+The 0.2 Vppd figure is from d848991, after the trims took cmp XOR chop and qtrim_dac took its 10 kohm
+ladder, on the cells before the Pierce cut and the varactors' row form. Before the chop fix the second
+search in each chop state ran away from the null and sample 2 read 19.09 deg (doc/failures.md,
+Quadrature bench). The bench holds vtune at the bias cell's preset and the bank at code 2, and decides
 on settled codes (doc/design.md, Quadrature bench). The 8-sample run has not been made. At 51 to
 56 CPU minutes a point the bench is not in signoff/malquad.toml (16 points would take the sign-off
 past its time): `make quad` runs it from a copy of that configuration with its bench added.

@@ -55,7 +55,7 @@ committed; ilfd's benches simulate its schematic (the drawn block's figures are 
 | tune_sign (vtune's move toward zero detuning) | 1 | 1 (+70.4 mV from +6.4 MHz) | 1 (-14.5 mV from -4.0 MHz) | 1 (+145.4 mV from +6.8 MHz) | loop |
 | power | at most 50 mW (tt) | 34.3 mW | 30.4 mW | 39.8 mW | loop |
 | quadrature error before trim | (2 deg after trim) | 1.84 deg | 2.36 deg | 1.99 deg | loop |
-| quadrature error after / before trim, mismatch sample 2, 0.2 and 0.6 Vppd | at most 2 deg after trim | | 19.09 / 3.51 and 20.51 / 3.94 deg; sample 1 failed | | quad bench, make quad (2 samples) |
+| quadrature error after / before trim, mismatch sample 2, 0.2 Vppd | at most 2 deg after trim | | 2.29 / 5.85 deg (d848991, after the trims' chop fix; 19.09 / 3.51 deg before it); sample 1 stopped at the mid codes, order latch not valid; 0.6 Vppd not rerun | | quad bench, make quad (2 samples) |
 | bank code the product's search keeps (window steps) | | 6 (0) | 2 (0) | 12 (0) | loop |
 | search's aim error against core B | | -1.45 MHz | -5.92 MHz | +3.95 MHz | loop |
 | lock range on the loaded cores at the preset (one-sided) | | 75.3 MHz | 50.2 MHz | 97.4 MHz | loop |
