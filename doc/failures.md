@@ -1167,3 +1167,14 @@ benches/lockrange.sp gave a one-sided lock range of 34.8 MHz at ss 125 C and 0.2
 core I at 2.0572 GHz (7 MHz above). So the bench's fixed code 2 does not sit near the middle of the
 lock range at ss, and whether a sample holds depends on about 0.4% of the tank frequency. Not mended:
 the bench's code choice at ss, or the tank's centre at ss, needs a decision, and the bench is unchanged.
+
+### The quad bench after the chop fix misses by 0.3 deg at sample 2 and stops at sample 1 (open)
+make quad (ss, 0.2 Vppd, samples 1 and 2, schematic) at d848991, with the trims on cmp XOR chop and
+qtrim_dac's 10 kohm ladder: at sample 2 the quadrature search kept code 28 in chop 0 and 8 in chop 1
+and applied 18, the duty searches kept 9 / 8 (I) and 15 / 0 (Q), and the four spacings read 91.76,
+89.43, 87.71 and 91.13 deg, 2.29 deg worst against the 2 deg of quad_trimmed and 5.85 deg at the mid
+codes. The two chop states' codes lie 20 codes (about 16 deg at the sample's 0.81 deg LSB) apart, so
+the comparator's offset under mismatch is large and the mean of the two codes carries the residual.
+The run took 65.8 CPU minutes. Sample 1 stopped at the mid codes with the order latch not valid
+(quad.py: error), before any trim. Not mended: the detector's offset at this sample and the order
+latch at sample 1 are the next causes to look at.
