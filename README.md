@@ -78,13 +78,22 @@ starts a batch's runs only while a core is free of ngspice runs:
 | model (tuning, block fits, logic) | 4.1 + 8.4 + 2 | 4.0 + 8.1 + 2 | 9.5 + 10.8 + 2 | 120 |
 | loop (tuning, block fits, lock trials, 90 ns deck) | 4.5 + 8.2 + 11.9 + 10.6 | 4.5 + 7.5 + 22.8 + 9.2 | 9.7 + 10.6 + 33.0 + 33.8 | 180 |
 | logic (no corners) | 2.5 | | | 20 |
-| quad (a mismatch sample at one amplitude: 21 to 23 core runs and 30 detector runs) | | 51 to 56 | | 240 |
+| quad (a mismatch sample at one amplitude: 21 to 23 core runs and 30 detector runs) | | 51 to 66 | | 240 |
 
 The core figures are from signoff sim on the schematic, the others from the whole run. That run
 took 5304 s (88 minutes) for the whole of .ci/run on this machine, with a 4-core worker running beside
 it for its first hour: signoff/ilfd.toml about 11 minutes (its core bench on the extracted block 571 s),
 signoff/malquad.toml's spec check 3848 s and its two planted faults 856 s, both caught. That is over the
 75 minutes asked with the drawn block; the loop bench at ff sets the malquad run (loop_runtime, open).
+
+The last whole run of .ci/run on a clean clone (34f1e24, after the Pierce cut to 32.3 um, the
+varactors' row form, the trims' chop fix and the replica's 7.1 fF) took 5078 s: signoff/ilfd.toml read
+OPEN (only the licon.16 tool row; range_high on the extracted block 2.0789 / 2.0750 GHz at ss), and
+signoff/malquad.toml's spec check 3725 s and faults 702 s read FAIL on four items that were not yet
+listed: track_bw 4.127 MHz at ff, no tune_sign at ff, agree_phase 23.65% at ss, and the pump fault,
+which track_bw's miss disarms. They are now in signoff/pending with those figures. The searched codes
+moved to 8 / 4 / 14 (tt / ss / ff), lock error 0.15 / 0.18 / 1.52 deg, power 34.5 / 30.6 / 40.1 mW,
+cold lock 35.2 us, relock 62 ns. The table above still gives the run at 416a94d.
 
 ![lock transient at tt](doc/img/lock_tt.png)
 
