@@ -1178,3 +1178,10 @@ the comparator's offset under mismatch is large and the mean of the two codes ca
 The run took 65.8 CPU minutes. Sample 1 stopped at the mid codes with the order latch not valid
 (quad.py: error), before any trim. Not mended: the detector's offset at this sample and the order
 latch at sample 1 are the next causes to look at.
+
+### The null at ff with the kept replica load (spd, open)
+make spd-null NULL_CORNER=ff at 589920c (7.1 fF on the replica's outputs, Pierce capacitors at 32.3 um,
+varactors in the row form), four passes: +16.27 ps at the lo end (vtune at a quarter of the supply,
+lock range 146.2 MHz, null 48.4 MHz above its centre) and +5.23 ps at the hi end (114.2 MHz), edges
+bracketed to 5.6 MHz. ff's lo end misses the 8 ps by twice. tt and ss were read on the cells before
+the cut, so the three corners are not yet on one set of cells. Not mended.
