@@ -87,7 +87,8 @@ $(foreach corner,ss ff,$(eval $(call corner_rule,$(corner))))
 # NULL_CORNER=ss or ff for the others, with the bank code the loop bench picks there. At tt and ss the
 # centre and step put both edges of the lock range the null run found there between the first pass's
 # inner and outer points. At ff a three-pass run found the lower edges and the nulls but no upper edge
-# within 50 MHz of its last locked point, so ff's first pass reaches 150 MHz either side (not yet run)
+# within 50 MHz of its last locked point, so ff's first pass reaches 150 MHz either side, which
+# found both edges at each end (four passes, edges to 5.6 MHz)
 NULL_CORNER ?= tt
 NULL_ARGS_tt := -e 's/k0=0 k1=1 k2=1 k3=0/k0=0 k1=1 k2=1 k3=0/' -e 's/^let fstep = .*/let fstep = 80e6/'
 NULL_ARGS_ss := -e 's/k0=0 k1=1 k2=1 k3=0/k0=0 k1=1 k2=0 k3=0/' -e 's/^let fstep = .*/let fstep = 56e6/'
