@@ -136,6 +136,27 @@ def deck_head(setup, title):
     ])
 
 
+def schematic_devices(setup):
+    """the schematic sub-circuits of ilfd that the netlist does not hold. The extraction is flat, so the
+    model's fits, which drive one switch or one core's M1 from ideal sources, take these devices from
+    the schematic that LVS matches to the drawn ones; the tanks' capacitance still comes from the
+    extracted block's own runs"""
+    parts = []
+    for name in ILFD_FILES[:-1]:
+        if re.search(rf"^\s*\.subckt\s+{name}\s", setup.netlist, re.M | re.I):
+            continue
+        path = ROOT / "cells" / f"{name}.spice"
+        if not path.is_file():
+            raise BenchError(f"cell file {path} is missing")
+        parts.append(path.read_text())
+    return "\n".join(parts)
+
+
+def fit_head(setup, title):
+    """deck_head with the schematic devices the fits instantiate"""
+    return deck_head(setup, title) + schematic_devices(setup) + "\n"
+
+
 def code_bits(code, width):
     return [(code >> bit) & 1 for bit in range(width)]
 

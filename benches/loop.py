@@ -30,7 +30,7 @@ from loopdeck import count_transistors, measure_loop, run_loop_deck, tune_direct
 from model import params as model_params_file  # noqa: E402
 from modelfit import model_params, write_params  # noqa: E402
 from modelrows import print_model_rows  # noqa: E402
-from tuning import tuning  # noqa: E402
+from tuning import range_margins, tuning  # noqa: E402
 
 ERRORS = (BenchError, waves.WaveError, fits.FitError, model_params_file.ParamError)
 
@@ -49,6 +49,11 @@ def print_tuning(tune):
     for code, f in sorted(tune["searched"].items()):
         print(f"f_code{code}_ghz = {f / 1e9:.5f}")
     print(f"f_b_ghz = {tune['f_b'] / 1e9:.5f}")
+    for end, (f_a, f_b) in sorted(tune["ends"].items()):
+        print(f"f_end{end}_a_ghz = {f_a / 1e9:.5f}")
+        print(f"f_end{end}_b_ghz = {f_b / 1e9:.5f}")
+    for name, value in range_margins(tune["ends"]).items():
+        print(f"{name} = {value:.2f}")
     print(f"kv_mhz_per_v = {tune['kv_hz_per_v'] / 1e6:.2f}")
     print(f"pull_mhz = {tune['pull_hz'] / 1e6:.2f}")
     print(f"vtune_preset_v = {tune['vtune_preset']:.4f}")

@@ -8,7 +8,7 @@ import numpy as np
 
 import fits
 import waves
-from corner import AIN_VPPD, INPUT_CM, BenchError, deck_head
+from corner import AIN_VPPD, INPUT_CM, BenchError, deck_head, fit_head
 from model import params as model_params_file
 from ngspice import parse_echoes, run_batch
 from tuning import TRIAL_WINDOW, kv_points, kv_table_trials, tuning_deck
@@ -75,6 +75,8 @@ def model_params(setup, tune):
     vdd, f_in = s["vdd"], s["f_in"]
     f = f_in / 2
     head = deck_head(setup, "malquad model fit")
+    # the forced copies and M1's dc run instantiate inj_gm and pierce_core on their own
+    devices_head = fit_head(setup, "malquad model fit")
     # the tanks' level and swing with injection running, where the switch loads them as in lock
     mean, swing = tune["mean_injected"], tune["swing_injected"]
     cpu = 0.0
@@ -99,13 +101,13 @@ def model_params(setup, tune):
                             "echo \"cprobe = $&cprobe\"\nwrite tuning.raw", 1)
     # the forced copies run as three decks side by side, the receiver's delay read on the first
     parts = [(0, 1, 2), (3, 4, 5), (6, 7, 8, 9)]
-    forced = [write_block(setup, f"forced{n}", fits.forced_deck(head, vdd, f_in, AIN_VPPD, INPUT_CM, tank,
+    forced = [write_block(setup, f"forced{n}", fits.forced_deck(devices_head, vdd, f_in, AIN_VPPD, INPUT_CM, tank,
                                                                  copies=part))
               for n, part in enumerate(parts)]
     decks = {
         "tank_probe": write_block(setup, "tank_probe", probed),
         "filter": write_block(setup, "filter", fits.filter_deck(head, vdd)),
-        "core_dc": write_block(setup, "core_dc", fits.core_dc_deck(head, vdd, tune["code"], mean, swing)),
+        "core_dc": write_block(setup, "core_dc", fits.core_dc_deck(devices_head, vdd, tune["code"], mean, swing)),
     }
     # the kv table's trials run beside the block decks
     trials = tune["trials"]

@@ -21,6 +21,8 @@ PULL_OFFSET_HZ = PULL_COUNTS * 1e9 / COUNT_PER_GHZ
 # qdet's ladder taps that bound vtune after tracking has settled, as shares of the supply
 TAP_LOW, TAP_HIGH = 1 / 6, 5 / 6
 MAX_WINDOW_STEPS = 2
+# the output range the bank must cover
+F_OUT_LOW, F_OUT_HIGH = 1.95e9, 2.05e9
 
 
 
@@ -202,7 +204,11 @@ def tuning(setup):
                              f"{settled:.3f} V, outside the taps (cal_fail)")
         code += step
         steps += 1
+    # the bank's end codes at the preset, for the margin to each end of the output range
+    tune.batch([(end, 0.0, False, TRIAL_NS * 1e-9) for end in (0, 15)])
+    ends = {end: (tune.result(end)["f_a"], tune.result(end)["f_b"]) for end in (0, 15)}
     return {
+        "ends": ends,
         "code": code,
         "searched_code": searched,
         "window_steps": steps,
@@ -225,6 +231,12 @@ def tuning(setup):
         "mean_injected": far["mean"],
         "cpu_s": tune.cpu_s,
     }
+
+
+def range_margins(ends):
+    """MHz in hand beyond each end of the output range: the slower core at code 0 above its top and the
+    faster core at code 15 below its bottom; negative where the bank misses it"""
+    return {"margin_high_mhz": (min(ends[0]) - F_OUT_HIGH) / 1e6, "margin_low_mhz": (F_OUT_LOW - max(ends[15])) / 1e6}
 
 
 def kv_table_trials(code, span):

@@ -13,10 +13,11 @@ xcpb pb VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xm1 d g VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=80 ad=46.4 as=46.4 pd=366 ps=366
 
 * fixed pierce capacitors, equal so the tank stays symmetric
-* 32.3 um, cut from 33.6 for the drawn tank's wiring, puts the extracted range top near 2.075 ghz at ss
-xcd d VSS sky130_fd_pr__cap_mim_m3_1 w=32.3 l=32.3
-* 32.3 um, as xcd
-xcg g VSS sky130_fd_pr__cap_mim_m3_1 w=32.3 l=32.3
+* 31 um, cut for the drawn tank's wiring and the product's loads: code 0 of the loaded, extracted
+* cores clears 2.05 ghz at ss with the preset on vtune
+xcd d VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+* as xcd
+xcg g VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 xbank d g b0 b1 b2 b3 VDD VSS cap_bank
 

@@ -653,9 +653,9 @@ def exit_down(drawing, cell, tracks, key, x, y_end, width=0.6):
                        max(y_end, joint.top))
 
 
-# fixed pierce capacitors (xcd, xcg) as in the schematic, cut from 33.6 um so the extracted range top
-# clears 2.05 ghz at ss
-PIERCE = 32.3
+# fixed pierce capacitors (xcd, xcg) as in the schematic, cut so the loaded, extracted cores clear
+# 2.05 ghz at ss
+PIERCE = 31.0
 # bank bits: bit, mim side, switch width and fingers, rows the switch is folded into
 BANK = [(3, 24.35, 256, 64, 4), (2, 17.25, 128, 32, 2), (1, 12.2, 64, 16, 1), (0, 8.65, 32, 8, 1)]
 TRACK = 0.6

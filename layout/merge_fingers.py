@@ -8,10 +8,10 @@ made a 5.5 ns core run take over 20 CPU minutes. Fingers on the same nets are ex
 capacitance-only extraction, so each group becomes one device: a mosfet with its total w, nf fingers
 and summed junctions (drain and source may swap from finger to finger), a varactor as the schematic
 writes it: w the total gate width, wc the finger's width and vm the finger count. m would repeat one
-mismatch draw over every finger, where the kit's vm scales the draw for the device's area. The model's
-fixed gate and well capacitance to the body comes once a device, so the joined fingers' share of it
-is written beside each varactor as two capacitors. The wiring
-capacitors and every other line are kept as they are.
+mismatch draw over every finger, where the kit's vm scales the draw for the device's area. The kit
+model's fixed 0.15 fF from gate and well to the body comes once a device, as in the schematic's rows,
+so the schematic and the joined extraction differ only by the drawn wiring. The wiring capacitors and
+every other line are kept as they are.
 """
 
 import re
@@ -103,13 +103,6 @@ def merge(text):
         if model == VARACTOR:
             out.append(f"{name} {' '.join(nodes)} {model} w={number(group['w'] * count)} l={number(group['l'])} "
                        f"wc={number(group['w'])} vm={count}")
-            # the model's fixed 0.15 fF from gate and well to the body comes once a device, and the
-            # extraction had one device a finger, so the other fingers' share is added as plain capacitors
-            if count > 1:
-                gate, well, body = nodes
-                fixed = number((count - 1) * 0.15)
-                out.append(f"C{name}_fixed_gate {gate} {body} {fixed}f")
-                out.append(f"C{name}_fixed_well {well} {body} {fixed}f")
             continue
         drain, gate, source, body = nodes
         if drain == source:

@@ -281,6 +281,27 @@ def test_window_step_direction_follows_kv():
     assert tuning.window_step(7, 0.2, 1.8, 60e6) == 1
 
 
+def test_range_margins_take_the_slower_core_at_the_top_and_the_faster_at_the_bottom():
+    ends = {0: (2.080e9, 2.070e9), 15: (1.900e9, 1.910e9)}
+    margins = tuning.range_margins(ends)
+    assert margins["margin_high_mhz"] == pytest.approx(20.0)
+    assert margins["margin_low_mhz"] == pytest.approx(40.0)
+    # the same cores in the other order
+    swapped = tuning.range_margins({0: (2.070e9, 2.080e9), 15: (1.910e9, 1.900e9)})
+    assert swapped == pytest.approx(margins)
+
+
+def test_range_margins_read_negative_where_the_bank_misses_an_end():
+    margins = tuning.range_margins({0: (2.040e9, 2.045e9), 15: (1.960e9, 1.955e9)})
+    assert margins["margin_high_mhz"] == pytest.approx(-10.0)
+    assert margins["margin_low_mhz"] == pytest.approx(-10.0)
+
+
+def test_range_margins_need_both_end_codes():
+    with pytest.raises(KeyError):
+        tuning.range_margins({0: (2.08e9, 2.07e9)})
+
+
 def test_window_step_off_the_bank_fails():
     with pytest.raises(corner.BenchError):
         tuning.window_step(15, 1.6, 1.8, -60e6)

@@ -54,11 +54,12 @@ def test_varactor_fingers_become_total_width_with_finger_width_and_count():
     assert device[5:] == ["w=10", "l=0.25", "wc=2", "vm=5"]
 
 
-def test_varactor_rows_carry_the_other_fingers_fixed_capacitance():
+def test_varactor_rows_take_the_schematic_form_with_no_added_capacitors():
     merged, _, _ = merge(HEAD + varactors(5) + varactors(1, gate="d", first=5) + TAIL)
-    fixed = [line.split() for line in merged.splitlines() if "_fixed_" in line]
-    # four fingers beyond the row's own device, 0.15 fF each from gate and from well to the body
-    assert fixed == [["CX0_fixed_gate", "v", "VSS", "0.6f"], ["CX0_fixed_well", "w", "VSS", "0.6f"]]
+    # the schematic's rows carry the model's fixed capacitance once a row; so does the joined extraction
+    capacitors = [line.split() for line in merged.splitlines() if line.strip().upper().startswith("C")]
+    assert capacitors == [["Cw0", "d", "VSS", "1.5e-15"]]
+    assert len(devices(merged)) == 2
 
 
 def test_varactor_rows_on_other_gates_or_lengths_stay_apart():
