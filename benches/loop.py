@@ -52,6 +52,11 @@ def print_tuning(tune):
     for end, (f_a, f_b) in sorted(tune["ends"].items()):
         print(f"f_end{end}_a_ghz = {f_a / 1e9:.5f}")
         print(f"f_end{end}_b_ghz = {f_b / 1e9:.5f}")
+    for end, error in sorted(tune["end_buffers"].items()):
+        # 1 where both buffers switch at the end code with the preset on vtune
+        print(f"end{end}_buffers_switch = {0 if error else 1}")
+        if error:
+            print(f"note: {error}", file=sys.stderr)
     for name, value in range_margins(tune["ends"]).items():
         print(f"{name} = {value:.2f}")
     print(f"kv_mhz_per_v = {tune['kv_hz_per_v'] / 1e6:.2f}")

@@ -147,10 +147,16 @@ class Tuning:
         result["mean"] = float(np.mean(waves.vector(data, "v(d_a)")[mask]))
         diff_a = (waves.vector(data, "v(d_a)") - waves.vector(data, "v(g_a)"))[mask]
         result["swing"] = float(0.5 * (diff_a.max() - diff_a.min()))
-        result["duty_i"] = waves.duty(t, waves.vector(data, "v(i)"), half, t0, t1)
-        result["buffer_delay"] = edge_delay(t, waves.vector(data, "v(d_a)") - waves.vector(data, "v(g_a)"), 0.0,
-                                            waves.vector(data, "v(i)"), half, t0, t1)
-        result["duty_ib"] = waves.duty(t, waves.vector(data, "v(ib)"), half, t0, t1)
+        # the bank's far codes swing the tanks less, and at ss the buffers stop switching at code 15; a
+        # trial that only gives a frequency keeps the reason, and a trial whose buffers are used fails
+        try:
+            result["duty_i"] = waves.duty(t, waves.vector(data, "v(i)"), half, t0, t1)
+            result["buffer_delay"] = edge_delay(t, waves.vector(data, "v(d_a)") - waves.vector(data, "v(g_a)"),
+                                                0.0, waves.vector(data, "v(i)"), half, t0, t1)
+            result["duty_ib"] = waves.duty(t, waves.vector(data, "v(ib)"), half, t0, t1)
+            result["buffer_error"] = None
+        except (BenchError, waves.WaveError) as error:
+            result["buffer_error"] = f"{raw.parent.name}: {error}"
         result["vd_rep"] = float(waves.vector(data, "v(vd_rep)")[-1])
         return result
 
@@ -204,11 +210,14 @@ def tuning(setup):
                              f"{settled:.3f} V, outside the taps (cal_fail)")
         code += step
         steps += 1
+    if chosen["buffer_error"]:
+        raise BenchError(f"the buffers do not switch at the kept code: {chosen['buffer_error']}")
     # the bank's end codes at the preset, for the margin to each end of the output range
     tune.batch([(end, 0.0, False, TRIAL_NS * 1e-9) for end in (0, 15)])
     ends = {end: (tune.result(end)["f_a"], tune.result(end)["f_b"]) for end in (0, 15)}
     return {
         "ends": ends,
+        "end_buffers": {end: tune.result(end)["buffer_error"] for end in (0, 15)},
         "code": code,
         "searched_code": searched,
         "window_steps": steps,
