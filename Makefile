@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BEHAVIOURAL := bias,cml_rx,ilfd,spd,order,cp,lpf,qtrim_dac,qdet,cml2cmos,tspc_div32
 
-.PHONY: setup run test unit signoff pending bringup review spd-null spd-null-trim lockrange plot plot-tuning model-params layout extracted quad clean
+.PHONY: setup run test unit signoff pending bringup review spd-null spd-null-trim lockrange plot plot-tuning model-params layout extracted wiring quad clean
 
 # python packages the benches, tests and plots import
 setup:
@@ -45,6 +45,15 @@ extracted: build/extracted/ilfd.merged.spice
 build/extracted/ilfd.merged.spice: build/gds/ilfd.gds layout/merge_fingers.py
 	$(SIGNOFF) extract signoff/ilfd.toml ilfd -D ilfd_extracted= --out build/signoff/extract
 	$(PYTHON) layout/merge_fingers.py build/extracted/ilfd.spice $@
+
+# what the drawn wiring adds: each tank node's extracted capacitance, and every bank code's frequency
+# on the schematic and on the extraction from the core bench at tt and 27 C (about 10 CPU minutes each)
+wiring: setup extracted
+	$(PYTHON) layout/wiring.py nodes build/extracted/ilfd.merged.spice
+	@mkdir -p build/wiring
+	$(SIGNOFF) sim signoff/ilfd.toml core --corner tt --at temp=27 --schematic --out build/wiring/schematic -j $(or $(JOBS),2) > build/wiring.schematic.log
+	$(SIGNOFF) sim signoff/ilfd.toml core --corner tt --at temp=27 --out build/wiring/extracted -j $(or $(JOBS),2) > build/wiring.extracted.log
+	$(PYTHON) layout/wiring.py codes build/wiring.schematic.log build/wiring.extracted.log
 
 # the quad bench (benches/quad.py) at ss: 51 to 56 CPU minutes a mismatch sample and amplitude, more
 # than the sign-off's run can carry, so it runs from a copy of signoff/malquad.toml with its bench added

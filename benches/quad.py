@@ -23,6 +23,7 @@ import waves  # noqa: E402
 from corner import BenchError, Setup, deck_head  # noqa: E402
 from ngspice import run_ngspice  # noqa: E402
 from trimsearch import SEL_DUTY_I, SEL_DUTY_Q, SEL_QUAD, Search, SearchError  # noqa: E402
+from tuning import tuning  # noqa: E402
 
 ERRORS = (BenchError, waves.WaveError, SearchError)
 
@@ -58,12 +59,12 @@ class Point:
     """one corner, sample and input amplitude: core runs kept by their codes, each the start of the
     next, and the detector's decisions on their phases"""
 
-    def __init__(self, setup, ain):
+    def __init__(self, setup, ain, bank):
         self.setup = setup
         self.ain = ain
         self.vdd = setup.spec["vdd"]
         self.period = 2 / setup.spec["f_in"]
-        self.bank = quaddeck.BANK[setup.corner]
+        self.bank = bank
         self.core_head = deck_head(setup, "malquad quadrature bench, cores")
         self.decision_head = deck_head(setup, "malquad quadrature bench, detector")
         self.runs = {}
@@ -304,7 +305,10 @@ def main(argv=None):
     try:
         ain = input_amplitude(args)
         setup = Setup(args)
-        point = Point(setup, ain)
+        # the bank code the logic's search keeps on this sample's own cores, as the loop bench runs it
+        searched = tuning(setup)
+        print(f"searched_code = {searched['searched_code']}")
+        point = Point(setup, ain, searched["code"])
         figures = measure(point)
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")

@@ -1,7 +1,5 @@
 from corner import INPUT_CM, T_STEP, code_bits
 
-# the bank code the logic's search keeps at each corner in the loop bench (README, whole run)
-BANK = {"tt": 7, "ss": 2, "ff": 12}
 TRIM_MID = 64
 DUTY_MID = 8
 PHASES = ("i", "ib", "q", "qb")

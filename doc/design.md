@@ -131,12 +131,23 @@ capm shields on silicon (doc/failures.md, Tank wiring). At 418d0b8, with the Pie
 at 32.3 um, it reads 684.6 fF on d and 620.0 fF on g. Magic writes each finger as a device of its own,
 so the configurations simulate the extraction with each device's parallel fingers joined
 (layout/merge_fingers.py, `make extracted`); on it the core bench takes about as long as on the
-schematic. At 392fcfe every band sat 5 to 8% lower on the extraction than on the schematic, and the
-top of the range read 2.024 GHz at ss 125 C against the 2.05 GHz of range_high. The Pierce capacitors
-were therefore cut from 33.6 to 32.3 um in the schematic and the layout alike. On the extracted block
-at 418d0b8 the top of the range reads 2.075 GHz at ss 125 C, and on the schematic the bottom reads
-1.859 GHz at ff -40 C against the 1.95 GHz of range_low (signoff sim core, datasheet). The loop's
-benches still simulate ilfd's schematic (signoff/pending).
+schematic. The joined varactor rows take the schematic's form, one kit device a row with the kit
+model's fixed 0.15 fF to the body once a row, so the schematic and the merged extraction differ only by
+the drawn wiring. `make wiring` prints that difference: each tank node's extracted capacitance and each
+bank code's frequency on both netlists from the core bench at tt and 27 C.
+
+Every bench of signoff/malquad.toml simulates the merged extraction. The cores must reach both ends of
+the output range with the product's loads on the tanks (detector, order latch, buffers, trim) and the
+preset on vtune, because the search counts them there. With the Pierce capacitors at 32.3 um the
+loaded, extracted cores read 2.025 GHz at code 0 at ss and 125 C, so the search failed calibration at
+4.1 GHz of input (code 0 counted 324 against an aim of 326). xcd and xcg were therefore cut to 31 um in
+the schematic and the layout alike, which raises every band by about 3%. The loop bench prints the
+loaded cores at codes 0 and 15 with the preset on vtune and the margin to each end of the output range.
+On the extraction with the Pierce capacitors at 31 um (signoff sim loop at each corner) code 0 reads
+2.0842 GHz at ss (34.2 MHz above 2.05 GHz) and code 15 reads 1.8429 GHz at ff (106.5 MHz below
+1.95 GHz), and the search keeps codes 5, 1 and 11 at tt, ss and ff. At ss the buffers stop switching at
+code 15 (1.68 GHz), where the tank swings 0.33 V; the search never visits that code at ss, and the
+loop bench prints end15_buffers_switch so the case stays in view.
 Magic's full rules flag licon.16 on every varactor gate finger, so the block's
 drc fails (signoff/pending). They give 1028 marks for the 1024 fingers, because Magic splits the marks
 of four fingers in two.
@@ -257,7 +268,14 @@ range's middle at tt, where the cores' own runs placed the detector's null about
 one-deck fit 9.2 deg (doc/failures.md).
 
 Every coefficient comes from block runs at the corner, made by the model bench
-(`benches/loop.py model`) through the same netlist that sign-off simulates:
+(`benches/loop.py model`) through the same netlist that sign-off simulates. The extraction of ilfd is
+flat, so the two fits that drive a single device from ideal sources (the switch's current across
+forced tanks, and M1's dc current) take inj_gm and pierce_core from the schematic, whose devices LVS
+matches one for one to the drawn ones. Their tanks are forced, so the drawn wiring on the tank nodes does
+not enter them. Every figure that depends on the tank's capacitance (the bank frequencies, Kv, the pull,
+the tank capacitance that turns the switch's current into W, the swing) comes from runs of the
+extracted block itself. Fitting the extracted block through its own ports would need the switch's
+current, which the flat netlist does not expose as a branch.
 
 | coefficient | run | fit |
 |---|---|---|
