@@ -16,17 +16,20 @@ Figures are printed as 'name = number'; any failed simulation or measurement exi
 """
 
 import argparse
+import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import fits  # noqa: E402
+import numpy as np  # noqa: E402
 import waves  # noqa: E402
 from agreement import agreement  # noqa: E402
 from corner import BenchError, Setup  # noqa: E402
 from locktrials import lock_range, print_lock_range  # noqa: E402
-from loopdeck import count_transistors, measure_loop, run_loop_deck, tune_direction  # noqa: E402
+from loopdeck import (FREQ_STEP_HZ, T_FREQ, T_STOP, count_transistors, measure_loop, run_loop_deck,  # noqa: E402
+                      tune_direction)
 from model import params as model_params_file  # noqa: E402
 from modelfit import model_params, write_params  # noqa: E402
 from modelrows import print_model_rows  # noqa: E402
@@ -74,20 +77,62 @@ def print_tuning(tune):
     print(f"tuning_cpu_min = {tune['cpu_s'] / 60:.2f}")
 
 
+def step_direction(t, vtune, kv, step_hz, t_step, t_end, span=8e-9):
+    """1 where vtune turns, after an input frequency step, the way that carries the core's frequency
+    with the input, -1 the other way; and the change of vtune's rate in V/s. The rate over the last span
+    before the step is taken from the rate over the last span of the run, because vtune is still
+    settling from the steps before it: a frequency step bends vtune's course more as the phase error
+    ramps, while an earlier transient's rate dies away"""
+    if kv == 0 or step_hz == 0:
+        raise BenchError("a zero kv or step cannot show the loop's sign")
+    rates = []
+    for end in (t_step, t_end):
+        mask = (t >= end - span) & (t <= end)
+        if mask.sum() < 10:
+            raise BenchError("too few vtune samples about the frequency step")
+        rates.append(float(np.polyfit(t[mask], vtune[mask], 1)[0]))
+    turn = rates[1] - rates[0]
+    if turn == 0.0:
+        raise BenchError("vtune's course did not change after the frequency step")
+    wanted = math.copysign(1.0, step_hz / kv)
+    return (1 if math.copysign(1.0, turn) == wanted else -1), turn
+
+
 def tune_sign(setup, tune, lock, params, data):
-    """zero detuning is the middle of the lock range measured on the transistors at the preset; where
-    the preset lies too near it to show a direction, tune_sign is left out"""
+    """read two ways: vtune's move from the preset, where the preset's detuning (zero detuning being
+    the middle of the lock range measured on the transistors) is wide enough to show a direction, and
+    vtune's move after the input's frequency step, which detunes the core by half the step whatever the
+    preset. tune_sign is the lower of the readings made"""
     f_target = setup.spec["f_in"] / 2
-    detuning = lock["middle_hz"] - f_target
-    print(f"detuning_measured_mhz = {detuning / 1e6:.3f}")
-    if params is not None:
-        print(f"detuning_model_mhz = {(tune['f_a'] + params['pull_hz'] - f_target) / 1e6:.3f}")
-    if abs(detuning) < lock["bracket_hz"] / 2:
-        raise BenchError(f"the preset detuning ({detuning / 1e6:.2f} MHz) lies inside the lock "
-                         f"range's reading error ({lock['bracket_hz'] / 2e6:.2f} MHz)")
-    sign, move = tune_direction(waves.vector(data, "time"), waves.vector(data, "v(vtune)"),
-                                tune["kv_hz_per_v"], detuning)
-    return {"tune_sign": sign, "vtune_move_mv": move * 1e3}
+    readings = {}
+    t, vtune = waves.vector(data, "time"), waves.vector(data, "v(vtune)")
+    if lock is None:
+        print("tune_sign: preset reading not made: the lock range was not read")
+    else:
+        detuning = lock["middle_hz"] - f_target
+        print(f"detuning_measured_mhz = {detuning / 1e6:.3f}")
+        if params is not None:
+            print(f"detuning_model_mhz = {(tune['f_a'] + params['pull_hz'] - f_target) / 1e6:.3f}")
+        try:
+            if abs(detuning) < lock["bracket_hz"] / 2:
+                raise BenchError(f"the preset detuning ({detuning / 1e6:.2f} MHz) lies inside the lock "
+                                 f"range's reading error ({lock['bracket_hz'] / 2e6:.2f} MHz)")
+            sign, move = tune_direction(t, vtune, tune["kv_hz_per_v"], detuning)
+            readings["tune_sign_preset"] = sign
+            readings["vtune_move_mv"] = move * 1e3
+        except BenchError as error:
+            print(f"tune_sign: preset reading not made: {error}")
+    try:
+        sign, move = step_direction(t, vtune, tune["kv_hz_per_v"], FREQ_STEP_HZ, T_FREQ, T_STOP)
+        readings["tune_sign_step"] = sign
+        readings["vtune_step_turn_mv_per_ns"] = move * 1e-6
+    except BenchError as error:
+        print(f"tune_sign: step reading not made: {error}")
+    signs = [value for name, value in readings.items() if name.startswith("tune_sign_")]
+    if not signs:
+        raise BenchError("neither the preset nor the frequency step gave a reading")
+    readings["tune_sign"] = min(signs)
+    return readings
 
 
 def model_bench(setup, tune, args):
@@ -126,8 +171,6 @@ def loop_bench(setup, tune):
     print(f"swap_q = {swap}")
     figures = measure_loop(data, s["vdd"], s["f_in"])
     try:
-        if lock is None:
-            raise BenchError("the lock range was not read")
         figures.update(tune_sign(setup, tune, lock, params, data))
     except BenchError as error:
         print(f"tune_sign: not read: {error}")

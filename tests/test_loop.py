@@ -584,3 +584,45 @@ def test_print_lock_range_aim_error_against_core_b(capsys):
     assert "pull_measured_mhz = 3.50\n" in out and "pull_counted_mhz = 5.50\n" in out
     assert f"aim_error_mhz = {5.5 - tuning.PULL_OFFSET_HZ / 1e6:.2f}\n" in out
     assert "model_over_transistor_lock_range = 1.0514\n" in out
+
+
+# tune_sign from the frequency step
+def course(kv_sign, step_sign, slope_after):
+    t = np.linspace(0, 90e-9, 9001)
+    # an earlier transient dying away, then the step's ramp of phase bending vtune after 65 ns
+    v = 0.9 - 0.03 * (1 - np.exp(-t / 30e-9))
+    after = np.clip(t - 65e-9, 0, None)
+    return t, v + step_sign * slope_after * after ** 2 / 2
+
+
+def test_step_direction_reads_the_turn_after_the_step():
+    import loop
+    # kv negative and a rising input: vtune must turn down
+    t, v = course(1, -1, 2e15)
+    sign, turn = loop.step_direction(t, v, -68e6, 10e6, 65e-9, 90e-9)
+    assert sign == 1
+    assert turn < 0
+    t, v = course(1, 1, 2e15)
+    assert loop.step_direction(t, v, -68e6, 10e6, 65e-9, 90e-9)[0] == -1
+    # kv positive: the other way
+    assert loop.step_direction(t, v, 68e6, 10e6, 65e-9, 90e-9)[0] == 1
+
+
+def test_step_direction_is_not_fooled_by_a_dying_transient():
+    import loop
+    # vtune still falls after the step, but less steeply than before it: no turn downward
+    t = np.linspace(0, 90e-9, 9001)
+    v = 0.9 - 0.03 * (1 - np.exp(-t / 30e-9))
+    sign, turn = loop.step_direction(t, v, -68e6, 10e6, 65e-9, 90e-9)
+    assert turn > 0
+    assert sign == -1
+
+
+def test_step_direction_needs_samples_and_a_kv():
+    import loop
+    t = np.linspace(0, 60e-9, 100)
+    with pytest.raises(corner.BenchError):
+        loop.step_direction(t, np.zeros_like(t), -68e6, 10e6, 65e-9, 90e-9)
+    t, v = course(1, -1, 2e15)
+    with pytest.raises(corner.BenchError):
+        loop.step_direction(t, v, 0.0, 10e6, 65e-9, 90e-9)
