@@ -16,20 +16,19 @@ Figures are printed as 'name = number'; any failed simulation or measurement exi
 """
 
 import argparse
-import math
+import copy
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import fits  # noqa: E402
-import numpy as np  # noqa: E402
 import waves  # noqa: E402
 from agreement import agreement  # noqa: E402
 from corner import BenchError, Setup  # noqa: E402
 from locktrials import lock_range, print_lock_range  # noqa: E402
-from loopdeck import (FREQ_STEP_HZ, T_FREQ, T_STOP, count_transistors, measure_loop, run_loop_deck,  # noqa: E402
-                      tune_direction)
+from loopdeck import T_PHASE, count_transistors, loop_deck, measure_loop, run_loop_deck, tune_direction  # noqa: E402
+from ngspice import run_batch  # noqa: E402
 from model import params as model_params_file  # noqa: E402
 from modelfit import model_params, write_params  # noqa: E402
 from modelrows import print_model_rows  # noqa: E402
@@ -77,62 +76,64 @@ def print_tuning(tune):
     print(f"tuning_cpu_min = {tune['cpu_s'] / 60:.2f}")
 
 
-def step_direction(t, vtune, kv, step_hz, t_step, t_end, span=8e-9):
-    """1 where vtune turns, after an input frequency step, the way that carries the core's frequency
-    with the input, -1 the other way; and the change of vtune's rate in V/s. The rate over the last span
-    before the step is taken from the rate over the last span of the run, because vtune is still
-    settling from the steps before it: a frequency step bends vtune's course more as the phase error
-    ramps, while an earlier transient's rate dies away"""
-    if kv == 0 or step_hz == 0:
-        raise BenchError("a zero kv or step cannot show the loop's sign")
-    rates = []
-    for end in (t_step, t_end):
-        mask = (t >= end - span) & (t <= end)
-        if mask.sum() < 10:
-            raise BenchError("too few vtune samples about the frequency step")
-        rates.append(float(np.polyfit(t[mask], vtune[mask], 1)[0]))
-    turn = rates[1] - rates[0]
-    if turn == 0.0:
-        raise BenchError("vtune's course did not change after the frequency step")
-    wanted = math.copysign(1.0, step_hz / kv)
-    return (1 if math.copysign(1.0, turn) == wanted else -1), turn
+TUNE_OFFSET_HZ = 10e6
 
 
-def tune_sign(setup, tune, lock, params, data):
-    """read two ways: vtune's move from the preset, where the preset's detuning (zero detuning being
-    the middle of the lock range measured on the transistors) is wide enough to show a direction, and
-    vtune's move after the input's frequency step, which detunes the core by half the step whatever the
-    preset. tune_sign is the lower of the readings made"""
+def tune_decks(setup, tune):
+    """the closed loop to the end of the tune window with the input moved so that the output target
+    lies TUNE_OFFSET_HZ above and below its own, which detunes the core by that much more or less
+    whatever the preset's detuning; returns {offset: (t, vtune)}"""
+    decks = {}
+    for offset in (TUNE_OFFSET_HZ, -TUNE_OFFSET_HZ):
+        moved = copy.copy(setup)
+        moved.spec = dict(setup.spec, f_in=setup.spec["f_in"] + 2 * offset)
+        folder = setup.rundir / f"tune{offset / 1e6:+.0f}"
+        folder.mkdir(exist_ok=True)
+        path = folder / "loop.sp"
+        # the deck stops at the phase step, before either step acts
+        path.write_text(loop_deck(moved, tune["code"], tune["mean"], tune["vtune_preset"], t_stop=T_PHASE))
+        decks[offset] = path
+    cpu = run_batch(list(decks.values()))
+    runs = {}
+    for offset, path in decks.items():
+        data = waves.read_raw(path.parent / "loop.raw")
+        runs[offset] = (waves.vector(data, "time"), waves.vector(data, "v(vtune)"))
+    return runs, cpu
+
+
+def tune_sign(setup, tune, lock, params, data, detuned):
+    """zero detuning is the middle of the lock range measured on the transistors at the preset. vtune's
+    move from the preset is read on the deck itself where the preset's detuning shows a direction, and
+    on the two detuned decks, whose targets lie TUNE_OFFSET_HZ either side; tune_sign is the lowest
+    reading"""
     f_target = setup.spec["f_in"] / 2
+    detuning = lock["middle_hz"] - f_target
+    print(f"detuning_measured_mhz = {detuning / 1e6:.3f}")
+    if params is not None:
+        print(f"detuning_model_mhz = {(tune['f_a'] + params['pull_hz'] - f_target) / 1e6:.3f}")
     readings = {}
-    t, vtune = waves.vector(data, "time"), waves.vector(data, "v(vtune)")
-    if lock is None:
-        print("tune_sign: preset reading not made: the lock range was not read")
-    else:
-        detuning = lock["middle_hz"] - f_target
-        print(f"detuning_measured_mhz = {detuning / 1e6:.3f}")
-        if params is not None:
-            print(f"detuning_model_mhz = {(tune['f_a'] + params['pull_hz'] - f_target) / 1e6:.3f}")
+    runs = {0.0: (waves.vector(data, "time"), waves.vector(data, "v(vtune)"))}
+    runs.update(detuned)
+    for offset, (t, vtune) in sorted(runs.items()):
+        name = f"{offset / 1e6:+.0f}" if offset else "preset"
+        shifted = detuning - offset
         try:
-            if abs(detuning) < lock["bracket_hz"] / 2:
-                raise BenchError(f"the preset detuning ({detuning / 1e6:.2f} MHz) lies inside the lock "
-                                 f"range's reading error ({lock['bracket_hz'] / 2e6:.2f} MHz)")
-            sign, move = tune_direction(t, vtune, tune["kv_hz_per_v"], detuning)
-            readings["tune_sign_preset"] = sign
-            readings["vtune_move_mv"] = move * 1e3
+            if abs(shifted) < lock["bracket_hz"] / 2:
+                raise BenchError(f"the detuning ({shifted / 1e6:.2f} MHz) lies inside the lock range's reading "
+                                 f"error ({lock['bracket_hz'] / 2e6:.2f} MHz)")
+            sign, move = tune_direction(t, vtune, tune["kv_hz_per_v"], shifted)
         except BenchError as error:
-            print(f"tune_sign: preset reading not made: {error}")
-    try:
-        sign, move = step_direction(t, vtune, tune["kv_hz_per_v"], FREQ_STEP_HZ, T_FREQ, T_STOP)
-        readings["tune_sign_step"] = sign
-        readings["vtune_step_turn_mv_per_ns"] = move * 1e-6
-    except BenchError as error:
-        print(f"tune_sign: step reading not made: {error}")
-    signs = [value for name, value in readings.items() if name.startswith("tune_sign_")]
-    if not signs:
-        raise BenchError("neither the preset nor the frequency step gave a reading")
-    readings["tune_sign"] = min(signs)
-    return readings
+            print(f"tune_sign: {name} reading not made: {error}")
+            continue
+        print(f"tune_sign, target {name}: detuning {shifted / 1e6:+.2f} MHz, vtune moves {move * 1e3:+.2f} mV, "
+              f"sign {sign}")
+        readings[offset] = (sign, move)
+    if not readings:
+        raise BenchError("no deck showed the loop's direction")
+    figures = {"tune_sign": min(sign for sign, _ in readings.values()), "tune_readings": len(readings)}
+    if 0.0 in readings:
+        figures["vtune_move_mv"] = readings[0.0][1] * 1e3
+    return figures
 
 
 def model_bench(setup, tune, args):
@@ -148,8 +149,9 @@ def loop_bench(setup, tune):
     s = setup.spec
     # the transistor deck needs only the tuning run, so it runs beside the model's fits and the
     # transistor lock range that the fit predicts
-    with ThreadPoolExecutor(max_workers=1) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool:
         deck_run = pool.submit(run_loop_deck, setup, tune)
+        tune_run = pool.submit(tune_decks, setup, tune)
         try:
             params, fitted = model_params(setup, tune)
         except ERRORS as error:
@@ -164,6 +166,8 @@ def loop_bench(setup, tune):
             print(f"lock range: not read: {error}")
             lock = None
         leads, swap, data, cpu = deck_run.result()
+        detuned, tune_cpu = tune_run.result()
+        cpu += tune_cpu
     print_figures(fitted)
     if lock is not None:
         print_lock_range(lock, tune, params)
@@ -171,7 +175,9 @@ def loop_bench(setup, tune):
     print(f"swap_q = {swap}")
     figures = measure_loop(data, s["vdd"], s["f_in"])
     try:
-        figures.update(tune_sign(setup, tune, lock, params, data))
+        if lock is None:
+            raise BenchError("the lock range was not read")
+        figures.update(tune_sign(setup, tune, lock, params, data, detuned))
     except BenchError as error:
         print(f"tune_sign: not read: {error}")
     # the comparison with the model must not void the transistor figures: where it cannot be made,

@@ -586,43 +586,48 @@ def test_print_lock_range_aim_error_against_core_b(capsys):
     assert "model_over_transistor_lock_range = 1.0514\n" in out
 
 
-# tune_sign from the frequency step
-def course(kv_sign, step_sign, slope_after):
-    t = np.linspace(0, 90e-9, 9001)
-    # an earlier transient dying away, then the step's ramp of phase bending vtune after 65 ns
-    v = 0.9 - 0.03 * (1 - np.exp(-t / 30e-9))
-    after = np.clip(t - 65e-9, 0, None)
-    return t, v + step_sign * slope_after * after ** 2 / 2
+
+# tune_sign from the preset and the two detuned decks
+class FakeSetup:
+    spec = {"f_in": 4.0e9}
 
 
-def test_step_direction_reads_the_turn_after_the_step():
+def ramp(rate):
+    t = np.linspace(0, 40e-9, 401)
+    return t, 0.9 + rate * np.clip(t - 15e-9, 0, None)
+
+
+def test_tune_sign_reads_every_deck_whose_detuning_shows_a_direction(capsys):
     import loop
-    # kv negative and a rising input: vtune must turn down
-    t, v = course(1, -1, 2e15)
-    sign, turn = loop.step_direction(t, v, -68e6, 10e6, 65e-9, 90e-9)
-    assert sign == 1
-    assert turn < 0
-    t, v = course(1, 1, 2e15)
-    assert loop.step_direction(t, v, -68e6, 10e6, 65e-9, 90e-9)[0] == -1
-    # kv positive: the other way
-    assert loop.step_direction(t, v, 68e6, 10e6, 65e-9, 90e-9)[0] == 1
+    # the middle 1 MHz above the target: the preset's detuning is inside the 2 MHz reading error
+    lock = {"middle_hz": 2.001e9, "bracket_hz": 4e6}
+    tune = {"kv_hz_per_v": -68e6, "f_a": 2.0e9}
+    t, v = ramp(-1e6)
+    data = {"time": t, "v(vtune)": v}
+    # target 10 MHz up: the core is 9 MHz slow, so vtune must fall (kv negative); 10 MHz down: rise
+    detuned = {10e6: ramp(-1e6), -10e6: ramp(1e6)}
+    figures = loop.tune_sign(FakeSetup(), tune, lock, None, data, detuned)
+    assert figures["tune_sign"] == 1
+    assert figures["tune_readings"] == 2
+    assert "preset reading not made" in capsys.readouterr().out
 
 
-def test_step_direction_is_not_fooled_by_a_dying_transient():
+def test_tune_sign_takes_the_lowest_reading():
     import loop
-    # vtune still falls after the step, but less steeply than before it: no turn downward
-    t = np.linspace(0, 90e-9, 9001)
-    v = 0.9 - 0.03 * (1 - np.exp(-t / 30e-9))
-    sign, turn = loop.step_direction(t, v, -68e6, 10e6, 65e-9, 90e-9)
-    assert turn > 0
-    assert sign == -1
+    lock = {"middle_hz": 2.001e9, "bracket_hz": 4e6}
+    tune = {"kv_hz_per_v": -68e6, "f_a": 2.0e9}
+    data = {"time": ramp(-1e6)[0], "v(vtune)": ramp(-1e6)[1]}
+    # the lower target's deck moves the wrong way
+    figures = loop.tune_sign(FakeSetup(), tune, lock, None, data, {10e6: ramp(-1e6), -10e6: ramp(-1e6)})
+    assert figures["tune_sign"] == -1
+    figures = loop.tune_sign(FakeSetup(), tune, lock, None, data, {10e6: ramp(1e6), -10e6: ramp(1e6)})
+    assert figures["tune_sign"] == -1
 
 
-def test_step_direction_needs_samples_and_a_kv():
+def test_tune_sign_without_a_reading_fails():
     import loop
-    t = np.linspace(0, 60e-9, 100)
+    lock = {"middle_hz": 2.0e9, "bracket_hz": 40e6}
+    tune = {"kv_hz_per_v": -68e6, "f_a": 2.0e9}
+    data = {"time": ramp(-1e6)[0], "v(vtune)": ramp(-1e6)[1]}
     with pytest.raises(corner.BenchError):
-        loop.step_direction(t, np.zeros_like(t), -68e6, 10e6, 65e-9, 90e-9)
-    t, v = course(1, -1, 2e15)
-    with pytest.raises(corner.BenchError):
-        loop.step_direction(t, v, 0.0, 10e6, 65e-9, 90e-9)
+        loop.tune_sign(FakeSetup(), tune, lock, None, data, {10e6: ramp(-1e6), -10e6: ramp(1e6)})
