@@ -13,9 +13,9 @@ TUNE_DV = 0.1
 PULL_FACTOR = 1.15
 
 # the logic's configured pull offset, its register default in counts of 1/160 GHz: the lock range's
-# middle on the loaded cores at tt, 27 C, 200 mVppd, less core b's settled injection-off frequency,
-# +11.4 MHz (doc/design.md, Pull), rounded to +2 counts
-PULL_COUNTS = 2
+# middle on the loaded, extracted cores less core b's injection-off frequency, +6.85 and +5.50 MHz at
+# tt and ss (doc/design.md, Pull), one count
+PULL_COUNTS = 1
 COUNT_PER_GHZ = 160
 PULL_OFFSET_HZ = PULL_COUNTS * 1e9 / COUNT_PER_GHZ
 # qdet's ladder taps that bound vtune after tracking has settled, as shares of the supply

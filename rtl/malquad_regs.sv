@@ -95,7 +95,7 @@ module malquad_regs (
             enable          <= 1'b0;
             recal           <= 1'b0;
             target          <= 10'd320;
-            pull            <= 8'sd2;
+            pull            <= 8'sd1;
             start_wait      <= 10'd100;
             track_wait      <= 10'd150;
             pullin_wait     <= 8'd20;

@@ -28,7 +28,7 @@ CMP_DELAY_NS = 2
 LOCK_TOLERANCE_DEG = 3.0
 
 # the PULL register's reset value, the configured pull offset in counts
-PULL_RESET = 2
+PULL_RESET = 1
 
 # registers
 CTRL, TARGET, PULL, WAIT, DECIDE, CONFIG, STATUS, CODES, COUNT, TIME = range(0, 0x28, 4)

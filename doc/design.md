@@ -148,6 +148,7 @@ On the extraction with the Pierce capacitors at 31 um (signoff sim loop at each 
 1.95 GHz), and the search keeps codes 5, 1 and 11 at tt, ss and ff. At ss the buffers stop switching at
 code 15 (1.68 GHz), where the tank swings 0.33 V; the search never visits that code at ss, and the
 loop bench prints end15_buffers_switch so the case stays in view.
+
 Magic's full rules flag licon.16 on every varactor gate finger, so the block's
 drc fails (signoff/pending). They give 1028 marks for the 1024 fingers, because Magic splits the marks
 of four fingers in two.
