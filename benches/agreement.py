@@ -71,14 +71,19 @@ def step_gap(t_edges, phase_tr, ref, t_step, times, model_phase, latency):
     return float(np.max(np.abs(change_tr - change_model))), change_tr, change_model
 
 
-def agreement(params, code, swap, data, f_in):
+def phase_of_i(data, vdd):
+    """time, input edges, I's edges inside them, I's phase against the input and vtune of one run"""
     t = waves.vector(data, "time")
     ref = waves.crossings(t, waves.vector(data, "v(ckin_p)") - waves.vector(data, "v(ckin_n)"), 0.0, "rise")
-    edges = waves.crossings(t, waves.vector(data, "v(i)"), params["vdd"] / 2, "rise")
+    edges = waves.crossings(t, waves.vector(data, "v(i)"), vdd / 2, "rise")
     edges = edges[(edges >= ref[0]) & (edges <= ref[-1])]
-    phase = waves.phase_against(edges, ref, 2)
-    vtune = waves.vector(data, "v(vtune)")
+    return t, ref, edges, waves.phase_against(edges, ref, 2), waves.vector(data, "v(vtune)")
+
+
+def agreement(params, code, swap, phase_data, freq_data, f_in):
+    """the model against the transistors on the phase step's run and on the frequency step's run"""
     figures = {}
+    t, ref, edges, phase, vtune = phase_of_i(phase_data, params["vdd"])
     step_out = PHASE_STEP_DEG / 2
 
     def phase_change(plant):
@@ -95,6 +100,7 @@ def agreement(params, code, swap, data, f_in):
     def freq_change(plant):
         plant.set_f_in(f_in + FREQ_STEP_HZ)
 
+    t, ref, edges, phase, vtune = phase_of_i(freq_data, params["vdd"])
     v_at = float(np.interp(T_FREQ, t, vtune))
     rate = vtune_rate(t, vtune, T_FREQ)
     figures["freq_step_vtune_rate_mv_per_ns"] = rate * 1e-6

@@ -132,6 +132,8 @@ def deck_head(setup, title):
         f".temp {setup.spec['temp']}",
         # the behavioural stand-ins have ideal switches whose edges trap rings on
         f".options method={'gear' if setup.bringup else 'trap'}",
+        # no .options klu: with the extracted ilfd, KLU stops the tuning, lock trial and loop decks at
+        # their first time points (timestep too small at a varactor), where Sparse runs them
         "",
     ])
 

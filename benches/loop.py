@@ -2,8 +2,8 @@
 """Closed-loop command bench of Malquad.
 
     python3 benches/loop.py loop     the corner's tuning run and model fit, the transistor lock range from
-                                     the fit's predicted edges, then the whole transistor deck (90 ns) and
-                                     the model's agreement on its two steps
+                                     the fit's predicted edges, then the whole transistor deck (65 ns, one
+                                     run for each step) and the model's agreement on both steps
     python3 benches/loop.py model    the tuning run, the block runs that fit the model, then the model's
                                      rows (tracking response, and cold lock and relock through the logic)
     python3 benches/loop.py params   the tuning and block runs alone, writing the model's parameter set
@@ -108,17 +108,17 @@ def loop_bench(setup, tune):
             # without the lock range tune_sign cannot be read; the deck's other figures stand
             print(f"lock range: not read: {error}")
             lock = None
-        leads, swap, data, cpu = deck_run.result()
+        leads, swap, phase_data, freq_data, cpu = deck_run.result()
     print_figures(fitted)
     if lock is not None:
         print_lock_range(lock, tune, params)
     print(f"order_read = {int(leads)}")
     print(f"swap_q = {swap}")
-    figures = measure_loop(data, s["vdd"], s["f_in"])
+    figures = measure_loop(phase_data, freq_data, s["vdd"], s["f_in"])
     try:
         if lock is None:
             raise BenchError("the lock range was not read")
-        figures.update(tune_sign(setup, tune, lock, params, data))
+        figures.update(tune_sign(setup, tune, lock, params, phase_data))
     except BenchError as error:
         print(f"tune_sign: not read: {error}")
     # the comparison with the model must not void the transistor figures: where it cannot be made,
@@ -126,7 +126,7 @@ def loop_bench(setup, tune):
     try:
         if params is None:
             raise BenchError("the model was not fitted")
-        figures.update(agreement(params, tune["code"], swap, data, s["f_in"]))
+        figures.update(agreement(params, tune["code"], swap, phase_data, freq_data, s["f_in"]))
     except (BenchError, waves.WaveError) as error:
         print(f"agreement: not compared: {error}")
     figures["loop_cpu_min"] = cpu / 60

@@ -3,7 +3,7 @@ import re
 
 import waves
 from corner import AIN_VPPD, CONTROL_SETUP, INPUT_CM, KICK, T_STEP, BenchError, code_bits, deck_head
-from ngspice import run_ngspice
+from ngspice import run_batch
 
 PHASE_STEP_DEG = 30.0        # of the input
 FREQ_STEP_HZ = 10e6          # of the input
@@ -11,9 +11,12 @@ FREQ_STEP_HZ = 10e6          # of the input
 # settled before the pump reaches vtune; its averaging and gain stage take about 15 ns after the clock
 # starts
 T_PRESET = 15e-9
+# the phase step and the frequency step run in two decks side by side, identical up to the step; each
+# step comes after the lock window and is followed by the 25 ns the agreement reads
+STEPS = ("phase", "freq")
 T_PHASE = 40e-9
-T_FREQ = 65e-9
-T_STOP = 90e-9
+T_FREQ = 40e-9
+T_STOP = 65e-9
 LOCK_WINDOW = (30e-9, 40e-9)
 TUNE_WINDOW = (16e-9, 40e-9)
 # the logic reads the order latch once the cores have pulled in, and sets swap_q from it before it
@@ -24,11 +27,17 @@ DECK_PRIORITY = 5
 MIN_DETUNING = 2e6
 
 
-def input_source(f_in, vppd):
-    """differential sine through 50 ohm a side; phase step at T_PHASE, frequency step at T_FREQ"""
+def input_source(f_in, vppd, step):
+    """differential sine through 50 ohm a side, with a phase step at T_PHASE or a frequency step at
+    T_FREQ"""
     half = vppd / 4
-    phase = (f"(2*pi*{f_in:.6e}*time + {math.radians(PHASE_STEP_DEG):.6f}*(time > {T_PHASE:.3e})"
-             f" + 2*pi*{FREQ_STEP_HZ:.6e}*(time - {T_FREQ:.3e})*(time > {T_FREQ:.3e}))")
+    if step == "phase":
+        change = f"{math.radians(PHASE_STEP_DEG):.6f}*(time > {T_PHASE:.3e})"
+    elif step == "freq":
+        change = f"2*pi*{FREQ_STEP_HZ:.6e}*(time - {T_FREQ:.3e})*(time > {T_FREQ:.3e})"
+    else:
+        raise BenchError(f"unknown step '{step}' (known: {', '.join(STEPS)})")
+    phase = f"(2*pi*{f_in:.6e}*time + {change})"
     return "\n".join([
         f"bsp sp 0 v = {INPUT_CM} + {half:.6e}*sin{phase}",
         f"bsn sn 0 v = {INPUT_CM} - {half:.6e}*sin{phase}",
@@ -37,12 +46,12 @@ def input_source(f_in, vppd):
     ])
 
 
-def loop_deck(setup, code, mean, preset_v, t_stop=T_STOP):
+def loop_deck(setup, code, mean, preset_v, step, t_stop=T_STOP):
     s = setup.spec
     vdd = s["vdd"]
-    lines = [deck_head(setup, "malquad closed loop")]
+    lines = [deck_head(setup, f"malquad closed loop, {step} step")]
     lines.append("vdd vdd 0 {vdd}")
-    lines.append(input_source(s["f_in"], AIN_VPPD))
+    lines.append(input_source(s["f_in"], AIN_VPPD, step))
     lines.append("ven en 0 {vdd}\nvinj inj_en 0 {vdd}")
     lines.append(f"vpre preset 0 pwl(0 {vdd} {T_PRESET:.3e} {vdd} {T_PRESET + 50e-12:.3e} 0)")
     for bit, level in enumerate(code_bits(code, 4)):
@@ -81,13 +90,21 @@ def loop_deck(setup, code, mean, preset_v, t_stop=T_STOP):
     lines.append(".save v(ckin_p) v(ckin_n) v(i) v(ib) v(q) v(qb) v(vtune) v(ck_ok) v(order) v(valid) v(swap_q) v(xdut.vs_p) v(xdut.vs_n) "
                  "v(xdut.d_a) v(xdut.g_a) v(xdut.d_b) v(xdut.g_b) i(vdd)")
     lines.append(f".tran {T_STEP} {t_stop:.4e} 0 {T_STEP}")
-    lines.append(f".control\n{CONTROL_SETUP}\nrun\nwrite loop.raw\n.endc\n.end\n")
+    lines.append(f".control\n{CONTROL_SETUP}\nrun\nwrite loop_{step}.raw\n.endc\n.end\n")
     return "\n".join(lines)
 
 
-def measure_loop(data, vdd, f_in):
+def input_edges(data):
     t = waves.vector(data, "time")
-    ref = waves.crossings(t, waves.vector(data, "v(ckin_p)") - waves.vector(data, "v(ckin_n)"), 0.0, "rise")
+    return waves.crossings(t, waves.vector(data, "v(ckin_p)") - waves.vector(data, "v(ckin_n)"), 0.0, "rise")
+
+
+def measure_loop(phase_data, freq_data, vdd, f_in):
+    """lock, spacing, duty and power in the lock window and the settled lock after the phase step from
+    the phase step's deck; the settled lock after the frequency step from its own deck"""
+    data = phase_data
+    t = waves.vector(data, "time")
+    ref = input_edges(data)
     half = vdd / 2
     edges = {name: waves.crossings(t, waves.vector(data, f"v({name})"), half, "rise")
              for name in ("i", "q", "ib", "qb")}
@@ -103,8 +120,10 @@ def measure_loop(data, vdd, f_in):
     figures["power_mw"] = waves.mean_power_mw(t, waves.vector(data, "i(vdd)"), vdd, t0, t1)
     figures["f_out_ghz"] = waves.frequency(t, waves.vector(data, "v(i)"), half, t0, t1) / 1e9
     # the phase and frequency steps: settled lock after each
-    figures["lock_after_phase_deg"] = waves.wander_deg(edges["i"], ref, 2, T_FREQ - 10e-9, T_FREQ)
-    figures["lock_after_freq_deg"] = waves.wander_deg(edges["i"], ref, 2, T_STOP - 10e-9, T_STOP)
+    figures["lock_after_phase_deg"] = waves.wander_deg(edges["i"], ref, 2, T_STOP - 10e-9, T_STOP)
+    t = waves.vector(freq_data, "time")
+    edges_i = waves.crossings(t, waves.vector(freq_data, "v(i)"), half, "rise")
+    figures["lock_after_freq_deg"] = waves.wander_deg(edges_i, input_edges(freq_data), 2, T_STOP - 10e-9, T_STOP)
     return figures
 
 
@@ -176,15 +195,9 @@ def count_transistors(netlist, top):
     return count(top.lower())
 
 
-def run_loop_deck(setup, tune):
-    """the whole transistor deck at the chosen code and the preset; the order the logic read and the
-    swap_q it set are read back from the run"""
-    vdd = setup.spec["vdd"]
-    path = setup.rundir / "loop.sp"
-    path.write_text(loop_deck(setup, tune["code"], tune["mean"], tune["vtune_preset"]))
-    # the longest single run of the sign-off, so it goes ahead of the block runs beside it
-    cpu = run_ngspice(path, setup.rundir / "loop.log", priority=DECK_PRIORITY)
-    data = waves.read_raw(setup.rundir / "loop.raw")
+def read_swap(data, vdd):
+    """the order the logic read and the swap_q it set, checked to hold from the read through the lock
+    window"""
     leads = read_order(data, vdd, *ORDER_WINDOW)
     swap = 0 if leads else 1
     t = waves.vector(data, "time")
@@ -193,4 +206,24 @@ def run_loop_deck(setup, tune):
         raise BenchError(f"swap_q does not hold {swap} after the order read")
     if read_order(data, vdd, *LOCK_WINDOW) != leads:
         raise BenchError("the cores' lock state changed after the order read")
-    return leads, swap, data, cpu
+    return leads, swap
+
+
+def run_loop_deck(setup, tune):
+    """the whole transistor deck at the chosen code and the preset, once for each step, both runs side
+    by side; the order the logic read and the swap_q it set are read back from each run and must agree"""
+    vdd = setup.spec["vdd"]
+    decks = []
+    for step in STEPS:
+        path = setup.rundir / f"loop_{step}.sp"
+        path.write_text(loop_deck(setup, tune["code"], tune["mean"], tune["vtune_preset"], step))
+        decks.append(path)
+    # the longest runs of the sign-off, so they go ahead of the block runs beside them
+    cpu = run_batch(decks, priority=DECK_PRIORITY)
+    data = {step: waves.read_raw(setup.rundir / f"loop_{step}.raw") for step in STEPS}
+    reads = {step: read_swap(data[step], vdd) for step in STEPS}
+    if reads["phase"] != reads["freq"]:
+        raise BenchError(f"the two step decks read different orders (swap_q {reads['phase'][1]} and "
+                         f"{reads['freq'][1]})")
+    leads, swap = reads["phase"]
+    return leads, swap, data["phase"], data["freq"], cpu

@@ -101,7 +101,7 @@ def may_start(running, waiting, cap, free):
     return (cap is None or len(running) < cap) and free() > 0
 
 
-def run_batch(decks, cap=None, free=free_cores):
+def run_batch(decks, cap=None, free=free_cores, priority=0):
     """runs the decks, each logging beside its deck, as many together as may_start allows, and
     returns the CPU seconds of the whole batch; any failed run fails the batch"""
     cap = cap or JOBS_CAP
@@ -113,7 +113,7 @@ def run_batch(decks, cap=None, free=free_cores):
         while may_start(running, waiting, cap, free):
             deck = waiting.pop(0)
             log = deck.with_suffix(".log")
-            running.append((_start(deck, log), deck, log))
+            running.append((_start(deck, log, priority), deck, log))
         done = []
         for entry in running:
             pid, status, usage = os.wait4(entry[0].pid, os.WNOHANG)

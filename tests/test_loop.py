@@ -173,6 +173,65 @@ def test_read_order_missing_vector_fails():
         loopdeck.read_order(data, 1.8, 12e-9, 16e-9)
 
 
+# the two step runs
+
+def source_phase(step, t, f_in=4e9):
+    """the input's phase in radians from the deck's own behavioural source"""
+    line = next(line for line in loopdeck.input_source(f_in, 0.2, step).splitlines() if line.startswith("bsp"))
+    argument = line.split("*sin", 1)[1]
+    return eval(argument, {"pi": np.pi, "time": t})
+
+
+def test_input_source_steps_in_their_own_run():
+    t = np.array([loopdeck.T_PHASE - 1e-9, loopdeck.T_PHASE + 1e-9, loopdeck.T_STOP])
+    plain = 2 * np.pi * 4e9 * t
+    moved = source_phase("phase", t) - plain
+    assert moved == pytest.approx([0.0, np.radians(loopdeck.PHASE_STEP_DEG), np.radians(loopdeck.PHASE_STEP_DEG)])
+    moved = source_phase("freq", t) - plain
+    assert moved == pytest.approx([0.0, 2 * np.pi * loopdeck.FREQ_STEP_HZ * 1e-9,
+                                   2 * np.pi * loopdeck.FREQ_STEP_HZ * (loopdeck.T_STOP - loopdeck.T_FREQ)])
+    with pytest.raises(corner.BenchError):
+        loopdeck.input_source(4e9, 0.2, "both")
+
+
+def test_steps_leave_their_windows_inside_the_run():
+    assert loopdeck.LOCK_WINDOW[1] <= loopdeck.T_PHASE and loopdeck.TUNE_WINDOW[1] <= loopdeck.T_PHASE
+    for t_step in (loopdeck.T_PHASE, loopdeck.T_FREQ):
+        assert t_step - agreement.AGREE_BEFORE >= loopdeck.ORDER_WINDOW[1]
+        assert t_step + agreement.AGREE_WINDOW <= loopdeck.T_STOP
+
+
+def loop_run(offset_hz, t_stop=loopdeck.T_STOP, f_in=4e9):
+    """a locked run at f_in whose I runs offset_hz off half the input after the step at 40 ns"""
+    t = np.arange(0, t_stop, 1e-12)
+    f_out = f_in / 2
+    shift = offset_hz * np.maximum(t - 40e-9, 0.0)
+    data = {"time": t, "v(ckin_p)": 0.9 + 0.05 * np.sin(2 * np.pi * f_in * t),
+            "v(ckin_n)": 0.9 - 0.05 * np.sin(2 * np.pi * f_in * t), "i(vdd)": np.full_like(t, -0.02)}
+    for k, name in enumerate(("i", "q", "ib", "qb")):
+        data[f"v({name})"] = 0.9 + 0.9 * np.sin(2 * np.pi * (f_out * t + shift) - k * np.pi / 2)
+    return data
+
+
+def test_measure_loop_reads_each_step_from_its_own_run():
+    still, drifting = loop_run(0.0), loop_run(1e6)
+    # 1 MHz off half the input turns I by up to 3.6 deg of output in the last 10 ns
+    figures = loopdeck.measure_loop(still, drifting, 1.8, 4e9)
+    assert figures["lock_after_phase_deg"] < 0.2
+    assert figures["lock_after_freq_deg"] == pytest.approx(3.6, rel=0.15)
+    figures = loopdeck.measure_loop(drifting, still, 1.8, 4e9)
+    assert figures["lock_after_phase_deg"] == pytest.approx(3.6, rel=0.15)
+    assert figures["lock_after_freq_deg"] < 0.2
+    assert figures["lock_err_deg"] < 0.2
+    assert figures["quad_err_deg"] < 0.5
+    assert figures["power_mw"] == pytest.approx(36.0, rel=0.01)
+
+
+def test_measure_loop_short_frequency_run_fails():
+    with pytest.raises(waves.WaveError):
+        loopdeck.measure_loop(loop_run(0.0), loop_run(0.0, t_stop=50e-9), 1.8, 4e9)
+
+
 # the bank search
 
 def curve(code):

@@ -338,20 +338,45 @@ benches/loop.py reads as the sequence of its stages, each in a module beside it:
 | tuning | tuning.py | the free-running trials, the search as the logic runs it on counts of core B (code 8, steps of 4, 2 and 1, a fifth window at code 0, the nearer code of the last bracket, the slower on a tie), Kv and the window step. Both codes the search can count next run beside the one it counts |
 | model fit | modelfit.py | the block decks and fits of the table above |
 | lock trials | locktrials.py | the transistor lock range at the chosen code (loop bench only) |
-| transistor deck | loopdeck.py | the 90 ns closed loop, its lock, spacing, duty and power figures, and tune_sign |
+| transistor deck | loopdeck.py | the closed loop in two 65 ns runs side by side, one for each step, its lock, spacing, duty and power figures, and tune_sign |
 | agreement | agreement.py | the model on the deck's two steps |
 | model rows | modelrows.py | tracking response, cold lock and relock through the logic |
 
 In the transistor deck the logic's order read is part of the run. The order latch's output is held at
 14 ns, after the cores have pulled in and before the preset is released at 15 ns, and swap_q follows
 it, so no separate probe run is needed. The bench then checks that the latch held the same state from
-12 to 16 ns and through the lock window. tests/test_search_choice.py runs the logic's search on tables
+12 to 16 ns and through the lock window.
+
+The transistor deck is run twice, side by side on free cores, and the two runs are the same deck up to
+40 ns. In one the input's phase steps by 30 deg at 40 ns, and in the other its frequency steps by
+10 MHz at 40 ns. Both stop at 65 ns, 25 ns after the step, which is the span the agreement reads.
+
+| figure | run | window |
+|---|---|---|
+| lock, spacings, duty, power, output frequency | phase step | 30 to 40 ns |
+| tune_sign (vtune's move) | phase step | 16 to 40 ns |
+| agree_phase, with vtune's rate over 38 to 40 ns | phase step | 35 to 65 ns |
+| lock after the phase step | phase step | 55 to 65 ns |
+| agree_freq, with vtune's rate over 38 to 40 ns | frequency step | 35 to 65 ns |
+| lock after the frequency step | frequency step | 55 to 65 ns |
+
+Each run reads the order latch and swap_q for itself, and the bench fails where the two differ. The
+frequency step formerly came at 65 ns, after the phase step had settled, in one 90 ns run. It now
+starts from the same 40 ns of lock as the phase step, so the longest run is 65 ns. Note that vtune is
+still pulling in at 40 ns, so the frequency step's vtune rate reads steeper than it did at 65 ns, and the
+model starts its filter from that rate.
+
+tests/test_search_choice.py runs the logic's search on tables
 of counts in Icarus and checks that the emulation in tuning.py counts the same codes in the same order
 and keeps the same code, bank-end and tie cases included.
 
 ngspice's raw files are read with spicelib's RawRead (binary and ascii, transient and AC). benches/waves.py
 checks the layout around it, because spicelib 1.6.4 hangs on some garbled ascii files and passes over
 damaged data after a plot without a data line.
+
+Every deck of the core, loop and model benches factors with Sparse, ngspice's default here. KLU factors
+the whole loop deck on the schematic several times faster at ff, but it stops the decks that hold the
+extracted ilfd at their first time points, so no deck sets .options klu (doc/failures.md).
 
 ## Quadrature bench
 

@@ -788,6 +788,24 @@ four times slower would carry past their time-outs. Shared results between bench
 bench writes no cache). Reaching 45 minutes needs the ff deck, the buffer samples or the core points
 themselves to run in about half the CPU time.
 
+Attempt 4: the transistor deck runs as two 65 ns runs side by side, one for each step, and the
+frequency step starts from the same 40 ns of lock as the phase step. Its longest run is 72% of the
+90 ns deck's simulated time. KLU, which would have cut the ff runs further, could not be used on the
+extracted ilfd (below).
+
+### KLU stops the extracted ilfd's decks at their first time points (benches/corner.py, open)
+On the schematic, .options klu cut the loop deck's factoring at ff from 39.8 s to 3.2 s in its first
+10 ns. With ilfd simulated from its merged extraction, the same option stops the loop bench's decks at
+tt. Run with signoff's own .spiceinit, the loop deck and a 6 ns tuning trial failed at their initial
+time point with a timestep too small (at xdut.xcp.dw and bvt#branch), and without it the loop deck
+stopped at 3e-14 s at the internal node of the first extracted varactor and a 40 ns lock trial also
+failed at its initial time point. The tuning trial's operating point matched Sparse's on every saved
+node. The core bench, which holds the extracted ilfd alone, lost 20 of its 60 runs at tt 125 C the
+same way (timestep too small at 5e-14 s at xdut.x0.p2) and printed no frequency for them. The same
+loop deck with ilfd's schematic in place of the extraction ran under KLU. Leaving out optran, or
+driving vtune from an E source in place of the B source, did not change the failure. Every bench keeps
+Sparse until the extracted varactors start under KLU.
+
 ## Drawn ilfd (layout/ilfd.py)
 
 ### The varactors could not match their schematic lines (pierce_core)
