@@ -2,8 +2,8 @@
 """Closed-loop command bench of Malquad.
 
     python3 benches/loop.py loop     the corner's tuning run and model fit, the transistor lock range from
-                                     the fit's predicted edges, then the whole transistor deck (90 ns) and
-                                     the model's agreement on its two steps
+                                     the fit's predicted edges, then the whole transistor deck (65 ns, one
+                                     run for each step) and the model's agreement on both steps
     python3 benches/loop.py model    the tuning run, the block runs that fit the model, then the model's
                                      rows (tracking response, and cold lock and relock through the logic)
     python3 benches/loop.py params   the tuning and block runs alone, writing the model's parameter set
@@ -27,7 +27,7 @@ import waves  # noqa: E402
 from agreement import agreement  # noqa: E402
 from corner import BenchError, Setup  # noqa: E402
 from locktrials import lock_range, print_lock_range  # noqa: E402
-from loopdeck import T_PHASE, count_transistors, loop_deck, measure_loop, run_loop_deck, tune_direction  # noqa: E402
+from loopdeck import count_transistors, loop_deck, measure_loop, run_loop_deck, tune_direction  # noqa: E402
 from ngspice import run_batch  # noqa: E402
 from model import params as model_params_file  # noqa: E402
 from modelfit import model_params, write_params  # noqa: E402
@@ -77,34 +77,32 @@ def print_tuning(tune):
 
 
 TUNE_OFFSET_HZ = 10e6
+# the tune window ends here on the detuned deck; the preset is released at 15 ns
+T_TUNE_STOP = 32e-9
 
 
 def tune_decks(setup, tune):
-    """the closed loop to the end of the tune window with the input moved so that the output target
-    lies TUNE_OFFSET_HZ above and below its own, which detunes the core by that much more or less
-    whatever the preset's detuning; returns {offset: (t, vtune)}"""
-    decks = {}
-    for offset in (TUNE_OFFSET_HZ, -TUNE_OFFSET_HZ):
-        moved = copy.copy(setup)
-        moved.spec = dict(setup.spec, f_in=setup.spec["f_in"] + 2 * offset)
-        folder = setup.rundir / f"tune{offset / 1e6:+.0f}"
-        folder.mkdir(exist_ok=True)
-        path = folder / "loop.sp"
-        # the deck stops at the phase step, before either step acts
-        path.write_text(loop_deck(moved, tune["code"], tune["mean"], tune["vtune_preset"], t_stop=T_PHASE))
-        decks[offset] = path
-    cpu = run_batch(list(decks.values()))
-    runs = {}
-    for offset, path in decks.items():
-        data = waves.read_raw(path.parent / "loop.raw")
-        runs[offset] = (waves.vector(data, "time"), waves.vector(data, "v(vtune)"))
-    return runs, cpu
+    """the closed loop through the tune window with the input moved so that the output target lies
+    TUNE_OFFSET_HZ away from its own, on the side away from the detuning the search predicts, which
+    detunes the core by at least about that much whatever the preset's own detuning; returns
+    ({offset: (t, vtune)}, CPU seconds)"""
+    offset = -TUNE_OFFSET_HZ if tune["detuning_hz"] > 0 else TUNE_OFFSET_HZ
+    moved = copy.copy(setup)
+    moved.spec = dict(setup.spec, f_in=setup.spec["f_in"] + 2 * offset)
+    folder = setup.rundir / f"tune{offset / 1e6:+.0f}"
+    folder.mkdir(exist_ok=True)
+    path = folder / "loop.sp"
+    # the phase deck's steps come after its end
+    path.write_text(loop_deck(moved, tune["code"], tune["mean"], tune["vtune_preset"], "phase", t_stop=T_TUNE_STOP))
+    cpu = run_batch([path])
+    data = waves.read_raw(folder / "loop.raw")
+    return {offset: (waves.vector(data, "time"), waves.vector(data, "v(vtune)"))}, cpu
 
 
 def tune_sign(setup, tune, lock, params, data, detuned):
     """zero detuning is the middle of the lock range measured on the transistors at the preset. vtune's
     move from the preset is read on the deck itself where the preset's detuning shows a direction, and
-    on the two detuned decks, whose targets lie TUNE_OFFSET_HZ either side; tune_sign is the lowest
+    on the detuned deck, whose target lies TUNE_OFFSET_HZ to one side; tune_sign is the lowest
     reading"""
     f_target = setup.spec["f_in"] / 2
     detuning = lock["middle_hz"] - f_target
@@ -165,7 +163,7 @@ def loop_bench(setup, tune):
             # without the lock range tune_sign cannot be read; the deck's other figures stand
             print(f"lock range: not read: {error}")
             lock = None
-        leads, swap, data, cpu = deck_run.result()
+        leads, swap, phase_data, freq_data, cpu = deck_run.result()
         detuned, tune_cpu = tune_run.result()
         cpu += tune_cpu
     print_figures(fitted)
@@ -173,11 +171,11 @@ def loop_bench(setup, tune):
         print_lock_range(lock, tune, params)
     print(f"order_read = {int(leads)}")
     print(f"swap_q = {swap}")
-    figures = measure_loop(data, s["vdd"], s["f_in"])
+    figures = measure_loop(phase_data, freq_data, s["vdd"], s["f_in"])
     try:
         if lock is None:
             raise BenchError("the lock range was not read")
-        figures.update(tune_sign(setup, tune, lock, params, data, detuned))
+        figures.update(tune_sign(setup, tune, lock, params, phase_data, detuned))
     except BenchError as error:
         print(f"tune_sign: not read: {error}")
     # the comparison with the model must not void the transistor figures: where it cannot be made,
@@ -185,7 +183,7 @@ def loop_bench(setup, tune):
     try:
         if params is None:
             raise BenchError("the model was not fitted")
-        figures.update(agreement(params, tune["code"], swap, data, s["f_in"]))
+        figures.update(agreement(params, tune["code"], swap, phase_data, freq_data, s["f_in"]))
     except (BenchError, waves.WaveError) as error:
         print(f"agreement: not compared: {error}")
     figures["loop_cpu_min"] = cpu / 60
