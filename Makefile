@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BEHAVIOURAL := bias,cml_rx,ilfd,spd,order,cp,lpf,qtrim_dac,qdet,cml2cmos,tspc_div32
 
-.PHONY: setup run test unit signoff pending bringup review spd-null spd-null-trim lockrange plot plot-tuning model-params layout extracted wiring quad clean
+.PHONY: setup run test unit signoff pending bringup review spd-null spd-null-trim lockrange plot plot-tuning model-params layout extracted wiring quad pump clean
 
 # python packages the benches, tests and plots import
 setup:
@@ -65,9 +65,16 @@ quad: setup
 	  printf 'cell = ["bias", "cml_rx", "ilfd", "spd", "order", "cp", "lpf", "qtrim_dac", "qdet", "cml2cmos", "tspc_div32", "coil_pi"]\nminutes = 240\n'; } > build/quad/malquad.toml
 	$(SIGNOFF) sim build/quad/malquad.toml quad --corner ss --samples $(QUAD_SAMPLES) --at ain=$(QUAD_AIN) -j $(or $(JOBS),2)
 
+# the pump bench (benches/pump.py) and its rows, outside the sign-off (benches/pump.toml): 8.5 to 10.3
+# CPU minutes a point; PUMP_SAMPLES above 0 runs a mismatch run at the corner
+PUMP_CORNER ?= tt
+PUMP_SAMPLES ?= 0
+pump: setup
+	$(SIGNOFF) sim benches/pump.toml pump --corner $(PUMP_CORNER) --samples $(PUMP_SAMPLES) --out build/pump/$(PUMP_CORNER) -j $(or $(JOBS),2)
+
 # block and design-review benches at typical, each a plain deck; figures land in build/review/NAME.log.
 # The buffer bench takes its supply from the corner, so it runs through signoff sim only
-REVIEW := order ckok spd cp rx bias div qtrim_dac qtrim qtrim_settle qdet lockrange vtune_coupling
+REVIEW := order ckok spd rx bias div qtrim_dac qtrim qtrim_settle qdet lockrange vtune_coupling
 review: $(REVIEW:%=build/review/%.log)
 
 build/review/%.log: benches/%.sp $(wildcard cells/*.spice)
@@ -79,8 +86,6 @@ build/review/%.log: benches/%.sp $(wildcard cells/*.spice)
 # holds the deck's own values at that corner, as sed expressions
 CORNER_ARGS_spd_ss := -e 's/rxcm=1.61/rxcm=1.53/' -e 's/ain=0.75/ain=0.62/'
 CORNER_ARGS_spd_ff := -e 's/rxcm=1.61/rxcm=1.68/' -e 's/ain=0.75/ain=0.82/'
-CORNER_ARGS_cp_ss := -e 's/vcm=0.85 /vcm=0.90 /' -e 's/^let vsupply = 1.8$$/let vsupply = 1.71/' -e 's/^let corner = 0$$/let corner = 1/'
-CORNER_ARGS_cp_ff := -e 's/vcm=0.85 /vcm=0.86 /' -e 's/^let vsupply = 1.8$$/let vsupply = 1.89/' -e 's/^let corner = 0$$/let corner = 2/'
 
 define corner_rule
 build/review/%.$(1).log: benches/%.sp benches/corner.sh $$(wildcard cells/*.spice)

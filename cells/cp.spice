@@ -39,16 +39,18 @@ xc7 x1 chop chopb dn VDD VSS cp_gate
 xc8 x2 chop chopb dp VDD VSS cp_gate
 
 * 2 um mirrors at the current density they had before the bleed, on the same 5 um fingers, so their
-* widths are half of those. The outputs are 1:3.25: the loop integrates on c1 and about 24 pF of the cores' tuning
+* widths are half of those. The outputs are 1:3.4: the loop integrates on c1 and about 24 pF of the cores' tuning
 * slices, the detector's sample at ss is about half of tt's, and the replica's added load (spd) costs a
-* fifth of it. At 1:3.5 the model's fit read 1.28 MHz of tracking bandwidth at ss (the far end band at
-* the upper tap) and 4.006 MHz at ff (the near end band, upper tap), over the 4 allowed
+* fifth of it. On the extracted ilfd at 1:3.25 the model's fit read 1.165 MHz of tracking bandwidth at
+* ss (code 15's band, upper tap) and 3.368 MHz at ff (code 0's band, upper tap); 1:3.4 moves both by
+* 4.6% to about 1.22 and 3.52 MHz, inside the loop's aim of 1.2 to 3.6 (at 1:3.5 the schematic's
+* cores read 4.006 MHz at ff)
 * pump-up path: dp's current mirrored straight to out
 xpp dp dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=3.6 pd=20.8 ps=23.2
-xpo up dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=65 l=2 nf=13 ad=9.43 as=9.78 pd=67.6 ps=72.6
+xpo up dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=68 l=2 nf=13 ad=9.86 as=10.23 pd=70.7 ps=75.9
 * pump-down path: dn's current folded through an nmos mirror
 xpn dn dn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=3.6 pd=20.8 ps=23.2
-xpf fo dn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=65 l=2 nf=13 ad=9.43 as=9.78 pd=67.6 ps=72.6
+xpf fo dn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=68 l=2 nf=13 ad=9.86 as=10.23 pd=70.7 ps=75.9
 * 16 um for half of the 32 um mirror's current, on the same 4 um fingers
 xnf fo fo VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=2.9 pd=17.2 ps=21.5
 xno dw fo VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=2.9 pd=17.2 ps=21.5

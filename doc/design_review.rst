@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work (R1 to R13, with the second reading's cases S1 to S4);
 findings made while building the first cut are R14 to R20, the review of that change gave C1
-to C8, and the review of the tracking loop gave D1 to D6. Each row gives the failing case, its severity, the fix, the test or run that covers it and
+to C8, the review of the tracking loop gave D1 to D6, and E4 comes from the review after the drawn ilfd. Each row gives the failing case, its severity, the fix, the test or run that covers it and
 its status. A run named benches/X.sp is a plain deck (make review); the core, buffer, loop and
 model benches run in `signoff run signoff/malquad.toml`. Figures are from the schematic unless a
 row says model. Items not built or not met are also in signoff/pending.
@@ -246,4 +246,9 @@ row says model. Items not built or not met are also in signoff/pending.
      - the lock run times each case's pull-in, order read and swap, and the model bench prints the worst relock of the cases that flipped no core, one and both, with the part that sets it
      - model bench (relock_flip_none_ns, relock_flip_one_ns, relock_flip_both_ns and their parts)
      - built: at tt, ss and ff the cases that flipped no core or both relock in 6 / 14 / 6 ns, set by the pull-in, and those that flipped one core in 62 ns at every corner, set by the swap after the order read's 61 ns of REFCLK cycles (model bench, whole run of .ci/run at f6f11a9). The 40 ns stretch needs the output swap taken from the order latch without the REFCLK round trip. Not swept: the input's return against REFCLK's phase, which can add up to one cycle (10 ns)
-
+   * - E4
+     - benches/cp.sp could fail only on a missing gm or a chop split, turned the offset into degrees with sample peaks fitted before the bleed, and had no mismatch; loop_null_mismatch (vtune at a rail at two ss mismatch samples) points at offset under mismatch. With the bleed a mirror side can switch fully off and return by slewing about 1.4 pF with 15 uA after a pull-in, window step or relock
+     - serious
+     - a pump bench in the sign-off (benches/pump.py) with rows on the offset in degrees of output at both taps in both chop states, every corner and 8 mismatch samples at ss, and the gain against the loop's band at each corner; benches/cp.sp removed. The +-0.4 V step and return is not built
+     - pump bench: pump_offset, pump_offset_mismatch, pump_gain_tt, pump_gain_ss, pump_gain_ff (signoff sim, ilfd extracted, pump schematic)
+     - open: worst offset 0.35 / 1.44 / 0.21 deg at tt / ss / ff against 1.43 (upper tap, alike in both chop states without mismatch); ss misses by 0.01 deg. Over mismatch at ss the upper tap reads -9.3 to -12.5 mV at the pump's input in samples 1 to 3, 1.47 to 1.98 deg on the nominal slope, and the held sample had not settled by 30 ns in those samples, so their degrees are not valid (pump_offset_mismatch). Gain 12.0 to 12.9 / 4.36 to 4.99 / 18.7 to 19.6 uA/deg against bands of 6.25 to 14.55 / 5.05 to 10.58 / 7.95 to 17.46: met at tt, missed at ss and ff. The half-width mirror fault reads 6.37 to 6.83 uA/deg at tt, inside the band, so it rides pump_gain_ss (open). The recovery after a large step is not built

@@ -1,0 +1,267 @@
+#!/usr/bin/env python3
+"""Pump bench of Malquad: the detector's sample slope on forced tanks, then the pump's offset and
+gain at the window taps in both chop states, in degrees of output.
+
+    python3 benches/pump.py [--corner tt|ss|ff] [--rundir DIR]
+
+Under `signoff` the corner, models and cells come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
+Figures are printed as 'name = number'; a failed simulation or measurement exits non-zero.
+"""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import fits  # noqa: E402
+import waves  # noqa: E402
+from corner import AIN_VPPD, INPUT_CM, BenchError, Setup, deck_head  # noqa: E402
+from ngspice import run_batch  # noqa: E402
+
+# the tanks' oscillating mean (tank_mean_v) and differential peak (amp_v) at each corner, from the
+# model bench (signoff sim signoff/malquad.toml model --corner C --schematic) at dc4ba71
+TANKS = {
+    "tt": (0.8194, 0.3297),
+    "ss": (0.8347, 0.2549),
+    "ff": (0.8166, 0.3783),
+}
+
+# four phases of the tank put 2 theta at quarter turns, enough for the fit and a residual; two decks
+# of two copies run side by side
+THETAS_DEG = (0.0, 45.0, 90.0, 135.0)
+PARTS = ((0, 1), (2, 3))
+# the held sample is within 1% of its 38 ns value from 30 ns on at tt; at ss it still drifts there in
+# some mismatch samples, which the fit's residual check then rejects
+SETTLE_S = 30e-9
+MEASURE_S = 4e-9
+# qdet's ladder taps, as shares of the supply
+TAPS = {"low": 1 / 6, "mid": 1 / 2, "high": 5 / 6}
+CHOPS = (0, 1)
+# a fit whose residual passes a tenth of its peak does not give a slope: the sample does not follow
+# cos(2 theta + psi), as where the order latch leaves b's sign undecided or the hold has not settled
+RESIDUAL_SHARE = 0.1
+SPAN_V = 0.02
+SWEEP_POINTS = 9
+
+ERRORS = (BenchError, waves.WaveError, fits.FitError)
+
+
+def detector_deck(head, vdd, f_in, tank, copies, thetas=THETAS_DEG):
+    """one copy of bias, receiver, ilfd, order latch, detector and pump a phase, the tanks forced
+    through ilfd's own ports, so the receiver carries both switches and the detector as in the
+    product, drawn or not"""
+    f = f_in / 2
+    lines = [head, f"vdd vdd 0 {vdd}", f"ven en 0 {vdd}", f"vinj inj 0 {vdd}", "vchop chop 0 0",
+             f"vq vq 0 {vdd / 2:.4f}"]
+    saves = []
+    for k in copies:
+        th = math.radians(thetas[k])
+        lines.append(fits._input(f_in, AIN_VPPD, INPUT_CM, k))
+        lines.append(fits._copy_front(k))
+        lines.append(fits._forced_tank(f"a{k}", f"da{k}", f"ga{k}", tank, f, th))
+        lines.append(fits._forced_tank(f"b{k}", f"db{k}", f"gb{k}", tank, f, th - math.pi / 2))
+        # bank code 0 and vtune on the preset; the forced tanks make both immaterial to the sample
+        lines.append(f"xilfd{k} rx_p{k} rx_n{k} inj vd_rep{k} vq vq 0 0 0 0 ib_a{k} ib_b{k} "
+                     f"da{k} ga{k} db{k} gb{k} vdd 0 ilfd")
+        lines.append(f"xord{k} da{k} ga{k} db{k} gb{k} en ib_o{k} order{k} valid{k} ord_p{k} ord_n{k} vdd 0 order")
+        lines.append(f"xspd{k} rx_p{k} rx_n{k} da{k} ga{k} db{k} gb{k} ord_p{k} ord_n{k} ck_ok{k} ib_s{k} "
+                     f"vs_p{k} vs_n{k} vdd 0 spd")
+        lines.append(f"xcp{k} vs_p{k} vs_n{k} ck_ok{k} valid{k} chop ib_c{k} out{k} vdd 0 cp")
+        lines.append(f"vo{k} out{k} 0 {vdd / 2:.4f}")
+        saves.append(f"v(vs_p{k}) v(vs_n{k})")
+    lines.append(f".save {' '.join(saves)}")
+    # no klu: it stops at the first time point on this deck (pump's and ilfd's inner nodes), and the
+    # run's time goes to device evaluation, not to factoring
+    lines.append(f".tran {fits.FORCED_STEP_S} {SETTLE_S + MEASURE_S:.4e} 0 {fits.FORCED_STEP_S}")
+    lines.append(".control\nset num_threads=1\nrun\nwrite detector.raw\nrusage all\n.endc\n.end\n")
+    return "\n".join(lines)
+
+
+def pump_deck(head, vdd, common, span=SPAN_V, points=SWEEP_POINTS):
+    """the pump's current into a held output against its differential input about the sample's
+    common level, at each tap and in each chop state; the mirrors settle only in a dc solution"""
+    lines = [head, f"vdd vdd 0 {vdd}", f"ven en 0 {vdd}", "vchop chop 0 0",
+             "xbias en ib_rx ib_a ib_b ib_s ib_o ib_c ib_i ib_q vd_rep vdd 0 bias",
+             "vdiff dp 0 0",
+             f"bp vs_p 0 v = {common:.4f} + v(dp) / 2",
+             f"bn vs_n 0 v = {common:.4f} - v(dp) / 2",
+             "xcp vs_p vs_n en en chop ib_c out vdd 0 cp",
+             f"vo out 0 {vdd / 2:.4f}",
+             ".control", "set num_threads=1"]
+    step = 2 * span / (points - 1)
+    for chop in CHOPS:
+        for tap, share in TAPS.items():
+            lines.append(f"alter vchop dc = {vdd if chop else 0}")
+            lines.append(f"alter vo dc = {share * vdd:.4f}")
+            lines.append(f"dc vdiff {-span:.4f} {span:.4f} {step:.5f}")
+            lines.append(f"wrdata {sweep_name(chop, tap)} i(vo)")
+    lines += ["rusage all", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def sweep_name(chop, tap):
+    return f"pump_c{chop}_{tap}.txt"
+
+
+def read_sweep(path, points=SWEEP_POINTS):
+    """input and output current of one sweep from wrdata's two columns"""
+    try:
+        rows = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path}: cannot read the pump's sweep ({error})") from None
+    if rows.shape != (points, 2) or not np.all(np.isfinite(rows)):
+        raise BenchError(f"{path}: expected {points} rows of two finite columns, found {rows.shape}")
+    return rows[:, 0], rows[:, 1]
+
+
+def sample_slope(thetas_deg, held):
+    """the held sample's peak A against the tanks' phase, its slope at the null, 2 A pi/180 volts a
+    degree of output, and the fit's residual"""
+    coeffs, residual = fits.fit_second(np.radians(thetas_deg), held)
+    peak = math.hypot(coeffs[1], coeffs[2])
+    if not peak > 0:
+        raise BenchError("the held sample does not move with the tanks' phase")
+    return peak, 2 * peak * math.pi / 180, residual, coeffs[0]
+
+
+def check_fit(peak, residual, share=RESIDUAL_SHARE):
+    if not residual <= share * peak:
+        raise BenchError(f"the held sample does not follow cos(2 theta + psi): the fit's residual is "
+                         f"{residual * 1e3:.1f} mV on a peak of {peak * 1e3:.1f} mV")
+
+
+def pump_point(v, current):
+    """gm and offset current at zero input; the current into the filter reads positive"""
+    gm, offset, error = fits.pump_line(v, current)
+    if not gm > 0:
+        raise BenchError(f"the pump's gm reads {gm * 1e6:.2f} uS, not positive")
+    return gm, offset, error
+
+
+def offset_degrees(offset, gm, slope):
+    """the offset current referred to the sample, then to the tanks' phase: the loop settles that many
+    degrees of output the other way"""
+    if not (gm > 0 and slope > 0):
+        raise BenchError(f"gm {gm} S and slope {slope} V/deg must be positive")
+    return offset / gm / slope
+
+
+def worst(values):
+    """the entry of largest magnitude, its sign kept, and its key"""
+    if not values:
+        raise BenchError("no value to judge")
+    key = max(values, key=lambda k: abs(values[k]))
+    return key, values[key]
+
+
+def tank_inputs(corner):
+    mean, amplitude = TANKS[corner]
+    if not (mean > 0 and amplitude > 0):
+        raise BenchError(f"no tank mean and amplitude for corner {corner}")
+    return fits.symmetric_tank(mean, amplitude)
+
+
+def measure(setup):
+    s = setup.spec
+    vdd, f_in = s["vdd"], s["f_in"]
+    head = deck_head(setup, "malquad pump bench")
+    tank = tank_inputs(setup.corner)
+    decks = []
+    for number, part in enumerate(PARTS):
+        folder = setup.rundir / f"detector{number}"
+        folder.mkdir(exist_ok=True)
+        decks.append(folder / "detector.sp")
+        decks[-1].write_text(detector_deck(head, vdd, f_in, tank, part))
+    cpu = run_batch(decks)
+
+    held_p, held_n = [None] * len(THETAS_DEG), [None] * len(THETAS_DEG)
+    for deck, part in zip(decks, PARTS):
+        data = waves.read_raw(deck.parent / "detector.raw")
+        t = waves.vector(data, "time")
+        mask = t >= SETTLE_S
+        for k in part:
+            held_p[k] = float(np.mean(waves.vector(data, f"v(vs_p{k})")[mask]))
+            held_n[k] = float(np.mean(waves.vector(data, f"v(vs_n{k})")[mask]))
+    peak, slope, residual, constant = sample_slope(THETAS_DEG, np.subtract(held_p, held_n))
+    common = float(np.mean(np.add(held_p, held_n)) / 2)
+    figures = {
+        "tank_mean_v": tank["mean_d"],
+        "tank_amp_v": tank["amplitude"],
+        "sample_common_v": common,
+        "sample_peak_mv": peak * 1e3,
+        "sample_constant_mv": constant * 1e3,
+        "sample_fit_residual_mv": residual * 1e3,
+        "sample_slope_mv_per_deg": slope * 1e3,
+    }
+
+    folder = setup.rundir / "pump"
+    folder.mkdir(exist_ok=True)
+    deck = folder / "pump.sp"
+    deck.write_text(pump_deck(head, vdd, common))
+    cpu += run_batch([deck])
+
+    lines = {}
+    for chop in CHOPS:
+        for tap in TAPS:
+            gm, offset, error = pump_point(*read_sweep(folder / sweep_name(chop, tap)))
+            name = f"chop{chop}_{tap}"
+            lines[name] = (gm, offset)
+            figures[f"gm_us_{name}"] = gm * 1e6
+            figures[f"offset_ua_{name}"] = offset * 1e6
+            figures[f"offset_mv_{name}"] = offset / gm * 1e3
+            figures[f"line_error_ua_{name}"] = error * 1e6
+    figures["bench_cpu_min"] = cpu / 60
+    # the currents stand even where the sample gives no slope, so they are printed first
+    print_figures(figures)
+    check_fit(peak, residual)
+
+    figures = {}
+    offsets, gains = {}, {}
+    for name, (gm, offset) in lines.items():
+        gains[name] = gm * slope
+        if not name.endswith("_mid"):
+            offsets[name] = offset_degrees(offset, gm, slope)
+            figures[f"offset_deg_{name}"] = offsets[name]
+    for tap in TAPS:
+        if tap != "mid":
+            figures[f"offset_deg_chopped_{tap}"] = (offsets[f"chop0_{tap}"] + offsets[f"chop1_{tap}"]) / 2
+    where, value = worst(offsets)
+    figures["offset_deg_worst_signed"] = value
+    figures["offset_deg_worst"] = abs(value)
+    return figures, where, gains
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="pump bench of malquad")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--kit", default=None)
+    parser.add_argument("--rundir", default=None)
+    args = parser.parse_args(argv)
+    args.bringup = None
+    if args.rundir is None:
+        args.rundir = str(Path(__file__).resolve().parent.parent / "build" / "pump" / args.corner)
+    try:
+        setup = Setup(args)
+        figures, where, gains = measure(setup)
+    except ERRORS as error:
+        print(f"pump.py: error: {error}", file=sys.stderr)
+        return 2
+    print_figures(figures)
+    print(f"pump.py: the worst offset is at {where}")
+    # every operating point's gain is judged against the corner's band
+    for name, gain in gains.items():
+        print(f"gain_ua_per_deg_{name} = {gain * 1e6:.6g}")
+        print(f"gain_ua_per_deg = {gain * 1e6:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,130 @@
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import pump  # noqa: E402
+from corner import BenchError  # noqa: E402
+
+
+def test_sample_slope_reads_the_peak_not_the_swing():
+    thetas = np.array(pump.THETAS_DEG)
+    held = 0.012 + 0.39 * np.cos(2 * np.radians(thetas) + 0.6)
+    peak, slope, residual, constant = pump.sample_slope(thetas, held)
+    assert peak == pytest.approx(0.39, rel=1e-9)
+    assert slope == pytest.approx(2 * 0.39 * math.pi / 180, rel=1e-9)
+    assert constant == pytest.approx(0.012, abs=1e-12)
+    assert residual < 1e-12
+
+
+def test_sample_slope_is_a_magnitude_either_way_round():
+    thetas = np.array(pump.THETAS_DEG)
+    held = 0.2 * np.cos(2 * np.radians(thetas) + 0.3)
+    assert pump.sample_slope(thetas, -held)[1] == pytest.approx(pump.sample_slope(thetas, held)[1])
+
+
+def test_sample_slope_fails_on_a_flat_or_short_sample():
+    with pytest.raises(BenchError):
+        pump.sample_slope(pump.THETAS_DEG, np.full(4, 0.05))
+    with pytest.raises(Exception):
+        pump.sample_slope(pump.THETAS_DEG[:2], [0.1, -0.1])
+    with pytest.raises(Exception):
+        pump.sample_slope(pump.THETAS_DEG, [0.1, float("nan"), -0.1, 0.0])
+
+
+def test_pump_point_reads_gm_and_offset():
+    v = np.linspace(-0.02, 0.02, 9)
+    gm, offset, error = pump.pump_point(v, 9.2e-4 * v - 0.75e-6)
+    assert gm == pytest.approx(9.2e-4, rel=1e-9)
+    assert offset == pytest.approx(-0.75e-6, abs=1e-12)
+    assert error < 1e-12
+    with pytest.raises(BenchError):
+        pump.pump_point(v, -9.2e-4 * v)
+
+
+def test_offset_degrees_known_answer_and_sign():
+    # 1.5 uA on 1 mS is 1.5 mV; at a 400 mV peak the slope is 13.96 mV a degree
+    slope = 2 * 0.4 * math.pi / 180
+    assert pump.offset_degrees(1.5e-6, 1e-3, slope) == pytest.approx(0.10743, rel=1e-4)
+    assert pump.offset_degrees(-1.5e-6, 1e-3, slope) == pytest.approx(-0.10743, rel=1e-4)
+    with pytest.raises(BenchError):
+        pump.offset_degrees(1e-6, -1e-3, slope)
+    with pytest.raises(BenchError):
+        pump.offset_degrees(1e-6, 1e-3, 0.0)
+
+
+def test_worst_keeps_the_sign_in_either_order():
+    assert pump.worst({"chop0_low": 0.3, "chop0_high": -0.9}) == ("chop0_high", -0.9)
+    assert pump.worst({"chop0_high": -0.9, "chop0_low": 0.3}) == ("chop0_high", -0.9)
+    assert pump.worst({"chop1_low": 0.9, "chop1_high": -0.3}) == ("chop1_low", 0.9)
+    assert pump.worst({"chop1_high": -0.3, "chop1_low": 0.9}) == ("chop1_low", 0.9)
+    with pytest.raises(BenchError):
+        pump.worst({})
+
+
+def test_read_sweep_rejects_a_missing_short_or_garbled_file(tmp_path):
+    good = tmp_path / "good.txt"
+    v = np.linspace(-0.02, 0.02, pump.SWEEP_POINTS)
+    np.savetxt(good, np.column_stack([v, 1e-3 * v]))
+    read_v, read_i = pump.read_sweep(good)
+    assert read_i == pytest.approx(1e-3 * v)
+    with pytest.raises(BenchError):
+        pump.read_sweep(tmp_path / "missing.txt")
+    short = tmp_path / "short.txt"
+    np.savetxt(short, np.column_stack([v[:-1], v[:-1]]))
+    with pytest.raises(BenchError):
+        pump.read_sweep(short)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(good.read_text().replace("e", "x", 3))
+    with pytest.raises(BenchError):
+        pump.read_sweep(garbled)
+
+
+def test_tank_inputs_for_every_corner_and_none_other():
+    for corner in ("tt", "ss", "ff"):
+        tank = pump.tank_inputs(corner)
+        assert 0.5 < tank["mean_d"] < 1.2 and 0.1 < tank["amplitude"] < 0.8
+    with pytest.raises(KeyError):
+        pump.tank_inputs("sf")
+
+
+def test_detector_deck_forces_each_copy_at_its_phase():
+    tank = {"mean_d": 0.82, "mean_g": 0.82, "d": complex(0.16), "g": complex(-0.16), "amplitude": 0.32}
+    deck = pump.detector_deck("* head", 1.8, 4e9, tank, (1, 3))
+    phases = {}
+    for line in deck.splitlines():
+        match = re.match(r"^b(a|b)(\d)d d\w+ 0 v = .*time \+ (\S+)\)", line)
+        if match:
+            phases[(match.group(1), int(match.group(2)))] = float(match.group(3))
+    assert sorted(phases) == [("a", 1), ("a", 3), ("b", 1), ("b", 3)]
+    for k in (1, 3):
+        # the drain leads the tank's own phase by a quarter turn; b lags a by a quarter turn
+        assert phases[("a", k)] == pytest.approx(math.radians(pump.THETAS_DEG[k]) + math.pi / 2, abs=1e-5)
+        assert phases[("a", k)] - phases[("b", k)] == pytest.approx(math.pi / 2, abs=1e-5)
+        assert re.search(rf"^xcp{k} vs_p{k} vs_n{k} ck_ok{k} valid{k} chop ib_c{k} out{k} vdd 0 cp$", deck, re.M)
+        assert re.search(rf"^xilfd{k} rx_p{k} rx_n{k} inj ", deck, re.M)
+    assert "xcp0 " not in deck and "xcp2 " not in deck
+
+
+def test_pump_deck_sweeps_every_tap_in_both_chop_states():
+    deck = pump.pump_deck("* head", 1.71, 0.86)
+    levels = [float(x) for x in re.findall(r"^alter vo dc = (\S+)$", deck, re.M)]
+    chops = [float(x) for x in re.findall(r"^alter vchop dc = (\S+)$", deck, re.M)]
+    assert levels == pytest.approx([0.285, 0.855, 1.425] * 2, abs=1e-4)
+    assert chops == [0, 0, 0, 1.71, 1.71, 1.71]
+    files = re.findall(r"^wrdata (\S+) i\(vo\)$", deck, re.M)
+    assert files == [pump.sweep_name(c, t) for c in (0, 1) for t in ("low", "mid", "high")]
+    assert "bp vs_p 0 v = 0.8600 + v(dp) / 2" in deck
+
+
+def test_check_fit_rejects_a_sample_that_is_no_sinusoid():
+    pump.check_fit(0.4, 0.039)
+    with pytest.raises(BenchError):
+        pump.check_fit(0.133, 0.1545)
+    with pytest.raises(BenchError):
+        pump.check_fit(0.4, float("nan"))

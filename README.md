@@ -47,7 +47,7 @@ which signoff/pending now lists (malquad:spec:duty_low, duty_high).
 | tracking bandwidth | 1 to 4 MHz | 2.25 to 2.90 MHz | 1.13 to 1.60 MHz | 2.62 to 3.53 MHz | model, whole run | model |
 | tracking peaking | at most 1 dB | 0 dB | 0 dB | 0 dB | model, whole run | model |
 | duty of each phase, untrimmed, injected cores, 8 mismatch samples | 47 to 53% | | 48.86 to 51.48% over six samples; samples 2 and 4 out of lock (open) | | buffer, whole run | schematic |
-| pump offset at the upper / lower tap, degrees of output | (1.43 deg, 5% of the lock range) | -0.31 / +0.11 | -0.95 / +0.53 | -0.23 / +0.06 | benches/cp.sp (plain decks) | schematic |
+| pump offset at the upper / lower tap, degrees of output, either chop state | at most 1.43 deg (5% of the lock range) | -0.346 / +0.106 | -1.439 / +0.704 (open) | -0.211 / +0.057 | pump bench, signoff sim | pump schematic, ilfd extracted |
 | detector's null through the pump, vtune at a quarter / three quarters | +-8 ps | +8.41 / +8.99 ps (open) | -1.87 / -1.17 ps | not run to the end | make spd-null | schematic |
 | lowest free-running frequency, worst corner | at most 1.95 GHz | | | 1.830 GHz (-40 C) | core, whole run | schematic |
 | highest free-running frequency, worst corner | at least 2.05 GHz | | 2.172 GHz (125 C) | | core, whole run | schematic |
@@ -77,6 +77,7 @@ starts a batch's runs only while a core is free of ngspice runs:
 | buffer (a mismatch sample, 50 ns) | | about 7 to 9 | | 30 |
 | model (tuning, block fits, logic) | 4.1 + 8.4 + 2 | 4.0 + 8.1 + 2 | 9.5 + 10.8 + 2 | 120 |
 | loop (tuning, block fits, lock trials, 90 ns deck, now two 65 ns runs) | 4.5 + 8.2 + 11.9 + 10.6 | 4.5 + 7.5 + 22.8 + 9.2 | 9.7 + 10.6 + 33.0 + 33.8 | 180 |
+| pump (two detector decks and a dc deck; `make pump`, outside the sign-off) | 10.2 | 9.3 | 8.8 | 40 |
 | logic (no corners) | 2.5 | | | 20 |
 | quad (a mismatch sample at one amplitude: 21 to 23 core runs and 30 detector runs) | | 51 to 66 | | 240 |
 

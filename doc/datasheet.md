@@ -66,7 +66,7 @@ committed; ilfd's benches simulate its schematic (the drawn block's figures are 
 | relock, cases that flipped no core / one / both | (40 ns stretch) | 10 / 62 / 10 ns | 8 / 62 / 8 ns | 6 / 62 / 6 ns | model |
 | tracking bandwidth (model) | 1 to 4 MHz | 2.25 to 2.90 MHz | 1.13 to 1.60 MHz | 2.62 to 3.53 MHz | model |
 | tracking peaking (model) | at most 1 dB | 0 dB | 0 dB | 0 dB | model |
-| pump offset at the upper / lower tap, degrees of output | (1.43 deg) | -0.31 / +0.11 | -0.95 / +0.53 | -0.23 / +0.06 | benches/cp.sp |
+| pump offset at the upper / lower tap, degrees of output, either chop state | at most 1.43 deg | -0.346 / +0.106 | -1.439 / +0.704 (open) | -0.211 / +0.057 | pump |
 | detector's null through the pump, trim at mid / code 74 | +-8 ps | +8.41, +8.99 / +8.60, +9.21 ps (open) | -1.87, -1.17 / +2.91, -0.65 ps | not run to the end | make spd-null |
 | logic bench failures, reset unknowns | 0, 0 | 0 (one listed miss), 0 | | | logic |
 
@@ -126,8 +126,9 @@ capacitors at 33.6 um (416a94d).
 | spd | null closed through the pump against the lock range's middle, vtune at a quarter / three quarters of the supply, trim at mid | -0.37 / -0.31 ps tt (edges to 25 and 12.5 MHz), -12.0 / -13.5 ps ss (edges to 12.5 MHz); ff not run to the end (the plan asks +-8 ps) | make spd-null, on the cells before the replica's added load (not run since) |
 | spd | held sample's peak after the gain stage (forced tanks) | 395 mV tt, 192 mV ss, 492 mV ff | model bench, signoff sim |
 | spd | gain stage | 4.9 tt, 4.4 ss, 5.3 ff | the stage alone, dc sweep at each corner's hold level |
-| cp | transconductance (1:3.25 output mirrors) | 967 uS tt, 812 uS ss, 1138 uS ff | benches/cp.sp (ss and ff through the corner rule) |
-| cp | offset at the input, mid-range / lower tap / upper tap | -2.0 / +3.2 / -11.9 mV tt, -1.3 / +11.3 / -21.7 mV ss, -2.5 / +1.7 / -8.3 mV ff (1:3.25) | benches/cp.sp |
+| cp | transconductance at the preset / lower tap / upper tap (1:3.25 output mirrors) | 916.8 / 894.6 / 855.9 uS tt, 792.0 / 729.0 / 691.8 uS ss, 1091.9 / 1073.2 / 1045.9 uS ff | pump bench, signoff sim |
+| cp | offset at the input, preset / lower tap / upper tap | -0.84 / +1.49 / -4.85 mV tt, -0.55 / +4.43 / -9.06 mV ss, -1.06 / +1.03 / -3.77 mV ff | pump bench, signoff sim |
+| spd and cp | held sample's peak on forced symmetric tanks, and gm x slope | 402.4 mV, 12.0 to 12.9 uA/deg tt; 180.4 mV, 4.36 to 4.99 uA/deg ss (open); 513.2 mV, 18.7 to 19.6 uA/deg ff (open) | pump bench, signoff sim |
 | order | order and valid with I leading, lagging, at 75 and 105 deg | right in every case at tt, ss 125 C and ff -40 C, 2.0 GHz | benches/order.sp |
 | order | CML pair swing with the detector as its load, latency | 0.56 V, 0.44 ns tt; 0.51 V, 0.46 ns ss 125 C; 0.60 V, 0.43 ns ff -40 C | benches/order.sp |
 | qtrim_dac | LSB, differential (7 bits) | 14.04 mV tt, 13.33 mV ss, 14.74 mV ff; steps 11.06 to 14.15 mV at tt | benches/qtrim_dac.sp |

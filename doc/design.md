@@ -42,9 +42,12 @@ range's middle 26 degrees of output, the detector's sampling phase 20 (the model
 replica's outputs carry 10 fF more than the slicer's, a data lag that grows at ss. That holds the lock
 point within -3.4 (tt) and +1.2 (ss) degrees of output of the middle in the model's fit, for a fifth of the
 sample. A gain stage of about 5 follows the hold. The loop integrates on C1 and on the cores' tuning
-slices, which add about 24 pF at vtune, so the pump's gm (0.97 mS at tt, 1:3.25 output mirrors) is set
-for a tracking bandwidth of about 2.4 to 3.1 MHz at tt on about 29 pF. The detector's sample at ss is about
-half of tt's, since the receiver's swing falls there, so ss sits near 1.2 to 1.7 MHz and ff at 2.8 to 3.7 (the model at 1:3.5, scaled by the pump's gm). Core B locks 90 degrees behind or
+slices, which add about 24 pF at vtune, so the pump's gm (1:3.4 output mirrors) is set for the
+tracking bandwidth's aim of 1.2 to 3.6 MHz at every corner, both span ends and both end bands. On the
+extracted ilfd with 1:3.25 mirrors the model bench read 2.218 to 2.835 MHz at tt, 1.165 to 1.645 at ss
+(the detector's sample at ss is about half of tt's, since the receiver's swing falls there) and 2.518
+to 3.368 at ff (signoff sim signoff/malquad.toml model, model fitted on the extracted block); the
+bandwidth goes with the pump's gm, so 1:3.4 moves these by 4.6% to about 1.22 to 3.52 MHz. Core B locks 90 degrees behind or
 ahead of A; the order latch's CML pair sets B's sign in the sum within 0.5 ns of a flip, and the pump
 runs only while ck_ok and the latch's valid are high. swap_q serves the outputs alone. Core B is not
 sensed otherwise; the quadrature trim detunes it.
@@ -61,7 +64,7 @@ sensed otherwise; the quadrature trim detunes it.
 | inj_gm | cells/inj_gm.spice | injection device: an NMOS across the tank (drain on d, source on g), gate AC-coupled from rx through a series switch and biased from a replica of the switch on the tank's mean; disabled, only the drive is removed |
 | coil_pi | cells/coil_pi.spice | lumped pi model of the tank coil, Q 11 at 2 GHz, outside the drawn block |
 | spd | cells/spd.spice | replica of the slicer stage on rx, a CML slicer adding about half of core A to core B (B's sign from the order latch), switched source-follower hold steered at CML level, 10 fF more on the replica's outputs than the slicer's, gain stage of about 5 |
-| cp | cells/cp.spice | lightly degenerated transconductance pump with 1:3.25 output mirrors, chopped (input pair and drains exchanged), running only while ck_ok and valid are high |
+| cp | cells/cp.spice | lightly degenerated transconductance pump with 1:3.4 output mirrors, chopped (input pair and drains exchanged), running only while ck_ok and valid are high |
 | lpf | cells/lpf.spice | C1 integrator (5 pF), R2 (3 kohm) to vtune, whose ripple pole with the cores' load sits near 12 MHz, preset gates to vd_rep |
 | order | cells/order.spice | CML flip-flops on both crossings of core A, data from core B; order and valid, and a CML pair for the slicer |
 | qtrim_dac | cells/qtrim_dac.spice | 7-bit complementary R-2R trim DAC (10 kohm units, 5 kohm output) for the trim varactors |
@@ -396,6 +399,45 @@ damaged data after a plot without a data line.
 Every deck of the core, loop and model benches factors with Sparse, ngspice's default here. KLU factors
 the whole loop deck on the schematic several times faster at ff, but it stops the decks that hold the
 extracted ilfd at their first time points, so no deck sets .options klu (doc/failures.md).
+
+## Pump bench
+
+benches/pump.py is the command bench of the pump rows, run by `make pump` through
+benches/pump.toml, which includes signoff/malquad.toml and adds the bench and its rows (pump_offset,
+pump_offset_mismatch and pump_gain_tt, pump_gain_ss, pump_gain_ff). It measures the detector's slope and the pump's offset and
+gain on the netlist that signoff simulates, so the pump's offset is judged in degrees of output and
+under mismatch.
+
+The first part forces both tanks as ideal sinusoids at four phases of core A (0, 45, 90 and 135
+degrees, core B a quarter cycle behind) through ilfd's own ports, one copy of bias, receiver, ilfd,
+order latch, detector and pump a phase. The receiver therefore carries both injection devices and the
+detector as in the product, whether ilfd is its schematic or its extraction. The tanks' mean and
+amplitude are inputs at each corner, taken from the model bench's tank_mean_v and amp_v. The held
+sample is averaged from 30 to 34 ns and fitted as c0 + A cos(2 theta + psi), so the slope at the null
+is 2 A pi/180 volts a degree of output. The second part sweeps the pump's differential input by
++-20 mV about the sample's common level, with its output held at the low tap (VDD/6), the preset
+(VDD/2) and the high tap (5 VDD/6), in both chop states. A line through each sweep gives gm and the
+offset current.
+
+The loop settles where the pump's current is zero, so an offset current I0 moves the lock point by
+I0 / (gm x slope) degrees of output. Five percent of the lock range, the architecture's budget for the
+pump's offset, is 0.5 asin(0.05) = 1.43 degrees of output at any lock range, since the locked phase
+goes as sin 2 theta with the detuning. The logic returns chop to 0 after every search and holds it
+there while tracking, but each trim's second search runs in chop state 1 for several microseconds,
+long enough for the loop to settle there. Both states are therefore judged at both taps, and the row
+gates the largest magnitude. The signed figures and their mean over the two states are printed beside
+it. The gain row judges gm x slope (uA a degree of output) at all three output levels and both chop
+states, because the tracking bandwidth is proportional to it at a given Kv, lock range and filter.
+Its band at each corner follows from the model bench's tracking bandwidth at that corner, as the
+comment beside each row in benches/pump.toml shows.
+
+Sparse is used in the detector decks because KLU stops at the first time point there, and most of the
+run goes to device evaluation. The bench is not yet part of `signoff run`: its bands rest
+on the model bench's figures on the schematic, its own detector slope reads below the model's (its
+tanks are forced as symmetric sinusoids, the model's in the core's own drain and gate phasors), and
+under mismatch at ss its held sample had not settled within the window (signoff/pending, pump_bench).
+The pump's planted fault therefore still rides track_bw in the model bench. At tt the half-width
+mirrors leave gm at 485.5 uS and the gain at 6.37 to 6.83 uA/deg, just inside that corner's band.
 
 ## Quadrature bench
 
