@@ -97,22 +97,16 @@ endef
 $(foreach corner,ss ff,$(eval $(call corner_rule,$(corner))))
 
 # the core-plus-SPD null run closed through the pump (R2, C1) at both ends of vtune, a quarter and
-# three quarters of the supply; four passes took 46 to 51 CPU minutes an end at tt and ss.
-# NULL_CORNER=ss or ff for the others, with the bank code the loop bench picks there. At tt and ss the
-# centre and step put both edges of the lock range the null run found there between the first pass's
-# inner and outer points. At ff a three-pass run found the lower edges and the nulls but no upper edge
-# within 50 MHz of its last locked point, so ff's first pass reaches 150 MHz either side, which
-# found both edges at each end (four passes, edges to 5.6 MHz)
+# three quarters of the supply, on the extracted ilfd; four passes took 46 to 51 CPU minutes an end at
+# tt and ss on the schematic. NULL_CORNER=ss or ff for the others. The bank code and the first pass's
+# centre come from the search on the extracted ilfd at that corner (benches/search.toml, 8 to 13 CPU
+# minutes), the centre being core a's free-running frequency at the kept code moved to that vtune
+# along the fitted gain; the step sets how far the first pass reaches either side of it (at ff a
+# three-pass run on the schematic found no upper edge within 50 MHz of its last locked point)
 NULL_CORNER ?= tt
-NULL_ARGS_tt := -e 's/k0=0 k1=1 k2=1 k3=0/k0=0 k1=1 k2=1 k3=0/' -e 's/^let fstep = .*/let fstep = 80e6/'
-NULL_ARGS_ss := -e 's/k0=0 k1=1 k2=1 k3=0/k0=0 k1=1 k2=0 k3=0/' -e 's/^let fstep = .*/let fstep = 56e6/'
-NULL_ARGS_ff := -e 's/k0=0 k1=1 k2=1 k3=0/k0=1 k1=1 k2=0 k3=1/' -e 's/^let fstep = .*/let fstep = 100e6/'
-NULL_FC_tt_lo := 2.045e9
-NULL_FC_tt_hi := 1.975e9
-NULL_FC_ss_lo := 2.087e9
-NULL_FC_ss_hi := 2.020e9
-NULL_FC_ff_lo := 2.030e9
-NULL_FC_ff_hi := 1.960e9
+NULL_STEP_tt := 80e6
+NULL_STEP_ss := 56e6
+NULL_STEP_ff := 100e6
 NULL_VTF_lo := 0.25
 NULL_VTF_hi := 0.75
 spd-null: build/review/spd_null.$(NULL_CORNER).lo.log build/review/spd_null.$(NULL_CORNER).hi.log
@@ -129,22 +123,36 @@ NULL_TRIM_CODE_tt := 74
 NULL_TRIM_CODE_ff := 74
 spd-null-trim: build/review/spd_null.$(or $(NULL_TRIM_CORNER),ss).trim.lo.log build/review/spd_null.$(or $(NULL_TRIM_CORNER),ss).trim.hi.log
 
+# the search on the extracted ilfd at a corner (build/search/ss.log)
+build/search/%.log: benches/search.toml benches/loop.py build/extracted/ilfd.merged.spice
+	rm -rf build/search/$*
+	mkdir -p build/search
+	$(SIGNOFF) sim benches/search.toml search --corner $* --out build/search/$* -j 1 > build/search/$*.sim.log
+	cp build/search/$*/spec/search/$*/command.log $@
+
 define null_rule
-build/review/spd_null.$(1)$(3).$(2).log: benches/spd_null.sp benches/corner.sh $$(wildcard cells/*.spice)
+build/review/spd_null.$(1)$(3).$(2).log: benches/spd_null.sp benches/corner.sh benches/null_args.py build/search/$(1).log $$(wildcard cells/*.spice)
 	@mkdir -p build/review/spd_null.$(1)$(3).$(2)
-	sh benches/corner.sh $(1) $$< -e 's#\.\./cells/#../../../cells/#' $$(NULL_ARGS_$(1)) \
-		-e 's/vtf=0.5 /vtf=$$(NULL_VTF_$(2)) /' -e 's/^let fcen = .*/let fcen = $$(NULL_FC_$(1)_$(2))/' \
-		-e 's/ code=64$$$$/ code=$(4)/' > build/review/spd_null.$(1)$(3).$(2)/deck.sp
-	grep -q ' code=$(4)$$$$' build/review/spd_null.$(1)$(3).$(2)/deck.sp
+	sh benches/corner.sh $(1) $$< -e 's#\.\./cells/ilfd\.spice#../../extracted/ilfd.merged.spice#' \
+		-e 's#\.\./cells/#../../../cells/#' -e 's/^let fstep = .*/let fstep = $$(NULL_STEP_$(1))/' \
+		-e 's/vtf=0.5 /vtf=$$(NULL_VTF_$(2)) /' -e 's/ code=64$$$$/ code=$(4)/' > build/review/spd_null.$(1)$(3).$(2)/deck.in.sp
+	grep -q ' code=$(4)$$$$' build/review/spd_null.$(1)$(3).$(2)/deck.in.sp
+	grep -q '^\.include \.\./\.\./extracted/ilfd\.merged\.spice$$$$' build/review/spd_null.$(1)$(3).$(2)/deck.in.sp
+	$(PYTHON) benches/null_args.py build/search/$(1).log build/review/spd_null.$(1)$(3).$(2)/deck.in.sp \
+		--corner $(1) --vtf $$(NULL_VTF_$(2)) > build/review/spd_null.$(1)$(3).$(2)/deck.sp
 	cd build/review/spd_null.$(1)$(3).$(2) && ngspice -b deck.sp > ../spd_null.$(1)$(3).$(2).log 2>&1 || { tail -5 ../spd_null.$(1)$(3).$(2).log; exit 1; }
 	@grep -E "^[a-z_0-9]+ = " $$@ | sed "s/^/spd_null $(1)$(3) $(2): /"
 endef
 $(foreach corner,tt ss ff,$(foreach end,lo hi,$(eval $(call null_rule,$(corner),$(end),,64))))
 $(foreach corner,tt ss ff,$(foreach end,lo hi,$(eval $(call null_rule,$(corner),$(end),.trim,$(NULL_TRIM_CODE_$(corner))))))
 
-# the model's parameter set at tt that the logic bench closes around (standalone run of the kit's tt)
-model-params: setup
-	$(PYTHON) benches/loop.py params --corner tt --rundir build/model_params --write-params tests/cases/model_tt.json
+# the model's parameter set at tt that the logic bench closes around, from the sign-off's own model
+# bench on the extracted ilfd (the run writes params.json in its point's folder)
+model-params: setup extracted
+	rm -rf build/model_params
+	$(SIGNOFF) sim signoff/malquad.toml model --corner tt --out build/model_params -j $(or $(JOBS),2) > build/model_params.log
+	@test "$$(find build/model_params -name params.json | wc -l)" = 1 || { echo "model-params: expected one params.json under build/model_params"; exit 1; }
+	cp "$$(find build/model_params -name params.json)" tests/cases/model_tt.json
 
 # lock range and pull at every corner, both temperature ends, 200 and 600 mVppd, with the
 # drain-injection case at typical; each edge to 2 MHz, 12 to 16 CPU minutes a point, about 200 in
