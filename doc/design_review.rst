@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work (R1 to R13, with the second reading's cases S1 to S4);
 findings made while building the first cut are R14 to R20, the review of that change gave C1
-to C8, the review of the tracking loop gave D1 to D6, and E4 comes from the review after the drawn ilfd. Each row gives the failing case, its severity, the fix, the test or run that covers it and
+to C8, the review of the tracking loop gave D1 to D6, and the review of the drawn block gave E1 to E6. Each row gives the failing case, its severity, the fix, the test or run that covers it and
 its status. A run named benches/X.sp is a plain deck (make review); the core, buffer, loop and
 model benches run in `signoff run signoff/malquad.toml`. Figures are from the schematic unless a
 row says model. Items not built or not met are also in signoff/pending.
@@ -119,7 +119,7 @@ row says model. Items not built or not met are also in signoff/pending.
      - serious
      - the gate keeps its DC bias with injection off; a configured pull offset aims the search; the window step catches the rest
      - core bench and benches/lockrange.sp print the pull at each corner; the loop bench picks its codes by the product's rule
-     - built: with injection off a series switch opens the drive path (0.2% of the drive gets through) and the gate keeps its bias; the pull is measured on the loaded cores against core B's settled injection-off frequency, +11.4 MHz at tt, and PULL resets to +2 counts (D1); make lockrange's pull column (-47.8 to +3.3 MHz, doc/datasheet.md) reads low because its lock test rejects probes that are still settling, and does not set the offset. The loop bench picks its codes by the logic's rule and prints the search's aim error at each corner
+     - built: with injection off a series switch opens the drive path (0.2% of the drive gets through) and the gate keeps its bias; the pull is measured on the loaded cores against core B's settled injection-off frequency, +11.4 MHz at tt on the schematic and +6.85 / +5.50 MHz at tt / ss on the extracted cores (signoff sim loop), and PULL resets to one count (D1); make lockrange's pull column (-47.8 to +3.3 MHz, doc/datasheet.md) reads low because its lock test rejects probes that are still settling, and does not set the offset. The loop bench picks its codes by the logic's rule and prints the search's aim error at each corner
    * - R18
      - a gate bias from a fraction of VDD does not track the switch: 25 MHz at ss 125 C against 30
      - serious
@@ -213,7 +213,7 @@ row says model. Items not built or not met are also in signoff/pending.
    * - D1
      - the search's configured offset (-2 counts) came from benches/lockrange.sp's unloaded core at tt (-14.1 MHz), while lock trials on the loaded cores read the pull +6.0 / +5.8 / +15.7 MHz at tt / ss / ff, so the search aimed about 18 MHz low
      - serious
-     - the pull measured on the cores as the product loads them, against core B's settled injection-off frequency (the core the search counts): +11.4 MHz at tt; PULL resets to +2 counts. lockrange.sp's negative reading comes from its lock test, which rejects probes that are locked but still settling, and from an injection-off reading taken before the tanks settle (doc/design.md, Pull)
+     - the pull measured on the cores as the product loads them, against core B's settled injection-off frequency (the core the search counts): +11.4 MHz at tt on the schematic, then +6.85 / +5.50 MHz at tt / ss on the extracted cores; PULL resets to one count. lockrange.sp's negative reading comes from its lock test, which rejects probes that are locked but still settling, and from an injection-off reading taken before the tanks settle (doc/design.md, Pull)
      - the loop bench prints pull_counted_mhz and aim_error_mhz at each corner; the logic bench and tests/test_search_choice.py on the reset value
      - met at tt (an aim error inside half a count, 3.1 MHz): the search keeps code 7 with no window step, and the aim error against core B reads -1.78 MHz at tt, -5.75 MHz at ss and +4.10 MHz at ff (the pull on the loaded cores 10.7 / 6.8 / 16.6 MHz against core B, lock ranges to 8 / 2 / 8 MHz; loop bench, whole run of .ci/run at f6f11a9 on a clean clone); the logic bench reads failures 0 on the reset value
    * - D2
@@ -246,9 +246,39 @@ row says model. Items not built or not met are also in signoff/pending.
      - the lock run times each case's pull-in, order read and swap, and the model bench prints the worst relock of the cases that flipped no core, one and both, with the part that sets it
      - model bench (relock_flip_none_ns, relock_flip_one_ns, relock_flip_both_ns and their parts)
      - built: at tt, ss and ff the cases that flipped no core or both relock in 6 / 14 / 6 ns, set by the pull-in, and those that flipped one core in 62 ns at every corner, set by the swap after the order read's 61 ns of REFCLK cycles (model bench, whole run of .ci/run at f6f11a9). The 40 ns stretch needs the output swap taken from the order latch without the REFCLK round trip. Not swept: the input's return against REFCLK's phase, which can add up to one cycle (10 ns)
+   * - E1
+     - every bench of signoff/malquad.toml simulated ilfd's schematic, whose bands sat about 7% above the drawn block's after the Pierce cut; with the extraction the search failed at ss and 4.1 GHz (code 0 counts 324 against an aim of 326) and the loop's codes, pull, window and filter were set on a tank that is not built
+     - serious
+     - ilfd's merged extraction in every bench of signoff/malquad.toml; the varactors' fixed capacitance in one form in the schematic and layout/merge_fingers.py; the Pierce capacitors re-centred to 31 um in both cores (schematic and layout, LVS matching); the loaded cores' frequency at codes 0 and 15 and the margin to each end of the output range printed; PULL reset, window, pump mirrors (1:3.4) and filter set again on the extracted cores
+     - loop bench at tt, ss and ff on the extracted ilfd (f_end0, f_end15, margin_high_mhz, margin_low_mhz, lock_all, tune_sign, track_bw); make wiring prints the schematic's and extraction's tank capacitance per node and code
+     - open: the loop bench on the extracted ilfd has run at ff alone (code 10, margins +176.19 / +106.45 MHz); the whole run on the extracted block is not made
+   * - E2
+     - a fixed replica load cannot centre the detector's null at tt, ss and ff at once (+5.55 / -4.62 / +16.27 ps with 7.1 fF, schematic)
+     - serious
+     - a replica that tracks the injection path it copies, or load bits the logic sets
+     - make spd-null NULL_CORNER=tt|ss|ff on the extracted ilfd with the code and first-pass centre from the search there (benches/search.toml)
+     - open: the null runs now take the extracted ilfd and the searched code, but the replica is unchanged and they have not been run on the extracted block (spd_null)
+   * - E3
+     - the quad bench took the bank code from a table of an earlier run, held vtune at the preset rather than the loop's null and did not bound each core's drift
+     - serious
+     - the search's code, vtune at the null, drift and settling gated before each decision, one continuous run a point
+     - quad rows at ss, 8 samples, 0.2 and 0.6 Vppd in the sign-off run
+     - open: benches/quad.py takes the code from the search on the sample's own cores; vtune, the drift gate and the run's place in the sign-off are not built (quad_trimmed)
    * - E4
      - benches/cp.sp could fail only on a missing gm or a chop split, turned the offset into degrees with sample peaks fitted before the bleed, and had no mismatch; loop_null_mismatch (vtune at a rail at two ss mismatch samples) points at offset under mismatch. With the bleed a mirror side can switch fully off and return by slewing about 1.4 pF with 15 uA after a pull-in, window step or relock
      - serious
      - a pump bench in the sign-off (benches/pump.py) with rows on the offset in degrees of output at both taps in both chop states, every corner and 8 mismatch samples at ss, and the gain against the loop's band at each corner; benches/cp.sp removed. The +-0.4 V step and return is not built
      - pump bench: pump_offset, pump_offset_mismatch, pump_gain_tt, pump_gain_ss, pump_gain_ff (signoff sim, ilfd extracted, pump schematic)
      - open: worst offset 0.35 / 1.44 / 0.21 deg at tt / ss / ff against 1.43 (upper tap, alike in both chop states without mismatch); ss misses by 0.01 deg. Over mismatch at ss the upper tap reads -9.3 to -12.5 mV at the pump's input in samples 1 to 3, 1.47 to 1.98 deg on the nominal slope, and the held sample had not settled by 30 ns in those samples, so their degrees are not valid (pump_offset_mismatch). Gain 12.0 to 12.9 / 4.36 to 4.99 / 18.7 to 19.6 uA/deg against bands of 6.25 to 14.55 / 5.05 to 10.58 / 7.95 to 17.46: met at tt, missed at ss and ff. The half-width mirror fault reads 6.37 to 6.83 uA/deg at tt, inside the band, so it rides pump_gain_ss (open). The recovery after a large step is not built
+   * - E5
+     - several pending rows stated older runs than the last (layout_in_loop's code, agree_freq's run, quad_trimmed's cost)
+     - lesser
+     - signoff/pending rewritten from the last whole run, each figure with that run
+     - signoff/pending and the README's results table against the whole run of .ci/run they name
+     - open: signoff/pending still carries figures from runs on the schematic
+   * - E6
+     - the model's fits instantiated pierce_core and inj_gm, which the flat extraction does not hold, so neither agreement row nor the model bench could run on the drawn block
+     - serious
+     - the devices' currents are fitted on the schematic devices that LVS matches to the drawn ones, and each tank node's capacitance comes from the extraction (doc/design.md, Model)
+     - model bench and the loop bench's agreement rows at tt, ss and ff on the extracted ilfd
+     - open: not yet run at every corner on the extracted ilfd

@@ -1,8 +1,9 @@
 # Malquad datasheet
 
 Malquad divides a forwarded 3.9 to 4.1 GHz clock by 2 in two injection-locked Pierce cores and delivers
-four rail-to-rail phases I, Q, Ib and Qb at 1.95 to 2.05 GHz. Every block is transistors on SKY130,
-simulated as a schematic with junction areas and estimated wire loads; nothing is extracted yet. The
+four rail-to-rail phases I, Q, Ib and Qb at 1.95 to 2.05 GHz. Every block is transistors on SKY130.
+The two cores with their banks and injection devices (ilfd) are drawn, and every bench simulates their
+extraction with the varactors' fingers merged; the other blocks are schematics with junction areas. The
 logic is SystemVerilog, closed in its bench around the edge-by-edge model, whose coefficients are fitted
 to block runs at each corner. Figures not met are listed in signoff/pending.
 
@@ -73,7 +74,7 @@ committed; ilfd's benches simulate its schematic (the drawn block's figures are 
 The lock trials run both cores with every load at the chosen code and the vtune preset with injection
 on, for 40 ns at each input frequency, from a pair across each edge the model predicts; the middle
 of the range they find is zero detuning for tune_sign. The aim error is the pull measured against
-core B (the core the search counts) less PULL's +2 counts (+12.5 MHz). The relock of the cases that
+core B (the core the search counts) less PULL's one count (+6.25 MHz). The relock of the cases that
 flipped one core is set by the output swap, which follows the order read through the REFCLK
 synchroniser (61 ns); the others are set by the cores' pull-in. The null's two figures in each cell
 are at vtune a quarter and three quarters of the supply; at ss its edges are bracketed to 12.5 MHz, so each
@@ -180,7 +181,8 @@ the DC operating point, so their free-running frequency is still falling in its 
 that has locked but is still settling fails its 0.3 MHz test, most often near an edge. Rerun on the
 present cells at tt, 27 C and 0.2 Vppd it reads -10.5 MHz, where 40 ns lock trials on the loaded
 cores started at the tanks' mean put the lock range's middle 11.4 MHz above core B's settled
-injection-off frequency (doc/design.md, Pull). PULL therefore resets to +2 counts (+12.5 MHz).
+injection-off frequency on the schematic cores. On the extracted cores the same trials put it +6.85 MHz
+above at tt and +5.50 MHz at ss, and PULL resets to one count (+6.25 MHz, doc/design.md, Pull).
 
 The first cut (replica at 29 uA, 60 um switch), rerun with the same bench at the two points that
 set its spread, read 34.8 MHz at ss 125 C 0.2 Vppd (-30.0 / +39.6 MHz) and 79.0 MHz at ff 125 C
@@ -219,7 +221,7 @@ value; an illegal write changes nothing and sets STATUS bit 11.
 | 0x00 | CTRL | 0 enable (0) | starts the calibration; low turns Malquad off and keeps the codes |
 | | | 1 recal (0) | write 1 to calibrate again from the start; reads 0 |
 | 0x04 | TARGET | 9:0 (320) | div counts in 512 REFCLK cycles, 160 a GHz of output; legal 280 to 352 |
-| 0x08 | PULL | 7:0 signed (+2) | counts that the search aims below the target, the injection's pull on the loaded cores at tt; legal -32 to 31 |
+| 0x08 | PULL | 7:0 signed (+1) | counts that the search aims below the target, the injection's pull on the loaded, extracted cores; legal -32 to 31 |
 | 0x0C | WAIT | 9:0 (100) | REFCLK cycles before the search; 0 reserved |
 | | | 19:10 (150) | cycles of tracking before the window check; 0 reserved |
 | | | 27:20 (20) | cycles after injection on or a window step before the order is read |

@@ -160,11 +160,16 @@ of four fingers in two.
 
 The bank search counts core B with injection off, while the cores lock about the middle of their lock
 range, which lies above that frequency. The PULL register aims the search by the difference, in counts
-of 6.25 MHz. At tt, 27 C and 200 mVppd, on the schematic cores with every tank load (detector, order
+of 6.25 MHz. On the extracted cores the loop bench's lock trials put the middle +6.85 MHz above core B's
+injection-off frequency at tt and +5.50 MHz at ss (signoff sim signoff/malquad.toml loop, Pierce
+capacitors at 31 um), so PULL resets to one count (+6.25 MHz). The loop bench prints the pull at every
+corner (pull_counted_mhz) and the search's aim error that it leaves.
+
+The offset was first set on the schematic cores. At tt, 27 C and 200 mVppd, on the schematic cores with every tank load (detector, order
 latch, buffers), the bias cell and vtune at its preset, bank code 6, the middle is 2015.0 MHz within
 1.8 MHz, and the injection-off frequency is 2003.6 MHz for core B and 2004.7 MHz for core A, read 110
 to 120 ns into a free-running run started at the tanks' mean. The pull the search sees is therefore
-+11.4 MHz (+10.3 MHz against core A), and PULL resets to +2 counts (+12.5 MHz). The range is lopsided,
++11.4 MHz (+10.3 MHz against core A), and PULL was reset to +2 counts (+12.5 MHz). The range is lopsided,
 65 MHz below and 86 MHz above core A's free-running frequency.
 
 The edges come from 40 ns lock trials on the deck of the loop bench's tuning runs (benches/loop.py,

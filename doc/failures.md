@@ -969,6 +969,22 @@ reads duty 48.55 to 52.31% (sample 2 lowest, sample 6 highest).
 | 7 | 0.15 / 0.71 deg | 49.20 to 51.49% |
 | 8 | 0.70 / 0.61 deg | 49.54 to 50.66% |
 
+### The loaded, extracted cores failed calibration at ss (ilfd, fixed by a second Pierce cut)
+With the merged extraction in every bench and the Pierce capacitors at 32.3 um, the loop bench's
+search stopped at ss, 125 C and 4.1 GHz: every code counted below the aim of 326, code 0 324
+(cal_fail). The core bench's 2.075 GHz at code 0 is the bare block; the detector, order latch, buffers
+and trim on the tanks, and the preset on vtune, take about 50 MHz more. Fix: xcd and xcg cut to 31 um
+in the schematic and layout/ilfd.py alike (LVS still matches). On the extraction the loaded cores then
+read 2.0842 GHz at code 0 at ss and 1.8429 GHz at code 15 at ff, 34.2 and 106.5 MHz outside the range
+(signoff sim signoff/malquad.toml loop at each corner), and the loop bench prints both margins.
+
+### At ss the buffers stop switching at code 15 (cml2cmos, not fixed)
+At ss on the extraction the tank swings 0.33 V at code 15 (1.68 GHz) with the preset on vtune, and
+neither cml2cmos switches there (end15_buffers_switch = 0, signoff sim signoff/malquad.toml loop
+--corner ss). The search never reaches that code at ss, because every input in range keeps code 1 or
+2 there, so the product is not affected; the loop bench prints the flag at each corner so that a
+change which moves the search's codes toward the bank's lower end shows it.
+
 ## Quadrature bench (benches/quad.py)
 
 ### A restarted core run settles for tens of nanoseconds
