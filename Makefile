@@ -65,12 +65,11 @@ quad: setup
 	  printf 'cell = ["bias", "cml_rx", "ilfd", "spd", "order", "cp", "lpf", "qtrim_dac", "qdet", "cml2cmos", "tspc_div32", "coil_pi"]\nminutes = 240\n'; } > build/quad/malquad.toml
 	$(SIGNOFF) sim build/quad/malquad.toml quad --corner ss --samples $(QUAD_SAMPLES) --at ain=$(QUAD_AIN) -j $(or $(JOBS),2)
 
-# the pump bench (benches/pump.py) and its rows, outside the sign-off (benches/pump.toml): 8.5 to 10.3
-# CPU minutes a point; PUMP_SAMPLES above 0 runs a mismatch run at the corner
+# the pump bench (benches/pump.py) and its rows at one corner, PUMP_SAMPLES above 0 for a mismatch run
 PUMP_CORNER ?= tt
 PUMP_SAMPLES ?= 0
-pump: setup
-	$(SIGNOFF) sim benches/pump.toml pump --corner $(PUMP_CORNER) --samples $(PUMP_SAMPLES) --out build/pump/$(PUMP_CORNER) -j $(or $(JOBS),2)
+pump: setup extracted
+	$(SIGNOFF) sim signoff/malquad.toml pump --corner $(PUMP_CORNER) --samples $(PUMP_SAMPLES) --out build/pump/$(PUMP_CORNER) -j $(or $(JOBS),2)
 
 # block and design-review benches at typical, each a plain deck; figures land in build/review/NAME.log.
 # The buffer bench takes its supply from the corner, so it runs through signoff sim only

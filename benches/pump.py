@@ -9,6 +9,7 @@ Figures are printed as 'name = number'; a failed simulation or measurement exits
 """
 
 import argparse
+import cmath
 import math
 import sys
 from pathlib import Path
@@ -21,22 +22,28 @@ import waves  # noqa: E402
 from corner import AIN_VPPD, INPUT_CM, BenchError, Setup, deck_head  # noqa: E402
 from ngspice import run_batch  # noqa: E402
 
-# the tanks' oscillating mean (tank_mean_v) and differential peak (amp_v) at each corner, from the
-# model bench (signoff sim signoff/malquad.toml model --corner C --schematic) at dc4ba71
+# each tank as the model bench forces it for its detector fit (benches/modelfit.py, the phasors of
+# the searched code's lock trial): drain and gate means in V, drain and gate peaks in V and the gate's
+# lag behind the drain in degrees. A Pierce tank's two sides differ in swing and are not in antiphase,
+# and the detector's sample follows their weighted crossing, so forcing symmetric sinusoids read the
+# sample's peak 7% (tt) to 15% (ss) below the model's. Copied from the forced decks (forced0.sp) of
+# the model bench on the extracted ilfd at c62a7ff (signoff sim signoff/malquad.toml model --corner C),
+# codes 5 / 1 / 10 at tt / ss / ff
 TANKS = {
-    "tt": (0.8194, 0.3297),
-    "ss": (0.8347, 0.2549),
-    "ff": (0.8166, 0.3783),
+    "tt": (0.8135, 0.8135, 0.202468, 0.166729, 148.901),
+    "ss": (0.8207, 0.8204, 0.182227, 0.158869, 153.089),
+    "ff": (0.8064, 0.8064, 0.211497, 0.160384, 144.511),
 }
 
 # four phases of the tank put 2 theta at quarter turns, enough for the fit and a residual; two decks
 # of two copies run side by side
 THETAS_DEG = (0.0, 45.0, 90.0, 135.0)
 PARTS = ((0, 1), (2, 3))
-# the held sample is within 1% of its 38 ns value from 30 ns on at tt; at ss it still drifts there in
-# some mismatch samples, which the fit's residual check then rejects
+# the held sample is read over the last window and must lie within SETTLE_SHARE of the fit's peak of
+# its mean over the window before, in every copy, or the run fails
 SETTLE_S = 30e-9
 MEASURE_S = 4e-9
+SETTLE_SHARE = 0.01
 # qdet's ladder taps, as shares of the supply
 TAPS = {"low": 1 / 6, "mid": 1 / 2, "high": 5 / 6}
 CHOPS = (0, 1)
@@ -122,9 +129,32 @@ def sample_slope(thetas_deg, held):
     degree of output, and the fit's residual"""
     coeffs, residual = fits.fit_second(np.radians(thetas_deg), held)
     peak = math.hypot(coeffs[1], coeffs[2])
-    if not peak > 0:
+    # a flat sample fits a peak of rounding error, not zero
+    if not peak > 1e-6:
         raise BenchError("the held sample does not move with the tanks' phase")
     return peak, 2 * peak * math.pi / 180, residual, coeffs[0]
+
+
+def held_windows(t, v, stop, window=MEASURE_S):
+    """the held value's mean over the run's last window and over the window before it"""
+    t = np.asarray(t, dtype=float)
+    if t.size == 0 or not t[-1] >= stop - 1e-3 * window:
+        end = t[-1] * 1e9 if t.size else 0.0
+        raise BenchError(f"the detector's run ends at {end:.2f} ns, short of {stop * 1e9:.2f} ns")
+    end = t[-1]
+    before = waves.window_mean(t, v, end - 2 * window, end - window, "held sample")
+    last = waves.window_mean(t, v, end - window, end, "held sample")
+    return last, before
+
+
+def check_settled(moves, peak, run, share=SETTLE_SHARE, window=MEASURE_S):
+    """moves: the held sample's last window less the one before, by the copy's theta in degrees"""
+    unsettled = {theta: move for theta, move in moves.items() if not abs(move) <= share * peak}
+    if unsettled:
+        listed = ", ".join(f"{move * 1e3:+.2f} mV at theta {theta:g} deg" for theta, move in unsettled.items())
+        raise BenchError(f"{run}: the held sample has not settled, it moves {listed} over the last "
+                         f"{window * 1e9:g} ns against {share * peak * 1e3:.2f} mV ({share:.0%} of the "
+                         f"{peak * 1e3:.1f} mV peak)")
 
 
 def check_fit(peak, residual, share=RESIDUAL_SHARE):
@@ -158,16 +188,22 @@ def worst(values):
 
 
 def tank_inputs(corner):
-    mean, amplitude = TANKS[corner]
-    if not (mean > 0 and amplitude > 0):
-        raise BenchError(f"no tank mean and amplitude for corner {corner}")
-    return fits.symmetric_tank(mean, amplitude)
+    """the phasors in the frame where drain minus gate is real and positive, as fits.tank_phasors
+    gives them to the model's forced decks"""
+    mean_d, mean_g, peak_d, peak_g, lag_deg = TANKS[corner]
+    if not (mean_d > 0 and mean_g > 0 and peak_d > 0 and peak_g > 0 and 0 < lag_deg <= 180):
+        raise BenchError(f"no tank means, peaks and lag for corner {corner}")
+    gate = peak_g * cmath.exp(-1j * math.radians(lag_deg))
+    turn = cmath.exp(-1j * cmath.phase(peak_d - gate))
+    d, g = peak_d * turn, gate * turn
+    return {"mean_d": mean_d, "mean_g": mean_g, "d": d, "g": g, "amplitude": abs(d - g)}
 
 
 def measure(setup):
     s = setup.spec
     vdd, f_in = s["vdd"], s["f_in"]
     head = deck_head(setup, "malquad pump bench")
+    run = setup.header.lstrip("* ").splitlines()[0].strip() or setup.corner
     tank = tank_inputs(setup.corner)
     decks = []
     for number, part in enumerate(PARTS):
@@ -178,13 +214,16 @@ def measure(setup):
     cpu = run_batch(decks)
 
     held_p, held_n = [None] * len(THETAS_DEG), [None] * len(THETAS_DEG)
+    moves = {}
     for deck, part in zip(decks, PARTS):
         data = waves.read_raw(deck.parent / "detector.raw")
         t = waves.vector(data, "time")
-        mask = t >= SETTLE_S
         for k in part:
-            held_p[k] = float(np.mean(waves.vector(data, f"v(vs_p{k})")[mask]))
-            held_n[k] = float(np.mean(waves.vector(data, f"v(vs_n{k})")[mask]))
+            v_p, v_n = waves.vector(data, f"v(vs_p{k})"), waves.vector(data, f"v(vs_n{k})")
+            held_p[k] = held_windows(t, v_p, SETTLE_S + MEASURE_S)[0]
+            held_n[k] = held_windows(t, v_n, SETTLE_S + MEASURE_S)[0]
+            last, before = held_windows(t, v_p - v_n, SETTLE_S + MEASURE_S)
+            moves[THETAS_DEG[k]] = last - before
     peak, slope, residual, constant = sample_slope(THETAS_DEG, np.subtract(held_p, held_n))
     common = float(np.mean(np.add(held_p, held_n)) / 2)
     figures = {
@@ -194,6 +233,7 @@ def measure(setup):
         "sample_peak_mv": peak * 1e3,
         "sample_constant_mv": constant * 1e3,
         "sample_fit_residual_mv": residual * 1e3,
+        "sample_move_mv": worst(moves)[1] * 1e3,
         "sample_slope_mv_per_deg": slope * 1e3,
     }
 
@@ -216,6 +256,7 @@ def measure(setup):
     figures["bench_cpu_min"] = cpu / 60
     # the currents stand even where the sample gives no slope, so they are printed first
     print_figures(figures)
+    check_settled(moves, peak, run)
     check_fit(peak, residual)
 
     figures = {}

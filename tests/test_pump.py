@@ -1,3 +1,4 @@
+import cmath
 import math
 import re
 import sys
@@ -89,6 +90,26 @@ def test_tank_inputs_for_every_corner_and_none_other():
     for corner in ("tt", "ss", "ff"):
         tank = pump.tank_inputs(corner)
         assert 0.5 < tank["mean_d"] < 1.2 and 0.1 < tank["amplitude"] < 0.8
+        across = tank["d"] - tank["g"]
+        assert abs(across.imag) < 1e-12 and across.real == pytest.approx(tank["amplitude"])
+        lag = math.degrees(cmath.phase(tank["d"]) - cmath.phase(tank["g"])) % 360
+        assert lag == pytest.approx(pump.TANKS[corner][4], abs=1e-6)
+
+
+def test_tank_inputs_from_known_phasors(monkeypatch):
+    # a drain of 0.2 V and a gate of 0.1 V lagging 90 degrees: drain minus gate is 0.2 + 0.1j turned
+    # real, so its peak is hypot(0.2, 0.1); a lag of 180 degrees gives symmetric sides
+    monkeypatch.setitem(pump.TANKS, "tt", (0.8, 0.7, 0.2, 0.1, 90.0))
+    tank = pump.tank_inputs("tt")
+    assert tank["amplitude"] == pytest.approx(math.hypot(0.2, 0.1))
+    assert abs(tank["d"]) == pytest.approx(0.2) and abs(tank["g"]) == pytest.approx(0.1)
+    assert (tank["mean_d"], tank["mean_g"]) == (0.8, 0.7)
+    monkeypatch.setitem(pump.TANKS, "tt", (0.8, 0.8, 0.15, 0.15, 180.0))
+    tank = pump.tank_inputs("tt")
+    assert tank["d"] == pytest.approx(complex(0.15)) and tank["g"] == pytest.approx(complex(-0.15))
+    monkeypatch.setitem(pump.TANKS, "tt", (0.8, 0.8, 0.15, -0.15, 180.0))
+    with pytest.raises(BenchError):
+        pump.tank_inputs("tt")
     with pytest.raises(KeyError):
         pump.tank_inputs("sf")
 
@@ -128,3 +149,33 @@ def test_check_fit_rejects_a_sample_that_is_no_sinusoid():
         pump.check_fit(0.133, 0.1545)
     with pytest.raises(BenchError):
         pump.check_fit(0.4, float("nan"))
+
+
+def test_held_windows_reads_the_last_window_and_the_one_before():
+    t = np.linspace(0, 34e-9, 3401)
+    last, before = pump.held_windows(t, 2e6 * t, 34e-9)
+    assert last == pytest.approx(2e6 * 32e-9, rel=1e-9)
+    assert before == pytest.approx(2e6 * 28e-9, rel=1e-9)
+    falling = pump.held_windows(t, -2e6 * t, 34e-9)
+    assert falling[0] - falling[1] == pytest.approx(-8e-3, rel=1e-9)
+
+
+def test_held_windows_fails_on_a_short_or_empty_run():
+    t = np.linspace(0, 20e-9, 2001)
+    with pytest.raises(BenchError):
+        pump.held_windows(t, t, 34e-9)
+    with pytest.raises(BenchError):
+        pump.held_windows(np.array([]), np.array([]), 34e-9)
+
+
+def test_check_settled_names_the_run_and_every_moving_copy():
+    pump.check_settled({0.0: 3.9e-4, 45.0: -3.9e-4}, 0.04, "ss sample 2")
+    with pytest.raises(BenchError, match=r"ss sample 2: .*\+0\.82 mV at theta 90 deg"):
+        pump.check_settled({0.0: 1e-4, 90.0: 8.2e-4}, 0.04, "ss sample 2")
+    with pytest.raises(BenchError, match=r"-0\.82 mV at theta 0 deg.*\+0\.50 mV at theta 135 deg"):
+        pump.check_settled({0.0: -8.2e-4, 45.0: 1e-4, 135.0: 5e-4}, 0.04, "ss sample 2")
+    # a quarter of the peak settles to the same share as the whole
+    with pytest.raises(BenchError):
+        pump.check_settled({0.0: 3.9e-4}, 0.01, "ss")
+    with pytest.raises(BenchError):
+        pump.check_settled({0.0: float("nan")}, 0.04, "ss")

@@ -402,17 +402,22 @@ extracted ilfd at their first time points, so no deck sets .options klu (doc/fai
 
 ## Pump bench
 
-benches/pump.py is the command bench of the pump rows, run by `make pump` through
-benches/pump.toml, which includes signoff/malquad.toml and adds the bench and its rows (pump_offset,
-pump_offset_mismatch and pump_gain_tt, pump_gain_ss, pump_gain_ff). It measures the detector's slope and the pump's offset and
+benches/pump.py is the command bench of the pump rows in signoff/malquad.toml (pump_offset,
+pump_offset_mismatch and pump_gain_tt, pump_gain_ss, pump_gain_ff); `make pump` runs it at one corner.
+It measures the detector's slope and the pump's offset and
 gain on the netlist that signoff simulates, so the pump's offset is judged in degrees of output and
 under mismatch.
 
-The first part forces both tanks as ideal sinusoids at four phases of core A (0, 45, 90 and 135
+The first part forces both tanks as sinusoids at four phases of core A (0, 45, 90 and 135
 degrees, core B a quarter cycle behind) through ilfd's own ports, one copy of bias, receiver, ilfd,
 order latch, detector and pump a phase. The receiver therefore carries both injection devices and the
-detector as in the product, whether ilfd is its schematic or its extraction. The tanks' mean and
-amplitude are inputs at each corner, taken from the model bench's tank_mean_v and amp_v. The held
+detector as in the product, on the extracted ilfd. Each tank is forced as the model bench forces it
+for its detector fit: drain and gate each with its own mean, peak and phase, from the lock trial's
+phasors at the searched code (a Pierce tank's two sides differ in swing and are not in antiphase).
+Those figures are inputs at each corner, copied from the model bench's forced decks. With symmetric
+sinusoids in their place the held sample's peak read 7% (tt) to 15% (ss) below the model's; with the
+cores' own phasors it reads 406.3 / 195.3 / 521.2 mV against the model's 431.2 / 211.6 / 524.9 mV
+at tt / ss / ff, and the cause of what remains is not found. The held
 sample is averaged from 30 to 34 ns and fitted as c0 + A cos(2 theta + psi), so the slope at the null
 is 2 A pi/180 volts a degree of output. The second part sweeps the pump's differential input by
 +-20 mV about the sample's common level, with its output held at the low tap (VDD/6), the preset
@@ -429,15 +434,20 @@ gates the largest magnitude. The signed figures and their mean over the two stat
 it. The gain row judges gm x slope (uA a degree of output) at all three output levels and both chop
 states, because the tracking bandwidth is proportional to it at a given Kv, lock range and filter.
 Its band at each corner follows from the model bench's tracking bandwidth at that corner, as the
-comment beside each row in benches/pump.toml shows.
+comment beside each row in signoff/malquad.toml shows: at tt, ss and ff on the extracted ilfd 7.40 to
+17.41, 5.93 to 12.62 and 9.46 to 21.56 uA/deg.
+
+At ss the band cannot be met by the pump's size alone. The model's least tracking bandwidth there is
+1.245 MHz, 3.7% above the aim of 1.2 MHz, with gm read at the preset; at the taps the pump's gm falls
+to 763 (lower) and 728 uS (upper) against 836 uS at the preset, because its output mirrors have less
+headroom at 1.71 V, so the gain at the taps lies 9 to 13% below the preset's and below the band
+(pump_gain_ss). A larger pump would lift ss, but ff's largest bandwidth (3.488 MHz) would pass 3.6 MHz:
+the bandwidth's spread over corners (2.8:1 in the model, 3.2:1 with the taps' fall) is about the aim's
+3:1. Flattening the pump's gm over vtune at ss is the fix that serves; it is not made yet.
 
 Sparse is used in the detector decks because KLU stops at the first time point there, and most of the
-run goes to device evaluation. The bench is not yet part of `signoff run`: its bands rest
-on the model bench's figures on the schematic, its own detector slope reads below the model's (its
-tanks are forced as symmetric sinusoids, the model's in the core's own drain and gate phasors), and
-under mismatch at ss its held sample had not settled within the window (signoff/pending, pump_bench).
-The pump's planted fault therefore still rides track_bw in the model bench. At tt the half-width
-mirrors leave gm at 485.5 uS and the gain at 6.37 to 6.83 uA/deg, just inside that corner's band.
+run goes to device evaluation. The planted pump fault (half-width output mirrors) is aimed at
+pump_gain_tt, the corner whose band the nominal pump meets.
 
 ## Quadrature bench
 
