@@ -50,10 +50,11 @@ def locked_plant():
     """both cores at zero detuning, vtune held at its preset, and placed on a lock point, B on the one half
     a cycle up; their lock points are then at 0 and pi, and the unstable points between them at +-pi/2"""
     tuned = params.load(CASES / "model_tt.json")
-    tuned["bank_hz"][6] = 2e9 - tuned["pull_hz"]
+    code = tuned["bank_code"]
+    tuned["bank_hz"][code] = 2e9 - tuned["pull_hz"]
     plant = Plant(tuned, f_in_hz=4e9)
     plant.en = plant.inj_en = plant.preset = 1
-    plant.bank = 6
+    plant.bank = code
     w = plant.half_range()
     plant.theta = np.array([core.lock_point(d, w) for d in plant.detuning()]) + np.array([0.0, math.pi])
     plant.amplitude[:] = plant.p["amp_v"]
