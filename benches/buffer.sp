@@ -9,13 +9,13 @@ cml2cmos duty cycle on the injected cores, at 200 and 600 mVppd input
 .include ../cells/qtrim_dac.spice
 .include ../cells/cml2cmos.spice
 
-* supply, temperature and models come from the corner, so the deck sets none of them.
-* input frequency and bank code hold the cores near the middle of their lock range with vtune at
-* mid-supply; the corner is read from its supply (ss 1.71 V, tt 1.8 V, ff 1.89 V). The Pierce cut to
-* 32.3 um raised the bands about 3%, and at code 2 three of eight ss samples lost lock at 0.2 Vppd, so
-* ss takes code 3
-.param fin = {vdd < 1.75 ? 4.1e9 : (vdd < 1.85 ? 4.05e9 : 3.9e9)}
-.param bank = {vdd < 1.75 ? 3 : (vdd < 1.85 ? 6 : 15)}
+* supply, temperature and models come from the corner, so the deck sets none of them; the corner is
+* read from its supply (ss 1.71 V, tt 1.8 V, ff 1.89 V). Each corner runs at the loop bench's input
+* frequency (benches/corner.py) because the bank code was searched there, and a code only holds the
+* cores near the middle of their lock range at the frequency it was searched at. The codes are the loop
+* bench's searched codes on the extracted ilfd
+.param fin = {vdd < 1.75 ? 4.1e9 : (vdd < 1.85 ? 4.0e9 : 3.9e9)}
+.param bank = {vdd < 1.75 ? 1 : (vdd < 1.85 ? 5 : 11)}
 .csparam frequency={fin}
 
 * receiver, both cores with their coils, trim dac at mid-scale, both buffers with duty codes at mid
@@ -67,76 +67,119 @@ ikb db VSS pwl(0 0 225p 0 325p 10m 425p 0)
 .ends chain
 
 vsupply VDD 0 {vdd}
-xlow il ibl ql qbl VDD 0 chain ain=0.2
-xhigh ih ibh qh qbh VDD 0 chain ain=0.6
+xlow i_low ib_low q_low qb_low VDD 0 chain ain=0.2
+xhigh i_high ib_high q_high qb_high VDD 0 chain ain=0.6
 
 * tanks start at their oscillating mean
 .ic v(xlow.da)=0.65 v(xlow.ga)=0.65 v(xlow.db)=0.65 v(xlow.gb)=0.65
 .ic v(xhigh.da)=0.65 v(xhigh.ga)=0.65 v(xhigh.db)=0.65 v(xhigh.gb)=0.65
 
 .options method=trap
+* Sparse, not KLU: on the extracted ilfd KLU stopped at the first time point (timestep too small) in
+* several mismatch samples at tt and ss, where Sparse starts every one (doc/failures.md)
 .control
 set num_threads=1
 optran 1 1 1 0.5n 100n 0
 * the cores pull in, the switch's bias and the buffers' coupling settle over about 40 ns from the kicks
 tran 5p 50n 0 5p
 
-* ten output periods at the end of the run, edges at half the supply
+* steps between time points
 let period = 2/frequency
-let stop = 50n - 0.1n
-let start = stop - 10*period
+let start = 50n - 12*period
 let threshold = v(VDD)[0]/2
 let before = length(time) - 2
 let after = length(time) - 1
 let t0 = time[0,$&before]
 let t1 = time[1,$&after]
 let dt = t1 - t0
-let window = (t0 ge start) * (t0 lt stop)
 
-* locked cores hold the input's half frequency: drift of i over eight periods in output degrees.
-* Edge interpolation alone reads up to 0.5 deg here, so the check takes the 3 deg of the lock rows
-let locked = 0
-foreach phase il ih
-  let first = 0
-  let last = 0
-  meas tran first when v($phase)=$&threshold rise=1 td=$&start
-  meas tran last when v($phase)=$&threshold rise=9 td=$&start
-  let drift = 360*(last - first - 8*period)/period
-  echo "drift_{$phase}_deg = $&drift"
-  if (last > first) & (abs(drift) < 3)
-    let locked = locked + 1
-  end
-end
-
-* share of each step above the threshold, linear between points
-let good = 0
+* each wave is judged over ten whole periods of its own, from its first rising crossing after start to
+* the first one at least 9.5 output periods later. A fixed window let an edge on its boundary fall in or
+* out with the time step, so a locked phase could show nine or eleven edges
+let fails = 0
 let duty_min = 100
 let duty_max = 0
-foreach phase il ibl ql qbl ih ibh qh qbh
-  let x = v($phase) - threshold
-  let a = x[0,$&before]
-  let b = x[1,$&after]
-  let high = (a + abs(a) + b + abs(b))/(2*(abs(a) + abs(b)) + 1e-30)
-  let duty = 100*mean(high*dt*window)*length(dt)/(stop - start)
-  let rising = (a lt 0) * (b ge 0) * window
-  let edges = mean(rising)*length(rising)
-  echo "duty_{$phase}_pct = $&duty"
-  if (abs(edges - 10) < 0.5) & (duty > 0) & (duty < 100)
-    let good = good + 1
+let ain = 0.2
+* a failed let keeps the old value, so an aborted run reads as stopped at 0
+let reached = 0
+let reached = time[length(time) - 1]
+let measured = 0
+if reached < 50n - 1p
+  echo "error: the transient stopped at $&reached s of 50 ns"
+  let fails = 1
+else
+foreach side low high
+
+  * cores against the input: drift of each tank's d - g crossing over ten periods, in output degrees
+  foreach core a b
+    let x = v(x{$side}.d{$core}) - v(x{$side}.g{$core})
+    let a = x[0,$&before]
+    let b = x[1,$&after]
+    let rising = (a lt 0)*(b ge 0)
+    let crossing = t0 + dt*a/((a - b)*rising + 1 - rising)
+    let later = rising*(crossing ge start)
+    let first = vecmin(later*crossing + (1 - later))
+    let later = rising*(crossing ge first + 9.5*period)
+    let last = vecmin(later*crossing + (1 - later))
+    if last > 0.5
+      echo "error: core $core at $&ain Vppd shows no ten periods after $&start s"
+      let fails = fails + 1
+    else
+      let drift = 360*(last - first - 10*period)/period
+      echo "drift_{$core}_{$side}_deg = $&drift"
+      if abs(drift) > 3
+        echo "error: core $core at $&ain Vppd out of lock, drifting $&drift deg over ten periods against at most 3"
+        let fails = fails + 1
+      end
+    end
   end
-  if duty < duty_min
-    let duty_min = duty
+
+  * phases: ten rising edges in ten periods, and the share of that time above half the supply,
+  * linear between points
+  foreach phase i ib q qb
+    let x = v({$phase}_{$side}) - threshold
+    let a = x[0,$&before]
+    let b = x[1,$&after]
+    let rising = (a lt 0)*(b ge 0)
+    let crossing = t0 + dt*a/((a - b)*rising + 1 - rising)
+    let later = rising*(crossing ge start)
+    let first = vecmin(later*crossing + (1 - later))
+    let later = rising*(crossing ge first + 9.5*period)
+    let last = vecmin(later*crossing + (1 - later))
+    if last > 0.5
+      echo "error: phase $phase at $&ain Vppd shows no ten periods after $&start s"
+      let fails = fails + 1
+    else
+      let inside = rising*(crossing ge first)*(crossing lt last)
+      let edges = mean(inside)*length(inside)
+      let high = (a + abs(a) + b + abs(b))/(2*(abs(a) + abs(b)) + 1e-30)
+      let inside = (t1 ge first)*(t1 lt last)
+      let duty = 100*mean(high*dt*inside)*length(dt)/(last - first)
+      echo "duty_{$phase}_{$side}_pct = $&duty"
+      if abs(edges - 10) > 0.5
+        echo "error: phase $phase at $&ain Vppd shows $&edges rising edges in its ten periods, not 10"
+        let fails = fails + 1
+      else
+        let measured = measured + 1
+        if duty < duty_min
+          let duty_min = duty
+        end
+        if duty > duty_max
+          let duty_max = duty
+        end
+      end
+    end
   end
-  if duty > duty_max
-    let duty_max = duty
-  end
+
+  let ain = ain + 0.4
+end
 end
 
-if (good = 8) & (locked = 2)
+if (fails = 0) & (measured = 8)
   echo "duty_min_pct = $&duty_min"
   echo "duty_max_pct = $&duty_max"
 else
-  echo "error: a core out of lock, or not ten rising edges and a duty on every phase"
+  echo "error: no duty figures, $&fails checks failed (listed above)"
 end
 .endc
 .end
