@@ -46,7 +46,7 @@ which signoff/pending now lists (malquad:spec:duty_low, duty_high).
 | relock of the cases that flipped no core / one / both | (40 ns stretch) | 10 / 62 / 10 ns | 8 / 62 / 8 ns | 6 / 62 / 6 ns | model, whole run | model with the logic |
 | tracking bandwidth | 1 to 4 MHz | 2.25 to 2.90 MHz | 1.13 to 1.60 MHz | 2.62 to 3.53 MHz | model, whole run | model |
 | tracking peaking | at most 1 dB | 0 dB | 0 dB | 0 dB | model, whole run | model |
-| duty of each phase, untrimmed, injected cores, 8 mismatch samples | 47 to 53% | | 48.86 to 51.48% over six samples; samples 2 and 4 out of lock (open) | | buffer, whole run | schematic |
+| duty of each phase, untrimmed, injected cores, 8 mismatch samples at ss | 47 to 53% | 48.79 to 49.37% (nominal, code 5) | 48.94 to 51.33% in every sample, but samples 2, 3, 5, 6, 7 and 8 out of lock, drift up to 28.3 deg (code 1, open) | 48.96 to 48.97% (nominal, code 11) | buffer, signoff sim (ss 8 samples, tt and ff nominal) | extracted ilfd |
 | pump offset at the upper / lower tap, degrees of output | (1.43 deg, 5% of the lock range) | -0.31 / +0.11 | -0.95 / +0.53 | -0.23 / +0.06 | benches/cp.sp (plain decks) | schematic |
 | detector's null through the pump, vtune at a quarter / three quarters | +-8 ps | +8.41 / +8.99 ps (open) | -1.87 / -1.17 ps | not run to the end | make spd-null | schematic |
 | lowest free-running frequency, worst corner | at most 1.95 GHz | | | 1.830 GHz (-40 C) | core, whole run | schematic |
@@ -74,13 +74,13 @@ starts a batch's runs only while a core is free of ngspice runs:
 | bench | tt | ss | ff | time-out |
 |---|---|---|---|---|
 | core (one ilfd a run, 60 runs a point, both temperature ends; also in signoff/ilfd.toml on the extracted block) | 10.3 | | 8.7 | 45 |
-| buffer (a mismatch sample, 50 ns) | | about 7 to 9 | | 30 |
+| buffer (a mismatch sample or a nominal run, 50 ns, extracted ilfd, signoff sim) | 9.0 | 7.2 to 8.5 | 12.7 | 35 |
 | model (tuning, block fits, logic) | 4.1 + 8.4 + 2 | 4.0 + 8.1 + 2 | 9.5 + 10.8 + 2 | 120 |
 | loop (tuning, block fits, lock trials, 90 ns deck) | 4.5 + 8.2 + 11.9 + 10.6 | 4.5 + 7.5 + 22.8 + 9.2 | 9.7 + 10.6 + 33.0 + 33.8 | 180 |
 | logic (no corners) | 2.5 | | | 20 |
 | quad (a mismatch sample at one amplitude: 21 to 23 core runs and 30 detector runs) | | 51 to 66 | | 240 |
 
-The core figures are from signoff sim on the schematic, the others from the whole run. That run
+The core figures are from signoff sim on the schematic, the buffer's from signoff sim on the extracted ilfd (CPU time of each ngspice run), the others from the whole run. That run
 took 5304 s (88 minutes) for the whole of .ci/run on this machine, with a 4-core worker running beside
 it for its first hour: signoff/ilfd.toml about 11 minutes (its core bench on the extracted block 571 s),
 signoff/malquad.toml's spec check 3848 s and its two planted faults 856 s, both caught. That is over the

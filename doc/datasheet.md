@@ -135,7 +135,7 @@ capacitors at 33.6 um (416a94d).
 | qtrim_dac | least span, 85 MHz lock range | 7.93 deg tt, 7.41 deg ss, 7.85 deg ff | benches/qtrim.sp |
 | qtrim_dac | largest step within +-7.3 deg, 30 MHz lock range | 0.33 deg tt, 0.34 deg ss, 0.38 deg ff; the end codes step 0.96 to 1.23 deg | benches/qtrim.sp |
 | qdet | decision for +-5 deg quadrature error, chop 0 and 1 | right at tt, ss, ff; 69.5 mV/deg at tt | benches/qdet.sp |
-| cml2cmos | duty at mid code on the injected cores, nominal models, 200 and 600 mVppd | 48.47 to 48.53% tt (4.05 GHz, code 6), 49.25 to 49.86% ss (4.1 GHz, code 2) | benches/buffer.sp |
+| cml2cmos | duty at mid code on the injected cores, nominal models, 200 and 600 mVppd | 48.79 to 49.37% tt (4.0 GHz, code 5), 48.96 to 48.97% ff (3.9 GHz, code 11), extracted ilfd | benches/buffer.sp through signoff sim |
 | tspc_div32 | division ratio at 2.0 and 2.4 GHz | 32 at tt, ss, ff | benches/div.sp |
 
 ## Lock range and pull

@@ -632,6 +632,49 @@ reads its last ten periods, where every sample drifts under 1 deg.
 The input frequency was not visible to the control code, every measurement failed, and the worst-case
 lines still printed. Fix: .csparam, and the summary lines only after every check passes.
 
+### A phase on the window's edge voided a locked sample (benches/buffer.sp)
+At ss, mismatch sample 7 on the schematic (bank code 3) printed no duty although both cores held (drift
+0.19 / 0.24 deg) and every phase read 49.31 to 51.03%: one phase did not show exactly ten rising edges
+in the fixed ten-period window. The window was cut on the time points, so an edge lying within a step of
+either end fell in or out with the step control, and a locked phase could count nine or eleven. The bench
+printed neither the phase nor the count. Fix: every wave is judged over ten whole periods of its own,
+from its first rising crossing after the start to the first one at least 9.5 periods later. Lock is the
+drift of each core's tank crossing (d - g) over those periods against the input, the duty is the high
+time over the phase's own periods, and each failure names the core or phase, the amplitude and the
+count or drift. tests/test_buffer.py puts an edge on the start and 1 ps either side of it.
+
+### KLU could not start the buffer bench on the extracted ilfd (benches/buffer.sp, tool)
+With `.options klu` the transient stopped at its first time point (timestep too small, on a body or
+source node of the receiver, a buffer or the core) in tt mismatch samples 1, 2 and 4 and in ss sample 1,
+while Sparse started the same decks. At tt sample 1, itl4 = 100, a 1 ps first step, no optran and no .ic
+each still stopped; a 1 pS shunt on every node (rshunt) let it start, but ss sample 1 stopped with the
+shunt and with pivrel 0.1. Fix: the deck stays on Sparse.
+
+### Six of eight ss samples out of lock on the extracted ilfd at code 1 (benches/buffer.sp, open)
+signoff sim signoff/malquad.toml buffer --corner ss --samples 8 -j 2 on the merged extraction, with the
+Pierce capacitors at 31 um and bank code 1 (the loop bench's searched code at ss, 4.1 GHz), judged lock
+by each core's drift over the last ten periods against 3 deg. Every phase's duty lay within 47 to 53% in
+every sample, but six samples failed on drift.
+
+| sample | drift a / b at 0.2 Vppd | drift a / b at 0.6 Vppd | duty, least to most |
+|---|---|---|---|
+| 1 | -2.23 / -1.54 deg | -1.25 / -1.40 deg | 49.25 to 50.81% |
+| 2 | -4.41 / -0.62 deg | -0.83 / -2.94 deg | 49.25 to 51.33% |
+| 3 | -1.57 / -5.21 deg | -11.64 / -0.81 deg | 48.94 to 51.28% |
+| 4 | -1.24 / -2.42 deg | -1.31 / -2.54 deg | 49.91 to 50.89% |
+| 5 | -1.09 / -13.69 deg | -10.18 / -1.60 deg | 49.64 to 51.09% |
+| 6 | -1.42 / +28.31 deg | -2.09 / -0.92 deg | 49.13 to 51.29% |
+| 7 | -2.02 / -0.46 deg | -1.23 / -3.25 deg | 49.45 to 50.95% |
+| 8 | -3.55 / -0.92 deg | -0.82 / -3.13 deg | 49.79 to 50.59% |
+
+31 of the 32 drifts are negative, so the cores run above half the input, and the larger amplitude does
+not hold them better. On the schematic with the Pierce capacitors at 32.3 um, code 2 held every sample
+(largest drift 2.19 deg over eight periods). The bench holds vtune at half the supply, where the closed
+loop would move it to the detector's null, so the searched code need not sit near the middle of the lock
+range at this vtune. Whether the cores sit near the upper edge of the lock range or are still pulling in
+at 44 to 50 ns is not separated. A longer run, or the drift read in two windows, would tell. Not mended
+(cml2cmos and the cores are unchanged).
+
 ## Logic (rtl/, tests/logic/)
 
 ### The background trims visited selects 3 to 7 (malquad_logic)
