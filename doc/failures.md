@@ -645,7 +645,7 @@ count or drift. tests/test_buffer.py puts an edge on the start and 1 ps either s
 
 ### KLU could not start the buffer bench on the extracted ilfd (benches/buffer.sp, tool)
 With `.options klu` the transient stopped at its first time point (timestep too small, on a body or
-source node of the receiver, a buffer or the core) in tt mismatch samples 1, 2 and 4 and in ss sample 1,
+source node of the receiver, a buffer or the core) in tt mismatch samples 1, 2 and 4, at tt nominal and in ss sample 1,
 while Sparse started the same decks. At tt sample 1, itl4 = 100, a 1 ps first step, no optran and no .ic
 each still stopped; a 1 pS shunt on every node (rshunt) let it start, but ss sample 1 stopped with the
 shunt and with pivrel 0.1. Fix: the deck stays on Sparse.
