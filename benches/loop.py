@@ -2,8 +2,8 @@
 """Closed-loop command bench of Malquad.
 
     python3 benches/loop.py loop     the corner's tuning run and model fit, the transistor lock range from
-                                     the fit's predicted edges, then the whole transistor deck (90 ns) and
-                                     the model's agreement on its two steps
+                                     the fit's predicted edges, then the whole transistor deck (65 ns, one
+                                     run for each step) and the model's agreement on both steps
     python3 benches/loop.py model    the tuning run, the block runs that fit the model, then the model's
                                      rows (tracking response, and cold lock and relock through the logic)
     python3 benches/loop.py params   the tuning and block runs alone, writing the model's parameter set
@@ -16,6 +16,7 @@ Figures are printed as 'name = number'; any failed simulation or measurement exi
 """
 
 import argparse
+import copy
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -26,7 +27,8 @@ import waves  # noqa: E402
 from agreement import agreement  # noqa: E402
 from corner import BenchError, Setup  # noqa: E402
 from locktrials import lock_range, print_lock_range  # noqa: E402
-from loopdeck import count_transistors, measure_loop, run_loop_deck, tune_direction  # noqa: E402
+from loopdeck import count_transistors, loop_deck, measure_loop, run_loop_deck, tune_direction  # noqa: E402
+from ngspice import run_batch  # noqa: E402
 from model import params as model_params_file  # noqa: E402
 from modelfit import model_params, write_params  # noqa: E402
 from modelrows import print_model_rows  # noqa: E402
@@ -52,6 +54,11 @@ def print_tuning(tune):
     for end, (f_a, f_b) in sorted(tune["ends"].items()):
         print(f"f_end{end}_a_ghz = {f_a / 1e9:.5f}")
         print(f"f_end{end}_b_ghz = {f_b / 1e9:.5f}")
+    for end, error in sorted(tune["end_buffers"].items()):
+        # 1 where both buffers switch at the end code with the preset on vtune
+        print(f"end{end}_buffers_switch = {0 if error else 1}")
+        if error:
+            print(f"note: {error}", file=sys.stderr)
     for name, value in range_margins(tune["ends"]).items():
         print(f"{name} = {value:.2f}")
     print(f"kv_mhz_per_v = {tune['kv_hz_per_v'] / 1e6:.2f}")
@@ -69,20 +76,62 @@ def print_tuning(tune):
     print(f"tuning_cpu_min = {tune['cpu_s'] / 60:.2f}")
 
 
-def tune_sign(setup, tune, lock, params, data):
-    """zero detuning is the middle of the lock range measured on the transistors at the preset; where
-    the preset lies too near it to show a direction, tune_sign is left out"""
+TUNE_OFFSET_HZ = 10e6
+# the tune window ends here on the detuned deck; the preset is released at 15 ns
+T_TUNE_STOP = 32e-9
+
+
+def tune_decks(setup, tune):
+    """the closed loop through the tune window with the input moved so that the output target lies
+    TUNE_OFFSET_HZ away from its own, on the side away from the detuning the search predicts, which
+    detunes the core by at least about that much whatever the preset's own detuning; returns
+    ({offset: (t, vtune)}, CPU seconds)"""
+    offset = -TUNE_OFFSET_HZ if tune["detuning_hz"] > 0 else TUNE_OFFSET_HZ
+    moved = copy.copy(setup)
+    moved.spec = dict(setup.spec, f_in=setup.spec["f_in"] + 2 * offset)
+    folder = setup.rundir / f"tune{offset / 1e6:+.0f}"
+    folder.mkdir(exist_ok=True)
+    path = folder / "loop.sp"
+    # the phase deck's steps come after its end
+    path.write_text(loop_deck(moved, tune["code"], tune["mean"], tune["vtune_preset"], "phase", t_stop=T_TUNE_STOP))
+    cpu = run_batch([path])
+    data = waves.read_raw(folder / "loop.raw")
+    return {offset: (waves.vector(data, "time"), waves.vector(data, "v(vtune)"))}, cpu
+
+
+def tune_sign(setup, tune, lock, params, data, detuned):
+    """zero detuning is the middle of the lock range measured on the transistors at the preset. vtune's
+    move from the preset is read on the deck itself where the preset's detuning shows a direction, and
+    on the detuned deck, whose target lies TUNE_OFFSET_HZ to one side; tune_sign is the lowest
+    reading"""
     f_target = setup.spec["f_in"] / 2
     detuning = lock["middle_hz"] - f_target
     print(f"detuning_measured_mhz = {detuning / 1e6:.3f}")
     if params is not None:
         print(f"detuning_model_mhz = {(tune['f_a'] + params['pull_hz'] - f_target) / 1e6:.3f}")
-    if abs(detuning) < lock["bracket_hz"] / 2:
-        raise BenchError(f"the preset detuning ({detuning / 1e6:.2f} MHz) lies inside the lock "
-                         f"range's reading error ({lock['bracket_hz'] / 2e6:.2f} MHz)")
-    sign, move = tune_direction(waves.vector(data, "time"), waves.vector(data, "v(vtune)"),
-                                tune["kv_hz_per_v"], detuning)
-    return {"tune_sign": sign, "vtune_move_mv": move * 1e3}
+    readings = {}
+    runs = {0.0: (waves.vector(data, "time"), waves.vector(data, "v(vtune)"))}
+    runs.update(detuned)
+    for offset, (t, vtune) in sorted(runs.items()):
+        name = f"{offset / 1e6:+.0f}" if offset else "preset"
+        shifted = detuning - offset
+        try:
+            if abs(shifted) < lock["bracket_hz"] / 2:
+                raise BenchError(f"the detuning ({shifted / 1e6:.2f} MHz) lies inside the lock range's reading "
+                                 f"error ({lock['bracket_hz'] / 2e6:.2f} MHz)")
+            sign, move = tune_direction(t, vtune, tune["kv_hz_per_v"], shifted)
+        except BenchError as error:
+            print(f"tune_sign: {name} reading not made: {error}")
+            continue
+        print(f"tune_sign, target {name}: detuning {shifted / 1e6:+.2f} MHz, vtune moves {move * 1e3:+.2f} mV, "
+              f"sign {sign}")
+        readings[offset] = (sign, move)
+    if not readings:
+        raise BenchError("no deck showed the loop's direction")
+    figures = {"tune_sign": min(sign for sign, _ in readings.values()), "tune_readings": len(readings)}
+    if 0.0 in readings:
+        figures["vtune_move_mv"] = readings[0.0][1] * 1e3
+    return figures
 
 
 def model_bench(setup, tune, args):
@@ -98,8 +147,9 @@ def loop_bench(setup, tune):
     s = setup.spec
     # the transistor deck needs only the tuning run, so it runs beside the model's fits and the
     # transistor lock range that the fit predicts
-    with ThreadPoolExecutor(max_workers=1) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool:
         deck_run = pool.submit(run_loop_deck, setup, tune)
+        tune_run = pool.submit(tune_decks, setup, tune)
         try:
             params, fitted = model_params(setup, tune)
         except ERRORS as error:
@@ -113,17 +163,19 @@ def loop_bench(setup, tune):
             # without the lock range tune_sign cannot be read; the deck's other figures stand
             print(f"lock range: not read: {error}")
             lock = None
-        leads, swap, data, cpu = deck_run.result()
+        leads, swap, phase_data, freq_data, cpu = deck_run.result()
+        detuned, tune_cpu = tune_run.result()
+        cpu += tune_cpu
     print_figures(fitted)
     if lock is not None:
         print_lock_range(lock, tune, params)
     print(f"order_read = {int(leads)}")
     print(f"swap_q = {swap}")
-    figures = measure_loop(data, s["vdd"], s["f_in"])
+    figures = measure_loop(phase_data, freq_data, s["vdd"], s["f_in"])
     try:
         if lock is None:
             raise BenchError("the lock range was not read")
-        figures.update(tune_sign(setup, tune, lock, params, data))
+        figures.update(tune_sign(setup, tune, lock, params, phase_data, detuned))
     except BenchError as error:
         print(f"tune_sign: not read: {error}")
     # the comparison with the model must not void the transistor figures: where it cannot be made,
@@ -131,7 +183,7 @@ def loop_bench(setup, tune):
     try:
         if params is None:
             raise BenchError("the model was not fitted")
-        figures.update(agreement(params, tune["code"], swap, data, s["f_in"]))
+        figures.update(agreement(params, tune["code"], swap, phase_data, freq_data, s["f_in"]))
     except (BenchError, waves.WaveError) as error:
         print(f"agreement: not compared: {error}")
     figures["loop_cpu_min"] = cpu / 60

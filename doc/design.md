@@ -42,9 +42,12 @@ range's middle 26 degrees of output, the detector's sampling phase 20 (the model
 replica's outputs carry 10 fF more than the slicer's, a data lag that grows at ss. That holds the lock
 point within -3.4 (tt) and +1.2 (ss) degrees of output of the middle in the model's fit, for a fifth of the
 sample. A gain stage of about 5 follows the hold. The loop integrates on C1 and on the cores' tuning
-slices, which add about 24 pF at vtune, so the pump's gm (0.97 mS at tt, 1:3.25 output mirrors) is set
-for a tracking bandwidth of about 2.4 to 3.1 MHz at tt on about 29 pF. The detector's sample at ss is about
-half of tt's, since the receiver's swing falls there, so ss sits near 1.2 to 1.7 MHz and ff at 2.8 to 3.7 (the model at 1:3.5, scaled by the pump's gm). Core B locks 90 degrees behind or
+slices, which add about 24 pF at vtune, so the pump's gm (1:3.4 output mirrors) is set for the
+tracking bandwidth's aim of 1.2 to 3.6 MHz at every corner, both span ends and both end bands. On the
+extracted ilfd with 1:3.25 mirrors the model bench read 2.218 to 2.835 MHz at tt, 1.165 to 1.645 at ss
+(the detector's sample at ss is about half of tt's, since the receiver's swing falls there) and 2.518
+to 3.368 at ff (signoff sim signoff/malquad.toml model, model fitted on the extracted block); the
+bandwidth goes with the pump's gm, so 1:3.4 moves these by 4.6% to about 1.22 to 3.52 MHz. Core B locks 90 degrees behind or
 ahead of A; the order latch's CML pair sets B's sign in the sum within 0.5 ns of a flip, and the pump
 runs only while ck_ok and the latch's valid are high. swap_q serves the outputs alone. Core B is not
 sensed otherwise; the quadrature trim detunes it.
@@ -61,7 +64,7 @@ sensed otherwise; the quadrature trim detunes it.
 | inj_gm | cells/inj_gm.spice | injection device: an NMOS across the tank (drain on d, source on g), gate AC-coupled from rx through a series switch and biased from a replica of the switch on the tank's mean; disabled, only the drive is removed |
 | coil_pi | cells/coil_pi.spice | lumped pi model of the tank coil, Q 11 at 2 GHz, outside the drawn block |
 | spd | cells/spd.spice | replica of the slicer stage on rx, a CML slicer adding about half of core A to core B (B's sign from the order latch), switched source-follower hold steered at CML level, 10 fF more on the replica's outputs than the slicer's, gain stage of about 5 |
-| cp | cells/cp.spice | lightly degenerated transconductance pump with 1:3.25 output mirrors, chopped (input pair and drains exchanged), running only while ck_ok and valid are high |
+| cp | cells/cp.spice | lightly degenerated transconductance pump with 1:3.4 output mirrors, chopped (input pair and drains exchanged), running only while ck_ok and valid are high |
 | lpf | cells/lpf.spice | C1 integrator (5 pF), R2 (3 kohm) to vtune, whose ripple pole with the cores' load sits near 12 MHz, preset gates to vd_rep |
 | order | cells/order.spice | CML flip-flops on both crossings of core A, data from core B; order and valid, and a CML pair for the slicer |
 | qtrim_dac | cells/qtrim_dac.spice | 7-bit complementary R-2R trim DAC (10 kohm units, 5 kohm output) for the trim varactors |
@@ -131,12 +134,24 @@ capm shields on silicon (doc/failures.md, Tank wiring). At 418d0b8, with the Pie
 at 32.3 um, it reads 684.6 fF on d and 620.0 fF on g. Magic writes each finger as a device of its own,
 so the configurations simulate the extraction with each device's parallel fingers joined
 (layout/merge_fingers.py, `make extracted`); on it the core bench takes about as long as on the
-schematic. At 392fcfe every band sat 5 to 8% lower on the extraction than on the schematic, and the
-top of the range read 2.024 GHz at ss 125 C against the 2.05 GHz of range_high. The Pierce capacitors
-were therefore cut from 33.6 to 32.3 um in the schematic and the layout alike. On the extracted block
-at 418d0b8 the top of the range reads 2.075 GHz at ss 125 C, and on the schematic the bottom reads
-1.859 GHz at ff -40 C against the 1.95 GHz of range_low (signoff sim core, datasheet). The loop's
-benches still simulate ilfd's schematic (signoff/pending).
+schematic. The joined varactor rows take the schematic's form, one kit device a row with the kit
+model's fixed 0.15 fF to the body once a row, so the schematic and the merged extraction differ only by
+the drawn wiring. `make wiring` prints that difference: each tank node's extracted capacitance and each
+bank code's frequency on both netlists from the core bench at tt and 27 C.
+
+Every bench of signoff/malquad.toml simulates the merged extraction. The cores must reach both ends of
+the output range with the product's loads on the tanks (detector, order latch, buffers, trim) and the
+preset on vtune, because the search counts them there. With the Pierce capacitors at 32.3 um the
+loaded, extracted cores read 2.025 GHz at code 0 at ss and 125 C, so the search failed calibration at
+4.1 GHz of input (code 0 counted 324 against an aim of 326). xcd and xcg were therefore cut to 31 um in
+the schematic and the layout alike, which raises every band by about 3%. The loop bench prints the
+loaded cores at codes 0 and 15 with the preset on vtune and the margin to each end of the output range.
+On the extraction with the Pierce capacitors at 31 um (signoff sim loop at each corner) code 0 reads
+2.0842 GHz at ss (34.2 MHz above 2.05 GHz) and code 15 reads 1.8429 GHz at ff (106.5 MHz below
+1.95 GHz), and the search keeps codes 5, 1 and 11 at tt, ss and ff. At ss the buffers stop switching at
+code 15 (1.68 GHz), where the tank swings 0.33 V; the search never visits that code at ss, and the
+loop bench prints end15_buffers_switch so the case stays in view.
+
 Magic's full rules flag licon.16 on every varactor gate finger, so the block's
 drc fails (signoff/pending). They give 1028 marks for the 1024 fingers, because Magic splits the marks
 of four fingers in two.
@@ -257,7 +272,14 @@ range's middle at tt, where the cores' own runs placed the detector's null about
 one-deck fit 9.2 deg (doc/failures.md).
 
 Every coefficient comes from block runs at the corner, made by the model bench
-(`benches/loop.py model`) through the same netlist that sign-off simulates:
+(`benches/loop.py model`) through the same netlist that sign-off simulates. The extraction of ilfd is
+flat, so the two fits that drive a single device from ideal sources (the switch's current across
+forced tanks, and M1's dc current) take inj_gm and pierce_core from the schematic, whose devices LVS
+matches one for one to the drawn ones. Their tanks are forced, so the drawn wiring on the tank nodes does
+not enter them. Every figure that depends on the tank's capacitance (the bank frequencies, Kv, the pull,
+the tank capacitance that turns the switch's current into W, the swing) comes from runs of the
+extracted block itself. Fitting the extracted block through its own ports would need the switch's
+current, which the flat netlist does not expose as a branch.
 
 | coefficient | run | fit |
 |---|---|---|
@@ -338,20 +360,84 @@ benches/loop.py reads as the sequence of its stages, each in a module beside it:
 | tuning | tuning.py | the free-running trials, the search as the logic runs it on counts of core B (code 8, steps of 4, 2 and 1, a fifth window at code 0, the nearer code of the last bracket, the slower on a tie), Kv and the window step. Both codes the search can count next run beside the one it counts |
 | model fit | modelfit.py | the block decks and fits of the table above |
 | lock trials | locktrials.py | the transistor lock range at the chosen code (loop bench only) |
-| transistor deck | loopdeck.py | the 90 ns closed loop, its lock, spacing, duty and power figures, and tune_sign |
+| transistor deck | loopdeck.py | the closed loop in two 65 ns runs side by side, one for each step, its lock, spacing, duty and power figures, and tune_sign |
 | agreement | agreement.py | the model on the deck's two steps |
 | model rows | modelrows.py | tracking response, cold lock and relock through the logic |
 
 In the transistor deck the logic's order read is part of the run. The order latch's output is held at
 14 ns, after the cores have pulled in and before the preset is released at 15 ns, and swap_q follows
 it, so no separate probe run is needed. The bench then checks that the latch held the same state from
-12 to 16 ns and through the lock window. tests/test_search_choice.py runs the logic's search on tables
+12 to 16 ns and through the lock window.
+
+The transistor deck is run twice, side by side on free cores, and the two runs are the same deck up to
+40 ns. In one the input's phase steps by 30 deg at 40 ns, and in the other its frequency steps by
+10 MHz at 40 ns. Both stop at 65 ns, 25 ns after the step, which is the span the agreement reads.
+
+| figure | run | window |
+|---|---|---|
+| lock, spacings, duty, power, output frequency | phase step | 30 to 40 ns |
+| tune_sign (vtune's move) | phase step | 16 to 40 ns |
+| agree_phase, with vtune's rate over 38 to 40 ns | phase step | 35 to 65 ns |
+| lock after the phase step | phase step | 55 to 65 ns |
+| agree_freq, with vtune's rate over 38 to 40 ns | frequency step | 35 to 65 ns |
+| lock after the frequency step | frequency step | 55 to 65 ns |
+
+Each run reads the order latch and swap_q for itself, and the bench fails where the two differ. The
+frequency step formerly came at 65 ns, after the phase step had settled, in one 90 ns run. It now
+starts from the same 40 ns of lock as the phase step, so the longest run is 65 ns. Note that vtune is
+still pulling in at 40 ns, so the frequency step's vtune rate reads steeper than it did at 65 ns, and the
+model starts its filter from that rate.
+
+tests/test_search_choice.py runs the logic's search on tables
 of counts in Icarus and checks that the emulation in tuning.py counts the same codes in the same order
 and keeps the same code, bank-end and tie cases included.
 
 ngspice's raw files are read with spicelib's RawRead (binary and ascii, transient and AC). benches/waves.py
 checks the layout around it, because spicelib 1.6.4 hangs on some garbled ascii files and passes over
 damaged data after a plot without a data line.
+
+Every deck of the core, loop and model benches factors with Sparse, ngspice's default here. KLU factors
+the whole loop deck on the schematic several times faster at ff, but it stops the decks that hold the
+extracted ilfd at their first time points, so no deck sets .options klu (doc/failures.md).
+
+## Pump bench
+
+benches/pump.py is the command bench of the pump rows, run by `make pump` through
+benches/pump.toml, which includes signoff/malquad.toml and adds the bench and its rows (pump_offset,
+pump_offset_mismatch and pump_gain_tt, pump_gain_ss, pump_gain_ff). It measures the detector's slope and the pump's offset and
+gain on the netlist that signoff simulates, so the pump's offset is judged in degrees of output and
+under mismatch.
+
+The first part forces both tanks as ideal sinusoids at four phases of core A (0, 45, 90 and 135
+degrees, core B a quarter cycle behind) through ilfd's own ports, one copy of bias, receiver, ilfd,
+order latch, detector and pump a phase. The receiver therefore carries both injection devices and the
+detector as in the product, whether ilfd is its schematic or its extraction. The tanks' mean and
+amplitude are inputs at each corner, taken from the model bench's tank_mean_v and amp_v. The held
+sample is averaged from 30 to 34 ns and fitted as c0 + A cos(2 theta + psi), so the slope at the null
+is 2 A pi/180 volts a degree of output. The second part sweeps the pump's differential input by
++-20 mV about the sample's common level, with its output held at the low tap (VDD/6), the preset
+(VDD/2) and the high tap (5 VDD/6), in both chop states. A line through each sweep gives gm and the
+offset current.
+
+The loop settles where the pump's current is zero, so an offset current I0 moves the lock point by
+I0 / (gm x slope) degrees of output. Five percent of the lock range, the architecture's budget for the
+pump's offset, is 0.5 asin(0.05) = 1.43 degrees of output at any lock range, since the locked phase
+goes as sin 2 theta with the detuning. The logic returns chop to 0 after every search and holds it
+there while tracking, but each trim's second search runs in chop state 1 for several microseconds,
+long enough for the loop to settle there. Both states are therefore judged at both taps, and the row
+gates the largest magnitude. The signed figures and their mean over the two states are printed beside
+it. The gain row judges gm x slope (uA a degree of output) at all three output levels and both chop
+states, because the tracking bandwidth is proportional to it at a given Kv, lock range and filter.
+Its band at each corner follows from the model bench's tracking bandwidth at that corner, as the
+comment beside each row in benches/pump.toml shows.
+
+Sparse is used in the detector decks because KLU stops at the first time point there, and most of the
+run goes to device evaluation. The bench is not yet part of `signoff run`: its bands rest
+on the model bench's figures on the schematic, its own detector slope reads below the model's (its
+tanks are forced as symmetric sinusoids, the model's in the core's own drain and gate phasors), and
+under mismatch at ss its held sample had not settled within the window (signoff/pending, pump_bench).
+The pump's planted fault therefore still rides track_bw in the model bench. At tt the half-width
+mirrors leave gm at 485.5 uS and the gain at 6.37 to 6.83 uA/deg, just inside that corner's band.
 
 ## Quadrature bench
 
