@@ -5,17 +5,21 @@ cml2cmos duty cycle on the injected cores, at 200 and 600 mVppd input
 .include ../cells/pierce_core.spice
 .include ../cells/inj_gm.spice
 .include ../cells/ilfd.spice
+.include ../cells/bias.spice
 .include ../cells/cml_rx.spice
 .include ../cells/qtrim_dac.spice
 .include ../cells/cml2cmos.spice
+.include ../cells/spd.spice
+.include ../cells/order.spice
 
 * supply, temperature and models come from the corner, so the deck sets none of them; the corner is
 * read from its supply (ss 1.71 V, tt 1.8 V, ff 1.89 V). Each corner runs at the loop bench's input
 * frequency (benches/corner.py) because the bank code was searched there, and a code only holds the
-* cores near the middle of their lock range at the frequency it was searched at. The codes are the loop
-* bench's searched codes on the extracted ilfd
+* cores near the middle of their lock range at the frequency it was searched at. The codes are the
+* search's on the extracted ilfd (searched_code of signoff sim signoff/malquad.toml model at c62a7ff:
+* 5 / 1 / 10 at tt / ss / ff); a loop set again sets them again from its own run
 .param fin = {vdd < 1.75 ? 4.1e9 : (vdd < 1.85 ? 4.0e9 : 3.9e9)}
-.param bank = {vdd < 1.75 ? 1 : (vdd < 1.85 ? 5 : 11)}
+.param bank = {vdd < 1.75 ? 1 : (vdd < 1.85 ? 5 : 10)}
 .csparam frequency={fin}
 
 * receiver, both cores with their coils, trim dac at mid-scale, both buffers with duty codes at mid
@@ -25,18 +29,19 @@ vsp sp VSS dc 0.9 sin(0.9 {ain/4} {fin})
 vsn sn VSS dc 0.9 sin(0.9 {-ain/4} {fin})
 rsp sp ckp 50
 rsn sn ckn 50
-iirx VDD ibrx 50u
-iia VDD iba 50u
-iib VDD ibb 50u
-iic VDD ibi 50u
-iiq VDD ibq 50u
 vhigh high VSS {vdd}
 vlow low VSS 0
-vtune vt VSS {vdd/2}
 vb0 k0 VSS {vdd*(floor(bank) - 2*floor(bank/2))}
 vb1 k1 VSS {vdd*(floor(bank/2) - 2*floor(bank/4))}
 vb2 k2 VSS {vdd*(floor(bank/4) - 2*floor(bank/8))}
 vb3 k3 VSS {vdd*(floor(bank/8) - 2*floor(bank/16))}
+
+* currents and vtune from the bias cell, as the loop bench's tuning runs take them. Ideal 50 uA
+* sources and vtune at exactly half the supply left the cores near the edge of the lock range that
+* the searched code was found on (doc/failures.md)
+xbias high ibrx iba ibb ibspd ibord ibcp ibi ibq vrep VDD VSS bias
+* vtune follows the preset through a buffer, as in the tuning runs; the pump and filter are not here
+bvt vt VSS v = v(vrep)
 
 xrx ckp ckn high ibrx rxp rxn ok VDD VSS cml_rx
 xilfd rxp rxn high vt vq_p vq_n k0 k1 k2 k3 iba ibb da ga db gb VDD VSS ilfd
@@ -46,14 +51,10 @@ xdac low low low low low low high vq_p vq_n VDD VSS qtrim_dac
 xbi da ga low low low low high ibi i_p i_n VDD VSS cml2cmos
 xbq db gb low low low low high ibq q_p q_n VDD VSS cml2cmos
 
-* the detector's replica stage and wiring on rx; the detector's and order latch's inputs on
-* every tank node alike
-xrlp rxp VSS sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xrln rxn VSS sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xtda da VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xtga ga VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xtdb db VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xtgb gb VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* the detector and the order latch on rx and every tank node, in place of capacitors standing in for
+* their inputs; the detector's outputs drive no pump
+xspd rxp rxn da ga db gb ordp ordn ok ibspd vs_p vs_n VDD VSS spd
+xord da ga db gb high ibord order valid ordp ordn VDD VSS order
 
 * sampler and wire load on each phase
 xli i_p VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
