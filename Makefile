@@ -23,9 +23,17 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
+# every configuration at once: ilfd's core points (about 14 minutes, one of them 12 on one thread) run
+# beside malquad's, whose loop bench sets the run's length. Each run's log is printed whole, in the
+# configurations' order, once that run ends; a run that fails or cannot start fails the target
 signoff: layout extracted
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
-	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+	@mkdir -p build/logs
+	@pids=""; for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; set -- $(CONFIGS); for pid in $$pids; do \
+	  wait $$pid || status=1; cat build/logs/$$(basename $$1 .toml).log; shift; \
+	done; exit $$status
 
 # the loop with every block behavioural, or BLOCKS=... for some
 bringup: setup

@@ -81,12 +81,15 @@ xhigh i_high ib_high q_high qb_high VDD 0 chain ain=0.6
 .control
 set num_threads=1
 optran 1 1 1 0.5n 100n 0
-* the cores pull in, the switch's bias and the buffers' coupling settle over about 40 ns from the kicks
-tran 5p 50n 0 5p
+* the cores pull in, the switch's bias and the buffers' coupling settle from the kicks. At ss under
+* mismatch, with vtune on the preset and no loop, core A of the extracted cores still turns 4 to 5 deg
+* over ten periods at 50 ns and 0.7 deg at 70 ns as it pulls in (sample 3: -22.0 / -4.0 / -1.1 / -0.7
+* deg at 40 / 50 / 60 / 70 ns), so the run is 70 ns
+tran 5p 70n 0 5p
 
 * steps between time points
 let period = 2/frequency
-let start = 50n - 12*period
+let start = 70n - 12*period
 let threshold = v(VDD)[0]/2
 let before = length(time) - 2
 let after = length(time) - 1
@@ -105,8 +108,8 @@ let ain = 0.2
 let reached = 0
 let reached = time[length(time) - 1]
 let measured = 0
-if reached < 50n - 1p
-  echo "error: the transient stopped at $&reached s of 50 ns"
+if reached < 70n - 1p
+  echo "error: the transient stopped at $&reached s of 70 ns"
   let fails = 1
 else
 foreach side low high

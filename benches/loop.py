@@ -95,7 +95,8 @@ def tune_decks(setup, tune):
     # the phase deck's steps come after its end
     path.write_text(loop_deck(moved, tune["code"], tune["mean"], tune["vtune_preset"], "phase", t_stop=T_TUNE_STOP))
     cpu = run_batch([path])
-    data = waves.read_raw(folder / "loop.raw")
+    # loop_deck names its raw file after the step, whose own steps come after T_TUNE_STOP here
+    data = waves.read_raw(folder / "loop_phase.raw")
     return {offset: (waves.vector(data, "time"), waves.vector(data, "v(vtune)"))}, cpu
 
 

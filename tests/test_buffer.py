@@ -10,7 +10,7 @@ DECK = ROOT / "benches" / "buffer.sp"
 
 SUPPLY = {"ss": 1.71, "tt": 1.8, "ff": 1.89}
 INPUT = {"ss": 4.1e9, "tt": 4.0e9, "ff": 3.9e9}
-START = 50e-9
+START = 70e-9
 PHASES = {"i": 0.0, "ib": math.pi, "q": -math.pi / 2, "qb": math.pi / 2}
 
 
@@ -160,7 +160,7 @@ def test_core_at_the_input_frequency(tmp_path):
 
 def test_extra_edge(tmp_path):
     f = INPUT["ss"] / 2
-    glitch = high_centre_near(47e-9, f, "ib") + 0.5 / f
+    glitch = high_centre_near(START - 3e-9, f, "ib") + 0.5 / f
     result, figures, errors = run(tmp_path, stand_in_deck("ss", high={"glitch": ("ib", glitch)}))
     assert "duty_min_pct" not in figures
     assert errors[0] == "error: phase ib at 0.6 Vppd shows 11 rising edges in its ten periods, not 10"
@@ -168,7 +168,7 @@ def test_extra_edge(tmp_path):
 
 def test_missing_edge(tmp_path):
     f = INPUT["ss"] / 2
-    hole = high_centre_near(47e-9, f, "q")
+    hole = high_centre_near(START - 3e-9, f, "q")
     result, figures, errors = run(tmp_path, stand_in_deck("ss", low={"hole": ("q", hole)}))
     assert "duty_min_pct" not in figures
     assert errors[0] == "error: phase q at 0.2 Vppd shows 9 rising edges in its ten periods, not 10"
@@ -182,8 +182,8 @@ def test_dead_phase(tmp_path):
 
 # a transient that ends early leaves every figure out
 def test_short_transient(tmp_path):
-    deck = stand_in_deck("ss").replace("tran 5p 50n 0 5p", "tran 5p 40n 0 5p")
+    deck = stand_in_deck("ss").replace("tran 5p 70n 0 5p", "tran 5p 40n 0 5p")
     result, figures, errors = run(tmp_path, deck)
     assert not any(name.startswith(("duty", "drift")) for name in figures)
-    stopped = re.match(r"error: the transient stopped at (\S+) s of 50 ns$", errors[0])
+    stopped = re.match(r"error: the transient stopped at (\S+) s of 70 ns$", errors[0])
     assert float(stopped.group(1)) == pytest.approx(40e-9)

@@ -1262,3 +1262,37 @@ varactors in the row form), four passes: +16.27 ps at the lo end (vtune at a qua
 lock range 146.2 MHz, null 48.4 MHz above its centre) and +5.23 ps at the hi end (114.2 MHz), edges
 bracketed to 5.6 MHz. ff's lo end misses the 8 ps by twice. tt and ss were read on the cells before
 the cut, so the three corners are not yet on one set of cells. Not mended.
+
+## Pump bench on the extracted ilfd (benches/pump.py, cp)
+
+### The bench's symmetric tanks read the detector's slope low (benches/pump.py, partly mended)
+The pump bench forced both tanks as symmetric sinusoids from the model bench's tank_mean_v and amp_v.
+On the extracted ilfd (make pump at each corner, before be225e3) the held sample's peak read 402.8 /
+178.7 mV at tt / ss against the model's fit of 431.2 / 211.6 mV, so the gain row at ss read 15% low.
+Cause: the model's forced decks drive drain and gate with the core's own phasors, whose peaks differ
+(0.202 / 0.167 V at tt) and whose gate lags the drain 145 to 153 deg, not 180, and the detector
+samples their weighted crossing. Fix: the bench forces the same phasors (TANKS in benches/pump.py,
+copied from the model bench's forced decks at c62a7ff). The peak now reads 406.3 / 195.3 / 521.2 mV
+against 431.2 / 211.6 / 524.9 mV at tt / ss / ff; what makes the rest of the difference is not found.
+
+### The pump's gain at ss falls below its band at the taps (cp, open)
+With the bands restated from the model bench on the extracted ilfd (7.40 to 17.41, 5.93 to 12.62 and
+9.46 to 21.56 uA/deg at tt / ss / ff), the bench (make pump PUMP_CORNER=ss at be225e3) reads 4.96 to
+5.70 uA/deg at ss over the taps and the preset, both chop states; tt (12.74 to 13.65) and ff (19.92 to
+20.78) lie inside. Cause: the model's least tracking bandwidth at ss, 1.245 MHz, is only 3.7% above the
+aim of 1.2 MHz with gm at the preset (836 uS), and gm falls to 763 / 728 uS at the lower / upper tap,
+where the output mirrors have less headroom at 1.71 V. Scaling the pump does not mend it: ff's largest
+bandwidth (3.488 MHz) would pass 3.6 MHz, since the bandwidth's spread over corners (2.8:1 in the
+model, 3.2:1 with the taps' fall) exceeds the aim's 3:1. Not mended: a pump whose gm holds at the taps
+at ss is the fix to make (pump_gain_ss).
+
+## Logic bench on the fits of the extracted ilfd (tests/logic)
+
+### relock_flips_one_core flips both cores (test case, listed miss)
+With tests/cases/model_tt.json fitted on the extracted ilfd at tt (code 5), the case's 20 ns gap,
+which it takes to be too short for the cores to drift apart, lets core A turn about 84 deg of output:
+after the trims A sits 11.7 MHz and B 2.9 MHz from half the input. On the input's return A falls to
+its other lock point as well, both cores flip, the lock returns in 8 ns and swap_q stays, so the case's
+assertion on swap_q fails. The model bench's 108 return cases on the same fits relock every case that
+flips one core in 62 ns with swap_q following. The case is a listed miss (tests/logic/misses.txt,
+logic_relock_flip_case); it needs a return that flips one core on these fits.
