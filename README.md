@@ -22,101 +22,90 @@ operating conditions and every figure with its run.
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire
-loads) or from the model. The drawn ilfd is extracted and judged alone (signoff/ilfd.toml); its
-figures are in the datasheet's layout section, and the benches of malquad still simulate ilfd's
-schematic, because on the extracted block the top of the range misses 2.05 GHz at ss (2.018 GHz). Unless a row says otherwise, the figures come from one run of `.ci/run` on a clean clone of 416a94d
-with an empty HOME (called "the whole run" below), on the cells as committed, with the varactors in the
-m form that LVS needs; its verdict was SIGNOFF FAIL only because buffer samples 2 and 4 printed no duty,
-which signoff/pending now lists (malquad:spec:duty_low, duty_high).
+Every figure below comes from one run of `.ci/run` on a clean clone of 3ea0195 with an empty HOME
+(called "the whole run" below), unless a row names another run. Every bench of signoff/malquad.toml
+simulates ilfd's merged extraction (Magic's capacitance extraction of the drawn block with each
+device's parallel fingers joined); the other blocks are schematics with junction areas and
+estimated wire loads. The model rows come from the edge-by-edge model fitted to block runs on that
+netlist at each corner. The verdict was SIGNOFF OPEN for signoff/ilfd.toml (only the licon.16 tool row) and SIGNOFF FAIL for
+signoff/malquad.toml on two items that signoff/pending did not cover as that run read it: tune_sign at
+ff (-1) and pump_offset_mismatch (its row's key ran into its reason). Both are now listed with that
+run's figures, and agree_phase, met at every corner, has left the list; every other miss was listed.
+That list has not been through a second whole run.
 
 | figure | limit | tt | ss | ff | run | source |
 |---|---|---|---|---|---|---|
-| lock: wander of I against the input, 30 to 40 ns | at most 3 deg | 0.12 deg | 0.26 deg | 1.51 deg | loop, whole run | schematic |
-| tune_sign (vtune's move from the preset's detuning) | 1 | 1 (+70.4 mV from +6.4 MHz) | 1 (-14.5 mV from -4.0 MHz) | 1 (+145.4 mV from +6.8 MHz) | loop, whole run | schematic |
-| power | at most 50 mW at tt | 34.3 mW | 30.4 mW | 39.8 mW | loop, whole run | schematic |
-| four-spacing quadrature error before trim | (at most 2 deg after trim) | 1.84 deg | 2.36 deg | 1.99 deg | loop, whole run | schematic |
-| bank code kept by the search (window steps) | | 6 (0) | 2 (0) | 12 (0) | loop, whole run | schematic |
-| search's aim error against core B | | -1.45 MHz | -5.92 MHz | +3.95 MHz | loop, whole run | schematic |
-| one-sided lock range at the preset (lock trials) | | 75.3 MHz | 50.2 MHz | 97.4 MHz | loop, whole run | schematic |
-| model against transistors, phase step | at most 20% | 10.9% | 6.3% | 8.5% | loop, whole run | model and schematic |
-| model against transistors, frequency step | at most 20% | 26.7% (open) | 47.5% (open) | 33.7% (open) | loop, whole run | model and schematic |
-| cold lock from enable | at most 40 us | 31.3 us | 31.27 us | 31.29 us | model, whole run | model with the logic |
+| lock: wander of I against the input, 30 to 40 ns | at most 3 deg | 0.168 deg | 0.323 deg | 1.362 deg | loop, whole run | extracted ilfd |
+| tune_sign (vtune's move from the preset / on the deck aimed 10 MHz away) | 1 | 1 (-45.05 mV from -4.20 MHz; -84.87 mV from -14.20 MHz) | 1 (preset's 1.97 MHz too small to read; +9.02 mV from +11.97 MHz) | -1 (-31.64 mV from +11.06 MHz, open; +23.63 mV from +21.06 MHz) | loop, whole run | extracted ilfd |
+| power | at most 50 mW at tt | 34.54 mW | 30.60 mW | 39.45 mW | loop, whole run | extracted ilfd |
+| four-spacing quadrature error before trim | (at most 2 deg after trim) | 1.77 deg | 2.08 deg | 2.02 deg | loop, whole run | extracted ilfd |
+| bank code kept by the search (window steps), aim error against core B | | 5 (0), +0.60 MHz | 1 (0), -0.75 MHz | 10 (0), +6.11 MHz | loop, whole run | extracted ilfd |
+| one-sided lock range at the preset (lock trials); model's over it | | 62.41 MHz; 1.23 | 43.18 MHz; 1.16 | 85.62 MHz; 1.24 | loop, whole run | extracted ilfd |
+| model against transistors, phase step | at most 20% | 7.08% | 6.83% | 5.99% | loop, whole run | model and extracted ilfd |
+| model against transistors, frequency step | at most 20% | 36.75% (open) | 54.61% (open) | 35.16% (open) | loop, whole run | model and extracted ilfd |
+| cold lock from enable | at most 40 us | 35.22 us | 35.23 us | 35.23 us | model, whole run | model with the logic |
 | relock after a 100 ns gap, 108 return cases | at most 80 ns | 62 ns | 62 ns | 62 ns | model, whole run | model with the logic |
-| relock of the cases that flipped no core / one / both | (40 ns stretch) | 10 / 62 / 10 ns | 8 / 62 / 8 ns | 6 / 62 / 6 ns | model, whole run | model with the logic |
-| tracking bandwidth | 1 to 4 MHz | 2.25 to 2.90 MHz | 1.13 to 1.60 MHz | 2.62 to 3.53 MHz | model, whole run | model |
+| relock of the cases that flipped no core / one / both | (40 ns stretch) | 6 / 62 / 8 ns | 10 / 62 / 10 ns | 8 / 62 / 8 ns | model, whole run | model with the logic |
+| tracking bandwidth, both span ends and both end bands | 1 to 4 MHz (aim 1.2 to 3.6) | 2.35 to 2.995 MHz | 1.245 to 1.755 MHz | 2.648 to 3.488 MHz | model, whole run | model |
 | tracking peaking | at most 1 dB | 0 dB | 0 dB | 0 dB | model, whole run | model |
-| duty of each phase, untrimmed, injected cores, 8 mismatch samples at ss | 47 to 53% | 48.79 to 49.37% (nominal, code 5) | 48.94 to 51.33% in every sample, but samples 2, 3, 5, 6, 7 and 8 out of lock, drift up to 28.3 deg (code 1, open) | 48.96 to 48.97% (nominal, code 11) | buffer, signoff sim (ss 8 samples, tt and ff nominal) | extracted ilfd |
-| pump offset at the upper / lower tap, degrees of output, either chop state | at most 1.43 deg (5% of the lock range) | -0.346 / +0.106 | -1.439 / +0.704 (open) | -0.211 / +0.057 | pump bench, signoff sim | pump schematic, ilfd extracted |
-| detector's null through the pump, vtune at a quarter / three quarters | +-8 ps | +8.41 / +8.99 ps (open) | -1.87 / -1.17 ps | not run to the end | make spd-null | schematic |
-| lowest free-running frequency, worst corner | at most 1.95 GHz | | | 1.830 GHz (-40 C) | core, whole run | schematic |
-| highest free-running frequency, worst corner | at least 2.05 GHz | | 2.172 GHz (125 C) | | core, whole run | schematic |
-| least band overlap, share of the larger step | at least 20% | | 127.6% (125 C) | | core, whole run | schematic |
-| logic bench failures, unknown outputs after reset | 0, 0 | 0 (one listed miss, window_step_order), 0 | | | logic, whole run | logic with the model |
+| bank code kept by the search (model bench) | | 5 | 1 | 10 | model, whole run | extracted ilfd |
+| loaded cores at codes 0 / 15 at the preset, margin to 2.05 / 1.95 GHz | at least 1% of the range | +99.4 / +192.5 MHz | +34.2 / +271.0 MHz | +176.2 / +106.5 MHz | model, whole run | extracted ilfd |
+| duty of each phase, untrimmed, injected cores, 8 mismatch samples | 47 to 53% | | 48.31 to 51.39% over all eight samples (largest drift 2.44 deg, sample 1) | | buffer, whole run | extracted ilfd |
+| pump offset, worst tap and chop state, degrees of output | at most 1.43 deg | 0.336 deg | 1.329 deg | 0.203 deg | pump, whole run | pump schematic, ilfd extracted |
+| the same over 8 mismatch samples | at most 1.43 deg | | no figure: the held sample does not settle in any sample (open) | | pump, whole run | pump schematic, ilfd extracted |
+| pump gain gm x slope against the loop's band | tt 7.40 to 17.41, ss 5.93 to 12.62, ff 9.46 to 21.56 uA/deg | 12.74 to 13.65 | 4.96 to 5.70 (open) | 19.92 to 20.78 | pump, whole run | pump schematic, ilfd extracted |
+| lowest free-running frequency, worst corner | at most 1.95 GHz | | | 1.802 GHz (-40 C) | core, whole run | extracted ilfd |
+| highest free-running frequency, worst corner | at least 2.05 GHz | | 2.1356 GHz (125 C) | | core, whole run (malquad and ilfd) | extracted ilfd |
+| least band overlap, share of the larger step | at least 20% | | 125.86% (125 C) | | core, whole run | extracted ilfd |
+| logic bench failures, unknown outputs after reset | 0, 0 | 0 (one listed miss, relock_flips_one_core), 0 | | | logic, whole run | logic with the model |
+| detector's null through the pump, vtune at a quarter / three quarters | +-8 ps | +5.55 / +5.47 ps | -4.62 / -4.58 ps | +16.27 / +5.23 ps (open) | make spd-null, schematic ilfd, not rerun on the extraction | schematic |
 | added random jitter | at most 1 ps rms | not built yet | | | jitter bench | |
-| quadrature error after trim, mismatch samples at 0.2 Vppd | at most 2 deg | | 2.29 deg at sample 2 (untrimmed 5.85 deg); sample 1 stopped at the mid codes (order latch not valid) | | `make quad` (2 samples, ain 0.2) at d848991 | schematic |
-| the same at 0.6 Vppd | at most 2 deg | | not run since the trims' chop fix (20.51 deg at sample 2 before it) | | `make quad QUAD_AIN=0.6` | schematic |
+| quadrature error after trim, mismatch samples at 0.2 Vppd | at most 2 deg | | 2.29 deg at sample 2 (untrimmed 5.85 deg); sample 1 stopped at the mid codes (order latch not valid) | | `make quad` (2 samples, ain 0.2) at d848991, schematic ilfd | schematic |
 
-The frequency step's agreement is open (agree_freq); doc/failures.md keeps its attempts.
+The pump's gain at ss misses its band because gm falls 9 to 13% from the preset to the taps at 1.71 V
+while the model's least bandwidth there lies only 3.7% above the aim; a larger pump would take ff past
+3.6 MHz (doc/design.md, Pump bench). Under mismatch at ss the detector's held sample does not settle on
+the forced tanks, so no offset is read (pump_offset_mismatch). The frequency step's agreement is open
+(agree_freq); doc/failures.md keeps its attempts.
 
-The 0.2 Vppd figure is from d848991, after the trims took cmp XOR chop and qtrim_dac took its 10 kohm
-ladder, on the cells before the Pierce cut and the varactors' row form. Before the chop fix the second
-search in each chop state ran away from the null and sample 2 read 19.09 deg (doc/failures.md,
-Quadrature bench). The bench holds vtune at the bias cell's preset and the bank at code 2, and decides
-on settled codes (doc/design.md, Quadrature bench). The 8-sample run has not been made. At 51 to
-56 CPU minutes a point the bench is not in signoff/malquad.toml (16 points would take the sign-off
-past its time): `make quad` runs it from a copy of that configuration with its bench added.
+The quadrature figure is from d848991, on the cells before the Pierce cut, the varactors' row form and
+the extraction. The bench holds vtune at the bias cell's preset and decides on settled codes
+(doc/design.md, Quadrature bench). The 8-sample run has not been made. At 51 to 66 CPU minutes a point
+the bench is not in signoff/malquad.toml: `make quad` runs it from a copy of that configuration with
+its bench added.
 
-Run times, in CPU minutes a corner from the whole run (one thread a run, 8 cores, under a load of 8
-to 22). The time-outs allow four times a run's wall time on this machine. Each model and loop bench
-starts a batch's runs only while a core is free of ngspice runs:
+Run times, in CPU minutes a point from the whole run (one thread an ngspice run; the CPU time of each
+ngspice process, read from /proc every 15 s while the run went; 8 cores, both configurations side by
+side, under a load of 8 to 14). The time-outs allow about four times a point's CPU minutes. Each model
+and loop bench starts a batch's runs only while a core is free of ngspice runs:
 
 | bench | tt | ss | ff | time-out |
 |---|---|---|---|---|
-| core (one ilfd a run, 60 runs a point, both temperature ends; also in signoff/ilfd.toml on the extracted block) | 10.3 | | 8.7 | 45 |
-| buffer (a mismatch sample or a nominal run, 50 ns, extracted ilfd, signoff sim) | 9.0 | 7.2 to 8.5 | 12.7 | 35 |
-| model (tuning, block fits, logic) | 4.1 + 8.4 + 2 | 4.0 + 8.1 + 2 | 9.5 + 10.8 + 2 | 120 |
-| loop (tuning, block fits, lock trials, 90 ns deck, now two 65 ns runs) | 4.5 + 8.2 + 11.9 + 10.6 | 4.5 + 7.5 + 22.8 + 9.2 | 9.7 + 10.6 + 33.0 + 33.8 | 180 |
-| pump (two detector decks and a dc deck; `make pump`, outside the sign-off) | 10.2 | 9.3 | 8.8 | 40 |
-| logic (no corners) | 2.5 | | | 20 |
-| quad (a mismatch sample at one amplitude: 21 to 23 core runs and 30 detector runs) | | 51 to 66 | | 240 |
+| core (one ilfd a run, both temperature ends; the same points in signoff/ilfd.toml) | 11.2 / 11.4 | 11.5 / 11.5 | 11.5 / 11.2 | 45 |
+| buffer (a mismatch sample, 70 ns) | | 13.4 to 14.9 | | 60 |
+| model (tuning + block fits; the logic's cold lock and relock runs in Icarus are not counted) | 5.7 + 8.5 | 5.5 + 8.6 | 10.6 + 11.9 | 120 |
+| loop (tuning + block fits + lock trials + the two step runs side by side) | 5.6 + 9.6 + 14.8 + 20.1 | 5.5 + 9.7 + 18.8 + 18.2 | 10.9 + 12.0 + 29.0 + 36.4 | 180 |
+| pump (two detector decks and a dc deck; a nominal point or a mismatch sample) | 8.7 | 8.7, samples 8.7 to 9.7 | 8.9 | 40 |
+| logic (no corners) | about 2.5 | | | 20 |
+| quad (`make quad`, outside the sign-off: a mismatch sample at one amplitude) | | 51 to 66 (at d848991) | | 240 |
 
-The core figures are from signoff sim on the schematic, the buffer's from signoff sim on the extracted
-ilfd (CPU time of each ngspice run), the others from the whole run. Runs on
-the extracted ilfd at tt, with every deck on Sparse, read as follows (CPU minutes, this machine under
-a load of about 10).
+The core and buffer figures are the CPU time of each ngspice process; the model, loop and pump figures
+are the CPU minutes each bench prints (tuning_cpu_min, fit_cpu_min, lock_cpu_min, loop_cpu_min,
+bench_cpu_min).
 
-| run | CPU minutes | how it was run |
-|---|---|---|
-| loop bench, tuning | 6.7 | signoff sim loop at tt, MALQUAD_JOBS=1 |
-| loop bench, 90 ns deck (before the split) | 15.3 | the same run |
-| loop bench, a 40 ns lock trial | 2.5 to 5 | the same run, 14 trials without the model's prediction |
-| phase step run, 65 ns | 9.4 | ngspice with signoff's .spiceinit, beside the next |
-| frequency step run, 65 ns | 9.3 | the same |
-| core bench, the point at 125 C | about 11 | signoff sim core at tt, -j 1 |
-
-The two step runs repeat the 90 ns deck exactly up to their steps (the same edges of I, lock, spacing,
-duty, power and vtune), so the longest run at tt fell from 15.3 to 9.4 CPU minutes, for 22% more CPU in
-all. The frequency step now starts at 40 ns, where vtune climbs 2.28 mV/ns rather than 1.41, and I
-settles 2.63 deg after it against 2.90 deg at 65 ns. The loop bench at ff (33.8 CPU minutes in one
-run) has not been run since. That run
-took 5304 s (88 minutes) for the whole of .ci/run on this machine, with a 4-core worker running beside
-it for its first hour: signoff/ilfd.toml about 11 minutes (its core bench on the extracted block 571 s),
-signoff/malquad.toml's spec check 3848 s and its two planted faults 856 s, both caught. That is over the
-75 minutes asked with the drawn block; the loop bench at ff sets the malquad run (loop_runtime, open).
-
-The last whole run of .ci/run on a clean clone (34f1e24, after the Pierce cut to 32.3 um, the
-varactors' row form, the trims' chop fix and the replica's 7.1 fF) took 5078 s: signoff/ilfd.toml read
-OPEN (only the licon.16 tool row; range_high on the extracted block 2.0789 / 2.0750 GHz at ss), and
-signoff/malquad.toml's spec check 3725 s and faults 702 s read FAIL on four items that were not yet
-listed: track_bw 4.127 MHz at ff, no tune_sign at ff, agree_phase 23.65% at ss, and the pump fault,
-which track_bw's miss disarms. They are now in signoff/pending with those figures. The searched codes
-moved to 8 / 4 / 14 (tt / ss / ff), lock error 0.15 / 0.18 / 1.52 deg, power 34.5 / 30.6 / 40.1 mW,
-cold lock 35.2 us, relock 62 ns. The table above still gives the run at 416a94d.
+The whole of .ci/run took 5349 s (89 minutes): set-up, the short tests, the layout and its extraction
+about 2 minutes, then signoff/ilfd.toml (spec 1246 s) side by side with signoff/malquad.toml (spec
+5004 s, its two planted faults 244 s, both caught). That misses the 70 minutes asked (loop_runtime):
+signoff starts the loop bench at ff as its 20th point, about 30 minutes in, behind the core, buffer and
+model points in the order of the locked rows, and that point alone then runs about 50 minutes on
+8 cores shared with the pump points. KLU stops every deck that holds the extracted ilfd at its first
+time point, so the decks stay on Sparse (doc/failures.md). The run before it (on 3ea0195's parent, the
+two configurations one after the other, with other runs beside it) took 6438 s.
 
 ![lock transient at tt](doc/img/lock_tt.png)
 
-doc/img/lock_tt.png is generated by scripts/plot_lock.py from the tt run of the loop bench in the whole run
+doc/img/lock_tt.png is generated by scripts/plot_lock.py from the tt run of the loop bench in the whole
+run of .ci/run at 416a94d, on ilfd's schematic; it has not been redrawn from a run on the extraction
 (`make plot` after `make run` makes one from a run of its own). The image shows the former 90 ns deck,
 with its steps at 40 ns (30 deg of input phase) and 65 ns (10 MHz of input frequency). The bench now
 runs each step at 40 ns in a run of its own, and the script draws both runs. The shaded window is where
@@ -140,9 +129,12 @@ taps Kv stays within 15% of its peak (0.15 V segments, codes 0, 4, 8, 12 and 15 
 Both install the Python packages they import (numpy, scipy, pytest, matplotlib, cocotb, spicelib,
 klayout) when they are missing. `make layout` draws the ilfd (build/gds/ilfd.gds) and `make extracted`
 extracts it through `signoff extract`, with each device's parallel fingers joined
-(build/extracted/ilfd.merged.spice); `make test` runs both first. `make review` runs the design-review decks at typical, `make lockrange` the lock range at
+(build/extracted/ilfd.merged.spice); `make test` runs both first, then signs off signoff/ilfd.toml and
+signoff/malquad.toml side by side and prints each one's log whole when it ends (the last line is
+malquad's verdict). `make review` runs the design-review decks at typical, `make lockrange` the lock range at
 every corner, `make spd-null` the detector's null through the pump, `make model-params` the model's
-parameter set at tt for the logic bench, `make plot-tuning` the tuning curves and `make bringup` the
+parameter set at tt for the logic bench, `make pump` the pump bench at one corner (PUMP_CORNER,
+PUMP_SAMPLES), `make plot-tuning` the tuning curves and `make bringup` the
 loop with behavioural stand-ins (benches/bringup/).
 
 ## Tools

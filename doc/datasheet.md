@@ -40,45 +40,51 @@ to block runs at each corner. Figures not met are listed in signoff/pending.
 
 ## Performance
 
-All on the schematic unless marked model. The core, buffer, loop, model and logic rows are from one
-run of `.ci/run` on a clean clone of 416a94d with an empty HOME (the whole run), on the cells as
-committed; ilfd's benches simulate its schematic (the drawn block's figures are under Layout of ilfd).
+Every row is from one run of `.ci/run` on a clean clone of 3ea0195 with an empty HOME (the whole run),
+unless it names another run. Every bench simulates ilfd's merged extraction; the other blocks are
+schematics, and rows marked model come from the edge-by-edge model fitted to those netlists at each
+corner.
 
 | row | limit | tt | ss (1.71 V, 125 C) | ff (1.89 V, -40 C) | bench |
 |---|---|---|---|---|---|
-| lowest free-running frequency, both temperature ends | at most 1.95 GHz | | | 1.830 GHz (worst, -40 C) | core |
-| highest free-running frequency, both temperature ends | at least 2.05 GHz | | 2.172 GHz (worst, 125 C) | | core |
-| least band overlap | at least 20% | | 127.6% (worst, 125 C) | | core |
-| duty, untrimmed, injected cores, 8 mismatch samples | 47 to 53% | | 48.86 to 51.48% over six samples; samples 2 and 4 out of lock (open) | | buffer |
-| duty of I / Ib / Q / Qb, injected, no mismatch | | 48.8 / 49.4 / 48.9 / 49.3% | | 48.8 / 49.1 / 48.9 / 49.0% | buffer deck, one nominal run |
-| duty of I / Ib / Q / Qb, free-running, no mismatch | | 48.8 / 49.3 / 48.8 / 49.3% | | 48.8 / 49.1 / 48.8 / 49.1% | buffer deck with inj_en low |
-| lock wander, 30 to 40 ns | at most 3 deg | 0.12 deg | 0.26 deg | 1.51 deg | loop |
-| tune_sign (vtune's move toward zero detuning) | 1 | 1 (+70.4 mV from +6.4 MHz) | 1 (-14.5 mV from -4.0 MHz) | 1 (+145.4 mV from +6.8 MHz) | loop |
-| power | at most 50 mW (tt) | 34.3 mW | 30.4 mW | 39.8 mW | loop |
-| quadrature error before trim | (2 deg after trim) | 1.84 deg | 2.36 deg | 1.99 deg | loop |
-| quadrature error after / before trim, mismatch sample 2, 0.2 Vppd | at most 2 deg after trim | | 2.29 / 5.85 deg (d848991, after the trims' chop fix; 19.09 / 3.51 deg before it); sample 1 stopped at the mid codes, order latch not valid; 0.6 Vppd not rerun | | quad bench, make quad (2 samples) |
-| bank code the product's search keeps (window steps) | | 6 (0) | 2 (0) | 12 (0) | loop |
-| search's aim error against core B | | -1.45 MHz | -5.92 MHz | +3.95 MHz | loop |
-| lock range on the loaded cores at the preset (one-sided) | | 75.3 MHz | 50.2 MHz | 97.4 MHz | loop |
-| model against transistors, phase step | at most 20% | 10.9% | 6.3% | 8.5% | loop |
-| model against transistors, frequency step | at most 20% | 26.7% (open) | 47.5% (open) | 33.7% (open) | loop |
-| cold lock (model with the logic) | at most 40 us | 31.3 us | 31.27 us | 31.29 us | model |
+| lowest free-running frequency, both temperature ends | at most 1.95 GHz | | | 1.802 GHz (worst, -40 C) | core |
+| highest free-running frequency, both temperature ends | at least 2.05 GHz | | 2.1356 GHz (worst, 125 C) | | core |
+| least band overlap | at least 20% | | 125.86% (worst, 125 C) | | core |
+| loaded cores at code 0 / 15 with the preset on vtune | | 2.1507 / 1.7575 GHz | 2.0856 / 1.6791 GHz | 2.2273 / 1.8436 GHz | model |
+| margin to 2.05 / 1.95 GHz, the slower core at code 0 and the faster at code 15 | at least 1% of the range | +99.4 / +192.5 MHz | +34.2 / +271.0 MHz | +176.2 / +106.5 MHz | model |
+| duty, untrimmed, injected cores, 8 mismatch samples | 47 to 53% | | 48.31 to 51.39% over all eight samples (largest drift 2.44 deg, sample 1) | | buffer |
+| lock wander, 30 to 40 ns | at most 3 deg | 0.168 deg | 0.323 deg | 1.362 deg | loop |
+| tune_sign (vtune's move toward zero detuning) | 1 | 1 (-45.05 mV from -4.20 MHz) | 1 (+9.02 mV from +11.97 MHz on the deck aimed 10 MHz away) | -1 (-31.64 mV from +11.06 MHz; open) | loop |
+| power | at most 50 mW (tt) | 34.54 mW | 30.60 mW | 39.45 mW | loop |
+| quadrature error before trim | (2 deg after trim) | 1.77 deg | 2.08 deg | 2.02 deg | loop |
+| duty of I / Ib / Q / Qb in the closed loop, no mismatch | | 48.45 / 49.29 / 48.45 / 49.30% | 49.72 / 50.31 / 49.70 / 50.31% | 48.54 / 48.76 / 48.54 / 48.77% | loop |
+| bank code the product's search keeps (window steps) | | 5 (0) | 1 (0) | 10 (0) | loop |
+| search's aim error against core B | | +0.60 MHz | -0.75 MHz | +6.11 MHz | loop |
+| lock range on the loaded cores at the preset (one-sided) | | 62.41 MHz | 43.18 MHz | 85.62 MHz | loop |
+| model against transistors, phase step | at most 20% | 7.08% | 6.83% | 5.99% | loop |
+| model against transistors, frequency step | at most 20% | 36.75% (open) | 54.61% (open) | 35.16% (open) | loop |
+| cold lock (model with the logic) | at most 40 us | 35.22 us | 35.23 us | 35.23 us | model |
 | relock, 108 return cases (model with the logic) | at most 80 ns | 62 ns | 62 ns | 62 ns | model |
-| relock, cases that flipped no core / one / both | (40 ns stretch) | 10 / 62 / 10 ns | 8 / 62 / 8 ns | 6 / 62 / 6 ns | model |
-| tracking bandwidth (model) | 1 to 4 MHz | 2.25 to 2.90 MHz | 1.13 to 1.60 MHz | 2.62 to 3.53 MHz | model |
+| relock, cases that flipped no core / one / both | (40 ns stretch) | 6 / 62 / 8 ns | 10 / 62 / 10 ns | 8 / 62 / 8 ns | model |
+| tracking bandwidth (model) | 1 to 4 MHz | 2.35 to 2.995 MHz | 1.245 to 1.755 MHz | 2.648 to 3.488 MHz | model |
 | tracking peaking (model) | at most 1 dB | 0 dB | 0 dB | 0 dB | model |
-| pump offset at the upper / lower tap, degrees of output, either chop state | at most 1.43 deg | -0.346 / +0.106 | -1.439 / +0.704 (open) | -0.211 / +0.057 | pump |
-| detector's null through the pump, trim at mid / code 74 | +-8 ps | +8.41, +8.99 / +8.60, +9.21 ps (open) | -1.87, -1.17 / +2.91, -0.65 ps | not run to the end | make spd-null |
+| pump offset, worst of both taps in both chop states, degrees of output | at most 1.43 deg | 0.336 deg | 1.329 deg | 0.203 deg | pump |
+| the same over 8 mismatch samples | at most 1.43 deg | | no figure: the held sample does not settle (open) | | pump |
+| pump gain, gm x the detector's slope, taps and preset | the loop's band: 7.40 to 17.41 / 5.93 to 12.62 / 9.46 to 21.56 uA/deg | 12.74 to 13.65 | 4.96 to 5.70 (open) | 19.92 to 20.78 | pump |
+| held sample's peak on the forced tanks (pump bench / model bench) | | 406.3 / 431.2 mV | 195.3 / 211.6 mV | 521.2 / 524.9 mV | pump, model |
+| quadrature error after / before trim, mismatch sample 2, 0.2 Vppd | at most 2 deg after trim | | 2.29 / 5.85 deg (`make quad` at d848991, schematic ilfd; sample 1 stopped at the mid codes) | | quad |
+| detector's null through the pump, vtune at a quarter / three quarters | +-8 ps | +5.55 / +5.47 ps | -4.62 / -4.58 ps | +16.27 / +5.23 ps (open) | make spd-null, schematic ilfd |
 | logic bench failures, reset unknowns | 0, 0 | 0 (one listed miss), 0 | | | logic |
 
 The lock trials run both cores with every load at the chosen code and the vtune preset with injection
 on, for 40 ns at each input frequency, from a pair across each edge the model predicts; the middle
-of the range they find is zero detuning for tune_sign. The aim error is the pull measured against
-core B (the core the search counts) less PULL's one count (+6.25 MHz). The relock of the cases that
-flipped one core is set by the output swap, which follows the order read through the REFCLK
-synchroniser (61 ns); the others are set by the cores' pull-in. The null's two figures in each cell
-are at vtune a quarter and three quarters of the supply; at ss its edges are bracketed to 12.5 MHz, so each
-centre carries up to about 4 ps, and at tt to 25 and 12.5 MHz (up to 8 and 4 ps). The logic bench's listed miss is window_step_order.
+of the range they find is zero detuning for tune_sign. The relock of the cases that flipped one core
+is set by the output swap, which follows the order read through the REFCLK synchroniser (61 ns); the
+others are set by the cores' pull-in. The buffer bench holds vtune at the bias cell's preset with no
+loop, and judges each core's lock and each phase's duty over the last ten periods of a 70 ns run. The
+logic bench's listed miss is relock_flips_one_core (doc/failures.md). The null figures are from the
+schematic ilfd with the kept 7.1 fF replica load (tt and ss on the cells before the Pierce cut, ff at
+589920c) and are not rerun on the extraction.
 
 ## Layout of ilfd
 
@@ -108,9 +114,11 @@ At 392fcfe every band sat 5 to 8% lower on the extracted block than on its schem
 capacitors were cut from 33.6 to 32.3 um in both (doc/failures.md, attempt 2 under the extracted
 block's range top). The overlap over the MIMs' top plates is counted twice, since the capm between met3 and met4
 shields them and the kit's MIM model already holds that capacitance (doc/failures.md, Tank wiring).
-At 392fcfe it cost about 1.3% of the range top.
-The loop, model, buffer and logic figures above are still from the schematic of ilfd with the Pierce
-capacitors at 33.6 um (416a94d).
+At 392fcfe it cost about 1.3% of the range top. The Pierce capacitors were then cut to 31 um in the
+schematic and the layout alike (doc/design.md, Drawn ilfd); on that extraction the whole run at 3ea0195
+reads the highest free-running frequency at ss 125 C as 2.1356 GHz in signoff/ilfd.toml, and the
+Performance table above comes from the same extraction. The rows of this table that name 418d0b8,
+392fcfe or c805803 were not rerun at 31 um.
 
 ## Blocks
 

@@ -146,9 +146,11 @@ loaded, extracted cores read 2.025 GHz at code 0 at ss and 125 C, so the search 
 4.1 GHz of input (code 0 counted 324 against an aim of 326). xcd and xcg were therefore cut to 31 um in
 the schematic and the layout alike, which raises every band by about 3%. The loop bench prints the
 loaded cores at codes 0 and 15 with the preset on vtune and the margin to each end of the output range.
-On the extraction with the Pierce capacitors at 31 um (signoff sim loop at each corner) code 0 reads
+On the extraction with the Pierce capacitors at 31 um (model bench in the whole run of .ci/run at
+3ea0195, on a clean clone) code 0 reads
 2.0842 GHz at ss (34.2 MHz above 2.05 GHz) and code 15 reads 1.8429 GHz at ff (106.5 MHz below
-1.95 GHz), and the search keeps codes 5, 1 and 11 at tt, ss and ff. At ss the buffers stop switching at
+1.95 GHz), and the search keeps codes 5, 1 and 10 at tt, ss and ff, with margins of +99.4 / +192.5,
++34.2 / +271.0 and +176.2 / +106.5 MHz at the top / bottom of the range. At ss the buffers stop switching at
 code 15 (1.68 GHz), where the tank swings 0.33 V; the search never visits that code at ss, and the
 loop bench prints end15_buffers_switch so the case stays in view.
 

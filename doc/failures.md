@@ -1296,3 +1296,31 @@ its other lock point as well, both cores flip, the lock returns in 8 ns and swap
 assertion on swap_q fails. The model bench's 108 return cases on the same fits relock every case that
 flips one core in 62 ns with swap_q following. The case is a listed miss (tests/logic/misses.txt,
 logic_relock_flip_case); it needs a return that flips one core on these fits.
+
+## Whole run on the extracted ilfd (signoff/malquad.toml)
+
+### The detuned tune deck read a raw file its deck no longer writes (benches/loop.py, fixed)
+After the loop deck was split into a phase run and a frequency run, loop_deck names its raw file after
+the step (loop_phase.raw), but tune_decks still read loop.raw, so the loop bench stopped at every
+corner in the whole run at db6b52b and no loop row had a figure. Cause: the two changes met in a merge
+that no run exercised. Fix: tune_decks reads loop_phase.raw.
+
+### Core A at ss under mismatch still pulls in at 50 ns in the buffer bench (benches/buffer.sp, fixed)
+In the whole run at db6b52b, samples 1 to 5 of the buffer bench at ss drifted 3.1 to 5.4 deg over ten
+periods at 50 ns and gave no duty. A 90 ns copy of sample 3 read -22.0 / -4.0 / -1.1 / -0.7 / -0.4 deg
+at 40 / 50 / 60 / 70 / 90 ns: a slow pull-in, since vtune sits on the preset with no loop, not a lost
+lock. Fix: the deck runs 70 ns; in the whole run at 3ea0195 every sample holds (largest drift 2.44 deg)
+and the duty reads 48.31 to 51.39%.
+
+### tune_sign reads -1 at ff (loop, open)
+In the whole run at 3ea0195 the lock trials at ff put the preset +11.06 MHz from zero detuning, and from
+the preset vtune moves -31.64 mV, away from it, while the deck aimed 10 MHz to the other side moves
++23.63 mV, toward it. The search's aim misses by +6.11 MHz at ff (the pull there is 12.36 MHz against
+PULL's one count), so the loop starts farther off the middle than at tt and ss. Not mended: whether the
+detector's null at ff pulls the loop off the middle is the next thing to read (spd_null).
+
+### The run's length with both configurations side by side (loop_runtime, open)
+signoff/ilfd.toml's six core points took 13.5 minutes alone ahead of malquad's run, with two cores
+idle. Running both configurations side by side (make signoff) gave 5349 s for the whole of .ci/run at
+3ea0195, still over 70 minutes: the loop bench at ff starts about 30 minutes in, as signoff's 20th
+point, and runs about 50 minutes on shared cores. Not mended further.
