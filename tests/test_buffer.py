@@ -1,9 +1,9 @@
 import math
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
+from deckrun import run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "buffer.sp"
@@ -60,15 +60,7 @@ def stand_in_deck(corner="ss", low=None, high=None):
 
 
 def run(tmp_path, deck):
-    path = tmp_path / "deck.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path,
-                            timeout=300)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^([a-z_0-9]+) = (\S+)$", line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+    result, figures = run_deck(tmp_path, deck, timeout=300)
     errors = [line for line in result.stdout.splitlines() if line.startswith("error:")]
     return result, figures, errors
 

@@ -1,8 +1,8 @@
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
+from deckrun import run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "spd_null.sp"
@@ -44,16 +44,7 @@ def stand_in_deck(fc, half_width, null, slope=0.8, gain=10, swing=0.3, fcen=2.01
 
 
 def run(tmp_path, deck):
-    path = tmp_path / "deck.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path,
-                            timeout=600)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^([a-z_0-9]+) = (\S+)$", line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return result, figures
+    return run_deck(tmp_path, deck, timeout=600)
 
 
 # a first pass across both edges closes them to under 5 MHz; one short of the upper edge finds it
