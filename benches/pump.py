@@ -219,11 +219,10 @@ def measure(setup):
         data = waves.read_raw(deck.parent / "detector.raw")
         t = waves.vector(data, "time")
         for k in part:
-            v_p, v_n = waves.vector(data, f"v(vs_p{k})"), waves.vector(data, f"v(vs_n{k})")
-            held_p[k] = held_windows(t, v_p, SETTLE_S + MEASURE_S)[0]
-            held_n[k] = held_windows(t, v_n, SETTLE_S + MEASURE_S)[0]
-            last, before = held_windows(t, v_p - v_n, SETTLE_S + MEASURE_S)
-            moves[THETAS_DEG[k]] = last - before
+            held_p[k], before_p = held_windows(t, waves.vector(data, f"v(vs_p{k})"), SETTLE_S + MEASURE_S)
+            held_n[k], before_n = held_windows(t, waves.vector(data, f"v(vs_n{k})"), SETTLE_S + MEASURE_S)
+            # a window's mean is linear, so the differential sample's move follows from both sides'
+            moves[THETAS_DEG[k]] = (held_p[k] - held_n[k]) - (before_p - before_n)
     peak, slope, residual, constant = sample_slope(THETAS_DEG, np.subtract(held_p, held_n))
     common = float(np.mean(np.add(held_p, held_n)) / 2)
     figures = {
