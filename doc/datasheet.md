@@ -133,11 +133,11 @@ Performance table above comes from the same extraction. The rows of this table t
 | ilfd | core B against core A in lock | 90 deg within 0.26 deg, either sign with the lock state, every point of the lock-range table | make lockrange |
 | ilfd | Kv at the preset | -72 MHz/V tt, -74 MHz/V ss | loop.py |
 | spd | null closed through the pump against the lock range's middle, vtune at a quarter / three quarters of the supply, trim at mid | -0.37 / -0.31 ps tt (edges to 25 and 12.5 MHz), -12.0 / -13.5 ps ss (edges to 12.5 MHz); ff not run to the end (the plan asks +-8 ps) | make spd-null, on the cells before the replica's added load (not run since) |
-| spd | held sample's peak after the gain stage (forced tanks) | 395 mV tt, 192 mV ss, 492 mV ff | model bench, signoff sim |
+| spd | held sample's peak after the gain stage (forced tanks) | 431.2 mV tt, 211.6 mV ss, 524.9 mV ff | model bench, whole run of .ci/run at db6b52b (ilfd extracted) |
 | spd | gain stage | 4.9 tt, 4.4 ss, 5.3 ff | the stage alone, dc sweep at each corner's hold level |
-| cp | transconductance at the preset / lower tap / upper tap (1:3.25 output mirrors) | 916.8 / 894.6 / 855.9 uS tt, 792.0 / 729.0 / 691.8 uS ss, 1091.9 / 1073.2 / 1045.9 uS ff | pump bench, signoff sim |
-| cp | offset at the input, preset / lower tap / upper tap | -0.84 / +1.49 / -4.85 mV tt, -0.55 / +4.43 / -9.06 mV ss, -1.06 / +1.03 / -3.77 mV ff | pump bench, signoff sim |
-| spd and cp | held sample's peak on forced symmetric tanks, and gm x slope | 402.4 mV, 12.0 to 12.9 uA/deg tt; 180.4 mV, 4.36 to 4.99 uA/deg ss (open); 513.2 mV, 18.7 to 19.6 uA/deg ff (open) | pump bench, signoff sim |
+| cp | transconductance at the preset / lower tap / upper tap (1:3.4 output mirrors) | 962.7 / 938.3 / 898.5 uS tt, 836.2 / 763.5 / 727.8 uS ss, 1142.3 / 1122.5 / 1094.9 uS ff | pump bench, whole run of .ci/run at db6b52b (ilfd extracted; the run at 3ea0195 printed the same gain and offset rows) |
+| cp | offset at the input, preset / lower tap / upper tap | -0.82 / +1.51 / -4.76 mV tt, -0.52 / +4.75 / -9.06 mV ss, -1.04 / +1.01 / -3.68 mV ff | pump bench, whole run of .ci/run at db6b52b (ilfd extracted; the run at 3ea0195 printed the same gain and offset rows) |
+| spd and cp | held sample's peak on tanks forced with the cores' own phasors, and gm x slope | 406.3 mV, 12.74 to 13.65 uA/deg tt; 195.3 mV, 4.96 to 5.70 uA/deg ss (open); 521.2 mV, 19.92 to 20.78 uA/deg ff | pump bench, whole run of .ci/run at db6b52b (ilfd extracted; the run at 3ea0195 printed the same gain and offset rows) |
 | order | order and valid with I leading, lagging, at 75 and 105 deg | right in every case at tt, ss 125 C and ff -40 C, 2.0 GHz | benches/order.sp |
 | order | CML pair swing with the detector as its load, latency | 0.56 V, 0.44 ns tt; 0.51 V, 0.46 ns ss 125 C; 0.60 V, 0.43 ns ff -40 C | benches/order.sp |
 | qtrim_dac | LSB, differential (7 bits) | 14.04 mV tt, 13.33 mV ss, 14.74 mV ff; steps 11.06 to 14.15 mV at tt | benches/qtrim_dac.sp |
@@ -214,7 +214,7 @@ split is from the block decks named, each at tt, so it adds up only roughly.
 | spd and order | about 2 mW | benches/spd.sp, benches/order.sp |
 | bias | 0.9 mW | benches/bias.sp |
 | tspc_div32 | 0.56 mW | benches/div.sp |
-| cp, qdet (clock stopped) | under 0.5 mW | benches/cp.sp, benches/qtrim.sp |
+| cp, qdet (clock stopped) | under 0.5 mW | benches/cp.sp (since removed), benches/qtrim.sp |
 | qtrim_dac (10 kohm ladder) | 0.47 mW | benches/qtrim_settle.sp, ss |
 | injection devices | 0.17 mW (two replica biases, 47 uA each) | inj_gm operating point, tt |
 
