@@ -55,6 +55,8 @@ class Setup:
         if self.corner not in CORNERS:
             raise BenchError(f"unknown corner '{self.corner}' (known: {', '.join(CORNERS)})")
         self.spec = dict(CORNERS[self.corner])
+        if getattr(args, "temp", None) is not None and not self.under_signoff:
+            self.spec["temp"] = args.temp
         if self.under_signoff:
             self.header = self._read_env_file("SIGNOFF_HEADER")
             self.netlist = self._read_env_file("SIGNOFF_NETLIST")

@@ -203,6 +203,19 @@ def duty(t, v, level, t0, t1):
     return float(np.sum(fall - rise[:-1]) / (rise[-1] - rise[0]))
 
 
+def edge_share(tank_edges, edges, t0, t1):
+    """Share of the tank's whole periods in [t0, t1] (between its rising crossings) that hold at least
+    one rising edge of the output."""
+    _window(t0, t1)
+    tank = _in(_edges(tank_edges, "edge_share tank"), t0, t1)
+    edges = _edges(edges, "edge_share")
+    if tank.size < 3:
+        raise WaveError(f"edge_share: {tank.size} rising crossings of the tank in [{t0:g}, {t1:g}] s, need 3")
+    first = np.searchsorted(edges, tank[:-1], side="left")
+    after = np.searchsorted(edges, tank[1:], side="left")
+    return float(np.mean(after > first))
+
+
 def phase_against(t_edges, ref_edges, ratio):
     """Degrees of each edge in its own cycle: the reference's cumulative phase divided by ratio, unwrapped."""
     if not ratio > 0:

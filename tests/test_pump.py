@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import pump  # noqa: E402
 from corner import BenchError  # noqa: E402
+from rawfile import write_transient  # noqa: E402
 
 
 def test_sample_slope_reads_the_peak_not_the_swing():
@@ -283,15 +284,10 @@ def test_read_recovery_fails_on_a_missing_run(tmp_path):
 
 def write_step_raw(path, up, down, t, out=None):
     out = np.zeros_like(t) if out is None else out
-    names = ["time"] + [f"i({pump.mirror_vector(name)})" for name in ("up", "down")] + ["i(vo)"]
-    lines = ["Title: step", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
-             f"No. Points: {len(t)}", "Variables:"]
-    lines += [f"\t{k}\t{name}\t{'time' if k == 0 else 'current'}" for k, name in enumerate(names)]
-    lines.append("Values:")
-    for k, row in enumerate(zip(t, up, down, out)):
-        lines.append(f" {k}\t{row[0]:.15e}")
-        lines += [f"\t{value:.15e}" for value in row[1:]] + [""]
-    path.write_text("\n".join(lines) + "\n")
+    vectors = {"time": t}
+    vectors.update({f"i({pump.mirror_vector(name)})": wave for name, wave in (("up", up), ("down", down))})
+    vectors["i(vo)"] = out
+    write_transient(path, vectors)
 
 
 @pytest.mark.parametrize("excess, longer", [({"pos": 60e-6, "neg": 30e-6}, "pos"),

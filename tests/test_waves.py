@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from waves import (WaveError, crossings, duty, frequency, mean_power_mw, phase_against, quad_error_deg,  # noqa: E402
+from waves import (WaveError, crossings, duty, edge_share, frequency, mean_power_mw, phase_against, quad_error_deg,  # noqa: E402
                    read_raw, spacings_deg, vector, wander_deg)
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -318,3 +318,34 @@ def test_mean_power():
         mean_power_mw(t, -i, 1.8, 1e-9, 9e-9)
     with pytest.raises(WaveError, match="outside the data"):
         mean_power_mw(t, i, 1.8, 1e-9, 11e-9)
+
+
+def test_edge_share():
+    t = uneven_time(12e-9)
+    tank = np.sin(2 * np.pi * 2e9 * t)
+    # the output lags the tank by a third of a period and is read against the tank's own crossings
+    out = square(t - 167e-12, 2e9, 0.5)
+    tank_edges = crossings(t, tank, 0.0, "rise")
+    assert edge_share(tank_edges, crossings(t, out, 0.9, "rise"), 2e-9, 12e-9) == pytest.approx(1.0)
+    # every other edge missing reads a half, and the arguments do not commute
+    half = square(t - 167e-12, 1e9, 0.5)
+    half_edges = crossings(t, half, 0.9, "rise")
+    assert edge_share(tank_edges, half_edges, 2e-9, 12e-9) == pytest.approx(0.5, abs=0.06)
+    assert edge_share(half_edges, tank_edges, 2e-9, 12e-9) == pytest.approx(1.0)
+    # an output that stops at 7 ns gives the periods before it
+    stopping = np.where(t < 7e-9, out, 0.0)
+    share = edge_share(tank_edges, crossings(t, stopping, 0.9, "rise"), 2e-9, 12e-9)
+    assert share == pytest.approx(10 / 19, abs=0.06)
+    assert edge_share(tank_edges, np.empty(0), 2e-9, 12e-9) == 0.0
+
+
+def test_edge_share_refuses():
+    tank = np.arange(0, 10e-9, 0.5e-9)
+    with pytest.raises(WaveError, match="rising crossings of the tank"):
+        edge_share(tank, tank, 9.2e-9, 10e-9)
+    with pytest.raises(WaveError, match="must increase"):
+        edge_share(tank, tank[::-1], 0, 10e-9)
+    with pytest.raises(WaveError, match="empty window"):
+        edge_share(tank, tank, 5e-9, 5e-9)
+    with pytest.raises(WaveError, match="finite"):
+        edge_share(tank, np.array([1e-9, np.nan]), 0, 10e-9)
