@@ -32,7 +32,9 @@ xdut rxcm rxcm VSS tv vqmid vqmid b0 b1 b2 b3 iba ibb da ga db gb VDD VSS ilfd
 xla da ga VSS coil_pi
 xlb db gb VSS coil_pi
 
-* a hard kick on each drain brings the swing within 1% of its final value by 4 ns
+* a hard kick on each drain starts both cores. Each frequency is read 4 to 7 ns on, before the swing
+* has settled: run for 150 ns at ss -40 C (code 8), this circuit's swing is still 13% above its final
+* value then and settles over about 100 ns, and the frequency read is 7.8 MHz (0.4%) below the settled one
 ika da VSS pulse(0 12m 0 10p 10p 150p 1)
 ikb db VSS pulse(0 12m 0 10p 10p 150p 1)
 

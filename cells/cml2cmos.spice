@@ -5,16 +5,34 @@ xbias ib ib VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=
 xmirror pref ib VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpref pref pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* pmos input stage
-xtail tail pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; 0.5 mA if saturated, but near VDD it sits in triode and passes about 0.3 mA
-xinp load_n in_p tail tail sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; lvt for the tank's 0.6-0.9 V, about 12 fF a tank node
-xinn load_p in_n tail tail sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xloadp load_p VSS VSS sky130_fd_pr__res_high_po w=1 l=8  ; 3 kohm, 0.6-0.8 V swing
-xloadn load_n VSS VSS sky130_fd_pr__res_high_po w=1 l=8
+* first cml stage, ac-coupled
+* the tank's mean reaches 0.83 V at ss -40 c, where a pair fed from it left no headroom for its tail,
+* so the gates sit at 0.6 vdd from a divider and the tail keeps at least 0.2 V
+xcinp in_p gate_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5  ; in series with the gate, 12 to 13 fF on a tank node
+xcinn in_n gate_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xgatep gate_p gate_bias VSS sky130_fd_pr__res_xhigh_po_0p35 l=17  ; 100 kohm, corner near 15 MHz, light on the tank
+xgaten gate_n gate_bias VSS sky130_fd_pr__res_xhigh_po_0p35 l=17
+xdivtop VDD gate_bias VSS sky130_fd_pr__res_xhigh_po_0p35 l=20  ; 6 uA divider, 0.6 vdd
+xdivbot gate_bias VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+xdivcap gate_bias VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xtail tail ib VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=10 ad=23.2 as=23.2 pd=165.8 ps=165.8  ; 8 pins, 0.4 mA
+xinp load_n gate_p tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; lvt for the tail's headroom
+xinn load_p gate_n tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xloadp VDD load_p VSS sky130_fd_pr__res_high_po w=1 l=6  ; 2.2 kohm
+xloadn VDD load_n VSS sky130_fd_pr__res_high_po w=1 l=6
+
+* second cml stage
+* at this tank load one stage gives about 3 at 2 ghz, short of the 0.45 vpp the slicers need at ss
+* -40 c to turn the gain stage's latch; with two, 50 mv of peak tank swing switches at every corner
+xtail2 tail2 ib VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=10 ad=23.2 as=23.2 pd=165.8 ps=165.8  ; 0.4 mA
+xamp2p amp_p load_n tail2 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xamp2n amp_n load_p tail2 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xload2p VDD amp_p VSS sky130_fd_pr__res_high_po w=1 l=6
+xload2n VDD amp_n VSS sky130_fd_pr__res_high_po w=1 l=6
 
 * ac coupling into self-biased slicers
-xcoupp load_p slice_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcoupn load_n slice_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcoupp amp_p slice_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcoupn amp_n slice_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * the feedback resistor is split and its middle bypassed, so the dac switches see no 2 GHz
 xfeedp1 slice_p bias_p VSS sky130_fd_pr__res_xhigh_po w=0.35 l=3
 xfeedp2 bias_p first_n VSS sky130_fd_pr__res_xhigh_po w=0.35 l=3
