@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BEHAVIOURAL := bias,cml_rx,ilfd,spd,order,cp,lpf,qtrim_dac,qdet,cml2cmos,tspc_div32
 
-.PHONY: setup run test unit signoff pending bringup review spd-null spd-null-trim lockrange plot plot-tuning model-params layout extracted wiring quad pump clean
+.PHONY: setup run test unit signoff pending bringup review spd-null spd-null-trim lockrange plot plot-tuning model-params layout extracted wiring quad pump settled clean
 
 # python packages the benches, tests and plots import
 setup:
@@ -72,6 +72,13 @@ quad: setup
 	@{ cat signoff/malquad.toml; printf '\n[[bench]]\nname = "quad"\ncommand = "python3 benches/quad.py"\n'; \
 	  printf 'cell = ["bias", "cml_rx", "ilfd", "spd", "order", "cp", "lpf", "qtrim_dac", "qdet", "cml2cmos", "tspc_div32", "coil_pi"]\nminutes = 240\n'; } > build/quad/malquad.toml
 	$(SIGNOFF) sim build/quad/malquad.toml quad --corner ss --samples $(QUAD_SAMPLES) --at ain=$(QUAD_AIN) -j $(or $(JOBS),2)
+
+# the closed transistor loop held 300 ns with no step at one corner and temperature (build/settled/),
+# lock read once the tanks have settled (benches/settled.toml)
+SETTLED_CORNER ?= ss
+SETTLED_TEMP ?= -40
+settled: setup extracted
+	$(SIGNOFF) sim benches/settled.toml settled --corner $(SETTLED_CORNER) --at temp=$(SETTLED_TEMP) --out build/settled/$(SETTLED_CORNER)_$(SETTLED_TEMP) -j $(or $(JOBS),2)
 
 # the pump bench (benches/pump.py) and its rows at one corner, PUMP_SAMPLES above 0 for a mismatch run
 PUMP_CORNER ?= tt

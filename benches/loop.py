@@ -8,6 +8,7 @@
                                      rows (tracking response, and cold lock and relock through the logic)
     python3 benches/loop.py params   the tuning and block runs alone, writing the model's parameter set
     python3 benches/loop.py tuning   the tuning run alone
+    python3 benches/loop.py settled  the tuning run, then the transistor loop held 300 ns with no step
 
 Under `signoff` the corner, models and cells come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
 Outside it, --corner tt|ss|ff builds the header from the kit and takes the cells from cells/;
@@ -21,13 +22,16 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import fits  # noqa: E402
 import waves  # noqa: E402
 from agreement import agreement  # noqa: E402
 from corner import BenchError, Setup  # noqa: E402
 from locktrials import lock_range, print_lock_range  # noqa: E402
-from loopdeck import count_transistors, loop_deck, measure_loop, run_loop_deck, tune_direction  # noqa: E402
+from loopdeck import (count_transistors, input_edges, loop_deck, measure_loop, read_swap, run_loop_deck,  # noqa: E402
+                      tune_direction)
 from ngspice import run_batch  # noqa: E402
 from model import params as model_params_file  # noqa: E402
 from model import response as model_response  # noqa: E402
@@ -208,9 +212,37 @@ def loop_bench(setup, tune):
     print_figures(figures)
 
 
+# the closed loop held with no step until the tanks have settled, which takes over 100 ns at ss -40 C;
+# lock is judged over the last LOCK_SPAN and the swing over each SWING_SPAN
+T_SETTLED = 300e-9
+LOCK_SPAN = 10e-9
+SWING_SPAN = 25e-9
+
+
+def settled_bench(setup, tune):
+    path = setup.rundir / "loop_settled.sp"
+    path.write_text(loop_deck(setup, tune["code"], tune["mean"], tune["vtune_preset"], "none", t_stop=T_SETTLED))
+    cpu = run_batch([path])
+    data = waves.read_raw(setup.rundir / "loop_none.raw")
+    vdd = setup.spec["vdd"]
+    t = waves.vector(data, "time")
+    print(f"swap_q = {read_swap(data, vdd)[1]}")
+    diff = waves.vector(data, "v(xdut.d_a)") - waves.vector(data, "v(xdut.g_a)")
+    for start in np.arange(0.0, T_SETTLED - SWING_SPAN / 2, SWING_SPAN):
+        inside = (t >= start) & (t < start + SWING_SPAN)
+        print(f"swing_a_{start * 1e9:.0f}ns_v = {0.5 * (diff[inside].max() - diff[inside].min()):.4f}")
+    edges = {name: waves.crossings(t, waves.vector(data, f"v({name})"), vdd / 2, "rise") for name in ("i", "q", "ib", "qb")}
+    t0, t1 = T_SETTLED - LOCK_SPAN, T_SETTLED
+    print(f"settled_lock_err_deg = {waves.wander_deg(edges['i'], input_edges(data), 2, t0, t1):.4f}")
+    spacings = waves.spacings_deg(edges["i"], edges["q"], edges["ib"], edges["qb"], t0, t1)
+    print(f"settled_quad_err_deg = {waves.quad_error_deg(spacings):.4f}")
+    print(f"settled_vtune_v = {waves.window_mean(t, waves.vector(data, 'v(vtune)'), t0, t1):.4f}")
+    print(f"settled_cpu_min = {cpu / 60:.2f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="closed-loop command bench of malquad")
-    parser.add_argument("bench", choices=["loop", "model", "params", "tuning"])
+    parser.add_argument("bench", choices=["loop", "model", "params", "tuning", "settled"])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--kit", default=None)
     parser.add_argument("--bringup", type=lambda s: [c for c in s.split(",") if c], default=None)
@@ -227,6 +259,8 @@ def main(argv=None):
             model_bench(setup, tune, args)
         elif args.bench == "loop":
             loop_bench(setup, tune)
+        elif args.bench == "settled":
+            settled_bench(setup, tune)
         return 0
     except ERRORS as error:
         fail(str(error))

@@ -35,8 +35,10 @@ def input_source(f_in, vppd, step):
         change = f"{math.radians(PHASE_STEP_DEG):.6f}*(time > {T_PHASE:.3e})"
     elif step == "freq":
         change = f"2*pi*{FREQ_STEP_HZ:.6e}*(time - {T_FREQ:.3e})*(time > {T_FREQ:.3e})"
+    elif step == "none":
+        change = "0"
     else:
-        raise BenchError(f"unknown step '{step}' (known: {', '.join(STEPS)})")
+        raise BenchError(f"unknown step '{step}' (known: {', '.join(STEPS)}, none)")
     phase = f"(2*pi*{f_in:.6e}*time + {change})"
     return "\n".join([
         f"bsp sp 0 v = {INPUT_CM} + {half:.6e}*sin{phase}",
