@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BEHAVIOURAL := bias,cml_rx,ilfd,spd,order,cp,lpf,qtrim_dac,qdet,cml2cmos,tspc_div32
 
-.PHONY: setup run test unit signoff pending bringup review spd-null spd-null-trim lockrange plot plot-tuning model-params layout extracted wiring quad pump settled clean
+.PHONY: setup run test unit signoff pending bringup review spd-null spd-null-trim lockrange plot plot-tuning model-params layout extracted wiring quad pump free settled clean
 
 # python packages the benches, tests and plots import
 setup:
@@ -72,6 +72,15 @@ quad: setup
 	@{ cat signoff/malquad.toml; printf '\n[[bench]]\nname = "quad"\ncommand = "python3 benches/quad.py"\n'; \
 	  printf 'cell = ["bias", "cml_rx", "ilfd", "spd", "order", "cp", "lpf", "qtrim_dac", "qdet", "cml2cmos", "tspc_div32", "coil_pi"]\nminutes = 240\n'; } > build/quad/malquad.toml
 	$(SIGNOFF) sim build/quad/malquad.toml quad --corner ss --samples $(QUAD_SAMPLES) --at ain=$(QUAD_AIN) -j $(or $(JOBS),2)
+
+# the free bench (benches/free.py) at every corner and both temperature ends: 41 to 79 CPU minutes a
+# point, more than the sign-off's run can carry, so it runs from a copy of signoff/malquad.toml with its
+# bench added
+free: setup extracted
+	@mkdir -p build/free
+	@{ cat signoff/malquad.toml; printf '\n[[bench]]\nname = "free"\ncommand = "python3 benches/free.py"\n'; \
+	  printf 'cell = ["bias", "cml_rx", "ilfd", "spd", "order", "cp", "lpf", "qtrim_dac", "qdet", "cml2cmos", "tspc_div32", "coil_pi"]\nminutes = 320\n'; } > build/free/malquad.toml
+	$(SIGNOFF) sim build/free/malquad.toml free --corner tt,ss,ff --out build/free/sim -j $(or $(JOBS),2)
 
 # the closed transistor loop held 300 ns with no step at one corner and temperature (build/settled/),
 # lock read once the tanks have settled (benches/settled.toml)

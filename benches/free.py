@@ -34,6 +34,13 @@ F_OUT_LOW, F_OUT_HIGH = 1.95e9, 2.05e9
 CODES = 16
 TRIM_MID, DUTY_MID = 64, 8
 PHASES = {"i": "a", "ib": "a", "q": "b", "qb": "b"}
+# the buffer alone: a sine of half the least settled free-running tank swing that make free reads
+# (0.296 V at ss -40 C), at the top of the output range, through 50 ohm a side
+ALONE_PEAK_V = 0.14
+ALONE_F = 2.05e9
+ALONE_MEAN_V = 0.83
+T_ALONE = 40e-9
+T_STEP_ALONE = 5e-12
 
 
 def free_deck(setup, code, vtune, t_stop):
@@ -108,6 +115,37 @@ def read_free(raw, vdd, t_stop):
         edges = waves.crossings(t, waves.vector(data, f"v({phase})"), vdd / 2, "rise")
         found[f"share_{phase}"] = 0.0 if found[f"f_{core}"] is None else waves.edge_share(tanks[core], edges, t0, t1)
     return found
+
+
+def alone_deck(setup):
+    """the I buffer alone from the bias cell, duty code at mid, swap low, its phases loaded as on the
+    product, driven by a differential sine through 50 ohm a side"""
+    vdd = setup.spec["vdd"]
+    half = ALONE_PEAK_V / 2
+    phase = f"2*pi*{ALONE_F:.6e}*time"
+    lines = [deck_head(setup, "malquad buffer alone"), KLU]
+    lines.append("vdd vdd 0 {vdd}\nven en 0 {vdd}\nvlow low 0 0")
+    lines.append(f"bsp sp 0 v = {ALONE_MEAN_V} + {half}*sin({phase})\nbsn sn 0 v = {ALONE_MEAN_V} - {half}*sin({phase})")
+    lines.append("rsp sp in_p 50\nrsn sn in_n 50")
+    lines.append("xbias en ib_rx ib_cora ib_corb ib_spd ib_ord ib_cp ib_c2ci ib_c2cq vd_rep vdd 0 bias")
+    duty = " ".join("vdd" if level else "low" for level in code_bits(DUTY_MID, 4))
+    lines.append(f"xbi in_p in_n low {duty} ib_c2ci i ib vdd 0 cml2cmos")
+    for node in ("i", "ib"):
+        lines.append(f"xcl{node} {node} 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5\ncw{node} {node} 0 10f")
+    lines.append(".save v(i) v(ib) v(sp) v(sn)")
+    lines.append(f".tran {T_STEP_ALONE:.3g} {T_ALONE:.4e} 0 {T_STEP_ALONE:.3g}")
+    lines.append(f".control\n{CONTROL_SETUP}\nrun\nwrite alone.raw\n.endc\n.end\n")
+    return "\n".join(lines)
+
+
+def read_alone(raw, vdd, t_stop):
+    """each output's share of the input's periods over the run's last EDGE_WINDOW that hold a rising
+    edge"""
+    data = waves.read_raw(raw)
+    t = waves.vector(data, "time")
+    source = waves.crossings(t, waves.vector(data, "v(sp)") - waves.vector(data, "v(sn)"), 0.0, "rise")
+    return {phase: waves.edge_share(source, waves.crossings(t, waves.vector(data, f"v({phase})"), vdd / 2, "rise"),
+                                    t_stop - EDGE_WINDOW, t_stop) for phase in ("i", "ib")}
 
 
 def least(figures):
@@ -187,11 +225,22 @@ def main(argv=None):
     parser.add_argument("--temp", type=float, default=None, help="outside signoff: the run's temperature")
     parser.add_argument("--kit", default=None)
     parser.add_argument("--rundir", default=None)
+    parser.add_argument("--alone", action="store_true", help="the buffer alone on a sine (bench buffer_input)")
     args = parser.parse_args(argv)
     args.bringup = None
     try:
         setup = Setup(args)
         vdd = setup.spec["vdd"]
+        if args.alone:
+            deck = setup.rundir / "alone.sp"
+            deck.write_text(alone_deck(setup))
+            cpu = run_batch([deck])
+            shares = read_alone(setup.rundir / "alone.raw", vdd, T_ALONE)
+            for phase, share in shares.items():
+                print(f"share_{phase} = {share:.4f}")
+            print(f"alone_cpu_min = {cpu / 60:.2f}")
+            print(f"edge_share = {least(shares)[1]:.4f}")
+            return 0
         bench = Bench(setup)
         codes = band_codes(bench.band, bench.band_trials)
         print(f"first_code = {codes[0]}")

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work (R1 to R13, with the second reading's cases S1 to S4);
 findings made while building the first cut are R14 to R20, the review of that change gave C1
-to C8, the review of the tracking loop gave D1 to D6, and the review of the drawn block gave E1 to E6. Each row gives the failing case, its severity, the fix, the test or run that covers it and
+to C8, the review of the tracking loop gave D1 to D6, and the review of the drawn block gave E1 to E6; E7 came from a run at a crossing of the ranges. Each row gives the failing case, its severity, the fix, the test or run that covers it and
 its status. A run named benches/X.sp is a plain deck (make review); the core, buffer, loop and
 model benches run in `signoff run signoff/malquad.toml`. Figures are from the schematic unless a
 row says model. Items not built or not met are also in signoff/pending.
@@ -282,3 +282,9 @@ row says model. Items not built or not met are also in signoff/pending.
      - the devices' currents are fitted on the schematic devices that LVS matches to the drawn ones, and each tank node's capacitance comes from the extraction (doc/design.md, Model)
      - model bench and the loop bench's agreement rows at tt, ss and ff on the extracted ilfd
      - built (whole run of .ci/run on a clean clone of 3ea0195 with an empty HOME): the model bench fits at tt, ss and ff on the extracted ilfd (lock range 76.5 / 50.2 / 106.1 MHz, 1.23 / 1.16 / 1.24 times the loop bench's lock trials of 62.41 / 43.18 / 85.62 MHz), and both agreement rows run; agree_phase is met and agree_freq open
+   * - E7
+     - at ss, 1.71 V, -40 C neither buffer switches on the settled free-running tanks (0.30 V), so the search counts nothing
+     - serious
+     - AC-coupled two-stage NMOS CML input
+     - free bench (make free); buffer_input
+     - met (make free, outside CI)

@@ -145,3 +145,37 @@ def test_free_deck_is_the_search_state():
     assert ".tran 2e-11 1.5000e-07 0 2e-11" in deck
     tapped = free.free_deck(FakeSetup(), 5, 0.285, free.T_BAND)
     assert "vvt vtune 0 0.28500" in tapped and "bvt" not in tapped
+
+
+def alone_run(path, skip=None, f=free.ALONE_F, t_stop=free.T_ALONE):
+    t = np.linspace(0, t_stop, 16001)
+    source = 0.07 * np.sin(2 * np.pi * f * t)
+    vectors = {"time": t, "v(sp)": 0.83 + source, "v(sn)": 0.83 - source}
+    for phase, shift in (("i", 0.2), ("ib", 0.7)):
+        wave = 1.8 * (np.mod(f * t - shift, 1.0) < 0.5)
+        if phase == skip:
+            wave = np.where(np.mod(f * t - shift, 2.0) < 1.0, wave, 0.0)
+        vectors[f"v({phase})"] = wave
+    write_transient(path, vectors)
+
+
+def test_read_alone(tmp_path):
+    alone_run(tmp_path / "alone.raw")
+    assert free.read_alone(tmp_path / "alone.raw", 1.8, free.T_ALONE) == pytest.approx({"i": 1.0, "ib": 1.0})
+    alone_run(tmp_path / "half.raw", skip="ib")
+    found = free.read_alone(tmp_path / "half.raw", 1.8, free.T_ALONE)
+    assert found["i"] == pytest.approx(1.0) and found["ib"] == pytest.approx(0.5, abs=0.06)
+    assert free.least(found) == ("ib", pytest.approx(0.5, abs=0.06))
+    alone_run(tmp_path / "half_i.raw", skip="i")
+    found = free.read_alone(tmp_path / "half_i.raw", 1.8, free.T_ALONE)
+    assert found["ib"] == pytest.approx(1.0) and found["i"] == pytest.approx(0.5, abs=0.06)
+    assert free.least(found) == ("i", pytest.approx(0.5, abs=0.06))
+    with pytest.raises(WaveError):
+        free.read_alone(tmp_path / "none.raw", 1.8, free.T_ALONE)
+
+
+def test_alone_deck():
+    deck = free.alone_deck(FakeSetup())
+    assert "bsp sp 0 v = 0.83 + 0.07*sin(2*pi*2.050000e+09*time)" in deck
+    assert "rsp sp in_p 50" in deck and "xbi in_p in_n low low low low vdd ib_c2ci i ib vdd 0 cml2cmos" in deck
+    assert ".tran 5e-12 4.0000e-08 0 5e-12" in deck

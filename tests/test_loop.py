@@ -190,6 +190,8 @@ def test_input_source_steps_in_their_own_run():
     moved = source_phase("freq", t) - plain
     assert moved == pytest.approx([0.0, 2 * np.pi * loopdeck.FREQ_STEP_HZ * 1e-9,
                                    2 * np.pi * loopdeck.FREQ_STEP_HZ * (loopdeck.T_STOP - loopdeck.T_FREQ)])
+    t = np.array([loopdeck.T_PHASE + 1e-9, 300e-9])
+    assert source_phase("none", t) - 2 * np.pi * 4e9 * t == pytest.approx([0.0, 0.0])
     with pytest.raises(corner.BenchError):
         loopdeck.input_source(4e9, 0.2, "both")
 

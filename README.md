@@ -136,8 +136,9 @@ signoff/malquad.toml side by side and prints each one's log whole when it ends (
 malquad's verdict). `make review` runs the design-review decks at typical, `make lockrange` the lock range at
 every corner, `make spd-null` the detector's null through the pump, `make model-params` the model's
 parameter set at tt for the logic bench, `make pump` the pump bench at one corner (PUMP_CORNER,
-PUMP_SAMPLES), `make plot-tuning` the tuning curves and `make bringup` the
-loop with behavioural stand-ins (benches/bringup/).
+PUMP_SAMPLES), `make settled` the closed transistor loop held 300 ns with no step at one corner and
+temperature (SETTLED_CORNER, SETTLED_TEMP; ss and -40 C by default), `make plot-tuning` the tuning
+curves and `make bringup` the loop with behavioural stand-ins (benches/bringup/).
 
 ## Tools
 
@@ -155,7 +156,7 @@ with its reason; `make test` prints that list.
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block; malquad_top.spice joins them with the coils |
-| benches/ | ngspice decks of the block benches; loop.py (the model and loop command benches) with its stages beside it (corner.py, ngspice.py, tuning.py, modelfit.py, locktrials.py, loopdeck.py, agreement.py, modelrows.py), fits.py (the model's fits), waves.py (measurements, raw files through spicelib), logic.py (the logic bench), lockrange.py |
+| benches/ | ngspice decks of the block benches; free.py (the free-running cores as the bank search counts them); loop.py (the model and loop command benches) with its stages beside it (corner.py, ngspice.py, tuning.py, modelfit.py, locktrials.py, loopdeck.py, agreement.py, modelrows.py), fits.py (the model's fits), waves.py (measurements, raw files through spicelib), logic.py (the logic bench), lockrange.py |
 | model/ | the edge-by-edge model: averaged equations (core.py), the plant the logic sees (plant.py), the tracking response (response.py), its parameter sets (params.py) |
 | rtl/ | the logic in SystemVerilog: sequencer, search, counter, trims, order, registers |
 | layout/ | ilfd.py, the drawn ilfd (`make layout` writes build/gds/ilfd.gds with PYTHON_EXE); merge_fingers.py, which joins the extraction's parallel fingers |

@@ -72,7 +72,7 @@ sensed otherwise; the quadrature trim detunes it.
 | order | cells/order.spice | CML flip-flops on both crossings of core A, data from core B; order and valid, and a CML pair for the slicer |
 | qtrim_dac | cells/qtrim_dac.spice | 7-bit complementary R-2R trim DAC (10 kohm units, 5 kohm output) for the trim varactors |
 | qdet | cells/qdet.spice | XOR/XNOR and phase averages, mux, clocked comparator, chop (which inverts cmp) |
-| cml2cmos | cells/cml2cmos.spice | PMOS-input CML stage, inverters, swap, 4-bit duty DAC |
+| cml2cmos | cells/cml2cmos.spice | two NMOS CML stages, the first coupled in from the tank through 50 fF with its gates at 0.6 VDD; self-biased slicers, a cross-coupled gain stage, swap, drivers, 4-bit duty DAC |
 | tspc_div32 | cells/tspc_div32.spice | five TSPC toggle stages on Q |
 | malquad_top | cells/malquad_top.spice | every block with the two coils |
 

@@ -1982,3 +1982,54 @@ minutes in, after the core, buffer and model points, and the eight pump samples,
 minutes each, started last, about 67 minutes in. The model bench's fits now include the pump's step
 deck, and the loop benches printed 6.4 to 9.3 CPU minutes of tuning and 10.8 to 13.5 of fits against
 4.8 to 7.2 and 8.7 to 10.5 at 8c13407, under a load of 9 to 14 in both runs. Not mended.
+
+## Buffers on settled free-running tanks (cml2cmos, benches/free.py)
+
+### The buffers stopped on the free-running cores at ss, 1.71 V, -40 C (cml2cmos, fixed)
+With injection off, as the bank search counts, the tanks at ss, 1.71 V, -40 C settle at 0.30 to 0.32 V
+of peak d - g swing about a 0.83 V mean at codes 0 to 5, and neither buffer switched on them: the free
+bench (signoff sim signoff/malquad.toml free --corner ss --at temp=-40, extracted ilfd, at 422d001) read
+edge_share 0 at every one of those codes. Q feeds the prescaler, so the search had nothing to count at
+that corner. The buffer alone, from the bias cell, driven by a 2.05 GHz sine through 50 ohm a side,
+switched only from 0.6 V of peak differential input about a 0.82 V mean there. Cause: the PMOS pair
+took its gates from the tank, whose mean is highest at slow and cold, so its source sat at 1.62 V and
+left its tail 0.09 V; the stage gave about 1 at 2 GHz, and the slicers' 0.2 to 0.3 V never turned the
+gain stage's cross-coupled latch. The bias cell's 32.7 uA at ss -40 C against 49.7 uA at 125 C lowers
+the buffers' current and the cores' swing together.
+
+Attempts, each with the buffer alone at ss -40 C and then ff 125 C:
+1. The same PMOS pair coupled in through 72 fF and biased at VDD/4: the tail kept 0.31 V, but the
+   stage still gave about 1.1, because its load pole (3 kohm against the slicers' coupling) sits near
+   0.5 GHz. It did not switch at 0.3 V of peak input at ss -40 C. Not kept.
+2. One NMOS lvt pair coupled in, gates at 0.6 VDD: at ss and ff 125 C it switched from 0.1 V. At ss
+   -40 C, at the former pair's tank load (12 to 15 fF a node), it did not switch at 0.12 V, and with
+   twice that load (16 um through 128 fF) it needed 0.14 V; there the slicer's output swung 0.68 Vpp at
+   0.1 V and still did not turn the gain stage's latch, which took about 0.45 Vpp at the slicer's
+   input. Not kept.
+3. Two NMOS stages, the first an lvt pair coupled in through 50 fF (gates at 0.6 VDD through 100 kohm),
+   the second a standard pair on the first's loads, each on 0.4 mA (8 pins' current): switching from
+   50 mV of peak input at tt, ss and ff, -40 and 125 C. A tank node sees 11.5 to 12.7 fF at 2 GHz
+   against 12.0 to 13.6 fF with the PMOS pair, so the tanks do not move (the band trials at ss -40 C
+   read 0.4 MHz lower). The buffer draws about 1 mW more (5.04 against 4.05 mW alone with the bias cell
+   and 60 fF loads at tt). Kept.
+
+The attempts used a scratch deck that is not committed: cml2cmos from the bias cell, duty code 8, 60 fF
+on each output, the sine through 50 ohm a side for 40 ns at 5 ps, edges counted over the last 10 ns.
+With the kept cell the free bench at ss -40 C reads edge_share 1 at codes 0 to 5.
+
+### The benches read the tanks before they had settled (benches/core.sp, benches/free.py)
+Every bench read the tanks 4 to 70 ns after a kick, while at ss -40 C the swing falls for about 100 ns:
+run for 150 ns, the core bench's circuit (ideal 50 uA, no loads) at code 8 reads 0.445 V at 4 to 7 ns
+and 0.395 V at 140 to 150 ns, and its frequency rises 7.8 MHz over the same time. benches/core.sp said
+that the kick brings the swing within 1% by 4 ns. Fix: the comment says what the run shows, and the free
+bench reads the buffers over the last 10 ns of 150 ns with every tank load and the bias cell. Its band
+trials are 8 ns long, so it also runs a code whose band comes within 15 MHz of the output range.
+
+### Duty falls on both outputs of a buffer at -40 C (cml2cmos, open)
+The buffer alone at 0.3 V of peak input reads 44.5% on both outputs at ss -40 C and 47.1% at tt -40 C,
+against 49.8% at ss 125 C, the same with the duty DAC's sinks and returns removed, so the slicers and
+the stages after them, not the DAC, set it. The former PMOS pair read 47.7 to 48.2% at tt -40 C and did
+not switch at ss -40 C. On the cores the tuning trial of make settled at ss -40 C read 44.7 and 44.1% for
+I and Ib. The duty DAC spans about 2.3% either side of mid, so the duty trim cannot bring ss -40 C back
+inside 47 to 53%. The duty rows are judged at ss 125 C, where the buffer bench holds them. Not mended
+(duty_cold in signoff/pending).
