@@ -101,6 +101,13 @@ def input_edges(data):
     return waves.crossings(t, waves.vector(data, "v(ckin_p)") - waves.vector(data, "v(ckin_n)"), 0.0, "rise")
 
 
+def before_step(ref, f_in):
+    """the input's rising edges that the step at T_PHASE cannot reach: a crossing interpolated between
+    samples either side of the step carries it into the lock window, and an edge of I past the last
+    of these has no reference cycle of its own, so phase_against leaves it out"""
+    return ref[ref < T_PHASE - 0.25 / f_in]
+
+
 def measure_loop(phase_data, freq_data, vdd, f_in):
     """lock, spacing, duty and power in the lock window and the settled lock after the phase step from
     the phase step's deck; the settled lock after the frequency step from its own deck"""
@@ -112,7 +119,7 @@ def measure_loop(phase_data, freq_data, vdd, f_in):
              for name in ("i", "q", "ib", "qb")}
     t0, t1 = LOCK_WINDOW
     figures = {}
-    figures["lock_err_deg"] = waves.wander_deg(edges["i"], ref, 2, t0, t1)
+    figures["lock_err_deg"] = waves.wander_deg(edges["i"], before_step(ref, f_in), 2, t0, t1)
     spacings = waves.spacings_deg(edges["i"], edges["q"], edges["ib"], edges["qb"], t0, t1)
     for name, value in zip(("i_q", "q_ib", "ib_qb", "qb_i"), spacings):
         figures[f"spacing_{name}_deg"] = value

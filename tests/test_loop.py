@@ -229,6 +229,31 @@ def test_measure_loop_reads_each_step_from_its_own_run():
     assert figures["power_mw"] == pytest.approx(36.0, rel=0.01)
 
 
+def stepped_run(offset_hz, t_i=39.998e-9, f_in=4e9):
+    """5 ps samples, the input rising 1.2 ps after 40 ns but for its phase step there; I locked with a
+    rising edge at t_i until 30 ns, then offset_hz off half the input"""
+    t = np.arange(0, loopdeck.T_STOP, 5e-12)
+    phase_in = 2 * np.pi * f_in * (t - 1.2e-12) + np.radians(loopdeck.PHASE_STEP_DEG) * (t > loopdeck.T_PHASE)
+    f_out = f_in / 2
+    phase_i = 2 * np.pi * (f_out * (t - t_i) + offset_hz * np.maximum(t - 30e-9, 0.0))
+    data = {"time": t, "v(ckin_p)": 0.9 + 0.05 * np.sin(phase_in), "v(ckin_n)": 0.9 - 0.05 * np.sin(phase_in),
+            "i(vdd)": np.full_like(t, -0.02)}
+    for k, name in enumerate(("i", "q", "ib", "qb")):
+        data[f"v({name})"] = 0.9 + 0.9 * np.sin(phase_i - k * np.pi / 2)
+    return data
+
+
+def test_lock_window_leaves_out_the_step():
+    # measured against every input edge, an edge of I 2 ps before the step reads 0.68 deg here
+    assert loopdeck.measure_loop(stepped_run(0.0), loop_run(0.0), 1.8, 4e9)["lock_err_deg"] < 0.05
+    assert loopdeck.measure_loop(stepped_run(0.0, t_i=39.9e-9), loop_run(0.0), 1.8, 4e9)["lock_err_deg"] < 0.05
+    # 1 MHz off half the input from 30 ns turns I by about 3.4 deg up to the last clean input edge
+    drifting = loopdeck.measure_loop(stepped_run(1e6), loop_run(0.0), 1.8, 4e9)["lock_err_deg"]
+    assert drifting == pytest.approx(3.4, rel=0.1)
+    ref = np.array([39.0, 39.25, 39.5, 39.75, 39.9984, 40.25]) * 1e-9
+    assert loopdeck.before_step(ref, 4e9) == pytest.approx(ref[:4])
+
+
 def test_measure_loop_short_frequency_run_fails():
     with pytest.raises(waves.WaveError):
         loopdeck.measure_loop(loop_run(0.0), loop_run(0.0, t_stop=50e-9), 1.8, 4e9)
