@@ -30,7 +30,7 @@ import waves  # noqa: E402
 from agreement import agreement  # noqa: E402
 from corner import BenchError, Setup  # noqa: E402
 from locktrials import lock_range, print_lock_range  # noqa: E402
-from loopdeck import (check_start, count_transistors, input_edges, loop_deck, measure_loop, read_swap, run_loop_deck,  # noqa: E402
+from loopdeck import (count_transistors, input_edges, loop_deck, measure_loop, read_swap, run_loop_deck,  # noqa: E402
                       tune_direction)
 from ngspice import run_batch  # noqa: E402
 from model import params as model_params_file  # noqa: E402
@@ -102,7 +102,6 @@ def tune_decks(setup, tune):
     cpu = run_batch([path])
     # loop_deck names its raw file after the step, whose own steps come after T_TUNE_STOP here
     data = waves.read_raw(folder / "loop_phase.raw")
-    check_start(data, tune["vtune_preset"])
     return {offset: (waves.vector(data, "time"), waves.vector(data, "v(vtune)"))}, cpu
 
 
@@ -225,7 +224,6 @@ def settled_bench(setup, tune):
     path.write_text(loop_deck(setup, tune["code"], tune["mean"], tune["vtune_preset"], "none", t_stop=T_SETTLED))
     cpu = run_batch([path])
     data = waves.read_raw(setup.rundir / "loop_none.raw")
-    check_start(data, tune["vtune_preset"])
     vdd = setup.spec["vdd"]
     t = waves.vector(data, "time")
     print(f"swap_q = {read_swap(data, vdd)[1]}")

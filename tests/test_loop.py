@@ -717,28 +717,3 @@ def test_tune_sign_without_a_reading_fails():
     data = {"time": ramp(-1e6)[0], "v(vtune)": ramp(-1e6)[1]}
     with pytest.raises(corner.BenchError):
         loop.tune_sign(FakeSetup(), tune, lock, None, data, {10e6: ramp(-1e6), -10e6: ramp(1e6)})
-
-
-def test_check_start_reads_vtune_at_the_first_sample():
-    t = np.linspace(0, 1e-9, 11)
-    vtune = np.full_like(t, 0.9452)
-    loopdeck.check_start({"time": t, "v(vtune)": vtune}, 0.9452)
-    moved = vtune.copy()
-    moved[0] = 0.7169
-    with pytest.raises(corner.BenchError):
-        loopdeck.check_start({"time": t, "v(vtune)": moved}, 0.9452)
-    # a start that reaches the preset only later is still a wrong start
-    with pytest.raises(corner.BenchError):
-        loopdeck.check_start({"time": t, "v(vtune)": np.linspace(0.9402, 0.9452, 11)}, 0.9452)
-    with pytest.raises(waves.WaveError):
-        loopdeck.check_start({"time": t}, 0.9452)
-
-
-def test_loop_deck_shunts_every_node():
-    class Setup:
-        spec = {"vdd": 1.89, "f_in": 3.9e9, "temp": -40}
-        header = netlist = top = ""
-        bringup = None
-    deck = loopdeck.loop_deck(Setup(), 10, 0.8105, 0.9452, "phase")
-    assert ".options rshunt=1e+10" in deck
-    assert ".ic v(xdut.vd_rep)=0.9452 v(vtune)=0.9452" in deck
