@@ -283,8 +283,8 @@ row says model. Items not built or not met are also in signoff/pending.
      - model bench and the loop bench's agreement rows at tt, ss and ff on the extracted ilfd
      - built (whole run of .ci/run on a clean clone of 3ea0195 with an empty HOME): the model bench fits at tt, ss and ff on the extracted ilfd (lock range 76.5 / 50.2 / 106.1 MHz, 1.23 / 1.16 / 1.24 times the loop bench's lock trials of 62.41 / 43.18 / 85.62 MHz), and both agreement rows run; agree_phase is met and agree_freq open
    * - E7
-     - at ss, 1.71 V, -40 C neither buffer switches on the settled free-running tanks (0.30 V), so the search counts nothing
+     - at ss, 1.71 V, -40 C neither buffer switches on the settled free-running tanks (0.30 V); the search counts nothing
      - serious
      - AC-coupled two-stage NMOS CML input
      - free bench (make free); buffer_input
-     - met (make free, outside CI)
+     - met (make free at 6ccfebb); buffer_input in CI

@@ -22,34 +22,40 @@ operating conditions and every figure with its run.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of 6ce336e with an empty HOME
+Every figure below comes from one run of `.ci/run` on a clean clone of 4924af2 with an empty HOME
 (called "the whole run" below), unless a row names another run. Every bench of signoff/malquad.toml
 simulates ilfd's merged extraction (Magic's capacitance extraction of the drawn block with each
 device's parallel fingers joined); the other blocks are schematics with junction areas and
 estimated wire loads. The model rows come from the edge-by-edge model fitted to block runs on that
 netlist at each corner. The verdict was SIGNOFF OPEN for both configurations: signoff/ilfd.toml on
-the licon.16 tool row, signoff/malquad.toml on the rows in signoff/pending (quad_trimmed, jitter,
-tune_sign at ff, agree_freq, pump_recovery and the flow rows), with both planted faults caught. The
-pending list was rewritten from that run.
+the licon.16 tool row, signoff/malquad.toml on the rows in signoff/pending (quad_trimmed, free_edges,
+jitter, tune_sign at ss, agree_freq, pump_recovery and the flow rows), with both planted faults caught.
+The pending list was rewritten from that run. The loop bench's ff column comes from decks whose
+operating point fell to ngspice's transient operating point, so they started with vtune 0.22 V under the
+preset (loop_ff_start): those figures are printed but are not the loop from the preset.
 
 | figure | limit | tt | ss | ff | run | source |
 |---|---|---|---|---|---|---|
-| lock: wander of I against the input, 30 to 40 ns | at most 3 deg | 0.184 deg | 0.331 deg | 1.363 deg | loop, whole run | extracted ilfd |
-| tune_sign (vtune's move from the preset / on the deck aimed 10 MHz away) | 1 | 1 (-38.95 mV from -4.20 MHz; -81.04 mV from -14.20 MHz) | 1 (preset's 1.97 MHz too small to read; +8.08 mV from +11.97 MHz) | -1 (-14.89 mV from +11.06 MHz, open; +35.09 mV from +21.06 MHz) | loop, whole run | extracted ilfd |
-| power | at most 50 mW at tt | 34.54 mW | 30.64 mW | 39.43 mW | loop, whole run | extracted ilfd |
-| four-spacing quadrature error before trim | (at most 2 deg after trim) | 1.77 deg | 2.08 deg | 2.02 deg | loop, whole run | extracted ilfd |
-| bank code kept by the search (window steps), aim error against core B | | 5 (0), +0.60 MHz | 1 (0), -0.75 MHz | 10 (0), +6.11 MHz | loop, whole run | extracted ilfd |
-| one-sided lock range at the preset (lock trials); model's over it | | 62.41 MHz; 1.23 | 43.18 MHz; 1.16 | 85.62 MHz; 1.24 | loop, whole run | extracted ilfd |
-| model against transistors, phase step | at most 20% | 7.01% | 6.88% | 5.95% | loop, whole run | model and extracted ilfd |
-| model against transistors, frequency step | at most 20% | 35.43% (open) | 55.89% (open) | 34.60% (open) | loop, whole run | model and extracted ilfd |
-| cold lock from enable | at most 40 us | 35.22 us | 35.23 us | 35.23 us | model, whole run | model with the logic |
-| relock after a 100 ns gap, 108 return cases | at most 80 ns (40 ns stretch) | 8 ns | 14 ns | 4 ns | model, whole run | model with the logic |
-| relock of the cases that flipped no core / one / both | | 6 / 8 / 6 ns | 12 / 14 / 12 ns | 4 / 4 / 4 ns | model, whole run | model with the logic |
-| tracking bandwidth, both span ends and both end bands | 1 to 4 MHz (aim 1.2 to 3.6) | 2.409 to 3.065 MHz | 1.477 to 2.072 MHz | 2.043 to 2.711 MHz | model, whole run | model |
+| lock: wander of I against the input, 30 to 40 ns | at most 3 deg | 0.053 deg | 0.124 deg | 0.308 deg (start off the preset) | loop, whole run | extracted ilfd |
+| lock at ss, 1.71 V, -40 C with the tanks settled: wander of I over 290 to 300 ns, quadrature before trim | | | 0.0097 deg, 1.60 deg (code 1, 4.1 GHz, 0.2 Vppd; swing 0.3597 V) | | make settled at 93ee4b4 | extracted ilfd |
+| tune_sign (vtune's move from the preset / on the deck aimed 10 MHz away) | 1 | 1 (-37.22 mV from -2.97 MHz; -80.38 mV from -12.97 MHz) | -1 (-34.51 mV from +2.14 MHz, open; +8.45 mV from +12.14 MHz) | 1 (+114.76 mV from +11.50 MHz; +91.07 mV from +21.50 MHz; start off the preset, not a reading) | loop, whole run | extracted ilfd |
+| power | at most 50 mW at tt | 36.76 mW | 32.92 mW | 42.22 mW | loop, whole run | extracted ilfd |
+| four-spacing quadrature error before trim | (at most 2 deg after trim) | 2.08 deg | 0.79 deg | 3.74 deg (start off the preset) | loop, whole run | extracted ilfd |
+| bank code kept by the search (window steps), aim error against core B | | 5 (0), +1.60 MHz | 1 (0), -0.77 MHz | 10 (0), +6.11 MHz | loop, whole run | extracted ilfd |
+| one-sided lock range at the preset (lock trials); model's over it | | 64.42 MHz; 1.19 | 43.14 MHz; 1.16 | 85.65 MHz; 1.24 | loop, whole run | extracted ilfd |
+| model against transistors, phase step | at most 20% | 2.00% | 11.08% | 9.66% (start off the preset) | loop, whole run | model and extracted ilfd |
+| model against transistors, frequency step | at most 20% | 36.44% (open) | 63.44% (open) | 24.31% (open; start off the preset) | loop, whole run | model and extracted ilfd |
+| cold lock from enable | at most 40 us | 35.2 us | 35.23 us | 35.22 us | model, whole run | model with the logic |
+| relock after a 100 ns gap, 108 return cases | at most 80 ns (40 ns stretch) | 8 ns | 12 ns | 4 ns | model, whole run | model with the logic |
+| relock of the cases that flipped no core / one / both | | 6 / 8 / 6 ns | 12 / 8 / 12 ns | 4 / 4 / 4 ns | model, whole run | model with the logic |
+| tracking bandwidth, both span ends and both end bands | 1 to 4 MHz (aim 1.2 to 3.6) | 2.409 to 3.065 MHz | 1.478 to 2.074 MHz | 2.044 to 2.712 MHz | model, whole run | model |
 | tracking peaking | at most 1 dB | 0 dB | 0 dB | 0 dB | model, whole run | model |
 | bank code kept by the search (model bench) | | 5 | 1 | 10 | model, whole run | extracted ilfd |
-| loaded cores at codes 0 / 15 at the preset, margin to 2.05 / 1.95 GHz | at least 1% of the range | +99.4 / +192.5 MHz | +34.2 / +271.0 MHz | +176.2 / +106.5 MHz | model, whole run | extracted ilfd |
-| duty of each phase, untrimmed, injected cores, 8 mismatch samples | 47 to 53% | | 48.31 to 51.39% over all eight samples (largest drift 2.44 deg, sample 1) | | buffer, whole run | extracted ilfd |
+| loaded cores at codes 0 / 15 at the preset (6 ns tuning trials), margin to 2.05 / 1.95 GHz | at least 1% of the range | +99.7 / +192.4 MHz | +34.4 / +270.9 MHz | +176.8 / +106.1 MHz | model, whole run | extracted ilfd |
+| the slower core at bank code 0, injection off, preset, tanks settled (150 ns), -40 / 125 C, margin to 2.05 GHz | | (code 0 not in range) | +11.3 / +23.5 MHz (range_margin_cold) | (code 0 not in range) | make free at 6ccfebb | extracted ilfd |
+| duty of each phase, untrimmed, injected cores, 8 mismatch samples | 47 to 53% | | 48.78 to 50.85% over all eight samples (largest drift 2.71 deg, sample 1) | | buffer, whole run | extracted ilfd |
+| buffers on the free-running cores: least share of tank periods with a rising edge on each of I, Ib, Q, Qb, every in-range code, -40 and 125 C | at least 0.99 | 1.0000 | 1.0000 (least settled swing 0.2957 V peak d - g) | 1.0000 | make free at 6ccfebb, outside the sign-off (free_edges) | extracted ilfd |
+| the buffer alone on 0.14 V peak differential at 2.05 GHz, -40 and 125 C | at least 0.99 | 1 | 1 | 1 | buffer_input, whole run | schematic |
 | pump offset, worst tap and chop state, degrees of output | at most 1.43 deg | 0.126 deg | 0.260 deg | 0.134 deg | pump, whole run | pump schematic, ilfd extracted |
 | the same over 8 mismatch samples | at most 1.43 deg | | 0.376 to 1.348 deg | | pump, whole run | pump schematic, ilfd extracted |
 | pump gain gm x slope against the loop's band | tt 7.40 to 17.33, ss 5.93 to 12.21, ff 9.89 to 21.56 uA/deg | 13.96 to 14.32 | 6.49 to 6.70 | 16.84 to 17.27 | pump, whole run | pump schematic, ilfd extracted |
@@ -57,7 +63,7 @@ pending list was rewritten from that run.
 | highest free-running frequency, worst corner | at least 2.05 GHz | | 2.1356 GHz (125 C) | | core, whole run (malquad and ilfd) | extracted ilfd |
 | least band overlap, share of the larger step | at least 20% | | 125.86% (125 C) | | core, whole run | extracted ilfd |
 | pump mirrors' recovery after a +-0.4 V step's return, slowest | at most 13 ns (relock budget) | 21.9 ns (open) | 25.5 ns; 23.7 to 27.1 ns over 8 samples (open) | 16.8 ns (open) | pump, whole run | pump schematic, ilfd extracted |
-| model's lock point in the one-sided lock range at the preset | | +6.06% | -10.46% | -6.55% | loop, whole run | model |
+| model's lock point in the one-sided lock range at the preset | | +6.06% | -10.49% | -6.55% | loop, whole run | model |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0 (one listed miss, relock_flips_one_core; relock_flips_core_b passes), 0 | | | logic, whole run | logic with the model |
 | detector's null through the pump, vtune at a quarter / three quarters | +-8 ps | +5.55 / +5.47 ps | -4.62 / -4.58 ps | +16.27 / +5.23 ps (open) | make spd-null, schematic ilfd, not rerun on the extraction; the multiplying detector of 0c7d61f (not kept) read +4.63 / +3.82, +6.36 (lower end) and -0.14 / +0.89 ps on the extraction | schematic |
 | added random jitter | at most 1 ps rms | not built yet | | | jitter bench | |
@@ -67,10 +73,11 @@ The pump's tail current rises with temperature so that its gm holds over corners
 mirrors keep gm within 3% of the preset's at both taps at 1.71 V (doc/design.md, Pump bench). Clamps on
 the pair's drains keep a starved side's mirror from switching fully off, which halves its return after a
 large error but leaves it over the 13 ns that relock's budget leaves (pump_recovery); the model's pump
-carries the fitted remainder, and relock still reads 8 / 14 / 4 ns. The output swap follows the order
+carries the fitted remainder, and relock still reads 8 / 12 / 4 ns. The output swap follows the order
 latch once the order is accepted, so a relock that flips one core no longer waits 61 ns for the
-synchronised order read. tune_sign reads -1 at ff because the detector's null lies about 15 MHz above
-the lock range's middle there (spd_null). The frequency step's agreement is open (agree_freq).
+synchronised order read. tune_sign reads -1 at ss because the loop settles on the detector's null, a
+few MHz of detuning from the lock range's middle (spd_null); the former cells' loop moved vtune the
+same way there. The frequency step's agreement is open (agree_freq).
 doc/failures.md keeps the attempts on each.
 
 The quadrature figure is from d848991, on the cells before the Pierce cut, the varactors' row form and
@@ -80,7 +87,7 @@ the bench is not in signoff/malquad.toml: `make quad` runs it from a copy of tha
 its bench added.
 
 Run times from the whole run (one thread an ngspice run, 8 cores, both configurations side by side,
-under a load of 9 to 14). The model, loop and pump figures are the CPU minutes each bench prints
+under a load of about 8 to 18; two single loop-bench runs on the former cells shared the machine). The model, loop and pump figures are the CPU minutes each bench prints
 (tuning_cpu_min, fit_cpu_min, lock_cpu_min, loop_cpu_min, bench_cpu_min); the core and buffer figures
 are minutes of wall from each point's folder, under that load. Every transient deck factors with KLU
 at pivrel 1e-8 (doc/design.md). The time-outs allow about four times a point's CPU minutes. Each model
@@ -88,21 +95,23 @@ and loop bench starts a batch's runs only while a core is free of ngspice runs:
 
 | bench | tt | ss | ff | time-out |
 |---|---|---|---|---|
-| core (one ilfd a run, both temperature ends; the same points in signoff/ilfd.toml), wall | 25 / 25 | 24 / 25 | 24 / 23 | 45 |
-| buffer (a mismatch sample, 70 ns), wall | | 17 to 27 | | 60 |
-| model (tuning + block fits; the logic's cold lock and relock runs in Icarus are not counted) | 7.9 + 12.3 | 7.5 + 11.4 | 9.5 + 14.0 | 120 |
-| loop (tuning + block fits + lock trials + the two step runs side by side) | 6.9 + 10.9 + 18.2 + 24.3 | 6.4 + 10.8 + 23.6 + 22.4 | 9.3 + 13.5 + 27.9 + 25.5 | 180 |
-| pump (two detector decks, a dc deck and the step; a nominal point or a mismatch sample) | 8.3 | 9.2, samples 9.0 to 10.5 | 11.1 | 45 |
+| core (one ilfd a run, both temperature ends; the same points in signoff/ilfd.toml), wall | 13 / 13 | 14 / 13 | 13 / 14 | 45 |
+| buffer (a mismatch sample, 70 ns), wall | | 14 to 21 | | 60 |
+| buffer_input (the buffer alone, 40 ns, -40 / 125 C) | 0.11 / 0.10 | 0.10 / 0.10 | 0.11 / 0.11 | 10 |
+| model (tuning + block fits; the logic's cold lock and relock runs in Icarus are not counted) | 3.2 + 4.9 | 3.2 + 4.6 | 5.0 + 7.9 | 120 |
+| loop (tuning + block fits + lock trials + the two step runs side by side) | 3.5 + 6.8 + 13.7 + 12.0 | 3.4 + 6.5 + 10.9 + 11.1 | 5.4 + 7.4 + 12.7 + 20.3 | 180 |
+| pump (two detector decks, a dc deck and the step; a nominal point or a mismatch sample) | 4.6 | 4.9, samples 4.3 to 4.9 | 5.5 | 45 |
 | logic (no corners) | about 2.5 | | | 20 |
 | quad (`make quad`, outside the sign-off: a mismatch sample at one amplitude) | | 51 to 66 (at d848991) | | 240 |
+| free (`make free`, outside the sign-off, -40 / 125 C; make free at 6ccfebb, six points side by side on 8 cores) | 27.58 / 19.02 | 18.93 / 14.70 | 35.47 / 26.86 | 320 |
 
-The whole of .ci/run took 5887 s (98 minutes): set-up, the short tests (about 6 minutes with the logic
-bench), the layout and its extraction, then signoff/ilfd.toml (spec 1556 s) side by side with
-signoff/malquad.toml (spec 5603 s, its two planted faults 244 s, both caught). That misses the 70
-minutes asked (loop_runtime): signoff starts the loop benches about 43 minutes in, behind the core,
-buffer and model points, and the eight pump samples run last. The run at 8c13407 took 4549 s; since then
-the model bench's fits gained the pump's step deck and the pump bench its step, and this run's loop
-benches printed 13 to 35% more CPU minutes for their tuning and fits than that run's.
+The whole of .ci/run took 3588 s (60 minutes): set-up, the short tests, the layout and its
+extraction, then signoff/ilfd.toml (spec 850 s) side by side with signoff/malquad.toml (spec 3415 s,
+its two planted faults 146 s, both caught). The run at 97a2fb4 took 3228 s and the run at 6ce336e
+5887 s under a load of 9 to 14; the benches' own CPU minutes fell by about half between 6ce336e and
+this run, which is not traced further. The free bench (142.6 CPU minutes for its six points) is not in
+this run (free_edges). On a machine four times slower the run would not end in 120 minutes
+(loop_runtime).
 
 ![lock transient at tt](doc/img/lock_tt.png)
 
@@ -136,7 +145,8 @@ signoff/malquad.toml side by side and prints each one's log whole when it ends (
 malquad's verdict). `make review` runs the design-review decks at typical, `make lockrange` the lock range at
 every corner, `make spd-null` the detector's null through the pump, `make model-params` the model's
 parameter set at tt for the logic bench, `make pump` the pump bench at one corner (PUMP_CORNER,
-PUMP_SAMPLES), `make settled` the closed transistor loop held 300 ns with no step at one corner and
+PUMP_SAMPLES), `make free` the free bench (the free-running cores with every tank load, as the bank
+search counts them) at tt, ss and ff and both temperature ends, `make settled` the closed transistor loop held 300 ns with no step at one corner and
 temperature (SETTLED_CORNER, SETTLED_TEMP; ss and -40 C by default), `make plot-tuning` the tuning
 curves and `make bringup` the loop with behavioural stand-ins (benches/bringup/).
 

@@ -40,40 +40,45 @@ to block runs at each corner. Figures not met are listed in signoff/pending.
 
 ## Performance
 
-Every row is from one run of `.ci/run` on a clean clone of 6ce336e with an empty HOME (the whole run),
+Every row is from one run of `.ci/run` on a clean clone of 4924af2 with an empty HOME (the whole run),
 unless it names another run. Every bench simulates ilfd's merged extraction; the other blocks are
 schematics, and rows marked model come from the edge-by-edge model fitted to those netlists at each
-corner.
+corner. The loop bench's ff decks in that run fell to ngspice's transient operating point and started
+with vtune 0.22 V under the preset (loop_ff_start in signoff/pending); their figures are marked.
 
 | row | limit | tt | ss (1.71 V, 125 C) | ff (1.89 V, -40 C) | bench |
 |---|---|---|---|---|---|
 | lowest free-running frequency, both temperature ends | at most 1.95 GHz | | | 1.802 GHz (worst, -40 C) | core |
 | highest free-running frequency, both temperature ends | at least 2.05 GHz | | 2.1356 GHz (worst, 125 C) | | core |
 | least band overlap | at least 20% | | 125.86% (worst, 125 C) | | core |
-| loaded cores at code 0 / 15 with the preset on vtune | | 2.1507 / 1.7575 GHz | 2.0856 / 1.6791 GHz | 2.2273 / 1.8436 GHz | model |
-| margin to 2.05 / 1.95 GHz, the slower core at code 0 and the faster at code 15 | at least 1% of the range | +99.4 / +192.5 MHz | +34.2 / +271.0 MHz | +176.2 / +106.5 MHz | model |
-| duty, untrimmed, injected cores, 8 mismatch samples | 47 to 53% | | 48.31 to 51.39% over all eight samples (largest drift 2.44 deg, sample 1) | | buffer |
-| lock wander, 30 to 40 ns | at most 3 deg | 0.184 deg | 0.331 deg | 1.363 deg | loop |
-| tune_sign (vtune's move toward zero detuning) | 1 | 1 (-38.95 mV from -4.20 MHz) | 1 (+8.08 mV from +11.97 MHz on the deck aimed 10 MHz away) | -1 (-14.89 mV from +11.06 MHz; open) | loop |
-| power | at most 50 mW (tt) | 34.54 mW | 30.64 mW | 39.43 mW | loop |
-| quadrature error before trim | (2 deg after trim) | 1.77 deg | 2.08 deg | 2.02 deg | loop |
-| duty of I / Ib / Q / Qb in the closed loop, no mismatch | | 48.45 / 49.29 / 48.45 / 49.30% | 49.72 / 50.31 / 49.70 / 50.31% | 48.54 / 48.76 / 48.54 / 48.77% | loop |
+| loaded cores at code 0 / 15 with the preset on vtune, 6 ns tuning trials (the slower core at 0, the faster at 15) | | 2.1497 / 1.7577 GHz | 2.0844 / 1.6791 GHz | 2.2268 / 1.8439 GHz | model |
+| margin to 2.05 / 1.95 GHz, the slower core at code 0 and the faster at code 15 | at least 1% of the range | +99.7 / +192.4 MHz | +34.4 / +270.9 MHz | +176.8 / +106.1 MHz | model |
+| the slower core at the first in-range code / the faster at the last, injection off, preset, tanks settled (150 ns), -40 / 125 C | | code 1: 2.0964 / code 8: 1.8991 GHz; code 2: 2.0749 / code 8: 1.9095 GHz | code 0: 2.0613 / code 5: 1.8977 GHz; code 0: 2.0735 / code 5: 1.9096 GHz (margin to 2.05 GHz at -40 C +11.3 MHz, 0.55%: range_margin_cold) | code 4: 2.0939 / code 12: 1.9007 GHz; code 4: 2.1004 / code 12: 1.9075 GHz | make free at 6ccfebb |
+| buffers on the free-running cores: least share of tank periods with a rising edge on each phase, every in-range code, -40 and 125 C | at least 0.99 | 1.0000 | 1.0000 (least settled swing 0.2957 V peak d - g) | 1.0000 | make free at 6ccfebb (outside the sign-off: free_edges) |
+| the buffer alone on 0.14 V peak differential at 2.05 GHz, -40 and 125 C | at least 0.99 | 1 | 1 | 1 | buffer_input |
+| duty, untrimmed, injected cores, 8 mismatch samples | 47 to 53% | | 48.78 to 50.85% over all eight samples (largest drift 2.71 deg, sample 1) | | buffer |
+| lock wander, 30 to 40 ns | at most 3 deg | 0.053 deg | 0.124 deg | 0.308 deg (start off the preset) | loop |
+| lock at ss, 1.71 V, -40 C, tanks settled: wander of I over 290 to 300 ns, quadrature before trim, core A's swing | | | 0.0097 deg, 1.60 deg, 0.3597 V (code 1, 4.1 GHz, 0.2 Vppd; vtune 0.840 V) | | make settled at 93ee4b4 |
+| tune_sign (vtune's move toward zero detuning) | 1 | 1 (-37.22 mV from -2.97 MHz) | -1 (-34.51 mV from +2.14 MHz; +8.45 mV from +12.14 MHz on the deck aimed 10 MHz away; open) | 1 (+114.76 mV from +11.50 MHz; start off the preset, not a reading) | loop |
+| power | at most 50 mW (tt) | 36.76 mW | 32.92 mW | 42.22 mW | loop |
+| quadrature error before trim | (2 deg after trim) | 2.08 deg | 0.79 deg | 3.74 deg (start off the preset) | loop |
+| duty of I / Ib / Q / Qb in the closed loop, no mismatch | | 48.97 / 48.00 / 48.97 / 48.02% | 50.04 / 49.52 / 50.02 / 49.53% | 49.39 / 47.57 / 49.40 / 47.58% | loop |
 | bank code the product's search keeps (window steps) | | 5 (0) | 1 (0) | 10 (0) | loop |
-| search's aim error against core B | | +0.60 MHz | -0.75 MHz | +6.11 MHz | loop |
-| lock range on the loaded cores at the preset (one-sided) | | 62.41 MHz | 43.18 MHz | 85.62 MHz | loop |
-| model against transistors, phase step | at most 20% | 7.01% | 6.88% | 5.95% | loop |
-| model against transistors, frequency step | at most 20% | 35.43% (open) | 55.89% (open) | 34.60% (open) | loop |
-| cold lock (model with the logic) | at most 40 us | 35.22 us | 35.23 us | 35.23 us | model |
-| relock, 108 return cases (model with the logic) | at most 80 ns (40 ns stretch) | 8 ns | 14 ns | 4 ns | model |
-| relock, cases that flipped no core / one / both | | 6 / 8 / 6 ns | 12 / 14 / 12 ns | 4 / 4 / 4 ns | model |
-| tracking bandwidth (model) | 1 to 4 MHz | 2.409 to 3.065 MHz | 1.477 to 2.072 MHz | 2.043 to 2.711 MHz | model |
+| search's aim error against core B | | +1.60 MHz | -0.77 MHz | +6.11 MHz | loop |
+| lock range on the loaded cores at the preset (one-sided) | | 64.42 MHz | 43.14 MHz | 85.65 MHz | loop |
+| model against transistors, phase step | at most 20% | 2.00% | 11.08% | 9.66% (start off the preset) | loop |
+| model against transistors, frequency step | at most 20% | 36.44% (open) | 63.44% (open) | 24.31% (open; start off the preset) | loop |
+| cold lock (model with the logic) | at most 40 us | 35.2 us | 35.23 us | 35.22 us | model |
+| relock, 108 return cases (model with the logic) | at most 80 ns (40 ns stretch) | 8 ns | 12 ns | 4 ns | model |
+| relock, cases that flipped no core / one / both | | 6 / 8 / 6 ns | 12 / 8 / 12 ns | 4 / 4 / 4 ns | model |
+| tracking bandwidth (model) | 1 to 4 MHz | 2.409 to 3.065 MHz | 1.478 to 2.074 MHz | 2.044 to 2.712 MHz | model |
 | tracking peaking (model) | at most 1 dB | 0 dB | 0 dB | 0 dB | model |
 | pump offset, worst of both taps in both chop states, degrees of output | at most 1.43 deg | 0.126 deg | 0.260 deg | 0.134 deg | pump |
 | the same over 8 mismatch samples | at most 1.43 deg | | 0.376 to 1.348 deg | | pump |
 | pump gain, gm x the detector's slope, taps and preset | the loop's band: 7.40 to 17.33 / 5.93 to 12.21 / 9.89 to 21.56 uA/deg | 13.96 to 14.32 | 6.49 to 6.70 | 16.84 to 17.27 | pump |
 | pump mirrors' recovery after a +-0.4 V step's return, slowest | at most 13 ns (relock's budget) | 21.9 ns (open) | 25.5 ns; 23.7 to 27.1 ns over 8 samples (open) | 16.8 ns (open) | pump |
-| model's lock point in the one-sided lock range at the preset | | +6.06% | -10.46% | -6.55% | loop |
-| held sample's peak on the forced tanks (pump bench / model bench) | | 408.4 / 431.8 mV | 195.6 / 211.6 mV | 521.6 / 525.1 mV | pump, model |
+| model's lock point in the one-sided lock range at the preset | | +6.06% | -10.49% | -6.55% | loop |
+| held sample's peak on the forced tanks (pump bench / model bench) | | 408.4 / 431.8 mV | 195.6 / 211.5 mV | 521.6 / 525.2 mV | pump, model |
 | quadrature error after / before trim, mismatch sample 2, 0.2 Vppd | at most 2 deg after trim | | 2.29 / 5.85 deg (`make quad` at d848991, schematic ilfd; sample 1 stopped at the mid codes) | | quad |
 | detector's null through the pump, vtune at a quarter / three quarters | +-8 ps | +5.55 / +5.47 ps | -4.62 / -4.58 ps | +16.27 / +5.23 ps (open) | make spd-null, schematic ilfd |
 | logic bench failures, reset unknowns | 0, 0 | 0 (one listed miss), 0 | | | logic |
@@ -152,7 +157,9 @@ Performance table above comes from the same extraction. The rows of this table t
 | qtrim_dac | least span, 85 MHz lock range | 7.93 deg tt, 7.41 deg ss, 7.85 deg ff | benches/qtrim.sp |
 | qtrim_dac | largest step within +-7.3 deg, 30 MHz lock range | 0.33 deg tt, 0.34 deg ss, 0.38 deg ff; the end codes step 0.96 to 1.23 deg | benches/qtrim.sp |
 | qdet | decision for +-5 deg quadrature error, chop 0 and 1 | right at tt, ss, ff; 69.5 mV/deg at tt | benches/qdet.sp |
-| cml2cmos | duty at mid code on the injected cores, nominal models, 200 and 600 mVppd | 48.79 to 49.37% tt (4.0 GHz, code 5), 48.96 to 48.97% ff (3.9 GHz, code 11), extracted ilfd | benches/buffer.sp through signoff sim |
+| cml2cmos | duty at mid code on the injected cores, 8 mismatch samples, 200 and 600 mVppd | 48.78 to 50.85% ss 125 C (4.1 GHz, code 1), extracted ilfd; the former PMOS-input cell read 48.79 to 49.37% tt and 48.96 to 48.97% ff on nominal models, not rerun | buffer bench, whole run |
+| cml2cmos | least peak differential input that switches the buffer alone at 2.05 GHz, from the bias cell, 60 fF loads | 50 mV at tt, ss and ff, -40 and 125 C (the former cell: 0.6 V at ss -40 C) | scratch decks, not committed; buffer_input holds 0.14 V in the sign-off |
+| cml2cmos | duty of both outputs alone at 0.3 V peak input, code 8 | 44.5% ss -40 C, 47.1% tt -40 C, 49.8% ss 125 C (duty_cold) | scratch deck, not committed |
 | tspc_div32 | division ratio at 2.0 and 2.4 GHz | 32 at tt, ss, ff | benches/div.sp |
 
 ## Lock range and pull
@@ -214,10 +221,10 @@ split is from the block decks named, each at tt, so it adds up only roughly.
 
 | block | power | run |
 |---|---|---|
-| whole of malquad_top | 32.6 mW | loop.py |
+| whole of malquad_top | 36.76 mW | loop.py, whole run of .ci/run at 4924af2 |
 | cml_rx | 6.5 mW | benches/rx.sp |
 | two cores (ilfd) | about 16 mW | benches/lockrange.sp |
-| two cml2cmos | 7.2 mW | the first cut's buffer deck, driven from sines |
+| two cml2cmos | about 9 mW | 7.2 mW for the former PMOS-input cells from the first cut's buffer deck, driven from sines; the AC-coupled NMOS input draws about 1 mW more a buffer (5.04 against 4.05 mW, the buffer alone with the bias cell and 60 fF loads at tt, scratch decks not committed) |
 | spd and order | about 2 mW | benches/spd.sp, benches/order.sp |
 | bias | 0.9 mW | benches/bias.sp |
 | tspc_div32 | 0.56 mW | benches/div.sp |

@@ -149,13 +149,16 @@ loaded, extracted cores read 2.025 GHz at code 0 at ss and 125 C, so the search 
 4.1 GHz of input (code 0 counted 324 against an aim of 326). xcd and xcg were therefore cut to 31 um in
 the schematic and the layout alike, which raises every band by about 3%. The loop bench prints the
 loaded cores at codes 0 and 15 with the preset on vtune and the margin to each end of the output range.
-On the extraction with the Pierce capacitors at 31 um (model bench in the whole run of .ci/run at
-3ea0195, on a clean clone) code 0 reads
-2.0842 GHz at ss (34.2 MHz above 2.05 GHz) and code 15 reads 1.8429 GHz at ff (106.5 MHz below
-1.95 GHz), and the search keeps codes 5, 1 and 10 at tt, ss and ff, with margins of +99.4 / +192.5,
-+34.2 / +271.0 and +176.2 / +106.5 MHz at the top / bottom of the range. At ss the buffers stop switching at
-code 15 (1.68 GHz), where the tank swings 0.33 V; the search never visits that code at ss, and the
-loop bench prints end15_buffers_switch so the case stays in view.
+On the extraction with the Pierce capacitors at 31 um (model bench in the whole run of .ci/run on a
+clean clone of 4924af2) the slower core at code 0 reads 2.0844 GHz at ss (34.4 MHz above 2.05 GHz) and
+the faster at code 15 reads 1.8439 GHz at ff (106.1 MHz below 1.95 GHz), and the search keeps codes 5,
+1 and 10 at tt, ss and ff, with margins of +99.7 / +192.4, +34.4 / +270.9 and +176.8 / +106.1 MHz at
+the top / bottom of the range. These come from the loop bench's 6 ns tuning trials at the preset. The free
+bench's 150 ns runs at the preset, read after the swing has settled, put the slower core at code 0 at
+ss 2.0735 GHz at 125 C (23.5 MHz above 2.05 GHz, 10.9 MHz under the trial) and 2.0613 GHz at -40 C
+(11.3 MHz above, 0.55%, under the bank budget's 1% margin; range_margin_cold in signoff/pending). Both
+buffers switch at codes 0 and 15 at every corner (end0_buffers_switch and end15_buffers_switch read 1);
+with the former PMOS-input buffers they stopped at code 15 at ss.
 
 Magic's full rules flag licon.16 on every varactor gate finger, so the block's
 drc fails (signoff/pending). They give 1028 marks for the 1024 fingers, because Magic splits the marks
@@ -396,6 +399,55 @@ under a load of about 10), so the kit devices' evaluation costs more per device 
 point takes 10.3 CPU minutes at tt and 8.7 at ff -40 C, against 6.7 and 6.4 for the former bench of
 four single cores a run (signoff sim on the schematic).
 
+## Buffers on the free-running cores
+
+The bank search counts Q's prescaled edges with injection off, so both buffers must switch on the
+cores' own swing, which at slow, cold, low supply is the smallest the product sees: the bias cell gives
+32.7 uA an output at ss, 1.71 V, -40 C against 49.7 uA at ss 125 C, and the cores' current falls with
+it. Read after the tanks have settled (150 ns; the swing falls for about 100 ns after a kick at ss
+-40 C), the peak d - g swing at the preset on vtune is 0.296 to 0.319 V at ss -40 C and 0.296 to
+0.340 V at ss 125 C over the in-range codes (make free at 6ccfebb, extracted ilfd).
+
+cml2cmos therefore takes the tank through 50 fF into an NMOS lvt pair (8 / 0.15 um) whose gates sit at
+0.6 VDD from a high-resistance divider through 100 kohm, so the tank's mean (0.80 to 0.83 V, highest
+at slow and cold) no longer sets the input pair's headroom, as it did with the former DC-coupled PMOS
+pair, whose tail kept 0.09 V at ss -40 C. A second NMOS pair on the first's 2.2 kohm loads gives the
+gain at 2 GHz that the self-biased slicers need to turn the cross-coupled gain stage; each pair's tail
+mirrors ten times the current the bias cell gives the buffer. The coupling presents 11.5 to 12.7 fF to a tank node at
+2 GHz against 12.0 to 13.6 fF before, so the bands do not move. The buffer alone switches from 50 mV of
+peak differential input at tt, ss and ff, -40 and 125 C, and draws about 1 mW more than the PMOS-input
+cell (scratch decks of the buffer alone, not committed; doc/failures.md).
+
+Two benches hold it. benches/free.py (make free, outside the sign-off for its run time; free_edges in
+signoff/pending) runs both cores free with every tank load, the bias cell, injection off and vtune at
+the preset, 150 ns at 20 ps, at each bank code whose band between the taps (8 ns trials, within 15 MHz)
+reaches into 1.95 to 2.05 GHz, and counts the share of tank periods in the last 10 ns that give a
+rising edge on I, Ib, Q and Qb. benches/free.py --alone (bench buffer_input, in the sign-off) drives the
+I buffer alone from the bias cell with a 2.05 GHz sine of 0.14 V peak differential, half the least
+settled swing, through 50 ohm a side with 60 fF on each output, and counts its edges over the last
+10 ns of 40.
+
+| corner, temperature | in-range codes | settled swing, peak d - g | core B at the preset, first / last code | edge_share |
+|---|---|---|---|---|
+| tt, 1.8 V, -40 C | 1 to 8 | 0.3010 to 0.3293 V | 2.0964 / 1.8982 GHz | 1.0000 |
+| tt, 1.8 V, 125 C | 2 to 8 | 0.3301 to 0.3731 V | 2.0749 / 1.9085 GHz | 1.0000 |
+| ss, 1.71 V, -40 C | 0 to 5 | 0.2962 to 0.3192 V | 2.0613 / 1.8967 GHz | 1.0000 |
+| ss, 1.71 V, 125 C | 0 to 5 | 0.2957 to 0.3396 V | 2.0735 / 1.9085 GHz | 1.0000 |
+| ff, 1.89 V, -40 C | 4 to 12 | 0.3345 to 0.3595 V | 2.0939 / 1.8998 GHz | 1.0000 |
+| ff, 1.89 V, 125 C | 4 to 12 | 0.4064 to 0.4555 V | 2.1004 / 1.9067 GHz | 1.0000 |
+
+(make free at 6ccfebb, extracted ilfd, corner resistors and capacitors as the sign-off's corners.)
+The core bench reads its frequencies 4 to 7 ns after a kick, before the swing settles; at ss -40 C,
+code 8, the frequency it reads is 7.8 MHz (0.4%) below the settled one (benches/core.sp).
+
+The closed transistor loop at ss, 1.71 V, -40 C with the tanks settled (make settled at 93ee4b4, whose
+cells are those of this text: the loop bench's tuning and one 300 ns loop deck with no step, 4.1 GHz
+at 0.2 Vppd, extracted ilfd, the search's code 1) reads core A's swing 0.3627 V at 0 to 25 ns and
+0.3597 V from about 125 ns on, I's wander against the input 0.0097 deg and the four-spacing quadrature
+error 1.60 deg over 290 to 300 ns, vtune at 0.840 V, swap_q low. Its tuning run read the free-running
+duty of I and Ib as 44.7 and 44.1%: at -40 C the buffers' duty falls on both outputs, which the duty
+trim's span does not restore (duty_cold in signoff/pending).
+
 ## Loop and model benches
 
 benches/loop.py reads as the sequence of its stages, each in a module beside it:
@@ -429,7 +481,10 @@ The transistor deck is run twice, side by side on free cores, and the two runs a
 | agree_freq, with vtune's rate over 38 to 40 ns | frequency step | 35 to 65 ns |
 | lock after the frequency step | frequency step | 55 to 65 ns |
 
-Each run reads the order latch and swap_q for itself, and the bench fails where the two differ. The
+Lock in the 30 to 40 ns window is read against the input's rising edges more than a quarter of an input
+period before the step, because the crossing next to the step is interpolated across it; an edge of I
+after the last of them is left out. Each run reads the order latch and swap_q for itself, and the bench
+fails where the two differ. The
 frequency step formerly came at 65 ns, after the phase step had settled, in one 90 ns run. It now
 starts from the same 40 ns of lock as the phase step, so the longest run is 65 ns. Note that vtune is
 still pulling in at 40 ns, so the frequency step's vtune rate reads steeper than it did at 65 ns, and the

@@ -1075,12 +1075,14 @@ in the schematic and layout/ilfd.py alike (LVS still matches). On the extraction
 read 2.0842 GHz at code 0 at ss and 1.8429 GHz at code 15 at ff, 34.2 and 106.5 MHz outside the range
 (signoff sim signoff/malquad.toml loop at each corner), and the loop bench prints both margins.
 
-### At ss the buffers stop switching at code 15 (cml2cmos, not fixed)
+### At ss the buffers stop switching at code 15 (cml2cmos, fixed)
 At ss on the extraction the tank swings 0.33 V at code 15 (1.68 GHz) with the preset on vtune, and
 neither cml2cmos switches there (end15_buffers_switch = 0, signoff sim signoff/malquad.toml loop
 --corner ss). The search never reaches that code at ss, because every input in range keeps code 1 or
 2 there, so the product is not affected; the loop bench prints the flag at each corner so that a
-change which moves the search's codes toward the bank's lower end shows it.
+change which moves the search's codes toward the bank's lower end shows it. With the AC-coupled NMOS
+input (e20e8dc) the flag reads 1 at codes 0 and 15 at tt, ss and ff (loop bench in the whole run of
+.ci/run on a clean clone of 4924af2).
 
 ## Quadrature bench (benches/quad.py)
 
@@ -1137,7 +1139,8 @@ At sample 1 (ss, both amplitudes) core B's tank swings about +-0.19 V at the mid
 +-0.28 V, and with the duty codes the searches reach (duty_q 10 to 12) Q and Qb stop toggling in 12 ns
 runs and in the 20 ns rerun (0 or 3 rising edges of Q in the last 3 ns), so the bench fails at that
 sample. Whether core B's amplitude is still growing after the warm start or is that low in steady state
-was not settled.
+was not settled. The quad bench has not been run since the buffers took the AC-coupled NMOS input
+(e20e8dc), which alone switches from 50 mV of peak input at every corner.
 
 ### The quad bench takes five times its aim (not fixed)
 A point (one sample at one amplitude) took 50.9 and 56.3 CPU minutes at ss against about 10: 21 to 23
@@ -2050,3 +2053,45 @@ in signoff/pending with the figures of its last run, and the sign-off holds buff
 alone from the bias cell on a sine of half the least settled swing that make free reads, at both
 temperature ends of every corner (about 0.1 CPU minutes a point). Not mended: free_edges itself is not
 run by the sign-off.
+
+## Whole run at 97a2fb4 (signoff/malquad.toml, the AC-coupled NMOS buffers)
+
+### lock_err read 2.02 deg at tt from the phase step's own edge (benches/loopdeck.py, fixed)
+The whole run of .ci/run on a clean clone of 97a2fb4 read lock_err 2.02 deg at tt against 0.184 deg at
+6ce336e. The wander of I over 30 to 39.5 ns in the same raw file is 0.053 deg. With the buffers' new
+delay I's last edge in the lock window came 2 ps before the phase step at 40 ns, and the input's
+crossing beside it, interpolated between the samples either side of the step, had moved 2.8 ps, so that
+edge read 2 deg off. Fix: lock_err is read against the input's rising edges more than a quarter of an
+input period before the step, and an edge of I past the last of them is left out (before_step); the
+same raw files then read 0.053 / 0.124 / 0.308 deg at tt / ss / ff (ff from decks that started off the
+preset, below). tests/test_loop.py holds a stepped
+input with I 2 ps before the step, which reads 0.68 deg without the cut.
+
+### tune_sign reads -1 at ss on the preset's own deck (tune_sign, open)
+The same run read tune_sign -1 at ss, where 6ce336e read 1: on the deck at the preset the lock trials
+put the middle of the lock range 2.14 MHz above the target, and vtune moved -34.51 mV from 16 to 40 ns,
+which raises the cores' frequency, away from zero detuning; on the deck aimed 10 MHz away vtune moved
++8.45 mV toward it (sign 1). At 6ce336e the preset's detuning read 1.97 MHz, under the 2 MHz that
+tune_direction needs to make a reading, so only the aimed deck counted. The loop bench at ss on the
+former cells (b5cb070, signoff sim, extracted ilfd) gives the same 1.968 MHz and a vtune within 0.7 mV
+of this run's from 10 to 40 ns (0.8527 to 0.8160 V against 0.8527 to 0.8167 V), so the loop moved the
+same way with the PMOS-input buffers: the cores settle on the detector's null, which lies a few MHz
+of detuning from the lock range's middle at ss (spd_null), and the preset's reading now shows it. Not
+mended.
+
+### The closed-loop decks at ff start off the preset (benches/loopdeck.py, open)
+In the whole runs of .ci/run at 97a2fb4 and 4924af2 the three closed-loop decks at ff, 1.89 V, -40 C
+(both steps and the deck aimed 10 MHz away) found no operating point by gmin or source stepping under
+the sign-off's ngspice set-up (ngbehavior=hsa), and the transient operating point ngspice falls back to
+keeps no .ic: vd_rep and vtune started at 0.72 V against the preset's 0.945 V and were still rising at
+the phase step (0.86 V at 40 ns). The loop bench's ff figures in those runs (tune_sign 1, vtune
++114.76 mV, quadrature before trim 3.74 deg, lock_err 0.308 deg, agreement 9.66 / 24.31%) are therefore
+not the loop from the preset. With the former cells the same decks finished source stepping (b5cb070,
+signoff sim, ff: tune_sign -1, vtune -14.89 mV). Attempts on the deck at ff, each run to its first
+sample under the sign-off's set-up:
+1. .nodeset, and then .ic, on both buffers' gate and bias nodes: source stepping still failed.
+2. itl1=1000, rshunt=1e12, gshunt=1e-12: still failed.
+3. rshunt=1e10 (100 pS from every node to ground): source stepping finished at ff with vtune at
+   0.9452 V, but in the whole run at a0a187e the closed loop at tt and ss no longer locked (lock_err
+   349.6 and 383.5 deg, quadrature 79.3 and 267.8 deg), which is not understood. Reverted (ff8053d).
+Not mended: the loop bench does not check where its decks start.
