@@ -153,7 +153,7 @@ On the extraction with the Pierce capacitors at 31 um (model bench in the whole 
 clean clone of 4924af2) the slower core at code 0 reads 2.0844 GHz at ss (34.4 MHz above 2.05 GHz) and
 the faster at code 15 reads 1.8439 GHz at ff (106.1 MHz below 1.95 GHz), and the search keeps codes 5,
 1 and 10 at tt, ss and ff, with margins of +99.7 / +192.4, +34.4 / +270.9 and +176.8 / +106.1 MHz at
-the top / bottom of the range. These come from the loop bench's 6 ns tuning trials at the preset. The free
+the top / bottom of the range. These come from the 6 ns tuning trials at the preset that the model and loop benches share. The free
 bench's 150 ns runs at the preset, read after the swing has settled, put the slower core at code 0 at
 ss 2.0735 GHz at 125 C (23.5 MHz above 2.05 GHz, 10.9 MHz under the trial) and 2.0613 GHz at -40 C
 (11.3 MHz above, 0.55%, under the bank budget's 1% margin; range_margin_cold in signoff/pending). Both
