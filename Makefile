@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BEHAVIOURAL := bias,cml_rx,ilfd,spd,order,cp,lpf,qtrim_dac,qdet,cml2cmos,tspc_div32
 
-.PHONY: setup run test unit signoff pending bringup review spd-null spd-null-trim lockrange plot plot-tuning model-params layout extracted wiring quad pump free settled clean
+.PHONY: setup run test unit signoff pending bringup review spd-null spd-null-trim lockrange plot plot-tuning model-params settled-case layout extracted wiring quad pump free bands settled clean
 
 # python packages the benches, tests and plots import
 setup:
@@ -81,6 +81,14 @@ free: setup extracted
 	@{ cat signoff/malquad.toml; printf '\n[[bench]]\nname = "free"\ncommand = "python3 benches/free.py"\n'; \
 	  printf 'cell = ["bias", "cml_rx", "ilfd", "spd", "order", "cp", "lpf", "qtrim_dac", "qdet", "cml2cmos", "tspc_div32", "coil_pi"]\nminutes = 320\n'; } > build/free/malquad.toml
 	$(SIGNOFF) sim build/free/malquad.toml free --corner tt,ss,ff --out build/free/sim -j $(or $(JOBS),2)
+
+# core b's band at every code once the tanks have settled, as the search counts it (benches/free.py
+# --bands, 150 ns runs at the preset, injection off) at ss, 1.71 V, 125 C; about 5 CPU minutes a code
+bands: setup extracted
+	@mkdir -p build/bands
+	@{ cat signoff/malquad.toml; printf '\n[[bench]]\nname = "bands"\ncommand = "python3 benches/free.py --bands 0-15"\n'; \
+	  printf 'cell = ["bias", "cml_rx", "ilfd", "spd", "order", "cp", "lpf", "qtrim_dac", "qdet", "cml2cmos", "tspc_div32", "coil_pi"]\nminutes = 320\n'; } > build/bands/malquad.toml
+	$(SIGNOFF) sim build/bands/malquad.toml bands --corner ss --out build/bands/sim -j $(or $(JOBS),2)
 
 # the closed transistor loop held 300 ns with no step at one corner and temperature (build/settled/),
 # lock read once the tanks have settled (benches/settled.toml)
@@ -176,6 +184,18 @@ model-params: setup extracted
 	$(SIGNOFF) sim signoff/malquad.toml model --corner tt --out build/model_params -j $(or $(JOBS),2) > build/model_params.log
 	@test "$$(find build/model_params -name params.json | wc -l)" = 1 || { echo "model-params: expected one params.json under build/model_params"; exit 1; }
 	cp "$$(find build/model_params -name params.json)" tests/cases/model_tt.json
+
+# the settled-band cold-lock case of the sign-off (bench cold_settled): the model bench's parameter set at
+# ss with core b's bands from make bands, which must have run first (scripts/settled_case.py)
+BANDS_LOG := build/bands/sim/spec/bands/ss/command.log
+settled-case: setup extracted
+	@test -f $(BANDS_LOG) || { echo "settled-case: no $(BANDS_LOG); run make bands first"; exit 1; }
+	rm -rf build/model_params_ss
+	$(SIGNOFF) sim signoff/malquad.toml model --corner ss --out build/model_params_ss -j $(or $(JOBS),2) > build/model_params_ss.log
+	@test "$$(find build/model_params_ss -name params.json | wc -l)" = 1 || { echo "settled-case: expected one params.json under build/model_params_ss"; exit 1; }
+	$(PYTHON) scripts/settled_case.py "$$(find build/model_params_ss -name params.json)" $(BANDS_LOG) \
+		--run "make bands on the cells and extracted ilfd of $$(git rev-parse --short HEAD)" > build/model_ss_settled.json
+	mv build/model_ss_settled.json tests/cases/model_ss_settled.json
 
 # lock range and pull at every corner, both temperature ends, 200 and 600 mVppd, with the
 # drain-injection case at typical; each edge to 2 MHz, 12 to 16 CPU minutes a point, about 200 in

@@ -148,6 +148,25 @@ def read_alone(raw, vdd, t_stop):
                                     t_stop - EDGE_WINDOW, t_stop) for phase in ("i", "ib")}
 
 
+def code_list(text):
+    """bank codes from 'A-B' or 'A,B,...', each within the bank, in rising order without repeats"""
+    try:
+        if "-" in text:
+            first, last = (int(part) for part in text.split("-"))
+            codes = list(range(first, last + 1))
+        else:
+            codes = [int(part) for part in text.split(",")]
+    except ValueError:
+        raise BenchError(f"bank codes '{text}': expected A-B or A,B,...") from None
+    if not codes:
+        raise BenchError(f"bank codes '{text}' name no code")
+    if any(not 0 <= code < CODES for code in codes):
+        raise BenchError(f"bank codes '{text}': each must lie in 0 to {CODES - 1}")
+    if codes != sorted(set(codes)):
+        raise BenchError(f"bank codes '{text}': list each once, rising")
+    return codes
+
+
 def least(figures):
     """the smallest value and its name"""
     if not figures:
@@ -226,6 +245,8 @@ def main(argv=None):
     parser.add_argument("--kit", default=None)
     parser.add_argument("--rundir", default=None)
     parser.add_argument("--alone", action="store_true", help="the buffer alone on a sine (bench buffer_input)")
+    parser.add_argument("--bands", metavar="CODES",
+                        help="only each core's settled frequency at the preset at these codes (A-B or A,B,...)")
     args = parser.parse_args(argv)
     args.bringup = None
     try:
@@ -242,6 +263,23 @@ def main(argv=None):
             print(f"edge_share = {least(shares)[1]:.4f}")
             return 0
         bench = Bench(setup)
+        if args.bands:
+            # the bands as the search counts them once the tanks have settled: the same runs, at given codes
+            codes = code_list(args.bands)
+            folders = bench.run({f"free_c{code}": (code, None, T_RUN) for code in codes})
+            counted = []
+            for code in codes:
+                found = read_free(folders[f"free_c{code}"] / "free.raw", vdd, T_RUN)
+                if found["stopped"]:
+                    raise BenchError(f"code {code}: {'; '.join(found['stopped'])}")
+                for core in ("a", "b"):
+                    print(f"f_{core}_c{code}_ghz = {found[f'f_{core}'] / 1e9:.5f}")
+                    print(f"swing_{core}_c{code}_v = {found[f'swing_{core}']:.4f}")
+                counted.append(found["f_b"])
+            if any(later >= earlier for earlier, later in zip(counted, counted[1:])):
+                raise BenchError("core b's frequency at the preset does not fall as the code rises")
+            print(f"free_cpu_min = {bench.cpu_s / 60:.2f}")
+            return 0
         codes = band_codes(bench.band, bench.band_trials)
         print(f"first_code = {codes[0]}")
         print(f"last_code = {codes[-1]}")

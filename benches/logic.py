@@ -166,6 +166,54 @@ def lock(build, params, f_in, out):
     print(f"lock run cases: {verdicts}")
 
 
+def read_cold(path):
+    """the cold-lock case's figures, checked; ValueError where the file is missing, incomplete or garbled"""
+    try:
+        figures = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise ValueError(f"no figures in {path} ({error})") from None
+    if not isinstance(figures, dict) or figures.get("complete") is not True:
+        raise ValueError("the case stopped before its end")
+    counted, bank, cold = figures.get("counted"), figures.get("bank"), figures.get("cold_lock_us")
+    if not isinstance(counted, list) or not all(type(code) is int and 0 <= code <= 15 for code in counted):
+        raise ValueError(f"counted holds {counted!r}, not bank codes")
+    if type(bank) is not int or not 0 <= bank <= 15:
+        raise ValueError(f"bank {bank!r} is not a code")
+    if cold is not None:
+        if isinstance(cold, bool) or not isinstance(cold, (int, float)) or not math.isfinite(cold) or cold <= 0:
+            raise ValueError(f"cold_lock_us holds {cold!r}, not a time")
+        cycles = figures.get("time_cycles")
+        if type(cycles) is not int or cycles <= 0:
+            raise ValueError(f"time_cycles holds {cycles!r}, not a count")
+    elif not isinstance(figures.get("note"), str) or not figures["note"]:
+        raise ValueError("no time and no reason")
+    return figures
+
+
+def cold(build, params, f_in):
+    """one cold lock on a parameter set and input; prints the codes counted and, where the plant locked,
+    cold_lock_us, else the reason and no figure"""
+    if not Path(params).is_file():
+        raise SystemExit(f"logic bench: no parameter file {params}")
+    out = Path(build).resolve() / "cold.json"
+    out.unlink(missing_ok=True)
+    env = {"MALQUAD_PARAMS": str(Path(params).resolve()), "MALQUAD_F_IN": repr(float(f_in)),
+           "MALQUAD_COLD_JSON": str(out)}
+    run.run_cocotb(build, "malquad_logic", "test_cold", extra_env=env, log_file=Path(build) / "test_cold.log")
+    try:
+        figures = read_cold(out)
+    except ValueError as error:
+        raise SystemExit(f"logic bench: the cold-lock case: {error}") from None
+    print(f"cold lock case: {params} at {f_in / 1e9:g} GHz")
+    print(f"codes counted: {', '.join(map(str, figures['counted']))}; kept code {figures['bank']}")
+    print(f"count_windows = {len(figures['counted'])}")
+    if figures["cold_lock_us"] is None:
+        print(f"cold lock: not reached ({figures['note']})")
+        return
+    print(f"time_cycles = {figures['time_cycles']}")
+    print(f"cold_lock_us = {figures['cold_lock_us']:.4g}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--keep", metavar="DIR", help="build in DIR and keep it")
@@ -174,6 +222,9 @@ def main():
     lock_parser.add_argument("--params", required=True)
     lock_parser.add_argument("--f-in", required=True, type=float)
     lock_parser.add_argument("--json", required=True)
+    cold_parser = commands.add_parser("cold", help="one cold lock on a parameter set, its time and codes counted")
+    cold_parser.add_argument("--params", required=True)
+    cold_parser.add_argument("--f-in", required=True, type=float)
     args = parser.parse_args()
     need_tools()
 
@@ -183,6 +234,8 @@ def main():
         try:
             if args.command == "lock":
                 lock(build, args.params, args.f_in, args.json)
+            elif args.command == "cold":
+                cold(build, args.params, args.f_in)
             else:
                 bench(build)
         except SystemExit:

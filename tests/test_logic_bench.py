@@ -191,3 +191,56 @@ def test_misses_are_read_and_garbled_lines_fail(tmp_path):
     bad.write_text("fail_window\n")
     with pytest.raises(SystemExit):
         logic.read_misses(bad)
+
+
+# the cold-lock case
+
+def fake_cold(monkeypatch, figures):
+    def fake(build, toplevel, module, extra_env, **kwargs):
+        if figures is not None:
+            Path(extra_env["MALQUAD_COLD_JSON"]).write_text(json.dumps(figures))
+        return "results"
+
+    monkeypatch.setattr(run, "run_cocotb", fake)
+
+
+COLD = {"complete": True, "cold_lock_us": 38.94, "counted": [8, 4, 2, 1, 0], "bank": 0, "time_cycles": 3892,
+        "note": ""}
+
+
+def test_cold_prints_time_and_windows(monkeypatch, capsys, tmp_path):
+    fake_cold(monkeypatch, COLD)
+    logic.cold(tmp_path, CASES / "model_tt.json", 4.1e9)
+    out = capsys.readouterr().out
+    assert "cold_lock_us = 38.94\n" in out and "count_windows = 5\n" in out and "kept code 0" in out
+
+
+def test_cold_miss_prints_no_figure(monkeypatch, capsys, tmp_path):
+    fake_cold(monkeypatch, dict(COLD, cold_lock_us=None, time_cycles=None, note="calibration ended in cal_fail"))
+    logic.cold(tmp_path, CASES / "model_tt.json", 4.1e9)
+    out = capsys.readouterr().out
+    assert "cold_lock_us" not in out and "cal_fail" in out
+
+
+@pytest.mark.parametrize("figures", [None, dict(COLD, complete=False), dict(COLD, cold_lock_us="38.9"),
+                                     dict(COLD, cold_lock_us=-1.0), dict(COLD, counted=[8, 16]),
+                                     dict(COLD, bank=None), dict(COLD, time_cycles=None),
+                                     dict(COLD, cold_lock_us=None, note="")])
+def test_cold_missing_or_garbled_exits(monkeypatch, tmp_path, figures):
+    fake_cold(monkeypatch, figures)
+    with pytest.raises(SystemExit) as stop:
+        logic.cold(tmp_path, CASES / "model_tt.json", 4.1e9)
+    assert stop.value.code not in (0, None)
+
+
+def test_cold_stale_figures_removed(monkeypatch, tmp_path):
+    (tmp_path / "cold.json").write_text(json.dumps(COLD))
+    fake_cold(monkeypatch, None)
+    with pytest.raises(SystemExit):
+        logic.cold(tmp_path, CASES / "model_tt.json", 4.1e9)
+
+
+def test_cold_missing_parameter_file(tmp_path):
+    with pytest.raises(SystemExit) as stop:
+        logic.cold(tmp_path, tmp_path / "absent.json", 4.1e9)
+    assert stop.value.code not in (0, None)
