@@ -167,51 +167,90 @@ def lock(build, params, f_in, out):
 
 
 def read_cold(path):
-    """the cold-lock case's figures, checked; ValueError where the file is missing, incomplete or garbled"""
+    """the cold-lock cases' figures, checked; ValueError where the file is missing, incomplete or garbled"""
     try:
         figures = json.loads(Path(path).read_text())
     except (OSError, ValueError) as error:
         raise ValueError(f"no figures in {path} ({error})") from None
     if not isinstance(figures, dict) or figures.get("complete") is not True:
-        raise ValueError("the case stopped before its end")
-    counted, bank, cold = figures.get("counted"), figures.get("bank"), figures.get("cold_lock_us")
-    if not isinstance(counted, list) or not all(type(code) is int and 0 <= code <= 15 for code in counted):
-        raise ValueError(f"counted holds {counted!r}, not bank codes")
-    if type(bank) is not int or not 0 <= bank <= 15:
-        raise ValueError(f"bank {bank!r} is not a code")
-    if cold is not None:
-        if isinstance(cold, bool) or not isinstance(cold, (int, float)) or not math.isfinite(cold) or cold <= 0:
-            raise ValueError(f"cold_lock_us holds {cold!r}, not a time")
-        cycles = figures.get("time_cycles")
-        if type(cycles) is not int or cycles <= 0:
-            raise ValueError(f"time_cycles holds {cycles!r}, not a count")
-    elif not isinstance(figures.get("note"), str) or not figures["note"]:
-        raise ValueError("no time and no reason")
-    return figures
+        raise ValueError("the cases stopped before their end")
+    cases = figures.get("cases")
+    if not isinstance(cases, list) or not cases:
+        raise ValueError("no cases")
+    for case in cases:
+        if not isinstance(case, dict):
+            raise ValueError(f"a case is {case!r}")
+        f_in, counted, bank, cold = (case.get(key) for key in ("f_in_hz", "counted", "bank", "cold_lock_us"))
+        if isinstance(f_in, bool) or not isinstance(f_in, (int, float)) or not math.isfinite(f_in) or f_in <= 0:
+            raise ValueError(f"f_in_hz holds {f_in!r}, not a frequency")
+        if not isinstance(counted, list) or not all(type(code) is int and 0 <= code <= 15 for code in counted):
+            raise ValueError(f"counted holds {counted!r}, not bank codes")
+        if type(bank) is not int or not 0 <= bank <= 15:
+            raise ValueError(f"bank {bank!r} is not a code")
+        if cold is not None:
+            if isinstance(cold, bool) or not isinstance(cold, (int, float)) or not math.isfinite(cold) or cold <= 0:
+                raise ValueError(f"cold_lock_us holds {cold!r}, not a time")
+            cycles = case.get("time_cycles")
+            if type(cycles) is not int or cycles <= 0:
+                raise ValueError(f"time_cycles holds {cycles!r}, not a count")
+        elif not isinstance(case.get("note"), str) or not case["note"]:
+            raise ValueError(f"no time and no reason at {f_in} Hz")
+    return cases
 
 
-def cold(build, params, f_in):
-    """one cold lock on a parameter set and input; prints the codes counted and, where the plant locked,
-    cold_lock_us, else the reason and no figure"""
+def cold(build, params, inputs):
+    """a cold lock on a parameter set at each input; prints each case's codes and time, and cold_lock_us,
+    the slowest, only where every case locked"""
     if not Path(params).is_file():
         raise SystemExit(f"logic bench: no parameter file {params}")
+    if not inputs:
+        raise SystemExit("logic bench: no input frequency for the cold-lock cases")
     out = Path(build).resolve() / "cold.json"
     out.unlink(missing_ok=True)
-    env = {"MALQUAD_PARAMS": str(Path(params).resolve()), "MALQUAD_F_IN": repr(float(f_in)),
+    env = {"MALQUAD_PARAMS": str(Path(params).resolve()), "MALQUAD_F_INS": ",".join(repr(float(f)) for f in inputs),
            "MALQUAD_COLD_JSON": str(out)}
     run.run_cocotb(build, "malquad_logic", "test_cold", extra_env=env, log_file=Path(build) / "test_cold.log")
     try:
-        figures = read_cold(out)
+        cases = read_cold(out)
     except ValueError as error:
-        raise SystemExit(f"logic bench: the cold-lock case: {error}") from None
-    print(f"cold lock case: {params} at {f_in / 1e9:g} GHz")
-    print(f"codes counted: {', '.join(map(str, figures['counted']))}; kept code {figures['bank']}")
-    print(f"count_windows = {len(figures['counted'])}")
-    if figures["cold_lock_us"] is None:
-        print(f"cold lock: not reached ({figures['note']})")
+        raise SystemExit(f"logic bench: the cold-lock cases: {error}") from None
+    if len(cases) != len(inputs):
+        raise SystemExit(f"logic bench: {len(cases)} cold-lock cases for {len(inputs)} inputs")
+    print(f"cold lock cases on {params}")
+    for case in cases:
+        time = "no lock: " + case["note"] if case["cold_lock_us"] is None else \
+            f"{case['cold_lock_us']:.2f} us, TIME {case['time_cycles']} cycles"
+        print(f"{case['f_in_hz'] / 1e9:.4f} GHz: codes counted {', '.join(map(str, case['counted']))}, "
+              f"kept code {case['bank']}; {time}")
+    missed = [case for case in cases if case["cold_lock_us"] is None]
+    if missed:
+        print(f"cold lock: not reached at {len(missed)} inputs, so no figure")
         return
-    print(f"time_cycles = {figures['time_cycles']}")
-    print(f"cold_lock_us = {figures['cold_lock_us']:.4g}")
+    slowest = max(cases, key=lambda case: case["cold_lock_us"])
+    print(f"slowest at {slowest['f_in_hz'] / 1e9:.4f} GHz")
+    print(f"count_windows = {len(slowest['counted'])}")
+    print(f"time_cycles = {slowest['time_cycles']}")
+    print(f"cold_lock_us = {slowest['cold_lock_us']:.4g}")
+
+
+def frequencies(text):
+    """input frequencies in Hz from 'F1,F2,...' or 'LOW:HIGH:STEP', all within 3.9 to 4.1 GHz"""
+    try:
+        if ":" in text:
+            low, high, step = (float(part) for part in text.split(":"))
+            if not step > 0 or high < low:
+                raise ValueError
+            count = int(round((high - low) / step))
+            found = [low + k * step for k in range(count + 1)]
+            if abs(found[-1] - high) > 1e-6 * step:
+                raise ValueError
+        else:
+            found = [float(part) for part in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}': expected F1,F2,... or LOW:HIGH:STEP in Hz") from None
+    if any(not 3.9e9 - 1 <= f <= 4.1e9 + 1 for f in found):
+        raise argparse.ArgumentTypeError(f"'{text}': an input lies outside 3.9 to 4.1 GHz")
+    return found
 
 
 def main():
@@ -224,7 +263,8 @@ def main():
     lock_parser.add_argument("--json", required=True)
     cold_parser = commands.add_parser("cold", help="one cold lock on a parameter set, its time and codes counted")
     cold_parser.add_argument("--params", required=True)
-    cold_parser.add_argument("--f-in", required=True, type=float)
+    cold_parser.add_argument("--f-in", required=True, type=frequencies,
+                             help="inputs in Hz, F1,F2,... or LOW:HIGH:STEP")
     args = parser.parse_args()
     need_tools()
 

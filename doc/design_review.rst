@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work (R1 to R13, with the second reading's cases S1 to S4);
 findings made while building the first cut are R14 to R20, the review of that change gave C1
-to C8, the review of the tracking loop gave D1 to D6, and the review of the drawn block gave E1 to E6; E7 came from a run at a crossing of the ranges. Each row gives the failing case, its severity, the fix, the test or run that covers it and
+to C8, the review of the tracking loop gave D1 to D6, and the review of the drawn block gave E1 to E6; E7 came from a run at a crossing of the ranges and E8 from a cold lock on the settled bands. Each row gives the failing case, its severity, the fix, the test or run that covers it and
 its status. A run named benches/X.sp is a plain deck (make review); the core, buffer, loop and
 model benches run in `signoff run signoff/malquad.toml`. Figures are from the schematic unless a
 row says model. Items not built or not met are also in signoff/pending.
@@ -288,3 +288,9 @@ row says model. Items not built or not met are also in signoff/pending.
      - AC-coupled two-stage NMOS CML input
      - free bench (make free); buffer_input
      - met (make free at 6ccfebb); buffer_input in CI
+   * - E8
+     - at ss, 125 C, 4.1 GHz settled bands put code 1 under the aim; the fifth count window made cold lock 40.44 us
+     - lesser
+     - duty trims run while tracking settles
+     - cold_settled (cold_lock_settled)
+     - met: 38.94 us (logic on the model)

@@ -357,13 +357,18 @@ module malquad_logic (
                         end else
                             timer <= timer + 10'd1;
 
+                    // tracking is released, and the duty trims run while it settles: they read the buffers'
+                    // duty, which the cores' lock sets and vtune's settling hardly moves
                     S_ORDER:
                         if (order_stable && !order_restart) begin
-                            accepted  <= stable_order;
-                            swap_code <= !stable_order;
-                            preset    <= 1'b0;
-                            timer     <= '0;
-                            state     <= S_TRACK;
+                            accepted   <= stable_order;
+                            swap_code  <= !stable_order;
+                            preset     <= 1'b0;
+                            timer      <= '0;
+                            trim_go    <= 1'b1;
+                            trim_op    <= OP_SAR;
+                            trim_which <= SEL_DUTY_I;
+                            state      <= S_DUTY_I;
                         end else if (timer >= input_timeout) begin
                             state           <= S_FAIL;
                             inj_en          <= 1'b0;
@@ -372,6 +377,7 @@ module malquad_logic (
                         end else
                             timer <= timer + 10'd1;
 
+                    // the taps are read once tracking has run track_wait cycles, the duty trims' included
                     S_TRACK:
                         if (timer >= track_wait) begin
                             trim_go    <= 1'b1;
@@ -396,8 +402,8 @@ module malquad_logic (
                             if (!below_low && !trim_result) begin
                                 trim_go    <= 1'b1;
                                 trim_op    <= OP_SAR;
-                                trim_which <= SEL_DUTY_I;
-                                state      <= S_DUTY_I;
+                                trim_which <= SEL_QUAD;
+                                state      <= S_QUAD;
                             end else if (steps_used >= step_limit
                                          || (below_low == kv_positive && bank == 4'd15)
                                          || (below_low != kv_positive && bank == 4'd0)) begin
@@ -411,14 +417,18 @@ module malquad_logic (
                             end
                         end
 
+                    // the duty trims run again at the new code, so an end they met at this one is not kept
                     S_STEP: begin
-                        bank       <= below_low == kv_positive ? bank + 4'd1 : bank - 4'd1;
-                        steps_used <= steps_used + 2'd1;
-                        timer      <= '0;
-                        state      <= S_INJECT;
+                        bank            <= below_low == kv_positive ? bank + 4'd1 : bank - 4'd1;
+                        steps_used      <= steps_used + 2'd1;
+                        timer           <= '0;
+                        cause[TRIM_END] <= 1'b0;
+                        state           <= S_INJECT;
                     end
 
-                    S_DUTY_I:
+                    S_DUTY_I: begin
+                        if (timer != 10'h3ff)
+                            timer <= timer + 10'd1;
                         if (trim_done) begin
                             if (trim_at_end)
                                 cause[TRIM_END] <= 1'b1;
@@ -427,16 +437,17 @@ module malquad_logic (
                             trim_which <= SEL_DUTY_Q;
                             state      <= S_DUTY_Q;
                         end
+                    end
 
-                    S_DUTY_Q:
+                    S_DUTY_Q: begin
+                        if (timer != 10'h3ff)
+                            timer <= timer + 10'd1;
                         if (trim_done) begin
                             if (trim_at_end)
                                 cause[TRIM_END] <= 1'b1;
-                            trim_go    <= 1'b1;
-                            trim_op    <= OP_SAR;
-                            trim_which <= SEL_QUAD;
-                            state      <= S_QUAD;
+                            state <= S_TRACK;
                         end
+                    end
 
                     S_QUAD:
                         if (trim_done) begin

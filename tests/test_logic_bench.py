@@ -193,7 +193,7 @@ def test_misses_are_read_and_garbled_lines_fail(tmp_path):
         logic.read_misses(bad)
 
 
-# the cold-lock case
+# the cold-lock cases
 
 def fake_cold(monkeypatch, figures):
     def fake(build, toplevel, module, extra_env, **kwargs):
@@ -204,43 +204,66 @@ def fake_cold(monkeypatch, figures):
     monkeypatch.setattr(run, "run_cocotb", fake)
 
 
-COLD = {"complete": True, "cold_lock_us": 38.94, "counted": [8, 4, 2, 1, 0], "bank": 0, "time_cycles": 3892,
+FOUR = {"f_in_hz": 4.0e9, "cold_lock_us": 33.72, "counted": [8, 4, 6, 5], "bank": 5, "time_cycles": 3370, "note": ""}
+FIVE = {"f_in_hz": 4.1e9, "cold_lock_us": 38.94, "counted": [8, 4, 2, 1, 0], "bank": 1, "time_cycles": 3892,
         "note": ""}
 
 
-def test_cold_prints_time_and_windows(monkeypatch, capsys, tmp_path):
-    fake_cold(monkeypatch, COLD)
-    logic.cold(tmp_path, CASES / "model_tt.json", 4.1e9)
+def cold_run(cases):
+    return {"complete": True, "cases": cases}
+
+
+@pytest.mark.parametrize("cases", [[FOUR, FIVE], [FIVE, FOUR]])
+def test_cold_prints_the_slowest(monkeypatch, capsys, tmp_path, cases):
+    fake_cold(monkeypatch, cold_run(cases))
+    logic.cold(tmp_path, CASES / "model_tt.json", [case["f_in_hz"] for case in cases])
     out = capsys.readouterr().out
-    assert "cold_lock_us = 38.94\n" in out and "count_windows = 5\n" in out and "kept code 0" in out
+    assert "cold_lock_us = 38.94\n" in out and "count_windows = 5\n" in out and "time_cycles = 3892\n" in out
+    assert "slowest at 4.1000 GHz" in out and "kept code 5" in out
 
 
 def test_cold_miss_prints_no_figure(monkeypatch, capsys, tmp_path):
-    fake_cold(monkeypatch, dict(COLD, cold_lock_us=None, time_cycles=None, note="calibration ended in cal_fail"))
-    logic.cold(tmp_path, CASES / "model_tt.json", 4.1e9)
+    missed = dict(FIVE, cold_lock_us=None, time_cycles=None, note="calibration ended in cal_fail")
+    fake_cold(monkeypatch, cold_run([FOUR, missed]))
+    logic.cold(tmp_path, CASES / "model_tt.json", [4.0e9, 4.1e9])
     out = capsys.readouterr().out
     assert "cold_lock_us" not in out and "cal_fail" in out
 
 
-@pytest.mark.parametrize("figures", [None, dict(COLD, complete=False), dict(COLD, cold_lock_us="38.9"),
-                                     dict(COLD, cold_lock_us=-1.0), dict(COLD, counted=[8, 16]),
-                                     dict(COLD, bank=None), dict(COLD, time_cycles=None),
-                                     dict(COLD, cold_lock_us=None, note="")])
+@pytest.mark.parametrize("figures", [None, dict(cold_run([FOUR]), complete=False), cold_run([]), {"complete": True},
+                                     cold_run([dict(FOUR, cold_lock_us="33.7")]),
+                                     cold_run([dict(FOUR, cold_lock_us=-1.0)]),
+                                     cold_run([dict(FOUR, counted=[8, 16])]), cold_run([dict(FOUR, bank=None)]),
+                                     cold_run([dict(FOUR, time_cycles=None)]), cold_run([dict(FOUR, f_in_hz="4e9")]),
+                                     cold_run([dict(FOUR, cold_lock_us=None, note="")]), cold_run([FOUR, FIVE])])
 def test_cold_missing_or_garbled_exits(monkeypatch, tmp_path, figures):
     fake_cold(monkeypatch, figures)
     with pytest.raises(SystemExit) as stop:
-        logic.cold(tmp_path, CASES / "model_tt.json", 4.1e9)
+        logic.cold(tmp_path, CASES / "model_tt.json", [4.0e9])
     assert stop.value.code not in (0, None)
 
 
 def test_cold_stale_figures_removed(monkeypatch, tmp_path):
-    (tmp_path / "cold.json").write_text(json.dumps(COLD))
+    (tmp_path / "cold.json").write_text(json.dumps(cold_run([FOUR])))
     fake_cold(monkeypatch, None)
     with pytest.raises(SystemExit):
-        logic.cold(tmp_path, CASES / "model_tt.json", 4.1e9)
+        logic.cold(tmp_path, CASES / "model_tt.json", [4.0e9])
 
 
 def test_cold_missing_parameter_file(tmp_path):
     with pytest.raises(SystemExit) as stop:
-        logic.cold(tmp_path, tmp_path / "absent.json", 4.1e9)
+        logic.cold(tmp_path, tmp_path / "absent.json", [4.1e9])
     assert stop.value.code not in (0, None)
+
+
+def test_frequencies_list_and_range():
+    assert logic.frequencies("3.9e9,4.1e9") == [3.9e9, 4.1e9]
+    found = logic.frequencies("3.9e9:4.1e9:25e6")
+    assert len(found) == 9 and found[0] == 3.9e9 and found[-1] == pytest.approx(4.1e9)
+
+
+@pytest.mark.parametrize("text", ["", "4e9,x", "3.9e9:4.1e9", "3.9e9:4.1e9:0", "4.1e9:3.9e9:25e6",
+                                  "3.9e9:4.1e9:30e6", "3.8e9", "4.2e9,4.0e9", "4e6"])
+def test_frequencies_refused(text):
+    with pytest.raises(logic.argparse.ArgumentTypeError):
+        logic.frequencies(text)

@@ -1,28 +1,24 @@
-"""One cold lock on a given parameter set and input, with the codes the search counted and the TIME
-register: the cold-lock case that benches/logic.py cold prints for the sign-off."""
+"""Cold locks on one parameter set at each of a list of inputs, with the codes the search counted and
+the TIME register: the cold-lock cases that benches/logic.py cold prints for the sign-off."""
 
 import os
 
 import cocotb
-from cocotb.triggers import RisingEdge
+from cocotb.triggers import RisingEdge, Timer
 
 from harness import LOCK_TOLERANCE_DEG, S_COUNT, S_FAIL, S_LOCKED, TIME, Bench, get_ns, write_json
 
-# refclk cycles from enable before the case gives up, well beyond the 40 us limit
+# refclk cycles from enable before a case gives up, well beyond the 40 us limit
 LIMIT_CYCLES = 8000
 
 
-@cocotb.test()
-async def cold_case(dut):
-    out = os.environ["MALQUAD_COLD_JSON"]
-    figures = {"complete": False, "cold_lock_us": None, "counted": [], "bank": None, "time_cycles": None,
-               "note": ""}
-    write_json(out, figures)
-    bench = Bench(dut)
+async def one_case(dut, f_in):
+    found = {"f_in_hz": f_in, "cold_lock_us": None, "counted": [], "bank": None, "time_cycles": None, "note": ""}
+    bench = Bench(dut, f_in_hz=f_in)
     await bench.start()
     await bench.configure()
     start = await bench.enable()
-    counted, end = figures["counted"], None
+    counted, end = found["counted"], None
     for _ in range(LIMIT_CYCLES):
         await RisingEdge(dut.refclk)
         state = bench.state()
@@ -32,18 +28,34 @@ async def cold_case(dut):
         if state in (S_LOCKED, S_FAIL):
             end = get_ns()
             break
-    figures["bank"] = int(dut.bank.value)
+    found["bank"] = int(dut.bank.value)
     if end is None:
-        figures["note"] = f"calibration still running {LIMIT_CYCLES} cycles after enable"
+        found["note"] = f"calibration still running {LIMIT_CYCLES} cycles after enable"
     elif bench.state() == S_FAIL:
-        figures["note"] = "calibration ended in cal_fail"
+        found["note"] = "calibration ended in cal_fail"
     elif not bench.plant.locked(LOCK_TOLERANCE_DEG):
-        figures["note"] = f"plant not within {LOCK_TOLERANCE_DEG} deg at the end of calibration " \
-                          f"({bench.plant.phase_err_deg():.2f} deg)"
+        found["note"] = (f"plant not within {LOCK_TOLERANCE_DEG} deg at the end of calibration "
+                         f"({bench.plant.phase_err_deg():.2f} deg)")
     else:
-        figures["cold_lock_us"] = round((end - start) / 1000.0, 3)
-        figures["time_cycles"], _ = await bench.read(TIME)
+        found["cold_lock_us"] = round((end - start) / 1000.0, 3)
+        found["time_cycles"], _ = await bench.read(TIME)
+    bench.stop()
+    await Timer(100, unit="ns")
+    dut.rst_n.value = 0
+    await Timer(100, unit="ns")
+    return found
+
+
+@cocotb.test()
+async def cold_cases(dut):
+    out = os.environ["MALQUAD_COLD_JSON"]
+    inputs = [float(f) for f in os.environ["MALQUAD_F_INS"].split(",")]
+    figures = {"complete": False, "cases": []}
+    write_json(out, figures)
+    for f_in in inputs:
+        figures["cases"].append(await one_case(dut, f_in))
+        write_json(out, figures)
     figures["complete"] = True
     write_json(out, figures)
-    bench.stop()
-    assert figures["cold_lock_us"] is not None, figures["note"]
+    missed = [case["f_in_hz"] for case in figures["cases"] if case["cold_lock_us"] is None]
+    assert not missed, f"no cold lock at {missed} Hz"

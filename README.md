@@ -146,7 +146,9 @@ malquad's verdict). `make review` runs the design-review decks at typical, `make
 every corner, `make spd-null` the detector's null through the pump, `make model-params` the model's
 parameter set at tt for the logic bench, `make pump` the pump bench at one corner (PUMP_CORNER,
 PUMP_SAMPLES), `make free` the free bench (the free-running cores with every tank load, as the bank
-search counts them) at tt, ss and ff and both temperature ends, `make settled` the closed transistor loop held 300 ns with no step at one corner and
+search counts them) at tt, ss and ff and both temperature ends, `make bands` core b's settled band at
+every code at ss and 125 C and then `make settled-case` the cold-lock case that bench cold_settled
+runs on them (tests/cases/model_ss_settled.json), `make settled` the closed transistor loop held 300 ns with no step at one corner and
 temperature (SETTLED_CORNER, SETTLED_TEMP; ss and -40 C by default), `make plot-tuning` the tuning
 curves and `make bringup` the loop with behavioural stand-ins (benches/bringup/).
 

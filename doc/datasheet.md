@@ -245,7 +245,7 @@ value; an illegal write changes nothing and sets STATUS bit 11.
 | 0x04 | TARGET | 9:0 (320) | div counts in 512 REFCLK cycles, 160 a GHz of output; legal 280 to 352 |
 | 0x08 | PULL | 7:0 signed (+1) | counts that the search aims below the target, the injection's pull on the loaded, extracted cores; legal -32 to 31 |
 | 0x0C | WAIT | 9:0 (100) | REFCLK cycles before the search; 0 reserved |
-| | | 19:10 (150) | cycles of tracking before the window check; 0 reserved |
+| | | 19:10 (150) | cycles of tracking, the duty trims' included, before the window check; 0 reserved |
 | | | 27:20 (20) | cycles after injection on or a window step before the order is read |
 | 0x10 | DECIDE | 5:0 (11) | cycles from a duty code change to cmpclk |
 | | | 11:6 (54) | the same for the quadrature trim |
@@ -265,12 +265,15 @@ value; an illegal write changes nothing and sets STATUS bit 11.
 | 0x24 | TIME | 15:0 | REFCLK cycles from enable to the end of calibration, saturating |
 
 The cold-lock sequence, with the reset timing: 1 us of start with vtune preset and injection off; the
-bank search, four 5.12 us count windows and a fifth where the last bracket touches a bank end; injection
-on and 200 ns of pull-in; the order read from three equal valid samples and swap_q; 1.5 us of tracking
-before vtune is compared with the two ladder taps; a window step (preset, bank one code toward the
-middle, pull-in, order and swap again) where vtune lies outside them, at most twice; the duty trims of
-I and Q (a 4-bit search in each chop state, the mean applied); the quadrature trim (a 7-bit search in
-each chop state); lock. After a clock gap the logic relocks from the retained codes. Once ck_ok is high
+bank search, four count windows of 5.12 us (5.22 us with the counter's hand-back) and a fifth where
+the last bracket touches a bank end; injection on and 200 ns of pull-in; the order read from three
+equal valid samples and swap_q; tracking released, and the duty trims of I and Q while it settles (a
+4-bit search in each chop state, the mean applied, 2.76 us); vtune compared with the two ladder taps
+once tracking has run at least 1.5 us; a window step (preset, bank one code toward the middle, pull-in,
+order, swap and the duty trims again, 3.4 us) where vtune lies outside them, at most twice; the
+quadrature trim (a 7-bit search in each chop state, 8.42 us); lock. Cold lock takes 33.73 us with four
+windows and 38.94 us with the fifth (the logic on the model, cold_settled; the fifth occurs at ss at the
+top of the input range). After a clock gap the logic relocks from the retained codes. Once ck_ok is high
 again, swap_q follows the order latch through gates, so a core that came back in its other state is
 swapped within the latch's delay; the synchronised order read then confirms the code and, if a core
 flipped, steps the trims one LSB at a time from their retained codes. The path from order and ck_ok to

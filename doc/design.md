@@ -211,13 +211,17 @@ The logic (rtl/malquad_logic.sv) runs the following order at cold start; the dat
 2. The bank search counts div in its own domain against 512 reference cycles and steps the bank by
    binary search, keeping the nearer of the last bracket's two codes.
 3. Injection is enabled. The order latch is read after equal valid samples and swap_q is set if I lags
-   Q, after which swap_q follows the latch itself (Relock). The tracking loop is then released. After it
-   has settled, vtune is compared with two ladder taps; outside them the pump is frozen, vtune and C1 are
-   preset, the bank steps one code toward the middle, and pull-in, order and swap run again, at most
+   Q, after which swap_q follows the latch itself (Relock). The tracking loop is then released.
+4. The duty trims of both buffers run with injection locked, while tracking settles. Trimming
+   free-running cores would leave the injected 4 GHz component's duty shift (about 0.75%, 2.7 degrees on
+   one spacing) in the final phases. The trims read the buffers' duty, which the lock sets; how far
+   vtune's settling moves it during the decisions is not measured (the quad bench holds vtune at the
+   preset).
+5. Once tracking has run track_wait cycles (1.5 us at reset, which the duty trims' 2.76 us cover), vtune
+   is compared with two ladder taps; outside them the pump is frozen, vtune and C1 are preset, the bank
+   steps one code toward the middle, and pull-in, order, swap and the duty trims run again, at most
    twice.
-4. The duty trims of both buffers run with injection locked. Trimming free-running cores would leave the
-   injected 4 GHz component's duty shift (about 0.75%, 2.7 degrees on one spacing) in the final phases.
-5. The quadrature trim runs last.
+6. The quadrature trim runs last.
 
 The duty and quadrature trims share one chopped comparator. In chop state 1 qdet exchanges the XOR and
 XNOR paths ahead of their averages in the quadrature mode and the comparator's inputs in the other

@@ -2095,3 +2095,25 @@ sample under the sign-off's set-up:
    0.9452 V, but in the whole run at a0a187e the closed loop at tt and ss no longer locked (lock_err
    349.6 and 383.5 deg, quadrature 79.3 and 267.8 deg), which is not understood. Reverted (ff8053d).
 Not mended: the loop bench does not check where its decks start.
+
+## Cold lock on the settled bands (rtl/malquad_logic.sv)
+
+### Cold lock took 40.44 us at ss, 4.1 GHz with the search's fifth window (the sequence, fixed)
+With four count windows the cold-lock sequence took 35.2 us: 1 us of start, four windows of 5.22 us,
+pull-in and the order read, 1.5 us of tracking, the two tap decisions, the duty trims (2.76 us) and the
+quadrature trim (8.42 us). That leaves 4.8 us, less than one window, so a search that counts a bank end
+in a fifth window ran over 40 us. At ss, 1.71 V, 125 C core b at the preset reads 2.0735 GHz at code 0
+and 2.0364 GHz at code 1 once the tanks have settled (make bands at 3913367, 150 ns runs, extracted
+ilfd), so at 4.1 GHz code 1 counts under the aim of 327 and the search counts code 0 too. The logic on
+the model's ss fits with those bands (cold_settled, benches/logic.py cold on
+tests/cases/model_ss_settled.json) read 40.44 us (TIME 4042 cycles). The model bench missed it: its
+6 ns tuning trials read code 0 at 2.0846 GHz and code 1 at 2.0480 GHz, 11 MHz high, which puts code 1
+over the aim, so its search ends in four windows and it read 35.2 us at every corner. Fix: the duty
+trims run as soon as the order is accepted and tracking is released, and the taps are read after them
+once tracking has run track_wait cycles, which the duty trims' 276 cycles already cover at the reset
+values. The trims read the buffers' duty, which the lock sets. The 1.5 us wait that held nothing else is gone: the same case reads 38.94 us (3892
+cycles) with five windows and 33.73 us with four, over inputs from 3.9 to 4.1 GHz in 25 MHz steps. A window step now runs the duty
+trims again at the new code and clears a trim end found at the old one, so each step costs 276 cycles
+of duty trims where it cost 150 of tracking. Not run: no transistor bench takes the duty decisions
+while vtune settles (the quad bench holds vtune at the preset), and the pump now runs in both chop
+states while tracking settles, which the model's pump, fitted in chop state 0, does not show.
