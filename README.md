@@ -22,8 +22,9 @@ operating conditions and every figure with its run.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of 4924af2 with an empty HOME
-(called "the whole run" below), unless a row names another run. Every bench of signoff/malquad.toml
+Every figure below comes from one run of `.ci/run` on a clean clone of 78ddd79 with an empty HOME
+(called "the whole run" below), unless a row names another run. Its transistor figures are those of the
+run at 4924af2, on the same cells and decks; the logic's sequence is what changed. Every bench of signoff/malquad.toml
 simulates ilfd's merged extraction (Magic's capacitance extraction of the drawn block with each
 device's parallel fingers joined); the other blocks are schematics with junction areas and
 estimated wire loads. The model rows come from the edge-by-edge model fitted to block runs on that
@@ -45,7 +46,8 @@ preset (loop_ff_start): those figures are printed but are not the loop from the 
 | one-sided lock range at the preset (lock trials); model's over it | | 64.42 MHz; 1.19 | 43.14 MHz; 1.16 | 85.65 MHz; 1.24 | loop, whole run | extracted ilfd |
 | model against transistors, phase step | at most 20% | 2.00% | 11.08% | 9.66% (start off the preset) | loop, whole run | model and extracted ilfd |
 | model against transistors, frequency step | at most 20% | 36.44% (open) | 63.44% (open) | 24.31% (open; start off the preset) | loop, whole run | model and extracted ilfd |
-| cold lock from enable | at most 40 us | 35.2 us | 35.23 us | 35.22 us | model, whole run | model with the logic |
+| cold lock from enable | at most 40 us | 33.70 us | 33.73 us | 33.72 us | model, whole run | model with the logic |
+| cold lock on core B's settled bands (150 ns runs at the preset, make bands at 3913367), inputs 3.9 to 4.1 GHz in 25 MHz steps | at most 40 us | | 38.94 us at 4.1 GHz, where code 0 takes a fifth count window; 33.73 us at the other eight inputs | | cold_settled, whole run | logic on the model, ss fits |
 | relock after a 100 ns gap, 108 return cases | at most 80 ns (40 ns stretch) | 8 ns | 12 ns | 4 ns | model, whole run | model with the logic |
 | relock of the cases that flipped no core / one / both | | 6 / 8 / 6 ns | 12 / 8 / 12 ns | 4 / 4 / 4 ns | model, whole run | model with the logic |
 | tracking bandwidth, both span ends and both end bands | 1 to 4 MHz (aim 1.2 to 3.6) | 2.409 to 3.065 MHz | 1.478 to 2.074 MHz | 2.044 to 2.712 MHz | model, whole run | model |
@@ -87,29 +89,32 @@ the bench is not in signoff/malquad.toml: `make quad` runs it from a copy of tha
 its bench added.
 
 Run times from the whole run (one thread an ngspice run, 8 cores, both configurations side by side,
-under a load of about 8 to 18; two single loop-bench runs on the former cells shared the machine). The model, loop and pump figures are the CPU minutes each bench prints
+a load average of 8 to 14 where it was read, nothing else running). This machine takes about twice the
+CPU time of the one that ran 4924af2 on the same decks: the model bench at ss, run on it beside make
+bands (at most 8 runs at once), printed 6.67 + 9.75 CPU minutes against 3.2 + 4.6 there. The model, loop and pump figures are the CPU minutes each bench prints
 (tuning_cpu_min, fit_cpu_min, lock_cpu_min, loop_cpu_min, bench_cpu_min); the core and buffer figures
 are minutes of wall from each point's folder, under that load. Every transient deck factors with KLU
-at pivrel 1e-8 (doc/design.md). The time-outs allow about four times a point's CPU minutes. Each model
+at pivrel 1e-8 (doc/design.md). The time-outs were set at about four times a point's CPU minutes on the faster machine; on this one the core points and the loop bench at ff have less than four times in hand (loop_runtime). Each model
 and loop bench starts a batch's runs only while a core is free of ngspice runs:
 
 | bench | tt | ss | ff | time-out |
 |---|---|---|---|---|
-| core (one ilfd a run, both temperature ends; the same points in signoff/ilfd.toml), wall | 13 / 13 | 14 / 13 | 13 / 14 | 45 |
-| buffer (a mismatch sample, 70 ns), wall | | 14 to 21 | | 60 |
-| buffer_input (the buffer alone, 40 ns, -40 / 125 C) | 0.11 / 0.10 | 0.10 / 0.10 | 0.11 / 0.11 | 10 |
-| model (tuning + block fits; the logic's cold lock and relock runs in Icarus are not counted) | 3.2 + 4.9 | 3.2 + 4.6 | 5.0 + 7.9 | 120 |
-| loop (tuning + block fits + lock trials + the two step runs side by side) | 3.5 + 6.8 + 13.7 + 12.0 | 3.4 + 6.5 + 10.9 + 11.1 | 5.4 + 7.4 + 12.7 + 20.3 | 180 |
-| pump (two detector decks, a dc deck and the step; a nominal point or a mismatch sample) | 4.6 | 4.9, samples 4.3 to 4.9 | 5.5 | 45 |
-| logic (no corners) | about 2.5 | | | 20 |
+| core (one ilfd a run, both temperature ends; the same points in signoff/ilfd.toml), wall | 21 / 22 | 22 / 21 | 21 / 22 | 45 |
+| buffer (a mismatch sample, 70 ns), wall | | 15 to 25 | | 60 |
+| buffer_input (the buffer alone, 40 ns, -40 / 125 C) | 0.15 / 0.15 | 0.14 / 0.15 | 0.16 / 0.15 | 10 |
+| model (tuning + block fits; the logic's cold lock and relock runs in Icarus are not counted) | 5.8 + 9.9 | 6.1 + 9.5 | 8.7 + 12.9 | 120 |
+| loop (tuning + block fits + lock trials + the two step runs side by side) | 6.2 + 10.8 + 24.6 + 23.8 | 6.0 + 10.5 + 21.3 + 21.0 | 9.0 + 12.7 + 23.0 + 42.7 | 180 |
+| pump (two detector decks, a dc deck and the step; a nominal point or a mismatch sample) | 7.1 | 8.8, samples 7.5 to 9.6 | 9.2 | 45 |
+| logic (no corners), wall | about 3 | | | 20 |
+| cold_settled (nine cold locks in Icarus, run at ss only), wall | | about 1.5 | | 10 |
 | quad (`make quad`, outside the sign-off: a mismatch sample at one amplitude) | | 51 to 66 (at d848991) | | 240 |
-| free (`make free`, outside the sign-off, -40 / 125 C; make free at 6ccfebb, six points side by side on 8 cores) | 27.58 / 19.02 | 18.93 / 14.70 | 35.47 / 26.86 | 320 |
+| free (`make free`, outside the sign-off, -40 / 125 C; make free at 6ccfebb, six points side by side on 8 cores, on the faster machine) | 27.58 / 19.02 | 18.93 / 14.70 | 35.47 / 26.86 | 320 |
+| bands (`make bands`, outside the sign-off: the 16 codes' 150 ns runs at 125 C, side by side on 8 cores) | | 73.9 (at 3913367) | | 320 |
 
-The whole of .ci/run took 3588 s (60 minutes): set-up, the short tests, the layout and its
-extraction, then signoff/ilfd.toml (spec 850 s) side by side with signoff/malquad.toml (spec 3415 s,
-its two planted faults 146 s, both caught). The run at 97a2fb4 took 3228 s and the run at 6ce336e
-5887 s under a load of 9 to 14; the benches' own CPU minutes fell by about half between 6ce336e and
-this run, which is not traced further. The free bench (142.6 CPU minutes for its six points) is not in
+The whole of .ci/run took 5424 s (90 minutes): set-up, the short tests, the layout and its
+extraction, then signoff/ilfd.toml (spec 1368 s) side by side with signoff/malquad.toml (spec 5109 s,
+its two planted faults 285 s, both caught). The run at 4924af2 took 3588 s on the faster machine, and
+the run at 6ce336e 5887 s; whether 6ce336e's machine was the slower kind too is not known. The free bench (142.6 CPU minutes for its six points) is not in
 this run (free_edges). On a machine four times slower the run would not end in 120 minutes
 (loop_runtime).
 

@@ -40,8 +40,8 @@ to block runs at each corner. Figures not met are listed in signoff/pending.
 
 ## Performance
 
-Every row is from one run of `.ci/run` on a clean clone of 4924af2 with an empty HOME (the whole run),
-unless it names another run. Every bench simulates ilfd's merged extraction; the other blocks are
+Every row is from one run of `.ci/run` on a clean clone of 78ddd79 with an empty HOME (the whole run),
+unless it names another run; its transistor figures are those of the run at 4924af2, on the same cells. Every bench simulates ilfd's merged extraction; the other blocks are
 schematics, and rows marked model come from the edge-by-edge model fitted to those netlists at each
 corner. The loop bench's ff decks in that run fell to ngspice's transient operating point and started
 with vtune 0.22 V under the preset (loop_ff_start in signoff/pending); their figures are marked.
@@ -68,7 +68,8 @@ with vtune 0.22 V under the preset (loop_ff_start in signoff/pending); their fig
 | lock range on the loaded cores at the preset (one-sided) | | 64.42 MHz | 43.14 MHz | 85.65 MHz | loop |
 | model against transistors, phase step | at most 20% | 2.00% | 11.08% | 9.66% (start off the preset) | loop |
 | model against transistors, frequency step | at most 20% | 36.44% (open) | 63.44% (open) | 24.31% (open; start off the preset) | loop |
-| cold lock (model with the logic) | at most 40 us | 35.2 us | 35.23 us | 35.22 us | model |
+| cold lock (model with the logic) | at most 40 us | 33.70 us | 33.73 us | 33.72 us | model |
+| cold lock on core B's settled bands, 3.9 to 4.1 GHz (logic on the model's ss fits) | at most 40 us | | 38.94 us at 4.1 GHz (fifth count window); 33.73 us elsewhere | | cold_settled |
 | relock, 108 return cases (model with the logic) | at most 80 ns (40 ns stretch) | 8 ns | 12 ns | 4 ns | model |
 | relock, cases that flipped no core / one / both | | 6 / 8 / 6 ns | 12 / 8 / 12 ns | 4 / 4 / 4 ns | model |
 | tracking bandwidth (model) | 1 to 4 MHz | 2.409 to 3.065 MHz | 1.478 to 2.074 MHz | 2.044 to 2.712 MHz | model |
