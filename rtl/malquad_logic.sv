@@ -358,7 +358,7 @@ module malquad_logic (
                             timer <= timer + 10'd1;
 
                     // tracking is released, and the duty trims run while it settles: they read the buffers'
-                    // duty, which the cores' lock sets and vtune's settling hardly moves
+                    // duty, which the cores' lock sets
                     S_ORDER:
                         if (order_stable && !order_restart) begin
                             accepted   <= stable_order;
