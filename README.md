@@ -113,7 +113,8 @@ and loop bench starts a batch's runs only while a core is free of ngspice runs:
 
 The whole of .ci/run took 5424 s (90 minutes): set-up, the short tests, the layout and its
 extraction, then signoff/ilfd.toml (spec 1368 s) side by side with signoff/malquad.toml (spec 5109 s,
-its two planted faults 285 s, both caught). The run at 4924af2 took 3588 s on the faster machine, and
+its two planted faults 285 s, both caught). A second run, on a clean clone of fd0d58a (the same benches;
+every figure equal), took 6080 s (101 minutes). The run at 4924af2 took 3588 s on the faster machine, and
 the run at 6ce336e 5887 s; whether 6ce336e's machine was the slower kind too is not known. The free bench (142.6 CPU minutes for its six points) is not in
 this run (free_edges). On a machine four times slower the run would not end in 120 minutes
 (loop_runtime).
