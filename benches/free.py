@@ -167,6 +167,13 @@ def code_list(text):
     return codes
 
 
+def require_falling(frequencies):
+    """BenchError unless core b's frequencies, code by code, fall as the code rises, which the search assumes"""
+    if any(later >= earlier for earlier, later in zip(frequencies, frequencies[1:])):
+        raise BenchError("core b's frequency at the preset does not fall as the code rises, which the "
+                         "band search assumes")
+
+
 def least(figures):
     """the smallest value and its name"""
     if not figures:
@@ -276,8 +283,7 @@ def main(argv=None):
                     print(f"f_{core}_c{code}_ghz = {found[f'f_{core}'] / 1e9:.5f}")
                     print(f"swing_{core}_c{code}_v = {found[f'swing_{core}']:.4f}")
                 counted.append(found["f_b"])
-            if any(later >= earlier for earlier, later in zip(counted, counted[1:])):
-                raise BenchError("core b's frequency at the preset does not fall as the code rises")
+            require_falling(counted)
             print(f"free_cpu_min = {bench.cpu_s / 60:.2f}")
             return 0
         codes = band_codes(bench.band, bench.band_trials)
@@ -300,10 +306,7 @@ def main(argv=None):
                 print(f"share_{phase}_c{code} = {found[f'share_{phase}']:.4f}")
         for reason in stopped:
             print(f"free.py: note: a tank stopped, {reason}", file=sys.stderr)
-        running = [f for f in preset if f is not None]
-        if any(later >= earlier for earlier, later in zip(running, running[1:])):
-            raise BenchError("core b's frequency at the preset does not fall as the code rises, which the "
-                             "band search assumes")
+        require_falling([f for f in preset if f is not None])
         name, value = least(shares)
         print(f"free.py: least share: {name}", file=sys.stderr)
         print(f"free_cpu_min = {bench.cpu_s / 60:.2f}")

@@ -59,6 +59,11 @@ def bench(build):
     print(f"reset_unknowns = {unknowns}")
 
 
+def finite(value):
+    """whether value is a finite int or float, and not a bool"""
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
 GROUPS = {0: "none", 1: "one", 2: "both"}
 TIMES = ("relock_pull_ns", "relock_order_ns", "relock_swap_ns")
 # the lock run polls every 1 ns, so a part may end up to 1 ns after the relock it gates
@@ -79,8 +84,7 @@ def case_times(figures):
         raise ValueError(f"{', '.join(short)} not {count} long like relock_ns")
     for field in ("relock_ns", *TIMES):
         for value in lists[field]:
-            if value is not None and (isinstance(value, bool) or not isinstance(value, (int, float))
-                                      or not math.isfinite(value) or value < 0):
+            if value is not None and (not finite(value) or value < 0):
                 raise ValueError(f"{field} holds {value!r}, not a time")
     for flips in lists["relock_flips"]:
         if flips is not None and (type(flips) is not int or flips not in GROUPS):
@@ -181,14 +185,14 @@ def read_cold(path):
         if not isinstance(case, dict):
             raise ValueError(f"a case is {case!r}")
         f_in, counted, bank, cold = (case.get(key) for key in ("f_in_hz", "counted", "bank", "cold_lock_us"))
-        if isinstance(f_in, bool) or not isinstance(f_in, (int, float)) or not math.isfinite(f_in) or f_in <= 0:
+        if not finite(f_in) or f_in <= 0:
             raise ValueError(f"f_in_hz holds {f_in!r}, not a frequency")
         if not isinstance(counted, list) or not all(type(code) is int and 0 <= code <= 15 for code in counted):
             raise ValueError(f"counted holds {counted!r}, not bank codes")
         if type(bank) is not int or not 0 <= bank <= 15:
             raise ValueError(f"bank {bank!r} is not a code")
         if cold is not None:
-            if isinstance(cold, bool) or not isinstance(cold, (int, float)) or not math.isfinite(cold) or cold <= 0:
+            if not finite(cold) or cold <= 0:
                 raise ValueError(f"cold_lock_us holds {cold!r}, not a time")
             cycles = case.get("time_cycles")
             if type(cycles) is not int or cycles <= 0:

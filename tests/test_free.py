@@ -179,3 +179,10 @@ def test_alone_deck():
     assert "bsp sp 0 v = 0.83 + 0.07*sin(2*pi*2.050000e+09*time)" in deck
     assert "rsp sp in_p 50" in deck and "xbi in_p in_n low low low low vdd ib_c2ci i ib vdd 0 cml2cmos" in deck
     assert ".tran 5e-12 4.0000e-08 0 5e-12" in deck
+
+
+def test_require_falling():
+    free.require_falling([2.07e9, 2.04e9, 2.00e9])
+    for frequencies in ([2.07e9, 2.08e9, 2.00e9], [2.07e9, 2.04e9, 2.04e9]):
+        with pytest.raises(free.BenchError):
+            free.require_falling(frequencies)

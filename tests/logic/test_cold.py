@@ -4,12 +4,21 @@ the TIME register: the cold-lock cases that benches/logic.py cold prints for the
 import os
 
 import cocotb
-from cocotb.triggers import RisingEdge, Timer
+from cocotb.triggers import Timer
 
 from harness import LOCK_TOLERANCE_DEG, S_COUNT, S_FAIL, S_LOCKED, TIME, Bench, get_ns, write_json
 
-# refclk cycles from enable before a case gives up, well beyond the 40 us limit
-LIMIT_CYCLES = 8000
+# microseconds from enable before a case gives up, well beyond the 40 us limit
+LIMIT_US = 80
+
+
+def codes_counted(trace):
+    """the bank codes in the count state, in order, from Bench.record's rows (time, state, bank, ...)"""
+    counted = []
+    for _, state, bank, *_ in trace:
+        if state == S_COUNT and (not counted or counted[-1] != bank):
+            counted.append(bank)
+    return counted
 
 
 async def one_case(dut, f_in):
@@ -18,19 +27,11 @@ async def one_case(dut, f_in):
     await bench.start()
     await bench.configure()
     start = await bench.enable()
-    counted, end = found["counted"], None
-    for _ in range(LIMIT_CYCLES):
-        await RisingEdge(dut.refclk)
-        state = bench.state()
-        bank = int(dut.bank.value)
-        if state == S_COUNT and (not counted or counted[-1] != bank):
-            counted.append(bank)
-        if state in (S_LOCKED, S_FAIL):
-            end = get_ns()
-            break
+    end = await bench.wait_state({S_LOCKED, S_FAIL}, LIMIT_US, trace=True)
+    found["counted"] = codes_counted(bench.trace)
     found["bank"] = int(dut.bank.value)
     if end is None:
-        found["note"] = f"calibration still running {LIMIT_CYCLES} cycles after enable"
+        found["note"] = f"calibration still running {LIMIT_US} us after enable"
     elif bench.state() == S_FAIL:
         found["note"] = "calibration ended in cal_fail"
     elif not bench.plant.locked(LOCK_TOLERANCE_DEG):
